@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# Makefile   tables, benches, tests and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CORNER  ?= tt
+CORNERS  = tt ss ff
+BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
+TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
+
+.PHONY: all kit tables sizes blocks osc loop loop-behavioural test signoff clean
+
+all: kit tables sizes
+
+# ------------------------------------------------------------------------------
+# Kit cells and device tables
+# ------------------------------------------------------------------------------
+
+kit: build/kit/kit_cells.sp
+
+build/kit/kit_cells.sp: sizing/kit_cells.py
+	$(PYTHON) sizing/kit_cells.py $@
+
+tables: $(TABLES)
+
+build/tables/%/stage_delay.csv: sizing/sweep.py sizing/tables.py build/kit/kit_cells.sp
+	$(PYTHON) -m sizing.sweep --corner $* --out build/tables/$*
+
+sizes: tables
+	@for block in $(BLOCKS); do $(PYTHON) -m sizing.size_$$block || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Benches at one corner
+# ------------------------------------------------------------------------------
+
+blocks: kit
+	@for block in $(BLOCKS); do \
+	  echo "== $$block $(CORNER)"; \
+	  $(PYTHON) -m model.spice benches/$$block.sp --corner $(CORNER) || exit 1; \
+	done
+
+osc: kit
+	$(PYTHON) -m model.bench osc --corner $(CORNER)
+
+loop: kit
+	$(PYTHON) -m model.bench loop --corner $(CORNER)
+
+loop-behavioural: kit
+	$(PYTHON) -m model.bench loop --corner $(CORNER) --behavioural vco,div2,divm
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: kit
+	$(PYTHON) -m pytest -q tests
+
+signoff: kit tables
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf build

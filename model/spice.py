@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# spice.py   ngspice runner with corner headers
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+WIRE_CAP = 0.15e-15
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_header(name, temp=None):
+    corner = corners()[name]
+    params = corner.get("params", {})
+    model = PDK_ROOT / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [
+        f"* {name}",
+        f".include {model}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd']}",
+        f".param res_scale={params.get('res_scale', 1.0)}",
+        f".param cap_scale={params.get('cap_scale', 1.0)}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_context():
+    """Header and cell netlist paths when run by signoff, else None."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header and not netlist:
+        return None
+    if not (header and netlist and Path(header).is_file() and Path(netlist).is_file()):
+        raise SimulationError("SIGNOFF_HEADER or SIGNOFF_NETLIST is set but not readable")
+    return {
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "header": Path(header),
+        "netlist": Path(netlist),
+        "workdir": Path(os.environ.get("SIGNOFF_DIR", ".")),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def write_spiceinit(folder):
+    if not OSDI.is_file():
+        raise SimulationError(f"BSIM-CMG model not found at {OSDI}")
+    Path(folder, ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\nset ngbehavior=hsa\n")
+
+
+def run(deck_text, workdir, name="deck", timeout=3600):
+    """Run one deck in batch mode and return its log; raise on any failure."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(workdir)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=workdir, capture_output=True, text=True, timeout=timeout,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck} ran past {timeout} s") from error
+
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    check_log(text, deck)
+    return text
+
+
+def check_log(text, deck="deck"):
+    # An aborted ASAP7 run can exit with code 0, so the log must show the end.
+    # A singular matrix or a failed stepping method is recovered by the next
+    # method; when every method fails, ngspice aborts the run with an error.
+    lowered = text.lower()
+    for marker in ("error:", "fatal", "timestep too small", "simulation(s) aborted",
+                   "no simulations run", "could not find"):
+        if marker in lowered:
+            raise SimulationError(f"{deck}: '{marker}' in the ngspice log")
+    if "total analysis time" not in lowered and not re.search(r"ngspice-\d+ done", lowered):
+        raise SimulationError(f"{deck}: the ngspice log shows no finished analysis")
+
+
+def parse_figures(text, names=None):
+    """Values printed as 'name = number' by meas, print or echo."""
+    figures = {}
+    for line in text.splitlines():
+        if "=" not in line:
+            continue
+        key, _, value = line.partition("=")
+        key = key.strip()
+        fields = value.split()
+        if not key or not fields or " " in key:
+            continue
+        try:
+            figures[key.lower()] = float(fields[0])
+        except ValueError:
+            continue
+    if names is not None:
+        missing = [name for name in names if name.lower() not in figures]
+        if missing:
+            raise SimulationError(f"figures missing from the log: {', '.join(missing)}")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Block decks
+# ------------------------------------------------------------------------------
+
+KIT_CELLS = ROOT / "build" / "kit" / "kit_cells.sp"
+
+
+def block_preamble(corner, temp=None, wire_cap=WIRE_CAP, circuits=None):
+    """What signoff supplies to a deck: models, corner, parameters and cells."""
+    if not KIT_CELLS.is_file():
+        raise SimulationError(f"{KIT_CELLS} is missing (make kit)")
+    if circuits is None:
+        circuits = sorted((ROOT / "circuits").glob("*.sp"))
+    lines = [corner_header(corner, temp), f".param wire_cap={wire_cap:.4g}", f".include {KIT_CELLS}"]
+    lines += [f".include {path}" for path in circuits]
+    return "\n".join(lines) + "\n"
+
+
+def run_block_deck(path, corner, temp=None, workdir=None, wire_cap=WIRE_CAP):
+    path = Path(path)
+    title, _, body = path.read_text().partition("\n")
+    deck = title + "\n" + block_preamble(corner, temp, wire_cap) + body
+    label = f"{corner}" if temp is None else f"{corner}_t{temp:g}"
+    workdir = Path(workdir or ROOT / "build" / "runs" / path.stem / label)
+    return run(deck, workdir, path.stem)
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="Run a block deck at one corner.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--workdir")
+    parser.add_argument("--wire-cap", type=float, default=WIRE_CAP)
+    args = parser.parse_args()
+    try:
+        log = run_block_deck(args.deck, args.corner, args.temp, args.workdir, args.wire_cap)
+    except SimulationError as error:
+        raise SystemExit(f"spice: {error}")
+    for name, value in parse_figures(log).items():
+        if name not in ("stack",):
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+# pairband-tile-pll
+
+pairband-tile-pll is an integer-N charge-pump clock PLL for one tile of a many-core accelerator. It makes 2.5 to 5.0 GHz in 500 MHz steps from a 250 MHz reference (N = 10 to 20, even), at 0.7 V ±5% and 0 to 100 °C, on ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt). It is a pre-layout design on predictive models.
+
+Its standby stops the oscillator but keeps the band code in the logic and the filter voltage on an isolated capacitor, so that a tile relocks in a few hundred nanoseconds instead of paying a cold lock with a band search on every wake. The hold switch, the oscillator enable and the divider restart are drawn into the first transistor loop.
+
+## 1. Block diagram
+
+Every analog block is a hand-written SPICE subcircuit in circuits/, and circuits/pll.sp connects them.
+
+```
+            +-----+ up  +----+        vctrl  +-----------------+ tap +------+ clk_out
+ ref ------>| pfd |---->| cp |-------+------>| vco  5 stages   |---->| obuf |-------->
+            |     |---->|    |       |       | 8 bands         |     |      |--+
+            +-----+ dn  +----+    +-------+  +-----------------+     +------+  | clk_div
+               ^  rst     ^ nbias | lfilt | hold, preset  ^ band               v
+               |          |       +-------+ vmid          |              +------+------+
+               | fb    +------+     ^                     |              | div2 | divm |
+               +-------| bias |-----+                     |              | tspc | 5-10 |
+               |       +------+                           |              +------+------+
+               |                                          |                     | fb
+               +------------------------------------------+---------------------+
+                 controls: band, m, pump code, cp_en, hold, preset, osc_en, div_rst
+```
+
+The blocks are listed in the following table.
+
+| Block | Function |
+|---|---|
+| pfd | NAND-reset three-state detector with a delayed reset and a rst input |
+| cp | Switched-source pump, (code + 1) × 5 µA, with a replica equaliser |
+| lfilt | R and C1 with ripple capacitor C2, T-switch hold with follower, preset to vmid |
+| vco | Five current-starved stages, V-to-I, decoder to seven thermometer-coded capacitors |
+| obuf | Full-swing buffer with separate stages for the tile and the divider |
+| bias | Beta multiplier with start-up, pump reference nbias and window centre vmid |
+| div2 | TSPC divide-by-2 with reset |
+| divm | Counter dividing by 5 to 10 with reset |
+
+## 2. Results
+
+The table below holds the figures of the schematic runs named in its last column. None comes from an extracted layout, because no block is drawn yet.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+## 3. Set-up and use
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Python 3.11 with the packages of requirements.txt, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+
+Two commands do all set-up on a fresh machine. The first runs the main job, the closed transistor loop at the typical corner. The second passes the tests.
+
+```
+python3 -m pip install -r requirements.txt && make loop CORNER=tt
+python3 -m pip install -r requirements.txt && make test
+```
+
+The other targets are these.
+
+| Target | What it does |
+|---|---|
+| make tables | Device and stage-delay tables at tt, ss and ff (build/tables/) |
+| make sizes | Every sizing script, printing the sizes its circuit uses |
+| make blocks CORNER=ss | Every block deck at one corner |
+| make osc CORNER=ff | Tuning curves of all bands, overlap and span |
+| make loop CORNER=tt | Whole transistor loop at N = 20 with the worst pump seed |
+| make loop-behavioural | The same loop with behavioural oscillator and dividers |
+| make signoff | `signoff run signoff/pll.toml`, every bench at every corner |
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One block a file, and pll.sp, the top level that decks include |
+| benches/ | Block decks in plain ngspice |
+| sizing/ | Device sweeps, the table reader and one sizing script a block |
+| model/ | Bench script, measurements, behavioural blocks, ngspice runner |
+| signoff/ | Locked limits, the sign-off configuration and the pending list |
+| tests/ | Tests of the measurements, tables and mismatch code |
+| doc/ | Design review and design notes |
