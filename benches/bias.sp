@@ -39,10 +39,10 @@ Xfilt  vctrl hold preset vmid nbias vdd 0 lfilt
 * ------------------------------------------------------------------------------
 
 Vunit half unit0 0
-Nunit1 unit0 nbias unit1 0 nmos_lvt l=20n nfin=200
-Nunit2 unit1 nbias unit2 0 nmos_lvt l=20n nfin=200
-Nunit3 unit2 nbias unit3 0 nmos_lvt l=20n nfin=200
-Nunit4 unit3 nbias 0     0 nmos_lvt l=20n nfin=200
+Nunit1 unit0 nbias unit1 0 nmos_lvt l=20n nfin=300
+Nunit2 unit1 nbias unit2 0 nmos_lvt l=20n nfin=300
+Nunit3 unit2 nbias unit3 0 nmos_lvt l=20n nfin=300
+Nunit4 unit3 nbias 0     0 nmos_lvt l=20n nfin=300
 
 .options method=trap rshunt=1e12
 

@@ -4,7 +4,7 @@ vco and obuf tuning at one band
 * ------------------------------------------------------------------------------
 
 .param band   = 6
-.param vc     = 0.35
+.param vsel   = 1
 
 * supplies
 Vvco      vdd_vco   0  {vdd}
@@ -22,7 +22,7 @@ Xb2       0 vdd b2s b2 INVx1_ASAP7_75t_L
 Xen       0 vdd ens en INVx1_ASAP7_75t_L
 
 * control voltage through the filter impedance
-Vc        vcs   0  {vc}
+Vc        vcs   0  {0.15 + vsel*(vdd/2 - 0.15)}
 Rc        vcs   vctrl  1k
 Cc        vctrl 0  1p
 
@@ -42,22 +42,28 @@ Cd        clk_div 0  1f
 
 .options method=trap
 .control
-foreach v 0.15 0.25 0.35 0.45 0.55
-  alter Vc dc = $v
-  tran 2p 3n
+foreach sel 0 1 2
+  alterparam vsel = $sel
+  reset
+  tran 2p 3n 0 2p
   let vh = mean(v(vdd))/2
+  meas tran ten when v(en)=vh rise=1
+  meas tran tstart when v(clk_out)=vh rise=1
   meas tran ta when v(clk_out)=vh rise=1 td=1n
   meas tran tb when v(clk_out)=vh rise=5 td=1n
   meas tran vavg avg v(clk_out) from=ta to=tb
+  meas tran vctl avg v(vctrl) from=ta to=tb
   meas tran ivco avg i(Vvco) from=ta to=tb
   meas tran ibuf avg i(Vbuf) from=ta to=tb
   let f = 4/(tb - ta)/1e9
   let duty = 50*vavg/vh
+  let start = 1e12*(tstart - ten)
   let pvco = -2e3*ivco*vh
   let pbuf = -2e3*ibuf*vh
-  let mv = floor(1000*$v + 0.5)
+  let mv = floor(1000*vctl + 0.5)
   echo "freq_ghz_$&mv = $&f"
   echo "duty_pct_$&mv = $&duty"
+  echo "start_ps_$&mv = $&start"
   echo "vco_mw_$&mv = $&pvco"
   echo "obuf_mw_$&mv = $&pbuf"
 end

@@ -11,7 +11,7 @@
 * Enable and code
 * ------------------------------------------------------------------------------
 
-Nenbn enb en vss vss nmos_lvt l=20n nfin=1
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1                $ static logic, minimum size
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1
 
 Nsel1n1 sel1b en   sel1x vss nmos_lvt l=20n nfin=1
@@ -52,8 +52,8 @@ Cw_sel3  sel3  vss {wire_cap}
 
 * A deselected slice has its gate tied to the rail, so it carries no current
 * and its switches move no charge.
-Ngn0p nbias en    gn0 vss nmos_lvt l=20n nfin=2       $ static, passes 0.2 V
-Ngn0z gn0   enb   vss vss nmos_lvt l=20n nfin=1
+Ngn0p nbias en    gn0 vss nmos_lvt l=20n nfin=2           $ static, passes 0.2 V
+Ngn0z gn0   enb   vss vss nmos_lvt l=20n nfin=1           $ holds a deselected gate at the rail
 Ngp0p vbp   enb   gp0 vdd pmos_lvt l=20n nfin=2
 Ngp0z gp0   en    vdd vdd pmos_lvt l=20n nfin=1
 Ngn1p nbias sel1  gn1 vss nmos_lvt l=20n nfin=2
@@ -83,52 +83,51 @@ Cw_gp3 gp3 vss {wire_cap}
 * ------------------------------------------------------------------------------
 
 * sourcing
-Nsp0a sp0a gp0 vdd  vdd pmos_lvt l=20n nfin=160        $ 5 uA unit: 3 sigma under 9% at code 0
-Nsp0b sp0b gp0 sp0a vdd pmos_lvt l=20n nfin=160
-Nsp0c sp0c gp0 sp0b vdd pmos_lvt l=20n nfin=160
-Nsp0d pt0  gp0 sp0c vdd pmos_lvt l=20n nfin=160
-Nsp1a sp1a gp1 vdd  vdd pmos_lvt l=20n nfin=160
-Nsp1b sp1b gp1 sp1a vdd pmos_lvt l=20n nfin=160
-Nsp1c sp1c gp1 sp1b vdd pmos_lvt l=20n nfin=160
-Nsp1d pt1  gp1 sp1c vdd pmos_lvt l=20n nfin=160
-Nsp2a sp2a gp2 vdd  vdd pmos_lvt l=20n nfin=320
-Nsp2b sp2b gp2 sp2a vdd pmos_lvt l=20n nfin=320
-Nsp2c sp2c gp2 sp2b vdd pmos_lvt l=20n nfin=320
-Nsp2d pt2  gp2 sp2c vdd pmos_lvt l=20n nfin=320
-Nsp3a sp3a gp3 vdd  vdd pmos_lvt l=20n nfin=640
-Nsp3b sp3b gp3 sp3a vdd pmos_lvt l=20n nfin=640
-Nsp3c sp3c gp3 sp3b vdd pmos_lvt l=20n nfin=640
-Nsp3d pt3  gp3 sp3c vdd pmos_lvt l=20n nfin=640
+Nsp0a sp0a gp0 vdd  vdd pmos_lvt l=20n nfin=280           $ 5 uA unit: 3 sigma under 9% at code 0
+Nsp0b sp0b gp0 sp0a vdd pmos_lvt l=20n nfin=280
+Nsp0c sp0c gp0 sp0b vdd pmos_lvt l=20n nfin=280
+Nsp0d pt0  gp0 sp0c vdd pmos_lvt l=20n nfin=280
+Nsp1a sp1a gp1 vdd  vdd pmos_lvt l=20n nfin=280
+Nsp1b sp1b gp1 sp1a vdd pmos_lvt l=20n nfin=280
+Nsp1c sp1c gp1 sp1b vdd pmos_lvt l=20n nfin=280
+Nsp1d pt1  gp1 sp1c vdd pmos_lvt l=20n nfin=280
+Nsp2a sp2a gp2 vdd  vdd pmos_lvt l=20n nfin=560
+Nsp2b sp2b gp2 sp2a vdd pmos_lvt l=20n nfin=560
+Nsp2c sp2c gp2 sp2b vdd pmos_lvt l=20n nfin=560
+Nsp2d pt2  gp2 sp2c vdd pmos_lvt l=20n nfin=560
+Nsp3a sp3a gp3 vdd  vdd pmos_lvt l=20n nfin=1120
+Nsp3b sp3b gp3 sp3a vdd pmos_lvt l=20n nfin=1120
+Nsp3c sp3c gp3 sp3b vdd pmos_lvt l=20n nfin=1120
+Nsp3d pt3  gp3 sp3c vdd pmos_lvt l=20n nfin=1120
 
 * sinking
-Nsn0a nt0  gn0 sn0a vss nmos_lvt l=20n nfin=200       $ the bias unit: 5 uA at nbias
-Nsn0b sn0a gn0 sn0b vss nmos_lvt l=20n nfin=200
-Nsn0c sn0b gn0 sn0c vss nmos_lvt l=20n nfin=200
-Nsn0d sn0c gn0 vss  vss nmos_lvt l=20n nfin=200
-Nsn1a nt1  gn1 sn1a vss nmos_lvt l=20n nfin=200
-Nsn1b sn1a gn1 sn1b vss nmos_lvt l=20n nfin=200
-Nsn1c sn1b gn1 sn1c vss nmos_lvt l=20n nfin=200
-Nsn1d sn1c gn1 vss  vss nmos_lvt l=20n nfin=200
-Nsn2a nt2  gn2 sn2a vss nmos_lvt l=20n nfin=400
-Nsn2b sn2a gn2 sn2b vss nmos_lvt l=20n nfin=400
-Nsn2c sn2b gn2 sn2c vss nmos_lvt l=20n nfin=400
-Nsn2d sn2c gn2 vss  vss nmos_lvt l=20n nfin=400
-Nsn3a nt3  gn3 sn3a vss nmos_lvt l=20n nfin=800
-Nsn3b sn3a gn3 sn3b vss nmos_lvt l=20n nfin=800
-Nsn3c sn3b gn3 sn3c vss nmos_lvt l=20n nfin=800
-Nsn3d sn3c gn3 vss  vss nmos_lvt l=20n nfin=800
+Nsn0a nt0  gn0 sn0a vss nmos_lvt l=20n nfin=300           $ the bias unit: 5 uA at nbias
+Nsn0b sn0a gn0 sn0b vss nmos_lvt l=20n nfin=300
+Nsn0c sn0b gn0 sn0c vss nmos_lvt l=20n nfin=300
+Nsn0d sn0c gn0 vss  vss nmos_lvt l=20n nfin=300
+Nsn1a nt1  gn1 sn1a vss nmos_lvt l=20n nfin=300
+Nsn1b sn1a gn1 sn1b vss nmos_lvt l=20n nfin=300
+Nsn1c sn1b gn1 sn1c vss nmos_lvt l=20n nfin=300
+Nsn1d sn1c gn1 vss  vss nmos_lvt l=20n nfin=300
+Nsn2a nt2  gn2 sn2a vss nmos_lvt l=20n nfin=600
+Nsn2b sn2a gn2 sn2b vss nmos_lvt l=20n nfin=600
+Nsn2c sn2b gn2 sn2c vss nmos_lvt l=20n nfin=600
+Nsn2d sn2c gn2 vss  vss nmos_lvt l=20n nfin=600
+Nsn3a nt3  gn3 sn3a vss nmos_lvt l=20n nfin=1200
+Nsn3b sn3a gn3 sn3b vss nmos_lvt l=20n nfin=1200
+Nsn3c sn3b gn3 sn3c vss nmos_lvt l=20n nfin=1200
+Nsn3d sn3c gn3 vss  vss nmos_lvt l=20n nfin=1200
 
-* A deselected slice hangs on its own off stack through an off code switch,
-* which cuts its leakage into the switch nodes from about 5% of the 5 uA code
-* to under 1% at 100 C.
-Ncp0 sup enb   pt0 vdd pmos_lvt l=20n nfin=8          $ 8 fins a unit: 2 mV at 5 uA
-Ncp1 sup sel1b pt1 vdd pmos_lvt l=20n nfin=8
-Ncp2 sup sel2b pt2 vdd pmos_lvt l=20n nfin=16
-Ncp3 sup sel3b pt3 vdd pmos_lvt l=20n nfin=32
-Ncn0 sdn en    nt0 vss nmos_lvt l=20n nfin=8
-Ncn1 sdn sel1  nt1 vss nmos_lvt l=20n nfin=8
-Ncn2 sdn sel2  nt2 vss nmos_lvt l=20n nfin=16
-Ncn3 sdn sel3  nt3 vss nmos_lvt l=20n nfin=32
+* A deselected slice hangs on its own off stack through an off code switch.
+* Without the switch its leakage reached 5% of the 5 uA code at ss and 100 C.
+Ncp0 sup enb   pt0 vdd pmos_lvt l=20n nfin=4              $ 4 fins a unit: leakage against drop
+Ncp1 sup sel1b pt1 vdd pmos_lvt l=20n nfin=4
+Ncp2 sup sel2b pt2 vdd pmos_lvt l=20n nfin=8
+Ncp3 sup sel3b pt3 vdd pmos_lvt l=20n nfin=16
+Ncn0 sdn en    nt0 vss nmos_lvt l=20n nfin=4
+Ncn1 sdn sel1  nt1 vss nmos_lvt l=20n nfin=4
+Ncn2 sdn sel2  nt2 vss nmos_lvt l=20n nfin=8
+Ncn3 sdn sel3  nt3 vss nmos_lvt l=20n nfin=16
 
 Cw_pt0  pt0  vss {wire_cap}
 Cw_pt1  pt1  vss {wire_cap}
@@ -169,10 +168,9 @@ Cw_sn3c sn3c vss {wire_cap}
 
 * Idle current flows through the dummy switches into steer, which the buffer
 * holds at out, so the switch nodes never jump and the off switches see no
-* drain-source voltage.
-* Each switch is a transmission gate, so its drop stays a few mV at either end
-* of the window and the slices see the same drain voltage as the replica.
-Nswupp  out   gup1 sup vdd pmos_lvt l=20n nfin=16      $ under 10 mV at 40 uA over the window
+* drain-source voltage. Each switch is a transmission gate so that it conducts
+* at both ends of the window.
+Nswupp  out   gup1 sup vdd pmos_lvt l=20n nfin=16         $ 25 mV at 20 uA, least charge per pulse
 Nswupn  out   gup2 sup vss nmos_lvt l=20n nfin=16
 Nswudp  steer gup2 sup vdd pmos_lvt l=20n nfin=16
 Nswudn  steer gup1 sup vss nmos_lvt l=20n nfin=16
@@ -182,28 +180,28 @@ Nswddn  steer gdn2 sdn vss nmos_lvt l=20n nfin=16
 Nswddp  steer gdn1 sdn vdd pmos_lvt l=20n nfin=16
 
 * gup1 = nand(up, en)
-Nup1n1 gup1 up  up1x vss nmos_lvt l=20n nfin=4         $ 6 fins on the pin, 2.2 fF of switch gate
-Nup1n2 up1x en  vss  vss nmos_lvt l=20n nfin=4
-Nup1p1 gup1 up  vdd  vdd pmos_lvt l=20n nfin=2
-Nup1p2 gup1 en  vdd  vdd pmos_lvt l=20n nfin=2
+Nup1n1 gup1 up  up1x vss nmos_lvt l=20n nfin=6            $ fanout 4 into 1.7 fF of switch gate
+Nup1n2 up1x en  vss  vss nmos_lvt l=20n nfin=6
+Nup1p1 gup1 up  vdd  vdd pmos_lvt l=20n nfin=3
+Nup1p2 gup1 en  vdd  vdd pmos_lvt l=20n nfin=3
 
 * gup2 = nor(upb, enb)
-Nup2p1 up2x upb vdd  vdd pmos_lvt l=20n nfin=4
-Nup2p2 gup2 enb up2x vdd pmos_lvt l=20n nfin=4
-Nup2n1 gup2 upb vss  vss nmos_lvt l=20n nfin=2
-Nup2n2 gup2 enb vss  vss nmos_lvt l=20n nfin=2
+Nup2p1 up2x upb vdd  vdd pmos_lvt l=20n nfin=6
+Nup2p2 gup2 enb up2x vdd pmos_lvt l=20n nfin=6
+Nup2n1 gup2 upb vss  vss nmos_lvt l=20n nfin=3
+Nup2n2 gup2 enb vss  vss nmos_lvt l=20n nfin=3
 
 * gdn1 = nor(dnb, enb)
-Ndn1p1 dn1x dnb vdd  vdd pmos_lvt l=20n nfin=4
-Ndn1p2 gdn1 enb dn1x vdd pmos_lvt l=20n nfin=4
-Ndn1n1 gdn1 dnb vss  vss nmos_lvt l=20n nfin=2
-Ndn1n2 gdn1 enb vss  vss nmos_lvt l=20n nfin=2
+Ndn1p1 dn1x dnb vdd  vdd pmos_lvt l=20n nfin=6
+Ndn1p2 gdn1 enb dn1x vdd pmos_lvt l=20n nfin=6
+Ndn1n1 gdn1 dnb vss  vss nmos_lvt l=20n nfin=3
+Ndn1n2 gdn1 enb vss  vss nmos_lvt l=20n nfin=3
 
 * gdn2 = nand(dn, en)
-Ndn2n1 gdn2 dn  dn2x vss nmos_lvt l=20n nfin=4
-Ndn2n2 dn2x en  vss  vss nmos_lvt l=20n nfin=4
-Ndn2p1 gdn2 dn  vdd  vdd pmos_lvt l=20n nfin=2
-Ndn2p2 gdn2 en  vdd  vdd pmos_lvt l=20n nfin=2
+Ndn2n1 gdn2 dn  dn2x vss nmos_lvt l=20n nfin=6
+Ndn2n2 dn2x en  vss  vss nmos_lvt l=20n nfin=6
+Ndn2p1 gdn2 dn  vdd  vdd pmos_lvt l=20n nfin=3
+Ndn2p2 gdn2 en  vdd  vdd pmos_lvt l=20n nfin=3
 
 Cw_sup  sup  vss {wire_cap}
 Cw_sdn  sdn  vss {wire_cap}
@@ -221,28 +219,30 @@ Cw_dn2x dn2x vss {wire_cap}
 * ------------------------------------------------------------------------------
 
 * coarse bias, two units
-Nbpa vbp  vbp nbp1 vdd pmos_lvt l=20n nfin=320
-Nbpb nbp1 vbp nbp2 vdd pmos_lvt l=20n nfin=320
-Nbpc nbp2 vbp nbp3 vdd pmos_lvt l=20n nfin=320
-Nbpd nbp3 vbp vdd  vdd pmos_lvt l=20n nfin=320
-Nbna vbp  nbias nbn1 vss nmos_lvt l=20n nfin=400
-Nbnb nbn1 nbias nbn2 vss nmos_lvt l=20n nfin=400
-Nbnc nbn2 nbias nbn3 vss nmos_lvt l=20n nfin=400
-Nbnd nbn3 nbias vss  vss nmos_lvt l=20n nfin=400
+Nbpa vbp  vbp nbp1 vdd pmos_lvt l=20n nfin=560            $ 10 uA diode, the equaliser trims it
+Nbpb nbp1 vbp nbp2 vdd pmos_lvt l=20n nfin=560
+Nbpc nbp2 vbp nbp3 vdd pmos_lvt l=20n nfin=560
+Nbpd nbp3 vbp vdd  vdd pmos_lvt l=20n nfin=560
+Nbna vbp  nbias nbn1 vss nmos_lvt l=20n nfin=600          $ two pump units
+Nbnb nbn1 nbias nbn2 vss nmos_lvt l=20n nfin=600
+Nbnc nbn2 nbias nbn3 vss nmos_lvt l=20n nfin=600
+Nbnd nbn3 nbias vss  vss nmos_lvt l=20n nfin=600
 
 * replica, eight units, switches on
-Nrpa rp1 vbp rp2 vdd pmos_lvt l=20n nfin=1280          $ eight units: its share of the spread is an eighth
-Nrpb rp2 vbp rp3 vdd pmos_lvt l=20n nfin=1280
-Nrpc rp3 vbp rp4 vdd pmos_lvt l=20n nfin=1280
-Nrpd rp4 vbp vdd vdd pmos_lvt l=20n nfin=1280
-Nrspp rep vss rp1 vdd pmos_lvt l=20n nfin=16
-Nrspn rep vdd rp1 vss nmos_lvt l=20n nfin=16
-Nrsnn rep vdd rn1 vss nmos_lvt l=20n nfin=16
-Nrsnp rep vss rn1 vdd pmos_lvt l=20n nfin=16
-Nrna rn1 nbias rn2 vss nmos_lvt l=20n nfin=1600
-Nrnb rn2 nbias rn3 vss nmos_lvt l=20n nfin=1600
-Nrnc rn3 nbias rn4 vss nmos_lvt l=20n nfin=1600
-Nrnd rn4 nbias vss vss nmos_lvt l=20n nfin=1600
+Nrpa rpc vbp rp2 vdd pmos_lvt l=20n nfin=2240             $ eight units: its share of the spread is an eighth
+Nrpb rp2 vbp rp3 vdd pmos_lvt l=20n nfin=2240
+Nrpc rp3 vbp rp4 vdd pmos_lvt l=20n nfin=2240
+Nrpd rp4 vbp vdd vdd pmos_lvt l=20n nfin=2240
+Nrcp  rp1 vss rpc vdd pmos_lvt l=20n nfin=32              $ code switch at the slice density
+Nrspp rep vss rp1 vdd pmos_lvt l=20n nfin=32              $ twice the steering gate: code 3 density
+Nrspn rep vdd rp1 vss nmos_lvt l=20n nfin=32
+Nrsnn rep vdd rn1 vss nmos_lvt l=20n nfin=32
+Nrsnp rep vss rn1 vdd pmos_lvt l=20n nfin=32
+Nrcn  rn1 vdd rnc vss nmos_lvt l=20n nfin=32
+Nrna rnc nbias rn2 vss nmos_lvt l=20n nfin=2400
+Nrnb rn2 nbias rn3 vss nmos_lvt l=20n nfin=2400
+Nrnc rn3 nbias rn4 vss nmos_lvt l=20n nfin=2400
+Nrnd rn4 nbias vss vss nmos_lvt l=20n nfin=2400
 Crep rep vss {c_replica}
 
 Cw_nbp1 nbp1 vss {wire_cap}
@@ -252,10 +252,12 @@ Cw_nbn1 nbn1 vss {wire_cap}
 Cw_nbn2 nbn2 vss {wire_cap}
 Cw_nbn3 nbn3 vss {wire_cap}
 Cw_rp1  rp1  vss {wire_cap}
+Cw_rpc  rpc  vss {wire_cap}
 Cw_rp2  rp2  vss {wire_cap}
 Cw_rp3  rp3  vss {wire_cap}
 Cw_rp4  rp4  vss {wire_cap}
 Cw_rn1  rn1  vss {wire_cap}
+Cw_rnc  rnc  vss {wire_cap}
 Cw_rn2  rn2  vss {wire_cap}
 Cw_rn3  rn3  vss {wire_cap}
 Cw_rn4  rn4  vss {wire_cap}
@@ -266,9 +268,9 @@ Cw_vbp  vbp  vss {wire_cap}
 * Amplifier tails
 * ------------------------------------------------------------------------------
 
-Ntbna vbt  nbias tb1 vss nmos_lvt l=20n nfin=50        $ 2.5 uA, half a unit in two
-Ntbnb tb1  nbias vss vss nmos_lvt l=20n nfin=50
-Ntbpa vbt  vbt   tb2 vdd pmos_lvt l=20n nfin=20
+Ntbna vbt  nbias tb1 vss nmos_lvt l=20n nfin=70           $ 2.5 uA, half a unit in two
+Ntbnb tb1  nbias vss vss nmos_lvt l=20n nfin=70
+Ntbpa vbt  vbt   tb2 vdd pmos_lvt l=20n nfin=20           $ pmos tail reference
 Ntbpb tb2  vbt   vdd vdd pmos_lvt l=20n nfin=20
 Cw_vbt vbt vss {wire_cap}
 Cw_tb1 tb1 vss {wire_cap}
@@ -279,20 +281,20 @@ Cw_tb2 tb2 vss {wire_cap}
 * ------------------------------------------------------------------------------
 
 * The output current lands on the diode of the coarse bias, so the loop has
-* one slow pole at rep and a trim range of about a quarter of the bias.
-Neqn1 eqa   rep   eqns vss nmos_lvt l=20n nfin=8        $ rail-to-rail input, 0.15 V to vdd - 0.15 V
+* one slow pole at rep and can trim the sources by half either way.
+Neqn1 eqa   rep   eqns vss nmos_lvt l=20n nfin=8          $ 7.5 mV offset moves the current under 0.1%
 Neqn2 vbp   out   eqns vss nmos_lvt l=20n nfin=8
-Neqnt eqns  nbias eqn1 vss nmos_lvt l=20n nfin=100
-Neqnu eqn1  nbias vss  vss nmos_lvt l=20n nfin=100
-Neqla eqa   eqa   vdd  vdd pmos_lvt l=20n nfin=8
+Neqnt eqns  nbias eqn1 vss nmos_lvt l=20n nfin=140        $ 5 uA from nbias
+Neqnu eqn1  nbias vss  vss nmos_lvt l=20n nfin=140
+Neqla eqa   eqa   vdd  vdd pmos_lvt l=20n nfin=8          $ mirrors in weak inversion
 Neqlb vbp   eqa   vdd  vdd pmos_lvt l=20n nfin=8
 Neqp1 eqb   rep   eqps vdd pmos_lvt l=20n nfin=8
 Neqp2 eqc   out   eqps vdd pmos_lvt l=20n nfin=8
-Neqpt eqps  vbt   eqp1 vdd pmos_lvt l=20n nfin=40
+Neqpt eqps  vbt   eqp1 vdd pmos_lvt l=20n nfin=40         $ 5 uA, twice the tail reference
 Neqpu eqp1  vbt   vdd  vdd pmos_lvt l=20n nfin=40
 Neqma eqb   eqb   vss  vss nmos_lvt l=20n nfin=8
 Neqmb vbp   eqb   vss  vss nmos_lvt l=20n nfin=8
-Neqmc eqc   eqc   vss  vss nmos_lvt l=20n nfin=8       $ folded: vbp sits above the pmos tail at low out
+Neqmc eqc   eqc   vss  vss nmos_lvt l=20n nfin=8          $ folded: vbp sits above the pmos tail at low out
 Neqmd eqd   eqc   vss  vss nmos_lvt l=20n nfin=8
 Neqle eqd   eqd   vdd  vdd pmos_lvt l=20n nfin=8
 Neqlf vbp   eqd   vdd  vdd pmos_lvt l=20n nfin=8
@@ -309,15 +311,15 @@ Cw_eqp1 eqp1 vss {wire_cap}
 * Steering buffer: holds steer at out
 * ------------------------------------------------------------------------------
 
-Nbfn1 bfa   out   bfns vss nmos_lvt l=20n nfin=8
+Nbfn1 bfa   out   bfns vss nmos_lvt l=20n nfin=8          $ same input pair as the equaliser
 Nbfn2 steer steer bfns vss nmos_lvt l=20n nfin=8
-Nbfnt bfns  nbias bfn1 vss nmos_lvt l=20n nfin=100       $ 5 uA, covers the idle imbalance
-Nbfnu bfn1  nbias vss  vss nmos_lvt l=20n nfin=100
+Nbfnt bfns  nbias bfn1 vss nmos_lvt l=20n nfin=140        $ 5 uA, covers the idle imbalance
+Nbfnu bfn1  nbias vss  vss nmos_lvt l=20n nfin=140
 Nbfla bfa   bfa   vdd  vdd pmos_lvt l=20n nfin=8
 Nbflb steer bfa   vdd  vdd pmos_lvt l=20n nfin=8
 Nbfp1 bfb   out   bfps vdd pmos_lvt l=20n nfin=8
 Nbfp2 steer steer bfps vdd pmos_lvt l=20n nfin=8
-Nbfpt bfps  vbt   bfp1 vdd pmos_lvt l=20n nfin=40
+Nbfpt bfps  vbt   bfp1 vdd pmos_lvt l=20n nfin=40         $ 5 uA
 Nbfpu bfp1  vbt   vdd  vdd pmos_lvt l=20n nfin=40
 Nbfma bfb   bfb   vss  vss nmos_lvt l=20n nfin=8
 Nbfmb steer bfb   vss  vss nmos_lvt l=20n nfin=8

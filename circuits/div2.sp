@@ -4,10 +4,10 @@
 
 .subckt div2 clk rst q vdd vss
 
-* input stage, a = not d while clk is low
-Np1 s1 rst vdd vdd pmos_lvt l=20n nfin=2           $ reset series, blocks the arm
-Np2 s2 state s1 vdd pmos_lvt l=20n nfin=2          $ three-stack rises within half of 10 GHz
-Np3 sa clk s2 vdd pmos_lvt l=20n nfin=2
+* input stage, sa = not state while clk is low
+Np1 s1 rst vdd vdd pmos_lvt l=20n nfin=1           $ reset series, blocks the input in reset
+Np2 s2 state s1 vdd pmos_lvt l=20n nfin=1          $ three-stack rises in a quarter of the half period at 10 GHz
+Np3 sa clk s2 vdd pmos_lvt l=20n nfin=1
 Nn1 sa state vss vss nmos_lvt l=20n nfin=1
 Nn2 sa rst vss vss nmos_lvt l=20n nfin=1           $ holds sa low in reset
 Cw1 s1 vss {wire_cap}
@@ -15,22 +15,22 @@ Cw2 s2 vss {wire_cap}
 Cw3 sa vss {wire_cap}
 
 * precharge stage, sb = sa at the rising edge
-Np4 sb clk vdd vdd pmos_lvt l=20n nfin=1
-Nn3 sb sa s3 vss nmos_lvt l=20n nfin=2
-Nn4 s3 clk vss vss nmos_lvt l=20n nfin=2
+Np4 sb clk vdd vdd pmos_lvt l=20n nfin=1           $ precharge has the whole low phase
+Nn3 sb sa s3 vss nmos_lvt l=20n nfin=1             $ evaluate in a quarter of the half period
+Nn4 s3 clk vss vss nmos_lvt l=20n nfin=1
 Cw4 sb vss {wire_cap}
 Cw5 s3 vss {wire_cap}
 
-* output latch, state toggles each rising edge
-Np5 state sb vdd vdd pmos_lvt l=20n nfin=2
-Nn5 state clk s4 vss nmos_lvt l=20n nfin=2
-Nn6 s4 sb vss vss nmos_lvt l=20n nfin=2
+* output latch, state toggles on each rising edge
+Np5 state sb vdd vdd pmos_lvt l=20n nfin=1
+Nn5 state clk s4 vss nmos_lvt l=20n nfin=1
+Nn6 s4 sb vss vss nmos_lvt l=20n nfin=1
 Nn7 state rst vss vss nmos_lvt l=20n nfin=1        $ keeps state low with clk stopped low
 Cw6 state vss {wire_cap}
 Cw7 s4 vss {wire_cap}
 
 * output driver
-Nn8 q state vss vss nmos_lvt l=20n nfin=2          $ drives the divm clock gate
-Np8 q state vdd vdd pmos_lvt l=20n nfin=2
+Nn8 q state vss vss nmos_lvt l=20n nfin=1          $ drives the divm clock gate, 3 fins
+Np8 q state vdd vdd pmos_lvt l=20n nfin=1
 
 .ends div2

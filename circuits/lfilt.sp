@@ -20,7 +20,7 @@ Cripple vctrl vss   {c_ripple}
 * Control inverters
 * ------------------------------------------------------------------------------
 
-Nholdn  holdb   hold   vss vss nmos_lvt l=20n nfin=2
+Nholdn  holdb   hold   vss vss nmos_lvt l=20n nfin=2      $ hold is static during a run
 Nholdp  holdb   hold   vdd vdd pmos_lvt l=20n nfin=2
 Npresn  presetb preset vss vss nmos_lvt l=20n nfin=1
 Npresp  presetb preset vdd vdd pmos_lvt l=20n nfin=1
@@ -31,7 +31,7 @@ Npresp  presetb preset vdd vdd pmos_lvt l=20n nfin=1
 
 * Both halves are driven from the follower while open, so each sees almost no
 * voltage and its gates are reverse biased.
-Nt1n zero   holdb middle vss nmos_lvt l=20n nfin=40     $ 2 x 40 fins: on resistance under 10% of r_zero
+Nt1n zero   holdb middle vss nmos_lvt l=20n nfin=40       $ each half under 4% of r_zero at ss
 Nt1p zero   hold  middle vdd pmos_lvt l=20n nfin=40
 Nt2n middle holdb held   vss nmos_lvt l=20n nfin=40
 Nt2p middle hold  held   vdd pmos_lvt l=20n nfin=40
@@ -42,10 +42,10 @@ Nt2p middle hold  held   vdd pmos_lvt l=20n nfin=40
 
 * It stays on, so it already sits at the held voltage when hold rises and no
 * step reaches vctrl or the middle node.
-Nfon1 foa    held   fons vss nmos_lvt l=20n nfin=8      $ rail-to-rail input over the control window
+Nfon1 foa    held   fons vss nmos_lvt l=20n nfin=8        $ 22 mV at 3 sigma, 1 mV on c_int at release
 Nfon2 follow follow fons vss nmos_lvt l=20n nfin=8
-Nfont fons   nbias  fon1 vss nmos_lvt l=20n nfin=50     $ 2.5 uA, half a unit in two
-Nfonu fon1   nbias  vss  vss nmos_lvt l=20n nfin=50
+Nfont fons   nbias  fon1 vss nmos_lvt l=20n nfin=70       $ 2.5 uA, half a unit in two
+Nfonu fon1   nbias  vss  vss nmos_lvt l=20n nfin=70
 Nfola foa    foa    vdd  vdd pmos_lvt l=20n nfin=8
 Nfolb follow foa    vdd  vdd pmos_lvt l=20n nfin=8
 Nfop1 fob    held   fops vdd pmos_lvt l=20n nfin=8
@@ -56,13 +56,13 @@ Nfoma fob    fob    vss  vss nmos_lvt l=20n nfin=8
 Nfomb follow fob    vss  vss nmos_lvt l=20n nfin=8
 
 * pmos tail bias
-Nfbn1 fbt  nbias fbn vss nmos_lvt l=20n nfin=50
-Nfbn2 fbn  nbias vss vss nmos_lvt l=20n nfin=50
+Nfbn1 fbt  nbias fbn vss nmos_lvt l=20n nfin=70
+Nfbn2 fbn  nbias vss vss nmos_lvt l=20n nfin=70
 Nfbp1 fbt  fbt   fbp vdd pmos_lvt l=20n nfin=20
 Nfbp2 fbp  fbt   vdd vdd pmos_lvt l=20n nfin=20
 
 * follower outputs, closed by hold
-Nfvn follow hold  vctrl  vss nmos_lvt l=20n nfin=4
+Nfvn follow hold  vctrl  vss nmos_lvt l=20n nfin=4        $ carries the c_ripple step only
 Nfvp follow holdb vctrl  vdd pmos_lvt l=20n nfin=4
 Nfmn follow hold  middle vss nmos_lvt l=20n nfin=4
 Nfmp follow holdb middle vdd pmos_lvt l=20n nfin=4
@@ -71,7 +71,7 @@ Nfmp follow holdb middle vdd pmos_lvt l=20n nfin=4
 * Preset switch
 * ------------------------------------------------------------------------------
 
-Nprn vmid preset  vctrl vss nmos_lvt l=20n nfin=32      $ under 400 Ohm over the window
+Nprn vmid preset  vctrl vss nmos_lvt l=20n nfin=32        $ under 5% of r_zero at every corner
 Nprp vmid presetb vctrl vdd pmos_lvt l=20n nfin=32
 
 * ------------------------------------------------------------------------------

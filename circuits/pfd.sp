@@ -20,9 +20,9 @@ Cw2 uarm2 vss {wire_cap}
 Cw3 uarm vss {wire_cap}
 
 * ref side, fire
-Nunb1 ufire ref ufire1 vss nmos_lvt l=20n nfin=3   $ ref edge to up within 16 ps at tt
+Nunb1 ufire ref ufire1 vss nmos_lvt l=20n nfin=3   $ fire node swings in 4.5 ps at ss
 Nunb2 ufire1 uarm vss vss nmos_lvt l=20n nfin=3
-Nupb1 ufire uarm vdd vdd pmos_lvt l=20n nfin=4     $ sets the tail of the reset pulse
+Nupb1 ufire uarm vdd vdd pmos_lvt l=20n nfin=4     $ restore at 1.5 times the fire current
 Cw4 ufire1 vss {wire_cap}
 Cw5 ufire vss {wire_cap}
 

@@ -18,23 +18,23 @@ Cwenb     enb    vss {wire_cap}
 
 * The pmos input adds a falling current below mid-window, so that the
 * tuning curve stays smooth where the nmos input is still off.
-Nvin      vbp    vctrl  sn     vss  nmos_lvt l=20n nfin=4      $ saturated up to vctrl = vdd - 0.15
-Rvin      sn     vsw    {10k*res_scale}
-Nvip      vbp    vctrl  sp     vdd  pmos_lvt l=20n nfin=2      $ active below mid-window
-Rvip      vdd    sp     {10k*res_scale}
-Rfix      vbp    vsw    {12k*res_scale}                $ fixed current sets the tuning ratio
-Nvsw      vsw    en     vss    vss  nmos_lvt l=20n nfin=4      $ under 20 mV drop at full current
+Nvin      vbp    vctrl  sn     vss  nmos_lvt l=20n nfin=8      $ rising branch, slope 1/R above threshold
+Rvin      sn     vsw    {5k*res_scale}
+Nvip      vbp    vctrl  sp     vdd  pmos_lvt l=20n nfin=4      $ falling branch, active below mid-window
+Rvip      vdd    sp     {5k*res_scale}
+Rfix      vbp    vsw    {4.7k*res_scale}                $ fixed current sets the tuning ratio
+Nvsw      vsw    en     vss    vss  nmos_lvt l=20n nfin=22     $ 30 mV drop at the top current
 Cwsn      sn     vss {wire_cap}
 Cwsp      sp     vss {wire_cap}
 Cwvsw     vsw    vss {wire_cap}
 
 * bias mirrors
-Npda      vbp    vbp    pdm    vdd  pmos_lvt l=20n nfin=6      $ starve mirror 1:3
-Npdb      pdm    vbp    vdd    vdd  pmos_lvt l=20n nfin=6
-Npma      vbn    vbp    pmm    vdd  pmos_lvt l=20n nfin=6      $ 1:1 into the nmos diode
-Npmb      pmm    vbp    vdd    vdd  pmos_lvt l=20n nfin=6
-Nnda      vbn    vbn    ndm    vss  nmos_lvt l=20n nfin=6      $ starve mirror 1:3
-Nndb      ndm    vbn    vss    vss  nmos_lvt l=20n nfin=6
+Npda      vbp    vbp    pdm    vdd  pmos_lvt l=20n nfin=24     $ ring current 2.7 times the reference
+Npdb      pdm    vbp    vdd    vdd  pmos_lvt l=20n nfin=24
+Npma      vbn    vbp    pmm    vdd  pmos_lvt l=20n nfin=12     $ half the reference into the nmos diode
+Npmb      pmm    vbp    vdd    vdd  pmos_lvt l=20n nfin=12
+Nnda      vbn    vbn    ndm    vss  nmos_lvt l=20n nfin=12     $ nmos starve current equal to pmos
+Nndb      ndm    vbn    vss    vss  nmos_lvt l=20n nfin=12
 Nbpoff    vbp    en     vdd    vdd  pmos_lvt l=20n nfin=1      $ holds vbp high when disabled
 Nbnoff    vbn    enb    vss    vss  nmos_lvt l=20n nfin=1      $ holds vbn low when disabled
 Cwpdm     pdm    vss {wire_cap}
@@ -117,28 +117,28 @@ Cwg7      g7     vss {wire_cap}
 * the stage loads equal.
 
 * stage 1
-N1spa     r1p    vbp    r1pm   vdd  pmos_lvt l=20n nfin=18     $ stacked for flicker, equal current to nmos
-N1spb     r1pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=18
-N1ip      r1     r5     r1p    vdd  pmos_lvt l=20n nfin=6      $ light starving at the top of the window
-N1in      r1     r5     r1n    vss  nmos_lvt l=20n nfin=6      $ equal rise and fall with the pmos
-N1sna     r1n    vbn    r1nm   vss  nmos_lvt l=20n nfin=18     $ stacked for flicker
-N1snb     r1nm   vbn    vss    vss  nmos_lvt l=20n nfin=18
+N1spa     r1p    vbp    r1pm   vdd  pmos_lvt l=20n nfin=64     $ two gates in series for flicker
+N1spb     r1pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=64
+N1ip      r1     r5     r1p    vdd  pmos_lvt l=20n nfin=40     $ fixed load under a quarter of the node
+N1in      r1     r5     r1n    vss  nmos_lvt l=20n nfin=40     $ equal fins, mirrors set equal rise and fall
+N1sna     r1n    vbn    r1nm   vss  nmos_lvt l=20n nfin=64     $ two gates in series for flicker
+N1snb     r1nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N1rn      r1     enb    vss    vss  nmos_lvt l=20n nfin=1      $ reset low
 N1rp      r1     vdd    vdd    vdd  pmos_lvt l=20n nfin=1      $ always off, equal load
-C1b1      r1     r1c1   {2.7f*cap_scale}                       $ step 7
-N1b1      r1c1   g1     vss    vss  nmos_lvt l=20n nfin=3      $ on-resistance time constant under 10 ps
-C1b2      r1     r1c2   {2.15f*cap_scale}                      $ step 6
-N1b2      r1c2   g2     vss    vss  nmos_lvt l=20n nfin=3
-C1b3      r1     r1c3   {1.7f*cap_scale}                       $ step 5
-N1b3      r1c3   g3     vss    vss  nmos_lvt l=20n nfin=2
-C1b4      r1     r1c4   {1.35f*cap_scale}                      $ step 4
-N1b4      r1c4   g4     vss    vss  nmos_lvt l=20n nfin=2
-C1b5      r1     r1c5   {1.07f*cap_scale}                      $ step 3
-N1b5      r1c5   g5     vss    vss  nmos_lvt l=20n nfin=2
-C1b6      r1     r1c6   {0.852f*cap_scale}                     $ step 2
-N1b6      r1c6   g6     vss    vss  nmos_lvt l=20n nfin=1
-C1b7      r1     r1c7   {0.676f*cap_scale}                     $ step 1
-N1b7      r1c7   g7     vss    vss  nmos_lvt l=20n nfin=1
+C1b1      r1     r1c1   {8.1f*cap_scale}                       $ step 7
+N1b1      r1c1   g1     vss    vss  nmos_lvt l=20n nfin=6      $ RC a tenth of the stage delay in its band
+C1b2      r1     r1c2   {6.4f*cap_scale}                       $ step 6
+N1b2      r1c2   g2     vss    vss  nmos_lvt l=20n nfin=6
+C1b3      r1     r1c3   {5.1f*cap_scale}                       $ step 5
+N1b3      r1c3   g3     vss    vss  nmos_lvt l=20n nfin=6
+C1b4      r1     r1c4   {4.0f*cap_scale}                       $ step 4
+N1b4      r1c4   g4     vss    vss  nmos_lvt l=20n nfin=6
+C1b5      r1     r1c5   {3.2f*cap_scale}                       $ step 3
+N1b5      r1c5   g5     vss    vss  nmos_lvt l=20n nfin=6
+C1b6      r1     r1c6   {2.5f*cap_scale}                       $ step 2
+N1b6      r1c6   g6     vss    vss  nmos_lvt l=20n nfin=6
+C1b7      r1     r1c7   {2.0f*cap_scale}                       $ step 1
+N1b7      r1c7   g7     vss    vss  nmos_lvt l=20n nfin=6
 N1tn      tap    r1     vss    vss  nmos_lvt l=20n nfin=1      $ tap, the same on every stage
 N1tp      tap    r1     vdd    vdd  pmos_lvt l=20n nfin=1
 Cwr1      r1     vss {wire_cap}
@@ -155,32 +155,32 @@ Cwr1c6    r1c6   vss {wire_cap}
 Cwr1c7    r1c7   vss {wire_cap}
 
 * stage 2
-N2spa     r2p    vbp    r2pm   vdd  pmos_lvt l=20n nfin=18
-N2spb     r2pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=18
-N2ip      r2     r1     r2p    vdd  pmos_lvt l=20n nfin=6
-N2in      r2     r1     r2n    vss  nmos_lvt l=20n nfin=6
-N2sna     r2n    vbn    r2nm   vss  nmos_lvt l=20n nfin=18
-N2snb     r2nm   vbn    vss    vss  nmos_lvt l=20n nfin=18
+N2spa     r2p    vbp    r2pm   vdd  pmos_lvt l=20n nfin=64
+N2spb     r2pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=64
+N2ip      r2     r1     r2p    vdd  pmos_lvt l=20n nfin=40
+N2in      r2     r1     r2n    vss  nmos_lvt l=20n nfin=40
+N2sna     r2n    vbn    r2nm   vss  nmos_lvt l=20n nfin=64
+N2snb     r2nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N2rn      r2     vss    vss    vss  nmos_lvt l=20n nfin=1      $ always off, equal load
 N2rp      r2     en     vdd    vdd  pmos_lvt l=20n nfin=1      $ reset high
-C2b1      r2     r2c1   {2.7f*cap_scale}
-N2b1      r2c1   g1     vss    vss  nmos_lvt l=20n nfin=3
-C2b2      r2     r2c2   {2.15f*cap_scale}
-N2b2      r2c2   g2     vss    vss  nmos_lvt l=20n nfin=3
-C2b3      r2     r2c3   {1.7f*cap_scale}
-N2b3      r2c3   g3     vss    vss  nmos_lvt l=20n nfin=2
-C2b4      r2     r2c4   {1.35f*cap_scale}
-N2b4      r2c4   g4     vss    vss  nmos_lvt l=20n nfin=2
-C2b5      r2     r2c5   {1.07f*cap_scale}
-N2b5      r2c5   g5     vss    vss  nmos_lvt l=20n nfin=2
-C2b6      r2     r2c6   {0.852f*cap_scale}
-N2b6      r2c6   g6     vss    vss  nmos_lvt l=20n nfin=1
-C2b7      r2     r2c7   {0.676f*cap_scale}
-N2b7      r2c7   g7     vss    vss  nmos_lvt l=20n nfin=1
+C2b1      r2     r2c1   {8.1f*cap_scale}
+N2b1      r2c1   g1     vss    vss  nmos_lvt l=20n nfin=6
+C2b2      r2     r2c2   {6.4f*cap_scale}
+N2b2      r2c2   g2     vss    vss  nmos_lvt l=20n nfin=6
+C2b3      r2     r2c3   {5.1f*cap_scale}
+N2b3      r2c3   g3     vss    vss  nmos_lvt l=20n nfin=6
+C2b4      r2     r2c4   {4.0f*cap_scale}
+N2b4      r2c4   g4     vss    vss  nmos_lvt l=20n nfin=6
+C2b5      r2     r2c5   {3.2f*cap_scale}
+N2b5      r2c5   g5     vss    vss  nmos_lvt l=20n nfin=6
+C2b6      r2     r2c6   {2.5f*cap_scale}
+N2b6      r2c6   g6     vss    vss  nmos_lvt l=20n nfin=6
+C2b7      r2     r2c7   {2.0f*cap_scale}
+N2b7      r2c7   g7     vss    vss  nmos_lvt l=20n nfin=6
 N2tn      t2     r2     vss    vss  nmos_lvt l=20n nfin=1
 N2tp      t2     r2     vdd    vdd  pmos_lvt l=20n nfin=1
 N2dn      t2x    t2     vss    vss  nmos_lvt l=20n nfin=2      $ dummy of the obuf input
-N2dp      t2x    t2     vdd    vdd  pmos_lvt l=20n nfin=2
+N2dp      t2x    t2     vdd    vdd  pmos_lvt l=20n nfin=3
 Cwr2      r2     vss {wire_cap}
 Cwr2p     r2p    vss {wire_cap}
 Cwr2n     r2n    vss {wire_cap}
@@ -197,32 +197,32 @@ Cwt2      t2     vss {wire_cap}
 Cwt2x     t2x    vss {wire_cap}
 
 * stage 3
-N3spa     r3p    vbp    r3pm   vdd  pmos_lvt l=20n nfin=18
-N3spb     r3pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=18
-N3ip      r3     r2     r3p    vdd  pmos_lvt l=20n nfin=6
-N3in      r3     r2     r3n    vss  nmos_lvt l=20n nfin=6
-N3sna     r3n    vbn    r3nm   vss  nmos_lvt l=20n nfin=18
-N3snb     r3nm   vbn    vss    vss  nmos_lvt l=20n nfin=18
+N3spa     r3p    vbp    r3pm   vdd  pmos_lvt l=20n nfin=64
+N3spb     r3pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=64
+N3ip      r3     r2     r3p    vdd  pmos_lvt l=20n nfin=40
+N3in      r3     r2     r3n    vss  nmos_lvt l=20n nfin=40
+N3sna     r3n    vbn    r3nm   vss  nmos_lvt l=20n nfin=64
+N3snb     r3nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N3rn      r3     enb    vss    vss  nmos_lvt l=20n nfin=1
 N3rp      r3     vdd    vdd    vdd  pmos_lvt l=20n nfin=1
-C3b1      r3     r3c1   {2.7f*cap_scale}
-N3b1      r3c1   g1     vss    vss  nmos_lvt l=20n nfin=3
-C3b2      r3     r3c2   {2.15f*cap_scale}
-N3b2      r3c2   g2     vss    vss  nmos_lvt l=20n nfin=3
-C3b3      r3     r3c3   {1.7f*cap_scale}
-N3b3      r3c3   g3     vss    vss  nmos_lvt l=20n nfin=2
-C3b4      r3     r3c4   {1.35f*cap_scale}
-N3b4      r3c4   g4     vss    vss  nmos_lvt l=20n nfin=2
-C3b5      r3     r3c5   {1.07f*cap_scale}
-N3b5      r3c5   g5     vss    vss  nmos_lvt l=20n nfin=2
-C3b6      r3     r3c6   {0.852f*cap_scale}
-N3b6      r3c6   g6     vss    vss  nmos_lvt l=20n nfin=1
-C3b7      r3     r3c7   {0.676f*cap_scale}
-N3b7      r3c7   g7     vss    vss  nmos_lvt l=20n nfin=1
+C3b1      r3     r3c1   {8.1f*cap_scale}
+N3b1      r3c1   g1     vss    vss  nmos_lvt l=20n nfin=6
+C3b2      r3     r3c2   {6.4f*cap_scale}
+N3b2      r3c2   g2     vss    vss  nmos_lvt l=20n nfin=6
+C3b3      r3     r3c3   {5.1f*cap_scale}
+N3b3      r3c3   g3     vss    vss  nmos_lvt l=20n nfin=6
+C3b4      r3     r3c4   {4.0f*cap_scale}
+N3b4      r3c4   g4     vss    vss  nmos_lvt l=20n nfin=6
+C3b5      r3     r3c5   {3.2f*cap_scale}
+N3b5      r3c5   g5     vss    vss  nmos_lvt l=20n nfin=6
+C3b6      r3     r3c6   {2.5f*cap_scale}
+N3b6      r3c6   g6     vss    vss  nmos_lvt l=20n nfin=6
+C3b7      r3     r3c7   {2.0f*cap_scale}
+N3b7      r3c7   g7     vss    vss  nmos_lvt l=20n nfin=6
 N3tn      t3     r3     vss    vss  nmos_lvt l=20n nfin=1
 N3tp      t3     r3     vdd    vdd  pmos_lvt l=20n nfin=1
 N3dn      t3x    t3     vss    vss  nmos_lvt l=20n nfin=2
-N3dp      t3x    t3     vdd    vdd  pmos_lvt l=20n nfin=2
+N3dp      t3x    t3     vdd    vdd  pmos_lvt l=20n nfin=3
 Cwr3      r3     vss {wire_cap}
 Cwr3p     r3p    vss {wire_cap}
 Cwr3n     r3n    vss {wire_cap}
@@ -239,32 +239,32 @@ Cwt3      t3     vss {wire_cap}
 Cwt3x     t3x    vss {wire_cap}
 
 * stage 4
-N4spa     r4p    vbp    r4pm   vdd  pmos_lvt l=20n nfin=18
-N4spb     r4pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=18
-N4ip      r4     r3     r4p    vdd  pmos_lvt l=20n nfin=6
-N4in      r4     r3     r4n    vss  nmos_lvt l=20n nfin=6
-N4sna     r4n    vbn    r4nm   vss  nmos_lvt l=20n nfin=18
-N4snb     r4nm   vbn    vss    vss  nmos_lvt l=20n nfin=18
+N4spa     r4p    vbp    r4pm   vdd  pmos_lvt l=20n nfin=64
+N4spb     r4pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=64
+N4ip      r4     r3     r4p    vdd  pmos_lvt l=20n nfin=40
+N4in      r4     r3     r4n    vss  nmos_lvt l=20n nfin=40
+N4sna     r4n    vbn    r4nm   vss  nmos_lvt l=20n nfin=64
+N4snb     r4nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N4rn      r4     vss    vss    vss  nmos_lvt l=20n nfin=1
 N4rp      r4     en     vdd    vdd  pmos_lvt l=20n nfin=1
-C4b1      r4     r4c1   {2.7f*cap_scale}
-N4b1      r4c1   g1     vss    vss  nmos_lvt l=20n nfin=3
-C4b2      r4     r4c2   {2.15f*cap_scale}
-N4b2      r4c2   g2     vss    vss  nmos_lvt l=20n nfin=3
-C4b3      r4     r4c3   {1.7f*cap_scale}
-N4b3      r4c3   g3     vss    vss  nmos_lvt l=20n nfin=2
-C4b4      r4     r4c4   {1.35f*cap_scale}
-N4b4      r4c4   g4     vss    vss  nmos_lvt l=20n nfin=2
-C4b5      r4     r4c5   {1.07f*cap_scale}
-N4b5      r4c5   g5     vss    vss  nmos_lvt l=20n nfin=2
-C4b6      r4     r4c6   {0.852f*cap_scale}
-N4b6      r4c6   g6     vss    vss  nmos_lvt l=20n nfin=1
-C4b7      r4     r4c7   {0.676f*cap_scale}
-N4b7      r4c7   g7     vss    vss  nmos_lvt l=20n nfin=1
+C4b1      r4     r4c1   {8.1f*cap_scale}
+N4b1      r4c1   g1     vss    vss  nmos_lvt l=20n nfin=6
+C4b2      r4     r4c2   {6.4f*cap_scale}
+N4b2      r4c2   g2     vss    vss  nmos_lvt l=20n nfin=6
+C4b3      r4     r4c3   {5.1f*cap_scale}
+N4b3      r4c3   g3     vss    vss  nmos_lvt l=20n nfin=6
+C4b4      r4     r4c4   {4.0f*cap_scale}
+N4b4      r4c4   g4     vss    vss  nmos_lvt l=20n nfin=6
+C4b5      r4     r4c5   {3.2f*cap_scale}
+N4b5      r4c5   g5     vss    vss  nmos_lvt l=20n nfin=6
+C4b6      r4     r4c6   {2.5f*cap_scale}
+N4b6      r4c6   g6     vss    vss  nmos_lvt l=20n nfin=6
+C4b7      r4     r4c7   {2.0f*cap_scale}
+N4b7      r4c7   g7     vss    vss  nmos_lvt l=20n nfin=6
 N4tn      t4     r4     vss    vss  nmos_lvt l=20n nfin=1
 N4tp      t4     r4     vdd    vdd  pmos_lvt l=20n nfin=1
 N4dn      t4x    t4     vss    vss  nmos_lvt l=20n nfin=2
-N4dp      t4x    t4     vdd    vdd  pmos_lvt l=20n nfin=2
+N4dp      t4x    t4     vdd    vdd  pmos_lvt l=20n nfin=3
 Cwr4      r4     vss {wire_cap}
 Cwr4p     r4p    vss {wire_cap}
 Cwr4n     r4n    vss {wire_cap}
@@ -281,32 +281,32 @@ Cwt4      t4     vss {wire_cap}
 Cwt4x     t4x    vss {wire_cap}
 
 * stage 5
-N5spa     r5p    vbp    r5pm   vdd  pmos_lvt l=20n nfin=18
-N5spb     r5pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=18
-N5ip      r5     r4     r5p    vdd  pmos_lvt l=20n nfin=6
-N5in      r5     r4     r5n    vss  nmos_lvt l=20n nfin=6
-N5sna     r5n    vbn    r5nm   vss  nmos_lvt l=20n nfin=18
-N5snb     r5nm   vbn    vss    vss  nmos_lvt l=20n nfin=18
+N5spa     r5p    vbp    r5pm   vdd  pmos_lvt l=20n nfin=64
+N5spb     r5pm   vbp    vdd    vdd  pmos_lvt l=20n nfin=64
+N5ip      r5     r4     r5p    vdd  pmos_lvt l=20n nfin=40
+N5in      r5     r4     r5n    vss  nmos_lvt l=20n nfin=40
+N5sna     r5n    vbn    r5nm   vss  nmos_lvt l=20n nfin=64
+N5snb     r5nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N5rn      r5     enb    vss    vss  nmos_lvt l=20n nfin=1
 N5rp      r5     vdd    vdd    vdd  pmos_lvt l=20n nfin=1
-C5b1      r5     r5c1   {2.7f*cap_scale}
-N5b1      r5c1   g1     vss    vss  nmos_lvt l=20n nfin=3
-C5b2      r5     r5c2   {2.15f*cap_scale}
-N5b2      r5c2   g2     vss    vss  nmos_lvt l=20n nfin=3
-C5b3      r5     r5c3   {1.7f*cap_scale}
-N5b3      r5c3   g3     vss    vss  nmos_lvt l=20n nfin=2
-C5b4      r5     r5c4   {1.35f*cap_scale}
-N5b4      r5c4   g4     vss    vss  nmos_lvt l=20n nfin=2
-C5b5      r5     r5c5   {1.07f*cap_scale}
-N5b5      r5c5   g5     vss    vss  nmos_lvt l=20n nfin=2
-C5b6      r5     r5c6   {0.852f*cap_scale}
-N5b6      r5c6   g6     vss    vss  nmos_lvt l=20n nfin=1
-C5b7      r5     r5c7   {0.676f*cap_scale}
-N5b7      r5c7   g7     vss    vss  nmos_lvt l=20n nfin=1
+C5b1      r5     r5c1   {8.1f*cap_scale}
+N5b1      r5c1   g1     vss    vss  nmos_lvt l=20n nfin=6
+C5b2      r5     r5c2   {6.4f*cap_scale}
+N5b2      r5c2   g2     vss    vss  nmos_lvt l=20n nfin=6
+C5b3      r5     r5c3   {5.1f*cap_scale}
+N5b3      r5c3   g3     vss    vss  nmos_lvt l=20n nfin=6
+C5b4      r5     r5c4   {4.0f*cap_scale}
+N5b4      r5c4   g4     vss    vss  nmos_lvt l=20n nfin=6
+C5b5      r5     r5c5   {3.2f*cap_scale}
+N5b5      r5c5   g5     vss    vss  nmos_lvt l=20n nfin=6
+C5b6      r5     r5c6   {2.5f*cap_scale}
+N5b6      r5c6   g6     vss    vss  nmos_lvt l=20n nfin=6
+C5b7      r5     r5c7   {2.0f*cap_scale}
+N5b7      r5c7   g7     vss    vss  nmos_lvt l=20n nfin=6
 N5tn      t5     r5     vss    vss  nmos_lvt l=20n nfin=1
 N5tp      t5     r5     vdd    vdd  pmos_lvt l=20n nfin=1
 N5dn      t5x    t5     vss    vss  nmos_lvt l=20n nfin=2
-N5dp      t5x    t5     vdd    vdd  pmos_lvt l=20n nfin=2
+N5dp      t5x    t5     vdd    vdd  pmos_lvt l=20n nfin=3
 Cwr5      r5     vss {wire_cap}
 Cwr5p     r5p    vss {wire_cap}
 Cwr5n     r5n    vss {wire_cap}

@@ -46,3 +46,40 @@ cause and the fix that was kept.
   64 fins and scaled. The pmos gate capacitance first came out negative because
   the charge was differenced against vsg rather than vg, and every figure is
   now checked to be positive.
+
+2. Blocks in the loop
+=====================
+
+2.1 Divider missed a count
+  The first transistor loops slipped by two oscillator cycles every 60 to
+  80 ns, and a divider chain alone on a clean 5.05 GHz clock counted 11 instead
+  of 10 in one period out of three. After state 1 the counter sometimes loaded
+  11 instead of 10. In each true single-phase flop the evaluate stack of one fin
+  was still discharging its node when the new state, arriving through the
+  next-state gate, turned the input stage over, so the flop kept a partly
+  discharged node. The evaluate stacks now have two fins, and the chain counts
+  exactly 10 over 150 ns at tt, ss and ff. A stronger div2 output driver was
+  tried first and did not help, so it was taken out again.
+
+2.2 Loop gain twice the plan's
+  The oscillator's measured gain at 5 GHz in band 6 is about 10 GHz/V, twice the
+  plan's 1 /V of frequency. With the filter's first-cut values and a 20 µA pump
+  the crossover would be 13 MHz and the closed-loop bandwidth 25 MHz. The loop
+  bench therefore runs pump code 1 (10 µA), which puts the crossover at 7 MHz
+  with 60° of phase margin and the bandwidth at 12 MHz.
+
+3. Loop assembly
+================
+
+The loop was first closed with every block behavioural (model/behavioural.py)
+at the typical corner, and it locked 430 ns after the phase step. The
+transistor detector, dividers and bias then replaced their behavioural models,
+and the loop kept the right count for the first 20 ns. With the transistor pump
+and filter added, the loop ran 100 ns and showed the divider slip of note 2.1.
+The whole transistor loop showed the same slip every 60 to 80 ns until the
+divider was mended. The behavioural oscillator and dividers stay in the
+project as the fallback settling run (make loop-behavioural).
+
+A behavioural oscillator feeding the transistor output buffer stopped with a
+timestep too small at 0.12 ns at tt, after the operating point needed source
+stepping. The fallback has not been run whole since the blocks were final.

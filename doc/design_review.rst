@@ -136,8 +136,9 @@ is kept here in brief, with what now covers it.
        heats, and each temperature alone still passes the osc rows.
      - high
      - The band chosen at one temperature must reach its target inside the
-       window at the other, for every N.
-     - not built yet, listed as pending
+       window at the other, for every N. The drift bench checks this at every
+       corner as the project's row held_band.
+     - covered now
    * - S3
      - A slow tail can sit within ±3 ps of its own mean over 20 cycles while
        still moving, so the static error is read before it has settled.

@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -21,7 +22,9 @@ VCTRL_POINTS = 5
 LOCK_CURVE_POINTS = 9
 TILE_LOAD_WIRE = 10.4e-15
 LOCK_RATIO = 20
-LOCK_PUMP_CODE = 3
+# Code 1 (10 uA) at the measured Kvco/f of about 2 /V puts the crossover near
+# 7 MHz with the filter's first-cut values, as the loop plan intends.
+LOCK_PUMP_CODE = 1
 PUMP_SEEDS = range(1, 21)
 PHASE_STEP = 100e-12
 STEP_TIME = 20e-9
@@ -244,6 +247,30 @@ def lock_band(curves, target, vdd):
     return band, float(np.interp(target, frequency, vctrl))
 
 
+def held_band_margin(ctx):
+    """Least margin by which a band chosen at one end of the temperature range
+    still reaches its target inside the window at the other, over every N."""
+    vctrl = np.array([WINDOW_EDGE, ctx.vdd / 2, ctx.vdd - WINDOW_EDGE])
+    header = ctx.header
+    curves = {}
+    for temp in (0, 100):
+        ctx.header = re.sub(r"^\.temp .*$", f".temp {temp}", header, flags=re.MULTILINE)
+        curves[temp] = {band: tuning_curve(ctx, band, vctrl, f"drift_t{temp}")[0] for band in BANDS}
+    ctx.header = header
+
+    margins = []
+    for ratio in range(10, 21, 2):
+        target = ratio * REFERENCE
+        for chosen, running in ((0, 100), (100, 0)):
+            band = min(BANDS, key=lambda key: (abs(curves[chosen][key][1] - target), key))
+            low, _, high = curves[running][band]
+            margin = min(target - low, high - target) / target * 100
+            print(f"* N {ratio}: band {band} chosen at {chosen} C, "
+                  f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz at {running} C, margin {margin:.1f} %")
+            margins.append(margin)
+    return {"held_band_margin_pct": min(margins)}
+
+
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
@@ -383,8 +410,8 @@ def loop_figures(path, vdd):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PLL benches: osc, loop.")
-    parser.add_argument("bench", choices=["osc", "loop"])
+    parser = argparse.ArgumentParser(description="PLL benches: osc, drift, loop.")
+    parser.add_argument("bench", choices=["osc", "drift", "loop"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--workdir")
@@ -396,6 +423,8 @@ def main(argv=None):
         ctx = Context(args.corner, args.temp, args.workdir)
         if args.bench == "osc":
             figures = oscillator(ctx)
+        elif args.bench == "drift":
+            figures = held_band_margin(ctx)
         else:
             blocks = [name for name in args.behavioural.split(",") if name]
             figures = loop(ctx, blocks)

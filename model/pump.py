@@ -10,10 +10,8 @@ import numpy as np
 from model import mismatch, spice
 
 SUBCKT = "cp"
-# The operating point of several copies needs source stepping and grows
-# faster than the copy count (tt: 3 s for one seed, 47 s for four, 480 s for
-# twenty), so each seed gets its own run.
-SEEDS_PER_RUN = 1
+# One transient holds 20 seeds (40 pumps, about 2.5 min at tt).
+SEEDS_PER_RUN = 20
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -55,14 +53,20 @@ def variant(text, seed, sigma_one_fin):
 # Deck
 # ------------------------------------------------------------------------------
 
+RAMP = 0.5e-6
+STEP = 1.0e-6
+WINDOW = 0.2e-6
+
+
 def drivers(code):
-    # Every pin is driven by a kit inverter from a source at the opposite level.
+    # Every pin is driven by a kit inverter from a source at the opposite level,
+    # and the supply ramps from zero so that the run starts from a known state.
     bits = [(code >> index) & 1 for index in range(3)]
     lines = [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd   vdd  0 pwl(0 0 {RAMP:.4g} {{vdd}})",
         "Xbias nbias vmid vdd 0 bias",
         "Vlow  low  0 0",
-        "Vhigh high 0 {vdd}",
+        f"Vhigh high 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
         "Xen   0 vdd low en   INVx1_ASAP7_75t_L",
         "Xuon  0 vdd low upon  INVx1_ASAP7_75t_L",
         "Xuoff 0 vdd high upoff INVx1_ASAP7_75t_L",
@@ -77,17 +81,20 @@ def drivers(code):
 def deck(preamble, include, names, vctrl_points, code):
     lines = ["pump currents over mismatch seeds", preamble.rstrip(), f".include {include}"]
     # An amplifier half that is cut off near a rail leaves its mirror node on
-    # femtoamperes, and the operating point search then reports a singular
-    # matrix. A 1 TOhm shunt on each node (0.7 pA at most) keeps it solvable.
-    lines.append(".options rshunt=1e12")
-    lines.append(".nodeset v(nbias)=0.19 v(xbias.mirror)=0.49")
+    # femtoamperes, and a 1 TOhm shunt on each node (0.7 pA at most) keeps the
+    # matrix well conditioned.
+    lines.append(".options method=trap rshunt=1e12")
     lines += drivers(code)
-    # One dc sweep over the point index keeps each solution as the next guess.
-    table = " ".join(f"{index} {vctrl:.6g}" for index, vctrl in enumerate(vctrl_points))
-    if len(vctrl_points) == 1:
-        table += f" 1 {vctrl_points[0]:.6g}"
-    lines.append("Vindex index 0 0")
-    lines.append(f"Bout out 0 V = pwl(v(index), {table.replace(' ', ', ')})")
+
+    # The operating point of a drawn pump can defeat every stepping method,
+    # so out is stepped in a transient and each current is read once settled.
+    table = [f"0 {vctrl_points[0]:.6g}"]
+    for point, vctrl in enumerate(vctrl_points):
+        start = RAMP + point * STEP
+        if point:
+            table.append(f"{start:.6g} {vctrl_points[point - 1]:.6g}")
+            table.append(f"{start + 1e-9:.6g} {vctrl:.6g}")
+    lines.append(f"Vout out 0 pwl({' '.join(table)})")
 
     # up on: up=1 upb=0 dn=0 dnb=1, dn on: the reverse
     for seed, name in names.items():
@@ -100,13 +107,16 @@ def deck(preamble, include, names, vctrl_points, code):
         for node in (f"outup{seed}", f"outdn{seed}"):
             lines.append(f"Cw_{node} {node} 0 {{wire_cap}}")
 
-    lines += [".control", f"dc Vindex 0 {max(len(vctrl_points) - 1, 1)} 1"]
+    stop = RAMP + len(vctrl_points) * STEP
+    lines += [".control", f"tran 1n {stop:.6g} 0 5n"]
     for point in range(len(vctrl_points)):
+        end = RAMP + (point + 1) * STEP
+        window = f"from={end - WINDOW:.6g} to={end:.6g}"
         for seed in names:
-            lines.append(f"let up_s{seed}_p{point} = i(Vup{seed})[{point}]")
-            lines.append(f"let dn_s{seed}_p{point} = -i(Vdn{seed})[{point}]")
-            lines.append(f"print up_s{seed}_p{point} dn_s{seed}_p{point}")
-    # quit keeps batch mode from running a second operating point after the block
+            lines.append(f"meas tran up_s{seed}_p{point} avg i(Vup{seed}) {window}")
+            lines.append(f"meas tran dn_raw_s{seed}_p{point} avg i(Vdn{seed}) {window}")
+            lines.append(f"let dn_s{seed}_p{point} = -dn_raw_s{seed}_p{point}")
+            lines.append(f"print dn_s{seed}_p{point}")
     lines += ["rusage", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

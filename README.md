@@ -40,7 +40,17 @@ The blocks are listed in the following table.
 
 The table below holds the figures of the schematic runs named in its last column. None comes from an extracted layout, because no block is drawn yet.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Lowest frequency, all bands (tt, 25 °C) | 0.89 GHz | at most 2.5 GHz | `make osc CORNER=tt`, schematic |
+| Highest frequency, all bands (tt, 25 °C) | 8.31 GHz | at least 5.0 GHz | `make osc CORNER=tt`, schematic |
+| Least overlap of adjacent bands (tt, 25 °C) | 51.7% | at least 10% | `make osc CORNER=tt`, schematic |
+| Least tuning ratio of a band (tt, 25 °C) | 1.86 | at least 1.6 (plan) | `make osc CORNER=tt`, schematic |
+| Kvco at 5 GHz, band 6 (tt, 25 °C) | 10.3 GHz/V | | `make osc CORNER=tt`, schematic |
+| Duty cycle at clk_out (tt, 25 °C) | 50.5 to 52.6% | 45 to 55% (plan) | `make osc CORNER=tt`, schematic |
+| Band held from 0 to 100 °C, least margin (tt) | 11.6% | at least 0% | `python3 -m model.bench drift --corner tt`, schematic |
+
+LOOP_RESULTS
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
