@@ -46,7 +46,7 @@ loop: kit
 	$(PYTHON) -m model.bench loop --corner $(CORNER)
 
 loop-behavioural: kit
-	$(PYTHON) -m model.bench loop --corner $(CORNER) --behavioural vco,div2,divm
+	$(PYTHON) -m model.bench loop --corner $(CORNER) --behavioural vco,obuf,div2,divm
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,4 +1,4 @@
-divm bench: every ratio, first edge after release, fastest and slowest clock
+divm bench: every ratio, first edge after release, fastest clock
 * ------------------------------------------------------------------------------
 * divm.sp   programmable divider bench
 * ------------------------------------------------------------------------------
@@ -22,7 +22,6 @@ divm bench: every ratio, first edge after release, fastest and slowest clock
 
 Vdd    vdd     0 {vdd}
 Vrst   rstsrc  0 pwl(0 0 {release-edge} 0 {release} {vdd})
-Xirst  0 vdd rstsrc rst INVx2_ASAP7_75t_L
 Vhigh  highsrc 0 0
 Vlow   lowsrc  0 {vdd}
 Xihigh 0 vdd highsrc high INVx1_ASAP7_75t_L
@@ -37,43 +36,51 @@ Vclk_x  clksrc_x 0 pulse({vdd} 0 0.1n {edge} {edge} {0.5/margin-edge} {1/margin}
 
 * m = 5, fast clock
 Xiclk_5f 0 vdd clksrc_f clk_5f INVx1_ASAP7_75t_L
-Xdivm_5f clk_5f high low high low rst fb_5f vdd 0 divm
-Xload_5f 0 fb_5f rst up_5f upb_5f dn_5f dnb_5f vdd 0 pfd
+Xirst_5f 0 vdd rstsrc rst_5f INVx1_ASAP7_75t_L
+Xdivm_5f clk_5f high low high low rst_5f fb_5f vdd 0 divm
+Xload_5f 0 fb_5f rst_5f up_5f upb_5f dn_5f dnb_5f vdd 0 pfd
 
 * m = 6, fast clock
 Xiclk_6f 0 vdd clksrc_f clk_6f INVx1_ASAP7_75t_L
-Xdivm_6f clk_6f low high high low rst fb_6f vdd 0 divm
-Xload_6f 0 fb_6f rst up_6f upb_6f dn_6f dnb_6f vdd 0 pfd
+Xirst_6f 0 vdd rstsrc rst_6f INVx1_ASAP7_75t_L
+Xdivm_6f clk_6f low high high low rst_6f fb_6f vdd 0 divm
+Xload_6f 0 fb_6f rst_6f up_6f upb_6f dn_6f dnb_6f vdd 0 pfd
 
 * m = 7, fast clock
 Xiclk_7f 0 vdd clksrc_f clk_7f INVx1_ASAP7_75t_L
-Xdivm_7f clk_7f high high high low rst fb_7f vdd 0 divm
-Xload_7f 0 fb_7f rst up_7f upb_7f dn_7f dnb_7f vdd 0 pfd
+Xirst_7f 0 vdd rstsrc rst_7f INVx1_ASAP7_75t_L
+Xdivm_7f clk_7f high high high low rst_7f fb_7f vdd 0 divm
+Xload_7f 0 fb_7f rst_7f up_7f upb_7f dn_7f dnb_7f vdd 0 pfd
 
 * m = 8, fast clock
 Xiclk_8f 0 vdd clksrc_f clk_8f INVx1_ASAP7_75t_L
-Xdivm_8f clk_8f low low low high rst fb_8f vdd 0 divm
-Xload_8f 0 fb_8f rst up_8f upb_8f dn_8f dnb_8f vdd 0 pfd
+Xirst_8f 0 vdd rstsrc rst_8f INVx1_ASAP7_75t_L
+Xdivm_8f clk_8f low low low high rst_8f fb_8f vdd 0 divm
+Xload_8f 0 fb_8f rst_8f up_8f upb_8f dn_8f dnb_8f vdd 0 pfd
 
 * m = 9, fast clock
 Xiclk_9f 0 vdd clksrc_f clk_9f INVx1_ASAP7_75t_L
-Xdivm_9f clk_9f high low low high rst fb_9f vdd 0 divm
-Xload_9f 0 fb_9f rst up_9f upb_9f dn_9f dnb_9f vdd 0 pfd
+Xirst_9f 0 vdd rstsrc rst_9f INVx1_ASAP7_75t_L
+Xdivm_9f clk_9f high low low high rst_9f fb_9f vdd 0 divm
+Xload_9f 0 fb_9f rst_9f up_9f upb_9f dn_9f dnb_9f vdd 0 pfd
 
 * m = 10, fast clock
 Xiclk_10f 0 vdd clksrc_f clk_10f INVx1_ASAP7_75t_L
-Xdivm_10f clk_10f low high low high rst fb_10f vdd 0 divm
-Xload_10f 0 fb_10f rst up_10f upb_10f dn_10f dnb_10f vdd 0 pfd
+Xirst_10f 0 vdd rstsrc rst_10f INVx1_ASAP7_75t_L
+Xdivm_10f clk_10f low high low high rst_10f fb_10f vdd 0 divm
+Xload_10f 0 fb_10f rst_10f up_10f upb_10f dn_10f dnb_10f vdd 0 pfd
 
 * m = 5, margin clock
 Xiclk_5x 0 vdd clksrc_x clk_5x INVx1_ASAP7_75t_L
-Xdivm_5x clk_5x high low high low rst fb_5x vdd 0 divm
-Xload_5x 0 fb_5x rst up_5x upb_5x dn_5x dnb_5x vdd 0 pfd
+Xirst_5x 0 vdd rstsrc rst_5x INVx1_ASAP7_75t_L
+Xdivm_5x clk_5x high low high low rst_5x fb_5x vdd 0 divm
+Xload_5x 0 fb_5x rst_5x up_5x upb_5x dn_5x dnb_5x vdd 0 pfd
 
 * m = 10, margin clock
 Xiclk_10x 0 vdd clksrc_x clk_10x INVx1_ASAP7_75t_L
-Xdivm_10x clk_10x low high low high rst fb_10x vdd 0 divm
-Xload_10x 0 fb_10x rst up_10x upb_10x dn_10x dnb_10x vdd 0 pfd
+Xirst_10x 0 vdd rstsrc rst_10x INVx1_ASAP7_75t_L
+Xdivm_10x clk_10x low high low high rst_10x fb_10x vdd 0 divm
+Xload_10x 0 fb_10x rst_10x up_10x upb_10x dn_10x dnb_10x vdd 0 pfd
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -47,6 +47,14 @@ cause and the fix that was kept.
   the charge was differenced against vsg rather than vg, and every figure is
   now checked to be positive.
 
+1.6 No operating point at ss and 0 °C
+  The oscillator deck of band 6 at ss and 0 °C found no operating point. Gmin
+  stepping and source stepping both failed at the input node of a band driver,
+  because the stopped ring and the dynamic divider nodes float when leakage is
+  at its lowest. A 1 TΩ shunt on every node (rshunt) lets source stepping
+  finish, and it draws under a picoampere. The oscillator and loop decks carry
+  it.
+
 2. Blocks in the loop
 =====================
 
@@ -68,6 +76,44 @@ cause and the fix that was kept.
   bench therefore runs pump code 1 (10 µA), which puts the crossover at 7 MHz
   with 60° of phase margin and the bandwidth at 12 MHz.
 
+2.3 Oscillator
+  The first ring tuned only 1.11:1 because its starve devices were four times
+  the inverter, so the inverter set the speed. A V-to-I with an nmos branch, a
+  pmos branch and a fixed current, with lightly starved stages, gives 1.67 to
+  2.06:1 in every band over the corners and temperatures. A small pmos diode
+  pulled vbp low and drove the V-to-I input into triode near the top of the
+  window, so the diode is now 2 x 24 fins. The first decoder put the largest
+  capacitor on the first step, so band 6 ran at half of band 7, and the
+  smallest capacitor now sits on g7. At the first size the off-state capacitors
+  and the wire load dominated the band-7 node, so the ring was scaled up four
+  times. Tuning fell to 1.57 at ss because the ring stopped being starved at
+  the top of the window, and a 40-fin inverter against the starve stacks
+  brought it to 1.67. Switches of one fin a femtofarad gave a first band step
+  of only 1.19, and they are now sized for an RC of a tenth of the stage delay
+  in their band. Kvco/f at the 5 GHz lock point is about 2 /V, twice the plan,
+  which note 2.2 takes up in the pump code.
+
+2.4 Pump, bias and filter
+  The equaliser's pmos half drove vbp directly and left the replica node 130 mV
+  above out at the bottom of the window (3.7% mismatch), so that half is folded
+  through a mirror. A pmos-only up switch dropped 80 to 160 mV at the bottom of
+  the window, so the switches are transmission gates. Deselected slices leaked
+  5% of the 5 µA code at ss and 100 °C, so each slice has a series code switch,
+  with a matching one in the replica. Unequal switch halves raised the charge of
+  a pulse with both sources on to 0.11 fC, and equal 16-fin halves bring it to
+  0.04 fC. Units of 200 and 160 fins gave 9.8% at 3 sigma at code 0, and units
+  of 300 and 280 fins give 7.5%. The operating point of a mismatched pump failed
+  for some seeds under every stepping method, so the pump bench ramps the supply
+  and steps out in a transient. The first vmid output gave a 122 ns preset time
+  constant, and a larger output stage with a 32-fin preset switch gives 104 ns.
+
+2.5 Beta multiplier reference
+  The pump reference is proportional to absolute temperature over R, so Ip is
+  7% high at ss and 17% high at ff against (code + 1) x 5 µA, and 28% low at ss
+  and 0 °C. Ip times R, which sets the loop gain, moves only with absolute
+  temperature. A reference with no temperature coefficient is left for the
+  corner work, and the model's bandwidth rows will show whether it is needed.
+
 3. Loop assembly
 ================
 
@@ -82,4 +128,15 @@ project as the fallback settling run (make loop-behavioural).
 
 A behavioural oscillator feeding the transistor output buffer stopped with a
 timestep too small at 0.12 ns at tt, after the operating point needed source
-stepping. The fallback has not been run whole since the blocks were final.
+stepping, so the fallback replaces the buffer as well (make loop-behavioural).
+
+With the mended divider the transistor detector, pump, filter and bias were run
+for 300 ns at tt, ss and ff around a behavioural oscillator, buffer and
+dividers fitted to the oscillator curves. The loop locked 160 to 200 ns after
+the phase step at every corner, and settled with fb 29 to 31 ps ahead of ref,
+against the specification's ±15 ps. The detector alone shows matched ref and
+fb paths (0.03 ps) and a 33 ps reset pulse at tt, so the offset comes from the
+pump's response to the two pulses or from the detector's output timing into
+the pump. Its cause is not found yet, and the row stays on the pending list.
+These runs were made with a script outside the project, which set the
+oscillator curve by hand, so none of their figures is quoted as a result.

@@ -32,6 +32,11 @@ RELEASE_TIME = 2.0e-9
 LOOP_STOP = 500e-9
 LOOP_MAX_STEP = 4e-12
 LOOP_OPTIONS = ""
+
+# A 1 TOhm shunt on every node lets source stepping find the operating point at
+# ss and 0 C, where the stopped ring and the dynamic divider nodes float. It
+# draws under a picoampere.
+SHUNT = "rshunt=1e12"
 OSC_SETTLE = 0.6e-9
 OSC_STOP = 3.6e-9
 OSC_MAX_STEP = 2e-12
@@ -166,7 +171,7 @@ def oscillator_deck(ctx, band, vctrl_values, stop=OSC_STOP):
         "Cw_div clk_div 0 {wire_cap}",
         "Chalf half 0 1f",
         tile_load("clk_out"),
-        ".options method=trap",
+        f".options method=trap {SHUNT}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -198,10 +203,14 @@ def tuning_curve(ctx, band, vctrl_values, label="osc"):
     for index, vctrl in enumerate(vctrl_values):
         rises, falls = clock_edges_after(folder / f"curve_{index}.txt", ctx.vdd, OSC_SETTLE)
 
-        # A slow point gets one run four times as long before it counts as stopped.
+        # A slow point gets one longer run, sized from the edges it did show,
+        # before it counts as stopped.
         if len(rises) < 4:
+            stop = 4 * OSC_STOP
+            if len(rises) >= 2:
+                stop = min(stop, OSC_SETTLE + 5 * (rises[-1] - rises[0]) / (len(rises) - 1))
             slow = folder / f"slow_{index}"
-            spice.run(oscillator_deck(ctx, band, [vctrl], 4 * OSC_STOP), slow, f"band{band}")
+            spice.run(oscillator_deck(ctx, band, [vctrl], stop), slow, f"band{band}")
             rises, falls = clock_edges_after(slow / "curve_0.txt", ctx.vdd, OSC_SETTLE)
         if len(rises) < 4:
             raise SimulationError(f"band {band} at vctrl {vctrl:.3f} V does not oscillate")
@@ -303,7 +312,7 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
         tile_load("clk_out"),
         f".ic v(xpll.vctrl)={vctrl_start:.5g} " + " ".join(
             f"v({node})={vctrl_start:.5g}" for node in filter_nodes(behavioural_blocks)),
-        f".options method=trap {LOOP_OPTIONS}",
+        f".options method=trap {SHUNT} {LOOP_OPTIONS}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -50,7 +50,9 @@ The table below holds the figures of the schematic runs named in its last column
 | Duty cycle at clk_out (tt, 25 °C) | 50.5 to 52.6% | 45 to 55% (plan) | `make osc CORNER=tt`, schematic |
 | Band held from 0 to 100 °C, least margin (tt) | 11.6% | at least 0% | `python3 -m model.bench drift --corner tt`, schematic |
 
-LOOP_RESULTS
+The oscillator figures at the other corners and temperatures come from the osc bench under `signoff run signoff/pll.toml`. At ff and 0 °C the range is 1.27 to 9.70 GHz with 65.9% least overlap, at ff and 100 °C it is 1.39 to 9.56 GHz with 53.4%, and at tt and 100 °C it is 0.94 to 8.12 GHz with 44.0%, all from the schematic. The band held across temperature keeps a least margin of 21.9% at ff (drift bench, schematic).
+
+The whole transistor loop at N = 20 runs in the loop bench of `signoff run signoff/pll.toml` and in `make loop CORNER=tt`. Its figures (lock_ns, phase_error_ps, phase_drift_ps, spur_dbc, power_mw and the run's cpu_minutes) are printed by that run and kept in build/signoff/pll/report.json. No whole-loop run with the final divider has finished yet, so this table holds no loop figure.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -74,7 +76,7 @@ The other targets are these.
 | make blocks CORNER=ss | Every block deck at one corner |
 | make osc CORNER=ff | Tuning curves of all bands, overlap and span |
 | make loop CORNER=tt | Whole transistor loop at N = 20 with the worst pump seed |
-| make loop-behavioural | The same loop with behavioural oscillator and dividers |
+| make loop-behavioural | The same loop with behavioural oscillator, buffer and dividers |
 | make signoff | `signoff run signoff/pll.toml`, every bench at every corner |
 
 ## 4. Layout of the repository
