@@ -31,7 +31,7 @@ def tuning_curves(folder, vdd, target):
     axis.axhspan(2.5, 5.0, color="0.92", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Oscillator tuning, schematic")
+    axis.set_title("Oscillator tuning, tt, 25 °C, schematic")
     axis.legend(fontsize=6, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()

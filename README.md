@@ -42,17 +42,20 @@ The table below holds the figures of the schematic runs named in its last column
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lowest frequency, all bands (tt, 25 °C) | 0.89 GHz | at most 2.5 GHz | `make osc CORNER=tt`, schematic |
-| Highest frequency, all bands (tt, 25 °C) | 8.31 GHz | at least 5.0 GHz | `make osc CORNER=tt`, schematic |
-| Least overlap of adjacent bands (tt, 25 °C) | 51.7% | at least 10% | `make osc CORNER=tt`, schematic |
-| Least tuning ratio of a band (tt, 25 °C) | 1.86 | at least 1.6 (plan) | `make osc CORNER=tt`, schematic |
-| Kvco at 5 GHz, band 6 (tt, 25 °C) | 10.3 GHz/V | | `make osc CORNER=tt`, schematic |
-| Duty cycle at clk_out (tt, 25 °C) | 50.5 to 52.6% | 45 to 55% (plan) | `make osc CORNER=tt`, schematic |
-| Band held from 0 to 100 °C, least margin (tt) | 11.6% | at least 0% | `python3 -m model.bench drift --corner tt`, schematic |
+| Lowest frequency, all bands (tt, 25 °C) | 0.88 GHz | at most 2.5 GHz | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Highest frequency, all bands (tt, 25 °C) | 8.17 GHz | at least 5.0 GHz | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Least overlap of adjacent bands (tt, 25 °C) | 51.3% | at least 10% | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Least tuning ratio of a band (tt, 25 °C) | 1.86 | at least 1.6 (plan) | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Kvco/f at 5 GHz, band 6 (tt, 25 °C) | 1.9 /V | | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Duty cycle at clk_out (tt, 25 °C) | 50.5 to 52.6% | 45 to 55% (plan) | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Range at tt and 100 °C | 0.94 to 8.12 GHz, 44.0% overlap | | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Range at ff and 0 °C | 1.27 to 9.70 GHz, 65.9% overlap | | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Range at ff and 100 °C | 1.39 to 9.56 GHz, 53.4% overlap | | osc bench, `signoff run signoff/pll.toml`, schematic |
+| Band held from 0 to 100 °C, least margin | 12.7% at tt, 21.9% at ff | at least 0% | drift bench, `signoff run signoff/pll.toml`, schematic |
 
-The oscillator figures at the other corners and temperatures come from the osc bench under `signoff run signoff/pll.toml`. At ff and 0 °C the range is 1.27 to 9.70 GHz with 65.9% least overlap, at ff and 100 °C it is 1.39 to 9.56 GHz with 53.4%, and at tt and 100 °C it is 0.94 to 8.12 GHz with 44.0%, all from the schematic. The band held across temperature keeps a least margin of 21.9% at ff (drift bench, schematic).
+These figures come from one `signoff run signoff/pll.toml` on the commit that mended the divider, with five control voltages a band. In that run the osc bench at ss and the drift bench at ss did not finish. The osc runs at ss reached their 20 minute limit while the machine was shared, and the drift bench at ss found no operating point at 0 °C, which the node shunt of design note 1.6 now mends. The bench now sweeps three control voltages a band, the ends and the middle, which are all that the rows read. `make osc CORNER=tt` on the present commit gives the same range, overlap, tuning ratio and duty cycle at tt, and its Kvco is then the mean slope over the upper half of the window (1.6 /V of frequency), so the local figure of 1.9 /V above comes from the five-point run.
 
-The whole transistor loop at N = 20 runs in the loop bench of `signoff run signoff/pll.toml` and in `make loop CORNER=tt`. Its figures (lock_ns, phase_error_ps, phase_drift_ps, spur_dbc, power_mw and the run's cpu_minutes) are printed by that run and kept in build/signoff/pll/report.json. No whole-loop run with the final divider has finished yet, so this table holds no loop figure.
+The whole transistor loop at N = 20 runs in the loop bench of `signoff run signoff/pll.toml` and in `make loop CORNER=tt`, and prints lock_ns, phase_error_ps, phase_drift_ps, spur_dbc, power_mw and the run's cpu_minutes. No whole-loop run with the mended divider has finished yet, so this table holds no loop figure. The tuning curves in doc/plots/tuning_curves.png were drawn by `python3 -m model.plots --osc FOLDER` from the run folder of that `make osc CORNER=tt` (schematic, three points a band).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
