@@ -66,8 +66,12 @@ cause and the fix that was kept.
   was still discharging its node when the new state, arriving through the
   next-state gate, turned the input stage over, so the flop kept a partly
   discharged node. The evaluate stacks now have two fins, and the chain counts
-  exactly 10 over 150 ns at tt, ss and ff. A stronger div2 output driver was
-  tried first and did not help, so it was taken out again.
+  exactly 10 over 150 ns at tt, ss and ff (a divider chain deck read by
+  crossings, the same circuit as benches/divchain.sp, schematic).
+  benches/divchain.sp prints the mean ratio over 25 fb periods, which reads
+  20 when no count is lost, and `python3 -m model.spice benches/divchain.sp
+  --corner tt` gives 19.9999 (schematic). A stronger div2 output driver was tried first and
+  did not help, so it was taken out again.
 
 2.2 Loop gain twice the plan's
   The oscillator's measured gain at 5 GHz in band 6 is about 10 GHz/V, twice the
