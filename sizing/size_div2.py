@@ -34,13 +34,11 @@ def current(corner, name, stack=1):
 
 
 def gate(corner, name):
-    vdd = VDD[corner]
-    return tables.device(corner, name).lookup("cgg", vdd / 2, vdd / 2)
+    return tables.gate_capacitance(corner, name, VDD[corner])
 
 
 def drain(corner, name):
-    vdd = VDD[corner]
-    return tables.device(corner, name).lookup("cdd", vdd / 2, vdd / 2)
+    return tables.drain_capacitance(corner, name, VDD[corner])
 
 
 # ------------------------------------------------------------------------------

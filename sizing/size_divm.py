@@ -2,7 +2,6 @@
 # size_divm.py   programmable divider sizes from the device tables
 # ------------------------------------------------------------------------------
 
-import math
 import sys
 from pathlib import Path
 
@@ -46,17 +45,15 @@ def current(corner, name, stack=1):
 
 
 def gate(corner, name):
-    vdd = VDD[corner]
-    return tables.device(corner, name).lookup("cgg", vdd / 2, vdd / 2)
+    return tables.gate_capacitance(corner, name, VDD[corner])
 
 
 def drain(corner, name):
-    vdd = VDD[corner]
-    return tables.device(corner, name).lookup("cdd", vdd / 2, vdd / 2)
+    return tables.drain_capacitance(corner, name, VDD[corner])
 
 
 def fins_for(charge, drive, time):
-    return max(MINIMUM, math.ceil(charge / (drive * time) - 1e-9))
+    return tables.fins_for(charge, drive, time, MINIMUM)
 
 
 # ------------------------------------------------------------------------------

@@ -40,17 +40,15 @@ def current(corner, name, stack=1):
 
 
 def gate(corner, name):
-    vdd = VDD[corner]
-    return tables.device(corner, name).lookup("cgg", vdd / 2, vdd / 2)
+    return tables.gate_capacitance(corner, name, VDD[corner])
 
 
 def drain(corner, name):
-    vdd = VDD[corner]
-    return tables.device(corner, name).lookup("cdd", vdd / 2, vdd / 2)
+    return tables.drain_capacitance(corner, name, VDD[corner])
 
 
 def fins_for(charge, drive, time):
-    return max(MINIMUM, math.ceil(charge / (drive * time) - 1e-9))
+    return tables.fins_for(charge, drive, time, MINIMUM)
 
 
 # ------------------------------------------------------------------------------

@@ -267,3 +267,20 @@ def read_stage_delay(path):
 def stage_delay(corner, nfin, stack, load_ff, vstarve=None):
     path = Path(TABLE_ROOT) / corner / "stage_delay.csv"
     return cached(path, read_stage_delay).delay(nfin, stack, load_ff, vstarve)
+
+
+# ------------------------------------------------------------------------------
+# Sizing helpers
+# ------------------------------------------------------------------------------
+
+def gate_capacitance(corner, name, vdd):
+    return device(corner, name).lookup("cgg", vdd / 2, vdd / 2)
+
+
+def drain_capacitance(corner, name, vdd):
+    return device(corner, name).lookup("cdd", vdd / 2, vdd / 2)
+
+
+def fins_for(charge, drive, time, minimum=1):
+    """Fins that move a charge within a time at a drive current per fin."""
+    return max(minimum, math.ceil(charge / (drive * time) - 1e-9))
