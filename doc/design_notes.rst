@@ -118,6 +118,22 @@ cause and the fix that was kept.
   temperature. A reference with no temperature coefficient is left for the
   corner work, and the model's bandwidth rows will show whether it is needed.
 
+2.6 Detector and divider benches
+  With plain logic in the reset path the reset pulse spread 1.70:1 from ss to
+  ff, wider than the 25 to 40 ps window allows. The reset NOR now pulls up
+  through a pmos diode, whose drive near threshold speeds up when hot, and the
+  spread is 1.33:1 (33.2 ps at tt, 36.7 ps at ss, 27.5 ps at ff, benches/pfd.sp,
+  schematic). At the crossed conditions the pulse leaves the window, 47.4 ps at
+  ss and 0 °C and 23.0 ps at ff and 100 °C, in one-off runs outside the
+  project, so the case is listed. The first detector found no operating point
+  with rst low and a static fb, and its arm node is now gated by rst and the
+  reset pulse directly. With the counter's reset state inside its count cycle,
+  fb could not both rise on clk edge m and stay high for two cycles, so the
+  counter resets to state 1 and feeds a two-flop fb pipeline. The fb flop's
+  output stage put a 67 mV bump on fb while low, and a three-fin evaluate
+  brings it to 11 mV. The divm bench drives an ideal clock and checks three fb
+  periods, which is why it missed the lost count of note 2.1.
+
 3. Loop assembly
 ================
 
