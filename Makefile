@@ -6,6 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CORNERS  = tt ss ff
 BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
+DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
 .PHONY: all kit tables sizes blocks osc loop loop-behavioural test signoff clean
@@ -34,9 +35,9 @@ sizes: tables
 # ------------------------------------------------------------------------------
 
 blocks: kit
-	@for block in $(BLOCKS); do \
-	  echo "== $$block $(CORNER)"; \
-	  $(PYTHON) -m model.spice benches/$$block.sp --corner $(CORNER) || exit 1; \
+	@for deck in $(DECKS); do \
+	  echo "== $$deck $(CORNER)"; \
+	  $(PYTHON) -m model.spice benches/$$deck.sp --corner $(CORNER) || exit 1; \
 	done
 
 osc: kit

@@ -167,41 +167,44 @@ Cw_sn3c sn3c vss {wire_cap}
 * ------------------------------------------------------------------------------
 
 * Idle current flows through the dummy switches into steer, which the buffer
-* holds at out, so the switch nodes never jump and the off switches see no
-* drain-source voltage. Each switch is a transmission gate so that it conducts
-* at both ends of the window.
-Nswupp  out   gup1 sup vdd pmos_lvt l=20n nfin=16         $ 25 mV at 20 uA, least charge per pulse
-Nswupn  out   gup2 sup vss nmos_lvt l=20n nfin=16
-Nswudp  steer gup2 sup vdd pmos_lvt l=20n nfin=16
-Nswudn  steer gup1 sup vss nmos_lvt l=20n nfin=16
-Nswdnn  out   gdn1 sdn vss nmos_lvt l=20n nfin=16
-Nswdnp  out   gdn2 sdn vdd pmos_lvt l=20n nfin=16
-Nswddn  steer gdn2 sdn vss nmos_lvt l=20n nfin=16
-Nswddp  steer gdn1 sdn vdd pmos_lvt l=20n nfin=16
+* holds at out, so the switch nodes stay near out and the off switches see
+* almost no drain-source voltage. Each switch is a transmission gate so that it
+* conducts at both ends of the window. The gate edges kick sup and sdn, and the
+* kick lands on out or on steer as the switches open, so it leaves net charge
+* on out each cycle in proportion to the switch size: 16 fins gave 28 ps of
+* static phase error at code 1, 4 fins give 2 to 11 ps over the corners.
+Nswupp  out   gup1 sup vdd pmos_lvt l=20n nfin=4          $ gate charge sets it: 100 mV at 20 uA
+Nswupn  out   gup2 sup vss nmos_lvt l=20n nfin=4
+Nswudp  steer gup2 sup vdd pmos_lvt l=20n nfin=4
+Nswudn  steer gup1 sup vss nmos_lvt l=20n nfin=4
+Nswdnn  out   gdn1 sdn vss nmos_lvt l=20n nfin=4
+Nswdnp  out   gdn2 sdn vdd pmos_lvt l=20n nfin=4
+Nswddn  steer gdn2 sdn vss nmos_lvt l=20n nfin=4
+Nswddp  steer gdn1 sdn vdd pmos_lvt l=20n nfin=4
 
 * gup1 = nand(up, en)
-Nup1n1 gup1 up  up1x vss nmos_lvt l=20n nfin=6            $ fanout 4 into 1.7 fF of switch gate
-Nup1n2 up1x en  vss  vss nmos_lvt l=20n nfin=6
-Nup1p1 gup1 up  vdd  vdd pmos_lvt l=20n nfin=3
-Nup1p2 gup1 en  vdd  vdd pmos_lvt l=20n nfin=3
+Nup1n1 gup1 up  up1x vss nmos_lvt l=20n nfin=2            $ fanout 4 into 0.55 fF of switch gate
+Nup1n2 up1x en  vss  vss nmos_lvt l=20n nfin=2
+Nup1p1 gup1 up  vdd  vdd pmos_lvt l=20n nfin=1
+Nup1p2 gup1 en  vdd  vdd pmos_lvt l=20n nfin=1
 
 * gup2 = nor(upb, enb)
-Nup2p1 up2x upb vdd  vdd pmos_lvt l=20n nfin=6
-Nup2p2 gup2 enb up2x vdd pmos_lvt l=20n nfin=6
-Nup2n1 gup2 upb vss  vss nmos_lvt l=20n nfin=3
-Nup2n2 gup2 enb vss  vss nmos_lvt l=20n nfin=3
+Nup2p1 up2x upb vdd  vdd pmos_lvt l=20n nfin=2
+Nup2p2 gup2 enb up2x vdd pmos_lvt l=20n nfin=2
+Nup2n1 gup2 upb vss  vss nmos_lvt l=20n nfin=1
+Nup2n2 gup2 enb vss  vss nmos_lvt l=20n nfin=1
 
 * gdn1 = nor(dnb, enb)
-Ndn1p1 dn1x dnb vdd  vdd pmos_lvt l=20n nfin=6
-Ndn1p2 gdn1 enb dn1x vdd pmos_lvt l=20n nfin=6
-Ndn1n1 gdn1 dnb vss  vss nmos_lvt l=20n nfin=3
-Ndn1n2 gdn1 enb vss  vss nmos_lvt l=20n nfin=3
+Ndn1p1 dn1x dnb vdd  vdd pmos_lvt l=20n nfin=2
+Ndn1p2 gdn1 enb dn1x vdd pmos_lvt l=20n nfin=2
+Ndn1n1 gdn1 dnb vss  vss nmos_lvt l=20n nfin=1
+Ndn1n2 gdn1 enb vss  vss nmos_lvt l=20n nfin=1
 
 * gdn2 = nand(dn, en)
-Ndn2n1 gdn2 dn  dn2x vss nmos_lvt l=20n nfin=6
-Ndn2n2 dn2x en  vss  vss nmos_lvt l=20n nfin=6
-Ndn2p1 gdn2 dn  vdd  vdd pmos_lvt l=20n nfin=3
-Ndn2p2 gdn2 en  vdd  vdd pmos_lvt l=20n nfin=3
+Ndn2n1 gdn2 dn  dn2x vss nmos_lvt l=20n nfin=2
+Ndn2n2 dn2x en  vss  vss nmos_lvt l=20n nfin=2
+Ndn2p1 gdn2 dn  vdd  vdd pmos_lvt l=20n nfin=1
+Ndn2p2 gdn2 en  vdd  vdd pmos_lvt l=20n nfin=1
 
 Cw_sup  sup  vss {wire_cap}
 Cw_sdn  sdn  vss {wire_cap}
@@ -234,10 +237,10 @@ Nrpb rp2 vbp rp3 vdd pmos_lvt l=20n nfin=2240
 Nrpc rp3 vbp rp4 vdd pmos_lvt l=20n nfin=2240
 Nrpd rp4 vbp vdd vdd pmos_lvt l=20n nfin=2240
 Nrcp  rp1 vss rpc vdd pmos_lvt l=20n nfin=32              $ code switch at the slice density
-Nrspp rep vss rp1 vdd pmos_lvt l=20n nfin=32              $ twice the steering gate: code 3 density
-Nrspn rep vdd rp1 vss nmos_lvt l=20n nfin=32
-Nrsnn rep vdd rn1 vss nmos_lvt l=20n nfin=32
-Nrsnp rep vss rn1 vdd pmos_lvt l=20n nfin=32
+Nrspp rep vss rp1 vdd pmos_lvt l=20n nfin=16              $ four steering gates: code 1 density
+Nrspn rep vdd rp1 vss nmos_lvt l=20n nfin=16
+Nrsnn rep vdd rn1 vss nmos_lvt l=20n nfin=16
+Nrsnp rep vss rn1 vdd pmos_lvt l=20n nfin=16
 Nrcn  rn1 vdd rnc vss nmos_lvt l=20n nfin=32
 Nrna rnc nbias rn2 vss nmos_lvt l=20n nfin=2400
 Nrnb rn2 nbias rn3 vss nmos_lvt l=20n nfin=2400

@@ -55,6 +55,25 @@ cause and the fix that was kept.
   finish, and it draws under a picoampere. The oscillator and loop decks carry
   it.
 
+1.7 Repeated time stamps at ss
+  The oscillator and drift benches at ss stopped in CI with 'time is not
+  strictly increasing'. wrdata prints nine digits by default, and after a very
+  short step two samples of a long slow rerun printed the same time. The 9-digit
+  rounding of the ss and 0 °C run of band 1 repeats one stamp, and the same run
+  printed with 15 digits (numdgt) does not. The oscillator and loop decks now
+  print 15 digits, and the measurement still refuses a time that does not
+  increase.
+
+1.8 Timestep too small in the ff loop
+  With the smaller pump switches of note 2.7 the whole loop at ff stopped at
+  100 ns on a timestep too small, and with the gear method at 5.2 ns, both at
+  the input of the kit inverter that drives the static codes. Each control was
+  driven from an ideal source through 100 Ω into that inverter, which left a
+  node with almost no capacitance. One-off reruns of the same deck to 130 ns
+  passed both with 1 fF on these nodes and with the sources straight on the
+  inverter inputs. The benches now drive the inverters straight, and the kit
+  inverter stays the source impedance of every control and of ref.
+
 2. Blocks in the loop
 =====================
 
@@ -134,6 +153,35 @@ cause and the fix that was kept.
   brings it to 11 mV. The divm bench drives an ideal clock and checks three fb
   periods, which is why it missed the lost count of note 2.1.
 
+2.7 Static phase error from the steering switches
+  The loop settled with fb about 30 ps ahead of ref at every corner. The
+  detector and pump alone give the same figure: with ref and fb aligned and
+  the pump output held at three points of the window, the pump delivers
+  0.28 fC of net up charge a cycle, which is 28 to 30 ps at the 10 µA of code
+  1 (benches/pfdcp.sp at tt with 16-fin switches, schematic). One-off runs of
+  the same detector and pump outside the project, with the pump's output split
+  by polarity, showed the up side giving 44 ps worth of charge in a 35 ps
+  pulse and the down side only 16 ps worth, and they give the trials below.
+  The gate edges of the steering switches kick sup and sdn, and the kick
+  reaches out or the steer node depending on which switches are open at that
+  moment, so it does not cancel over a cycle. The error fell in proportion to
+  the switch size (13 ps at 8 fins, 4 ps at 4 fins, 1 ps at 2 fins, tt,
+  mid-window), while aligning the edges of the nand and nor drivers, a
+  capacitor on sup and sdn, and smaller nmos halves alone did not help or
+  moved the error across the window. The switches now have 4 fins and their
+  drivers 2 and 1, and benches/pfdcp.sp gives -8.8, -3.8 and -2.7 ps at 0.2 V,
+  mid-window and vdd - 0.2 V at tt, -8.1 to -2.1 ps at ss and -10.6 to -3.0 ps
+  at ff (schematic). The plan's budget for this term is 3 ps, and only the
+  high end of the window is within it.
+
+  The smaller switches drop 50 mV at code 1 and 100 mV at code 3. The
+  replica's gates now carry the density of code 1, and up and down match
+  within 2.4% over the window at code 1 at tt, ss and ff (benches/cp.sp with
+  code_bit1 = 0), but at code 3 and ss they differ by 4.9% at the low end and
+  9.1% at the high end (benches/cp.sp as committed), against the plan's 3%,
+  both schematic. Switches a slice, each gated by its code, would keep the
+  density at every code, and are left for the corner work.
+
 3. Loop assembly
 ================
 
@@ -155,8 +203,6 @@ for 300 ns at tt, ss and ff around a behavioural oscillator, buffer and
 dividers fitted to the oscillator curves. The loop locked 160 to 200 ns after
 the phase step at every corner, and settled with fb 29 to 31 ps ahead of ref,
 against the specification's ±15 ps. The detector alone shows matched ref and
-fb paths (0.03 ps) and a 33 ps reset pulse at tt, so the offset comes from the
-pump's response to the two pulses or from the detector's output timing into
-the pump. Its cause is not found yet, and the row stays on the pending list.
-These runs were made with a script outside the project, which set the
+fb paths (0.03 ps) and a 33 ps reset pulse at tt. Note 2.7 gives the cause,
+the steering switches of the pump, and its fix. These runs were made with a script outside the project, which set the
 oscillator curve by hand, so none of their figures is quoted as a result.

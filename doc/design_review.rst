@@ -55,7 +55,9 @@ model and corner work.
        40 ps.
      - pump currents over 20 fixed mismatch seeds in the loop bench at every
        corner, with the worst seed applied to the loop run; pfd block deck at
-       three corners
+       three corners; the detector and pump charge at lock (pfdcp block
+       deck), whose switch injection is over the plan's 3 ps at the low end
+       of the window; up and down matching at codes above 1 is open
      - now
    * - R4
      - A binary three-capacitor bank gives loads symmetric about their mean and

@@ -90,14 +90,16 @@ class Context:
 
 def driven(port, vdd, level=None, edges=None):
     """A control or clock through a kit inverter, so the source is inverted."""
+    # The kit inverter is the source impedance. A 100 ohm resistor before its
+    # input left a node of almost no capacitance, and the ff loop stopped there
+    # on a timestep too small.
     if edges is None:
-        source = f"V{port}_source {port}_source 0 {vdd - level * vdd:.4g}"
+        source = f"V{port}_source {port}_drive 0 {vdd - level * vdd:.4g}"
     else:
         points = " ".join(f"{time:.6g} {vdd - value * vdd:.4g}" for time, value in edges)
-        source = f"V{port}_source {port}_source 0 PWL({points})"
+        source = f"V{port}_source {port}_drive 0 PWL({points})"
     return "\n".join([
         source,
-        f"R{port}_source {port}_source {port}_drive 100",
         f"X{port}_driver 0 vdd_drive {port}_drive {port} {DRIVER}",
     ])
 
@@ -175,6 +177,8 @@ def oscillator_deck(ctx, band, vctrl_values, stop=OSC_STOP):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        # nine printed digits can repeat a time stamp after a very short step
+        "set numdgt=15",
         "save v(clk_out)",
     ]
     for index, value in enumerate(vctrl_values):
@@ -316,6 +320,8 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        # nine printed digits can repeat a time stamp after a very short step
+        "set numdgt=15",
         "save v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
         f"tran 1p {LOOP_STOP:.4g} 0 {LOOP_MAX_STEP:.4g}",
         "wrdata loop.txt v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",

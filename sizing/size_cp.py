@@ -17,13 +17,14 @@ IP_UNIT         = 5e-6      # A, code 0
 UNIT_STACK      = 4         # series devices in a source
 SLICE_WEIGHTS   = (1, 1, 2, 4)
 REPLICA_UNITS   = 8
+LOOP_UNITS      = 2         # code 1, the code the loop runs at
 COARSE_UNITS    = 2
 THREE_SIGMA     = 0.08      # up against down at code 0, every corner
 FIN_STEP        = 20
 HEADROOM        = 0.12      # V across a source at the edge of the window
 CODE_DROP       = 12e-3     # V across a code switch at 5 uA, bottom of the window
 SWITCH_CURRENT  = 20e-6     # A, code 3
-SWITCH_DROP     = 0.025     # V across a steering switch, worst end of the window
+SWITCH_DROP     = 0.100     # V across a steering switch, worst end of the window
 TAIL_EQUALISER  = 5e-6      # A, each input pair
 TAIL_BUFFER     = 5e-6
 TAIL_BIAS       = 2.5e-6
@@ -112,13 +113,17 @@ def sizes():
     result["code_switch_fins_per_unit"] = code
     result["replica_code_switch_fins"] = code * REPLICA_UNITS
 
-    # steering transmission gates
+    # Steering transmission gates. Their gate charge, not their drop, sets the
+    # size: the kicks on sup and sdn reach out unevenly, and 16 fins gave 29 ps
+    # of static phase error at code 1 where 4 fins give 3 to 6 ps.
     window = [0.15 + step * 0.05 for step in range(9)]
     worst = max(transmission_gate(corner, vout) for corner in CORNERS for vout in window
                 if vout <= CORNERS[corner] - 0.15)
-    steer = math.ceil(SWITCH_CURRENT * worst / SWITCH_DROP / 8) * 8
+    steer = math.ceil(SWITCH_CURRENT * worst / SWITCH_DROP / 4) * 4
     result["steer_gate_fins"] = steer
-    result["replica_gate_fins"] = steer * REPLICA_UNITS // 4
+    # The replica's gates carry the loop code's density, so its drop tracks
+    # the pump's there. Other codes keep a drop difference at the window ends.
+    result["replica_gate_fins"] = steer * REPLICA_UNITS // LOOP_UNITS
 
     # tails from nbias: the unit at nbias fixes the two-device density
     nmos_tt = tables.device("tt", "nmos_lvt")
