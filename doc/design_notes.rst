@@ -206,3 +206,12 @@ against the specification's ±15 ps. The detector alone shows matched ref and
 fb paths (0.03 ps) and a 33 ps reset pulse at tt. Note 2.7 gives the cause,
 the steering switches of the pump, and its fix. These runs were made with a script outside the project, which set the
 oscillator curve by hand, so none of their figures is quoted as a result.
+
+With the pump of note 2.7 the whole transistor loop locks 290 ns after the
+phase step at tt, 366 ns at ss and 246 ns at ff, with static phase errors of
+-5.7, -2.8 and -8.2 ps (loop bench in `signoff run signoff/pll.toml` on commit
+e80d479, schematic). Near lock the phase error moves in steps of 2 to 3 ps
+within a few cycles rather than smoothly, at tt and at ss. At ss one such step
+fell in the last 45 cycles, so the mean of the last 20 cycles differs by
+3.6 ps from the 20 before, and the settling row stays on the pending list
+until the cause is found.

@@ -148,4 +148,5 @@ is kept here in brief, with what now covers it.
      - The static phase error is the mean of the last 20 cycles of the 500 ns
        run, and the 20 cycles before must agree within 1 ps (loop figure
        phase_drift_ps).
-     - fixed in the measurement, with a test on that very tail
+     - fixed in the measurement, with a test on that very tail; the row
+       phase_settled is unmet at ss and listed as pending

@@ -38,24 +38,40 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The table below holds the figures of the schematic runs named in its last column. None comes from an extracted layout, because no block is drawn yet.
+The tables below hold the figures of one `signoff run signoff/pll.toml` on commit e80d479, made by .ci/run on a clean clone. Every figure comes from the schematic. None comes from an extracted layout, because no block is drawn yet.
+
+The oscillator figures are these, from the osc bench with three control voltages a band.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lowest frequency, all bands (tt, 25 °C) | 0.88 GHz | at most 2.5 GHz | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Highest frequency, all bands (tt, 25 °C) | 8.17 GHz | at least 5.0 GHz | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Least overlap of adjacent bands (tt, 25 °C) | 51.3% | at least 10% | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Least tuning ratio of a band (tt, 25 °C) | 1.86 | at least 1.6 (plan) | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Kvco/f at 5 GHz, band 6 (tt, 25 °C) | 1.9 /V | | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Duty cycle at clk_out (tt, 25 °C) | 50.5 to 52.6% | 45 to 55% (plan) | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Range at tt and 100 °C | 0.94 to 8.12 GHz, 44.0% overlap | | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Range at ff and 0 °C | 1.27 to 9.70 GHz, 65.9% overlap | | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Range at ff and 100 °C | 1.39 to 9.56 GHz, 53.4% overlap | | osc bench, `signoff run signoff/pll.toml`, schematic |
-| Band held from 0 to 100 °C, least margin | 12.7% at tt, 21.9% at ff | at least 0% | drift bench, `signoff run signoff/pll.toml`, schematic |
+| Lowest frequency, all bands (tt, 25 °C) | 0.88 GHz | at most 2.5 GHz | osc bench at tt |
+| Highest frequency, all bands (tt, 25 °C) | 8.17 GHz | at least 5.0 GHz | osc bench at tt |
+| Least overlap of adjacent bands (tt, 25 °C) | 51.3% | at least 10% | osc bench at tt |
+| Least tuning ratio of a band, all runs | 1.66 (ss, 100 °C) | at least 1.6 (plan) | osc bench, nine runs |
+| Kvco/f at 5 GHz, upper half of the window (tt, 25 °C) | 1.6 /V | | osc bench at tt |
+| Duty cycle at clk_out, all runs | 50.5 to 52.7% | 45 to 55% (plan) | osc bench, nine runs |
+| Range and overlap at tt, 0 °C and 100 °C | 0.86 to 8.18 GHz, 53.2%, and 0.94 to 8.12 GHz, 44.0% | | osc bench |
+| Range and overlap at ss, 0 °C and 100 °C | 0.60 to 6.76 GHz, 33.3%, and 0.66 to 6.78 GHz, 28.1% | | osc bench |
+| Range and overlap at ff, 0 °C and 100 °C | 1.27 to 9.70 GHz, 65.9%, and 1.39 to 9.56 GHz, 53.4% | | osc bench |
+| Band held from 0 to 100 °C, least margin | 12.7% at tt, 12.7% at ss, 21.9% at ff | at least 0% | drift bench |
 
-These figures come from one `signoff run signoff/pll.toml` on the commit that mended the divider, with five control voltages a band. In that run the osc bench at ss and the drift bench at ss did not finish. The osc runs at ss reached their 20 minute limit while the machine was shared, and the drift bench at ss found no operating point at 0 °C, which the node shunt of design note 1.6 now mends. The bench now sweeps three control voltages a band, the ends and the middle, which are all that the rows read. `make osc CORNER=tt` on the present commit gives the same range, overlap, tuning ratio and duty cycle at tt, and its Kvco is then the mean slope over the upper half of the window (1.6 /V of frequency), so the local figure of 1.9 /V above comes from the five-point run.
+The whole transistor loop at N = 20 (5 GHz) gives the figures below, one column a corner, from the loop bench of the same run with pump code 1 and the worst of 20 pump mismatch seeds.
 
-The whole transistor loop at N = 20 runs in the loop bench of `signoff run signoff/pll.toml` and in `make loop CORNER=tt`, and prints lock_ns, phase_error_ps, phase_drift_ps, spur_dbc, power_mw and the run's cpu_minutes. No whole-loop run with the mended divider has finished yet, so this table holds no loop figure. The tuning curves in doc/plots/tuning_curves.png were drawn by `python3 -m model.plots --osc FOLDER` from the run folder of that `make osc CORNER=tt` (schematic, three points a band).
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock held, after the 100 ps step | 290 ns | 366 ns | 246 ns | at most 1000 ns |
+| Static phase error, worst pump seed | -5.7 ps | -2.8 ps | -8.2 ps | -15 to 15 ps |
+| Change of the mean over the 20 cycles before | -0.42 ps | -3.62 ps | -0.08 ps | -1 to 1 ps (project) |
+| Reference spur | -67.9 dBc | -63.0 dBc | -77.7 dBc | at most -35 dBc |
+| Supply power | 0.382 mW | 0.308 mW | 0.504 mW | at most 12 mW, tt |
+| Band, and vctrl at the start | 6, 0.337 V | 7, 0.279 V | 5, 0.335 V |  |
+| Kvco at lock | 9.70 GHz/V | 8.47 GHz/V | 10.48 GHz/V |  |
+| Worst pump seed, its up and down mismatch | seed 16, 3.61% | seed 16, 3.32% | seed 16, 4.02% |  |
+| CPU time of the loop run | 48.8 min | 45.8 min | 51.9 min |  |
+
+At ss the mean of the last 20 cycles still moved by 3.6 ps against the 20 before, so the project's settling row is unmet there and listed as pending, and the static phase error at ss is read from a mean that had not settled.
+
+The loop runs with pump code 1, so Ip is (1 + 1) × 5 µA = 10 µA nominal, and with the first-cut filter, R = 9 kΩ, C1 = 10 pF and C2 = 0.5 pF. Kvco at lock is the slope of the locked band's nine-point curve at 5 GHz. The lock transient at tt in doc/plots/lock_transient.png was drawn by `python3 -m model.plots --loop FOLDER` from the run folder of `python3 -m model.bench loop --corner tt` on the working tree just before commit e80d479, which still drove the controls through 100 Ω (design note 1.8). That run gave lock at 290 ns and a static phase error of -5.7 ps. The tuning curves in doc/plots/tuning_curves.png were drawn by `python3 -m model.plots --osc FOLDER` from the run folder of an earlier `make osc CORNER=tt` (three points a band), whose oscillator circuit is unchanged since.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
