@@ -41,6 +41,10 @@ OSC_SETTLE = 0.6e-9
 OSC_STOP = 3.6e-9
 OSC_MAX_STEP = 2e-12
 DRIVER = "INVx2_ASAP7_75t_L"
+
+# wrdata with named columns; nine printed digits can repeat a time stamp
+# after a very short step, so it prints 15
+WRITE_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 LOAD_CELL = "INVx8_ASAP7_75t_L"
 FILTER = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
 
@@ -175,10 +179,7 @@ def oscillator_deck(ctx, band, vctrl_values, stop=OSC_STOP):
         tile_load("clk_out"),
         f".options method=trap {SHUNT}",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        # nine printed digits can repeat a time stamp after a very short step
-        "set numdgt=15",
+        *WRITE_SETTINGS,
         "save v(clk_out)",
     ]
     for index, value in enumerate(vctrl_values):
@@ -318,10 +319,7 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
             f"v({node})={vctrl_start:.5g}" for node in filter_nodes(behavioural_blocks)),
         f".options method=trap {SHUNT} {LOOP_OPTIONS}",
         ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        # nine printed digits can repeat a time stamp after a very short step
-        "set numdgt=15",
+        *WRITE_SETTINGS,
         "save v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
         f"tran 1p {LOOP_STOP:.4g} 0 {LOOP_MAX_STEP:.4g}",
         "wrdata loop.txt v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
