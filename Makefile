@@ -37,17 +37,17 @@ sizes: tables
 blocks: kit
 	@for deck in $(DECKS); do \
 	  echo "== $$deck $(CORNER)"; \
-	  $(PYTHON) -m model.spice benches/$$deck.sp --corner $(CORNER) || exit 1; \
+	  $(PYTHON) -m benches.spice benches/$$deck.sp --corner $(CORNER) || exit 1; \
 	done
 
 osc: kit
-	$(PYTHON) -m model.bench osc --corner $(CORNER)
+	$(PYTHON) -m benches.run osc --corner $(CORNER)
 
 loop: kit
-	$(PYTHON) -m model.bench loop --corner $(CORNER)
+	$(PYTHON) -m benches.run loop --corner $(CORNER)
 
 loop-behavioural: kit
-	$(PYTHON) -m model.bench loop --corner $(CORNER) --behavioural vco,obuf,div2,divm
+	$(PYTHON) -m benches.run loop --corner $(CORNER) --behavioural vco,obuf,div2,divm
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -88,7 +88,7 @@ cause and the fix that was kept.
   exactly 10 over 150 ns at tt, ss and ff (a divider chain deck read by
   crossings, the same circuit as benches/divchain.sp, schematic).
   benches/divchain.sp prints the mean ratio over 25 fb periods, which reads
-  20 when no count is lost, and `python3 -m model.spice benches/divchain.sp
+  20 when no count is lost, and `python3 -m benches.spice benches/divchain.sp
   --corner tt` gives 19.9999 (schematic). A stronger div2 output driver was tried first and
   did not help, so it was taken out again.
 
@@ -185,7 +185,7 @@ cause and the fix that was kept.
 3. Loop assembly
 ================
 
-The loop was first closed with every block behavioural (model/behavioural.py)
+The loop was first closed with every block behavioural (benches/behavioural.py)
 at the typical corner, and it locked 430 ns after the phase step. The
 transistor detector, dividers and bias then replaced their behavioural models,
 and the loop kept the right count for the first 20 ns. With the transistor pump

@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from model import spice
+from benches import spice
 from sizing import tables
 
 # device sweep

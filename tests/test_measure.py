@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import (LockNotReached, MeasurementError, band_summary, crossings,
+from benches.measure import (LockNotReached, MeasurementError, band_summary, crossings,
                            cycle_counts, duty_cycle, kvco, lock_time, mean_power,
                            phase_errors, read_table, spur_dbc, static_phase_error,
                            worst_seed)

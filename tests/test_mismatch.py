@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from model import mismatch
+from benches import mismatch
 
 NETLIST = """* two cells
 .subckt other a b vdd vss

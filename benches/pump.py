@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import mismatch, spice
+from benches import mismatch, spice
 
 SUBCKT = "cp"
 # One transient holds 20 seeds (40 pumps, about 2.5 min at tt).

@@ -12,20 +12,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from model import bench, measure
+from benches import loop, measure, oscillator
 
 
 def tuning_curves(folder, vdd, target):
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    vctrl = bench.window(vdd)
-    for band in bench.BANDS:
+    vctrl = oscillator.window(vdd)
+    for band in oscillator.BANDS:
         frequency = []
         for index in range(len(vctrl)):
-            rises, _ = bench.clock_edges_after(folder / f"osc_band{band}" / f"curve_{index}.txt",
-                                               vdd, bench.OSC_SETTLE)
+            rises, _ = oscillator.clock_edges_after(folder / f"osc_band{band}" / f"curve_{index}.txt",
+                                               vdd, oscillator.OSC_SETTLE)
             if len(rises) < 4:
                 slow = folder / f"osc_band{band}" / f"slow_{index}" / "curve_0.txt"
-                rises, _ = bench.clock_edges_after(slow, vdd, bench.OSC_SETTLE)
+                rises, _ = oscillator.clock_edges_after(slow, vdd, oscillator.OSC_SETTLE)
             frequency.append((len(rises) - 1) / (rises[-1] - rises[0]))
         axis.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"band {band}")
     axis.axhspan(2.5, 5.0, color="0.92", zorder=0)
@@ -43,12 +43,12 @@ def lock_transient(folder, vdd, target):
     time = table["time"]
     ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
     fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
-    ref = ref[ref > bench.RELEASE_TIME + bench.PERIOD / 2]
-    phase = measure.phase_errors(ref, fb, bench.PERIOD)
+    ref = ref[ref > loop.RELEASE_TIME + loop.PERIOD / 2]
+    phase = measure.phase_errors(ref, fb, loop.PERIOD)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
     top.plot(phase["time"] * 1e9, phase["error"] * 1e12, marker=".", markersize=3)
-    top.axvline(bench.STEP_TIME * 1e9, color="0.5", linestyle="--")
+    top.axvline(loop.STEP_TIME * 1e9, color="0.5", linestyle="--")
     top.set_ylabel("phase error (ps)")
     top.set_title("Lock after a 100 ps reference step, schematic, N = 20")
     top.grid(alpha=0.3)

@@ -1,0 +1,12 @@
+# ------------------------------------------------------------------------------
+# settings.py   simulator settings shared by the transistor benches
+# ------------------------------------------------------------------------------
+
+# A 1 TOhm shunt on every node lets source stepping find the operating point at
+# ss and 0 C, where the stopped ring and the dynamic divider nodes float. It
+# draws under a picoampere.
+SHUNT = "rshunt=1e12"
+
+# wrdata with named columns; nine printed digits can repeat a time stamp
+# after a very short step, so it prints 15
+WRITE_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]

@@ -71,7 +71,7 @@ The whole transistor loop at N = 20 (5 GHz) gives the figures below, one column 
 
 At ss the mean of the last 20 cycles still moved by 3.6 ps against the 20 before, so the project's settling row is unmet there and listed as pending, and the static phase error at ss is read from a mean that had not settled.
 
-The loop runs with pump code 1, so Ip is (1 + 1) × 5 µA = 10 µA nominal, and with the first-cut filter, R = 9 kΩ, C1 = 10 pF and C2 = 0.5 pF. Kvco at lock is the slope of the locked band's nine-point curve at 5 GHz. The lock transient at tt in doc/plots/lock_transient.png was drawn by `python3 -m model.plots --loop FOLDER` from the run folder of `python3 -m model.bench loop --corner tt` on the working tree just before commit e80d479, which still drove the controls through 100 Ω (design note 1.8). That run gave lock at 290 ns and a static phase error of -5.7 ps. The tuning curves in doc/plots/tuning_curves.png were drawn by `python3 -m model.plots --osc FOLDER` from the run folder of an earlier `make osc CORNER=tt` (three points a band), whose oscillator circuit is unchanged since.
+The loop runs with pump code 1, so Ip is (1 + 1) × 5 µA = 10 µA nominal, and with the first-cut filter, R = 9 kΩ, C1 = 10 pF and C2 = 0.5 pF. Kvco at lock is the slope of the locked band's nine-point curve at 5 GHz. The lock transient at tt in doc/plots/lock_transient.png was drawn by `python3 -m benches.plots --loop FOLDER` from the run folder of `python3 -m benches.run loop --corner tt` on the working tree just before commit e80d479, which still drove the controls through 100 Ω (design note 1.8). That run gave lock at 290 ns and a static phase error of -5.7 ps. The tuning curves in doc/plots/tuning_curves.png were drawn by `python3 -m benches.plots --osc FOLDER` from the run folder of an earlier `make osc CORNER=tt` (three points a band), whose oscillator circuit is unchanged since.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -103,9 +103,9 @@ The other targets are these.
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file, and pll.sp, the top level that decks include |
-| benches/ | Block decks in plain ngspice |
+| benches/ | Block decks in plain ngspice, and the Python that fills, runs and measures them |
 | sizing/ | Device sweeps, the table reader and one sizing script a block |
-| model/ | Bench script, measurements, behavioural blocks, ngspice runner |
+| model/ | Phase-domain model of the loop |
 | signoff/ | Locked limits, the sign-off configuration and the pending list |
 | tests/ | Tests of the measurements, tables and mismatch code |
 | doc/ | Design review and design notes |
