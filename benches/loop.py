@@ -153,3 +153,8 @@ def loop_figures(path, vdd):
         "spur_dbc": spur,
         "power_mw": power * 1e3,
     }
+
+
+def loop_bench(ctx, args):
+    blocks = [name for name in args.behavioural.split(",") if name]
+    return loop(ctx, blocks)

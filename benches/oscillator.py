@@ -150,3 +150,11 @@ def held_band_margin(ctx):
                   f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz at {running} C, margin {margin:.1f} %")
             margins.append(margin)
     return {"held_band_margin_pct": min(margins)}
+
+
+def osc_bench(ctx, args):
+    return oscillator(ctx)
+
+
+def drift_bench(ctx, args):
+    return held_band_margin(ctx)

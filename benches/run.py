@@ -3,32 +3,40 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import importlib
 import sys
 
-from benches import loop, measure, oscillator
+from benches import measure
 from benches.context import Context
 from benches.spice import SimulationError
 
+# bench name, module, function taking (ctx, args) and returning figures
+BENCHES = {
+    "osc":   ("benches.oscillator",  "osc_bench"),
+    "drift": ("benches.oscillator",  "drift_bench"),
+    "loop":  ("benches.loop",        "loop_bench"),
+    "model": ("benches.model_bench", "model_bench"),
+    "logic": ("benches.logic",       "logic_bench"),
+}
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PLL benches: osc, drift, loop.")
-    parser.add_argument("bench", choices=["osc", "drift", "loop"])
+    parser = argparse.ArgumentParser(description="PLL command benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--workdir")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to replace by behavioural models")
+    parser.add_argument("--full", action="store_true",
+                        help="loop: the whole 500 ns transistor loop instead of the two runs")
     args = parser.parse_args(argv)
 
+    module, function = BENCHES[args.bench]
     try:
+        bench = getattr(importlib.import_module(module), function)
         ctx = Context(args.corner, args.temp, args.workdir)
-        if args.bench == "osc":
-            figures = oscillator.oscillator(ctx)
-        elif args.bench == "drift":
-            figures = oscillator.held_band_margin(ctx)
-        else:
-            blocks = [name for name in args.behavioural.split(",") if name]
-            figures = loop.loop(ctx, blocks)
+        figures = bench(ctx, args)
     except (SimulationError, measure.MeasurementError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -10,3 +10,8 @@ SHUNT = "rshunt=1e12"
 # wrdata with named columns; nine printed digits can repeat a time stamp
 # after a very short step, so it prints 15
 WRITE_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+
+# Maximum step and tolerances of every transistor run whose figure feeds
+# another run's, from the ring's convergence test.
+TRANSISTOR_MAX_STEP = 4e-12
+TRANSISTOR_OPTIONS  = ""
