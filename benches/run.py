@@ -9,6 +9,7 @@ import sys
 from benches import measure
 from benches.context import Context
 from benches.spice import SimulationError
+from model.checks import ModelError
 
 # bench name, module, function taking (ctx, args) and returning figures
 BENCHES = {
@@ -37,7 +38,7 @@ def main(argv=None):
         bench = getattr(importlib.import_module(module), function)
         ctx = Context(args.corner, args.temp, args.workdir)
         figures = bench(ctx, args)
-    except (SimulationError, measure.MeasurementError) as error:
+    except (SimulationError, measure.MeasurementError, ModelError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)
         return 1
 
