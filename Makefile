@@ -9,7 +9,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc loop loop-behavioural test signoff clean
+.PHONY: all kit tables sizes blocks osc loop loop-behavioural logic test signoff clean
 
 all: kit tables sizes
 
@@ -48,6 +48,13 @@ loop: kit
 
 loop-behavioural: kit
 	$(PYTHON) -m benches.run loop --corner $(CORNER) --behavioural vco,obuf,div2,divm
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+logic:
+	$(PYTHON) -m benches.run logic --workdir build/logic
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

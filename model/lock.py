@@ -14,6 +14,9 @@ from model.transient import MARGIN, Controls, NotSettled, Pll, settle_time, tuni
 WINDOW    = 20          # consecutive cycles that end a lock
 TOLERANCE = 10e-12      # s
 PHASES    = (0.0, 0.25, 0.5, 0.75)
+# The logic reads the fb count through a two-stage synchroniser, so its
+# window opens and closes two periods early within each search step.
+SYNCHRONISER = 2
 
 # controls of each phase of the sequence
 STARTING   = Controls(cp_en=False, preset=True, osc_en=True, div_rst=True)
@@ -58,6 +61,8 @@ def cold_lock(curves, n_ratio, start=100e-9, phases=PHASES, vctrl_start=0.0,
     value, the mean of the last window of acquisition cycles.
     """
     bands = _curves(curves, settings.get("vdd", 0.7), settings.get("margin", MARGIN))
+    if whole("settle", settle, minimum=0) < SYNCHRONISER:
+        raise ModelError(f"settle must cover the {SYNCHRONISER} synchroniser periods")
     phases = [number("phase", phase, minimum=0.0) for phase in phases]
     if not phases:
         raise ModelError("no starting phase given")
@@ -82,8 +87,10 @@ def _cold_lock_once(bands, n_ratio, start, phase, vctrl_start, acquisition, sett
 
     def count_band(band):
         pll.select(bands[band])
-        pll.run(settle, SEARCHING)
-        return sum(len(record.feedback) for record in pll.run(count, SEARCHING))
+        pll.run(settle - SYNCHRONISER, SEARCHING)
+        fb_edges = sum(len(record.feedback) for record in pll.run(count, SEARCHING))
+        pll.run(SYNCHRONISER, SEARCHING)
+        return fb_edges
 
     result = search(count_band, target=count, settle=settle, count=count)
     pll.select(bands[result.band])

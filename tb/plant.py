@@ -1,0 +1,232 @@
+# ------------------------------------------------------------------------------
+# plant.py   phase-domain loop around pll_ctrl, and its probes
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Edge, FallingEdge, RisingEdge, Timer
+
+from model.transient import Controls, Pll, tuning_curve
+from tb.analysis import PERIOD_PS
+
+FB_PULSE  = 250              # ps, below half the fastest fb period
+IP_UNIT   = 5e-6
+FILTER    = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+VDD       = 0.7
+VMID      = 0.35
+OUTPUTS   = ("band", "m", "icp", "cp_en", "hold", "preset", "osc_en", "div_rst")
+
+ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_PUMP, ADDR_STATUS, ADDR_LIMIT = range(6)
+ENABLE, STANDBY, FORCE, MANUAL_BAND, MANUAL_PUMP = (1 << bit for bit in range(5))
+STATE = {"OFF": 0, "START": 1, "SEARCH": 2, "RESTART": 3, "ACQUIRE": 4, "LOCKED": 5,
+         "SB_PUMP": 6, "SB_HOLD": 7, "STANDBY": 8, "WAKE": 9, "FAIL": 10}
+
+
+def now_ps():
+    return int(round(get_sim_time("ps")))
+
+
+@dataclass
+class Snapshot:
+    time:     int            # falling ref edge, ps
+    band:     int
+    m:        int
+    icp:      int
+    cp_en:    int
+    hold:     int
+    preset:   int
+    osc_en:   int
+    div_rst:  int            # value just after the following rising edge
+    feedback: tuple          # fb edges driven in this period, ps
+    error:    float = 0.0    # model's fb minus ref, s, NaN unless one fb edge
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+class Checks:
+    """Counts every check and every failed one, and never stops on a failure."""
+
+    def __init__(self, log):
+        self.log = log
+        self.count = 0
+        self.failed = []
+
+    def __call__(self, condition, message):
+        self.count += 1
+        if not condition:
+            self.failed.append(message)
+            self.log.error("check failed: %s", message)
+        return bool(condition)
+
+    def equal(self, value, expected, message):
+        return self(value == expected, f"{message}: {value!r}, expected {expected!r}")
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+class Plant:
+    """Steps the model one reference period at each falling edge with the
+    controls pll_ctrl drives, and drives fb with the model's fb edges."""
+
+    def __init__(self, dut, curves, **options):
+        self.dut = dut
+        self.start = None
+        self.trace = []
+        self.fb_cut = False
+        self.div_rst_wrong = []      # rising edges where div_rst missed its request, ps
+        self.set_curves(curves)
+        self.pll = Pll(self.curves[4], 2 * 10, ip_up=2 * IP_UNIT, ip_dn=2 * IP_UNIT,
+                       vdd=VDD, vmid=VMID, **FILTER, **options)
+
+    def set_curves(self, curves):
+        self.curves = {band: tuning_curve(curve, VDD) for band, curve in curves.items()}
+
+    def value(self, name):
+        return int(getattr(self.dut, name).value)
+
+    async def run(self):
+        await FallingEdge(self.dut.ref_clk)
+        self.start = now_ps()
+        while True:
+            # controls of the falling-edge bank, settled
+            await Timer(1, "ps")
+            edge = now_ps() - 1
+            band, m, icp = self.value("band"), self.value("m"), self.value("icp")
+
+            # div_rst leaves a rising-edge flop, so the value it takes just
+            # after the next rising edge is its flop's input now.
+            div_rst = self.value("div_rst_request")
+            controls = Controls(cp_en=bool(self.value("cp_en")), hold=bool(self.value("hold")),
+                                preset=bool(self.value("preset")), osc_en=bool(self.value("osc_en")),
+                                div_rst=bool(div_rst))
+
+            self.pll.select(self.curves[band])
+            self.pll.n_ratio = 2 * m
+            self.pll.ip_up = self.pll.ip_dn = (icp + 1) * IP_UNIT
+            record = self.pll.step(controls)
+
+            edges = tuple(max(self.start + int(round(time * 1e12)), now_ps() + 1)
+                          for time in record.feedback)
+            if not self.fb_cut and edges:
+                cocotb.start_soon(self.drive(edges))
+            self.trace.append(Snapshot(edge, band, m, icp, int(controls.cp_en), int(controls.hold),
+                                       int(controls.preset), int(controls.osc_en), div_rst,
+                                       () if self.fb_cut else edges, record.phase_error))
+
+            # the port follows the request just after the rising edge
+            await RisingEdge(self.dut.ref_clk)
+            await Timer(1, "ps")
+            if self.value("div_rst") != div_rst:
+                self.div_rst_wrong.append(now_ps() - 1)
+            await FallingEdge(self.dut.ref_clk)
+
+    async def drive(self, edges):
+        for edge in edges:
+            await Timer(edge - now_ps(), "ps")
+            self.dut.fb.value = 1
+            await Timer(FB_PULSE, "ps")
+            self.dut.fb.value = 0
+
+
+# ------------------------------------------------------------------------------
+# Output edges
+# ------------------------------------------------------------------------------
+
+class Monitor:
+    """Time of every change of every control output."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.changes = []            # (time ps, name, value)
+
+    def start(self):
+        for name in OUTPUTS:
+            cocotb.start_soon(self.watch(name))
+
+    async def watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await Edge(signal)
+            self.changes.append((now_ps(), name, signal.value))
+
+    def edges(self, name):
+        return [(time, value) for time, changed, value in self.changes if changed == name]
+
+
+# ------------------------------------------------------------------------------
+# Harness
+# ------------------------------------------------------------------------------
+
+class Harness:
+    def __init__(self, dut, curves, **options):
+        self.dut = dut
+        self.checks = Checks(dut._log)
+        self.plant = Plant(dut, curves, **options)
+        self.monitor = Monitor(dut)
+        self.quiet = []              # reset intervals, ps
+
+    async def start(self):
+        dut = self.dut
+        dut.fb.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.rst_n.value = 0
+
+        # clock edges on whole periods of simulation time
+        if now_ps() % PERIOD_PS:
+            await Timer(PERIOD_PS - now_ps() % PERIOD_PS, "ps")
+        cocotb.start_soon(Clock(dut.ref_clk, PERIOD_PS, unit="ps").start(start_high=True))
+        self.monitor.start()
+        await Timer(3 * PERIOD_PS + 700, "ps")
+        dut.rst_n.value = 1
+        self.quiet.append((0, now_ps() + 2 * PERIOD_PS))
+        cocotb.start_soon(self.plant.run())
+        await RisingEdge(dut.ref_clk)
+        await RisingEdge(dut.ref_clk)
+
+    # register port, driven after a falling edge
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_we.value = 1
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = data
+        await RisingEdge(dut.ref_clk)
+        await FallingEdge(dut.ref_clk)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ref_clk)
+        dut.reg_addr.value = address
+        await RisingEdge(dut.ref_clk)
+        await Timer(1, "ps")
+        return int(dut.reg_rdata.value)
+
+    async def status(self):
+        word = await self.read(ADDR_STATUS)
+        return {"lock": word & 1, "loss": word >> 1 & 1, "cal_fail": word >> 2 & 1,
+                "state": word >> 4 & 15, "searches": word >> 8 & 3}
+
+    def state(self):
+        return int(self.dut.state.value)
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.ref_clk)
+
+    async def until(self, condition, limit):
+        """Falling edges until condition() holds, at most limit; the count or None."""
+        for index in range(limit):
+            if condition():
+                return index
+            await FallingEdge(self.dut.ref_clk)
+        return None
