@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -21,12 +22,10 @@ def tuning_curves(folder, vdd, target):
     for band in oscillator.BANDS:
         frequency = []
         for index in range(len(vctrl)):
-            rises, _ = oscillator.clock_edges_after(folder / f"osc_band{band}" / f"curve_{index}.txt",
-                                               vdd, oscillator.OSC_SETTLE)
-            if len(rises) < 4:
-                slow = folder / f"osc_band{band}" / f"slow_{index}" / "curve_0.txt"
-                rises, _ = oscillator.clock_edges_after(slow, vdd, oscillator.OSC_SETTLE)
-            frequency.append((len(rises) - 1) / (rises[-1] - rises[0]))
+            point = folder / f"osc_band{band}" / f"point_{index}"
+            if (point / "slow").is_dir():
+                point = point / "slow"
+            frequency.append(oscillator.read_point(point, vdd)[0])
         axis.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"band {band}")
     axis.axhspan(2.5, 5.0, color="0.92", zorder=0)
     axis.set_xlabel("vctrl (V)")
@@ -39,20 +38,30 @@ def tuning_curves(folder, vdd, target):
 
 
 def lock_transient(folder, vdd, target):
-    table = measure.read_table(folder / "loop" / "loop.txt", ["v(ref)", "v(fb)", "v(xpll.vctrl)"])
-    time = table["time"]
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
-    ref = ref[ref > loop.RELEASE_TIME + loop.PERIOD / 2]
-    phase = measure.phase_errors(ref, fb, loop.PERIOD)
+    # settling runs of the two-run bench, else the whole transistor loop
+    runs = sorted(folder.glob("settle_n*/settle.txt"), key=lambda path: -int(path.parent.name[8:]))
+    if runs:
+        records = [(path, "v(vctrl)", f"N = {path.parent.name[8:]}") for path in runs]
+        title = "Settling after a 100 ps reference step, transistor detector and pump"
+    else:
+        records = [(folder / "loop" / "loop.txt", "v(xpll.vctrl)", "N = 20")]
+        title = "Lock after a 100 ps reference step, schematic, N = 20"
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
-    top.plot(phase["time"] * 1e9, phase["error"] * 1e12, marker=".", markersize=3)
+    for path, vctrl, label in records:
+        table = measure.read_table(path, ["v(ref)", "v(fb)", vctrl])
+        time = table["time"]
+        ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
+        ref = ref[ref > loop.RELEASE_TIME + loop.PERIOD / 2]
+        phase = measure.phase_errors(ref, fb, loop.PERIOD)
+        top.plot(phase["time"] * 1e9, phase["error"] * 1e12, marker=".", markersize=3, label=label)
+        bottom.plot(time * 1e9, table[vctrl] * 1e3, linewidth=0.6, label=label)
     top.axvline(loop.STEP_TIME * 1e9, color="0.5", linestyle="--")
     top.set_ylabel("phase error (ps)")
-    top.set_title("Lock after a 100 ps reference step, schematic, N = 20")
+    top.set_title(title, fontsize=9)
+    top.legend(fontsize=7)
     top.grid(alpha=0.3)
-    bottom.plot(time * 1e9, table["v(xpll.vctrl)"] * 1e3, linewidth=0.6)
     bottom.set_xlabel("time (ns)")
     bottom.set_ylabel("vctrl (mV)")
     bottom.grid(alpha=0.3)
@@ -60,10 +69,27 @@ def lock_transient(folder, vdd, target):
     figure.savefig(target)
 
 
+def phase_noise(frequency, levels, corner, target):
+    """Output phase noise by source, levels in 1/Hz keyed by source."""
+    figure, axis = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    for name, level in levels.items():
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
+        axis.semilogx(frequency, 10 * np.log10(level), label=name, **style)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz)")
+    axis.set_title(f"Phase noise at 5 GHz by source, {corner}, model estimate")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots from the osc and loop run folders.")
     parser.add_argument("--osc", help="run folder of the osc bench")
     parser.add_argument("--loop", help="run folder of the loop bench")
+    parser.add_argument("--noise", help="run folder of the model bench")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
@@ -75,7 +101,12 @@ def main(argv=None):
             tuning_curves(Path(args.osc), args.vdd, out / "tuning_curves.png")
         if args.loop:
             lock_transient(Path(args.loop), args.vdd, out / "lock_transient.png")
-    except (OSError, measure.MeasurementError) as error:
+        if args.noise:
+            record = json.loads((Path(args.noise) / "phase_noise.json").read_text())
+            levels = {name: np.array(level) for name, level in record["levels"].items()}
+            phase_noise(np.array(record["frequency"]), levels, record["corner"],
+                        out / "phase_noise.png")
+    except (OSError, KeyError, ValueError, measure.MeasurementError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,638 @@
+# ------------------------------------------------------------------------------
+# model_bench.py   block figures into the phase-domain model
+# ------------------------------------------------------------------------------
+
+import json
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from math import pi
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from benches import measure, noise, oscillator, pump, spice
+from benches.measure import MeasurementError
+from benches.oscillator import BANDS, REFERENCE, WINDOW_EDGE
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.stimulus import code_bits
+from model.lock import PHASES, cold_lock, ratio_change
+from model.loop import Loop, bandwidth, phase_margin, sampling_delay
+from model.noise import LABEL, SOURCES, NoiseSources, jitter_ps, phase_noise
+from model.search import COUNT, band_search
+from model.transient import NotSettled, Pll
+
+BENCHES = Path(__file__).resolve().parent
+
+RATIOS          = (10, 16, 20)
+JITTER_RATIO    = 20
+REFERENCE_FLOOR = -150.0    # dBc/Hz
+JITTER_BAND     = (10e3, 100e6)
+
+# Pump code by band, as the logic's table holds it. Code 1 (10 uA) serves
+# every band because Kvco/f is nearly the same in each.
+PUMP_CODES = {band: 1 for band in BANDS}
+
+# Two ngspice runs at once at most, one thread each.
+WORKERS = 2
+
+# first guess of Kvco/f for placing a point beyond the lock point
+KVCO_PER_F_GUESS = 2.0
+CURVE_SPREAD     = 0.03
+
+# filter grid, around the zero (1.8 MHz) and the third pole (37 MHz)
+FILTER_START     = 1e5
+FILTER_STOP      = 1e9
+FILTER_DECADE    = 20
+FILTER_HOLD      = 1e3      # H, the inductor that sets the operating point
+FILTER_FIT_LIMIT = 0.05     # largest relative misfit the three values may leave
+
+# detector and divider decks
+RESET_STOP       = 2.7e-9
+RESET_MAX_STEP   = 1e-12
+RESET_PERIOD     = 1e-9
+DIVIDER_STOP     = 4.7e-9
+DIVIDER_RATIO    = 20
+DIVIDER_MAX_STEP = 2e-12     # resolves the 50 ps delay
+
+
+class Cpu:
+    """CPU seconds of this process and its finished children."""
+
+    def __init__(self):
+        self.start = self.now()
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def minutes(self):
+        return (self.now() - self.start) / 60
+
+
+# ------------------------------------------------------------------------------
+# Plain decks
+# ------------------------------------------------------------------------------
+
+def run_deck(ctx, name, folder, settings):
+    """Fill a plain deck through its settings include and run it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}_settings.inc").write_text("\n".join(settings) + "\n")
+    title, _, body = (BENCHES / f"{name}.sp").read_text().partition("\n")
+    return spice.run(title + "\n" + ctx.preamble() + body, folder, name)
+
+
+def bit_params(prefix, value, count=3):
+    bits = code_bits(value, [f"{prefix}{index}" for index in range(count)])
+    return ".param " + " ".join(f"{name}={level}" for name, level in bits.items())
+
+
+# ------------------------------------------------------------------------------
+# Filter impedance and its fit
+# ------------------------------------------------------------------------------
+
+def filter_model(frequency, r_zero, c_int, c_ripple):
+    s = 2j * pi * np.asarray(frequency, dtype=float)
+    c_total = c_int + c_ripple
+    return (1 + s * r_zero * c_int) / (s * c_total * (1 + s * r_zero * c_int * c_ripple / c_total))
+
+
+def read_impedance(path, l_hold=FILTER_HOLD):
+    """Impedance at vctrl from the AC table, less the holding inductor."""
+    table = measure.read_table(path, ["z_real", "z_imag"])
+    if "frequency" not in table:
+        raise MeasurementError(f"{path} does not start with a frequency column")
+    frequency = measure._increasing("frequency", table["frequency"], minimum=10)
+    if frequency[0] <= 0:
+        raise MeasurementError(f"{path} has a frequency at or below zero")
+    measured = table["z_real"] + 1j * table["z_imag"]
+    if np.any(measured == 0):
+        raise MeasurementError(f"{path} holds a zero impedance")
+    admittance = 1 / measured - 1 / (2j * pi * frequency * l_hold)
+    return frequency, 1 / admittance
+
+
+def fit_filter(frequency, impedance):
+    """r_zero, c_int and c_ripple that reproduce the impedance over the grid."""
+    frequency = measure._increasing("frequency", frequency, minimum=10)
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequency.shape or not np.all(np.isfinite(impedance)):
+        raise MeasurementError("impedance must be finite and match the frequency grid")
+    if frequency[0] <= 0:
+        raise MeasurementError("frequency must be positive")
+
+    # first guesses from the two ends and the resistive part
+    omega = 2 * pi * frequency
+    c_total = -1 / (omega[0] * impedance[0].imag)
+    c_ripple = -1 / (omega[-1] * impedance[-1].imag)
+    if not 0 < c_ripple < c_total:
+        raise MeasurementError("the impedance is not that of a series RC with a capacitor across")
+    c_int = c_total - c_ripple
+    r_zero = np.max(impedance.real) * (c_total / c_int) ** 2
+    if r_zero <= 0:
+        raise MeasurementError("the impedance has no resistive part")
+
+    def residual(logs):
+        ratio = np.log(filter_model(frequency, *np.exp(logs)) / impedance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    result = optimize.least_squares(residual, np.log([r_zero, c_int, c_ripple]),
+                                    xtol=1e-12, ftol=1e-12, max_nfev=2000)
+    if not result.success:
+        raise MeasurementError(f"the filter fit did not converge: {result.message}")
+    r_zero, c_int, c_ripple = np.exp(result.x)
+    misfit = float(np.max(np.abs(filter_model(frequency, r_zero, c_int, c_ripple) / impedance - 1)))
+
+    # The grid must reach past the zero and the third pole, or the fit
+    # cannot tell the three values apart.
+    f_zero = 1 / (2 * pi * r_zero * c_int)
+    f_pole = f_zero * (c_int + c_ripple) / c_ripple
+    if not (3 * frequency[0] < f_zero and f_pole < frequency[-1] / 3):
+        raise MeasurementError(f"the grid {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not "
+                               f"span the zero {f_zero:.3g} Hz and the pole {f_pole:.3g} Hz")
+    if misfit > FILTER_FIT_LIMIT:
+        raise MeasurementError(f"the fitted filter misses the impedance by {100 * misfit:.1f}%")
+    return {"r_zero": float(r_zero), "c_int": float(c_int), "c_ripple": float(c_ripple),
+            "f_zero": f_zero, "f_pole": f_pole, "misfit": misfit}
+
+
+def filter_at(ctx, folder, vlock, band, code):
+    log = run_deck(ctx, "lfilt_ac", folder, [
+        f".param vlock={vlock:.6g} l_hold={FILTER_HOLD:g}",
+        bit_params("b", band),
+        bit_params("icp", code),
+        f".csparam points_per_decade={FILTER_DECADE}",
+        f".csparam fstart={FILTER_START:g}",
+        f".csparam fstop={FILTER_STOP:g}",
+        f".options {SHUNT}",
+    ])
+    held = spice.parse_figures(log, ["v(vctrl)"])["v(vctrl)"]
+    if abs(held - vlock) > 1e-3:
+        raise MeasurementError(f"the AC deck held vctrl at {held:.4f} V, not {vlock:.4f} V")
+    return fit_filter(*read_impedance(Path(folder) / "filter_ac.txt"))
+
+
+# ------------------------------------------------------------------------------
+# Detector reset pulse
+# ------------------------------------------------------------------------------
+
+def pulse_widths(time, wave, level, start=0.0):
+    """Widths of the high pulses that rise after start."""
+    rises = measure.crossings(time, wave, level, "rise")
+    falls = measure.crossings(time, wave, level, "fall")
+    rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            raise MeasurementError(f"the pulse that rises at {rise:.4g} s never falls")
+        widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def reset_pulse(path, vdd, period, first_edge=0.5e-9):
+    """Mean width of the up and dn pulses after the first clock edge."""
+    table = measure.read_table(path, ["v(up)", "v(dn)"])
+    time = table["time"]
+    first = first_edge + period / 2
+    widths = {}
+    for name in ("v(up)", "v(dn)"):
+        pulses = pulse_widths(time, table[name], vdd / 2, first)
+        if pulses.size < 2:
+            raise MeasurementError(f"{path}: {name} shows {pulses.size} pulses after the first edge")
+        if np.any(pulses > period / 2):
+            raise MeasurementError(f"{path}: {name} stays high for {pulses.max():.3g} s")
+        widths[name] = float(np.mean(pulses))
+    return {"up": widths["v(up)"], "dn": widths["v(dn)"],
+            "mean": (widths["v(up)"] + widths["v(dn)"]) / 2}
+
+
+def detector(ctx, folder, code):
+    period = RESET_PERIOD
+    run_deck(ctx, "pfd_reset", folder, [
+        f".param vout={ctx.vdd / 2:.6g} period={period:.6g}",
+        f".param tstop={RESET_STOP:.6g} tmax={RESET_MAX_STEP:.6g}",
+        bit_params("icp", code),
+        f".options method=trap {SHUNT}",
+    ])
+    path = Path(folder) / "pfd_reset.txt"
+    table = measure.read_table(path, ["time", "v(vmid)"])
+    vmid = float(np.mean(table["v(vmid)"][table["time"] >= RESET_STOP / 2]))
+    return reset_pulse(path, ctx.vdd, period), vmid
+
+
+# ------------------------------------------------------------------------------
+# Divider delay
+# ------------------------------------------------------------------------------
+
+def trigger_delays(clock_edges, output_edges):
+    """Delay of each output edge from the last clock edge before it."""
+    clock = measure._increasing("clock edges", clock_edges)
+    output = measure._increasing("output edges", output_edges)
+    index = np.searchsorted(clock, output, side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError("an output edge comes before every clock edge")
+    return output - clock[index]
+
+
+def divider_delay(path, vdd, n_ratio):
+    """Delay of the first fb edge from the clock edge that ends its count."""
+    table = measure.read_table(path, ["v(rst)", "v(clk)", "v(fb)"])
+    time = table["time"]
+    release = measure.crossings(time, table["v(rst)"], vdd / 2, "fall")
+    clock = measure.crossings(time, table["v(clk)"], vdd / 2, "rise")
+    fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
+    if release.size != 1:
+        raise MeasurementError(f"{path}: rst falls {release.size} times, once expected")
+    fb = fb[fb > release[0]]
+    if fb.size == 0:
+        raise MeasurementError(f"{path}: no fb edge after the release")
+    counted = int(np.count_nonzero((clock > release[0]) & (clock < fb[0])))
+    if counted != n_ratio:
+        raise MeasurementError(f"{path}: the first fb edge follows {counted} clock edges, "
+                               f"not {n_ratio}")
+    return float(trigger_delays(clock, fb[:1])[0])
+
+
+def dividers(ctx, folder):
+    run_deck(ctx, "divdelay", folder, [
+        f".param fref={REFERENCE:.6g}",
+        f".param tstop={DIVIDER_STOP:.6g} tmax={min(TRANSISTOR_MAX_STEP, DIVIDER_MAX_STEP):.6g}",
+        f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
+    ])
+    return divider_delay(Path(folder) / "divdelay.txt", ctx.vdd, DIVIDER_RATIO)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator bands and lock points
+# ------------------------------------------------------------------------------
+
+def curve_points(ctx, pool, requests):
+    """Frequencies of (band, vctrl, label) requests, two runs at a time."""
+    futures = [pool.submit(oscillator.tuning_curve, ctx, band, np.array([vctrl]), label)
+               for band, vctrl, label in requests]
+    return [float(future.result()[0][0]) for future in futures]
+
+
+def lock_estimate(vmid, f_mid, target):
+    return vmid + (target / f_mid - 1) / KVCO_PER_F_GUESS
+
+
+def window_clip(vctrl, vdd):
+    return float(min(max(vctrl, WINDOW_EDGE), vdd - WINDOW_EDGE))
+
+
+def candidate_bands(mid, ratio, count=COUNT, slack=2.0):
+    """The search's band and, where the counts nearly tie, the other band of
+    its bracket, which a window opening at another phase can choose."""
+    target = ratio * REFERENCE
+    chosen = band_search(mid, ratio, REFERENCE).band
+    below = [band for band in BANDS if mid[band] < target]
+    above = [band for band in BANDS if mid[band] >= target]
+    candidates = [chosen]
+    if below and above:
+        lower, upper = max(below), min(above)
+        distance_up = count * mid[upper] / target - count
+        distance_down = count - count * mid[lower] / target
+        if abs(distance_up - distance_down) < slack:
+            candidates += [band for band in (lower, upper) if band != chosen]
+    return candidates
+
+
+def planned_points(ratios, candidates, mid, vmid, vdd):
+    """One vctrl point for each ratio in each candidate band, beyond the lock
+    estimate as seen from vmid, so that vmid and the point bracket the lock
+    point. Kvco is then the slope of the segment that holds it."""
+    points = {}
+    for ratio in ratios:
+        for band in candidates[ratio]:
+            estimate = lock_estimate(vmid, mid[band], ratio * REFERENCE)
+            side = 1.0 if estimate >= vmid else -1.0
+            vctrl = window_clip(estimate + side * CURVE_SPREAD, vdd)
+            known = points.setdefault(band, [vmid])
+            if min(abs(vctrl - other) for other in known) >= 0.01:
+                known.append(vctrl)
+    return {band: sorted(values) for band, values in points.items()}
+
+
+def lock_point(curve, target):
+    """Lock vctrl and Kvco of a band curve at the target frequency."""
+    vctrl, frequency = curve
+    if not frequency[0] <= target <= frequency[-1]:
+        return None
+    return float(np.interp(target, frequency, vctrl)), measure.kvco(vctrl, frequency, target)
+
+
+class Bands:
+    """Measured points of the band curves, added to as the model needs them."""
+
+    def __init__(self, ctx, pool, vmid):
+        self.ctx, self.pool, self.vmid = ctx, pool, vmid
+        self.points = {}
+        self.runs = 0
+
+    def measure(self, wanted):
+        requests = []
+        for band, values in wanted.items():
+            known = self.points.setdefault(band, {})
+            for vctrl in values:
+                vctrl = round(float(vctrl), 6)
+                if vctrl not in known:
+                    self.runs += 1
+                    requests.append((band, vctrl, f"curve{self.runs}"))
+        for (band, vctrl, _), frequency in zip(requests, curve_points(self.ctx, self.pool, requests)):
+            self.points[band][vctrl] = frequency
+
+    def curve(self, band):
+        vctrl = np.array(sorted(self.points[band]))
+        frequency = np.array([self.points[band][value] for value in vctrl])
+        if vctrl.size < 2 or np.any(np.diff(frequency) <= 0):
+            raise MeasurementError(f"band {band} does not rise with vctrl: "
+                                   + ", ".join(f"{volts:.3f} V {hertz / 1e9:.4f} GHz"
+                                               for volts, hertz in zip(vctrl, frequency)))
+        return vctrl, frequency
+
+    def mid(self):
+        return {band: self.points[band][round(self.vmid, 6)] for band in BANDS}
+
+    def lock(self, band, target):
+        """Lock point in a band, with one more point toward the target if the
+        measured ones do not reach it."""
+        vdd = self.ctx.vdd
+        if len(self.points[band]) < 2:
+            estimate = lock_estimate(self.vmid, self.mid()[band], target)
+            side = 1.0 if estimate >= self.vmid else -1.0
+            self.measure({band: [window_clip(estimate + side * CURVE_SPREAD, vdd)]})
+        for _ in range(3):
+            vctrl, frequency = self.curve(band)
+            found = lock_point((vctrl, frequency), target)
+            if found is not None:
+                return found
+            if target > frequency[-1]:
+                reach = vctrl[-1] + (target / frequency[-1] - 1) / KVCO_PER_F_GUESS + CURVE_SPREAD
+            else:
+                reach = vctrl[0] - (1 - target / frequency[0]) / KVCO_PER_F_GUESS - CURVE_SPREAD
+            further = window_clip(reach, vdd)
+            if any(abs(further - value) < 1e-3 for value in vctrl):
+                break
+            self.measure({band: [further]})
+        raise MeasurementError(f"band {band} does not reach {target / 1e9:.3f} GHz "
+                               f"inside the control window")
+
+    def model_curves(self):
+        """A curve for every band. A band that is only counted runs at vmid
+        under preset, so the model reads it there alone, and the nearest
+        measured band's curve, scaled to its mid frequency, gives it the
+        shape the model's curve type needs."""
+        mid = self.mid()
+        measured = [band for band in BANDS if len(self.points[band]) >= 2]
+        curves = {}
+        for band in BANDS:
+            if band in measured:
+                curves[band] = self.curve(band)
+                continue
+            nearest = min(measured, key=lambda other: (abs(other - band), other))
+            vctrl, frequency = self.curve(nearest)
+            curves[band] = (vctrl, frequency * mid[band] / mid[nearest])
+        return curves, measured
+
+
+# ------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------
+
+def loop_rows(locks, currents, fit, divider):
+    """Bandwidth and margin of each ratio with its band's pump code."""
+    rows = {}
+    for ratio, lock in locks.items():
+        ip = (currents[ratio]["up_a"] + currents[ratio]["dn_a"]) / 2
+        loop = Loop(ip=ip, kvco=lock["kvco"], r_zero=fit["r_zero"], c_int=fit["c_int"],
+                    c_ripple=fit["c_ripple"], n_ratio=ratio, f_ref=REFERENCE)
+        # The divider's delay adds to the detector's sampling delay.
+        delay = sampling_delay(loop) + divider
+        rows[ratio] = {"loop": loop, "bandwidth": bandwidth(loop),
+                       "margin": phase_margin(loop, delay)}
+    return rows
+
+
+def row_figures(rows):
+    return {"bw_min_mhz": min(row["bandwidth"] for row in rows.values()) / 1e6,
+            "bw_max_mhz": max(row["bandwidth"] for row in rows.values()) / 1e6,
+            "pm_min_deg": min(row["margin"] for row in rows.values())}
+
+
+def pump_currents(ctx, folder, locks):
+    """Nominal up and down currents at each lock point, one run a code."""
+    by_code = {}
+    for ratio, lock in locks.items():
+        by_code.setdefault(lock["code"], []).append(ratio)
+    currents = {}
+    for code, ratios in sorted(by_code.items()):
+        points = [locks[ratio]["vctrl"] for ratio in ratios]
+        rows = pump.measure(ctx.preamble(), Path(folder) / f"code{code}", points, code, [0],
+                            sigma_one_fin=0.0)
+        for ratio, row in zip(ratios, rows):
+            currents[ratio] = row
+    return currents
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def model_bench(ctx, args):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return bench(ctx, pool)
+
+
+def bench(ctx, pool):
+    cpu = Cpu()
+    figures = {}
+    ratios = tuple(range(RATIOS[0], RATIOS[-1] + 1, 2))
+
+    # The detector drives only the pump's switch gates, which no code
+    # changes, so the first code of the table serves as its load.
+    detector_job = pool.submit(detector, ctx, ctx.workdir / "pfd_reset", PUMP_CODES[0])
+    divider_job = pool.submit(dividers, ctx, ctx.workdir / "divdelay")
+    reset, vmid = detector_job.result()
+    divider = divider_job.result()
+    print(f"* reset pulse up {reset['up'] * 1e12:.2f} ps, dn {reset['dn'] * 1e12:.2f} ps, "
+          f"vmid {vmid:.4f} V, divider delay {divider * 1e12:.2f} ps")
+
+    # bands at vmid and the search's choice
+    bands = Bands(ctx, pool, vmid)
+    bands.measure({band: [vmid] for band in BANDS})
+    mid = bands.mid()
+    print("* band frequencies at vmid: "
+          + " ".join(f"{mid[band] / 1e9:.3f}" for band in BANDS) + " GHz")
+    candidates = {ratio: candidate_bands(mid, ratio) for ratio in ratios}
+
+    # lock points
+    bands.measure(planned_points(ratios, candidates, mid, vmid, ctx.vdd))
+    locks = {}
+    for ratio in ratios:
+        for band in candidates[ratio][1:]:
+            bands.lock(band, ratio * REFERENCE)
+        band = candidates[ratio][0]
+        vctrl, kvco = bands.lock(band, ratio * REFERENCE)
+        locks[ratio] = {"band": band, "code": PUMP_CODES[band], "vctrl": vctrl, "kvco": kvco}
+
+    # pump at every lock point, filter at the jitter ratio's. Over 0.25 to
+    # 0.45 V at tt the fitted r_zero moved by 1.5% and the capacitors by
+    # under 0.1%, so one lock point serves every ratio.
+    top = locks[JITTER_RATIO]
+    noise_job = pool.submit(noise_sources, ctx, top, reset["mean"])
+    pump_job = pool.submit(pump_currents, ctx, ctx.workdir / "pump", locks)
+    fit_job = pool.submit(filter_at, ctx, ctx.workdir / "lfilt_ac", top["vctrl"],
+                          top["band"], top["code"])
+    currents = pump_job.result()
+    fit = fit_job.result()
+    sources = noise_job.result()
+
+    print(f"* filter fit at N {JITTER_RATIO}, vctrl {top['vctrl']:.4f} V: "
+          f"zero {fit['f_zero'] / 1e6:.3f} MHz, third pole {fit['f_pole'] / 1e6:.2f} MHz")
+    figures.update({
+        "vmid_v":            vmid,
+        "reset_pulse_ps":    reset["mean"] * 1e12,
+        "divider_delay_ps":  divider * 1e12,
+        "r_zero_kohm":       fit["r_zero"] / 1e3,
+        "c_int_pf":          fit["c_int"] * 1e12,
+        "c_ripple_pf":       fit["c_ripple"] * 1e12,
+        "filter_misfit_pct": fit["misfit"] * 100,
+        "ip_up_ua":          currents[JITTER_RATIO]["up_a"] * 1e6,
+        "ip_dn_ua":          currents[JITTER_RATIO]["dn_a"] * 1e6,
+    })
+
+    # bandwidth and margin
+    rows = loop_rows({ratio: locks[ratio] for ratio in RATIOS}, currents, fit, divider)
+    for ratio in RATIOS:
+        lock, row, current = locks[ratio], rows[ratio], currents[ratio]
+        print(f"* N {ratio}: band {lock['band']}, code {lock['code']}, vctrl {lock['vctrl']:.4f} V, "
+              f"kvco {lock['kvco'] / 1e9:.3f} GHz/V, ip up {current['up_a'] * 1e6:.3f} uA, "
+              f"dn {current['dn_a'] * 1e6:.3f} uA, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
+              f"margin {row['margin']:.2f} deg")
+    figures.update(row_figures(rows))
+    figures["kvco_per_f"] = locks[JITTER_RATIO]["kvco"] / (JITTER_RATIO * REFERENCE)
+
+    record = {"corner": ctx.corner, "vmid": vmid, "reset": reset, "divider_delay": divider,
+              "filter": fit, "currents": {ratio: currents[ratio] for ratio in ratios},
+              "locks": locks, "points": {band: sorted(values.items())
+                                         for band, values in bands.points.items()}}
+    write_record(ctx.workdir / "model_inputs.json", record)
+    print(f"* block and noise runs {cpu.minutes():.2f} CPU minutes")
+
+    # jitter at 5 GHz
+    jitter, spectra = jitter_by_source(sources, rows[JITTER_RATIO]["loop"])
+    print(f"* {LABEL}")
+    for name in SOURCES:
+        figures[f"jitter_{name}_ps"] = jitter[name]
+    figures["jitter_ps"] = jitter["total"]
+    share = (jitter["resistor"] ** 2 + jitter["pump"] ** 2) / jitter["total"] ** 2
+    figures["jitter_resistor_pump_pct"] = 100 * share
+    print(f"* filter resistor and pump carry {100 * share:.1f}% of the jitter power "
+          f"({'more' if share > 1 / 3 else 'less'} than a third), "
+          f"{jitter['total'] * share ** 0.5:.3f} ps rms together")
+    print("* the detector's own timing noise is not estimated apart from the pump's")
+    write_record(ctx.workdir / "phase_noise.json", {"corner": ctx.corner, **spectra})
+
+    # cold lock
+    settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
+                "f_ref": REFERENCE, "vdd": ctx.vdd, "vmid": vmid,
+                "reset_width": reset["mean"], "divider_delay": divider}
+    worst = cold_locks(bands, ratios, locks, currents, settings)
+    figures["cold_lock_us"] = worst * 1e6
+
+    # ratio change within a band
+    hop = ratio_hops(bands, ratios, locks, currents, settings)
+    if hop is not None:
+        figures["hop_settle_ns"] = hop * 1e9
+
+    figures["curve_points"] = bands.runs
+    figures["cpu_minutes"] = cpu.minutes()
+    return figures
+
+
+def noise_sources(ctx, lock, on_time):
+    """Ring, pump and divider noise at the lock point, estimates from the
+    ring's impulse sensitivity and the devices' .noise."""
+    offsets, ring, _ = noise.ring_phase_noise(ctx, lock["band"], lock["vctrl"])
+    frequency, pump_psd, _ = noise.pump_current_noise(ctx, lock["code"], lock["vctrl"], on_time)
+    divider_floor, _ = noise.divider_phase_noise(ctx)
+    return NoiseSources(reference=REFERENCE_FLOOR, pump=(frequency, pump_psd),
+                        ring=(offsets, ring), divider=divider_floor,
+                        temperature=ctx.temp + 273.15)
+
+
+def jitter_by_source(sources, loop):
+    jitter = jitter_ps(sources, loop, f_low=JITTER_BAND[0], f_high=JITTER_BAND[1])
+    grid = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 161)
+    return jitter, {"frequency": grid, "levels": phase_noise(sources, loop, grid)}
+
+
+def write_record(path, record):
+    """Block figures of the run, for plots and reading; the bench never reads it."""
+    def plain(value):
+        if isinstance(value, dict):
+            return {str(key): plain(item) for key, item in value.items()}
+        if isinstance(value, (list, tuple)):
+            return [plain(item) for item in value]
+        if isinstance(value, (np.floating, np.integer)):
+            return value.item()
+        if isinstance(value, np.ndarray):
+            return value.tolist()
+        return value
+    text = json.dumps({"generated": "by benches/model_bench.py, one run's record", **plain(record)},
+                      indent=1)
+    Path(path).write_text(text + "\n")
+
+
+def ratio_hops(bands, ratios, locks, currents, settings, lead_in=50, cycles=500):
+    """Worst settling to 100 ppm after a write to the neighbouring ratio that
+    the search keeps in the same band, both ways, from lock. None when no
+    pair shares a band or a change does not settle within the cycles."""
+    worst = None
+    for low, high in zip(ratios[:-1], ratios[1:]):
+        band = locks[low]["band"]
+        if locks[high]["band"] != band:
+            continue
+        for start, end in ((low, high), (high, low)):
+            pll = Pll(bands.curve(band), start, ip_up=currents[start]["up_a"],
+                      ip_dn=currents[start]["dn_a"], **settings)
+            pll.start_locked()
+            pll.run(lead_in)
+            try:
+                time = ratio_change(pll, end, cycles=cycles).time
+            except NotSettled:
+                print(f"* ratio change N {start} to {end} in band {band}: not within 100 ppm "
+                      f"in {cycles} cycles")
+                return None
+            print(f"* ratio change N {start} to {end} in band {band}: {time * 1e9:.1f} ns to 100 ppm")
+            worst = time if worst is None else max(worst, time)
+    return worst
+
+
+def cold_locks(bands, ratios, locks, currents, settings):
+    """Worst cold lock over the ratios and the ring's starting phases."""
+    worst = 0.0
+    for ratio in ratios:
+        times = {}
+        for phase in PHASES:
+            for _ in range(2):
+                curves, measured = bands.model_curves()
+                result = cold_lock(curves, ratio, phases=(phase,), ip_up=currents[ratio]["up_a"],
+                                   ip_dn=currents[ratio]["dn_a"], **settings)
+                if result.band in measured:
+                    break
+                # The search chose a band whose curve is not measured yet.
+                bands.lock(result.band, ratio * REFERENCE)
+            else:
+                raise MeasurementError(f"N {ratio}: no measured curve for band {result.band}")
+            times[phase] = (result.time, result.band)
+        slowest = max(times, key=lambda phase: times[phase][0])
+        print(f"* N {ratio}: cold lock " + ", ".join(
+            f"phase {phase:g} band {band} {time * 1e6:.3f} us" for phase, (time, band) in times.items()))
+        worst = max(worst, times[slowest][0])
+    return worst
