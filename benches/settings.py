@@ -13,5 +13,6 @@ WRITE_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 
 # Maximum step and tolerances of every transistor run whose figure feeds
 # another run's, from the ring's convergence test.
-TRANSISTOR_MAX_STEP = 4e-12
+# 2 ps: 800 ppm slow, under 1 ppm of wander, 0.6 to 0.8 times the CPU of 1 ps.
+TRANSISTOR_MAX_STEP = 2e-12
 TRANSISTOR_OPTIONS  = ""

@@ -40,17 +40,18 @@ Cl        clk_out 0  14f
 Xd        0 vdd clk_div d1 INVx2_ASAP7_75t_L
 Cd        clk_div 0  1f
 
+* The ring is read 1.5 ns after enable, once settled, at the benches' 2 ps step.
 .options method=trap
 .control
 foreach sel 0 1 2
   alterparam vsel = $sel
   reset
-  tran 2p 3n 0 2p
+  tran 1p 4n 0 2p
   let vh = mean(v(vdd))/2
   meas tran ten when v(en)=vh rise=1
   meas tran tstart when v(clk_out)=vh rise=1
-  meas tran ta when v(clk_out)=vh rise=1 td=1n
-  meas tran tb when v(clk_out)=vh rise=5 td=1n
+  meas tran ta when v(clk_out)=vh rise=1 td=1.5n
+  meas tran tb when v(clk_out)=vh rise=5 td=1.5n
   meas tran vavg avg v(clk_out) from=ta to=tb
   meas tran vctl avg v(vctrl) from=ta to=tb
   meas tran ivco avg i(Vvco) from=ta to=tb

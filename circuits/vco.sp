@@ -125,20 +125,27 @@ N1sna     r1n    vbn    r1nm   vss  nmos_lvt l=20n nfin=64     $ two gates in se
 N1snb     r1nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N1rn      r1     enb    vss    vss  nmos_lvt l=20n nfin=1      $ reset low
 N1rp      r1     vdd    vdd    vdd  pmos_lvt l=20n nfin=1      $ always off, equal load
-C1b1      r1     r1c1   {8.1f*cap_scale}                       $ step 7
+C1b1      r1     r1c1   {8.3f*cap_scale}                       $ step 7
 N1b1      r1c1   g1     vss    vss  nmos_lvt l=20n nfin=6      $ RC a tenth of the stage delay in its band
-C1b2      r1     r1c2   {6.4f*cap_scale}                       $ step 6
+N1p1      r1c1   g1     r1     vdd  pmos_lvt l=20n nfin=1      $ shorts it while off, so it holds no charge
+C1b2      r1     r1c2   {6.6f*cap_scale}                       $ step 6
 N1b2      r1c2   g2     vss    vss  nmos_lvt l=20n nfin=6
-C1b3      r1     r1c3   {5.1f*cap_scale}                       $ step 5
+N1p2      r1c2   g2     r1     vdd  pmos_lvt l=20n nfin=1
+C1b3      r1     r1c3   {5.3f*cap_scale}                       $ step 5
 N1b3      r1c3   g3     vss    vss  nmos_lvt l=20n nfin=6
-C1b4      r1     r1c4   {4.0f*cap_scale}                       $ step 4
+N1p3      r1c3   g3     r1     vdd  pmos_lvt l=20n nfin=1
+C1b4      r1     r1c4   {4.2f*cap_scale}                       $ step 4
 N1b4      r1c4   g4     vss    vss  nmos_lvt l=20n nfin=6
-C1b5      r1     r1c5   {3.2f*cap_scale}                       $ step 3
+N1p4      r1c4   g4     r1     vdd  pmos_lvt l=20n nfin=1
+C1b5      r1     r1c5   {3.3f*cap_scale}                       $ step 3
 N1b5      r1c5   g5     vss    vss  nmos_lvt l=20n nfin=6
-C1b6      r1     r1c6   {2.5f*cap_scale}                       $ step 2
+N1p5      r1c5   g5     r1     vdd  pmos_lvt l=20n nfin=1
+C1b6      r1     r1c6   {2.6f*cap_scale}                       $ step 2
 N1b6      r1c6   g6     vss    vss  nmos_lvt l=20n nfin=6
-C1b7      r1     r1c7   {2.0f*cap_scale}                       $ step 1
+N1p6      r1c6   g6     r1     vdd  pmos_lvt l=20n nfin=1
+C1b7      r1     r1c7   {2.1f*cap_scale}                       $ step 1
 N1b7      r1c7   g7     vss    vss  nmos_lvt l=20n nfin=6
+N1p7      r1c7   g7     r1     vdd  pmos_lvt l=20n nfin=1
 N1tn      tap    r1     vss    vss  nmos_lvt l=20n nfin=1      $ tap, the same on every stage
 N1tp      tap    r1     vdd    vdd  pmos_lvt l=20n nfin=1
 Cwr1      r1     vss {wire_cap}
@@ -163,20 +170,27 @@ N2sna     r2n    vbn    r2nm   vss  nmos_lvt l=20n nfin=64
 N2snb     r2nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N2rn      r2     vss    vss    vss  nmos_lvt l=20n nfin=1      $ always off, equal load
 N2rp      r2     en     vdd    vdd  pmos_lvt l=20n nfin=1      $ reset high
-C2b1      r2     r2c1   {8.1f*cap_scale}
+C2b1      r2     r2c1   {8.3f*cap_scale}
 N2b1      r2c1   g1     vss    vss  nmos_lvt l=20n nfin=6
-C2b2      r2     r2c2   {6.4f*cap_scale}
+N2p1      r2c1   g1     r2     vdd  pmos_lvt l=20n nfin=1
+C2b2      r2     r2c2   {6.6f*cap_scale}
 N2b2      r2c2   g2     vss    vss  nmos_lvt l=20n nfin=6
-C2b3      r2     r2c3   {5.1f*cap_scale}
+N2p2      r2c2   g2     r2     vdd  pmos_lvt l=20n nfin=1
+C2b3      r2     r2c3   {5.3f*cap_scale}
 N2b3      r2c3   g3     vss    vss  nmos_lvt l=20n nfin=6
-C2b4      r2     r2c4   {4.0f*cap_scale}
+N2p3      r2c3   g3     r2     vdd  pmos_lvt l=20n nfin=1
+C2b4      r2     r2c4   {4.2f*cap_scale}
 N2b4      r2c4   g4     vss    vss  nmos_lvt l=20n nfin=6
-C2b5      r2     r2c5   {3.2f*cap_scale}
+N2p4      r2c4   g4     r2     vdd  pmos_lvt l=20n nfin=1
+C2b5      r2     r2c5   {3.3f*cap_scale}
 N2b5      r2c5   g5     vss    vss  nmos_lvt l=20n nfin=6
-C2b6      r2     r2c6   {2.5f*cap_scale}
+N2p5      r2c5   g5     r2     vdd  pmos_lvt l=20n nfin=1
+C2b6      r2     r2c6   {2.6f*cap_scale}
 N2b6      r2c6   g6     vss    vss  nmos_lvt l=20n nfin=6
-C2b7      r2     r2c7   {2.0f*cap_scale}
+N2p6      r2c6   g6     r2     vdd  pmos_lvt l=20n nfin=1
+C2b7      r2     r2c7   {2.1f*cap_scale}
 N2b7      r2c7   g7     vss    vss  nmos_lvt l=20n nfin=6
+N2p7      r2c7   g7     r2     vdd  pmos_lvt l=20n nfin=1
 N2tn      t2     r2     vss    vss  nmos_lvt l=20n nfin=1
 N2tp      t2     r2     vdd    vdd  pmos_lvt l=20n nfin=1
 N2dn      t2x    t2     vss    vss  nmos_lvt l=20n nfin=2      $ dummy of the obuf input
@@ -205,20 +219,27 @@ N3sna     r3n    vbn    r3nm   vss  nmos_lvt l=20n nfin=64
 N3snb     r3nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N3rn      r3     enb    vss    vss  nmos_lvt l=20n nfin=1
 N3rp      r3     vdd    vdd    vdd  pmos_lvt l=20n nfin=1
-C3b1      r3     r3c1   {8.1f*cap_scale}
+C3b1      r3     r3c1   {8.3f*cap_scale}
 N3b1      r3c1   g1     vss    vss  nmos_lvt l=20n nfin=6
-C3b2      r3     r3c2   {6.4f*cap_scale}
+N3p1      r3c1   g1     r3     vdd  pmos_lvt l=20n nfin=1
+C3b2      r3     r3c2   {6.6f*cap_scale}
 N3b2      r3c2   g2     vss    vss  nmos_lvt l=20n nfin=6
-C3b3      r3     r3c3   {5.1f*cap_scale}
+N3p2      r3c2   g2     r3     vdd  pmos_lvt l=20n nfin=1
+C3b3      r3     r3c3   {5.3f*cap_scale}
 N3b3      r3c3   g3     vss    vss  nmos_lvt l=20n nfin=6
-C3b4      r3     r3c4   {4.0f*cap_scale}
+N3p3      r3c3   g3     r3     vdd  pmos_lvt l=20n nfin=1
+C3b4      r3     r3c4   {4.2f*cap_scale}
 N3b4      r3c4   g4     vss    vss  nmos_lvt l=20n nfin=6
-C3b5      r3     r3c5   {3.2f*cap_scale}
+N3p4      r3c4   g4     r3     vdd  pmos_lvt l=20n nfin=1
+C3b5      r3     r3c5   {3.3f*cap_scale}
 N3b5      r3c5   g5     vss    vss  nmos_lvt l=20n nfin=6
-C3b6      r3     r3c6   {2.5f*cap_scale}
+N3p5      r3c5   g5     r3     vdd  pmos_lvt l=20n nfin=1
+C3b6      r3     r3c6   {2.6f*cap_scale}
 N3b6      r3c6   g6     vss    vss  nmos_lvt l=20n nfin=6
-C3b7      r3     r3c7   {2.0f*cap_scale}
+N3p6      r3c6   g6     r3     vdd  pmos_lvt l=20n nfin=1
+C3b7      r3     r3c7   {2.1f*cap_scale}
 N3b7      r3c7   g7     vss    vss  nmos_lvt l=20n nfin=6
+N3p7      r3c7   g7     r3     vdd  pmos_lvt l=20n nfin=1
 N3tn      t3     r3     vss    vss  nmos_lvt l=20n nfin=1
 N3tp      t3     r3     vdd    vdd  pmos_lvt l=20n nfin=1
 N3dn      t3x    t3     vss    vss  nmos_lvt l=20n nfin=2
@@ -247,20 +268,27 @@ N4sna     r4n    vbn    r4nm   vss  nmos_lvt l=20n nfin=64
 N4snb     r4nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N4rn      r4     vss    vss    vss  nmos_lvt l=20n nfin=1
 N4rp      r4     en     vdd    vdd  pmos_lvt l=20n nfin=1
-C4b1      r4     r4c1   {8.1f*cap_scale}
+C4b1      r4     r4c1   {8.3f*cap_scale}
 N4b1      r4c1   g1     vss    vss  nmos_lvt l=20n nfin=6
-C4b2      r4     r4c2   {6.4f*cap_scale}
+N4p1      r4c1   g1     r4     vdd  pmos_lvt l=20n nfin=1
+C4b2      r4     r4c2   {6.6f*cap_scale}
 N4b2      r4c2   g2     vss    vss  nmos_lvt l=20n nfin=6
-C4b3      r4     r4c3   {5.1f*cap_scale}
+N4p2      r4c2   g2     r4     vdd  pmos_lvt l=20n nfin=1
+C4b3      r4     r4c3   {5.3f*cap_scale}
 N4b3      r4c3   g3     vss    vss  nmos_lvt l=20n nfin=6
-C4b4      r4     r4c4   {4.0f*cap_scale}
+N4p3      r4c3   g3     r4     vdd  pmos_lvt l=20n nfin=1
+C4b4      r4     r4c4   {4.2f*cap_scale}
 N4b4      r4c4   g4     vss    vss  nmos_lvt l=20n nfin=6
-C4b5      r4     r4c5   {3.2f*cap_scale}
+N4p4      r4c4   g4     r4     vdd  pmos_lvt l=20n nfin=1
+C4b5      r4     r4c5   {3.3f*cap_scale}
 N4b5      r4c5   g5     vss    vss  nmos_lvt l=20n nfin=6
-C4b6      r4     r4c6   {2.5f*cap_scale}
+N4p5      r4c5   g5     r4     vdd  pmos_lvt l=20n nfin=1
+C4b6      r4     r4c6   {2.6f*cap_scale}
 N4b6      r4c6   g6     vss    vss  nmos_lvt l=20n nfin=6
-C4b7      r4     r4c7   {2.0f*cap_scale}
+N4p6      r4c6   g6     r4     vdd  pmos_lvt l=20n nfin=1
+C4b7      r4     r4c7   {2.1f*cap_scale}
 N4b7      r4c7   g7     vss    vss  nmos_lvt l=20n nfin=6
+N4p7      r4c7   g7     r4     vdd  pmos_lvt l=20n nfin=1
 N4tn      t4     r4     vss    vss  nmos_lvt l=20n nfin=1
 N4tp      t4     r4     vdd    vdd  pmos_lvt l=20n nfin=1
 N4dn      t4x    t4     vss    vss  nmos_lvt l=20n nfin=2
@@ -289,20 +317,27 @@ N5sna     r5n    vbn    r5nm   vss  nmos_lvt l=20n nfin=64
 N5snb     r5nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
 N5rn      r5     enb    vss    vss  nmos_lvt l=20n nfin=1
 N5rp      r5     vdd    vdd    vdd  pmos_lvt l=20n nfin=1
-C5b1      r5     r5c1   {8.1f*cap_scale}
+C5b1      r5     r5c1   {8.3f*cap_scale}
 N5b1      r5c1   g1     vss    vss  nmos_lvt l=20n nfin=6
-C5b2      r5     r5c2   {6.4f*cap_scale}
+N5p1      r5c1   g1     r5     vdd  pmos_lvt l=20n nfin=1
+C5b2      r5     r5c2   {6.6f*cap_scale}
 N5b2      r5c2   g2     vss    vss  nmos_lvt l=20n nfin=6
-C5b3      r5     r5c3   {5.1f*cap_scale}
+N5p2      r5c2   g2     r5     vdd  pmos_lvt l=20n nfin=1
+C5b3      r5     r5c3   {5.3f*cap_scale}
 N5b3      r5c3   g3     vss    vss  nmos_lvt l=20n nfin=6
-C5b4      r5     r5c4   {4.0f*cap_scale}
+N5p3      r5c3   g3     r5     vdd  pmos_lvt l=20n nfin=1
+C5b4      r5     r5c4   {4.2f*cap_scale}
 N5b4      r5c4   g4     vss    vss  nmos_lvt l=20n nfin=6
-C5b5      r5     r5c5   {3.2f*cap_scale}
+N5p4      r5c4   g4     r5     vdd  pmos_lvt l=20n nfin=1
+C5b5      r5     r5c5   {3.3f*cap_scale}
 N5b5      r5c5   g5     vss    vss  nmos_lvt l=20n nfin=6
-C5b6      r5     r5c6   {2.5f*cap_scale}
+N5p5      r5c5   g5     r5     vdd  pmos_lvt l=20n nfin=1
+C5b6      r5     r5c6   {2.6f*cap_scale}
 N5b6      r5c6   g6     vss    vss  nmos_lvt l=20n nfin=6
-C5b7      r5     r5c7   {2.0f*cap_scale}
+N5p6      r5c6   g6     r5     vdd  pmos_lvt l=20n nfin=1
+C5b7      r5     r5c7   {2.1f*cap_scale}
 N5b7      r5c7   g7     vss    vss  nmos_lvt l=20n nfin=6
+N5p7      r5c7   g7     r5     vdd  pmos_lvt l=20n nfin=1
 N5tn      t5     r5     vss    vss  nmos_lvt l=20n nfin=1
 N5tp      t5     r5     vdd    vdd  pmos_lvt l=20n nfin=1
 N5dn      t5x    t5     vss    vss  nmos_lvt l=20n nfin=2

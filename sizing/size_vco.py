@@ -22,7 +22,8 @@ VCTRL_HIGH      = VDD - 0.15
 WIRE            = 0.15e-15
 BANDS           = 8
 BAND_STEP       = 1.26
-PARASITIC_SHARE = 0.23      # fixed wire and switch load on the band-7 node
+# The capacitor bypasses raised the fixed share from 0.23 with the ring kept.
+PARASITIC_SHARE = 0.25      # fixed wire, switch and bypass load on the band-7 node
 MILLER          = 1.5       # next-stage gate swings against its output
 MIRROR          = 2.7       # ring starve current over the reference current
 IREF_RATIO      = 2.1       # reference current, top over bottom of the window
@@ -32,6 +33,7 @@ BAND7_MID       = 6.5e9     # band 7 at mid-window, typical
 ENABLE_DROP     = 0.03      # across the V-to-I ground switch
 ENABLE_MARGIN   = 1.2       # top current at the fast corner
 FIN_STEP        = 8         # ring devices in multiples of this
+BYPASS_FINS     = 1         # shorts a switched-out capacitor, minimum size
 
 
 def nmos():
@@ -86,10 +88,15 @@ def switch_fins(capacitance, line):
 
 
 def off_switch_load(capacitances):
+    # A switched-out capacitor left floating drifts through the switch's leakage
+    # and clamps below ground for tens of nanoseconds after enable. A bypass
+    # pmos on the same line shorts it instead, so its bottom plate follows the
+    # ring node and adds the switch, bypass and wire to the node directly.
     load = 0.0
     for line, capacitance in enumerate(capacitances, start=1):
-        bottom = WIRE + switch_fins(capacitance, line) * nmos().lookup("cdd", 0.0, 0.05)
-        load += capacitance * bottom / (capacitance + bottom)
+        bottom = (WIRE + switch_fins(capacitance, line) * nmos().lookup("cdd", 0.0, 0.05)
+                  + BYPASS_FINS * pmos().lookup("cdd", 0.0, 0.05))
+        load += bottom + BYPASS_FINS * pmos().lookup("cdd", 0.0, VDD / 2)
     return load
 
 
@@ -195,6 +202,7 @@ def main():
         ("enable switch", enable_fins(ENABLE_MARGIN * top_current)),
         ("tap inverter", "1 1"),
         ("tap dummy load", f"{tap_nmos} {tap_pmos}"),
+        ("capacitor bypass", BYPASS_FINS),
         ("decoder, reset, enable", 1),
     ]
     print(f"node capacitance, band 7      {node * 1e15:6.2f} fF")
