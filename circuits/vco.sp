@@ -17,24 +17,27 @@ Cwenb     enb    vss {wire_cap}
 * ------------------------------------------------------------------------------
 
 * The pmos input adds a falling current below mid-window, so that the
-* tuning curve stays smooth where the nmos input is still off.
-Nvin      vbp    vctrl  sn     vss  nmos_lvt l=20n nfin=8      $ rising branch, slope 1/R above threshold
-Rvin      sn     vsw    {5k*res_scale}
-Nvip      vbp    vctrl  sp     vdd  pmos_lvt l=20n nfin=4      $ falling branch, active below mid-window
-Rvip      vdd    sp     {5k*res_scale}
-Rfix      vbp    vsw    {4.7k*res_scale}                $ fixed current sets the tuning ratio
-Nvsw      vsw    en     vss    vss  nmos_lvt l=20n nfin=22     $ 30 mV drop at the top current
+* tuning curve stays smooth where the nmos input is still off. The converter
+* is 2.5 times the unit that the ring's current needs, because its noise moves
+* every stage together and its noise power against the signal falls as one
+* over its width.
+Nvin      vbp    vctrl  sn     vss  nmos_lvt l=20n nfin=20     $ rising branch, slope 1/R above threshold
+Rvin      sn     vsw    {2k*res_scale}
+Nvip      vbp    vctrl  sp     vdd  pmos_lvt l=20n nfin=10     $ falling branch, active below mid-window
+Rvip      vdd    sp     {2k*res_scale}
+Rfix      vbp    vsw    {1.88k*res_scale}               $ fixed current sets the tuning ratio
+Nvsw      vsw    en     vss    vss  nmos_lvt l=20n nfin=54     $ 30 mV drop at the top current
 Cwsn      sn     vss {wire_cap}
 Cwsp      sp     vss {wire_cap}
 Cwvsw     vsw    vss {wire_cap}
 
 * bias mirrors
-Npda      vbp    vbp    pdm    vdd  pmos_lvt l=20n nfin=24     $ ring current 2.7 times the reference
-Npdb      pdm    vbp    vdd    vdd  pmos_lvt l=20n nfin=24
-Npma      vbn    vbp    pmm    vdd  pmos_lvt l=20n nfin=12     $ half the reference into the nmos diode
-Npmb      pmm    vbp    vdd    vdd  pmos_lvt l=20n nfin=12
-Nnda      vbn    vbn    ndm    vss  nmos_lvt l=20n nfin=12     $ nmos starve current equal to pmos
-Nndb      ndm    vbn    vss    vss  nmos_lvt l=20n nfin=12
+Npda      vbp    vbp    pdm    vdd  pmos_lvt l=20n nfin=60     $ ring current 1.07 times the reference
+Npdb      pdm    vbp    vdd    vdd  pmos_lvt l=20n nfin=60
+Npma      vbn    vbp    pmm    vdd  pmos_lvt l=20n nfin=60     $ full reference into the nmos diode, for noise
+Npmb      pmm    vbp    vdd    vdd  pmos_lvt l=20n nfin=60
+Nnda      vbn    vbn    ndm    vss  nmos_lvt l=20n nfin=60     $ nmos starve current equal to pmos
+Nndb      ndm    vbn    vss    vss  nmos_lvt l=20n nfin=60
 Nbpoff    vbp    en     vdd    vdd  pmos_lvt l=20n nfin=1      $ holds vbp high when disabled
 Nbnoff    vbn    enb    vss    vss  nmos_lvt l=20n nfin=1      $ holds vbn low when disabled
 Cwpdm     pdm    vss {wire_cap}

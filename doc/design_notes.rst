@@ -6,8 +6,8 @@
 Design notes
 ============
 
-Each note below is a failure met while the first closed loop was built, with its
-cause and the fix that was kept.
+Each note below is a failure met while the design was built, with its cause
+and the fix that was kept.
 
 1. Benches and tools
 ====================
@@ -92,9 +92,9 @@ cause and the fix that was kept.
   --corner tt` gives 19.9999 (schematic). A stronger div2 output driver was tried first and
   did not help, so it was taken out again.
 
-2.2 Loop gain twice the plan's
+2.2 Loop gain twice the first estimate
   The oscillator's measured gain at 5 GHz in band 6 is about 10 GHz/V, twice the
-  plan's 1 /V of frequency. With the filter's first-cut values and a 20 µA pump
+  first estimate of 1 /V of frequency. With the filter's first-cut values and a 20 µA pump
   the crossover would be 13 MHz and the closed-loop bandwidth 25 MHz. The loop
   bench therefore runs pump code 1 (10 µA), which puts the crossover at 7 MHz
   with 60° of phase margin and the bandwidth at 12 MHz.
@@ -105,7 +105,7 @@ cause and the fix that was kept.
   pmos branch and a fixed current, with lightly starved stages, gives 1.67 to
   2.06:1 in every band over the corners and temperatures. A small pmos diode
   pulled vbp low and drove the V-to-I input into triode near the top of the
-  window, so the diode is now 2 x 24 fins. The first decoder put the largest
+  window, so the diode was made 2 x 24 fins (2 x 60 since note 2.9). The first decoder put the largest
   capacitor on the first step, so band 6 ran at half of band 7, and the
   smallest capacitor now sits on g7. At the first size the off-state capacitors
   and the wire load dominated the band-7 node, so the ring was scaled up four
@@ -113,7 +113,7 @@ cause and the fix that was kept.
   the top of the window, and a 40-fin inverter against the starve stacks
   brought it to 1.67. Switches of one fin a femtofarad gave a first band step
   of only 1.19, and they are now sized for an RC of a tenth of the stage delay
-  in their band. Kvco/f at the 5 GHz lock point is about 2 /V, twice the plan,
+  in their band. Kvco/f at the 5 GHz lock point is about 2 /V, twice the first estimate,
   which note 2.2 takes up in the pump code.
 
 2.4 Pump, bias and filter
@@ -171,16 +171,64 @@ cause and the fix that was kept.
   moved the error across the window. The switches now have 4 fins and their
   drivers 2 and 1, and benches/pfdcp.sp gives -8.8, -3.8 and -2.7 ps at 0.2 V,
   mid-window and vdd - 0.2 V at tt, -8.1 to -2.1 ps at ss and -10.6 to -3.0 ps
-  at ff (schematic). The plan's budget for this term is 3 ps, and only the
+  at ff (schematic). The budget for this term is 3 ps, and only the
   high end of the window is within it.
 
   The smaller switches drop 50 mV at code 1 and 100 mV at code 3. The
   replica's gates now carry the density of code 1, and up and down match
   within 2.4% over the window at code 1 at tt, ss and ff (benches/cp.sp with
   code_bit1 = 0), but at code 3 and ss they differ by 4.9% at the low end and
-  9.1% at the high end (benches/cp.sp as committed), against the plan's 3%,
+  9.1% at the high end (benches/cp.sp as committed), against the 3% target,
   both schematic. Switches a slice, each gated by its code, would keep the
   density at every code, and are left for the corner work.
+
+2.8 Slow state of the ring after enable
+  The ring's frequency at a fixed vctrl fell for about 40 ns after enable. In
+  band 7 every band capacitor is switched out, and its bottom plate floated
+  behind the off nmos switch from 0 V. On the stages reset high, the first
+  falling edge drove the plate to -0.24 to -0.32 V, the off switch conducted
+  backwards each cycle like a diode clamp, and the plates crept to their
+  level only through subthreshold current. Over 40 ns the mean of one plate
+  rose from 165 to 249 mV, and the frequency fell from 5.0149 to 4.9991 GHz
+  (benches/ring_convergence.sp at ss, 100 °C, band 7, 0.284 V, 4 ps,
+  schematic). A one-fin pmos gated by the same thermometer line now sits
+  across each switched capacitor, on every stage alike. While the line is off
+  it shorts the capacitor, which then holds no charge from reset on, and while
+  the line is on it is off. The plates follow the ring node, and the
+  frequency is within 30 ppm of its final value 1.5 ns after enable. The
+  bypasses add about 0.25 fF a node, so band 7 is about 4% slower and the
+  capacitors were resized to keep the 1.26 step. The osc bench's settle_ppm,
+  the change between two 3 ns windows from 1.5 ns, read -1448 ppm before and
+  reads 10 to 29 ppm now, and is the project's row osc_settled.
+
+2.9 Converter noise set the ring's phase noise
+  The ring's phase noise at 5 GHz was -72.2 dBc/Hz at 1 MHz at tt, 7.8 dB
+  above its five stages alone, because the V-to-I converter's noise moves every
+  stage together (31 nV/√Hz referred to vctrl at tt and 39 at ss). .noise of
+  the frozen ring put 86% of that noise power in the pmos diode, the pmos mirror
+  and the nmos diode, mostly channel thermal noise at 1 MHz, and the mirror into
+  the nmos diode carried half the reference, so its two devices had twice the
+  diode's relative noise power. With the ring's starve devices fixed, the
+  converter's noise power against its signal falls as one over its current, so
+  the nmos branch now carries the full reference and the converter is 2.5
+  copies of the first unit, a ring mirror of 1.07 with the same tuning curve.
+  The converter's noise falls to 16.5 nV/√Hz at tt and 20.5 at ss, the ring to
+  -76.2 and -74.8 dBc/Hz at 1 MHz, and the converter draws 0.18 mW more at tt
+  and 5 GHz.
+
+  The three attempts are listed below, each from the noise estimate of the
+  schematic at 5 GHz (tt band 6, ss band 7) and the model's jitter with the
+  present loop (code 1, 9 kΩ, 0.5 pF) and a wider one (code 3, 7.5 kΩ, 0.3 pF).
+
+  ========================================  ==========  ==========  ==============  ==============  ====
+  Converter                                 L at 1 MHz  L at 1 MHz  Noise at vctrl  Jitter, code 1  Kept
+                                            tt (dBc/Hz) ss (dBc/Hz) tt, ss (nV/√Hz) and 3, ss (ps)
+  ========================================  ==========  ==========  ==============  ==============  ====
+  First unit, nmos branch at half current   -72.2       -70.6       30.7, 39.5      6.77, 4.96
+  nmos branch at full current, +24 µW       -73.3       -72.2       25.9, 32.6      5.78, 4.24      in 3
+  Twice the unit, mirror 1.33, +125 µW      -75.5       -74.2       18.5, 22.8      4.80, 3.52      no
+  2.5 times the unit, mirror 1.07, +176 µW  -76.2       -74.8       16.5, 20.5      4.54, 3.34      yes
+  ========================================  ==========  ==========  ==============  ==============  ====
 
 3. Loop assembly
 ================
@@ -215,3 +263,126 @@ within a few cycles rather than smoothly, at tt and at ss. At ss one such step
 fell in the last 45 cycles, so the mean of the last 20 cycles differs by
 3.6 ps from the 20 before, and the settling row stays on the pending list
 until the cause is found.
+
+4. Phase-domain model
+=====================
+
+4.1 Continuous step response against the sampled loop
+  The continuous step response of the linear loop differs from a sampled
+  loop by 6.5% of the step with no delay and by 12.5% with a first-order term
+  for half a reference period, at the nominal 6.7 MHz crossover. The pump's
+  charge arrives at the start of each cycle, which cancels most of the
+  sampling delay that the phase margin assumes. The transistor step response
+  is therefore compared with the model stepped cycle by cycle
+  (model.transient), which agrees with the exact sampled linear loop within
+  0.015%, and the half-period delay is kept for the phase margin only.
+
+4.2 Search window and synchroniser
+  The logic reads the fb count through a two-stage synchroniser, so its
+  32-period window opens 6 periods after a band change and closes 2 periods
+  before the next. The model first counted from 8 to 40 periods and now
+  counts the same window as the logic, with each step still 40 periods long.
+  After three binary steps both bands of the bracket have been counted, so
+  the fourth step compares the two counts already held and counts a new
+  window only when every count was 32 or more (band 0 against band 1).
+
+4.3 Search tie left the model's cold lock without a curve
+  At N = 18 at tt the counts of bands 5 and 6 tie within one count. The
+  search at phase zero kept band 5, but the running model kept band 6, whose
+  curve had no point below 4.72 GHz, so the model could not reach 4.5 GHz and
+  cold lock failed. The model bench now measures both bands of any bracket
+  whose count distances differ by less than 2. ff later needed this at
+  N = 16.
+
+4.4 Jitter over the limit
+  The model's jitter estimate at pump code 1 is 5.81, 6.71 and 5.07 ps at tt,
+  ss and ff against the specification's 5 ps, and the ring carries about 90%
+  of the jitter power (model bench, estimate from simulated sensitivities and
+  device noise). A larger pump code widens the loop, but at ss no code meets
+  5 ps while keeping the margin above 50° and the bandwidth under 20 MHz
+  (codes 2 and 3 checked by scaling the measured current and noise). The
+  filter resistor and the pump carry 8 to 11% of the jitter power, well under
+  a third, so narrowing the bands for a lower Kvco is not the first remedy.
+  The ring's own noise had to fall, and note 2.9 lowered it.
+
+5. Noise estimates
+==================
+
+5.1 Kicks landed on five phases
+  The first kick run spaced its kicks by 1.618 periods of an assumed 200 ps,
+  but the ring ran at 202 ps, so each kick moved on by 0.6 of a cycle and 24
+  kicks fell on five phases. A 1.6 ns run of the free ring now gives the
+  period first, the kicks are spaced from it, and no gap between kick phases
+  exceeds 0.44 rad.
+
+5.2 .noise stopped without an AC input
+  A .noise analysis whose input source had no AC value stopped with 'Too many
+  iterations without convergence' or 'ac input not found'. Every noise deck
+  now gives its input source an AC value.
+
+5.3 Empty figures after .noise
+  echo prints nothing for an indexed vector, and after .noise the current
+  plot holds the integrated noise rather than the spectra. The decks select
+  the spectra plot and copy each element with let, the reader fails on an
+  empty, NaN or non-numeric row, and the divider deck sweeps two points
+  because a one-point sweep makes no integrated plot.
+
+5.4 Slow operating points of the held ring
+  Every analysis of the ring frozen at an instant repeated its operating
+  point, which took 0.7 to 0.9 s because direct Newton fails before gmin
+  stepping. noopiter with one gmin step goes straight to stepping and about
+  halves that. One .noise of the five stage currents, weighted by the impulse
+  sensitivity, replaces five analyses an instant, so 24 instants cost about
+  50 s.
+
+5.5 Slow tail after each kick
+  On the ring before the mend of note 2.8 each kick's phase shift kept
+  changing by about 1% a period for several periods. On the mended ring the
+  shift settles within 1.5 periods and stays within 1% over the next 12, and
+  it is read 1.0 to 1.55 periods after each kick. The kick deck holds vctrl
+  stiff so that kicks cannot couple through it.
+
+5.6 The V-to-I converter sets the ring's phase noise
+  At tt the five stages alone give -80.0 dBc/Hz at 1 MHz from 5 GHz. The
+  V-to-I converter's noise moves every stage together and brings the ring to
+  -72.2 dBc/Hz. Referred to vctrl it is 31 nV/√Hz white (39.5 at ss, 25.7 at
+  ff) with a flicker corner near 0.29 MHz, and most of it comes through the
+  pmos mirror into the nmos starve diode (53 nV/√Hz at 1 MHz referred through
+  vbn against 22 through vbp, one-off .noise runs). With the loop of code 1
+  it gives about 5.4 of the 5.7 ps at tt (benches/noise.py at the lock point,
+  schematic, with model.noise).
+
+6. Logic
+========
+
+6.1 False lock at a railed vctrl
+  After a 25% drift during standby, the held band 6 reached only 99.6% of
+  5 GHz, yet its windows still counted 32 often enough to show lock, and the
+  first loss tolerance of ±1 count never cleared it, so no search followed.
+  Any count but 32 is now a loss, since the window closes half a period from
+  the locked fb edges. A loss within 2 µs of lock keeps its acquisition
+  deadline, and the search counter resets only after a lock held for 2 µs or
+  left on request, which also takes the case 0.5% short to calibration
+  failed.
+
+6.2 Lock indication one window late
+  The first acquisition window counted 30, because the dividers restart half
+  a period after entry and the count lags by two periods, so lock took three
+  windows (972 ns cold). The first window now opens 3 periods after entry,
+  which gives 856 ns cold and 284 ns on wake in the logic bench.
+
+6.3 Dividers released on the way into standby
+  A standby taken straight after a search released the dividers for two
+  periods on the way in, because div_rst was low in the states that disable
+  the pump and open hold. div_rst now keeps its level in those states.
+
+6.4 An incomplete always_comb is no latch to read_slang
+  read_slang turns an incomplete always_comb into a combinational loop, so a
+  latch count alone reads 0 for it. Synthesis also runs check -assert, which
+  fails the bench on a loop, and a test case covers this.
+
+6.5 Verilator refused the sequencer's tasks
+  Tasks called from always_comb that wrote module variables passed Icarus and
+  yosys but stopped Verilator (multiple drivers, IEEE 1800 clause 9.2.2.2).
+  The shared moves are now flags applied at the end of the single
+  always_comb.

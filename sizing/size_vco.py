@@ -25,9 +25,12 @@ BAND_STEP       = 1.26
 # The capacitor bypasses raised the fixed share from 0.23 with the ring kept.
 PARASITIC_SHARE = 0.25      # fixed wire, switch and bypass load on the band-7 node
 MILLER          = 1.5       # next-stage gate swings against its output
-MIRROR          = 2.7       # ring starve current over the reference current
+MIRROR          = 2.7       # ring starve current over the unit converter's current
+# The converter's noise moves every stage together, so it is built wider than
+# the unit. Each copy adds its signal current in step and its noise in power.
+VTOI_COPIES     = 2.5       # converter width over the unit
 IREF_RATIO      = 2.1       # reference current, top over bottom of the window
-BRANCH_RESISTOR = 5e3       # slope of each V-to-I branch
+BRANCH_RESISTOR = 5e3       # slope of each unit branch
 SWITCH_SHARE    = 0.1       # switch RC over the stage delay of its band
 BAND7_MID       = 6.5e9     # band 7 at mid-window, typical
 ENABLE_DROP     = 0.03      # across the V-to-I ground switch
@@ -158,6 +161,10 @@ def e24(value):
     return min((abs(entry * decade - value), entry * decade) for entry in series + [10.0])[1]
 
 
+def scaled(sizes, copies):
+    return {name: round(fins * copies) for name, fins in sizes.items()}
+
+
 def enable_fins(current):
     on_resistance = 0.05 / nmos().lookup("id", VDD, 0.05)
     return round_up(current * on_resistance / ENABLE_DROP, 2)
@@ -183,12 +190,14 @@ def main():
     node, fixed, inverter, capacitors = ring_sizes()
     starve = starve_fins(inverter)
 
+    # unit converter, then its copies with the nmos branch at full current
     diode = round_up(starve / MIRROR, 4)
-    sizes = {"pdiode": diode, "pmirror": diode // 2, "ndiode": diode // 2,
-             "nvi": diode // 3, "nvp": diode // 6}
-    fixed_r, ratio = fixed_resistor(sizes)
-    low_current = reference_current(VCTRL_LOW, fixed_r, sizes)
-    top_current = reference_current(VCTRL_HIGH, fixed_r, sizes)
+    unit = {"pdiode": diode, "nvi": diode // 3, "nvp": diode // 6}
+    fixed_r, ratio = fixed_resistor(unit)
+    low_current = VTOI_COPIES * reference_current(VCTRL_LOW, fixed_r, unit)
+    top_current = VTOI_COPIES * reference_current(VCTRL_HIGH, fixed_r, unit)
+    sizes = scaled(unit, VTOI_COPIES)
+    sizes["pmirror"] = sizes["ndiode"] = sizes["pdiode"]
     tap_nmos, tap_pmos = size_obuf.inverter(size_obuf.INPUT_FINS)
 
     rows = [
@@ -213,10 +222,10 @@ def main():
         print(f"{name:<24} {value:>5}")
     print()
     print(f"{'resistor':<24} {'value':>7}")
-    print(f"{'nmos and pmos branch':<24} {BRANCH_RESISTOR / 1e3:>6.1f}k")
-    print(f"{'fixed current':<24} {fixed_r / 1e3:>6.1f}k")
+    print(f"{'nmos and pmos branch':<24} {BRANCH_RESISTOR / VTOI_COPIES / 1e3:>6.3g}k")
+    print(f"{'fixed current':<24} {fixed_r / VTOI_COPIES / 1e3:>6.3g}k")
     print(f"reference current {low_current * 1e6:.1f} to {top_current * 1e6:.1f} uA, "
-          f"ratio {ratio:.2f}")
+          f"ratio {ratio:.2f}, ring mirror {starve / sizes['pdiode']:.2f}")
     print()
     print(f"{'line':<6} {'capacitor':>10} {'switch':>7}")
     for line, capacitance in enumerate(capacitors, start=1):
