@@ -9,7 +9,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc convergence loop model loop-behavioural logic test signoff clean
+.PHONY: all kit tables sizes blocks osc convergence loop loop-full model loop-behavioural logic test signoff clean
 
 all: kit tables sizes
 
@@ -48,6 +48,9 @@ loop: kit
 
 convergence: kit
 	$(PYTHON) -m benches.convergence --workdir build/convergence
+
+loop-full: kit
+	$(PYTHON) -m benches.run loop --full --corner $(CORNER) --workdir build/loop-full/$(CORNER)
 
 model: kit
 	$(PYTHON) -m benches.run model --corner $(CORNER)

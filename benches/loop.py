@@ -1,31 +1,621 @@
 # ------------------------------------------------------------------------------
-# loop.py   closed loop on transistors, lock, phase error, spur
+# loop.py   closed loop: settling runs, transistor cycles, whole loop
 # ------------------------------------------------------------------------------
 
+import math
+import re
 import resource
 
 import numpy as np
 
 from benches import behavioural, measure, mismatch, pump, spice
-from benches.oscillator import LOCK_RATIO, REFERENCE, BANDS, lock_band, tuning_curve, window
-from benches.settings import SHUNT, WRITE_SETTINGS
+from benches.oscillator import LOCK_RATIO, REFERENCE, BANDS, WINDOW_EDGE, lock_band, tuning_curve, window
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, WRITE_SETTINGS
 from benches.spice import ROOT, SimulationError
 from benches.stimulus import clock_edges, code_bits, driven, static_controls, step_edges, tile_load
+from model import search as band_search
+from model import transient
+from model.checks import ModelError
 
-PERIOD = 1 / REFERENCE
-LOCK_CURVE_POINTS = 9
+PERIOD            = 1 / REFERENCE
+RATIOS            = range(10, 21, 2)
 # Code 1 (10 uA) at the measured Kvco/f of about 2 /V puts the crossover near
 # 7 MHz with the filter's first-cut values.
-LOCK_PUMP_CODE = 1
-PUMP_SEEDS = range(1, 21)
-PHASE_STEP = 100e-12
-STEP_TIME = 20e-9
-RELEASE_TIME = 2.0e-9
-LOOP_STOP = 500e-9
-LOOP_MAX_STEP = 4e-12
-LOOP_OPTIONS = ""
-FILTER = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+LOCK_PUMP_CODE    = 1
+PUMP_SEEDS        = range(1, 21)
+PHASE_STEP        = 100e-12
+STEP_TIME         = 20e-9
+NOT_REACHED       = 1e6
 
+# curve points
+CURVE_ENABLE      = 50e-12
+CURVE_SETTLE      = 0.6e-9
+CURVE_SPAN        = 1.0e-9
+CURVE_EDGES       = 5
+LOCAL_SPAN        = 15e-3
+FIT_SPAN          = 50e-3
+
+# settling runs
+SETTLE_STOP       = 500e-9
+SETTLE_START      = 2.0e-9
+REF_EDGE          = 20e-12
+FB_EDGE           = 10e-12
+FB_WIDTH          = 60e-12
+RELEASE_DELAY     = 15e-12
+# Between the paced windows around the detector's edges nothing switches.
+SETTLE_MAX_STEP   = 100e-12
+PACE_STEP         = 10e-12
+PACE_WIDE         = (150e-12, 300e-12)
+PACE_NARROW       = (40e-12, 130e-12)
+PACE_FALL         = (10e-12, 40e-12)
+PACE_WIDE_CYCLES  = 30
+
+# transistor cycles
+CYCLES_ENABLE     = 0.2e-9
+CYCLES_RELEASE    = 2.0e-9
+CYCLES_MARGIN     = 0.6e-9
+CLOSED_CYCLES     = 10
+OPEN_CYCLES       = 4
+OPEN_RUNS         = 4
+DRIFT_LIMIT       = 0.25e-12
+REF_OFFSET        = 20e-12
+
+# whole transistor loop
+LOCK_CURVE_POINTS = 9
+RELEASE_TIME      = 2.0e-9
+LOOP_STOP         = 500e-9
+FILTER            = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+
+
+# ------------------------------------------------------------------------------
+# Bookkeeping
+# ------------------------------------------------------------------------------
+
+class CpuClock:
+    """User and system time of every finished child process."""
+
+    def __init__(self):
+        self.start = self.seconds()
+
+    @staticmethod
+    def seconds():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def minutes(self):
+        return (self.seconds() - self.start) / 60
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+            "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*([a-zA-Z]*)\s*", text)
+    if match is None:
+        raise measure.MeasurementError(f"'{text}' is not a SPICE number")
+    suffix = match.group(2).lower()
+    scale = next((value for key, value in sorted(SUFFIXES.items(), key=lambda item: -len(item[0]))
+                  if suffix.startswith(key)), 1.0 if not suffix else None)
+    if scale is None:
+        raise measure.MeasurementError(f"'{text}' has an unknown suffix")
+    try:
+        return float(match.group(1)) * scale
+    except ValueError as error:
+        raise measure.MeasurementError(f"'{text}' is not a SPICE number") from error
+
+
+def filter_values(cells, header):
+    """r_zero, c_int and c_ripple of lfilt at the corner's scales."""
+    scales = {}
+    for name in ("res_scale", "cap_scale"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", header, re.MULTILINE)
+        if match is None:
+            raise measure.MeasurementError(f"the corner header sets no {name}")
+        scales[name] = spice_number(match.group(1))
+    values = {}
+    for name in ("r_zero", "c_int", "c_ripple"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*([^*}}]+?)\s*\*\s*(res_scale|cap_scale)\s*\}}",
+                          cells, re.MULTILINE)
+        if match is None:
+            raise measure.MeasurementError(f"lfilt sets no {name} as value*scale")
+        values[name] = spice_number(match.group(1)) * scales[match.group(2)]
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def deck_text(name, ctx, cells):
+    title, _, body = (ROOT / "benches" / name).read_text().partition("\n")
+    return title + "\n" + ctx.preamble(cells) + body
+
+
+def parameter_lines(values):
+    width = max(len(name) for name in values)
+    return [f".param {name:<{width}} = {value:.9g}" for name, value in values.items()]
+
+
+def run_lines(stop, max_step):
+    return [f".param stop_time = {stop:.9g}", f".param max_step  = {max_step:.9g}",
+            ".csparam stop_time = {stop_time}", ".csparam max_step = {max_step}",
+            f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}"]
+
+
+def run_deck(name, include, ctx, cells, folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = [f"* {include}   generated by benches/loop.py for one run", *lines]
+    (folder / include).write_text("\n".join(text) + "\n")
+    spice.run(deck_text(name, ctx, cells), folder, name.removesuffix(".sp"))
+
+
+# ------------------------------------------------------------------------------
+# Transistor PLL, open or closed for a few cycles
+# ------------------------------------------------------------------------------
+
+def cycles_lines(band, ratio, vctrl, stop, release, pump_on, ref_first, ref_shift=0.0):
+    values = {**code_bits(band, ["bit_b0", "bit_b1", "bit_b2"]),
+              **code_bits(ratio // 2, ["bit_m0", "bit_m1", "bit_m2", "bit_m3"]),
+              "vctrl_start": vctrl, "enable": CYCLES_ENABLE, "release": release,
+              "pump_on": pump_on, "ref_first": ref_first, "ref_shift": ref_shift,
+              "period": PERIOD}
+    return parameter_lines(values) + run_lines(stop, TRANSISTOR_MAX_STEP)
+
+
+def read_cycles(folder, vdd):
+    table = measure.read_table(folder / "cycles.txt",
+                               ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)", "v(xpll.vctrl)",
+                                "v(xpll.xlfilt.held)", "i(vpll)"])
+    time = table["time"]
+    edges = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "rise")
+             for name in ("ref", "fb", "clk_out")}
+    falls = measure.crossings(time, table["v(div_rst)"], vdd / 2, "fall")
+    edges["release"] = float(falls[0]) if falls.size else math.nan
+    return table, edges
+
+
+def curve_point(ctx, cells, band, vctrl, folder, expected=None):
+    """Oscillator frequency at a fixed vctrl, read once the ring has started."""
+    span = CURVE_SPAN if expected is None else max(CURVE_SPAN, CURVE_EDGES / expected)
+    for attempt in range(2):
+        values = {**code_bits(band, ["bit_b0", "bit_b1", "bit_b2"]),
+                  "vctrl_start": vctrl, "enable": CURVE_ENABLE}
+        run_deck("loop_curve.sp", "loop_curve.inc", ctx, cells, folder,
+                 parameter_lines(values) + run_lines(CURVE_SETTLE + span, TRANSISTOR_MAX_STEP))
+        table = measure.read_table(folder / "curve.txt", ["v(clk_out)"])
+        rises = measure.crossings(table["time"], table["v(clk_out)"], ctx.vdd / 2, "rise")
+        rises = rises[rises >= CURVE_SETTLE]
+        if len(rises) >= 4:
+            return (len(rises) - 1) / (rises[-1] - rises[0])
+
+        # A slow point gets one longer run, sized from the edges it showed,
+        # before it counts as stopped.
+        span = 4 * span
+        if len(rises) >= 2:
+            span = min(span, (CURVE_EDGES + 1) * (rises[-1] - rises[0]) / (len(rises) - 1))
+    raise SimulationError(f"band {band} at vctrl {vctrl:.3f} V does not oscillate")
+
+
+class Curves:
+    """Curve points of the transistor oscillator, each run once."""
+
+    def __init__(self, ctx, cells, workdir):
+        self.ctx, self.cells, self.workdir = ctx, cells, workdir
+        self.points = {}
+
+    def __call__(self, band, vctrl, expected=None):
+        key = (band, round(float(vctrl), 6))
+        if key not in self.points:
+            folder = self.workdir / f"curve_b{band}_{len(self.points)}"
+            self.points[key] = curve_point(self.ctx, self.cells, band, vctrl, folder, expected)
+        return self.points[key]
+
+    def line(self, band, vctrl, expected, span=LOCAL_SPAN):
+        """Local slope and frequency of a band around vctrl."""
+        low, high = vctrl - span, vctrl + span
+        f_low, f_high = self(band, low, expected), self(band, high, expected)
+        slope = (f_high - f_low) / (high - low)
+        if slope <= 0:
+            raise SimulationError(f"band {band} does not rise with vctrl near {vctrl:.3f} V")
+        return (f_low + f_high) / 2, slope
+
+
+def lock_estimates(ctx, curves):
+    """Band as the search keeps it and the lock vctrl from two curve points, every N."""
+    vmid = ctx.vdd / 2
+
+    def mid(band, expected=None):
+        return curves(band, vmid, expected)
+
+    estimates = {}
+    for ratio in RATIOS:
+        target = ratio * REFERENCE
+        band = band_search.search(lambda code: band_search.fb_count(mid(code, target), ratio)).band
+        edge = WINDOW_EDGE if target < mid(band) else ctx.vdd - WINDOW_EDGE
+        f_edge = curves(band, edge, min(target, mid(band)) / 2)
+        if not min(f_edge, mid(band)) <= target <= max(f_edge, mid(band)):
+            raise SimulationError(f"band {band} does not reach {target / 1e9:.2f} GHz inside the window")
+        points = sorted([(vmid, mid(band)), (edge, f_edge)], key=lambda point: point[1])
+        vctrl = float(np.interp(target, [points[0][1], points[1][1]], [points[0][0], points[1][0]]))
+        estimates[ratio] = {"band": band, "vctrl": vctrl}
+    return estimates
+
+
+def local_lock(curves, band, ratio, vctrl):
+    """Lock vctrl and slope from two points around an estimate."""
+    frequency, slope = curves.line(band, vctrl, ratio * REFERENCE)
+    return vctrl + (ratio * REFERENCE - frequency) / slope, slope
+
+
+# ------------------------------------------------------------------------------
+# Open loop and drift correction
+# ------------------------------------------------------------------------------
+
+class FewEdges(measure.MeasurementError):
+    pass
+
+
+def open_run(ctx, cells, band, vctrl, folder):
+    stop = CYCLES_RELEASE + OPEN_CYCLES * PERIOD + CYCLES_MARGIN
+    run_deck("loop_cycles.sp", "loop_cycles.inc", ctx, cells, folder,
+             cycles_lines(band, LOCK_RATIO, vctrl, stop, CYCLES_RELEASE, 2 * stop,
+                          CYCLES_RELEASE + PERIOD))
+    table, edges = read_cycles(folder, ctx.vdd)
+    fb = edges["fb"][edges["fb"] > edges["release"]][:OPEN_CYCLES]
+    if len(fb) < 3:
+        raise FewEdges(f"the open loop at {vctrl:.5f} V gave {len(fb)} fb edges in "
+                       f"{OPEN_CYCLES} cycles")
+    ref = edges["ref"]
+    sources = CYCLES_RELEASE + PERIOD + np.arange(len(ref)) * PERIOD
+    return {
+        "vctrl": vctrl,
+        "drift": measure.drift_per_cycle(fb, PERIOD),
+        "fb": fb,
+        "ref_delay": float(np.mean(ref - sources)),
+        "fb_delay": measure.fb_delays(fb, edges["clk_out"]),
+    }
+
+
+def correct_drift(ctx, cells, band, vctrl, slope, workdir):
+    """Secant steps on vctrl until the open-loop fb drift is within its limit."""
+    # drift per cycle falls by T kvco / f for each volt
+    gain = -PERIOD * slope / (LOCK_RATIO * REFERENCE)
+    runs = []
+    for index in range(OPEN_RUNS):
+        runs.append(open_run(ctx, cells, band, vctrl, workdir / f"open_{index}"))
+        drift = runs[-1]["drift"]
+        print(f"* open loop {index}: vctrl {vctrl:.6f} V, drift {drift * 1e12:+.3f} ps a cycle")
+        if abs(drift) < DRIFT_LIMIT:
+            break
+        if len(runs) >= 2 and runs[-1]["vctrl"] != runs[-2]["vctrl"]:
+            gain = (runs[-1]["drift"] - runs[-2]["drift"]) / (runs[-1]["vctrl"] - runs[-2]["vctrl"])
+        if gain >= 0:
+            raise SimulationError("the open-loop drift does not fall as vctrl rises")
+        vctrl = vctrl - drift / gain
+    return runs
+
+
+def fitted_line(runs, slope):
+    """Frequency against vctrl through the open-loop runs."""
+    vctrl = np.array([run["vctrl"] for run in runs])
+    frequency = LOCK_RATIO / (PERIOD + np.array([run["drift"] for run in runs]))
+    if np.ptp(vctrl) > 0.2e-3:
+        slope, intercept = np.polyfit(vctrl, frequency, 1)
+    else:
+        intercept = np.mean(frequency - slope * vctrl)
+    return (LOCK_RATIO * REFERENCE - intercept) / slope, slope
+
+
+def line_curve(lock, slope, ratio):
+    vctrl = lock + np.array([-FIT_SPAN, 0.0, FIT_SPAN])
+    return vctrl, ratio * REFERENCE + slope * (vctrl - lock)
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+def settle_lines(ratio, lock, kvco, delay, ref_delay, vdd):
+    f_lock = ratio * REFERENCE
+
+    # First fb edge on the second reference period, N oscillator periods and
+    # the divider delay after a release half a period before a counted rise.
+    first_fb = SETTLE_START + PERIOD
+    release = first_fb - delay - (ratio + 0.5) / f_lock - RELEASE_DELAY
+    cycles_start = -(first_fb - release - RELEASE_DELAY) * REFERENCE
+    first_ref = first_fb - ref_delay
+
+    points = clock_edges(SETTLE_STOP + PERIOD, PERIOD, first_ref, PHASE_STEP, STEP_TIME, REF_EDGE)
+    pwl = " ".join(f"{time:.12g} {vdd * (1 - level):.6g}" for time, level in points)
+    pace = " ".join(f"{time:.12g} {level:g}" for time, level in pace_points(points, release))
+    values = {"n_ratio": ratio, "f_ref": REFERENCE, "f_lock": f_lock, "kvco": kvco,
+              "vctrl_lock": lock, "vctrl_start": lock, "cycles_start": cycles_start,
+              "release": release, "fb_edge": FB_EDGE, "fb_width": FB_WIDTH}
+    lines = parameter_lines(values) + run_lines(SETTLE_STOP, SETTLE_MAX_STEP)
+    return lines + [f"Vref_source refs 0 pwl({pwl})", f"Vpace pace 0 pwl({pace})"], release, first_ref
+
+
+def pace_points(ref_points, release):
+    """Breakpoints around the release and every reference edge, wide where
+    the step moves fb away from ref."""
+    offsets = {"wide": np.arange(-PACE_WIDE[0], PACE_WIDE[1], PACE_STEP),
+               "narrow": np.arange(-PACE_NARROW[0], PACE_NARROW[1], PACE_STEP),
+               "fall": np.arange(-PACE_FALL[0], PACE_FALL[1], PACE_STEP)}
+    times = list(release + offsets["wide"])
+    for time, level in ref_points[1::2]:
+        if level:
+            window = "fall"
+        elif STEP_TIME - PERIOD <= time <= STEP_TIME + PACE_WIDE_CYCLES * PERIOD:
+            window = "wide"
+        else:
+            window = "narrow"
+        times += list(time + offsets[window])
+    times = sorted(time for time in set(np.round(times, 15)) if time > 0)
+    return [(0.0, 0)] + [(float(time), index % 2) for index, time in enumerate(times, start=1)]
+
+
+def settle_figures(folder, vdd, lock, release, first_moved):
+    table = measure.read_table(folder / "settle.txt",
+                               ["v(ref)", "v(fb)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)"])
+    time = table["time"]
+    if time[-1] < SETTLE_STOP * (1 - 1e-6):
+        raise SimulationError(f"{folder} ends at {time[-1] * 1e9:.1f} ns, before the run's end")
+    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
+    phase = measure.phase_errors(ref, fb, PERIOD)
+
+    # The behavioural divider counts exactly N, so the count is one fb edge a cycle.
+    counts_ok = phase["count"] == 1
+    # start, the integrating capacitor over the first cycle after release
+    first = (time >= release) & (time <= release + PERIOD)
+    result = {"time": time, "table": table, "phase": phase, "counts_ok": counts_ok,
+              "first_moved": first_moved, "notes": [],
+              "start_offset": float(np.mean(table["v(xlfilt.held)"][first])) - lock}
+    try:
+        result["lock"] = measure.lock_time(phase["time"], phase["error"], counts_ok, start=STEP_TIME)
+    except measure.LockNotReached as error:
+        result["lock"] = NOT_REACHED * 1e-9
+        result["notes"].append(f"lock not reached: {error}")
+    try:
+        static = measure.static_phase_error(phase["error"][counts_ok])
+        result["static"], result["drift"] = static["mean"], static["drift"]
+    except measure.MeasurementError as error:
+        result["static"] = result["drift"] = NOT_REACHED * 1e-12
+        result["notes"].append(f"static phase error not measured: {error}")
+
+    # reset pulse, the shorter of up and dn over the last 20 cycles
+    tail = time[-1] - 20 * PERIOD
+    up = measure.pulse_widths(time, table["v(up)"], vdd / 2, tail)
+    dn = measure.pulse_widths(time, table["v(dn)"], vdd / 2, tail)
+    result["reset_width"] = float(min(np.mean(up), np.mean(dn))) if up.size and dn.size else math.nan
+    return result
+
+
+def settle_run(ctx, cells, ratio, lock, kvco, delay, ref_delay, folder):
+    lines, release, first_ref = settle_lines(ratio, lock, kvco, delay, ref_delay, ctx.vdd)
+    run_deck("loop_settle.sp", "loop_settle.inc", ctx, cells, folder, lines)
+    first_moved = math.ceil((STEP_TIME - first_ref) / PERIOD)
+    return settle_figures(folder, ctx.vdd, lock, release, first_moved)
+
+
+# ------------------------------------------------------------------------------
+# Model against the settling run
+# ------------------------------------------------------------------------------
+
+def model_comparison(run, curve, ratio, ip_up, ip_dn, passives, delay, vdd):
+    phase, table, time = run["phase"], run["table"], run["time"]
+    first = run["first_moved"]
+    errors = phase["error"][first:]
+    if np.any(~run["counts_ok"][first:]) or errors.size < 40:
+        return NOT_REACHED, "model error not measured: the run missed or doubled an fb edge after the step"
+
+    # run's state half a period before the first moved ref edge
+    unmoved = phase["time"][first] - PHASE_STEP
+    start = unmoved - PERIOD / 2
+    vctrl = float(np.interp(start, time, table["v(vctrl)"]))
+    held = float(np.interp(start, time, table["v(xlfilt.held)"]))
+    reset_width = run["reset_width"] if math.isfinite(run["reset_width"]) else 0.0
+
+    try:
+        pll = transient.Pll(curve, ratio, ip_up, ip_dn, passives["r_zero"], passives["c_int"],
+                            passives["c_ripple"], f_ref=REFERENCE, vdd=vdd, vmid=vdd / 2,
+                            reset_width=reset_width, divider_delay=delay)
+        pll.start_locked(vctrl=vctrl, phase_error=errors[0] + PHASE_STEP, v_int=held)
+        model = transient.phase_step_response(pll, PHASE_STEP, errors.size)
+    except ModelError as error:
+        return NOT_REACHED, f"model error not measured: {error}"
+    if np.any(np.isnan(model)):
+        return NOT_REACHED, "model error not measured: the model missed an fb edge"
+    return 100 * measure.step_response_error(errors, model, PHASE_STEP), None
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles on transistors
+# ------------------------------------------------------------------------------
+
+def closed_run(ctx, cells, band, vctrl, ref_first, shift, folder):
+    stop = CYCLES_RELEASE + CLOSED_CYCLES * PERIOD + CYCLES_MARGIN
+    run_deck("loop_cycles.sp", "loop_cycles.inc", ctx, cells, folder,
+             cycles_lines(band, LOCK_RATIO, vctrl, stop, CYCLES_RELEASE, CYCLES_RELEASE,
+                          ref_first, shift))
+    table, edges = read_cycles(folder, ctx.vdd)
+    return table, edges
+
+
+def cycles_figures(table, edges, passives, vdd):
+    time = table["time"]
+    release = edges["release"]
+    if not math.isfinite(release):
+        raise SimulationError("div_rst never fell in the ten-cycle run")
+    errors, counts = measure.count_errors(release, edges["fb"], edges["clk_out"], LOCK_RATIO,
+                                          CLOSED_CYCLES)
+    fb = edges["fb"][edges["fb"] > release][:CLOSED_CYCLES]
+    delays = measure.fb_delays(fb, edges["clk_out"]) if fb.size else np.array([])
+
+    # net charge into the filter from the release to the run's end
+    at = [release, time[-1]]
+    held = np.interp(at, time, table["v(xpll.xlfilt.held)"])
+    vctrl = np.interp(at, time, table["v(xpll.vctrl)"])
+    charge = measure.filter_charge(passives["c_int"], passives["c_ripple"], held[0], held[1],
+                                   vctrl[0], vctrl[1])
+
+    # spur and power over whole reference periods from the second ref edge
+    ref = edges["ref"]
+    start = ref[1] if ref.size > 1 else release + PERIOD
+    periods = int((time[-1] - start) / PERIOD)
+    clock = edges["clk_out"][edges["clk_out"] >= start]
+    whole = min((len(clock) - 1) // LOCK_RATIO, periods) * LOCK_RATIO
+    notes = []
+    try:
+        spur = measure.spur_dbc(clock[: whole + 1], REFERENCE)
+    except measure.MeasurementError as error:
+        spur = 0.0
+        notes.append(f"spur not measured: {error}")
+    power = measure.mean_power(time, -table["i(vpll)"], vdd, start, start + periods * PERIOD)
+    return {"count_errors": errors, "counts": counts, "delays": delays, "charge": charge,
+            "spur": spur, "power": power, "notes": notes}
+
+
+# ------------------------------------------------------------------------------
+# Two-run bench
+# ------------------------------------------------------------------------------
+
+def worse(values):
+    """The value farthest from zero, the first of equals."""
+    return max(values, key=abs)
+
+
+def two_runs(ctx):
+    clock = CpuClock()
+    workdir = ctx.workdir
+    notes = []
+    passives = filter_values(ctx.cells, ctx.header)
+
+    # bands and lock points of every N
+    curves = Curves(ctx, ctx.cells, workdir / "curves")
+    estimates = lock_estimates(ctx, curves)
+    for ratio, estimate in estimates.items():
+        print(f"* N {ratio}: band {estimate['band']}, lock near {estimate['vctrl']:.4f} V")
+    low_ratio = min(estimates, key=lambda ratio: (estimates[ratio]["vctrl"], -ratio))
+    ratios = [LOCK_RATIO] + ([low_ratio] if low_ratio != LOCK_RATIO else [])
+    local = {ratio: local_lock(curves, estimates[ratio]["band"], ratio, estimates[ratio]["vctrl"])
+             for ratio in ratios}
+
+    # worst pump seed at each lock point
+    points = [local[ratio][0] for ratio in ratios]
+    records = pump.measure(ctx.preamble(), workdir / "pump", points, LOCK_PUMP_CODE, list(PUMP_SEEDS))
+    seeds, pumps = {}, {}
+    for index, ratio in enumerate(ratios):
+        by_seed = {row["seed"]: row["mismatch"] for row in records if row["vctrl"] == points[index]}
+        seeds[ratio] = measure.worst_seed(by_seed)
+        pumps[ratio] = next(row for row in records
+                            if row["vctrl"] == points[index] and row["seed"] == seeds[ratio])
+        print(f"* N {ratio}: worst pump seed {seeds[ratio]}, mismatch "
+              f"{100 * pumps[ratio]['mismatch']:+.2f} % at {points[index]:.4f} V")
+    cells = {ratio: mismatch.apply(ctx.cells, "cp", seeds[ratio]) for ratio in ratios}
+
+    # open loop at N = 20 on transistors, vctrl corrected for drift
+    band = estimates[LOCK_RATIO]["band"]
+    vctrl, slope = local[LOCK_RATIO]
+    try:
+        runs = correct_drift(ctx, cells[LOCK_RATIO], band, vctrl, slope, workdir)
+        final = runs[-1]
+        delay = float(np.mean(final["fb_delay"]))
+        lock20, slope20 = fitted_line(runs, slope)
+    except FewEdges as error:
+        # The ten-cycle runs then go ahead at the curve's lock point and count.
+        notes.append(f"drift not measured: {error}")
+        runs = []
+        final = {"vctrl": vctrl, "drift": NOT_REACHED * 1e-12, "ref_delay": 0.0,
+                 "fb": CYCLES_RELEASE + PERIOD + np.arange(OPEN_CYCLES) * PERIOD}
+        delay, lock20, slope20 = 0.0, vctrl, slope
+
+    # settling runs
+    settled = {}
+    for ratio in ratios:
+        if ratio == LOCK_RATIO:
+            lock, fit_slope = lock20, slope20
+        else:
+            lock, fit_slope = local[ratio]
+        curve = line_curve(lock, fit_slope, ratio)
+        settled[ratio] = settle_run(ctx, cells[ratio], ratio, lock, fit_slope, delay,
+                                    final["ref_delay"], workdir / f"settle_n{ratio}")
+        settled[ratio]["curve"] = curve
+        for note in settled[ratio]["notes"]:
+            notes.append(f"N {ratio}: {note}")
+
+    # model from the N = 20 run
+    model_error, reason = model_comparison(
+        settled[LOCK_RATIO], settled[LOCK_RATIO]["curve"], LOCK_RATIO, pumps[LOCK_RATIO]["up_a"],
+        pumps[LOCK_RATIO]["dn_a"], passives, delay, ctx.vdd)
+    if reason:
+        notes.append(reason)
+
+    # ten cycles early and late
+    fb = final["fb"]
+    aligned = float(np.mean(fb - np.arange(len(fb)) * PERIOD))
+    ref_first = aligned - final["ref_delay"]
+    cycles = {}
+    for name, shift in (("early", -REF_OFFSET), ("late", REF_OFFSET)):
+        table, edges = closed_run(ctx, cells[LOCK_RATIO], band, final["vctrl"], ref_first, shift,
+                                  workdir / f"cycles_{name}")
+        cycles[name] = cycles_figures(table, edges, passives, ctx.vdd)
+        notes += [f"{name} run: {note}" for note in cycles[name]["notes"]]
+        print(f"* {name} run counts: " + " ".join(str(count) for count in cycles[name]["counts"]))
+    sign, difference = measure.correction_sign(cycles["early"]["charge"], cycles["late"]["charge"])
+    count_errors = cycles["early"]["count_errors"] + cycles["late"]["count_errors"]
+    delays = np.concatenate([cycles["early"]["delays"], cycles["late"]["delays"]])
+    if count_errors:
+        notes.append(f"{count_errors} cycles of the ten-cycle runs counted other than {LOCK_RATIO}")
+    if sign < 0:
+        notes.append("the early run's net charge does not exceed the late run's")
+
+    # figures and the runs that made them
+    worst = {key: worse([settled[ratio][key] for ratio in ratios]) for key in ("static", "drift", "start_offset")}
+    lock_ns = max(settled[ratio]["lock"] for ratio in ratios) * 1e9
+    label = f"{ctx.corner}, schematic"
+    for ratio in ratios:
+        run = settled[ratio]
+        print(f"* settling run N {ratio}: band {estimates[ratio]['band']}, pump seed {seeds[ratio]}, "
+              f"lock {run['lock'] * 1e9:.1f} ns, static {run['static'] * 1e12:+.2f} ps, "
+              f"drift {run['drift'] * 1e12:+.2f} ps, start {run['start_offset'] * 1e3:+.3f} mV, {label}")
+    print(f"* lock_ns, phase_error_ps, phase_drift_ps, start_offset_mv: worse of the settling runs at "
+          f"N {' and '.join(str(ratio) for ratio in ratios)} (behavioural oscillator and dividers)")
+    print("* model_error_pct: model started from the N 20 settling run before its step")
+    print(f"* drift_ps_per_cycle: open-loop transistor run {len(runs)} of {len(runs)} at N 20, band {band}")
+    print("* count_errors, correction_sign, charge_difference_fc, fb_delay_spread_ps, spur_dbc, "
+          f"power_mw: transistor runs of {CLOSED_CYCLES} cycles at N 20, ref 20 ps early and late")
+    for note in notes:
+        print(f"* {note}")
+
+    return {
+        "lock_ns": lock_ns,
+        "phase_error_ps": worst["static"] * 1e12,
+        "phase_drift_ps": worst["drift"] * 1e12,
+        "start_offset_mv": worst["start_offset"] * 1e3,
+        "low_ratio": low_ratio,
+        "model_error_pct": model_error,
+        "drift_ps_per_cycle": final["drift"] * 1e12,
+        "vctrl_lock_v": final["vctrl"],
+        "kvco_ghz_per_v": slope20 / 1e9,
+        "fb_delay_ps": delay * 1e12,
+        "count_errors": count_errors,
+        "correction_sign": sign,
+        "charge_difference_fc": difference * 1e15,
+        "fb_delay_spread_ps": measure.spread(delays) * 1e12 if delays.size >= 2 else NOT_REACHED,
+        "spur_dbc": max(cycles[name]["spur"] for name in cycles),
+        "power_mw": max(cycles[name]["power"] for name in cycles) * 1e3,
+        "band": band,
+        "pump_seed": seeds[LOCK_RATIO],
+        "pump_mismatch_pct": 100 * pumps[LOCK_RATIO]["mismatch"],
+        "cpu_minutes": clock.minutes(),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop
+# ------------------------------------------------------------------------------
 
 def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
     vdd = ctx.vdd
@@ -55,11 +645,11 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
         tile_load("clk_out"),
         f".ic v(xpll.vctrl)={vctrl_start:.5g} " + " ".join(
             f"v({node})={vctrl_start:.5g}" for node in filter_nodes(behavioural_blocks)),
-        f".options method=trap {SHUNT} {LOOP_OPTIONS}",
+        f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
         ".control",
         *WRITE_SETTINGS,
         "save v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
-        f"tran 1p {LOOP_STOP:.4g} 0 {LOOP_MAX_STEP:.4g}",
+        f"tran 1p {LOOP_STOP:.4g} 0 {TRANSISTOR_MAX_STEP:.4g}",
         "wrdata loop.txt v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
         "quit",
         ".endc",
@@ -85,7 +675,8 @@ def filter_nodes(behavioural_blocks):
     return ["xpll.xlfilt.held"]
 
 
-def loop(ctx, behavioural_blocks=(), seeds=PUMP_SEEDS):
+def full_loop(ctx, behavioural_blocks=(), seeds=PUMP_SEEDS):
+    clock = CpuClock()
     target = LOCK_RATIO * REFERENCE
     vmid = np.array([ctx.vdd / 2])
 
@@ -108,14 +699,12 @@ def loop(ctx, behavioural_blocks=(), seeds=PUMP_SEEDS):
     fit = {**FILTER, "nbias_volts": 0.0, "m": LOCK_RATIO // 2,
            "vctrl_points": vctrl, "frequency_points": frequency}
     deck = loop_deck(ctx, cells, band, vctrl_start, list(behavioural_blocks), fit)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(deck, ctx.workdir / "loop", "loop", timeout=4 * 3600)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     figures = loop_figures(ctx.workdir / "loop" / "loop.txt", ctx.vdd)
     figures.update({
         "band": band, "vctrl_start_v": vctrl_start, "kvco_ghz_per_v": kvco / 1e9,
-        "pump_seed": seed, "pump_mismatch_pct": 100 * by_seed[seed], "cpu_minutes": cpu / 60,
+        "pump_seed": seed, "pump_mismatch_pct": 100 * by_seed[seed], "cpu_minutes": clock.minutes(),
     })
     return figures
 
@@ -157,4 +746,6 @@ def loop_figures(path, vdd):
 
 def loop_bench(ctx, args):
     blocks = [name for name in args.behavioural.split(",") if name]
-    return loop(ctx, blocks)
+    if args.full or blocks:
+        return full_loop(ctx, blocks)
+    return two_runs(ctx)

@@ -384,3 +384,95 @@ def worst_seed(mismatch_by_seed):
     magnitude = {seed: abs(_scalar(f"mismatch of seed {seed}", value))
                  for seed, value in mismatch_by_seed.items()}
     return min(magnitude, key=lambda seed: (-magnitude[seed], seed))
+
+
+# ------------------------------------------------------------------------------
+# Loop cycles
+# ------------------------------------------------------------------------------
+
+def cycle_windows(release, fb_edges, cycles):
+    """(start, end) of each counted cycle, the first from the release to fb."""
+    release = _scalar("release", release)
+    feedback = _increasing("feedback edges", fb_edges)
+    cycles = _count("cycles", cycles, 1)
+    feedback = feedback[feedback > release][:cycles]
+    starts = np.concatenate([[release], feedback[:-1]])
+    return list(zip(starts, feedback))
+
+
+def count_errors(release, fb_edges, clock_edges, n_ratio, cycles):
+    """Cycles whose clock count is not n_ratio, a missing fb edge counted as one."""
+    clock = _increasing("clock edges", clock_edges)
+    n_ratio = _count("n_ratio", n_ratio, 1)
+    cycles = _count("cycles", cycles, 1)
+    windows = cycle_windows(release, fb_edges, cycles)
+    counts = [int(np.count_nonzero((clock > start) & (clock <= end))) for start, end in windows]
+    wrong = sum(count != n_ratio for count in counts)
+    return wrong + cycles - len(windows), counts
+
+
+def fb_delays(fb_edges, clock_edges):
+    """Delay of each fb edge from the last clock edge before it."""
+    feedback = _increasing("feedback edges", fb_edges)
+    clock = _increasing("clock edges", clock_edges)
+    index = np.searchsorted(clock, feedback, side="left") - 1
+    if np.any(index < 0):
+        raise MeasurementError("an fb edge comes before the first clock edge")
+    return feedback - clock[index]
+
+
+def spread(values):
+    values = _series("values", values, minimum=2)
+    return float(np.max(values) - np.min(values))
+
+
+def drift_per_cycle(fb_edges, period):
+    """Mean fb period less the reference period."""
+    feedback = _increasing("feedback edges", fb_edges, minimum=3)
+    period = _scalar("period", period, positive=True)
+    return float((feedback[-1] - feedback[0]) / (feedback.size - 1) - period)
+
+
+def filter_charge(c_int, c_ripple, held_start, held_end, vctrl_start, vctrl_end):
+    """Net charge into the filter between two times, from its voltages."""
+    c_int = _scalar("c_int", c_int, positive=True)
+    c_ripple = _scalar("c_ripple", c_ripple, positive=True)
+    held = _scalar("held_end", held_end) - _scalar("held_start", held_start)
+    vctrl = _scalar("vctrl_end", vctrl_end) - _scalar("vctrl_start", vctrl_start)
+    return c_int * held + c_ripple * vctrl
+
+
+def correction_sign(charge_early, charge_late):
+    """+1 when the early reference draws more charge up than the late one."""
+    difference = _scalar("charge_early", charge_early) - _scalar("charge_late", charge_late)
+    return (1 if difference > 0 else -1), difference
+
+
+def pulse_widths(time, value, level, start=None, stop=None):
+    """Width of each whole high pulse within the window."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    low = time[0] if start is None else _scalar("start", start)
+    high = time[-1] if stop is None else _scalar("stop", stop)
+    rises = rises[(rises >= low) & (rises <= high)]
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size and after[0] <= high:
+            widths.append(after[0] - rise)
+    return np.array(widths)
+
+
+def step_response_error(run_errors, model_errors, step, window=20):
+    """Largest gap between two phase-step responses, each less its own final
+    mean, as a share of the step."""
+    run = _series("run errors", run_errors, minimum=window)
+    model = _series("model errors", model_errors, minimum=window)
+    _same_length(run=run, model=model)
+    step = _scalar("step", step)
+    if step == 0:
+        raise MeasurementError("step must not be zero")
+    window = _count("window", window, 1)
+    run = run - np.mean(run[-window:])
+    model = model - np.mean(model[-window:])
+    return float(np.max(np.abs(model - run)) / abs(step))

@@ -7,6 +7,8 @@ pfdcp bench: net pump charge with aligned ref and fb
 * with ref and fb aligned. Each pump's output is held at one point of the
 * window through 100 ohms, and the net charge of one reference cycle is written
 * as the static phase error that would cancel it at the code's nominal 10 uA.
+* The middle pump's net charge is also printed for each of five cycles, so a
+* state that changes from cycle to cycle shows.
 
 .param period  = 4n
 .param edge    = 15p
@@ -69,7 +71,7 @@ Vout_h  hold_h 0 {vdd-0.2}
 .nodeset v(nbias)=0.19 v(xbias.mirror)=0.49
 
 .control
-tran 0.5p 12n 0 1p
+tran 0.5p 20n 0 1p
 let half    = v(vdd)[0]/2
 let ip_loop = 10e-6
 
@@ -82,11 +84,24 @@ let error_mid_ps  = -charge_m/ip_loop*1e12
 let error_high_ps = -charge_h/ip_loop*1e12
 let charge_mid_fc = charge_m*1e15
 
+* middle pump, cycle by cycle from the 3 ns edge, positive for up
+meas tran charge_c1 integ i(Vout_m) from=2.8n  to=3.8n
+meas tran charge_c2 integ i(Vout_m) from=6.8n  to=7.8n
+meas tran charge_c3 integ i(Vout_m) from=10.8n to=11.8n
+meas tran charge_c4 integ i(Vout_m) from=14.8n to=15.8n
+meas tran charge_c5 integ i(Vout_m) from=18.8n to=19.8n
+let charge_fc_c1 = charge_c1*1e15
+let charge_fc_c2 = charge_c2*1e15
+let charge_fc_c3 = charge_c3*1e15
+let charge_fc_c4 = charge_c4*1e15
+let charge_fc_c5 = charge_c5*1e15
+
 * reset pulse seen by the pump
 meas tran pulse_s trig v(up_m) val=$&half rise=1 td=10.8n targ v(up_m) val=$&half fall=1 td=10.8n
 let pulse_ps = pulse_s*1e12
 
 print charge_mid_fc error_low_ps error_mid_ps error_high_ps pulse_ps
+print charge_fc_c1 charge_fc_c2 charge_fc_c3 charge_fc_c4 charge_fc_c5
 rusage
 quit
 .endc

@@ -42,7 +42,7 @@ def lock_transient(folder, vdd, target):
     runs = sorted(folder.glob("settle_n*/settle.txt"), key=lambda path: -int(path.parent.name[8:]))
     if runs:
         records = [(path, "v(vctrl)", f"N = {path.parent.name[8:]}") for path in runs]
-        title = "Settling after a 100 ps reference step, transistor detector and pump"
+        title = "Settling after a 100 ps reference step, transistor detector and pump, schematic"
     else:
         records = [(folder / "loop" / "loop.txt", "v(xpll.vctrl)", "N = 20")]
         title = "Lock after a 100 ps reference step, schematic, N = 20"

@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------------------
-.. design_review.rst   findings of the plan reviews and their cover
+.. design_review.rst   findings of the design reviews and their cover
 .. ------------------------------------------------------------------------------
 
 =============
@@ -9,11 +9,11 @@ Design review
 1. Findings of the first review
 ===============================
 
-The plan was reviewed before any design work by reviewers who were given only the
-requirements and the plan. Each finding below names the case that failed, its
-severity, the fix that went into the plan, and the test or run that covers it.
-The status column says whether that cover runs now or is planned for the logic,
-model and corner work.
+The architecture was reviewed before any design work by reviewers who were given
+only the requirements and the architecture. Each finding below names the case
+that failed, its severity, the fix that went into the architecture, and the test
+or run that covers it. The status column says whether that cover runs now or
+waits for the standby work.
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,9 @@ model and corner work.
        tunes 1.6:1 or more, and two searches without lock set calibration
        failed.
      - osc bench overlap_pct and tuning_ratio_min at every corner and at 0 and
-       100 °C; logic bench cases at a band edge and at a tie; model cold_lock
-     - osc now, logic and model planned
+       100 °C; logic bench case band_edge_and_tie; model bench cold_lock at
+       every corner over N = 10 to 20
+     - now
    * - R2
      - A detector with no reset holds a stale UP through standby, so the wake
        dumps 40 fC and pairs the wrong edges.
@@ -43,9 +44,9 @@ model and corner work.
      - pfd has a rst port driven by div_rst, released just after a reference
        edge together with the dividers.
      - pfd block deck (rst clears both outputs); loop bench releases div_rst
-       just after a reference edge; standby bench and a logic case on the
-       releasing edge
-     - circuit now, standby and logic planned
+       just after a reference edge; logic bench checks in every case that
+       div_rst changes only on rising edges; standby bench
+     - circuit and logic now, standby planned
    * - R3
      - A 10% tolerance on each pump source gives 13 ps of static error from
        mismatch alone.
@@ -56,7 +57,7 @@ model and corner work.
      - pump currents over 20 fixed mismatch seeds in the loop bench at every
        corner, with the worst seed applied to the loop run; pfd block deck at
        three corners; the detector and pump charge at lock (pfdcp block
-       deck), whose switch injection is over the plan's 3 ps at the low end
+       deck), whose switch injection is over its 3 ps budget at the low end
        of the window; up and down matching at codes above 1 is open
      - now
    * - R4
@@ -97,9 +98,9 @@ model and corner work.
      - medium
      - A ratio write outside the band and loss of lock lead to the wake
        decision, and standby waits for a search to end.
-     - logic bench cases for a ratio write while locked, standby during a
-       search, and a wake after a ratio change
-     - planned
+     - logic bench cases ratio_write_locked, standby_during_search and
+       standby_and_wake
+     - now
    * - R9
      - The loop bench repeated all block measurements and could run past the
        30 minute default.
@@ -112,7 +113,7 @@ model and corner work.
 2. Cases of the second review
 =============================
 
-A second reading of the plan and the specification gave three more cases. Each
+A second reading of the architecture and the specification gave three more cases. Each
 is kept here in brief, with what now covers it.
 
 .. list-table::
@@ -150,3 +151,107 @@ is kept here in brief, with what now covers it.
        phase_drift_ps).
      - fixed in the measurement, with a test on that very tail; the row
        phase_settled is unmet at ss and listed as pending
+
+3. Findings of the review of the first transistor loop
+======================================================
+
+The first transistor loop was read as a designer reads it at a design review,
+with its circuits, benches, lock transient, design notes and one clean-clone CI
+run, and the revised architecture was read once more by a reviewer with no part
+in it. Each finding below gives the failing case, its severity, the fix and the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI took 69 to 102 minutes with 387 CPU minutes of benches, which a
+       2-core machine cannot finish within 120 minutes.
+     - high
+     - The loop is judged by two runs, the oscillator rows are judged only at
+       0 and 100 °C, and every bench has a CPU budget of about 20 minutes a
+       corner.
+     - CPU minutes of every bench at every corner, printed by each bench and
+       recorded for each CI run
+   * - V2
+     - Near lock the phase error moved in steps of 2 to 5 ps, and at ss one
+       step fell into the last 45 cycles.
+     - high
+     - TO BE FILLED
+     - TO BE FILLED
+   * - V3
+     - The loop run started 2.7 mV (26 MHz) from its lock point.
+     - medium
+     - Each settling run starts within 0.5 mV of its own lock point, and the
+       model starts from the run's own state.
+     - starting offset printed by the loop bench; model_error_pct
+   * - V4
+     - Kvco/f is about 2 /V and the bands span 9.3:1 at tt and 11:1 at ss.
+     - medium
+     - No narrowing. The model's jitter by source put the filter resistor and
+       the pump at 8 to 18% of the jitter power, under the third that would
+       call for narrower bands, and the ring's V-to-I converter at most of
+       the rest, so the converter's noise was lowered instead (design note
+       2.9). The span is stated in the results.
+     - jitter by source from the model bench at every corner; span_ratio
+   * - V5
+     - Static phase error was measured at N = 20 only, while the pump's
+       switch error grows toward the bottom of the window.
+     - medium
+     - A second settling run at the N whose lock point sits lowest in its
+       band, and the worse static phase error is reported.
+     - loop bench at every corner
+   * - V6
+     - model/ held the bench runner, and the oscillator and loop decks were
+       Python strings.
+     - low
+     - The bench Python lives in benches/, model/ holds the phase-domain
+       model alone, and the decks are plain ngspice files filled through a
+       parameter include.
+     - the layout of the repository
+   * - V7
+     - The ten-cycle runs would start 2.7 mV from the transistor ring's lock
+       point, so a drift of about 20 ps a cycle could flip the sign of the
+       correction.
+     - high
+     - An open-loop run of the transistor oscillator and dividers in the
+       loop's loads corrects vctrl until the drift is under 0.25 ps a cycle,
+       and the sign is read from the early run's charge minus the late run's.
+     - drift and correction sign printed by the loop bench at every corner
+   * - V8
+     - Relock ended at the first entry into ±10 ps, and its budget used the
+       first estimate of the gain.
+     - high
+     - Relock ends when 20 consecutive cycles stay within 10 ps. The held
+       voltage budget is 2.5 mV and the restart phase 50 ps.
+     - the model's relock function and its test; the relock row waits for
+       the standby bench and stays pending
+   * - V9
+     - A state change in the fb path cannot appear in a settling run with
+       behavioural dividers.
+     - high
+     - The ten-cycle runs print the spread of the fb delay from its clk_out
+       edge, and the detector and pump deck prints the net charge cycle by
+       cycle.
+     - loop bench fb_delay_spread_ps at every corner; benches/pfdcp.sp
+   * - V10
+     - The model read the filter as constants, so a wrong ripple capacitor
+       went unseen.
+     - high
+     - The model bench fits r_zero, c_int and c_ripple from an AC run of lfilt
+       at the lock point with its loads.
+     - model bench at every corner; the circuit fault on the ripple capacitor
+   * - V11
+     - The whole transistor PLL costs about 0.1 CPU minute a nanosecond, and a
+       loop that did not lock stopped the bench.
+     - high
+     - Two ten-cycle runs at N = 20 only, and a loop that does not lock, count
+       or correct prints a failing figure with its reason.
+     - CPU minutes printed by the loop bench; measurement tests of the
+       failing figures

@@ -1,0 +1,84 @@
+whole transistor loop started in lock
+* ------------------------------------------------------------------------------
+* loop_cycles.sp   transistor PLL, open loop or a few cycles
+* ------------------------------------------------------------------------------
+
+* The same deck serves the open-loop runs, with the pump never enabled, and the
+* closed runs, where cp_en rises before the first reference edge. The filter
+* starts at vctrl_start, where the pump's absence leaves it to within leakage.
+* loop_cycles.inc is written by the loop bench. It holds the codes, the
+* times below, the run's options and the saved vectors.
+
+.include loop_cycles.inc
+
+* ------------------------------------------------------------------------------
+* Supplies, codes and controls
+* ------------------------------------------------------------------------------
+
+Vpll   vdd       0 {vdd}
+Vdrive vdd_drive 0 {vdd}
+
+* codes through kit inverters, so each source is inverted
+Vb0    b0s   0 {vdd*(1 - bit_b0)}
+Vb1    b1s   0 {vdd*(1 - bit_b1)}
+Vb2    b2s   0 {vdd*(1 - bit_b2)}
+Vm0    m0s   0 {vdd*(1 - bit_m0)}
+Vm1    m1s   0 {vdd*(1 - bit_m1)}
+Vm2    m2s   0 {vdd*(1 - bit_m2)}
+Vm3    m3s   0 {vdd*(1 - bit_m3)}
+Vicp0  icp0s 0 0
+Vicp1  icp1s 0 {vdd}
+Vicp2  icp2s 0 {vdd}
+Vhold  holds 0 {vdd}
+Vpre   pres  0 {vdd}
+Xb0    0 vdd_drive b0s   b0    INVx2_ASAP7_75t_L
+Xb1    0 vdd_drive b1s   b1    INVx2_ASAP7_75t_L
+Xb2    0 vdd_drive b2s   b2    INVx2_ASAP7_75t_L
+Xm0    0 vdd_drive m0s   m0    INVx2_ASAP7_75t_L
+Xm1    0 vdd_drive m1s   m1    INVx2_ASAP7_75t_L
+Xm2    0 vdd_drive m2s   m2    INVx2_ASAP7_75t_L
+Xm3    0 vdd_drive m3s   m3    INVx2_ASAP7_75t_L
+Xicp0  0 vdd_drive icp0s icp0  INVx2_ASAP7_75t_L     $ pump code 1, 10 uA
+Xicp1  0 vdd_drive icp1s icp1  INVx2_ASAP7_75t_L
+Xicp2  0 vdd_drive icp2s icp2  INVx2_ASAP7_75t_L
+Xhold  0 vdd_drive holds hold  INVx2_ASAP7_75t_L
+Xpre   0 vdd_drive pres  preset INVx2_ASAP7_75t_L
+
+* enable, release and pump, each a rising level
+Ven    ens   0 pwl(0 {vdd} {enable} {vdd} {enable + 20p} 0)
+Vrst   rsts  0 pwl(0 0 {release} 0 {release + 20p} {vdd})
+Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
+Xen    0 vdd_drive ens   osc_en  INVx2_ASAP7_75t_L
+Xrst   0 vdd_drive rsts  div_rst INVx2_ASAP7_75t_L
+Xcpen  0 vdd_drive cpens cp_en   INVx2_ASAP7_75t_L
+
+* reference from its first edge on, shifted by ref_shift
+Vref   refs  0 pulse({vdd} 0 {ref_first + ref_shift} 20p 20p {period/2 - 20p} {period})
+Xref   0 vdd_drive refs  ref     INVx2_ASAP7_75t_L
+
+* ------------------------------------------------------------------------------
+* PLL and loads
+* ------------------------------------------------------------------------------
+
+Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst clk_out fb vdd 0 pll
+Cw_fb  fb 0 {wire_cap}
+
+* tile load, 20 fF of kit inputs and wire
+Xtile1 0 vdd_drive clk_out tile1 INVx8_ASAP7_75t_L
+Xtile2 0 vdd_drive clk_out tile2 INVx8_ASAP7_75t_L
+Ctile  clk_out 0 10.4f
+
+* filter at the starting point
+.ic v(xpll.vctrl)={vctrl_start} v(xpll.xlfilt.held)={vctrl_start}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+tran 1p $&stop_time 0 $&max_step
+wrdata cycles.txt v(ref) v(fb) v(clk_out) v(div_rst) v(xpll.vctrl) v(xpll.xlfilt.held) i(vpll)
+rusage
+quit
+.endc
+
+.end

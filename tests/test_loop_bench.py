@@ -1,0 +1,301 @@
+# ------------------------------------------------------------------------------
+# test_loop_bench.py   loop bench arithmetic with known answers
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import loop, measure
+from benches.spice import SimulationError
+from benches.stimulus import clock_edges
+from model import transient
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS    = 1e-12
+
+HEADER = """* tt
+.temp 25
+.param vdd=0.7
+.param res_scale=0.8
+.param cap_scale=1.2
+"""
+FILTER = """.subckt lfilt vctrl hold preset vmid nbias vdd vss
+.param r_zero   = {9k*res_scale}
+.param c_int    = {10p*cap_scale}
+.param c_ripple = {0.5p*cap_scale}
+.ends lfilt
+"""
+
+
+# ------------------------------------------------------------------------------
+# Filter values from the netlist
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("9k", 9e3), ("0.5p", 0.5e-12), ("1meg", 1e6),
+                                         ("10P", 10e-12), ("2.5e-3", 2.5e-3), ("3", 3.0)])
+def test_spice_number(text, value):
+    assert loop.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["9x", "k9", "", "1..2p"])
+def test_spice_number_rejects_garbled_text(text):
+    with pytest.raises(measure.MeasurementError):
+        loop.spice_number(text)
+
+
+def test_filter_values_at_the_corner_scales():
+    values = loop.filter_values(FILTER, HEADER)
+    assert values["r_zero"] == pytest.approx(7.2e3)
+    assert values["c_int"] == pytest.approx(12e-12)
+    assert values["c_ripple"] == pytest.approx(0.6e-12)
+
+
+def test_filter_values_need_scales_and_parameters():
+    with pytest.raises(measure.MeasurementError):
+        loop.filter_values(FILTER, HEADER.replace(".param cap_scale=1.2\n", ""))
+    with pytest.raises(measure.MeasurementError):
+        loop.filter_values(FILTER.replace("{10p*cap_scale}", "10p"), HEADER)
+
+
+def test_filter_values_of_the_circuit():
+    cells = (Path(loop.ROOT) / "circuits" / "lfilt.sp").read_text()
+    values = loop.filter_values(cells, HEADER)
+    assert values["r_zero"] > 0 and values["c_int"] > values["c_ripple"] > 0
+
+
+# ------------------------------------------------------------------------------
+# Drift correction
+# ------------------------------------------------------------------------------
+
+def fake_open_run(lock, gain, calls):
+    def run(ctx, cells, band, vctrl, folder):
+        calls.append(vctrl)
+        return {"vctrl": vctrl, "drift": gain * (vctrl - lock), "fb": None,
+                "ref_delay": 0.0, "fb_delay": np.array([DELAY])}
+    return run
+
+
+DELAY = 33 * PS
+
+
+def test_correct_drift_reaches_the_limit(monkeypatch):
+    calls = []
+    lock, gain = 0.29473, -0.2e-9 / 0.1        # 2 ps a cycle for 1 mV
+    monkeypatch.setattr(loop, "open_run", fake_open_run(lock, gain, calls))
+
+    # slope from the curve 10% off, so a secant step is needed
+    slope = 0.9 * -gain * loop.LOCK_RATIO * loop.REFERENCE / loop.PERIOD
+    runs = loop.correct_drift(None, None, 6, lock + 2.7e-3, slope, Path("."))
+    assert abs(runs[-1]["drift"]) < loop.DRIFT_LIMIT
+    assert abs(runs[-1]["vctrl"] - lock) < 0.2e-3
+    assert 2 <= len(runs) <= loop.OPEN_RUNS
+
+
+def test_correct_drift_stops_after_its_runs(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls))
+
+    # a slope of the wrong size by a factor of 1000 cannot converge in time
+    runs = loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
+    assert len(runs) <= loop.OPEN_RUNS
+    assert len(calls) == len(runs)
+
+
+def test_correct_drift_refuses_a_rising_drift(monkeypatch):
+    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, +1e-9, []))
+    with pytest.raises(SimulationError):
+        loop.correct_drift(None, None, 6, 0.31, 1e10, Path("."))
+
+
+def test_fitted_line_through_the_runs():
+    slope, lock = 9.7e9, 0.2947
+    runs = []
+    for vctrl in (lock + 2e-3, lock - 1e-3):
+        frequency = loop.LOCK_RATIO * loop.REFERENCE + slope * (vctrl - lock)
+        runs.append({"vctrl": vctrl, "drift": loop.LOCK_RATIO / frequency - loop.PERIOD})
+    fitted, fitted_slope = loop.fitted_line(runs, 5e9)
+    assert fitted == pytest.approx(lock, abs=1e-6)
+    assert fitted_slope == pytest.approx(slope, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Settling deck
+# ------------------------------------------------------------------------------
+
+def test_settle_lines_place_the_first_fb_edge():
+    lines, release, first_ref = loop.settle_lines(20, 0.2947, 9.7e9, DELAY, 12 * PS, 0.7)
+    values = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith(".param")}
+    first_fb = release + loop.RELEASE_DELAY - values["cycles_start"] / loop.REFERENCE
+    assert first_fb == pytest.approx(loop.SETTLE_START + loop.PERIOD, abs=1e-15)
+    assert first_ref == pytest.approx(first_fb - 12 * PS)
+
+    # N oscillator periods and the delay, plus half a period, after release
+    assert first_fb - release - loop.RELEASE_DELAY == pytest.approx(20.5 / 5e9 + DELAY)
+    assert values["vctrl_start"] == values["vctrl_lock"] == pytest.approx(0.2947)
+
+
+def test_settle_lines_move_the_reference_once():
+    lines, _, first_ref = loop.settle_lines(20, 0.2947, 9.7e9, DELAY, 12 * PS, 0.7)
+    source = next(line for line in lines if line.startswith("Vref_source"))
+    numbers = [float(value) for value in source[source.index("(") + 1:source.rindex(")")].split()]
+    times = np.array(numbers[0::2])
+    falls = times[1::4]
+    steps = np.diff(falls)
+    assert np.sum(~np.isclose(steps, loop.PERIOD, atol=1e-15)) == 1
+    assert steps[~np.isclose(steps, loop.PERIOD, atol=1e-15)][0] == pytest.approx(
+        loop.PERIOD + loop.PHASE_STEP, abs=1e-15)
+
+
+def test_pace_points_surround_every_edge():
+    points = clock_edges(60e-9, loop.PERIOD, 5.988e-9, loop.PHASE_STEP, loop.STEP_TIME, 20e-12)
+    pace = loop.pace_points(points, 1.8e-9)
+    times = np.array([time for time, _ in pace])
+    assert np.all(np.diff(times) > 0)
+    for time, level in points[1::2]:
+        near = times[np.abs(times - time) < 0.2e-9]
+        assert near.size >= 4
+        assert np.max(np.diff(near)) <= loop.PACE_STEP * 1.0001
+
+
+# ------------------------------------------------------------------------------
+# Model against a run
+# ------------------------------------------------------------------------------
+
+def model_record(gain=1.0, cycles=120):
+    # a run record made by the model, its pump scaled by gain
+    curve = loop.line_curve(0.2947, 9.7e9, 20)
+    pll = transient.Pll(curve, 20, gain * 9.5e-6, gain * 9.7e-6, 9e3, 10e-12, 0.5e-12,
+                        reset_width=35 * PS, divider_delay=DELAY)
+    pll.start_locked(vctrl=0.2947, phase_error=-3 * PS, v_int=0.2947)
+    errors = transient.phase_step_response(pll, loop.PHASE_STEP, cycles)
+    first = 5
+    stamps = loop.STEP_TIME + loop.PHASE_STEP + (np.arange(cycles + first) - first) * loop.PERIOD
+    phase = {"time": stamps, "error": np.concatenate([np.full(first, -3 * PS), errors]),
+             "count": np.ones(cycles + first, dtype=int)}
+    time = np.linspace(0, stamps[-1] + loop.PERIOD, 2000)
+    table = {"v(vctrl)": np.full(time.size, 0.2947), "v(xlfilt.held)": np.full(time.size, 0.2947)}
+    run = {"phase": phase, "table": table, "time": time, "first_moved": first,
+           "counts_ok": np.ones(cycles + first, dtype=bool), "reset_width": 35 * PS}
+    return run, curve
+
+
+def test_model_comparison_of_its_own_response():
+    run, curve = model_record()
+    passives = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+    error, reason = loop.model_comparison(run, curve, 20, 9.5e-6, 9.7e-6, passives, DELAY, 0.7)
+    assert reason is None
+    assert error < 1.0
+
+
+@pytest.mark.parametrize("gain", [2.0, 0.5])
+def test_model_comparison_catches_a_loop_gain_off_by_two(gain):
+    run, curve = model_record(gain)
+    passives = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+    error, reason = loop.model_comparison(run, curve, 20, 9.5e-6, 9.7e-6, passives, DELAY, 0.7)
+    assert reason is None
+    assert error > 20
+
+
+def test_model_comparison_of_a_run_that_lost_an_edge():
+    run, curve = model_record()
+    run["counts_ok"][30] = False
+    passives = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+    error, reason = loop.model_comparison(run, curve, 20, 9.5e-6, 9.7e-6, passives, DELAY, 0.7)
+    assert error == loop.NOT_REACHED
+    assert "not measured" in reason
+
+
+# ------------------------------------------------------------------------------
+# Worse of two runs
+# ------------------------------------------------------------------------------
+
+def test_worse_picks_the_larger_magnitude_in_both_orders():
+    assert loop.worse([-12 * PS, 5 * PS]) == -12 * PS
+    assert loop.worse([5 * PS, -12 * PS]) == -12 * PS
+    assert loop.worse([3 * PS, 7 * PS]) == 7 * PS
+
+
+# ------------------------------------------------------------------------------
+# Ten-cycle run figures from a written table
+# ------------------------------------------------------------------------------
+
+RISE = 10 * PS
+
+
+def square(time, rises, width):
+    # trapezoid pulses, high for width after each rise, edges of RISE
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave = np.maximum(wave, np.clip((time - rise) / RISE, 0, 1)
+                          * np.clip((rise + width + RISE - time) / RISE, 0, 1))
+    return 0.7 * wave
+
+
+def write_cycles(path, slip=None, charge_volts=1e-3):
+    time = np.arange(0, 43e-9, 2 * PS)
+    release = 2.0e-9
+    clock = 0.1e-9 + np.arange(220) * 200 * PS
+    first = int(np.searchsorted(clock, release))
+    counts = [20] * 10
+    if slip is not None:
+        counts[slip] = 21
+    fb = clock[first - 1 + np.cumsum(counts)] + DELAY
+    ref = fb - 5 * PS
+    columns = {
+        "v(ref)": square(time, ref, 2e-9),
+        "v(fb)": square(time, fb, 0.8e-9),
+        "v(clk_out)": square(time, clock, 100 * PS - RISE),
+        "v(div_rst)": 0.7 - square(time, [release - RISE / 2], 1.0),
+        "v(xpll.vctrl)": 0.30 + charge_volts * time / time[-1],
+        "v(xpll.xlfilt.held)": 0.30 + charge_volts * time / time[-1],
+        "i(vpll)": np.full(time.size, -1e-3),
+    }
+    lines = ["time " + " ".join(columns)]
+    for row in zip(time, *columns.values()):
+        lines.append(" ".join(f"{value:.15g}" for value in row))
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "cycles.txt").write_text("\n".join(lines) + "\n")
+
+
+PASSIVES = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+
+
+def test_cycles_figures_known_answers(tmp_path):
+    write_cycles(tmp_path)
+    table, edges = loop.read_cycles(tmp_path, 0.7)
+    figures = loop.cycles_figures(table, edges, PASSIVES, 0.7)
+    assert figures["count_errors"] == 0
+    assert np.allclose(figures["delays"], DELAY, atol=0.05 * PS)
+    assert figures["charge"] * 1e15 == pytest.approx(10.5 * (1 - 2e-9 / 42.998e-9), rel=1e-3)
+    assert figures["power"] == pytest.approx(0.7e-3, rel=1e-6)
+    assert figures["spur"] < -100
+
+
+def test_cycles_figures_count_a_slipped_cycle(tmp_path):
+    write_cycles(tmp_path, slip=4)
+    table, edges = loop.read_cycles(tmp_path, 0.7)
+    figures = loop.cycles_figures(table, edges, PASSIVES, 0.7)
+    assert figures["count_errors"] == 1
+    assert figures["counts"][4] == 21
+
+
+def test_cycles_figures_sign_of_the_charge(tmp_path):
+    write_cycles(tmp_path / "up", charge_volts=1e-3)
+    write_cycles(tmp_path / "down", charge_volts=-1e-3)
+    charges = [loop.cycles_figures(*loop.read_cycles(tmp_path / name, 0.7), PASSIVES, 0.7)["charge"]
+               for name in ("up", "down")]
+    assert measure.correction_sign(*charges)[0] == 1
+    assert measure.correction_sign(*charges[::-1])[0] == -1
+
+
+def test_read_cycles_refuses_a_table_without_the_supply_current():
+    with pytest.raises(measure.MeasurementError):
+        loop.read_cycles(CASES / "loop_cycles_no_current", 0.7)
+
+
+def test_read_cycles_refuses_a_missing_table(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        loop.read_cycles(tmp_path, 0.7)
