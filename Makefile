@@ -9,7 +9,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc convergence loop loop-full model loop-behavioural logic test signoff clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural logic test signoff clean
 
 all: kit tables sizes
 
@@ -45,6 +45,9 @@ osc: kit
 
 loop: kit
 	$(PYTHON) -m benches.run loop --corner $(CORNER)
+
+drift: kit
+	$(PYTHON) -m benches.run drift --corner $(CORNER)
 
 convergence: kit
 	$(PYTHON) -m benches.convergence --workdir build/convergence

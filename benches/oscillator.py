@@ -101,8 +101,7 @@ def window_frequencies(rises, start, width, count):
     return np.array(frequencies)
 
 
-def settle_ppm(frequencies):
-    """Change of the last window's frequency against the one before, in ppm."""
+def window_values(frequencies):
     try:
         values = np.asarray(frequencies, dtype=float)
     except (TypeError, ValueError) as error:
@@ -111,19 +110,18 @@ def settle_ppm(frequencies):
         raise measure.MeasurementError("at least two window frequencies are needed")
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise measure.MeasurementError("window frequencies must be finite and positive")
+    return values
+
+
+def settle_ppm(frequencies):
+    """Change of the last window's frequency against the one before, in ppm."""
+    values = window_values(frequencies)
     return float((values[-1] - values[-2]) / values[-2] * 1e6)
 
 
 def wander_ppm(frequencies):
     """Half the spread of the window frequencies over their mean, in ppm."""
-    try:
-        values = np.asarray(frequencies, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise measure.MeasurementError("frequencies must be numeric") from error
-    if values.ndim != 1 or values.size < 2:
-        raise measure.MeasurementError("at least two window frequencies are needed")
-    if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise measure.MeasurementError("window frequencies must be finite and positive")
+    values = window_values(frequencies)
     return float((values.max() - values.min()) / 2 / values.mean() * 1e6)
 
 

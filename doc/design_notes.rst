@@ -261,8 +261,46 @@ phase step at tt, 366 ns at ss and 246 ns at ff, with static phase errors of
 e80d479, schematic). Near lock the phase error moves in steps of 2 to 3 ps
 within a few cycles rather than smoothly, at tt and at ss. At ss one such step
 fell in the last 45 cycles, so the mean of the last 20 cycles differs by
-3.6 ps from the 20 before, and the settling row stays on the pending list
-until the cause is found.
+3.6 ps from the 20 before. The cause was the ring's slow state of note 2.8
+together with the simulator's period error at the 4 ps step of that run (note
+1.9). With both mended, the loop is judged by the two runs below. The settling
+row is met at every corner in the settling runs, whose oscillator is
+behavioural, and the ring's own settling is the row osc_settled.
+
+3.1 The settling run stopped on a timestep too small
+  With the detector and pump on transistors and no oscillator node, any step
+  longer than about 5 ps across a reference or fb edge ended the run, and the
+  log blamed a node of the kit inverter driving icp0. Gear, reltol 1e-4, itl4
+  100 and gmin 1e-15 did not help, and XSPICE d_osc into d_fdiv failed the
+  same way. The oscillator and dividers of the settling run are therefore one
+  analog phase node, the integral of f(vctrl)/N, with fb formed from it, so no
+  node moves at 5 GHz. The deck places breakpoints every 10 ps in a window
+  around each reference edge and the release, and keeps the fb pulse 60 ps
+  wide so that both its edges fall inside that window, and the step grows to
+  100 ps between windows. A 60 ns test matched a run at a 20 ps step within
+  0.1 ps, and a 500 ns run costs 4.4 to 5.6 CPU minutes (loop bench, tt and
+  ss, schematic).
+
+3.2 The oscillator's own curve runs fast of the loop
+  The lock point read from the oscillator and buffer deck left an open-loop fb
+  drift of -1.34 ps a cycle at tt, -14.9 at ss and -0.41 at ff in the whole
+  transistor PLL, because the loads differ and the curve was read about 1 ns
+  after enable. One secant step on the whole PLL with the pump off brought
+  the drift to +0.011, -0.127 and -0.095 ps a cycle (loop bench, schematic),
+  so the open-loop correction stays before the ten-cycle runs.
+
+3.3 The static phase error has a slow tail
+  After the 100 ps step the error overshoots to about +8 ps and then drifts
+  for about 400 ns toward the value that the pump's mismatch sets. At 500 ns
+  the last 20 cycles agree with the 20 before within 0.5 ps at every corner
+  (loop bench settling runs, schematic), so the run length stays 500 ns.
+
+3.4 Cost of the whole-PLL cycles
+  At the 2 ps step one nanosecond of the whole transistor PLL costs about
+  16 CPU seconds, so the two ten-cycle runs cost 22 to 24 CPU minutes a
+  corner and the two open-loop runs 11, and the loop bench 42 to 54 CPU
+  minutes a corner against its target of 20 (loop bench at tt, ss and ff).
+  This stands on the pending list.
 
 4. Phase-domain model
 =====================

@@ -183,8 +183,15 @@ test or run that covers it.
      - Near lock the phase error moved in steps of 2 to 5 ps, and at ss one
        step fell into the last 45 cycles.
      - high
-     - TO BE FILLED
-     - TO BE FILLED
+     - A convergence test of the ring alone set the step of every transistor
+       run whose figure feeds another's to 2 ps (design note 1.9). Its cause
+       in the ring, band capacitor plates that floated behind their off
+       switches and clamped below ground, was mended with a pmos across each
+       switched capacitor (design note 2.8), and the oscillator benches read a
+       curve only once the ring has settled.
+     - phase_settled from the settling runs at every corner; osc_settled
+       (osc.settle_ppm) at every corner and at 0 and 100 °C; the ring's
+       convergence test (make convergence)
    * - V3
      - The loop run started 2.7 mV (26 MHz) from its lock point.
      - medium

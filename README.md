@@ -2,7 +2,7 @@
 
 pairband-tile-pll is an integer-N charge-pump clock PLL for one tile of a many-core accelerator. It makes 2.5 to 5.0 GHz in 500 MHz steps from a 250 MHz reference (N = 10 to 20, even), at 0.7 V ±5% and 0 to 100 °C, on ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt). It is a pre-layout design on predictive models.
 
-Its standby stops the oscillator but keeps the band code in the logic and the filter voltage on an isolated capacitor, so that a tile relocks in a few hundred nanoseconds instead of paying a cold lock with a band search on every wake. The hold switch, the oscillator enable and the divider restart are drawn into the first transistor loop.
+Its standby stops the oscillator but keeps the band code in the logic and the filter voltage on an isolated capacitor, so that a tile relocks in a few hundred nanoseconds instead of paying a cold lock with a band search on every wake. The hold switch, the oscillator enable and the divider restart are part of the transistor loop, and the calibration logic pll_ctrl (rtl/) runs the band search, lock detection, registers and the standby controller.
 
 ## 1. Block diagram
 
@@ -19,7 +19,10 @@ Every analog block is a hand-written SPICE subcircuit in circuits/, and circuits
                +-------| bias |-----+                     |              | tspc | 5-10 |
                |       +------+                           |              +------+------+
                |                                          |                     | fb
-               +------------------------------------------+---------------------+
+               |       +----------------------------------+---------------------+
+               +-------| pll_ctrl: registers, sequencer, band search, lock detect,  |
+                       | standby controller (SystemVerilog, reference clock)        |
+                       +------------------------------------------------------------+
                  controls: band, m, pump code, cp_en, hold, preset, osc_en, div_rst
 ```
 
@@ -35,6 +38,7 @@ The blocks are listed in the following table.
 | bias | Beta multiplier with start-up, pump reference nbias and window centre vmid |
 | div2 | TSPC divide-by-2 with reset |
 | divm | Counter dividing by 5 to 10 with reset |
+| pll_ctrl | Calibration and standby logic at the reference rate (rtl/pll_ctrl.sv) |
 
 ## 2. Results
 
@@ -77,9 +81,9 @@ Rows that are not met yet, and parts of the specification that are not built yet
 
 ## 3. Set-up and use
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Python 3.11 with the packages of requirements.txt, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs ngspice 45 with OSDI, the ASAP7 kit under $PDK_ROOT, Python 3.11 with the packages of requirements.txt (cocotb among them), Icarus Verilog 13, yosys with read_slang, GNU make, and the `signoff` command. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-Two commands do all set-up on a fresh machine. The first runs the main job, the closed transistor loop at the typical corner. The second passes the tests.
+Two commands do all set-up on a fresh machine. The first runs the main job, the loop bench at the typical corner. The second passes the tests.
 
 ```
 python3 -m pip install -r requirements.txt && make loop CORNER=tt
@@ -93,10 +97,17 @@ The other targets are these.
 | make tables | Device and stage-delay tables at tt, ss and ff (build/tables/) |
 | make sizes | Every sizing script, printing the sizes its circuit uses |
 | make blocks CORNER=ss | Every block deck at one corner |
-| make osc CORNER=ff | Tuning curves of all bands, overlap and span |
-| make loop CORNER=tt | Whole transistor loop at N = 20 with the worst pump seed |
-| make loop-behavioural | The same loop with behavioural oscillator, buffer and dividers |
+| make osc CORNER=ff | Tuning curves of all bands, overlap, span and the ring's settling |
+| make drift CORNER=ss | Margin of a band chosen at 0 °C or 100 °C at the other end, every N |
+| make convergence | The ring's frequency and wander against maximum step and reltol |
+| make loop CORNER=tt | The loop bench: settling runs with a behavioural oscillator and dividers at N = 20 and at the N with the lowest lock point, the model's agreement, and ten cycles of the whole transistor PLL with the reference early and late |
+| make loop-full CORNER=tt | The whole 500 ns transistor loop at N = 20 |
+| make loop-behavioural | The whole loop with behavioural oscillator, buffer and dividers |
+| make model CORNER=ss | The model bench: block fits, bandwidth, phase margin, jitter by source, cold lock |
+| make logic | Latch count of pll_ctrl, its Icarus reset test, and its cocotb bench around the model |
 | make signoff | `signoff run signoff/pll.toml`, every bench at every corner |
+
+The logic bench (`make logic`, or `python3 -m benches.run logic --workdir build/logic`) synthesises rtl/pll_ctrl.sv with yosys and counts latches, runs the reset test tb/reset_test.sv in Icarus, and runs the cocotb bench tb/test_pll_ctrl.py, whose plant steps the phase-domain model one reference period for each reference edge. It prints failures, unknown_outputs and latches.
 
 ## 4. Layout of the repository
 
@@ -105,7 +116,9 @@ The other targets are these.
 | circuits/ | One block a file, and pll.sp, the top level that decks include |
 | benches/ | Block decks in plain ngspice, and the Python that fills, runs and measures them |
 | sizing/ | Device sweeps, the table reader and one sizing script a block |
-| model/ | Phase-domain model of the loop |
+| model/ | Phase-domain model of the loop: transfer, band search, cycle-by-cycle transient, lock, noise |
+| rtl/ | pll_ctrl, the calibration and standby logic |
+| tb/ | The cocotb bench of pll_ctrl with its plant, and the Icarus reset test |
 | signoff/ | Locked limits, the sign-off configuration and the pending list |
-| tests/ | Tests of the measurements, tables and mismatch code |
-| doc/ | Design review and design notes |
+| tests/ | Tests of the model and of every measurement, with test cases and planted faults |
+| doc/ | Design review, design notes and plots |
