@@ -29,12 +29,6 @@ SETTLE_WINDOW    = 3.0e-9
 MIN_EDGES        = 3
 BAND_SPACING_MAX = 1.35     # a band over the one below, above the 1.26 step
 
-# The curves of the osc and drift benches feed no other run, so their slower
-# bands take a step scaled to the period, which keeps the 5 GHz point's share
-# of a cycle and so its error in ppm, up to four times the shared step.
-STEPS_PER_PERIOD = 100
-STEP_SCALE_MAX   = 4
-
 # band limits of the architecture, section 4
 BAND7_TOP_MIN    = 5.5e9
 BAND0_LOW_MAX    = 2.25e9
@@ -152,21 +146,13 @@ def point_folder(ctx, label, band, index):
     return ctx.workdir / f"{label}_band{band}" / f"point_{index}"
 
 
-def scaled_step(expected):
-    if not expected:
-        return TRANSISTOR_MAX_STEP
-    return min(STEP_SCALE_MAX * TRANSISTOR_MAX_STEP,
-               max(TRANSISTOR_MAX_STEP, 1 / (STEPS_PER_PERIOD * expected)))
-
-
-def curve_point(ctx, folder, band, vctrl, expected=None, scale_step=False):
+def curve_point(ctx, folder, band, vctrl, expected=None):
     """One curve point, read once the ring has settled, with its CPU seconds.
     A lower bound on the frequency, where one is known, sizes the window."""
     stop = OSC_SETTLE + OSC_WINDOW
     if expected:
         stop = OSC_SETTLE + max(OSC_WINDOW, 1.02 * MIN_EDGES / expected)
-    step = scaled_step(expected) if scale_step else TRANSISTOR_MAX_STEP
-    cpu = run_osc(ctx, folder, band, vctrl, stop, step, TRANSISTOR_OPTIONS)
+    cpu = run_osc(ctx, folder, band, vctrl, stop, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS)
     try:
         frequency, duty = read_point(folder, ctx.vdd)
     except measure.MeasurementError:
@@ -181,7 +167,7 @@ def curve_point(ctx, folder, band, vctrl, expected=None, scale_step=False):
         stop = OSC_SETTLE + 4 * OSC_WINDOW
         if rises.size >= 2:
             stop = min(stop, OSC_SETTLE + (MIN_EDGES + 1) * (rises[-1] - rises[0]) / (rises.size - 1))
-        cpu += run_osc(ctx, folder / "slow", band, vctrl, stop, step, TRANSISTOR_OPTIONS)
+        cpu += run_osc(ctx, folder / "slow", band, vctrl, stop, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS)
         try:
             frequency, duty = read_point(folder / "slow", ctx.vdd)
         except measure.MeasurementError as error:
@@ -222,8 +208,7 @@ def oscillator(ctx):
         frequency, duty = [], []
         for index, value in enumerate(vctrl):
             expected = curves[band + 1][1][index] / BAND_SPACING_MAX if band + 1 in curves else None
-            point = curve_point(ctx, point_folder(ctx, "osc", band, index), band, value, expected,
-                                scale_step=True)
+            point = curve_point(ctx, point_folder(ctx, "osc", band, index), band, value, expected)
             frequency.append(point[0])
             duty.append(point[1])
             cpu += point[2]
@@ -247,8 +232,8 @@ def oscillator(ctx):
     band0_low = curves[0][1][0]
     print(f"* band limits: band 7 top {band7_top / 1e9:.3f} GHz (above {BAND7_TOP_MIN / 1e9:g} at ss), "
           f"band 0 bottom {band0_low / 1e9:.3f} GHz (below {BAND0_LOW_MAX / 1e9:g} at ff)")
-    print(f"* schematic, {ctx.corner}, {ctx.temp:g} C, maximum step {TRANSISTOR_MAX_STEP * 1e12:g} ps "
-          f"at 5 GHz and {STEPS_PER_PERIOD} a period below, options '{TRANSISTOR_OPTIONS}'")
+    print(f"* schematic, {ctx.corner}, {ctx.temp:g} C, maximum step {TRANSISTOR_MAX_STEP * 1e12:g} ps, "
+          f"options '{TRANSISTOR_OPTIONS}'")
     return {
         "fmin_ghz": summary["fmin"] / 1e9,
         "fmax_ghz": summary["fmax"] / 1e9,
@@ -303,7 +288,7 @@ def held_band_margin(ctx):
                 expected = frequency(temp, band, "mid") / 2
             at_temperature(ctx, temp)
             folder = ctx.workdir / f"drift_t{temp}_band{band}" / edge
-            value, _, seconds = curve_point(ctx, folder, band, edges[edge], expected, scale_step=True)
+            value, _, seconds = curve_point(ctx, folder, band, edges[edge], expected)
             points[(temp, band, edge)] = value
             cpu += seconds
         return points[(temp, band, edge)]
@@ -332,8 +317,7 @@ def held_band_margin(ctx):
                 margins.append(margin)
     finally:
         ctx.header = header
-    print(f"* schematic, {ctx.corner}, {len(points)} points, maximum step {TRANSISTOR_MAX_STEP * 1e12:g} ps "
-          f"at 5 GHz and {STEPS_PER_PERIOD} a period below")
+    print(f"* schematic, {ctx.corner}, {len(points)} points, maximum step {TRANSISTOR_MAX_STEP * 1e12:g} ps")
     return {"held_band_margin_pct": min(margins), "cpu_minutes": cpu / 60}
 
 

@@ -114,7 +114,7 @@ waits for the standby work.
 =============================
 
 A second reading of the architecture and the specification gave three more cases. Each
-is kept here in brief, with what now covers it.
+is kept here in short, with what now covers it.
 
 .. list-table::
    :header-rows: 1

@@ -182,16 +182,3 @@ def test_window_means_reject_empty_window():
     with pytest.raises(MeasurementError):
         window_means(time, np.ones_like(time), 0.0, 2e-9, 3)
 
-
-# ------------------------------------------------------------------------------
-# Step scaled to the period
-# ------------------------------------------------------------------------------
-
-def test_scaled_step_keeps_share_of_period():
-    from benches.oscillator import STEP_SCALE_MAX, scaled_step
-    from benches.settings import TRANSISTOR_MAX_STEP
-    assert scaled_step(None) == TRANSISTOR_MAX_STEP
-    assert scaled_step(5e9) == pytest.approx(TRANSISTOR_MAX_STEP)
-    assert scaled_step(2.5e9) == pytest.approx(2 * TRANSISTOR_MAX_STEP)
-    assert scaled_step(10e9) == pytest.approx(TRANSISTOR_MAX_STEP)
-    assert scaled_step(0.1e9) == pytest.approx(STEP_SCALE_MAX * TRANSISTOR_MAX_STEP)
