@@ -74,6 +74,70 @@ and the fix that was kept.
   inverter inputs. The benches now drive the inverters straight, and the kit
   inverter stays the source impedance of every control and of ref.
 
+1.9 Step and tolerance of the transistor runs
+  The ring alone (vco, obuf, div2 and the tile load, vctrl from a fixed source
+  through 1 kΩ and 1 pF) was run for 32 ns at each maximum step and reltol,
+  and its frequency was taken from a line through the rising edges in three
+  10 ns windows from 2 ns (benches/ring_convergence.sp, `make convergence`,
+  schematic, ring mended as in note 2.8). The results are listed below, each
+  against the run at 0.5 ps.
+
+  ===============================  ======  =======  ===========  =========  ==============  =========
+  Case                             Step    reltol   Frequency    Error      Window change   CPU
+  ===============================  ======  =======  ===========  =========  ==============  =========
+  ss, 100 °C, band 7, 0.284 V      4 ps    default  4.786561 GHz -3280 ppm  +1.4, -0.2 ppm  2.02 min
+  ss, 100 °C, band 7, 0.284 V      2 ps    default  4.798693 GHz -754 ppm   +1.3, +0.1 ppm  3.22 min
+  ss, 100 °C, band 7, 0.284 V      1 ps    default  4.801590 GHz -150 ppm   +1.7, -0.1 ppm  4.05 min
+  ss, 100 °C, band 7, 0.284 V      0.5 ps  default  4.802312 GHz 0          +1.7, 0.0 ppm   10.91 min
+  ss, 100 °C, band 7, 0.284 V      4 ps    1e-4     4.786539 GHz -3284 ppm  +1.3, -0.1 ppm  1.61 min
+  ss, 100 °C, band 7, 0.284 V      2 ps    1e-4     4.798599 GHz -773 ppm   +1.2, +0.1 ppm  3.41 min
+  ss, 100 °C, band 7, 0.284 V      1 ps    1e-4     4.801585 GHz -151 ppm   +1.6, +0.1 ppm  6.09 min
+  tt, 25 °C, band 6, 0.36 V        4 ps    default  4.981798 GHz -3588 ppm  +3.4, +2.9 ppm  1.98 min
+  tt, 25 °C, band 6, 0.36 V        2 ps    default  4.995654 GHz -817 ppm   +0.9, +0.7 ppm  3.50 min
+  tt, 25 °C, band 6, 0.36 V        1 ps    default  4.998931 GHz -162 ppm   +1.6, +0.4 ppm  5.57 min
+  tt, 25 °C, band 6, 0.36 V        0.5 ps  default  4.999739 GHz 0          +1.7, 0.0 ppm   9.81 min
+  tt, 25 °C, band 6, 0.36 V        1 ps    1e-4     4.998916 GHz -165 ppm   +1.8, +0.5 ppm  3.99 min
+  ===============================  ======  =======  ===========  =========  ==============  =========
+
+  The error falls as the square of the step, and reltol barely moves it
+  because the trapezoidal step stays at its maximum. At 2 ps the ring reads
+  about 800 ppm slow, an offset common to every run at that step, and wanders
+  under 1 ppm between 10 ns windows. Where the step is cut near pump and
+  divider edges for about 2% of the ring's cycles, the rate moves by an
+  estimated 16 ppm between an open-loop and a closed-loop run, a quarter of the
+  62.5 ppm (0.25 ps a reference cycle at N = 20) that the ten-cycle runs allow,
+  against about 66 ppm at 4 ps. Every transistor run whose figure feeds
+  another's therefore runs at 2 ps with the default tolerances
+  (benches/settings.py), and 1 ps would cost 1.3 to 1.6 times as much. The
+  wander of about ±60 ppm seen before at 4 ps came mostly from the slow state
+  of note 2.8. The runs at 0.5 ps with reltol 1e-4 at ss, and at 4, 2 and
+  0.5 ps with 1e-4 at tt, were not made.
+
+1.10 Frequency from a line through the edges
+  At a 4 ps step, single periods of the 5 GHz ring scattered by ±0.25 ps in a
+  pattern that beats between the period and the step, so a frequency taken
+  from the first and last edge of a 1 ns window scattered by ±300 ppm. Every
+  window now takes the slope of a line through all of its rising edges.
+
+1.11 Cost of the oscillator sweeps
+  The osc bench cost about 10 CPU minutes a run, nine runs a CI. Slow points
+  were run twice, once to find the period, so each band's window is now sized
+  from the band above. The drift bench reads the middles only down to the first
+  band below every target, and the window ends of the chosen bands only. The
+  slower bands were also given a step scaled to their period (100 steps a
+  period, at most 8 ps), which took the osc bench at ss and 100 °C from 9.5 to
+  6.0 CPU minutes with the same figures to four digits. With the converter of
+  note 2.9 the same scaling stopped band 3 at tt and 0 °C and band 2 at ff and
+  0 °C on a timestep too small at the kit inverter that drives b0, at a 6.4 ps
+  step, while the same deck runs through at 2 and 4 ps (a clean-clone CI run
+  and reruns of its deck). Every point runs at the shared 2 ps step again.
+
+1.12 Reset-pulse deck at the reference period
+  The detector deck with a real pump as its load cost 1.3 CPU minutes over
+  10.5 ns at the 4 ns reference period. The pulse does not depend on the
+  period, so the deck clocks at 1 GHz, costs 0.2 minutes, and the pulse moved
+  by 0.5 ps (34.4 to 35.0 ps at tt, schematic).
+
 2. Blocks in the loop
 =====================
 
@@ -260,11 +324,14 @@ phase step at tt, 366 ns at ss and 246 ns at ff, with static phase errors of
 -5.7, -2.8 and -8.2 ps (loop bench in `signoff run signoff/pll.toml` on commit
 e80d479, schematic). Near lock the phase error moves in steps of 2 to 3 ps
 within a few cycles rather than smoothly, at tt and at ss. At ss one such step
-fell in the last 45 cycles, so the mean of the last 20 cycles differs by
-3.6 ps from the 20 before. The cause was the ring's slow state of note 2.8
-together with the simulator's period error at the 4 ps step of that run (note
-1.9). With both mended, the loop is judged by the two runs below. The settling
-row is met at every corner in the settling runs, whose oscillator is
+fell in the last 45 cycles, so the mean of the last 20 cycles differed by
+3.6 ps from the 20 before. In the same run the fb delay stayed within
+±0.3 ps while the ring's frequency moved on its own, which points at the
+ring's slow state of note 2.8 and the simulator's period error at the 4 ps
+step of that run (note 1.9). Both are mended, but the whole transistor loop
+has not been run again to show the steps gone, and that run stays on the
+pending list. The loop is now judged by the two runs below. The settling row
+is met at every corner in the settling runs, whose oscillator is
 behavioural, and the ring's own settling is the row osc_settled.
 
 3.1 The settling run stopped on a timestep too small
@@ -333,15 +400,18 @@ behavioural, and the ring's own settling is the row osc_settled.
   N = 16.
 
 4.4 Jitter over the limit
-  The model's jitter estimate at pump code 1 is 5.81, 6.71 and 5.07 ps at tt,
-  ss and ff against the specification's 5 ps, and the ring carries about 90%
-  of the jitter power (model bench, estimate from simulated sensitivities and
-  device noise). A larger pump code widens the loop, but at ss no code meets
-  5 ps while keeping the margin above 50° and the bandwidth under 20 MHz
-  (codes 2 and 3 checked by scaling the measured current and noise). The
-  filter resistor and the pump carry 8 to 11% of the jitter power, well under
-  a third, so narrowing the bands for a lower Kvco is not the first remedy.
-  The ring's own noise had to fall, and note 2.9 lowered it.
+  With the first V-to-I converter the model's jitter estimate at pump code 1
+  was 5.81, 6.71 and 5.07 ps at tt, ss and ff against the specification's
+  5 ps, and the ring carried about 90% of the jitter power (model bench,
+  estimate from simulated sensitivities and device noise). A larger pump code
+  widens the loop, but at ss no code met 5 ps while keeping the margin above
+  50° and the bandwidth under 20 MHz (codes 2 and 3 checked by scaling the
+  measured current and noise). The filter resistor and the pump carried 8 to
+  11% of the jitter power, well under a third, so narrowing the bands for a
+  lower Kvco was not the first remedy. The ring's own noise had to fall, and
+  the converter of note 2.9 brings the estimate to 3.98, 4.51 and 3.53 ps
+  (model bench in a clean-clone CI run on commit a9d64ea, whose circuits are
+  those of this design).
 
 5. Noise estimates
 ==================
