@@ -16,7 +16,7 @@ import numpy as np
 from benches import loop, measure, oscillator
 
 
-def tuning_curves(folder, vdd, target):
+def tuning_curves(folder, vdd, target, label="tt, 25 °C"):
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     vctrl = oscillator.window(vdd)
     for band in oscillator.BANDS:
@@ -30,7 +30,7 @@ def tuning_curves(folder, vdd, target):
     axis.axhspan(2.5, 5.0, color="0.92", zorder=0)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Oscillator tuning, tt, 25 °C, schematic")
+    axis.set_title(f"Oscillator tuning, {label}, schematic")
     axis.legend(fontsize=6, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -91,6 +91,7 @@ def main(argv=None):
     parser.add_argument("--loop", help="run folder of the loop bench")
     parser.add_argument("--noise", help="run folder of the model bench")
     parser.add_argument("--vdd", type=float, default=0.7)
+    parser.add_argument("--label", default="tt, 25 °C", help="corner and temperature of the osc run")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
 
@@ -98,7 +99,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     try:
         if args.osc:
-            tuning_curves(Path(args.osc), args.vdd, out / "tuning_curves.png")
+            tuning_curves(Path(args.osc), args.vdd, out / "tuning_curves.png", args.label)
         if args.loop:
             lock_transient(Path(args.loop), args.vdd, out / "lock_transient.png")
         if args.noise:

@@ -138,6 +138,18 @@ and the fix that was kept.
   period, so the deck clocks at 1 GHz, costs 0.2 minutes, and the pulse moved
   by 0.5 ps (34.4 to 35.0 ps at tt, schematic).
 
+1.13 Timestep too small in the tt settling run
+  With the converter of note 2.9 the settling run at tt and N = 20 stopped
+  at 16.0 ns, at a reference fall, on a timestep too small at the internal
+  drain node of the kit inverter that drives icp0 (clean-clone CI run on
+  commit 069511a). The same deck stopped at the same point at maximum steps
+  of 100, 50 and 20 ps, with gmin 1e-15 and without the node shunts, and
+  later with gear (132 ns) and with reltol 1e-4 (80 ns). With abstol 1e-13
+  and chgtol 1e-16 it ran the whole 500 ns in 354 s. A loop deck that stops
+  on a timestep too small is now run once more with these two tolerances
+  added, and the bench prints a line when it does, so that the passing runs
+  keep their settings.
+
 2. Blocks in the loop
 =====================
 

@@ -42,40 +42,75 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The tables below hold the figures of one `signoff run signoff/pll.toml` on commit e80d479, made by .ci/run on a clean clone. Every figure comes from the schematic. None comes from an extracted layout, because no block is drawn yet.
+The tables below hold the figures of one `signoff run signoff/pll.toml` on commit 069511a, made by .ci/run on a clean clone. Every figure comes from the schematic, or from the phase-domain model fed by block simulations of the schematic, as each table says. None comes from an extracted layout, because no block is drawn yet.
 
-The oscillator figures are these, from the osc bench with three control voltages a band.
+### 2.1 Oscillator
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lowest frequency, all bands (tt, 25 °C) | 0.88 GHz | at most 2.5 GHz | osc bench at tt |
-| Highest frequency, all bands (tt, 25 °C) | 8.17 GHz | at least 5.0 GHz | osc bench at tt |
-| Least overlap of adjacent bands (tt, 25 °C) | 51.3% | at least 10% | osc bench at tt |
-| Least tuning ratio of a band, all runs | 1.66 (ss, 100 °C) | at least 1.6 (plan) | osc bench, nine runs |
-| Kvco/f at 5 GHz, upper half of the window (tt, 25 °C) | 1.6 /V | | osc bench at tt |
-| Duty cycle at clk_out, all runs | 50.5 to 52.7% | 45 to 55% (plan) | osc bench, nine runs |
-| Range and overlap at tt, 0 °C and 100 °C | 0.86 to 8.18 GHz, 53.2%, and 0.94 to 8.12 GHz, 44.0% | | osc bench |
-| Range and overlap at ss, 0 °C and 100 °C | 0.60 to 6.76 GHz, 33.3%, and 0.66 to 6.78 GHz, 28.1% | | osc bench |
-| Range and overlap at ff, 0 °C and 100 °C | 1.27 to 9.70 GHz, 65.9%, and 1.39 to 9.56 GHz, 53.4% | | osc bench |
-| Band held from 0 to 100 °C, least margin | 12.7% at tt, 12.7% at ss, 21.9% at ff | at least 0% | drift bench |
+The oscillator figures are these, from the osc bench (three control voltages a band, every point read 1.5 ns after enable at the shared 2 ps step), schematic.
 
-The whole transistor loop at N = 20 (5 GHz) gives the figures below, one column a corner, from the loop bench of the same run with pump code 1 and the worst of 20 pump mismatch seeds.
+| Figure | tt 0 °C | tt 100 °C | ss 0 °C | ss 100 °C | ff 0 °C | ff 100 °C | Limit |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency (GHz) | 0.820 | 0.906 | 0.570 | 0.631 | 1.222 | 1.346 | at most 2.5 |
+| Highest frequency (GHz) | 7.80 | 7.74 | 6.45 | 6.46 | 9.24 | 9.10 | at least 5.0 |
+| Least overlap of adjacent bands (%) | 53.7 | 44.4 | 33.9 | 28.7 | 66.5 | 53.9 | at least 10 |
+| Span, highest over lowest | 9.51 | 8.55 | 11.31 | 10.24 | 7.56 | 6.76 | stretch |
+| Least tuning ratio of a band | 1.89 | 1.78 | 1.75 | 1.67 | 2.01 | 1.86 | at least 1.6 (project) |
+| Kvco/f at 5 GHz (/V) | 1.47 | 1.37 | 1.55 | 1.46 | 1.64 | 1.49 | |
+| Duty cycle at clk_out (%) | 50.6 to 52.5 | 50.6 to 52.5 | 50.5 to 52.5 | 50.5 to 52.4 | 50.6 to 52.6 | 50.7 to 52.6 | 45 to 55 (project) |
+| Lock band's settling, second 3 ns window against the first (ppm) | 42.0 | 36.1 | 30.8 | 41.7 | 46.0 | 28.1 | within ±62.5 (project) |
+| CPU minutes | 8.4 | 8.0 | 9.7 | 8.9 | 8.1 | 7.8 | |
+
+The bands span 6.8:1 to 11.3:1 against the specification's description of about 5:1. The model's jitter by source puts the filter resistor and the pump at 18 to 23% of the jitter power, under the third that would call for narrower bands (design review V4), so the span is kept as margin for a slower drawn ring and for temperature. The drift bench gives the least margin by which a band chosen at one end of 0 to 100 °C still reaches its target at the other, for every N: 16.8% at tt and 7.9% at ss (project row, at least 0%), at 6.7 and 6.4 CPU minutes, and FF_DRIFT at ff.
+
+### 2.2 Loop model
+
+The model rows are these, from the model bench at each corner. Every parameter comes from block simulations of the schematic that the bench runs at that corner (pump currents, tuning curves of the chosen bands, an AC fit of the filter with its loads, the reset pulse and the divider delay), and the figures are the model's. Jitter is an estimate from the ring's impulse sensitivity and .noise of its devices at the cycle's bias points, .noise of the pump and the divider, the filter resistor's thermal noise and a -150 dBc/Hz reference floor, not from a noisy simulation.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Lock held, after the 100 ps step | 290 ns | 366 ns | 246 ns | at most 1000 ns |
-| Static phase error, worst pump seed | -5.7 ps | -2.8 ps | -8.2 ps | -15 to 15 ps |
-| Change of the mean over the 20 cycles before | -0.42 ps | -3.62 ps | -0.08 ps | -1 to 1 ps (project) |
-| Reference spur | -67.9 dBc | -63.0 dBc | -77.7 dBc | at most -35 dBc |
-| Supply power | 0.382 mW | 0.308 mW | 0.504 mW | at most 12 mW, tt |
-| Band, and vctrl at the start | 6, 0.337 V | 7, 0.279 V | 5, 0.335 V |  |
-| Kvco at lock | 9.70 GHz/V | 8.47 GHz/V | 10.48 GHz/V |  |
-| Worst pump seed, its up and down mismatch | seed 16, 3.61% | seed 16, 3.32% | seed 16, 4.02% |  |
-| CPU time of the loop run | 48.8 min | 45.8 min | 51.9 min |  |
+| Least bandwidth, N = 10, 16, 20 (MHz) | 9.59 | 10.97 | 8.61 | at least 6 |
+| Greatest bandwidth (MHz) | 10.23 | 11.60 | 10.20 | at most 20 |
+| Least phase margin (°) | 60.1 | 58.5 | 55.4 | at least 50 |
+| Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms) | 3.98 | 4.51 | 3.53 | at most 5 |
+| of which the ring (ps) | 3.53 | 4.08 | 3.10 | |
+| of which the filter resistor (ps) | 1.73 | 1.81 | 1.61 | |
+| of which the detector and pump (ps) | 0.55 | 0.60 | 0.49 | |
+| of which the reference floor (ps) | 0.10 | 0.11 | 0.11 | |
+| of which the dividers (ps) | 0.11 | 0.24 | 0.08 | |
+| Cold lock with band search, worst N and starting phase (µs) | 1.00 | 1.25 | 0.88 | at most 3 |
+| Ratio change inside one band to 100 ppm (ns) | 462 | 678 | 378 | 300, stretch |
+| Fitted r_zero, c_int, c_ripple (kΩ, pF, pF) | 9.41, 10.01, 0.503 | 11.35, 12.01, 0.603 | 7.47, 8.01, 0.403 | |
+| Pump up and down at the N = 20 lock point, code 1 (µA) | 9.98, 9.96 | 10.68, 10.61 | 11.69, 11.66 | |
+| Reset pulse, divider delay (ps) | 35.0, 49.4 | 38.7, 65.1 | 28.8, 39.9 | |
+| CPU minutes | 10.7 | 10.7 | 8.8 | |
 
-At ss the mean of the last 20 cycles still moved by 3.6 ps against the 20 before, so the project's settling row is unmet there and listed as pending, and the static phase error at ss is read from a mean that had not settled.
+The phase noise by source at tt, doc/plots/phase_noise.png, was drawn by `python3 -m benches.plots --noise FOLDER` from the tt run folder of the model bench in the same CI run, and the tuning curves at tt and 0 °C, doc/plots/tuning_curves.png, by `python3 -m benches.plots --osc FOLDER --label "tt, 0 °C"` from that run's osc folder. The ratio change row is a stretch row and is not met.
 
-The loop runs with pump code 1, so Ip is (1 + 1) × 5 µA = 10 µA nominal, and with the first-cut filter, R = 9 kΩ, C1 = 10 pF and C2 = 0.5 pF. Kvco at lock is the slope of the locked band's nine-point curve at 5 GHz. The lock transient at tt in doc/plots/lock_transient.png was drawn by `python3 -m benches.plots --loop FOLDER` from the run folder of `python3 -m benches.run loop --corner tt` on the working tree just before commit e80d479, which still drove the controls through 100 Ω (design note 1.8). That run gave lock at 290 ns and a static phase error of -5.7 ps. The tuning curves in doc/plots/tuning_curves.png were drawn by `python3 -m benches.plots --osc FOLDER` from the run folder of an earlier `make osc CORNER=tt` (three points a band), whose oscillator circuit is unchanged since.
+### 2.3 Loop on transistors
+
+The loop bench judges the loop in two runs at each corner, schematic. The settling runs put the detector, pump (with the worst of 20 mismatch seeds), filter and bias on transistors around a behavioural oscillator and dividers fitted to their benches at that corner, at N = 20 and at the N whose lock point sits lowest in its band, each started at its own lock point with a 100 ps reference step, for 500 ns. The ten-cycle runs put the whole PLL on transistors at N = 20, started in lock after an open-loop correction of vctrl, with the reference 20 ps early and then 20 ps late. The ss and ff columns come from the CI run on commit 069511a. In that run the tt settling run stopped on a timestep too small (design note 1.13), and the tt column comes from `python3 -m benches.run loop --corner tt` on commit TT_COMMIT, which runs such a deck once more with tighter tolerances.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lock held after the 100 ps step (ns) | TT_LOCK | 126.1 | 246.1 | at most 1000 | settling |
+| Static phase error, worse of the two N (ps) | TT_SPE | -5.90 | -7.59 | -15 to 15 | settling |
+| Change of the last 20 cycles' mean against the 20 before (ps) | TT_DRIFT | -0.43 | 0.02 | -1 to 1 (project) | settling |
+| N of the second settling run | TT_LOW | 20 | 20 | | settling |
+| Model against transistors after the step (% of the step) | TT_MODEL | 7.42 | 6.38 | at most 20 | settling and model |
+| Open-loop drift at the ten-cycle runs' vctrl (ps a cycle) | TT_OPEN | 0.246 | -0.031 | -0.25 to 0.25 (project) | open loop |
+| Cycles with a wrong count, both runs | TT_COUNT | 0 | 0 | 0 (project) | ten cycles |
+| Sign of early less late net charge, and the difference (fC) | TT_SIGN | +1, 1.97 | +1, 1.98 | +1 (project) | ten cycles |
+| Spread of the fb delay from its clk_out edge (ps) | TT_SPREAD | 0.05 | 0.17 | at most 1 (project) | ten cycles |
+| Reference spur (dBc) | TT_SPUR | -55.3 | -52.3 | at most -35 | ten cycles |
+| Supply power (mW) | TT_POWER | 0.436 | 0.753 | at most 12, tt | ten cycles |
+| Band, pump seed and its up and down mismatch | TT_BAND | 7, 16, 3.26% | 5, 16, 3.99% | | |
+| CPU minutes of the bench | TT_CPU | 39.0 | 40.4 | | |
+
+The bench's CPU time is 39 to 40 minutes a corner at ss and ff against its target of 20, most of it in the two ten-cycle and the two open-loop runs of the whole transistor PLL at the 2 ps step (design note 3.4). This stands on the pending list. The spur and power come from the ten-cycle runs, so they include the correction that the 20 ps offsets start. The whole 500 ns transistor loop (make loop-full) was not run at this commit. The settling run at ss and N = 20 is drawn in doc/plots/lock_transient.png by `python3 -m benches.plots --loop FOLDER --vdd 0.665` from the ss run folder of the loop bench in the CI run on commit 069511a.
+
+### 2.4 Logic
+
+The logic bench (RTL of pll_ctrl around the phase-domain model, no SPICE corner) gave failures 0 over 530 checks, unknown_outputs 0 in the Icarus reset test and no latch in synthesis, in 0.3 CPU minutes. Its cold-start case keeps the same band as the model's search at every N, and the counting lock detector shows lock 856 ns after the enable write.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
