@@ -88,23 +88,23 @@ The phase noise by source at tt, doc/plots/phase_noise.png, was drawn by `python
 
 ### 2.3 Loop on transistors
 
-The loop bench judges the loop in two runs at each corner, schematic. The settling runs put the detector, pump (with the worst of 20 mismatch seeds), filter and bias on transistors around a behavioural oscillator and dividers fitted to their benches at that corner, at N = 20 and at the N whose lock point sits lowest in its band, each started at its own lock point with a 100 ps reference step, for 500 ns. The ten-cycle runs put the whole PLL on transistors at N = 20, started in lock after an open-loop correction of vctrl, with the reference 20 ps early and then 20 ps late. The ss and ff columns come from the CI run on commit 069511a. In that run the tt settling run stopped on a timestep too small (design note 1.13), and the tt column comes from `python3 -m benches.run loop --corner tt` on commit TT_COMMIT, which runs such a deck once more with tighter tolerances.
+The loop bench judges the loop in two runs at each corner, schematic. The settling runs put the detector, pump (with the worst of 20 mismatch seeds), filter and bias on transistors around a behavioural oscillator and dividers fitted to their benches at that corner, at N = 20 and at the N whose lock point sits lowest in its band, each started at its own lock point with a 100 ps reference step, for 500 ns. The ten-cycle runs put the whole PLL on transistors at N = 20, started in lock after an open-loop correction of vctrl, with the reference 20 ps early and then 20 ps late. The ss and ff columns come from the CI run on commit 069511a. In that run the tt settling run stopped on a timestep too small (design note 1.13), so the tt column holds no figure. The bench now runs such a deck once more with tighter tolerances, and a run by hand of the fixed bench at tt (`python3 -m benches.run loop --corner tt`) got through both settling runs with that retry but had not finished its ten-cycle runs when these results were written.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock held after the 100 ps step (ns) | TT_LOCK | 126.1 | 246.1 | at most 1000 | settling |
-| Static phase error, worse of the two N (ps) | TT_SPE | -5.90 | -7.59 | -15 to 15 | settling |
-| Change of the last 20 cycles' mean against the 20 before (ps) | TT_DRIFT | -0.43 | 0.02 | -1 to 1 (project) | settling |
-| N of the second settling run | TT_LOW | 20 | 20 | | settling |
-| Model against transistors after the step (% of the step) | TT_MODEL | 7.42 | 6.38 | at most 20 | settling and model |
-| Open-loop drift at the ten-cycle runs' vctrl (ps a cycle) | TT_OPEN | 0.246 | -0.031 | -0.25 to 0.25 (project) | open loop |
-| Cycles with a wrong count, both runs | TT_COUNT | 0 | 0 | 0 (project) | ten cycles |
-| Sign of early less late net charge, and the difference (fC) | TT_SIGN | +1, 1.97 | +1, 1.98 | +1 (project) | ten cycles |
-| Spread of the fb delay from its clk_out edge (ps) | TT_SPREAD | 0.05 | 0.17 | at most 1 (project) | ten cycles |
-| Reference spur (dBc) | TT_SPUR | -55.3 | -52.3 | at most -35 | ten cycles |
-| Supply power (mW) | TT_POWER | 0.436 | 0.753 | at most 12, tt | ten cycles |
-| Band, pump seed and its up and down mismatch | TT_BAND | 7, 16, 3.26% | 5, 16, 3.99% | | |
-| CPU minutes of the bench | TT_CPU | 39.0 | 40.4 | | |
+| Lock held after the 100 ps step (ns) | no figure | 126.1 | 246.1 | at most 1000 | settling |
+| Static phase error, worse of the two N (ps) | no figure | -5.90 | -7.59 | -15 to 15 | settling |
+| Change of the last 20 cycles' mean against the 20 before (ps) | no figure | -0.43 | 0.02 | -1 to 1 (project) | settling |
+| N of the second settling run | no figure | 20 | 20 | | settling |
+| Model against transistors after the step (% of the step) | no figure | 7.42 | 6.38 | at most 20 | settling and model |
+| Open-loop drift at the ten-cycle runs' vctrl (ps a cycle) | no figure | 0.246 | -0.031 | -0.25 to 0.25 (project) | open loop |
+| Cycles with a wrong count, both runs | no figure | 0 | 0 | 0 (project) | ten cycles |
+| Sign of early less late net charge, and the difference (fC) | no figure | +1, 1.97 | +1, 1.98 | +1 (project) | ten cycles |
+| Spread of the fb delay from its clk_out edge (ps) | no figure | 0.05 | 0.17 | at most 1 (project) | ten cycles |
+| Reference spur (dBc) | no figure | -55.3 | -52.3 | at most -35 | ten cycles |
+| Supply power (mW) | no figure | 0.436 | 0.753 | at most 12, tt | ten cycles |
+| Band, pump seed and its up and down mismatch | no figure | 7, 16, 3.26% | 5, 16, 3.99% | | |
+| CPU minutes of the bench | no figure | 39.0 | 40.4 | | |
 
 The bench's CPU time is 39 to 40 minutes a corner at ss and ff against its target of 20, most of it in the two ten-cycle and the two open-loop runs of the whole transistor PLL at the 2 ps step (design note 3.4). This stands on the pending list. The spur and power come from the ten-cycle runs, so they include the correction that the 20 ps offsets start. The whole 500 ns transistor loop (make loop-full) was not run at this commit. The settling run at ss and N = 20 is drawn in doc/plots/lock_transient.png by `python3 -m benches.plots --loop FOLDER --vdd 0.665` from the ss run folder of the loop bench in the CI run on commit 069511a.
 
