@@ -4,12 +4,13 @@
 
 PYTHON  ?= python3
 CORNER  ?= tt
+WIRE    ?= 1
 CORNERS  = tt ss ff
 BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural logic test signoff clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural logic test signoff margins clean
 
 all: kit tables sizes
 
@@ -41,25 +42,25 @@ blocks: kit
 	done
 
 osc: kit
-	$(PYTHON) -m benches.run osc --corner $(CORNER)
+	$(PYTHON) -m benches.run osc --corner $(CORNER) --wire-scale $(WIRE)
 
 loop: kit
-	$(PYTHON) -m benches.run loop --corner $(CORNER)
+	$(PYTHON) -m benches.run loop --corner $(CORNER) --wire-scale $(WIRE)
 
 drift: kit
-	$(PYTHON) -m benches.run drift --corner $(CORNER)
+	$(PYTHON) -m benches.run drift --corner $(CORNER) --wire-scale $(WIRE)
 
 convergence: kit
 	$(PYTHON) -m benches.convergence --workdir build/convergence
 
 loop-full: kit
-	$(PYTHON) -m benches.run loop --full --corner $(CORNER) --workdir build/loop-full/$(CORNER)
+	$(PYTHON) -m benches.run loop --full --corner $(CORNER) --wire-scale $(WIRE) --workdir build/loop-full/$(CORNER)
 
 model: kit
-	$(PYTHON) -m benches.run model --corner $(CORNER)
+	$(PYTHON) -m benches.run model --corner $(CORNER) --wire-scale $(WIRE)
 
 loop-behavioural: kit
-	$(PYTHON) -m benches.run loop --corner $(CORNER) --behavioural vco,obuf,div2,divm
+	$(PYTHON) -m benches.run loop --corner $(CORNER) --wire-scale $(WIRE) --behavioural vco,obuf,div2,divm
 
 # ------------------------------------------------------------------------------
 # Logic
@@ -77,6 +78,16 @@ test: kit
 
 signoff: kit tables
 	signoff run signoff/pll.toml
+
+# Every bench at every corner at 1x and 2x the wire load estimate. A failed
+# run still gives its figures to the table, and the target then fails.
+margins: kit tables
+	signoff run signoff/pll.toml -D wire_scale=1; echo $$? > build/margins_1x.status
+	signoff run signoff/pll.toml -D wire_scale=2; echo $$? > build/margins_2x.status
+	$(PYTHON) -m benches.margins build/signoff/pll-wire1/spec/values.csv \
+	  build/signoff/pll-wire2/spec/values.csv > build/margins.md
+	cat build/margins.md
+	@test "$$(cat build/margins_1x.status build/margins_2x.status)" = "$$(printf '0\n0')"
 
 clean:
 	rm -rf build

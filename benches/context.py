@@ -9,7 +9,10 @@ from benches.spice import ROOT, SimulationError
 
 
 class Context:
-    def __init__(self, corner=None, temp=None, workdir=None):
+    def __init__(self, corner=None, temp=None, workdir=None, wire_scale=1.0):
+        if not wire_scale > 0:
+            raise SimulationError(f"wire scale {wire_scale} is not positive")
+        self.wire_cap = spice.WIRE_CAP * wire_scale
         given = spice.signoff_context()
         if given:
             self.corner = given["corner"]
@@ -35,7 +38,7 @@ class Context:
             raise SimulationError(f"{spice.KIT_CELLS} is missing (make kit)")
         return "\n".join([
             self.header,
-            f".param wire_cap={spice.WIRE_CAP:.4g}",
+            f".param wire_cap={self.wire_cap:.4g}",
             self.cells if cells is None else cells,
             extra,
             f".include {ROOT / 'circuits' / 'pll.sp'}",

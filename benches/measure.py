@@ -360,6 +360,37 @@ def band_summary(curves):
             "order": order, "worst_pair": worst_pair}
 
 
+def coverage_scale(curves, low=2.5e9, high=5.0e9, overlap_min=10.0):
+    """Range of a factor on every band's frequency over which low to high
+    stays covered by bands overlapping their neighbours by overlap_min.
+
+    Overlap is a ratio, so no scale changes it. Bands are taken in runs
+    whose neighbours overlap enough, and the run with the widest span sets
+    the range. A low end above the high end means no factor covers.
+    """
+    summary = band_summary(curves)
+    low, high = _scalar("low", low), _scalar("high", high)
+    if not 0 < low < high:
+        raise MeasurementError(f"the range {low:g} to {high:g} Hz is not a range")
+    order = summary["order"]
+    f_low = {band: float(np.asarray(curves[band][1], dtype=float)[0]) for band in order}
+    f_high = {band: float(np.asarray(curves[band][1], dtype=float)[-1]) for band in order}
+
+    # runs of bands that overlap enough
+    runs, run = [], [order[0]]
+    for slower, faster in zip(order[:-1], order[1:]):
+        if (f_high[slower] - f_low[faster]) / f_low[faster] * 100 >= overlap_min:
+            run.append(faster)
+        else:
+            runs.append(run)
+            run = [faster]
+    runs.append(run)
+
+    spans = [(max(f_high[band] for band in run), min(f_low[band] for band in run)) for run in runs]
+    top, bottom = max(spans, key=lambda span: span[0] / span[1])
+    return high / top, low / bottom
+
+
 def kvco(vctrl, frequency, at_frequency):
     vctrl, frequency = _tuning_curve("curve", vctrl, frequency)
     at_frequency = _scalar("at_frequency", at_frequency)

@@ -228,6 +228,10 @@ def oscillator(ctx):
         f"{value / 1e9:.6f}" for value in windows) + f" GHz in {SETTLE_WINDOW * 1e9:g} ns windows "
         f"from {OSC_SETTLE * 1e9:g} ns")
 
+    scale_low, scale_high = measure.coverage_scale(curves)
+    print(f"* 2.5 to 5.0 GHz stay covered with 10% overlap for a common factor of "
+          f"{scale_low:.3f} to {scale_high:.3f} on every band's frequency")
+
     band7_top = curves[7][1][-1]
     band0_low = curves[0][1][0]
     print(f"* band limits: band 7 top {band7_top / 1e9:.3f} GHz (above {BAND7_TOP_MIN / 1e9:g} at ss), "
@@ -248,6 +252,8 @@ def oscillator(ctx):
         "settle_ppm": settle_ppm(windows),
         "band7_top_ghz": band7_top / 1e9,
         "band0_bottom_ghz": band0_low / 1e9,
+        "coverage_scale_low": scale_low,
+        "coverage_scale_high": scale_high,
         "cpu_minutes": cpu / 60,
     }
 

@@ -27,6 +27,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--workdir")
+    parser.add_argument("--wire-scale", type=float, default=1.0,
+                        help="wire load on every local net, in units of the 0.15 fF estimate")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks to replace by behavioural models")
     parser.add_argument("--full", action="store_true",
@@ -36,7 +38,7 @@ def main(argv=None):
     module, function = BENCHES[args.bench]
     try:
         bench = getattr(importlib.import_module(module), function)
-        ctx = Context(args.corner, args.temp, args.workdir)
+        ctx = Context(args.corner, args.temp, args.workdir, args.wire_scale)
         figures = bench(ctx, args)
     except (SimulationError, measure.MeasurementError, ModelError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)

@@ -13,7 +13,7 @@ LIMITS = ROOT / "signoff" / "pll.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-WIRE_CAP = 0.15e-15
+WIRE_CAP = 0.15e-15      # F, the estimate on every local net
 
 
 class SimulationError(RuntimeError):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.measure import (LockNotReached, MeasurementError, band_summary, crossings,
+from benches.measure import (LockNotReached, MeasurementError, band_summary, coverage_scale, crossings,
                            cycle_counts, duty_cycle, kvco, lock_time, mean_power,
                            phase_errors, read_table, spur_dbc, static_phase_error,
                            worst_seed)
@@ -567,6 +567,39 @@ def test_band_summary_rejects(change):
         curves[2] = (vctrl, frequency[:-1])
     with pytest.raises(MeasurementError):
         band_summary(curves)
+
+
+def test_coverage_scale_known_span():
+    low, high = coverage_scale(three_bands(0.2, 0.2))
+    fmax = 2.0e9 * 1.6 ** 3 / 1.2 / 1.2
+    assert low == pytest.approx(5.0e9 / fmax)
+    assert high == pytest.approx(2.5e9 / 2.0e9)
+
+
+@pytest.mark.parametrize("first, second", [(0.05, 0.20), (0.20, 0.05)])
+def test_coverage_scale_drops_a_thin_overlap(first, second):
+    curves = three_bands(first, second)
+    low, high = coverage_scale(curves)
+
+    # the run of two bands that overlap by 20% sets the range
+    kept = [5, 2] if second < 0.1 else [2, 7]
+    top = max(curves[band][1][-1] for band in kept)
+    bottom = min(curves[band][1][0] for band in kept)
+    assert low == pytest.approx(5.0e9 / top)
+    assert high == pytest.approx(2.5e9 / bottom)
+    assert high / low == pytest.approx(top / bottom / 2)
+
+
+def test_coverage_scale_empty_when_no_run_spans_two():
+    low, high = coverage_scale(three_bands(0.05, 0.05))
+    assert low > high
+    assert low / high == pytest.approx(2 / 1.6)
+
+
+@pytest.mark.parametrize("low, high", [(5e9, 2.5e9), (0.0, 5e9), (np.nan, 5e9)])
+def test_coverage_scale_rejects(low, high):
+    with pytest.raises(MeasurementError):
+        coverage_scale(three_bands(0.2, 0.2), low, high)
 
 
 @pytest.mark.parametrize("at_frequency, slope", [
