@@ -10,7 +10,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural logic test signoff margins clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural standby divider crossings logic test signoff margins clean
 
 all: kit tables sizes
 
@@ -61,6 +61,16 @@ model: kit
 
 loop-behavioural: kit
 	$(PYTHON) -m benches.run loop --corner $(CORNER) --wire-scale $(WIRE) --behavioural vco,obuf,div2,divm
+
+standby: kit
+	$(PYTHON) -m benches.run standby --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/standby/$(CORNER)
+
+divider: kit
+	$(PYTHON) -m benches.run divider --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/divider/$(CORNER)
+
+# Every block deck at the four crossed conditions and at tt, ss and ff, outside CI.
+crossings: kit
+	$(PYTHON) -m benches.crossings --workdir build/crossings
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -58,7 +58,9 @@ Xload_p 0 fb_p rst up_p upb_p dn_p dnb_p vdd 0 pfd
 
 * The operating point of the kit's devices at 100 C needs the supply node set.
 .nodeset v(vdd)={vdd} v(vdd_p)={vdd}
-.options method=trap
+* At ss and 0 C the operating point stops on a timestep too small unless the
+* floating dynamic nodes get a path, so every node has a 1 Tohm shunt.
+.options method=trap rshunt=1e12
 .tran 1p {release+13/slow} 0 1p
 
 * fastest clock

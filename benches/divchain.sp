@@ -26,10 +26,11 @@ Xdivm half lo hi lo hi rst fb vdd 0 divm
 Chalf half 0 {wire_cap}
 Cfb   fb   0 1f
 
-* Each lost count adds 2/25 to the mean ratio over 25 fb periods.
+* Each lost count adds 2/20 to the mean ratio over 20 fb periods, and 110 ns
+* holds 22 rises even when every period loses one.
 .options method=trap rshunt=1e12
 .tran 1p 110n 0 4p
 .meas tran fb_first  when v(fb)={vdd/2} rise=2
-.meas tran fb_last   when v(fb)={vdd/2} rise=27
-.meas tran ratio_mean param='(fb_last-fb_first)*fclk/25'
+.meas tran fb_last   when v(fb)={vdd/2} rise=22
+.meas tran ratio_mean param='(fb_last-fb_first)*fclk/20'
 .end

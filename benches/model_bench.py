@@ -13,12 +13,12 @@ from scipy import optimize
 
 from benches import measure, noise, oscillator, pump, spice
 from benches.measure import MeasurementError
-from benches.oscillator import BANDS, REFERENCE, WINDOW_EDGE
+from benches.oscillator import BANDS, OSC_SETTLE, OSC_WINDOW, REFERENCE, WINDOW_EDGE
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
 from benches.stimulus import code_bits
 from model.lock import PHASES, cold_lock, ratio_change
 from model.loop import Loop, bandwidth, phase_margin, sampling_delay
-from model.noise import LABEL, SOURCES, NoiseSources, jitter_ps, phase_noise
+from model.noise import LABEL, SOURCES, NoiseSources, jitter_ps, phase_noise, supply_jitter_ps
 from model.search import COUNT, band_search
 from model.transient import NotSettled, Pll
 
@@ -54,6 +54,11 @@ RESET_PERIOD     = 1e-9
 DIVIDER_STOP     = 4.7e-9
 DIVIDER_RATIO    = 20
 DIVIDER_MAX_STEP = 2e-12     # resolves the 50 ps delay
+
+# supply tone of the specification's stretch row, taken as its amplitude
+SUPPLY_RIPPLE    = 10e-3     # V
+SUPPLY_FREQUENCY = 1e6       # Hz
+SUPPLY_STEP      = 10e-3     # V, each side of vdd for the ring's gain
 
 
 class Cpu:
@@ -401,6 +406,94 @@ class Bands:
 
 
 # ------------------------------------------------------------------------------
+# Supply paths
+# ------------------------------------------------------------------------------
+
+def supply_gain(f_low, f_high, step):
+    """Ring gain from the supply, Hz/V, from runs at vdd minus and plus step."""
+    step = measure._scalar("supply step", step, positive=True)
+    f_low = measure._scalar("frequency below", f_low, positive=True)
+    f_high = measure._scalar("frequency above", f_high, positive=True)
+    return (f_high - f_low) / (2 * step)
+
+
+def supply_point(ctx, folder, band, vctrl, step):
+    """Ring frequency at vdd plus step with vctrl held, read as a curve point."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "supply_osc_settings.inc").write_text(f".param vdd_step={step:.6g}\n")
+    oscillator.run_osc(ctx, folder, band, vctrl, OSC_SETTLE + OSC_WINDOW, TRANSISTOR_MAX_STEP,
+                       TRANSISTOR_OPTIONS, deck=BENCHES / "supply_osc.sp")
+    return oscillator.read_point(folder, ctx.vdd + step)[0]
+
+
+def read_supply_transfer(path, frequency):
+    """vctrl over the supply at the ripple frequency, from the one-point AC table."""
+    table = measure.read_table(path, ["to_vctrl_real", "to_vctrl_imag"])
+    if "frequency" not in table:
+        raise MeasurementError(f"{path} does not start with a frequency column")
+    if table["frequency"].size != 1:
+        raise MeasurementError(f"{path} holds {table['frequency'].size} frequencies, one expected")
+    if abs(table["frequency"][0] / frequency - 1) > 1e-6:
+        raise MeasurementError(f"{path} is at {table['frequency'][0]:.6g} Hz, "
+                               f"not {frequency:.6g} Hz")
+    return complex(table["to_vctrl_real"][0], table["to_vctrl_imag"][0])
+
+
+def supply_to_vctrl(ctx, folder, vlock, band, code):
+    log = run_deck(ctx, "supply_ac", folder, [
+        f".param vlock={vlock:.6g} l_hold={FILTER_HOLD:g}",
+        bit_params("b", band),
+        bit_params("icp", code),
+        f".csparam f_ripple={SUPPLY_FREQUENCY:g}",
+        f".options {SHUNT}",
+    ])
+    held = spice.parse_figures(log, ["v(vctrl)"])["v(vctrl)"]
+    if abs(held - vlock) > 1e-3:
+        raise MeasurementError(f"the supply deck held vctrl at {held:.4f} V, not {vlock:.4f} V")
+    return read_supply_transfer(Path(folder) / "supply_ac.txt", SUPPLY_FREQUENCY)
+
+
+def supply_jobs(ctx, pool, lock):
+    """The ring's two stepped runs and the AC run, started on the pool."""
+    folder = ctx.workdir / "supply"
+    return {
+        "low":      pool.submit(supply_point, ctx, folder / "below", lock["band"], lock["vctrl"],
+                                -SUPPLY_STEP),
+        "high":     pool.submit(supply_point, ctx, folder / "above", lock["band"], lock["vctrl"],
+                                SUPPLY_STEP),
+        "to_vctrl": pool.submit(supply_to_vctrl, ctx, folder / "ac", lock["vctrl"], lock["band"],
+                                lock["code"]),
+    }
+
+
+def supply_paths(jobs):
+    f_low, f_high = jobs["low"].result(), jobs["high"].result()
+    return {"f_low": f_low, "f_high": f_high, "kvdd": supply_gain(f_low, f_high, SUPPLY_STEP),
+            "to_vctrl": jobs["to_vctrl"].result()}
+
+
+def supply_lines(supply, jitter, lock):
+    to_vctrl = supply["to_vctrl"]
+    ripple_uv = abs(to_vctrl) * SUPPLY_RIPPLE * 1e6
+    return [
+        f"* supply at N {JITTER_RATIO}, band {lock['band']}, vctrl {lock['vctrl']:.4f} V held: "
+        f"{supply['f_low'] / 1e9:.5f} GHz at -{SUPPLY_STEP * 1e3:g} mV, "
+        f"{supply['f_high'] / 1e9:.5f} GHz at +{SUPPLY_STEP * 1e3:g} mV, "
+        f"kvdd {supply['kvdd'] / 1e9:.4f} GHz/V",
+        f"* vctrl ripple {ripple_uv:.4g} uV at {np.degrees(np.angle(to_vctrl)):.1f} deg for "
+        f"{SUPPLY_RIPPLE * 1e3:g} mV at {SUPPLY_FREQUENCY / 1e6:g} MHz, pump idle, "
+        f"{abs(to_vctrl) * lock['kvco'] / 1e9:.4g} GHz/V through kvco",
+        f"* supply jitter by path: ring {jitter['ring']:.4g} ps, pump and bias through vctrl "
+        f"{jitter['vctrl']:.4g} ps ({100 * jitter['ring'] / jitter['worst']:.1f}% and "
+        f"{100 * jitter['vctrl'] / jitter['worst']:.1f}% of their sum {jitter['worst']:.4g} ps), "
+        f"{jitter['total']:.4g} ps with phase, loop rejection {jitter['rejection']:.4g}",
+        "* supply jitter is the model's, from the ring's and the filter's supply gains on the "
+        "schematic, as the rms of the periodic phase at 5 GHz",
+    ]
+
+
+# ------------------------------------------------------------------------------
 # Loop figures
 # ------------------------------------------------------------------------------
 
@@ -488,8 +581,10 @@ def bench(ctx, pool):
     pump_job = pool.submit(pump_currents, ctx, ctx.workdir / "pump", locks)
     fit_job = pool.submit(filter_at, ctx, ctx.workdir / "lfilt_ac", top["vctrl"],
                           top["band"], top["code"])
+    supply_job = supply_jobs(ctx, pool, top)
     currents = pump_job.result()
     fit = fit_job.result()
+    supply = supply_paths(supply_job)
     sources = noise_job.result()
 
     print(f"* filter fit at N {JITTER_RATIO}, vctrl {top['vctrl']:.4f} V: "
@@ -520,7 +615,10 @@ def bench(ctx, pool):
     record = {"corner": ctx.corner, "vmid": vmid, "reset": reset, "divider_delay": divider,
               "filter": fit, "currents": {ratio: currents[ratio] for ratio in ratios},
               "locks": locks, "points": {band: sorted(values.items())
-                                         for band, values in bands.points.items()}}
+                                         for band, values in bands.points.items()},
+              "supply": {"f_low": supply["f_low"], "f_high": supply["f_high"],
+                         "kvdd": supply["kvdd"], "to_vctrl_real": supply["to_vctrl"].real,
+                         "to_vctrl_imag": supply["to_vctrl"].imag}}
     write_record(ctx.workdir / "model_inputs.json", record)
     print(f"* block and noise runs {cpu.minutes():.2f} CPU minutes")
 
@@ -537,6 +635,13 @@ def bench(ctx, pool):
           f"{jitter['total'] * share ** 0.5:.3f} ps rms together")
     print("* the detector's own timing noise is not estimated apart from the pump's")
     write_record(ctx.workdir / "phase_noise.json", {"corner": ctx.corner, **spectra})
+
+    # supply tone at 5 GHz
+    tone = supply_jitter_ps(rows[JITTER_RATIO]["loop"], SUPPLY_RIPPLE, SUPPLY_FREQUENCY,
+                            supply["kvdd"], supply["to_vctrl"])
+    for line in supply_lines(supply, tone, top):
+        print(line)
+    figures["supply_jitter_ps"] = tone["total"]
 
     # cold lock
     settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],

@@ -17,6 +17,8 @@ BENCHES = {
     "drift": ("benches.oscillator",  "drift_bench"),
     "loop":  ("benches.loop",        "loop_bench"),
     "model": ("benches.model_bench", "model_bench"),
+    "standby": ("benches.standby",   "standby_bench"),
+    "divider": ("benches.divider",   "divider_bench"),
     "logic": ("benches.logic",       "logic_bench"),
 }
 

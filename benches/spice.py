@@ -30,15 +30,15 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def corner_header(name, temp=None):
+def corner_header(name, temp=None, vdd=None, params=None):
     corner = corners()[name]
-    params = corner.get("params", {})
+    params = {**corner.get("params", {}), **(params or {})}
     model = PDK_ROOT / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
     lines = [
         f"* {name}",
         f".include {model}",
         f".temp {corner['temp'] if temp is None else temp}",
-        f".param vdd={corner['vdd']}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
         f".param res_scale={params.get('res_scale', 1.0)}",
         f".param cap_scale={params.get('cap_scale', 1.0)}",
     ]
@@ -141,13 +141,14 @@ def parse_figures(text, names=None):
 KIT_CELLS = ROOT / "build" / "kit" / "kit_cells.sp"
 
 
-def block_preamble(corner, temp=None, wire_cap=WIRE_CAP, circuits=None):
+def block_preamble(corner, temp=None, wire_cap=WIRE_CAP, circuits=None, vdd=None, params=None):
     """What signoff supplies to a deck: models, corner, parameters and cells."""
     if not KIT_CELLS.is_file():
         raise SimulationError(f"{KIT_CELLS} is missing (make kit)")
     if circuits is None:
         circuits = sorted((ROOT / "circuits").glob("*.sp"))
-    lines = [corner_header(corner, temp), f".param wire_cap={wire_cap:.4g}", f".include {KIT_CELLS}"]
+    lines = [corner_header(corner, temp, vdd, params), f".param wire_cap={wire_cap:.4g}",
+             f".include {KIT_CELLS}"]
     lines += [f".include {path}" for path in circuits]
     return "\n".join(lines) + "\n"
 

@@ -14,7 +14,7 @@ def driven(port, vdd, level=None, edges=None):
     if edges is None:
         source = f"V{port}_source {port}_drive 0 {vdd - level * vdd:.4g}"
     else:
-        points = " ".join(f"{time:.6g} {vdd - value * vdd:.4g}" for time, value in edges)
+        points = " ".join(f"{time:.15g} {vdd - value * vdd:.4g}" for time, value in edges)
         source = f"V{port}_source {port}_drive 0 PWL({points})"
     return "\n".join([
         source,

@@ -40,10 +40,16 @@ Cw7 l2 vss {wire_cap}
 * bit 0, next = not c0 or ld and m0
 * ------------------------------------------------------------------------------
 
+* With ld nearest a and a code bit of 0 below it, the node between them kept
+* charge from the last load and shared it into a low a when ld rose again. a
+* rose to 0.2 V while held, the evaluate stack leaked b low, and at 100 C the
+* counter went from 2 to 0 in every other period. The code bit, which never
+* changes in a run, now sits nearest a, and ld below it.
+
 * next state
 Nn01 a0 qb0 vss vss nmos_lvt l=20n nfin=1          $ minimum, settles within a quarter period
-Nn02 a0 ld x0 vss nmos_lvt l=20n nfin=1
-Nn03 x0 m0 vss vss nmos_lvt l=20n nfin=1
+Nn02 a0 m0 x0 vss nmos_lvt l=20n nfin=1          $ static code nearest a, see below
+Nn03 x0 ld vss vss nmos_lvt l=20n nfin=1
 Np01 y0 ld vdd vdd pmos_lvt l=20n nfin=1
 Np02 y0 m0 vdd vdd pmos_lvt l=20n nfin=1
 Np03 z0 qb0 y0 vdd pmos_lvt l=20n nfin=1
@@ -83,8 +89,8 @@ Nn11 a1 c1 x1 vss nmos_lvt l=20n nfin=1            $ minimum, settles within a q
 Nn12 x1 c0 vss vss nmos_lvt l=20n nfin=1
 Nn13 a1 qb1 u1 vss nmos_lvt l=20n nfin=1
 Nn14 u1 qb0 vss vss nmos_lvt l=20n nfin=1
-Nn15 a1 ld t1 vss nmos_lvt l=20n nfin=1
-Nn16 t1 m1 vss vss nmos_lvt l=20n nfin=1
+Nn15 a1 m1 t1 vss nmos_lvt l=20n nfin=1          $ static code nearest a
+Nn16 t1 ld vss vss nmos_lvt l=20n nfin=1
 Np11 y1 ld vdd vdd pmos_lvt l=20n nfin=1
 Np12 y1 m1 vdd vdd pmos_lvt l=20n nfin=1
 Np13 z1 qb1 y1 vdd pmos_lvt l=20n nfin=1
@@ -131,8 +137,8 @@ Nn23 x2 c0 vss vss nmos_lvt l=20n nfin=1
 Nn24 a2 c3 u2 vss nmos_lvt l=20n nfin=1
 Nn25 u2 qb1 r2 vss nmos_lvt l=20n nfin=1
 Nn26 r2 qb0 vss vss nmos_lvt l=20n nfin=1
-Nn27 a2 ld t2 vss nmos_lvt l=20n nfin=1
-Nn28 t2 m2 vss vss nmos_lvt l=20n nfin=1
+Nn27 a2 m2 t2 vss nmos_lvt l=20n nfin=1          $ static code nearest a
+Nn28 t2 ld vss vss nmos_lvt l=20n nfin=1
 Np21 y2 ld vdd vdd pmos_lvt l=20n nfin=1
 Np22 y2 m2 vdd vdd pmos_lvt l=20n nfin=1
 Np23 z2 c3 y2 vdd pmos_lvt l=20n nfin=1
@@ -180,8 +186,8 @@ Cw53 c2 vss {wire_cap}
 Nn31 a3 c3 x3 vss nmos_lvt l=20n nfin=1            $ minimum, settles within a quarter period
 Nn32 x3 c1 vss vss nmos_lvt l=20n nfin=1
 Nn33 x3 c0 vss vss nmos_lvt l=20n nfin=1
-Nn34 a3 ld t3 vss nmos_lvt l=20n nfin=1
-Nn35 t3 m3 vss vss nmos_lvt l=20n nfin=1
+Nn34 a3 m3 t3 vss nmos_lvt l=20n nfin=1          $ static code nearest a
+Nn35 t3 ld vss vss nmos_lvt l=20n nfin=1
 Np31 y3 ld vdd vdd pmos_lvt l=20n nfin=1
 Np32 y3 m3 vdd vdd pmos_lvt l=20n nfin=1
 Np33 s3 c3 y3 vdd pmos_lvt l=20n nfin=1

@@ -150,6 +150,13 @@ and the fix that was kept.
   added, and the bench prints a line when it does, so that the passing runs
   keep their settings.
 
+1.14 A wake edge lost to six-digit times
+  The first hold deck stopped on a timestep too small at 10.01 µs. The
+  drivers' PWL times were written to six significant digits, so a 20 ps edge
+  10 µs into the run fell on a single time point. Timed controls are now
+  written with 15 digits, in the standby decks and in benches/stimulus.py,
+  because any edge after about 1 µs was at risk.
+
 2. Blocks in the loop
 =====================
 
@@ -163,8 +170,8 @@ and the fix that was kept.
   discharged node. The evaluate stacks now have two fins, and the chain counts
   exactly 10 over 150 ns at tt, ss and ff (a divider chain deck read by
   crossings, the same circuit as benches/divchain.sp, schematic).
-  benches/divchain.sp prints the mean ratio over 25 fb periods, which reads
-  20 when no count is lost, and `python3 -m benches.spice benches/divchain.sp
+  benches/divchain.sp prints the mean ratio over 20 fb periods (25 at the
+  time), which reads 20 when no count is lost, and `python3 -m benches.spice benches/divchain.sp
   --corner tt` gives 19.9999 (schematic). A stronger div2 output driver was tried first and
   did not help, so it was taken out again.
 
@@ -305,6 +312,23 @@ and the fix that was kept.
   Twice the unit, mirror 1.33, +125 µW      -75.5       -74.2       18.5, 22.8      4.80, 3.52      no
   2.5 times the unit, mirror 1.07, +176 µW  -76.2       -74.8       16.5, 20.5      4.54, 3.34      yes
   ========================================  ==========  ==========  ==============  ==============  ====
+
+2.10 The counter lost a count when hot
+  The standby bench's wake at tt and 100 °C, N = 20, counted 22 oscillator
+  edges in its second division. The divider chain deck alone at 5.05 GHz and
+  m = 10 counted 22 and 20 in turn at tt and ff at 100 °C, and 20 at ss at
+  100 °C and at tt at 25 °C, so no bench had run the chain where it failed
+  (the loop bench runs tt at 25 °C and ff at 0 °C). Probing the counter
+  showed the step from state 2 to state 1 going to 0 in every other period.
+  In bit 0's next-state gate ld sat nearest a and the code bit m0, which is 0
+  for m = 10, below it. The node between them kept the charge of the last
+  load and shared it into a, held low, when ld rose again. a rose to 0.2 V,
+  and at 100 °C the evaluate stack leaked b from 0.7 to 0.28 V within the
+  half period, so bit 0 fell back. The code bit, which never changes in a
+  run, now sits nearest a in every bit, with ld below it. a then stays under
+  0.06 V, and the chain counts exactly 20 at tt, ss and ff at 100 °C (divider
+  chain deck, schematic). The project's row divider_count keeps the chain's
+  count at 100 °C at every corner.
 
 3. Loop assembly
 ================
@@ -471,6 +495,19 @@ behavioural, and the ring's own settling is the row osc_settled.
   vbn against 22 through vbp, one-off .noise runs). With the loop of code 1
   it gives about 5.4 of the 5.7 ps at tt (benches/noise.py at the lock point,
   schematic, with model.noise).
+
+5.7 Supply ripple reaches the output through the ring
+  With vctrl held, the ring's frequency at the N = 20 lock point moves by
+  1.54 GHz/V of supply at tt (0.31 /V of frequency). At 1 MHz the loop
+  removes only a factor of 12, because its natural frequency is about
+  3.3 MHz and its zero sits at 1.7 MHz, so 10 mV of ripple at 1 MHz gives
+  29.4 ps rms at 5 GHz, about seven times the random jitter (model bench at
+  tt, model fed by two oscillator runs at vdd ± 10 mV and an AC run from the
+  supplies to vctrl, schematic). The pump and bias reach vctrl with about
+  5e-4 V/V and carry 0.3% of it. A tenfold cut needs a regulated supply for
+  the ring and its converter, or a starve bias that cancels the supply's
+  effect on the stage delay, and no loop within 6 to 20 MHz can do it. The
+  row is a stretch row, so the ring was not changed.
 
 6. Logic
 ========

@@ -153,3 +153,48 @@ def jitter_lines(jitter):
         lines.append(f"jitter_{name}_ps = {jitter[name]:.6g}")
     lines.append(f"jitter_ps = {jitter['total']:.6g}")
     return lines
+
+
+# ------------------------------------------------------------------------------
+# Supply ripple
+# ------------------------------------------------------------------------------
+
+SUPPLY_PATHS = ("ring", "vctrl")
+
+
+def supply_jitter_ps(loop, ripple, f_ripple, kvdd, to_vctrl, f0=None):
+    """rms jitter at the output from a supply tone, by path, in ps.
+
+    f_free   = (kvdd + kvco to_vctrl) ripple          free-running ripple, Hz
+    phase    = 2 pi f_free / s  1 / (1 + G/N)         at s = j 2 pi f_ripple
+    jitter   = |phase| / sqrt(2) / (2 pi f0)
+
+    kvdd is the ring's quasi-static gain from the supply with vctrl held, and
+    to_vctrl the transfer from the supply to vctrl with the pump idle. The
+    loop corrects a vctrl ripple as it does one at the oscillator's input, so
+    both paths share the oscillator's rejection. worst adds their magnitudes.
+    """
+    ripple = number("ripple", ripple, positive=True)
+    f_ripple = number("f_ripple", f_ripple, positive=True)
+    kvdd = number("kvdd", kvdd)
+    try:
+        to_vctrl = complex(to_vctrl)
+    except (TypeError, ValueError) as error:
+        raise ModelError("to_vctrl is not a number") from error
+    if not (np.isfinite(to_vctrl.real) and np.isfinite(to_vctrl.imag)):
+        raise ModelError("to_vctrl is not finite")
+    f0 = loop.n_ratio * loop.f_ref if f0 is None else number("f0", f0, positive=True)
+
+    s = 2j * pi * f_ripple
+    rejection = complex(error_transfer(s, loop))
+    f_free = {"ring": kvdd * ripple, "vctrl": loop.kvco * to_vctrl * ripple}
+
+    def jitter(frequency_ripple):
+        phase = 2 * pi * frequency_ripple / s * rejection
+        return abs(phase) / sqrt(2) / (2 * pi * f0) * 1e12
+
+    result = {path: jitter(f_free[path]) for path in SUPPLY_PATHS}
+    result["total"] = jitter(f_free["ring"] + f_free["vctrl"])
+    result["worst"] = result["ring"] + result["vctrl"]
+    result["rejection"] = abs(rejection)
+    return result

@@ -1,0 +1,58 @@
+oscillator with its supply moved by a step
+* ------------------------------------------------------------------------------
+* supply_osc.sp   ring frequency with the supply stepped
+* ------------------------------------------------------------------------------
+
+* band bits, vtune, tstop, tmax and the simulator options
+.include osc_settings.inc
+* supply step
+.include supply_osc_settings.inc
+.param    vsupply = {vdd + vdd_step}
+.csparam tstop   = {tstop}
+.csparam tmax    = {tmax}
+
+* Every supply of the deck moves by the step, since the ring, the detector
+* and the logic share one supply. vctrl stays held against ground.
+Vpll      vdd        0  {vsupply}
+Vdrive    vdd_drive  0  {vsupply}
+
+* band code, enable and divider reset through kit inverters
+Vb0_source      b0_drive       0  {vsupply*(1 - b0)}
+Vb1_source      b1_drive       0  {vsupply*(1 - b1)}
+Vb2_source      b2_drive       0  {vsupply*(1 - b2)}
+Ven_source      en_drive       0  pwl(0 {vsupply} 50p {vsupply} 70p 0)
+Vdiv_rst_source div_rst_drive  0  {vsupply}
+Xb0_driver      0 vdd_drive b0_drive      b0      INVx2_ASAP7_75t_L
+Xb1_driver      0 vdd_drive b1_drive      b1      INVx2_ASAP7_75t_L
+Xb2_driver      0 vdd_drive b2_drive      b2      INVx2_ASAP7_75t_L
+Xen_driver      0 vdd_drive en_drive      en      INVx2_ASAP7_75t_L
+Xdiv_rst_driver 0 vdd_drive div_rst_drive div_rst INVx2_ASAP7_75t_L
+
+* control voltage through the filter's impedance
+Vtune     tune   0      {vtune}
+Rtune     tune   vctrl  1k
+Ctune     vctrl  0      1p
+
+* oscillator, buffer and divide-by-2
+Xvco      vctrl b0 b1 b2 en tap vdd 0 vco
+Xobuf     tap clk_out clk_div vdd 0 obuf
+Xdiv2     clk_div div_rst half vdd 0 div2
+Cw_tap    tap      0  {wire_cap}
+Cw_div    clk_div  0  {wire_cap}
+Chalf     half     0  1f
+
+* tile load, two kit inputs and wire
+Xtile1    0 vdd_drive clk_out tile1 INVx8_ASAP7_75t_L
+Xtile2    0 vdd_drive clk_out tile2 INVx8_ASAP7_75t_L
+Ctile     clk_out  0  10.4f
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(clk_out)
+tran 1p $&tstop 0 $&tmax
+wrdata osc.txt v(clk_out)
+quit
+.endc
+.end

@@ -60,7 +60,7 @@ The oscillator figures are these, from the osc bench (three control voltages a b
 | Lock band's settling, second 3 ns window against the first (ppm) | 42.0 | 36.1 | 30.8 | 41.7 | 46.0 | 28.1 | within ±62.5 (project) |
 | CPU minutes | 8.4 | 8.0 | 9.7 | 8.9 | 8.1 | 7.8 | |
 
-The bands span 6.8:1 to 11.3:1 against the specification's description of about 5:1. The model's jitter by source puts the filter resistor and the pump at 18 to 23% of the jitter power, under the third that would call for narrower bands (design review V4), so the span is kept as margin for a slower drawn ring and for temperature. The drift bench gives the least margin by which a band chosen at one end of 0 to 100 °C still reaches its target at the other, for every N: 16.8% at tt and 7.9% at ss (project row, at least 0%), at 6.7 and 6.4 CPU minutes, and FF_DRIFT at ff.
+The bands span 6.8:1 to 11.3:1 against the specification's description of about 5:1. The model's jitter by source puts the filter resistor and the pump at 18 to 23% of the jitter power, under the third that would call for narrower bands (design review V4), so the span is kept as margin for a slower drawn ring and for temperature. The drift bench gives the least margin by which a band chosen at one end of 0 to 100 °C still reaches its target at the other, for every N: 16.8% at tt and 7.9% at ss (project row, at least 0%), at 6.7 and 6.4 CPU minutes, and 24.7% at ff at 9.1 CPU minutes.
 
 ### 2.2 Loop model
 
