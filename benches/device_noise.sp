@@ -9,9 +9,11 @@ ring stage noise at frozen points of the cycle
 * is common to every stage, stays out of these runs. wsum adds the five
 * currents weighted by each node's impulse sensitivity at that instant. The
 * include holds 24 instants, selected by snap. The default sparse solver is
-* kept, because KLU breaks .noise. Direct Newton fails on the held ring and
-* every analysis repeats the operating point, so noopiter and a single gmin
-* step go straight to stepping, which more than halves its cost.
+* kept, because KLU breaks .noise. Going straight to gmin stepping (noopiter)
+* halved the cost of each operating point, but at one tt instant it settled
+* the unheld tap nodes near -3e17 V and the .noise read that as 3e-6 A^2/Hz,
+* so the default operating point is kept, and each instant's op prints the
+* tap nodes for the reader to check.
 
 .include noise_params.inc
 
@@ -46,12 +48,26 @@ Vbn       xvco.vbn  0  {vbn_now} ac 0 90
 * weighted sum of the stage currents
 Bsum      wsum  0  V = {w1_now}*i(V1) + {w2_now}*i(V2) + {w3_now}*i(V3) + {w4_now}*i(V4) + {w5_now}*i(V5)
 
-.options rshunt=1e12 noopiter gminsteps=1
+.options rshunt=1e12
 
 .control
 foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   alterparam snap = $s
   reset
+
+  * tap nodes, which nothing holds
+  op
+  let t1 = v(tap)
+  let t2 = v(xvco.t2)
+  let t3 = v(xvco.t3)
+  let t4 = v(xvco.t4)
+  let t5 = v(xvco.t5)
+  let u2 = v(xvco.t2x)
+  let u3 = v(xvco.t3x)
+  let u4 = v(xvco.t4x)
+  let u5 = v(xvco.t5x)
+  echo "op_$s = $&t1 $&t2 $&t3 $&t4 $&t5 $&u2 $&u3 $&u4 $&u5"
+  destroy all
 
   * gain of wsum from vbp (real part) and vbn (imaginary part)
   alter @vbp[acmag] = 1

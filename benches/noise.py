@@ -31,6 +31,8 @@ RING_START     = 0.8e-9        # first kick, once the ring swings fully
 STEPS_A_CYCLE  = 200
 GAP_LIMIT      = 2 * math.pi / 8
 TILE_LOAD      = 20e-15
+TAP_SLACK      = 0.1           # V beyond a rail that an operating point may put a tap
+TAPS           = 9             # tap, and the four inner taps with their dummy loads
 DIV_LOAD       = 1e-15
 
 # free-running period and the lock search
@@ -384,11 +386,25 @@ def selector(values):
     return f"{{{choices} : 0}}"
 
 
+def check_taps(levels, vdd, label):
+    """Unheld tap nodes of a frozen ring must sit between the rails."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0:
+        raise SimulationError(f"{label}: no tap nodes were printed")
+    bad = ~np.isfinite(levels) | (levels < -TAP_SLACK) | (levels > vdd + TAP_SLACK)
+    if np.any(bad):
+        raise SimulationError(f"{label}: the operating point put tap nodes at "
+                              + ", ".join(f"{value:.3g} V" for value in levels[bad]))
+
+
 def stage_noise(ctx, band, vctrl, values, weights, folder):
     params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD, "snap": 0}
     extra = [f".param {name}_now = {selector(series)}" for name, series in values.items()]
     extra += [f".param w{k}_now = {selector(weights[:, k - 1])}" for k in range(1, STAGES + 1)]
     log, cpu = run_deck(ctx, "device_noise", folder, params, extra=extra)
+    taps = figure_rows(log, "op", SNAPSHOTS, TAPS)
+    for index in range(SNAPSHOTS):
+        check_taps(taps[index], ctx.vdd, f"device_noise instant {index}")
     gains = figure_rows(log, "gain", SNAPSHOTS, 2)
     noise = figure_rows(log, "noise", SNAPSHOTS, 2 + STAGES * len(STACK))
     capacitance = figure_rows(log, "cap", SNAPSHOTS // 6, 1)[:, 0]
@@ -400,6 +416,7 @@ def tuning_noise(ctx, band, vctrl, values, dfdvbp, dfdvbn, folder):
               "dfdvbp": dfdvbp, "dfdvbn": dfdvbn}
     params.update({f"r{k}_now": values[f"r{k}"][0] for k in range(1, STAGES + 1)})
     log, cpu = run_deck(ctx, "tuning_noise", folder, params)
+    check_taps(figure_row(log, "op", TAPS), ctx.vdd, "tuning_noise")
     kvco = spice.parse_figures(log, ["kvco_isf"])["kvco_isf"]
     return kvco, figure_row(log, "frequency_noise", 2), cpu
 

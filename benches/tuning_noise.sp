@@ -41,9 +41,21 @@ V5        xvco.r5   0  {r5_now}
 * frequency change, Hz
 Bfreq     fout  0  V = {dfdvbp}*v(xvco.vbp) + {dfdvbn}*v(xvco.vbn)
 
-.options rshunt=1e12 noopiter gminsteps=1
+.options rshunt=1e12
 
 .control
+op
+let t1 = v(tap)
+let t2 = v(xvco.t2)
+let t3 = v(xvco.t3)
+let t4 = v(xvco.t4)
+let t5 = v(xvco.t5)
+let u2 = v(xvco.t2x)
+let u3 = v(xvco.t3x)
+let u4 = v(xvco.t4x)
+let u5 = v(xvco.t5x)
+echo "op = $&t1 $&t2 $&t3 $&t4 $&t5 $&u2 $&u3 $&u4 $&u5"
+destroy all
 ac lin 1 1e3 1e3
 let kvco = real(v(fout))
 echo "kvco_isf = $&kvco"

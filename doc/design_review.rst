@@ -45,8 +45,10 @@ waits for the standby work.
        edge together with the dividers.
      - pfd block deck (rst clears both outputs); loop bench releases div_rst
        just after a reference edge; logic bench checks in every case that
-       div_rst changes only on rising edges; standby bench
-     - circuit and logic now, standby planned
+       div_rst changes only on rising edges; standby bench restart deck at
+       100 °C at every corner (ring, dividers and pfd released by a kit flop
+       on the reference, fb counted over two divisions)
+     - circuit and logic now; the wake with pll_ctrl in the run is planned
    * - R3
      - A 10% tolerance on each pump source gives 13 ps of static error from
        mismatch alone.
@@ -75,8 +77,10 @@ waits for the standby work.
      - A T-switch isolates C1, and a follower of the held voltage drives the
        switch's middle node and vctrl.
      - lfilt block deck for the held voltage; standby bench on transistors at
-       100 °C
-     - circuit now, standby bench planned
+       100 °C at every corner (droop_mv, release_error_mv with the worst of
+       four mismatch seeds, row hold_release_error), feeding the model's
+       relock
+     - now
    * - R6
      - A stop condition of 10 ps could never be met by a design with 12 ps of
        static error.
@@ -133,7 +137,11 @@ is kept here in short, with what now covers it.
      - The standby bench must run the wake on transistors through the first fb
        edges at N = 10 and 20, start the model from the worst phase and
        frequency error over oscillator phase, and count from the wake edge.
-     - not built yet, listed as pending
+     - model half covered: the standby bench at 100 °C at every corner starts
+       the model from the held-voltage error of its hold deck and the restart
+       phase of its restart deck (ring started on the wake edge, divider
+       released 6 ns later), widened by ±15 ps, and counts from the wake edge
+       (row relock); the wake with pll_ctrl in the run is listed as pending
    * - S2
      - A band chosen at 0 °C may not reach its target at 100 °C after the die
        heats, and each temperature alone still passes the osc rows.
@@ -237,8 +245,8 @@ test or run that covers it.
      - high
      - Relock ends when 20 consecutive cycles stay within 10 ps. The held
        voltage budget is 2.5 mV and the restart phase 50 ps.
-     - the model's relock function and its test; the relock row waits for
-       the standby bench and stays pending
+     - the model's relock function and its test; the standby bench's
+       relock_ns at every corner, from its own droop and restart runs
    * - V9
      - A state change in the fb path cannot appear in a settling run with
        behavioural dividers.
@@ -260,5 +268,6 @@ test or run that covers it.
      - high
      - Two ten-cycle runs at N = 20 only, and a loop that does not lock, count
        or correct prints a failing figure with its reason.
-     - CPU minutes printed by the loop bench; measurement tests of the
-       failing figures
+     - CPU minutes printed by the loop and standby benches; measurement tests
+       of the failing figures; the standby bench runs its restart deck only
+       through two fb edges and its 10 µs hold at a 10 ns step between edges

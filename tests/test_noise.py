@@ -288,3 +288,18 @@ def test_kick_response_recovers_isf_of_both_rings():
         found, per_charge = samples[ring]
         assert np.allclose(np.cos(found), np.cos(phases[ring]), atol=1e-4)
         assert np.allclose(per_charge * Q_MAX, ring_isf(np.array(phases[ring])), rtol=2e-3, atol=2e-3)
+
+
+# ------------------------------------------------------------------------------
+# check_taps
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("levels", [[0.0, 0.7, 0.35], [-0.05, 0.75]])
+def test_check_taps_passes_levels_between_the_rails(levels):
+    noise.check_taps(levels, 0.7, "case")
+
+
+@pytest.mark.parametrize("levels", [[-2.99e17, 0.3], [0.3, 0.81], [0.3, float("nan")], []])
+def test_check_taps_fails_a_broken_operating_point(levels):
+    with pytest.raises(SimulationError):
+        noise.check_taps(levels, 0.7, "case")

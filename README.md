@@ -42,7 +42,7 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-The tables below hold the figures of one `signoff run signoff/pll.toml` on commit 069511a, made by .ci/run on a clean clone. Every figure comes from the schematic, or from the phase-domain model fed by block simulations of the schematic, as each table says. None comes from an extracted layout, because no block is drawn yet.
+Sections 2.1 to 2.4 hold the figures of one `signoff run signoff/pll.toml` on commit 069511a, made by .ci/run on a clean clone at the estimated wire load of 0.15 fF a net, with the tt column of the loop bench from a later run at the same load on commit 24b89ab, whose circuits are the same. The counter was changed after both (design note 2.10), so section 2.5 gives every row of the present circuit at 1x and 2x the wire load. Every figure comes from the schematic, or from the phase-domain model fed by block simulations of the schematic, as each table says. None comes from an extracted layout, because no block is drawn yet.
 
 ### 2.1 Oscillator
 
@@ -88,25 +88,25 @@ The phase noise by source at tt, doc/plots/phase_noise.png, was drawn by `python
 
 ### 2.3 Loop on transistors
 
-The loop bench judges the loop in two runs at each corner, schematic. The settling runs put the detector, pump (with the worst of 20 mismatch seeds), filter and bias on transistors around a behavioural oscillator and dividers fitted to their benches at that corner, at N = 20 and at the N whose lock point sits lowest in its band, each started at its own lock point with a 100 ps reference step, for 500 ns. The ten-cycle runs put the whole PLL on transistors at N = 20, started in lock after an open-loop correction of vctrl, with the reference 20 ps early and then 20 ps late. The ss and ff columns come from the CI run on commit 069511a. In that run the tt settling run stopped on a timestep too small (design note 1.13), so the tt column holds no figure. The bench now runs such a deck once more with tighter tolerances, and a run by hand of the fixed bench at tt (`python3 -m benches.run loop --corner tt`) got through both settling runs with that retry but had not finished its ten-cycle runs when these results were written.
+The loop bench judges the loop in two runs at each corner, schematic. The settling runs put the detector, pump (with the worst of 20 mismatch seeds), filter and bias on transistors around a behavioural oscillator and dividers fitted to their benches at that corner, at N = 20 and at the N whose lock point sits lowest in its band, each started at its own lock point with a 100 ps reference step, for 500 ns. The ten-cycle runs put the whole PLL on transistors at N = 20, started in lock after an open-loop correction of vctrl, with the reference 20 ps early and then 20 ps late. The ss and ff columns come from the CI run on commit 069511a. In that run the tt settling run stopped on a timestep too small (design note 1.13), so the tt column comes from `signoff run signoff/pll.toml -D wire_scale=1` on commit 24b89ab, in which both tt settling runs stopped on a timestep too small once and ran through when run again with the tighter tolerances.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lock held after the 100 ps step (ns) | no figure | 126.1 | 246.1 | at most 1000 | settling |
-| Static phase error, worse of the two N (ps) | no figure | -5.90 | -7.59 | -15 to 15 | settling |
-| Change of the last 20 cycles' mean against the 20 before (ps) | no figure | -0.43 | 0.02 | -1 to 1 (project) | settling |
-| N of the second settling run | no figure | 20 | 20 | | settling |
-| Model against transistors after the step (% of the step) | no figure | 7.42 | 6.38 | at most 20 | settling and model |
-| Open-loop drift at the ten-cycle runs' vctrl (ps a cycle) | no figure | 0.246 | -0.031 | -0.25 to 0.25 (project) | open loop |
-| Cycles with a wrong count, both runs | no figure | 0 | 0 | 0 (project) | ten cycles |
-| Sign of early less late net charge, and the difference (fC) | no figure | +1, 1.97 | +1, 1.98 | +1 (project) | ten cycles |
-| Spread of the fb delay from its clk_out edge (ps) | no figure | 0.05 | 0.17 | at most 1 (project) | ten cycles |
-| Reference spur (dBc) | no figure | -55.3 | -52.3 | at most -35 | ten cycles |
-| Supply power (mW) | no figure | 0.436 | 0.753 | at most 12, tt | ten cycles |
-| Band, pump seed and its up and down mismatch | no figure | 7, 16, 3.26% | 5, 16, 3.99% | | |
-| CPU minutes of the bench | no figure | 39.0 | 40.4 | | |
+| Lock held after the 100 ps step (ns) | 134.1 | 126.1 | 246.1 | at most 1000 | settling |
+| Static phase error, worse of the two N (ps) | -8.62 | -5.90 | -7.59 | -15 to 15 | settling |
+| Change of the last 20 cycles' mean against the 20 before (ps) | -0.48 | -0.43 | 0.02 | -1 to 1 (project) | settling |
+| N of the second settling run | 12 | 20 | 20 | | settling |
+| Model against transistors after the step (% of the step) | 5.81 | 7.42 | 6.38 | at most 20 | settling and model |
+| Open-loop drift at the ten-cycle runs' vctrl (ps a cycle) | 0.044 | 0.246 | -0.031 | -0.25 to 0.25 (project) | open loop |
+| Cycles with a wrong count, both runs | 0 | 0 | 0 | 0 (project) | ten cycles |
+| Sign of early less late net charge, and the difference (fC) | +1, 1.92 | +1, 1.97 | +1, 1.98 | +1 (project) | ten cycles |
+| Spread of the fb delay from its clk_out edge (ps) | 0.27 | 0.05 | 0.17 | at most 1 (project) | ten cycles |
+| Reference spur (dBc) | -54.9 | -55.3 | -52.3 | at most -35 | ten cycles |
+| Supply power (mW) | 0.562 | 0.436 | 0.753 | at most 12, tt | ten cycles |
+| Band, pump seed and its up and down mismatch | 6, 16, 3.57% | 7, 16, 3.26% | 5, 16, 3.99% | | |
+| CPU minutes of the bench | 50.5 | 39.0 | 40.4 | | |
 
-The bench's CPU time is 39 to 40 minutes a corner at ss and ff against its target of 20, most of it in the two ten-cycle and the two open-loop runs of the whole transistor PLL at the 2 ps step (design note 3.4). This stands on the pending list. The spur and power come from the ten-cycle runs, so they include the correction that the 20 ps offsets start. The whole 500 ns transistor loop (make loop-full) was not run at this commit. The settling run at ss and N = 20 is drawn in doc/plots/lock_transient.png by `python3 -m benches.plots --loop FOLDER --vdd 0.665` from the ss run folder of the loop bench in the CI run on commit 069511a.
+The bench's CPU time is 39 to 50 minutes a corner against its target of 20, most of it in the two ten-cycle and the two open-loop runs of the whole transistor PLL at the 2 ps step (design note 3.4). This stands on the pending list. The spur and power come from the ten-cycle runs, so they include the correction that the 20 ps offsets start. The whole 500 ns transistor loop (make loop-full) was not run at this commit. The settling run at ss and N = 20 is drawn in doc/plots/lock_transient.png by `python3 -m benches.plots --loop FOLDER --vdd 0.665` from the ss run folder of the loop bench in the CI run on commit 069511a.
 
 ### 2.4 Logic
 
@@ -125,7 +125,7 @@ python3 -m pip install -r requirements.txt && make loop CORNER=tt
 python3 -m pip install -r requirements.txt && make test
 ```
 
-The other targets are these.
+The bench targets take CORNER and WIRE, the wire load in units of the 0.15 fF estimate (1 unless given). The other targets are these.
 
 | Target | What it does |
 |---|---|
@@ -138,9 +138,13 @@ The other targets are these.
 | make loop CORNER=tt | The loop bench: settling runs with a behavioural oscillator and dividers at N = 20 and at the N with the lowest lock point, the model's agreement, and ten cycles of the whole transistor PLL with the reference early and late |
 | make loop-full CORNER=tt | The whole 500 ns transistor loop at N = 20 |
 | make loop-behavioural | The whole loop with behavioural oscillator, buffer and dividers |
-| make model CORNER=ss | The model bench: block fits, bandwidth, phase margin, jitter by source, cold lock |
+| make model CORNER=ss | The model bench: block fits, bandwidth, phase margin, jitter by source, cold lock, ratio change, supply-induced jitter |
+| make standby CORNER=ss | The standby bench at 100 °C: held-voltage droop and release error on transistors with mismatch seeds, the restart phase of the first fb edge, and the model's relock |
+| make divider CORNER=ff | The divider chain's count on a free-running 5.05 GHz clock at 100 °C |
+| make crossings | Every block deck at the four crossed conditions beside tt, ss and ff, against the block limits that the project states |
+| make margins | `signoff run` at 1x and at 2x the wire load estimate, and the table of section 2.5 |
 | make logic | Latch count of pll_ctrl, its Icarus reset test, and its cocotb bench around the model |
-| make signoff | `signoff run signoff/pll.toml`, every bench at every corner |
+| make signoff | `signoff run signoff/pll.toml`, every bench at every corner at twice the wire load estimate |
 
 The logic bench (`make logic`, or `python3 -m benches.run logic --workdir build/logic`) synthesises rtl/pll_ctrl.sv with yosys and counts latches, runs the reset test tb/reset_test.sv in Icarus, and runs the cocotb bench tb/test_pll_ctrl.py, whose plant steps the phase-domain model one reference period for each reference edge. It prints failures, unknown_outputs and latches.
 
