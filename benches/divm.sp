@@ -88,7 +88,9 @@ Xload_10x 0 fb_10x rst_10x up_10x upb_10x dn_10x dnb_10x vdd 0 pfd
 
 * The operating point of many dynamic nodes fails to converge at ss and 0 C,
 * so the run starts from zero and reset sets every state.
-.options method=trap
+* At ff, 0 C and 0.735 V the run stopped on a timestep too small at the
+* internal drain of a kit driver, so every node has a 1 Tohm shunt.
+.options method=trap rshunt=1e12
 .tran 1p {release+31/fast} 0 2p uic
 
 * m = 5, fast clock

@@ -28,7 +28,8 @@ def read_rows(paths=CONFIGURATIONS):
         for spec in table.get("spec", []):
             rows.append({"name": spec["name"], "about": spec.get("about", spec["name"]),
                          "unit": spec.get("unit", ""), "min": spec.get("min"),
-                         "max": spec.get("max"), "stretch": spec.get("stretch", False)})
+                         "max": spec.get("max"), "stretch": spec.get("stretch", False),
+                         "corners": spec.get("corners")})
     return rows
 
 
@@ -74,12 +75,14 @@ def worst(row, values):
 
 def limit_text(row):
     if row["min"] is not None and row["max"] is not None:
-        return f"{row['min']:g} to {row['max']:g}"
-    if row["min"] is not None:
-        return f"at least {row['min']:g}"
-    if row["max"] is not None:
-        return f"at most {row['max']:g}"
-    return "stretch" if row["stretch"] else "none"
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif row["min"] is not None:
+        text = f"at least {row['min']:g}"
+    elif row["max"] is not None:
+        text = f"at most {row['max']:g}"
+    else:
+        return "stretch" if row["stretch"] else "none"
+    return text + ", stretch" if row["stretch"] else text
 
 
 def number(value):
@@ -98,6 +101,9 @@ def table(rows, single, double, corners=CORNERS):
     for row in rows:
         cells = []
         for corner in corners:
+            if row.get("corners") and corner not in row["corners"]:
+                cells.append("not a corner of the row")
+                continue
             first, first_margin = worst(row, single.get(row["name"], {}).get(corner, []))
             second, second_margin = worst(row, double.get(row["name"], {}).get(corner, []))
             cell = f"{number(first)} / {number(second)}"

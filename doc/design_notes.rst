@@ -330,6 +330,18 @@ and the fix that was kept.
   chain deck, schematic). The project's row divider_count keeps the chain's
   count at 100 °C at every corner.
 
+2.11 The top band at twice the wire load
+  Every ring stage carries 13 local nets, so doubling the wire load slows
+  the unloaded top of band 7 by about 13%, from 6.45 to 5.57 GHz at ss and
+  from 7.80 to 6.86 GHz at tt (osc bench at 1x and 2x, schematic). band7
+  headroom still holds at ss with 0.07 GHz to spare, and every row of the
+  oscillator is met at 2x. The coverage margin falls with it. At ss the
+  bands keep 2.5 to 5.0 GHz covered only down to a factor of 0.89 on every
+  frequency at 2x (0.78 at 1x), against the 0.45 to 0.8 that an extracted
+  ring runs at. No limit rests on that margin, but a drawn ring will need a
+  faster top band, with smaller band capacitors or stronger stages, before
+  the layout is signed off.
+
 3. Loop assembly
 ================
 
@@ -508,6 +520,19 @@ behavioural, and the ring's own settling is the row osc_settled.
   the ring and its converter, or a starve bias that cancels the supply's
   effect on the stage delay, and no loop within 6 to 20 MHz can do it. The
   row is a stretch row, so the ring was not changed.
+
+5.8 A frozen-ring operating point far off the rails
+  At twice the wire load the model bench at tt printed a jitter of
+  1.9e6 ps (clean-clone CI run on commit a7a2316, stopped). One of the 24
+  frozen instants of the stage noise deck gave 3.2e-6 A^2/Hz, a million
+  times the others, nearly all of it the gate current noise of a dummy load
+  device in stage 2. Its operating point had put the unheld tap and dummy
+  nodes of that stage at -3e17 V. The deck went straight to gmin stepping
+  (noopiter, note 5.4), and with the default operating point the same
+  instant settles at 0.687 V and 2 µV with a normal noise. Both frozen-ring
+  decks now keep the default operating point, at about 60 s more for the 24
+  instants, and each instant prints its tap nodes, which the reader holds
+  within 0.1 V of the rails or fails.
 
 6. Logic
 ========

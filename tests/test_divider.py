@@ -22,7 +22,9 @@ class Context:
                                            ("fb_first = 9e-09\nratio_mean = 20.1\n", 20.1)])
 def test_divider_bench_reads_the_ratio(monkeypatch, tmp_path, log, expected):
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: log)
-    assert divider.divider_bench(Context(tmp_path), None) == {"ratio_mean": expected}
+    figures = divider.divider_bench(Context(tmp_path), None)
+    assert figures["ratio_mean"] == expected
+    assert figures["cpu_minutes"] >= 0
 
 
 @pytest.mark.parametrize("log", ["", "ratio_mean = abc\n", "fb_first = 9e-09\n"])

@@ -32,6 +32,18 @@ def test_worst_of_a_row_without_limit_is_its_range():
     assert worst(FREE, [9.5, 8.5]) == ((8.5, 9.5), None)
 
 
+def test_table_leaves_out_corners_the_row_does_not_name(tmp_path):
+    row = dict(LOW, corners=["tt"])
+    values = read_values(write(tmp_path / "one.csv", ["range_low,tt,0.8,GHz,schematic"]))
+    text = table([row], values, values, corners=("tt", "ss"))
+    assert "| 0.8 / 0.8 (1.7 / 1.7) | not a corner of the row |" in text
+
+
+def test_stretch_row_with_a_bound_says_so():
+    row = dict(LOW, stretch=True)
+    assert "at most 2.5, stretch" in table([row], {}, {}, corners=("tt",))
+
+
 def test_table_reads_each_corner_and_temperature(tmp_path):
     single = read_values(write(tmp_path / "one.csv", [
         "range_low,tt temp=0,0.82,GHz,schematic", "range_low,tt temp=100,0.91,GHz,schematic"]))
