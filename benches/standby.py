@@ -16,7 +16,7 @@ from benches.model_bench import (PUMP_CODES, WORKERS, Bands, Cpu, candidate_band
 from benches.oscillator import BANDS, REFERENCE
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
 from benches.spice import ROOT, SimulationError
-from benches.stimulus import DRIVER, clock_edges, code_bits, driven, step_edges
+from benches.stimulus import clock_edges, code_bits, driven, step_edges
 from model.lock import relock
 from model.transient import NotSettled, Pll
 
@@ -88,16 +88,6 @@ def run_lines(stop, max_step, first_step=1e-12):
 
 def static_codes(levels, vdd):
     return [driven(name, vdd, level) for name, level in levels.items()]
-
-
-def timed(port, vdd, edges):
-    """A control through a kit inverter from a PWL source, as driven() makes
-    it, with times to a femtosecond. Six digits put a 20 ps edge 10 us into
-    the run on one time point, and ngspice stopped there on a timestep too
-    small."""
-    points = " ".join(f"{time:.15g} {vdd - value * vdd:.4g}" for time, value in edges)
-    return "\n".join([f"V{port}_source {port}_drive 0 PWL({points})",
-                      f"X{port}_driver 0 vdd_drive {port}_drive {port} {DRIVER}"])
 
 
 # ------------------------------------------------------------------------------
@@ -261,7 +251,7 @@ def hold_lines(lock, vdd):
               "cp_en": 0, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "preset": 0, "osc_en": 0}
     return (parameter_lines({"vlock": lock["vctrl"]})
             + static_codes(levels, vdd)
-            + [timed("hold", vdd, step_edges([(0.0, 0), (ENTRY, 1), (wake, 0)]))]
+            + [driven("hold", vdd, edges=step_edges([(0.0, 0), (ENTRY, 1), (wake, 0)]))]
             + run_lines(wake + SETTLED[1], HOLD_MAX_STEP, HOLD_FIRST))
 
 
@@ -279,9 +269,9 @@ def restart_lines(lock, ratio, vtune, vdd):
     # The flop's input changes on the falling edge between two rising edges.
     return (parameter_lines({"vtune": vtune})
             + static_codes(levels, vdd)
-            + [timed("osc_en", vdd, step_edges([(0.0, 0), (WAKE, 1)])),
-               timed("release_d", vdd, step_edges([(0.0, 0), (WAKE + PERIOD, 1)])),
-               timed("ref", vdd, clock_edges(stop, PERIOD, FIRST_RISE))]
+            + [driven("osc_en", vdd, edges=step_edges([(0.0, 0), (WAKE, 1)])),
+               driven("release_d", vdd, edges=step_edges([(0.0, 0), (WAKE + PERIOD, 1)])),
+               driven("ref", vdd, edges=clock_edges(stop, PERIOD, FIRST_RISE))]
             + run_lines(stop, TRANSISTOR_MAX_STEP))
 
 
