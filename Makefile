@@ -10,7 +10,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural standby divider crossings logic test signoff margins clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural standby wake divider power crossings logic flow test signoff margins clean
 
 all: kit tables sizes
 
@@ -65,8 +65,15 @@ loop-behavioural: kit
 standby: kit
 	$(PYTHON) -m benches.run standby --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/standby/$(CORNER)
 
+wake: kit
+	$(PYTHON) -m benches.run wake --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/wake/$(CORNER)
+
 divider: kit
 	$(PYTHON) -m benches.run divider --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/divider/$(CORNER)
+
+# Supply power of each block in lock at N = 20, outside the sign-off.
+power: kit
+	$(PYTHON) -m benches.run power --corner $(CORNER) --wire-scale $(WIRE) --workdir build/power/$(CORNER)
 
 # Every block deck at the four crossed conditions and at tt, ss and ff, outside CI.
 crossings: kit
@@ -78,6 +85,10 @@ crossings: kit
 
 logic:
 	$(PYTHON) -m benches.run logic --workdir build/logic
+
+# The routed layout of pll_ctrl, and its picture for the datasheet.
+flow:
+	$(PYTHON) flow/flow.py --workdir build/flow/run --picture doc/plots/logic_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -270,10 +270,10 @@ class FewEdges(measure.MeasurementError):
     pass
 
 
-def open_run(ctx, cells, band, vctrl, folder):
+def open_run(ctx, cells, band, vctrl, folder, ratio=LOCK_RATIO):
     stop = CYCLES_RELEASE + OPEN_CYCLES * PERIOD + CYCLES_MARGIN
     run_deck("loop_cycles.sp", "loop_cycles.inc", ctx, cells, folder,
-             cycles_lines(band, LOCK_RATIO, vctrl, stop, CYCLES_RELEASE, 2 * stop,
+             cycles_lines(band, ratio, vctrl, stop, CYCLES_RELEASE, 2 * stop,
                           CYCLES_RELEASE + PERIOD))
     table, edges = read_cycles(folder, ctx.vdd)
     fb = edges["fb"][edges["fb"] > edges["release"]][:OPEN_CYCLES]
@@ -310,15 +310,15 @@ def correct_drift(ctx, cells, band, vctrl, slope, workdir):
     return runs
 
 
-def fitted_line(runs, slope):
+def fitted_line(runs, slope, ratio=LOCK_RATIO):
     """Frequency against vctrl through the open-loop runs."""
     vctrl = np.array([run["vctrl"] for run in runs])
-    frequency = LOCK_RATIO / (PERIOD + np.array([run["drift"] for run in runs]))
+    frequency = ratio / (PERIOD + np.array([run["drift"] for run in runs]))
     if np.ptp(vctrl) > 0.2e-3:
         slope, intercept = np.polyfit(vctrl, frequency, 1)
     else:
         intercept = np.mean(frequency - slope * vctrl)
-    return (LOCK_RATIO * REFERENCE - intercept) / slope, slope
+    return (ratio * REFERENCE - intercept) / slope, slope
 
 
 def line_curve(lock, slope, ratio):

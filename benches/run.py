@@ -18,8 +18,10 @@ BENCHES = {
     "loop":  ("benches.loop",        "loop_bench"),
     "model": ("benches.model_bench", "model_bench"),
     "standby": ("benches.standby",   "standby_bench"),
+    "wake":    ("benches.wake",      "wake_bench"),
     "divider": ("benches.divider",   "divider_bench"),
     "logic": ("benches.logic",       "logic_bench"),
+    "power": ("benches.power",       "power_bench"),
 }
 
 

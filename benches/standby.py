@@ -117,7 +117,7 @@ def hold_figures(time, held, vctrl, entry, wake):
     vctrl = measure._series("vctrl", vctrl, minimum=2)
     measure._same_length(time=time, held=held, vctrl=vctrl)
     entry, wake = measure._scalar("entry", entry), measure._scalar("wake", wake)
-    if not time[0] < entry - BEFORE_GUARD and entry + OPEN_SETTLE < wake - RELEASE_GUARD:
+    if not (time[0] < entry - BEFORE_GUARD and entry + OPEN_SETTLE < wake - RELEASE_GUARD):
         raise MeasurementError("the hold edges leave no room to read the voltages")
     if time[-1] < wake + SETTLED[1]:
         raise MeasurementError(f"the record ends {(time[-1] - wake) * 1e9:.1f} ns after the "
@@ -150,18 +150,12 @@ def read_hold(path, vdd, entry, wake):
     return hold_figures(time, table["v(xlfilt.held)"], table["v(vctrl)"], entry, wake)
 
 
-def restart_figures(ref_edges, fb_edges, clock_edges, release, n_ratio, period, drift=0.0,
-                    limit=INTERVAL_LIMIT):
-    """Phase of the first fb edge after the release against the ref edge one
-    period after the releasing edge, and the check of the second fb edge.
-    A wrong count or a missing edge comes back as a reason, not an error. An
-    interval off by more than limit, which the ring's settling after enable
-    and the curve's interpolation can also give, comes back as a note."""
+def release_edges(ref_edges, fb_edges, clock_edges, release, n_ratio, period):
+    """The edge lists of a wake, checked, and the ref edges before the release."""
     reference = measure._increasing("reference edges", ref_edges)
     release = measure._scalar("release", release)
-    n_ratio = measure._count("n_ratio", n_ratio, 1)
-    period = measure._scalar("period", period, positive=True)
-    drift = measure._scalar("drift", drift)
+    measure._count("n_ratio", n_ratio, 1)
+    measure._scalar("period", period, positive=True)
     # A ring that never started leaves no edges, which is a failed wake.
     feedback = np.asarray(fb_edges, dtype=float)
     if feedback.size:
@@ -173,6 +167,20 @@ def restart_figures(ref_edges, fb_edges, clock_edges, release, n_ratio, period, 
     releasing = reference[reference < release]
     if releasing.size == 0:
         raise MeasurementError("no ref edge comes before the release")
+    return reference, feedback, clock, releasing
+
+
+def restart_figures(ref_edges, fb_edges, clock_edges, release, n_ratio, period, drift=0.0,
+                    limit=INTERVAL_LIMIT):
+    """Phase of the first fb edge after the release against the ref edge one
+    period after the releasing edge, and the check of the second fb edge.
+    A wrong count or a missing edge comes back as a reason, not an error. An
+    interval off by more than limit, which the ring's settling after enable
+    and the curve's interpolation can also give, comes back as a note."""
+    reference, feedback, clock, releasing = release_edges(ref_edges, fb_edges, clock_edges,
+                                                         release, n_ratio, period)
+    release = float(release)
+    drift = measure._scalar("drift", drift)
     expected = releasing[-1] + period
     following = reference[np.abs(reference - expected) < period / 4]
     if following.size != 1:

@@ -568,3 +568,52 @@ behavioural, and the ring's own settling is the row osc_settled.
   yosys but stopped Verilator (multiple drivers, IEEE 1800 clause 9.2.2.2).
   The shared moves are now flags applied at the end of the single
   always_comb.
+
+6.6 Hold on the register bus after the clock tree
+  The register bus inputs have a minimum input delay of zero, while the
+  reference clock tree delays the registers' clock by 65 to 130 ps, so 83
+  endpoints missed hold once the tree was built. The stock repair after clock
+  tree synthesis and global routing, which sees the slow and fast corners,
+  put in 274 hold buffers and left 50 ps at slow and 22 ps at fast. Without
+  that repair hold is -117 ps at slow, which the layout fault plants.
+
+6.7 A merged Gray bit escaped the crossing's exception
+  Synthesis merges fb_gray[7] into fb_binary[7], because both take the same
+  next value, so an exception that named only the fb_gray registers missed
+  the top bit of the crossing. The SDC names the crossing from every register
+  clocked by fb to the synchroniser's first stage.
+
+7. Wake with the logic in the run
+=================================
+
+7.1 Controls 1 ns late
+  The first wake deck moved every control 1 ns late, because d_cosim delays
+  its outputs by 1 ns unless told otherwise, and adc_bridge delays its inputs
+  by 1 ns too. Both are now set to 1 ps, the least each allows.
+
+7.2 Values set at time zero never left the logic
+  d_cosim passes on output changes only, and every output starts low at the
+  operating point, so the values that the wrapper set at time zero never
+  reached the deck and div_rst was never high before the start. The wrapper
+  now holds its outputs low until 4 ps and then sets them, so that each
+  arrives as a change.
+
+7.3 No operating point with the dividers free
+  With div_rst low at the operating point, the dividers were free while the
+  ring was stopped, and gmin and source stepping both failed on the first
+  iteration. div_rst now leaves the wrapper inverted, so that the all-low
+  outputs of the operating point hold the dividers, and dynamic gmin
+  stepping converges.
+
+7.4 Cost of the whole-PLL wake decks
+  The whole transistor PLL cost 0.21 CPU minutes a simulated nanosecond in
+  the wake decks on this machine, twice the rate of the tool notes, so each
+  119 ns wake deck takes 20 to 26 CPU minutes. The 38 ns before the release
+  are the least that hold a start in lock, the standby entry and the wake,
+  so CI runs the wake at ss only and make wake records tt and ff.
+
+7.5 A guard that refused nothing
+  The standby bench's check that the hold edges leave room to read the
+  voltages negated only its first comparison, so edges that left no room
+  were never refused. The whole condition is now negated, and a test gives
+  such edges. No run had met the case.

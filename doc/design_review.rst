@@ -47,8 +47,11 @@ waits for the standby work.
        just after a reference edge; logic bench checks in every case that
        div_rst changes only on rising edges; standby bench restart deck at
        100 °C at every corner (ring, dividers and pfd released by a kit flop
-       on the reference, fb counted over two divisions)
-     - circuit and logic now; the wake with pll_ctrl in the run is planned
+       on the reference, fb counted over two divisions); wake bench, the
+       whole transistor PLL with pll_ctrl acting through d_cosim at 100 °C,
+       which counts every division of the first 20 fb cycles after the
+       release at N = 10 and 20 (ss in CI, tt and ff by make wake)
+     - now
    * - R3
      - A 10% tolerance on each pump source gives 13 ps of static error from
        mismatch alone.
@@ -79,7 +82,9 @@ waits for the standby work.
      - lfilt block deck for the held voltage; standby bench on transistors at
        100 °C at every corner (droop_mv, release_error_mv with the worst of
        four mismatch seeds, row hold_release_error), feeding the model's
-       relock
+       relock; wake bench at ss in CI (held error from the release on
+       transistors with the logic's own standby entry and wake, row
+       wake_held_error)
      - now
    * - R6
      - A stop condition of 10 ps could never be met by a design with 12 ps of
@@ -137,11 +142,15 @@ is kept here in short, with what now covers it.
      - The standby bench must run the wake on transistors through the first fb
        edges at N = 10 and 20, start the model from the worst phase and
        frequency error over oscillator phase, and count from the wake edge.
-     - model half covered: the standby bench at 100 °C at every corner starts
-       the model from the held-voltage error of its hold deck and the restart
-       phase of its restart deck (ring started on the wake edge, divider
-       released 6 ns later), widened by ±15 ps, and counts from the wake edge
-       (row relock); the wake with pll_ctrl in the run is listed as pending
+     - covered: the standby bench at 100 °C at every corner starts the model
+       from the held-voltage error of its hold deck and the restart phase of
+       its restart deck, widened by ±15 ps, and counts from the wake edge
+       (row relock); the wake bench runs the whole transistor PLL with
+       pll_ctrl acting through d_cosim through the release and 20 fb cycles
+       at N = 10 and 20 and holds the model, started from the same state, to
+       within 10 ps of the transistors' phase error (row wake_model, ss in
+       CI, tt and ff by make wake). The first fb edge misses the
+       architecture's 50 ps restart budget at N = 10, listed as pending
    * - S2
      - A band chosen at 0 °C may not reach its target at 100 °C after the die
        heats, and each temperature alone still passes the osc rows.
@@ -158,7 +167,7 @@ is kept here in short, with what now covers it.
        run, and the 20 cycles before must agree within 1 ps (loop figure
        phase_drift_ps).
      - fixed in the measurement, with a test on that very tail; the row
-       phase_settled is unmet at ss and listed as pending
+       phase_settled is met at every corner at 1x and 2x wire load
 
 3. Findings of the review of the first transistor loop
 ======================================================
@@ -246,7 +255,9 @@ test or run that covers it.
      - Relock ends when 20 consecutive cycles stay within 10 ps. The held
        voltage budget is 2.5 mV and the restart phase 50 ps.
      - the model's relock function and its test; the standby bench's
-       relock_ns at every corner, from its own droop and restart runs
+       relock_ns at every corner, from its own droop and restart runs; the
+       wake bench's relock from the transistor wake's state (row
+       wake_relock)
    * - V9
      - A state change in the fb path cannot appear in a settling run with
        behavioural dividers.
@@ -268,6 +279,9 @@ test or run that covers it.
      - high
      - Two ten-cycle runs at N = 20 only, and a loop that does not lock, count
        or correct prints a failing figure with its reason.
-     - CPU minutes printed by the loop and standby benches; measurement tests
-       of the failing figures; the standby bench runs its restart deck only
-       through two fb edges and its 10 µs hold at a 10 ns step between edges
+     - CPU minutes printed by the loop, standby and wake benches; measurement
+       tests of the failing figures; the standby bench runs its restart deck
+       only through two fb edges and its 10 µs hold at a 10 ns step between
+       edges; the wake bench runs only through the release and 20 fb cycles,
+       and a wake that does not restart, count or correct prints a failing
+       figure with its reason

@@ -120,6 +120,31 @@ def _curves(curves, vdd, margin):
 # Relock
 # ------------------------------------------------------------------------------
 
+def wake(pll, vctrl_error, phase_error, start=5e-9):
+    """A copy of a locked pll after standby, woken up to its release.
+
+    The held voltage returns vctrl_error away from its value in lock. The
+    ring starts from its reset state on the wake edge, a falling ref edge,
+    and div_rst and cp_en release at the first rising edge at least start
+    later. The first fb edge falls phase_error after its ref edge. Returns
+    the pll, the wake time and the release time.
+    """
+    held = pll.copy()
+    held.standby(vctrl_error)
+
+    woken = held.time
+    held.start_delay = 0.0
+    release = held.next_reference
+    waking = 0
+    while release - woken < start:
+        release += held.period
+        waking += 1
+    held.run(waking, WAKING)
+    held.step(LOCKING)
+    held.place_first_edge(release + held.period, phase_error)
+    return held, woken, release
+
+
 def relock(pll, vctrl_error, phase_error, start=5e-9, reference=None, cycles=150,
            window=WINDOW, tolerance=TOLERANCE):
     """Relock time of a locked pll after standby, counted from the wake edge.
@@ -143,28 +168,14 @@ def relock(pll, vctrl_error, phase_error, start=5e-9, reference=None, cycles=150
             raise ModelError("the pll is not in lock before standby")
         reference = float(np.mean(errors))
 
-    held = pll.copy()
-    held.standby(vctrl_error)
-
-    # ring started from its reset state at a fixed time before the release
-    wake = held.time
-    held.start_delay = 0.0
-    release = held.next_reference
-    waking = 0
-    while release - wake < start:
-        release += held.period
-        waking += 1
-    held.run(waking, WAKING)
-    held.step(LOCKING)
-    held.place_first_edge(release + held.period, phase_error)
-
+    held, woken, release = wake(pll, vctrl_error, phase_error, start)
     records = held.run(whole("cycles", cycles, minimum=window), LOCKING)
     errors = np.array([record.phase_error for record in records])
     try:
         first = settle_time(errors, window, tolerance, reference=reference)
     except NotSettled as error:
         raise NotSettled(f"no relock within {cycles} cycles: {error}") from error
-    return Relock(records[first].reference - wake, reference, errors, release - wake)
+    return Relock(records[first].reference - woken, reference, errors, release - woken)
 
 
 # ------------------------------------------------------------------------------

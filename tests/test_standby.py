@@ -75,6 +75,16 @@ def test_hold_figures_known_droop_and_release_error(droop, offset, step):
     assert result["before"] == pytest.approx(0.3)
 
 
+def test_hold_figures_refuse_edges_that_leave_no_room():
+    time, held, vctrl = hold_waves()
+    # hold closing before the held voltage has been read after it opened
+    with pytest.raises(MeasurementError, match="no room"):
+        standby.hold_figures(time, held, vctrl, ENTRY, ENTRY + 2 * NS)
+    # hold opening before the record gives a voltage before standby
+    with pytest.raises(MeasurementError, match="no room"):
+        standby.hold_figures(time, held, vctrl, time[0], WAKE)
+
+
 def test_hold_figures_unsettled_or_short_record_fails():
     time, held, vctrl = hold_waves(settle=40 * NS)
     with pytest.raises(MeasurementError, match="still moves"):

@@ -1,0 +1,666 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst   tile clock PLL datasheet
+.. ------------------------------------------------------------------------------
+
+=====================================
+pairband-tile-pll, tile clock PLL
+=====================================
+
+1. Description
+==============
+
+pairband-tile-pll is an integer-N charge-pump PLL that clocks one tile of a
+many-core accelerator at 2.5 to 5.0 GHz in 500 MHz steps from a 250 MHz
+reference, with N from 10 to 20 in even steps. It runs at 0.7 V ±5% and 0 to
+100 °C on ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt). Resistors and
+capacitors are ideal elements scaled by the corner parameters res_scale and
+cap_scale.
+
+Its standby stops the oscillator but keeps the band code in the logic and the
+filter voltage on an isolated capacitor. On wake the oscillator starts at nearly
+the old frequency, the dividers restart just after a reference edge, and the loop
+removes only a small phase and frequency error, so a tile relocks in under
+300 ns instead of paying a cold lock with a band search.
+
+Every analog block is a hand-written SPICE subcircuit. No block is drawn, so
+every analog figure in this datasheet comes from the schematic with an estimated
+wire load on every local net, or from the phase-domain model fed by block
+simulations of the schematic. The logic pll_ctrl is SystemVerilog and goes
+through the kit's stock OpenROAD flow to a routed layout. Each table names the
+run that made its figures and whether they come from the model, the schematic or
+the routed logic.
+
+2. Block diagram
+================
+
+The blocks connect as drawn below. circuits/pll.sp holds the analog top level.
+
+::
+
+            +-----+ up  +----+        vctrl  +-----------------+ tap +------+ clk_out
+ ref ------>| pfd |---->| cp |-------+------>| vco  5 stages   |---->| obuf |-------->
+            |     |---->|    |       |       | 8 bands         |     |      |--+
+            +-----+ dn  +----+    +-------+  +-----------------+     +------+  | clk_div
+               ^  rst     ^ nbias | lfilt | hold, preset  ^ band               v
+               |          |       +-------+ vmid          |              +------+------+
+               | fb    +------+     ^                     |              | div2 | divm |
+               +-------| bias |-----+                     |              | tspc | 5-10 |
+               |       +------+                           |              +------+------+
+               |                                          |                     | fb
+               |       +----------------------------------+---------------------+
+               +-------| pll_ctrl: registers, sequencer, band search, lock detect,  |
+                       | standby controller (SystemVerilog, reference clock)        |
+                       +------------------------------------------------------------+
+                 controls: band, m, pump code, cp_en, hold, preset, osc_en, div_rst
+
+The blocks are listed in the following table.
+
+=========  ==============================================================================
+Block      Function
+=========  ==============================================================================
+pfd        NAND-reset three-state detector with a delayed reset and a rst input
+cp         Switched-source pump, (code + 1) × 5 µA, with a replica equaliser
+lfilt      R and C1 with ripple capacitor C2, T-switch hold with follower, preset to vmid
+vco        Five current-starved stages, V-to-I, decoder to seven thermometer capacitors
+obuf       Full-swing buffer with separate stages for the tile and the divider
+bias       Beta multiplier with start-up, pump reference nbias and window centre vmid
+div2       TSPC divide-by-2 with reset
+divm       Counter dividing by m = 5 to 10 with reset
+pll_ctrl   Calibration and standby logic at the reference rate
+=========  ==============================================================================
+
+The loop filter and pump take these values at the typical corner.
+
+=====================  ===========================================
+Quantity               Value
+=====================  ===========================================
+Ip                     10 µA, pump code 1, in every band
+R (r_zero)             9 kΩ
+C1 (c_int)             10 pF
+C2 (c_ripple)          0.5 pF
+Kvco/f at lock         1.2 to 1.7 /V (osc bench, 2x wire load)
+=====================  ===========================================
+
+3. Ports
+========
+
+The analog top level pll has the ports listed below. The controls come from
+pll_ctrl, which drives each through its own output flop.
+
+===========  =========  ==========================================================
+Port         Direction  Function
+===========  =========  ==========================================================
+ref          in         250 MHz reference
+b0 to b2     in         Band code, band 7 fastest
+m0 to m3     in         Modulus m = N/2 of divm, 5 to 10
+icp0 to 2    in         Pump code, Ip = (code + 1) × 5 µA
+cp_en        in         Pump enable
+hold         in         Opens the T-switch, the follower then holds vctrl
+preset       in         Ties vctrl to vmid for the band search
+osc_en       in         Runs the ring, low stops it in a known state
+div_rst      in         Holds div2, divm and the detector in reset
+clk_out      out        Tile clock, 20 fF load
+fb           out        Divided clock to the detector and the logic
+vdd, vss     supply     0.7 V ±5%
+===========  =========  ==========================================================
+
+pll_ctrl has the ports listed below.
+
+===========  =========  ==========================================================
+Port         Direction  Function
+===========  =========  ==========================================================
+ref_clk      in         Reference clock, both edges used
+rst_n        in         Asynchronous reset, released through a synchroniser
+fb           in         Divided clock, counted in its own domain
+reg_we       in         Register write, on the rising reference edge
+reg_addr     in         Register address, 3 bits
+reg_wdata    in         Write data, 32 bits
+reg_rdata    out        Read data, one period after the address
+band         out        Band code, 3 bits
+m            out        Modulus, 4 bits
+icp          out        Pump code, 3 bits
+cp_en        out        Pump enable
+hold         out        Hold switch
+preset       out        Preset to vmid
+osc_en       out        Oscillator enable
+div_rst      out        Divider and detector reset, from a rising-edge flop
+===========  =========  ==========================================================
+
+4. Registers
+============
+
+The register block sits at six addresses, listed below. Bits not listed read 0.
+
+=======  ========  ============================================================
+Address  Register  Fields
+=======  ========  ============================================================
+0        CTRL      bit 0 enable, bit 1 standby, bit 2 force search (write only,
+                   one period), bit 3 manual band, bit 4 manual pump code
+1        RATIO     bits 3 to 0 m = N/2, reset 10; a value outside 5 to 10 is
+                   ignored
+2        BAND      bits 2 to 0 manual band on write and the band in use on read,
+                   bits 15 to 8 the kept band's count of 32 on read
+3        PUMP      bits 23 to 0 pump code by band, three bits a band, reset code
+                   1 in every band; bits 26 to 24 manual pump code
+4        STATUS    bit 0 locked, bit 1 loss of lock (sticky, cleared by writing
+                   1), bit 2 calibration failed, bits 7 to 4 sequencer state,
+                   bits 9 to 8 searches in a row
+5        LIMIT     bits 15 to 0 standby limit in units of 64 reference periods,
+                   reset 40 (10.24 µs)
+=======  ========  ============================================================
+
+5. Operating modes
+==================
+
+5.1 Cold start with band search
+-------------------------------
+
+A write of enable starts the bias and the ring with vctrl preset to vmid for
+100 ns. The search then counts fb edges in windows of 32 reference periods after
+8 periods of settling, takes three binary steps from band 4 and a fourth that
+keeps the band whose count is nearer 32. preset is then released, the dividers
+and the detector are held for one period, and div_rst and cp_en release them
+just after a rising reference edge. Lock is declared after two windows of exactly
+32 fb edges. The model gives the cold lock within 0.90 to 1.25 µs over every N
+and starting phase (section 6.2).
+
+5.2 Lock
+--------
+
+In lock the counter compares each window of 32 reference periods with 32 fb
+edges, read through a two-stage Gray synchroniser on the falling reference edge,
+half a period from the locked fb edges. Any other count, or fb silent for four
+periods, is a loss of lock. A loss within 2 µs of lock resumes acquisition with
+the old deadline, and a later loss restarts it.
+
+5.3 Ratio change
+----------------
+
+A write of RATIO while locked takes effect at the divider's next division. If the
+kept band's count scaled to the new ratio lies within an eighth of the new
+target, the band stays and the loop reacquires. Otherwise the sequencer searches
+again. A change inside one band settles to 100 ppm in 370 to 666 ns by the model
+(section 6.2), against the 300 ns of the stretch row, which is not met.
+
+5.4 Standby and wake
+--------------------
+
+A write of standby is taken on a falling reference edge once any search has
+ended. The pump is disabled, then hold opens the T-switch and the follower takes
+over vctrl, then osc_en stops the ring and div_rst holds the dividers and the
+detector, one falling edge apart. The band, ratio and pump codes stay in their
+registers. On wake osc_en starts the ring from its reset state and hold closes
+on a falling edge, cp_en follows one period later, and div_rst is released just
+after the next rising edge, 6 ns after the ring started. The ring's phase at the
+release is therefore fixed by the corner. The controller searches again instead
+when the ratio moved outside the kept band or standby lasted longer than LIMIT.
+Relock is counted from the wake edge until the phase error stays within 10 ps of
+its value before standby for 20 consecutive cycles.
+
+5.5 Calibration failure
+-----------------------
+
+When lock is not back within 2 µs of a search, the sequencer searches again.
+After two searches in a row without lock it sets calibration failed in STATUS
+and stops with the pump disabled, until enable is written low.
+
+6. Characteristics
+==================
+
+Unless a table says otherwise, the figures in this section come from .ci/run on
+a clean clone of commit aa64f77, whose ``signoff run signoff/pll.toml`` ran every
+bench at every corner at twice the 0.15 fF wire-load estimate on every local net
+(0.30 fF), the load at which the design is signed off. The corners are listed
+below.
+
+======  =======  ========  ======  ========================
+Corner  Process  Supply    Temp    Passives
+======  =======  ========  ======  ========================
+tt      TT       0.700 V   25 °C   res_scale, cap_scale 1.0
+ss      SS       0.665 V   100 °C  1.2
+ff      FF       0.735 V   0 °C    0.8
+======  =======  ========  ======  ========================
+
+Rows that name 0 and 100 °C, or 100 °C, are run there at each corner's process,
+supply and passives.
+
+6.1 Oscillator
+--------------
+
+The oscillator rows come from the osc bench (three control voltages a band, each
+point read 1.5 ns after enable at the shared 2 ps step), schematic, with the
+figure of 0 and 100 °C nearer its limit shown.
+
+=====================================  ======  ======  ======  =====================
+Figure                                 tt      ss      ff      Limit
+=====================================  ======  ======  ======  =====================
+Lowest frequency (GHz)                 0.904   0.630   1.342   at most 2.5
+Highest frequency (GHz)                6.831   5.572   8.166   at least 5.0
+Least overlap of adjacent bands (%)    45.3    33.8    54.8    at least 10
+Span, highest over lowest              7.6     8.9     6.1     stretch
+Least tuning ratio of a band           1.776   1.664   1.860   at least 1.6 (own)
+Band 7 at the window's top (GHz)       6.831   5.572   8.166   at least 5.5 (own)
+Band 0 at the window's bottom (GHz)    0.904   0.630   1.342   at most 2.25 (own)
+Duty cycle at clk_out (%)              50.6    50.6    50.6    45 to 55 (own)
+                                       to 52.5 to 52.6 to 52.6
+Lock band settling (ppm)               41.7    38.7    47.3    ±62.5 (own)
+Band margin over 0 to 100 °C (%)       19.5    10.8    20.6    at least 0 (own)
+=====================================  ======  ======  ======  =====================
+
+The last row is the drift bench's held_band, the least margin by which a band
+chosen at one end of 0 to 100 °C still reaches its target at the other, for
+every N.
+
+6.2 Loop by the model
+---------------------
+
+The model rows come from the model bench at each corner. Every parameter of the
+model comes from block simulations of the schematic that the bench runs at that
+corner (pump currents, tuning curves of the chosen bands, an AC fit of the
+filter with its loads, the reset pulse and the divider delay), and the figures
+are the model's.
+
+=================================================  ======  ======  ======  ================
+Figure                                             tt      ss      ff      Limit
+=================================================  ======  ======  ======  ================
+Least bandwidth, N = 10, 16, 20 (MHz)              8.20    9.52    9.26    at least 6
+Greatest bandwidth (MHz)                           9.79    10.40   10.26   at most 20
+Least phase margin (°)                             60.1    59.5    56.2    at least 50
+Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms)        3.87    4.17    3.43    at most 5
+Cold lock with band search (µs)                    0.966   1.254   0.902   at most 3
+Ratio change in one band to 100 ppm (ns)           454     666     370     300, stretch
+Supply-induced jitter, 10 mV at 1 MHz (ps)         58.6    77.0    11.2    printed, stretch
+=================================================  ======  ======  ======  ================
+
+6.3 Loop on transistors
+-----------------------
+
+The loop bench judges the loop in two runs at each corner, schematic. The
+settling runs put the detector, the pump with the worst of 20 mismatch seeds,
+the filter and the bias on transistors around a behavioural oscillator and
+dividers fitted at that corner, started at their own lock point with a 100 ps
+reference step, for 500 ns, at N = 20 and at the N whose lock point sits lowest
+in its band. The ten-cycle runs put the whole PLL on transistors at N = 20,
+started in lock after an open-loop correction of vctrl, with the reference 20 ps
+early and then 20 ps late.
+
+=================================================  ======  ======  ======  ================  ==========
+Figure                                             tt      ss      ff      Limit             Run
+=================================================  ======  ======  ======  ================  ==========
+Lock held after the 100 ps step (ns)               146.1   138.1   246.1   at most 1000      settling
+Static phase error, worse N (ps)                   -8.51   -5.85   -9.63   ±15               settling
+Last 20 cycles against the 20 before (ps)          -0.53   -0.52   0.30    ±1 (own)          settling
+Model against transistors after the step (%)       4.63    9.43    6.13    at most 20        settling
+Open-loop drift at the runs' vctrl (ps a cycle)    -0.113  0.011   0.084   ±0.25 (own)       open loop
+Cycles with a wrong count                          0       0       0       0 (own)           ten cycles
+Sign of early less late net charge                 +1      +1      +1      +1 (own)          ten cycles
+Spread of the fb delay (ps)                        0.075   0.072   0.117   at most 1 (own)   ten cycles
+Start from the lock point (mV)                     0.00002 0.00002 0.00003 ±0.5 (own)        settling
+Reference spur at N = 20 (dBc)                     -56.5   -56.6   -52.5   at most -35       ten cycles
+Supply power at 5 GHz (mW)                         0.604                   at most 12, tt    ten cycles
+=================================================  ======  ======  ======  ================  ==========
+
+doc/plots/lock_transient.png draws both settling runs at ss, N = 20 and 14,
+from the loop bench's ss run folder in the same CI run, by ``python3 -m
+benches.plots --loop FOLDER``.
+
+.. image:: plots/lock_transient.png
+
+6.4 Standby and relock
+----------------------
+
+The standby bench runs at 100 °C at every corner. Its hold deck puts lfilt, the
+pump with cp_en low, the bias and the stopped ring's vctrl input on transistors,
+opens hold for 10 µs at the N = 10 and N = 20 lock points and closes it again,
+nominal and with four fixed delvtrand seeds on lfilt (σ = 15 mV/√nfin). Its
+restart deck starts the ring on the wake edge and releases the dividers through
+a kit flop 6 ns later. The model then relocks from the wake edge with the worst
+release error and the measured restart phase, widened by ±15 ps for the static
+phase error. Droop and errors come from the schematic, relock from the model.
+
+=================================================  =======  =======  =======  ====================
+Figure, 100 °C                                     tt       ss       ff       Limit
+=================================================  =======  =======  =======  ====================
+Held-voltage droop over 10 µs (mV)                 -0.043   -0.028   -0.058   printed, stretch
+vctrl error at release, worst seed (mV)            -0.445   -0.448   -0.335   ±2.5 (own)
+Frequency error at release (MHz)                   -3.31    -3.15    2.71
+First fb edge after the restart, N = 10 (ps)       -214.5   -184.0   -236.6   50 (architecture)
+First fb edge after the restart, N = 20 (ps)       -31.8    6.5      -57.9    50 (architecture)
+Relock from the wake edge, worst N (ns)            170      246      158      at most 300
+Divider chain's mean ratio at m = 10               20.00    20.00    20.00    19.96 to 20.04 (own)
+=================================================  =======  =======  =======  ====================
+
+The wake with pll_ctrl acting in the run, on transistors, is in section 9.
+
+6.5 Logic
+---------
+
+The logic bench runs pll_ctrl's RTL in Icarus around the phase-domain model
+through cocotb, with a case where calibration cannot succeed, and needs no SPICE
+corner. It gave 0 failures over 530 checks, 0 unknown outputs in the Icarus
+reset test and no latch in synthesis (rows logic_bench, logic_reset and the own
+row logic_latches). The routed logic is in section 11.
+
+7. Margins at 1x and 2x wire load
+=================================
+
+No analog block is drawn, so the wire load on every local net stands for the
+layout, 0.15 fF at 1x. ``make margins`` runs the sign-off at both loads. The 1x
+figures come from ``signoff run signoff/pll.toml -D wire_scale=1`` on commit
+a7a2316 in a clone (with the osc bench at ss and the divider bench rerun by
+``signoff sim``), and the 2x figures from the CI run of section 6. The
+circuits are the same in both. Each cell holds the figure at 1x and at 2x and,
+in parentheses, its margin to the limit, positive inside. The rows are listed
+below, schematic or model fed by it as section 6 says.
+
+=================  =====  ==============  ===============================  ===============================  ===============================
+Row                Unit   Limit           tt                               ss                               ff
+=================  =====  ==============  ===============================  ===============================  ===============================
+range_low          GHz    at most 2.5     0.906 / 0.904 (1.59 / 1.60)      0.631 / 0.630 (1.87 / 1.87)      1.346 / 1.342 (1.15 / 1.16)
+range_high         GHz    at least 5      7.744 / 6.831 (2.74 / 1.83)      6.447 / 5.572 (1.45 / 0.57)      9.099 / 8.166 (4.10 / 3.17)
+band_overlap       %      at least 10     44.4 / 45.3 (34.4 / 35.3)        28.7 / 33.8 (18.7 / 23.8)        53.9 / 54.8 (43.9 / 44.8)
+bandwidth_low      MHz    at least 6      9.59 / 8.20 (3.59 / 2.20)        10.97 / 9.52 (4.97 / 3.52)       8.61 / 9.26 (2.61 / 3.26)
+bandwidth_high     MHz    at most 20      10.23 / 9.79 (9.77 / 10.2)       11.60 / 10.40 (8.40 / 9.60)      10.20 / 10.26 (9.80 / 9.74)
+phase_margin       °      at least 50     60.1 / 60.1 (10.1 / 10.1)        58.5 / 59.5 (8.5 / 9.5)          55.4 / 56.2 (5.4 / 6.2)
+jitter             ps     at most 5       3.98 / 3.87 (1.02 / 1.13)        4.51 / 4.17 (0.49 / 0.83)        3.53 / 3.43 (1.47 / 1.57)
+relock             ns     at most 300     166 / 170 (134 / 130)            242 / 246 (58 / 54)              158 / 158 (142 / 142)
+cold_lock          µs     at most 3       1.002 / 0.966 (2.00 / 2.03)      1.250 / 1.254 (1.75 / 1.75)      0.878 / 0.902 (2.12 / 2.10)
+ratio_hop          ns     300, stretch    462 / 454 (-162 / -154)          678 / 666 (-378 / -366)          378 / 370 (-78 / -70)
+lock               ns     at most 1000    134.1 / 146.1 (866 / 854)        126.1 / 138.1 (874 / 862)        246.1 / 246.1 (754 / 754)
+static_phase_err.  ps     ±15             -9.78 / -8.51 (5.22 / 6.49)      -5.90 / -5.85 (9.10 / 9.15)      -7.57 / -9.63 (7.43 / 5.37)
+reference_spur     dBc    at most -35     -54.9 / -56.5 (19.9 / 21.5)      -55.4 / -56.6 (20.4 / 21.6)      -52.3 / -52.5 (17.3 / 17.5)
+power              mW     at most 12      0.563 / 0.604 (11.4 / 11.4)
+model_agreement    %      at most 20      7.00 / 4.63 (13.0 / 15.4)        7.50 / 9.43 (12.5 / 10.6)        6.39 / 6.13 (13.6 / 13.9)
+held_band          %      at least 0      16.8 / 19.5                      7.89 / 10.8                      24.7 / 20.6
+band_tuning               at least 1.6    1.780 / 1.776 (0.18 / 0.18)      1.667 / 1.664 (0.067 / 0.064)    1.862 / 1.860 (0.26 / 0.26)
+band7_headroom     GHz    at least 5.5    7.744 / 6.831 (2.24 / 1.33)      6.447 / 5.572 (0.95 / 0.072)     9.099 / 8.166 (3.60 / 2.67)
+loop_drift         ps     ±0.25           0.043 / -0.113 (0.21 / 0.14)     0.249 / 0.011 (0.001 / 0.24)     -0.031 / 0.084 (0.22 / 0.17)
+hold_release_err.  mV     ±2.5            0.399 / -0.445 (2.10 / 2.06)     0.411 / -0.448 (2.09 / 2.05)     0.436 / -0.335 (2.06 / 2.17)
+divider_count             19.96 to 20.04  20 / 20 (0.04 / 0.04)            20 / 20 (0.04 / 0.04)            20 / 20 (0.04 / 0.04)
+=================  =====  ==============  ===============================  ===============================  ===============================
+
+The doubled load moves the oscillator most. The top of band 7 at ss falls from
+6.45 to 5.57 GHz, which leaves band7_headroom 0.07 GHz of margin, and at tt the
+N = 20 lock point moves to a band of lower gain, so the least bandwidth falls
+from 9.6 to 8.2 MHz. The tightest margins at 2x are band7_headroom at ss,
+band_tuning at ss and relock at ss. The osc bench also prints the range of one
+factor on every band's frequency over which 2.5 to 5.0 GHz stay covered with 10%
+overlap. It runs down to 0.73 of the schematic at tt and 0.61 at ff but only to
+0.89 at ss at 2x, while an extracted ring runs at 0.45 to 0.8 of its schematic,
+so a drawn ring will need a faster top band (design note 2.11).
+
+8. Phase noise and jitter by source
+===================================
+
+Jitter is an estimate from the ring's impulse sensitivity (kicks in one
+transient) and .noise of its devices at the cycle's bias points, .noise of the
+pump and the dividers, the filter resistor's thermal noise and a -150 dBc/Hz
+reference floor, shaped by the model's closed loop, not a noisy simulation. The
+terms add in power. The split below comes from the model bench in the CI run
+of section 6, at 2x wire load.
+
+=====================================  ======  ======  ======  ==========
+Source, 10 kHz to 100 MHz at 5 GHz     tt      ss      ff      Budget
+=====================================  ======  ======  ======  ==========
+Ring, thermal and flicker (ps)         3.48    3.78    3.02    2.5
+Filter resistor (ps)                   1.58    1.62    1.53    1.5
+Detector and pump (ps)                 0.57    0.61    0.52    1.0
+Dividers (ps)                          0.11    0.23    0.08    0.5
+Reference floor (ps)                   0.10    0.10    0.11    0.2
+Total (ps rms)                         3.87    4.17    3.43    5 (limit)
+=====================================  ======  ======  ======  ==========
+
+The ring takes about 81% of the jitter power at tt, over its budget of 2.5 ps,
+and the total stays within the limit. The filter resistor and the pump carry
+17 to 22% of the power, under the third that would call for narrower bands, so
+the wide band plan of section 10 stands. doc/plots/phase_noise.png draws the
+phase noise by source at tt from the same run, by ``python3 -m benches.plots
+--noise FOLDER`` on the bench's tt run folder.
+
+.. image:: plots/phase_noise.png
+
+9. Wake on transistors with the logic acting
+============================================
+
+The wake bench runs the whole transistor PLL with pll_ctrl acting in the run,
+its RTL in Icarus inside ngspice through d_cosim, at 100 °C. It first holds the
+filter for 10 µs on transistors as the standby bench does, nominal and with four
+mismatch seeds, and corrects each ratio's lock point by open-loop runs of the
+transistor PLL until its fb drift is under 0.25 ps a cycle. The wake deck then
+starts the PLL at that corrected point plus the worst seed's release error, with
+the band, codes and divider of lock, and pll_ctrl starts in its LOCKED state. A
+write of standby takes the loop down by the logic's own sequence (pump off,
+hold, ring stopped with div_rst), and a write of standby low a few periods later
+wakes it: the ring starts from its reset state and hold closes on a falling
+edge, cp_en follows a period later and div_rst is released just after the next
+rising edge. The run goes on through the release and the first 20 fb cycles, at
+N = 10 and N = 20. The phase-domain model is then started from the transistor
+run's held error and first fb phase at the release and run over the same 20
+cycles.
+
+The figures at ss are listed below, from ``python3 -m benches.run wake --corner
+ss --temp 100 --wire-scale 2``, schematic, except the relock, which is the
+model's.
+
+=====================================================  ========  ========  ======================
+Figure, ss, 100 °C, 2x wire load                       N = 10    N = 20    Limit
+=====================================================  ========  ========  ======================
+Band, corrected lock point (V)                         4, 0.394  7, 0.400
+Release error of the worst hold seed (mV)              -0.432    -0.448
+vctrl step as hold closes, 0.1 ns before to 0.5 after  -0.650    -0.636
+Held node at the release against the lock point (mV)   -0.418    -0.440    ±2.5 (own)
+Phase error at the first fb edge (ps)                  -131.2    +57.9     50 (architecture)
+Counts of the 20 divisions                             all 10    all 20
+Phase error at the 20th fb edge (ps)                   +22.1     -1.7
+Largest transistor less model, 20 cycles (ps)          -5.73     -5.04     10 (own)
+Model's relock from the wake edge (ns)                 218       62        300 (own)
+=====================================================  ========  ========  ======================
+
+The transistor and the model's phase errors over the 20 cycles at N = 10 run
+from -131.2 ps to +22.1 and +27.8 ps, and the difference grows slowly to its
+largest at the 20th cycle. The model follows the transistors to within 5.7 ps,
+inside the 10 ps that ends a relock, so the relock the model counts stands for
+the transistors (design review case S1). doc/plots/wake_transient.png draws
+both ratios at ss, phase error by cycle against the model's and vctrl around
+the release, by ``python3 -m benches.wake_plot FOLDER`` on the run folder.
+
+.. image:: plots/wake_transient.png
+
+The same bench at tt, ``python3 -m benches.run wake --corner tt --temp 100
+--wire-scale 2`` (make wake CORNER=tt WIRE=2), gave the figures below, outside
+CI. The ff corner was not run.
+
+=====================================================  ========  ========  ======================
+Figure, tt, 100 °C, 2x wire load                       N = 10    N = 20    Limit
+=====================================================  ========  ========  ======================
+vctrl step as hold closes (mV)                         -1.044    -0.763
+Held node at the release against the lock point (mV)   +0.414    -0.437    ±2.5 (own)
+Phase error at the first fb edge (ps)                  -189.7    +22.7     50 (architecture)
+Counts of the 20 divisions                             all 10    all 20
+Largest transistor less model, 20 cycles (ps)          8.79      3.44      10 (own)
+Model's relock from the wake edge (ns)                 142       58        300 (own)
+=====================================================  ========  ========  ======================
+
+The bench cost 74.7 CPU minutes at ss (lock points 4.6, hold decks 2.5,
+open-loop runs 17.1, wake decks 24.6 and 25.9) and 59.5 at tt, 39 and 32
+minutes of wall time. At the tt difference of 8.8 ps, at the fifth cycle of
+N = 10, the model keeps 1.2 ps of the 10 ps that its row allows.
+
+10. Band plan
+=============
+
+The eight bands are spaced geometrically, band 7 fastest, each tuned over the
+control window of 0.15 V to vdd - 0.15 V. The frequencies below are each band's
+ends over that window, from the osc bench in the CI run of section 6 at 2x wire
+load, schematic, at 0 °C.
+
+======  ===============  ===============  ===============
+Band    tt (GHz)         ss (GHz)         ff (GHz)
+======  ===============  ===============  ===============
+0       0.819 to 1.602   0.569 to 1.034   1.219 to 2.516
+1       1.031 to 2.015   0.727 to 1.321   1.502 to 3.093
+2       1.295 to 2.524   0.931 to 1.688   1.837 to 3.770
+3       1.623 to 3.153   1.196 to 2.164   2.228 to 4.553
+4       2.020 to 3.907   1.537 to 2.771   2.667 to 5.425
+5       2.487 to 4.781   1.968 to 3.526   3.138 to 6.353
+6       3.020 to 5.764   2.505 to 4.449   3.626 to 7.304
+7       3.628 to 6.856   3.185 to 5.572   4.124 to 8.266
+======  ===============  ===============  ===============
+
+The span and overlap at each corner and end of temperature are these, from the
+same runs.
+
+======  ===========  ===========  ================  ================
+Corner  Span 0 °C    Span 100 °C  Overlap 0 °C (%)  Overlap 100 °C (%)
+======  ===========  ===========  ================  ================
+tt      8.37         7.56         55.4              45.3
+ss      9.79         8.91         39.7              33.8
+ff      6.78         6.09         67.4              54.8
+======  ===========  ===========  ================  ================
+
+The span of 6.1:1 to 9.8:1 is wider than the specification's description of
+about 5:1. It keeps margin for a slower drawn ring and for temperature, at the
+cost of oscillator gain (section 8). doc/plots/tuning_curves.png draws the tt
+curves at 0 °C from the osc bench in the same CI run, by ``python3 -m
+benches.plots --osc FOLDER``.
+
+.. image:: plots/tuning_curves.png
+
+11. Logic implementation
+========================
+
+pll_ctrl goes through the kit's stock OpenROAD flow for asap7 by one script,
+``python3 flow/flow.py`` (make flow), with the configuration in flow/config.mk
+and the constraints in flow/constraint.sdc. The reference clock is constrained
+at 4 ns with both edges in use and fb at 1 ns, which covers the fastest band
+searched at N = 10. The fb count crosses to the reference domain through the
+two-stage Gray synchroniser, bounded at one fb period from every fb register to
+the first stage with its hold check removed, and no other path between the two
+clocks is excepted. The register bus is given 40% of the period outside, the
+outputs 25%. Every repair sees the slow and the fast Liberty corner, and the
+SDC applies a 5% early and late derate to cells and nets. The script then times
+the routed design with its extracted parasitics in its own OpenSTA session, one
+corner at a time, and prints the worst slacks and the routing violations.
+
+The routed figures are listed below, from ``make flow`` on the final
+configuration (routed layout with extracted parasitics, 10.1 minutes of wall
+time and 16.1 CPU minutes on two cores).
+
+========================================  =========  =========  ==============
+Figure                                    Slow       Fast       Limit
+========================================  =========  =========  ==============
+Setup slack (ns)                          0.477      0.748      at least 0
+Hold slack (ns)                           0.050      0.022      at least 0
+Routing and antenna violations            0                     0
+Logic cells, of which hold buffers        2436, 274
+Die                                       29.73 µm square at 35% core utilisation
+========================================  =========  =========  ==============
+
+The register bus inputs have a minimum input delay of zero, while the reference
+clock tree delays the registers by 65 to 130 ps, so 83 endpoints missed hold
+after the tree was built, and the flow's repair after clock tree synthesis and
+global routing put in the 274 hold buffers (design note 6.6). The flow's make
+lvs fails as installed, so the routed logic has no LVS, and nothing stands in
+its place. doc/plots/logic_layout.png shows the routed layout, drawn from the
+final GDS by ``python3 flow/flow.py --picture``.
+
+.. image:: plots/logic_layout.png
+
+12. Power by block
+==================
+
+The supply power by block is listed below, from ``python3 -m benches.run power
+--corner tt --wire-scale 2`` (make power CORNER=tt WIRE=2), with every block of
+the schematic on its own supply. The PLL runs in lock at N = 20 and 5 GHz in
+band 6 with pump code 1 enabled, started as the loop bench's ten-cycle runs
+after one open-loop correction of vctrl, and each supply is averaged over 8
+whole reference cycles after the divider's release (9.99 to 41.99 ns). The 1x
+column is the same bench at the 0.15 fF estimate. The bench runs outside the
+sign-off, in 15.2 CPU minutes at 2x and 18.9 at 1x, and uses nominal devices
+with no reference offset.
+
+================  ==========  ======  ==========  ==============================
+Block             2x (mW)     Share   1x (mW)     Budget of the architecture
+================  ==========  ======  ==========  ==============================
+vco with V-to-I   0.437       72.5%   0.402       0.8 mW
+obuf              0.065       10.7%   0.063       0.4 mW with its 20 fF load
+div2 and divm     0.015       2.4%    0.010       0.4 mW
+cp                0.059       9.8%    0.060       0.2 mW with pfd and bias
+bias              0.021       3.4%    0.021
+lfilt             0.005       0.8%    0.005
+pfd               0.001       0.2%    0.001
+Total             0.603               0.561       1.8 mW, limit 12 mW at tt
+================  ==========  ======  ==========  ==============================
+
+The pump, bias and detector together draw 0.081 mW against their 0.2 mW. The
+tile load's own inverters (0.014 mW) and the kit drivers of the codes and the
+reference (under 0.001 mW) draw from supplies of their own and are not counted.
+The total agrees with the loop bench's single-supply figure of 0.604 mW at tt
+(section 6.3), which uses the worst pump seed and the 20 ps reference offsets.
+
+13. Crossed corners
+===================
+
+Each block's shortest deck was run once at four crossed conditions by ``make
+crossings``, outside CI, on the circuits of commit 24b89ab, with the div2, divm
+and divchain decks run again on the circuits of commit a7a2316, schematic. RC is
+the shared value of res_scale and cap_scale. The figures that miss a limit the
+project states for a block are these.
+
+==========  ======================  ===================  ===================  ===================  ===================  ===========
+Deck        Figure                  ss, 0 °C, 0.665 V,   ff, 100 °C, 0.665 V, ss, 100 °C, 0.665 V, ff, 0 °C, 0.735 V,   Limit
+                                    RC 1.2               RC 0.8               RC 0.8               RC 1.2
+==========  ======================  ===================  ===================  ===================  ===================  ===========
+pfd         reset pulse (ps)        49.8 (miss)          27.5                 36.7                 27.6                 25 to 40
+cp          up current, code 3 (µA) 14.4 (miss)          33.3 (miss)          30.9 (miss)          15.8 (miss)          18 to 22
+cp          up less down, low (%)   1.1                  4.9 (miss)           8.7 (miss)           1.0                  ±3
+cp          up less down, high (%)  -1.8                 -8.4 (miss)          -21.6 (miss)         -1.2                 ±3
+vco         band 6 tuning ratio     1.78                 1.73                 1.49 (miss)          2.28                 at least 1.6
+bias        unit current (µA)       3.62 (miss)          8.45 (miss)          7.86 (miss)          3.96 (miss)          4.5 to 5.5
+pfdcp       switch error, low (ps)  -6.4 (miss)          -9.9 (miss)          -7.7 (miss)          -11.1 (miss)         ±3
+divchain    mean ratio, m = 10      20                   20                   20                   20                   19.96 to 20.04
+==========  ======================  ===================  ===================  ===================  ===================  ===========
+
+The pump current follows the beta multiplier, whose reference goes as absolute
+temperature over R, so the code 3 current leaves its window at every crossing.
+Up and down stay within 3% at code 1, the code of every band, and the loop's
+static phase error stays within its row at tt, ss and ff. The model bench and
+the osc bench were not run at the crossings.
+
+14. Unmet items
+===============
+
+The items below are not met, each with its best figure. signoff/pending holds
+them, and CI prints it.
+
+==========================  ===============================================  ===============================
+Item                        Best figure                                      Target
+==========================  ===============================================  ===============================
+Ratio change in one band    370 ns at ff, 666 ns at ss (model)               300 ns, stretch row
+Restart phase on wake       -131 ps at N = 10 (wake bench, ss), -184 to      50 ps, the architecture's
+                            -251 ps (standby bench, every corner)            relock budget
+Loop bench CPU time         49 to 58 CPU minutes a corner at 2x              20 a bench and corner
+All benches over two cores  about 200 CPU minutes with the wake bench        100
+Detector reset pulse        49.8 ps at ss, 0 °C, 0.665 V, RC 1.2             25 to 40 ps
+Pump current at code 3      14.4 to 33.3 µA at the crossings                 18 to 22 µA
+Pump match at code 3        -21.6% at ss, 100 °C, RC 0.8                     ±3%
+Band 6 tuning               1.49 at ss, 100 °C, RC 0.8                       at least 1.6
+Pump switch error, low end  -6.4 to -11.1 ps at the crossings                3 ps
+Model at the crossings      not run                                          run and met
+Whole 500 ns loop           not recorded since the ring changed              recorded at tt and ss
+==========================  ===============================================  ===============================
+
+The ratio change is a stretch row of the specification and the only row of it
+that is not met. The restart phase misses its budget because the divider's
+first fb edge follows the release by the ring's phase at that moment plus N - 1
+periods, which at N = 10 leaves up to 400 ps. Relock still meets 300 ns at every
+corner from the measured phase, so the budget's purpose holds. The other items
+are the project's own targets or budgets of the architecture, met at tt, ss and
+ff and missed at the crossed conditions that run outside CI. No analysis has
+shown any of them out of reach, and none has three recorded attempts, so each
+stays open.
+
+15. Runs behind the figures
+===========================
+
+RUNS_SECTION

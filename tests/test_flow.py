@@ -1,0 +1,142 @@
+# ------------------------------------------------------------------------------
+# test_flow.py   report reading of the OpenROAD flow script
+# ------------------------------------------------------------------------------
+
+import struct
+import zlib
+from pathlib import Path
+
+import pytest
+
+from flow import flow
+from flow.flow import FlowError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def corner(name):
+    path = CASES / f"flow_slack_{name}.log"
+    return flow.read_slack(path.read_text(), path)
+
+
+# ------------------------------------------------------------------------------
+# Slack
+# ------------------------------------------------------------------------------
+
+def test_slack_of_a_routed_run():
+    slow = corner("slow")
+    assert slow["setup"] == pytest.approx(478.865)
+    assert slow["hold"] == pytest.approx(47.356)
+    assert slow["die_width"] == pytest.approx(26.688)
+    assert slow["cells"] == 2437
+
+
+def test_negative_slack_keeps_its_sign():
+    figures = corner("negative")
+    assert figures["setup"] == pytest.approx(-12.5)
+    assert figures["hold"] == pytest.approx(-35.25)
+
+
+def test_worst_slack_in_ns_over_both_orders():
+    slow, fast = corner("slow"), corner("fast")
+    for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        setup, hold = flow.worst_slack(corners)
+        assert setup == pytest.approx(0.478865)
+        assert hold == pytest.approx(0.020194)
+
+
+def test_worst_slack_picks_the_negative_corner():
+    slow, negative = corner("slow"), corner("negative")
+    for corners in ({"slow": slow, "fast": negative}, {"fast": negative, "slow": slow}):
+        setup, hold = flow.worst_slack(corners)
+        assert setup == pytest.approx(-0.0125)
+        assert hold == pytest.approx(-0.03525)
+
+
+def test_no_corner_fails():
+    with pytest.raises(FlowError):
+        flow.worst_slack({})
+
+
+@pytest.mark.parametrize("name", ["garbled", "no_hold", "no_path", "no_check", "unconstrained"])
+def test_bad_slack_report_fails(name):
+    with pytest.raises(FlowError):
+        corner(name)
+
+
+def test_empty_slack_report_fails():
+    with pytest.raises(FlowError):
+        flow.read_slack("", "empty")
+
+
+# ------------------------------------------------------------------------------
+# Routing
+# ------------------------------------------------------------------------------
+
+def route(name):
+    path = CASES / f"flow_{name}.log"
+    return path.read_text(), path
+
+
+def test_clean_route_counts_zero():
+    assert flow.read_route_violations(*route("route")) == 0
+    assert flow.read_antenna_violations(*route("route")) == 0
+
+
+def test_route_count_is_the_last_iteration():
+    assert flow.read_route_violations(*route("route_violations")) == 4
+    assert flow.read_antenna_violations(*route("route_violations")) == 2
+
+
+def test_unfinished_route_fails():
+    with pytest.raises(FlowError):
+        flow.read_route_violations(*route("route_unfinished"))
+    with pytest.raises(FlowError):
+        flow.read_antenna_violations(*route("route_unfinished"))
+
+
+def test_missing_antenna_check_fails():
+    with pytest.raises(FlowError):
+        flow.read_antenna_violations(*route("route_no_antenna"))
+
+
+# ------------------------------------------------------------------------------
+# Flow variables
+# ------------------------------------------------------------------------------
+
+def test_variable_of_the_print_target():
+    text = "BC_NLDM_LIB_FILES: /kit/a.lib.gz /kit/b.lib\n"
+    assert flow.read_variable(text, "BC_NLDM_LIB_FILES", "print") == ["/kit/a.lib.gz", "/kit/b.lib"]
+
+
+@pytest.mark.parametrize("text", ["", "BC_NLDM_LIB_FILES: \n", "WC_NLDM_LIB_FILES: /kit/a.lib\n"])
+def test_missing_variable_fails(text):
+    with pytest.raises(FlowError):
+        flow.read_variable(text, "BC_NLDM_LIB_FILES", "print")
+
+
+# ------------------------------------------------------------------------------
+# Layout picture
+# ------------------------------------------------------------------------------
+
+def tiny_png():
+    def chunk(kind, body):
+        return (struct.pack(">I", len(body)) + kind + body
+                + struct.pack(">I", zlib.crc32(kind + body)))
+    header = struct.pack(">IIBBBBB", 1, 1, 8, 0, 0, 0, 0)
+    return (b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header)
+            + chunk(b"IDAT", zlib.compress(b"\x00\x80")) + chunk(b"IEND", b""))
+
+
+def test_picture_comment_follows_the_header():
+    data = flow.png_comment(tiny_png(), "generated")
+    length = struct.unpack(">I", data[33:37])[0]
+    body = data[37:41 + length]
+    assert body == b"tEXtComment\x00generated"
+    assert struct.unpack(">I", data[41 + length:45 + length])[0] == zlib.crc32(body)
+    assert data[:33] + data[45 + length:] == tiny_png()
+
+
+def test_picture_comment_refuses_other_files():
+    with pytest.raises(FlowError):
+        flow.png_comment(b"GIF89a" + bytes(40), "generated")

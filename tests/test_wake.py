@@ -1,0 +1,329 @@
+# ------------------------------------------------------------------------------
+# test_wake.py   wake bench measurements and the logic wrapper
+# ------------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import measure, wake
+from benches.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+PS     = 1e-12
+NS     = 1e-9
+PERIOD = 4 * NS
+VDD    = 0.7
+RELEASE = 34.01 * NS     # just after the ref edge at 34 ns
+
+
+# ------------------------------------------------------------------------------
+# Edge lists
+# ------------------------------------------------------------------------------
+
+def wake_edges(errors, n_ratio=10, release=RELEASE, start=2 * NS, counts=None):
+    """ref rises every period from start, fb edges at the given errors after
+    the ref edges that follow the releasing one, clock edges evenly between."""
+    ref = start + PERIOD * np.arange(40)
+    releasing = ref[ref < release][-1]
+    fb = releasing + PERIOD * np.arange(1, len(errors) + 1) + np.asarray(errors)
+    clock, previous = [], release
+    for index, edge in enumerate(fb):
+        count = n_ratio if counts is None else counts[index]
+        clock += list(np.linspace(previous, edge, count + 1)[1:])
+        previous = edge
+    return ref, fb, np.array(clock)
+
+
+def test_cycle_phases_of_known_edges():
+    errors = np.linspace(-60, 40, 20) * PS
+    ref, fb, clock = wake_edges(errors)
+    result = wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)
+    assert result["reason"] is None
+    assert np.allclose(result["errors"], errors, atol=1e-15)
+    assert result["counts"] == [10] * 20
+
+
+def test_cycle_phases_sign_of_a_late_edge():
+    ref, fb, clock = wake_edges([+30 * PS] * 20)
+    assert wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)["errors"][0] > 0
+    ref, fb, clock = wake_edges([-30 * PS] * 20)
+    assert wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)["errors"][0] < 0
+
+
+def test_cycle_phases_first_edge_as_the_standby_bench_reads_it():
+    from benches import standby
+    errors = [-120 * PS, -80 * PS] + [0.0] * 18
+    ref, fb, clock = wake_edges(errors)
+    ours = wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)["errors"][0]
+    theirs = standby.restart_figures(ref, fb, clock, RELEASE, 10, PERIOD)["phase"]
+    assert ours == pytest.approx(theirs)
+
+
+def test_cycle_phases_wrong_count_is_a_reason():
+    counts = [10] * 20
+    counts[5] = 11
+    ref, fb, clock = wake_edges([0.0] * 20, counts=counts)
+    result = wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)
+    assert "cycle 5 counts 11" in result["reason"]
+
+
+def test_cycle_phases_first_count_from_the_release_is_free():
+    counts = [9] + [10] * 19
+    ref, fb, clock = wake_edges([0.0] * 20, counts=counts)
+    assert wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)["reason"] is None
+
+
+def test_cycle_phases_missing_edges_are_a_reason():
+    ref, fb, clock = wake_edges([0.0] * 12)
+    result = wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)
+    assert "12 fb edges" in result["reason"]
+    assert result["errors"].size == 12
+    result = wake.cycle_phases(ref, [], [], RELEASE, 10, PERIOD)
+    assert "0 fb edges" in result["reason"]
+
+
+def test_cycle_phases_refuses_garbled_edges():
+    ref, fb, clock = wake_edges([0.0] * 20)
+    with pytest.raises(MeasurementError):
+        wake.cycle_phases(ref[::-1], fb, clock, RELEASE, 10, PERIOD)
+    with pytest.raises(MeasurementError):
+        wake.cycle_phases(ref, fb, clock, 1 * NS, 10, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Release step, model difference, growth
+# ------------------------------------------------------------------------------
+
+def hold_release(step, hold_close=30 * NS):
+    time = np.linspace(0, 40 * NS, 4001)
+    vctrl = np.where(time < hold_close, 0.3, 0.3 + step)
+    return time, vctrl
+
+
+def test_release_step_of_a_known_step():
+    time, vctrl = hold_release(+1.5e-3)
+    assert wake.release_step(time, vctrl, 30 * NS) == pytest.approx(1.5e-3)
+    time, vctrl = hold_release(-0.7e-3)
+    assert wake.release_step(time, vctrl, 30 * NS) == pytest.approx(-0.7e-3)
+
+
+def test_release_step_needs_the_record_around_it():
+    time, vctrl = hold_release(1e-3)
+    with pytest.raises(MeasurementError):
+        wake.release_step(time, vctrl, 39.9 * NS)
+    with pytest.raises(MeasurementError):
+        wake.release_step(time, vctrl[:-1], 30 * NS)
+
+
+def test_model_difference_in_both_orders():
+    transistor = np.array([10, 8, 5, 1]) * PS
+    model = np.array([10, 6, 9, 1]) * PS
+    value, index = wake.model_difference(transistor, model)
+    assert (value, index) == (pytest.approx(-4 * PS), 2)
+    value, index = wake.model_difference(model, transistor)
+    assert (value, index) == (pytest.approx(4 * PS), 2)
+
+
+def test_model_difference_refuses_missing_cycles():
+    with pytest.raises(MeasurementError):
+        wake.model_difference(np.zeros(20), np.zeros(19))
+    model = np.zeros(20)
+    model[3] = np.nan
+    with pytest.raises(MeasurementError):
+        wake.model_difference(np.zeros(20), model)
+
+
+def test_growth_reason():
+    falling = np.linspace(-80, -5, 20) * PS
+    assert wake.growth_reason(falling, falling) is None
+    growing = np.linspace(-20, -200, 20) * PS
+    assert "grows" in wake.growth_reason(growing, falling)
+    # a model that swings as far excuses the swing
+    assert wake.growth_reason(growing, growing) is None
+
+
+# ------------------------------------------------------------------------------
+# Sequence of the controls
+# ------------------------------------------------------------------------------
+
+def controls(ref_first=6 * NS, **moves):
+    edge = lambda index: ref_first + index * PERIOD
+    found = {"cp_en_fall": [edge(1.5)], "hold_rise": [edge(2.5)], "osc_en_fall": [edge(3.5)],
+             "hold_fall": [edge(6.5)], "osc_en_rise": [0.2 * NS, edge(6.5)],
+             "cp_en_rise": [0.02 * NS, edge(7.5)], "div_rst_fall": [2 * NS, edge(8)],
+             "div_rst_rise": [edge(4)]}
+    found.update(moves)
+    return {name: np.array(values) for name, values in found.items()}
+
+
+def test_sequence_in_order():
+    times, reason = wake.sequence(controls(), 6 * NS)
+    assert reason is None
+    assert times["release"] == pytest.approx(6 * NS + 8 * PERIOD)
+    assert times["hold_close"] == pytest.approx(6 * NS + 6.5 * PERIOD)
+
+
+def test_sequence_out_of_order_is_a_reason():
+    # pump back before the wake edge
+    _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + 5.5 * PERIOD]), 6 * NS)
+    assert "order" in reason
+    # no release on wake
+    _, reason = wake.sequence(controls(div_rst_fall=[2 * NS]), 6 * NS)
+    assert "release is seen 1 times" in reason
+    # release a period late
+    _, reason = wake.sequence(controls(div_rst_fall=[2 * NS, 6 * NS + 9 * PERIOD]), 6 * NS)
+    assert "not on the reference edge" in reason
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasurementError):
+        measure.read_table(CASES / "wake_garbled.txt", wake.TRACES)
+    with pytest.raises(MeasurementError):
+        measure.read_table(CASES / "wake_missing.txt", wake.TRACES)
+
+
+def test_analysis_time_from_the_log():
+    assert wake.analysis_seconds("Total analysis time (seconds) = 312.958\n") == 312.958
+    with pytest.raises(MeasurementError):
+        wake.analysis_seconds("ngspice-45 done\n")
+
+
+def test_pump_table():
+    assert wake.pump_table({band: 1 for band in range(8)}) == 0o11111111
+    assert wake.pump_table({7: 5, 0: 2}) == (5 << 21) | 2
+    with pytest.raises(MeasurementError):
+        wake.pump_table({8: 1})
+
+
+# ------------------------------------------------------------------------------
+# Model from the same state
+# ------------------------------------------------------------------------------
+
+def model_pll():
+    curve = (np.array([0.25, 0.35, 0.45]), np.array([4.5e9, 5.0e9, 5.5e9]))
+    return wake.model_pll(curve, 20, {"up_a": 10e-6, "dn_a": 10e-6},
+                          {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12, "f_ref": 250e6,
+                           "vdd": 0.7, "vmid": 0.35, "reset_width": 30e-12,
+                           "divider_delay": 40e-12})
+
+
+def test_model_errors_start_at_the_given_phase():
+    errors = wake.model_errors(model_pll(), 0.0, -50 * PS)
+    assert errors.size == 20
+    assert errors[0] == pytest.approx(-50 * PS, abs=0.5 * PS)
+    assert abs(errors[-1]) < abs(errors[0])
+
+
+def test_model_errors_follow_the_sign_of_the_held_error():
+    # a held voltage too high makes a fast ring, whose fb edges come early
+    high = wake.model_errors(model_pll(), +1e-3, 0.0)
+    low = wake.model_errors(model_pll(), -1e-3, 0.0)
+    assert high[3] < -5 * PS and low[3] > 5 * PS
+
+
+# ------------------------------------------------------------------------------
+# Wrapper in plain Icarus
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_wrapper_goes_through_standby_and_wake(tmp_path):
+    codes = {band: 1 for band in range(8)}
+    codes[6] = 3
+    wake.compile_wrapper(tmp_path, wake.wrapper_defines(6, 20, codes),
+                         extra=[CASES / "wake_driver.sv"])
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "pll_ctrl_wake")], capture_output=True,
+                            text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    rows = []
+    for line in result.stdout.splitlines():
+        match = re.match(r"([0-9.]+) codes (\d{3}) (\d{4}) (\d{3}) controls (\d) (\d) (\d) (\d) (\d)",
+                         line)
+        if match:
+            rows.append((float(match.group(1)), match.group(2), match.group(3), match.group(4),
+                         *[int(match.group(index)) for index in range(5, 10)]))
+    assert rows, result.stdout
+    settled = [row for row in rows if row[0] > 0.1]
+    # codes of the lock point throughout
+    assert all(row[1:4] == ("110", "1010", "011") for row in settled)
+    # cp_en, hold, preset, osc_en, div_rst after each change
+    states = [row[4:] for row in rows if row[0] >= 2.0]
+    times = [row[0] for row in rows if row[0] >= 2.0]
+    assert states == [(1, 0, 0, 1, 0),      # in lock, dividers released at 2 ns
+                      (0, 0, 0, 1, 0),      # pump off
+                      (0, 1, 0, 1, 0),      # hold
+                      (0, 1, 0, 0, 0),      # ring stopped
+                      (0, 1, 0, 0, 1),      # dividers held on the next rising edge
+                      (0, 0, 0, 1, 1),      # wake, ring started and hold closed
+                      (1, 0, 0, 1, 1),      # pump on
+                      (1, 0, 0, 1, 0)]      # release on the next rising edge
+    # driver reference rises at 6 ns + k 4 ns, falls 2 ns later
+    falling = [time for time, state in zip(times[1:], states[1:]) if state != (0, 1, 0, 0, 1)
+               and state != (1, 0, 0, 1, 0)]
+    assert all((time - 8.0) % 4.0 == pytest.approx(0.0) for time in falling)
+    assert (times[-1] - 6.0) % 4.0 == pytest.approx(0.0)
+    assert times[-1] - times[5] == pytest.approx(6.0)
+
+
+# ------------------------------------------------------------------------------
+# Whole record
+# ------------------------------------------------------------------------------
+
+def square(time, rises, falls, start=0):
+    """0/VDD wave with 10 ps edges at the given times."""
+    edges = sorted([(edge, 1) for edge in rises] + [(edge, 0) for edge in falls])
+    points_t, points_v = [0.0], [start * VDD]
+    level = start
+    for edge, new in edges:
+        points_t += [edge - 5 * PS, edge + 5 * PS]
+        points_v += [level * VDD, new * VDD]
+        level = new
+    points_t.append(time[-1])
+    points_v.append(level * VDD)
+    return np.interp(time, points_t, points_v)
+
+
+def test_wake_figures_of_a_synthetic_record():
+    ref_first, ratio = 6 * NS, 10
+    edge = lambda index: ref_first + index * PERIOD
+    time = np.arange(0, edge(29), 1 * PS)
+    release = edge(8) + 20 * PS
+    errors = np.linspace(-100, -10, 20) * PS
+    ref_rises = [edge(index) for index in range(29)]
+    fb_rises = [edge(index) for index in range(4)] + [edge(9 + index) + errors[index]
+                                                      for index in range(20)]
+    clock = list(edge(0) + np.arange(4 * ratio) * PERIOD / ratio)
+    previous = release
+    for fb in fb_rises[4:]:
+        clock += list(np.linspace(previous, fb, ratio + 1)[1:] - 1 * PS)
+        previous = fb
+    hold_close = edge(6.5)
+    vctrl = np.where(time < hold_close, 0.301, 0.3012)
+    held = np.where(time < hold_close, 0.3005, 0.3004)
+    table = {"time": time,
+             "v(ref)": square(time, ref_rises, [rise + PERIOD / 2 for rise in ref_rises]),
+             "v(fb)": square(time, fb_rises, [rise + PERIOD / 2 for rise in fb_rises]),
+             "v(clk_out)": square(time, clock, [rise + PERIOD / (2 * ratio) for rise in clock]),
+             "v(div_rst)": square(time, [edge(4)], [2 * NS, release], start=1),
+             "v(osc_en)": square(time, [0.2 * NS, hold_close], [edge(3.5)]),
+             "v(hold)": square(time, [edge(2.5)], [hold_close]),
+             "v(cp_en)": square(time, [20 * PS, edge(7.5)], [edge(1.5)]),
+             "v(xpll.vctrl)": vctrl, "v(xpll.xlfilt.held)": held}
+    result = wake.wake_figures(table, VDD, ratio, ref_first, 0.3)
+    assert result["reason"] is None
+    assert np.allclose(result["errors"], errors, atol=0.5 * PS)
+    assert result["counts"][1:] == [ratio] * 19
+    assert result["step"] == pytest.approx(0.2e-3)
+    assert result["held_error"] == pytest.approx(0.4e-3, abs=1e-6)
+    # the same record with the pump back on the wake edge is out of order
+    table["v(cp_en)"] = square(time, [20 * PS, edge(6.4)], [edge(1.5)])
+    assert "order" in wake.wake_figures(table, VDD, ratio, ref_first, 0.3)["reason"]
