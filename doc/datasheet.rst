@@ -208,10 +208,11 @@ and stops with the pump disabled, until enable is written low.
 ==================
 
 Unless a table says otherwise, the figures in this section come from .ci/run on
-a clean clone of commit aa64f77, whose ``signoff run signoff/pll.toml`` ran every
+a clean clone of commit f54b812, whose ``signoff run signoff/pll.toml`` ran every
 bench at every corner at twice the 0.15 fF wire-load estimate on every local net
-(0.30 fF), the load at which the design is signed off. The corners are listed
-below.
+(0.30 fF), the load at which the design is signed off, and ended in SIGNOFF
+PASS. The same run on commit aa64f77, with the same circuits, gave the same
+analog figures to the last digit. The corners are listed below.
 
 ======  =======  ========  ======  ========================
 Corner  Process  Supply    Temp    Passives
@@ -231,21 +232,20 @@ The oscillator rows come from the osc bench (three control voltages a band, each
 point read 1.5 ns after enable at the shared 2 ps step), schematic, with the
 figure of 0 and 100 °C nearer its limit shown.
 
-=====================================  ======  ======  ======  =====================
-Figure                                 tt      ss      ff      Limit
-=====================================  ======  ======  ======  =====================
-Lowest frequency (GHz)                 0.904   0.630   1.342   at most 2.5
-Highest frequency (GHz)                6.831   5.572   8.166   at least 5.0
-Least overlap of adjacent bands (%)    45.3    33.8    54.8    at least 10
-Span, highest over lowest              7.6     8.9     6.1     stretch
-Least tuning ratio of a band           1.776   1.664   1.860   at least 1.6 (own)
-Band 7 at the window's top (GHz)       6.831   5.572   8.166   at least 5.5 (own)
-Band 0 at the window's bottom (GHz)    0.904   0.630   1.342   at most 2.25 (own)
-Duty cycle at clk_out (%)              50.6    50.6    50.6    45 to 55 (own)
-                                       to 52.5 to 52.6 to 52.6
-Lock band settling (ppm)               41.7    38.7    47.3    ±62.5 (own)
-Band margin over 0 to 100 °C (%)       19.5    10.8    20.6    at least 0 (own)
-=====================================  ======  ======  ======  =====================
+=====================================  ============  ============  ============  =====================
+Figure                                 tt            ss            ff            Limit
+=====================================  ============  ============  ============  =====================
+Lowest frequency (GHz)                 0.904         0.630         1.342         at most 2.5
+Highest frequency (GHz)                6.831         5.572         8.166         at least 5.0
+Least overlap of adjacent bands (%)    45.3          33.8          54.8          at least 10
+Span, highest over lowest              7.6           8.9           6.1           stretch
+Least tuning ratio of a band           1.776         1.664         1.860         at least 1.6 (own)
+Band 7 at the window's top (GHz)       6.831         5.572         8.166         at least 5.5 (own)
+Band 0 at the window's bottom (GHz)    0.904         0.630         1.342         at most 2.25 (own)
+Duty cycle at clk_out (%)              50.6 to 52.5  50.6 to 52.6  50.6 to 52.6  45 to 55 (own)
+Lock band settling (ppm)               41.7          38.7          47.3          ±62.5 (own)
+Band margin over 0 to 100 °C (%)       19.5          10.8          20.6          at least 0 (own)
+=====================================  ============  ============  ============  =====================
 
 The last row is the drift bench's held_band, the least margin by which a band
 chosen at one end of 0 to 100 °C still reaches its target at the other, for
@@ -295,7 +295,7 @@ Open-loop drift at the runs' vctrl (ps a cycle)    -0.113  0.011   0.084   ±0.2
 Cycles with a wrong count                          0       0       0       0 (own)           ten cycles
 Sign of early less late net charge                 +1      +1      +1      +1 (own)          ten cycles
 Spread of the fb delay (ps)                        0.075   0.072   0.117   at most 1 (own)   ten cycles
-Start from the lock point (mV)                     0.00002 0.00002 0.00003 ±0.5 (own)        settling
+Start from the lock point (µV)                     0.02    0.02    0.03    ±500 (own)        settling
 Reference spur at N = 20 (dBc)                     -56.5   -56.6   -52.5   at most -35       ten cycles
 Supply power at 5 GHz (mW)                         0.604                   at most 12, tt    ten cycles
 =================================================  ======  ======  ======  ================  ==========
@@ -438,9 +438,10 @@ N = 10 and N = 20. The phase-domain model is then started from the transistor
 run's held error and first fb phase at the release and run over the same 20
 cycles.
 
-The figures at ss are listed below, from ``python3 -m benches.run wake --corner
-ss --temp 100 --wire-scale 2``, schematic, except the relock, which is the
-model's.
+The figures at ss are listed below, from the wake bench in the CI run of
+section 6 (the same figures came from ``python3 -m benches.run wake --corner ss
+--temp 100 --wire-scale 2`` by hand before it), schematic, except the relock,
+which is the model's.
 
 =====================================================  ========  ========  ======================
 Figure, ss, 100 °C, 2x wire load                       N = 10    N = 20    Limit
@@ -542,9 +543,10 @@ SDC applies a 5% early and late derate to cells and nets. The script then times
 the routed design with its extracted parasitics in its own OpenSTA session, one
 corner at a time, and prints the worst slacks and the routing violations.
 
-The routed figures are listed below, from ``make flow`` on the final
-configuration (routed layout with extracted parasitics, 10.1 minutes of wall
-time and 16.1 CPU minutes on two cores).
+The routed figures are listed below, from the flow bench in the CI run of
+section 6, the same as ``make flow`` gave by hand before it (routed layout with
+extracted parasitics, 10.1 minutes of wall time and 16.1 CPU minutes by hand,
+18.2 CPU minutes in CI).
 
 ========================================  =========  =========  ==============
 Figure                                    Slow       Fast       Limit
@@ -552,9 +554,10 @@ Figure                                    Slow       Fast       Limit
 Setup slack (ns)                          0.477      0.748      at least 0
 Hold slack (ns)                           0.050      0.022      at least 0
 Routing and antenna violations            0                     0
-Logic cells, of which hold buffers        2436, 274
-Die                                       29.73 µm square at 35% core utilisation
 ========================================  =========  =========  ==============
+
+The layout holds 2436 logic cells, 274 of them hold buffers, on a die 29.73 µm
+square at 35% core utilisation.
 
 The register bus inputs have a minimum input delay of zero, while the reference
 clock tree delays the registers by 65 to 130 ps, so 83 endpoints missed hold
@@ -607,19 +610,19 @@ and divchain decks run again on the circuits of commit a7a2316, schematic. RC is
 the shared value of res_scale and cap_scale. The figures that miss a limit the
 project states for a block are these.
 
-==========  ======================  ===================  ===================  ===================  ===================  ===========
-Deck        Figure                  ss, 0 °C, 0.665 V,   ff, 100 °C, 0.665 V, ss, 100 °C, 0.665 V, ff, 0 °C, 0.735 V,   Limit
-                                    RC 1.2               RC 0.8               RC 0.8               RC 1.2
-==========  ======================  ===================  ===================  ===================  ===================  ===========
-pfd         reset pulse (ps)        49.8 (miss)          27.5                 36.7                 27.6                 25 to 40
-cp          up current, code 3 (µA) 14.4 (miss)          33.3 (miss)          30.9 (miss)          15.8 (miss)          18 to 22
-cp          up less down, low (%)   1.1                  4.9 (miss)           8.7 (miss)           1.0                  ±3
-cp          up less down, high (%)  -1.8                 -8.4 (miss)          -21.6 (miss)         -1.2                 ±3
-vco         band 6 tuning ratio     1.78                 1.73                 1.49 (miss)          2.28                 at least 1.6
-bias        unit current (µA)       3.62 (miss)          8.45 (miss)          7.86 (miss)          3.96 (miss)          4.5 to 5.5
-pfdcp       switch error, low (ps)  -6.4 (miss)          -9.9 (miss)          -7.7 (miss)          -11.1 (miss)         ±3
-divchain    mean ratio, m = 10      20                   20                   20                   20                   19.96 to 20.04
-==========  ======================  ===================  ===================  ===================  ===================  ===========
+==========  =========================  ======================  ======================  ======================  ======================  ===============
+Deck        Figure                     ss, 0 °C, 0.665 V,      ff, 100 °C, 0.665 V,    ss, 100 °C, 0.665 V,    ff, 0 °C, 0.735 V,      Limit
+                                       RC 1.2                  RC 0.8                  RC 0.8                  RC 1.2
+==========  =========================  ======================  ======================  ======================  ======================  ===============
+pfd         reset pulse (ps)           49.8 (miss)             27.5                    36.7                    27.6                    25 to 40
+cp          up current, code 3 (µA)    14.4 (miss)             33.3 (miss)             30.9 (miss)             15.8 (miss)             18 to 22
+cp          up less down, low (%)      1.1                     4.9 (miss)              8.7 (miss)              1.0                     ±3
+cp          up less down, high (%)     -1.8                    -8.4 (miss)             -21.6 (miss)            -1.2                    ±3
+vco         band 6 tuning ratio        1.78                    1.73                    1.49 (miss)             2.28                    at least 1.6
+bias        unit current (µA)          3.62 (miss)             8.45 (miss)             7.86 (miss)             3.96 (miss)             4.5 to 5.5
+pfdcp       switch error, low (ps)     -6.4 (miss)             -9.9 (miss)             -7.7 (miss)             -11.1 (miss)            ±3
+divchain    mean ratio, m = 10         20                      20                      20                      20                      19.96 to 20.04
+==========  =========================  ======================  ======================  ======================  ======================  ===============
 
 The pump current follows the beta multiplier, whose reference goes as absolute
 temperature over R, so the code 3 current leaves its window at every crossing.
@@ -639,8 +642,8 @@ Item                        Best figure                                      Tar
 Ratio change in one band    370 ns at ff, 666 ns at ss (model)               300 ns, stretch row
 Restart phase on wake       -131 ps at N = 10 (wake bench, ss), -184 to      50 ps, the architecture's
                             -251 ps (standby bench, every corner)            relock budget
-Loop bench CPU time         49 to 58 CPU minutes a corner at 2x              20 a bench and corner
-All benches over two cores  about 200 CPU minutes with the wake bench        100
+Loop and wake CPU time      38 to 44 (loop), 74 (wake) CPU minutes a corner  20 a bench and corner
+All benches over two cores  about 172 CPU minutes with the wake bench        100
 Detector reset pulse        49.8 ps at ss, 0 °C, 0.665 V, RC 1.2             25 to 40 ps
 Pump current at code 3      14.4 to 33.3 µA at the crossings                 18 to 22 µA
 Pump match at code 3        -21.6% at ss, 100 °C, RC 0.8                     ±3%
@@ -663,4 +666,47 @@ stays open.
 15. Runs behind the figures
 ===========================
 
-RUNS_SECTION
+The figures of this datasheet come from the runs listed below. Each names its
+commit, and each figure's table says whether it comes from the model, the
+schematic or the routed logic.
+
+======================================================  ==========  ==============================
+Run                                                     Commit      Sections
+======================================================  ==========  ==============================
+.ci/run on a clean clone, sign-off at 2x wire load      f54b812     6, 7, 8, 9, 10, 11, 15
+``signoff run signoff/pll.toml -D wire_scale=1``        a7a2316     7
+``make crossings`` and the divider decks again          24b89ab,    13
+                                                        a7a2316
+``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
+``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12
+``make loop-full`` at tt and ss, by hand                f54b812     15
+======================================================  ==========  ==============================
+
+The runs by hand on f54b812 were made on the working tree that became that
+commit. The circuits have not changed since commit a7a2316, so the analog figures of
+the earlier runs hold for this release. The CPU minutes of every bench at every
+corner are listed below, from the sign-off in the last run of the list.
+
+=========  =============  =============  =============  ======
+Bench      tt             ss             ff             Sum
+=========  =============  =============  =============  ======
+osc        6.5, 6.2       7.4, 6.9       6.3, 6.0       39.2
+drift      7.3            5.9            8.4            21.6
+model      10.0           10.2           7.5            27.7
+standby    10.9           11.9           11.2           33.9
+divider    2.5            2.6            2.7            7.8
+loop       37.8           39.5           43.7           120.9
+wake                      73.8                          73.8
+logic      0.2                                          0.2
+flow       18.2                                         18.2
+all                                                     343.3
+=========  =============  =============  =============  ======
+
+The osc bench runs at 0 and 100 °C at each corner, the standby, divider and
+wake benches at 100 °C. The benches used 343 CPU minutes, or about 172 over two
+cores against the 100 that a 2-core machine allows, and the loop and wake
+benches, at 38 to 74 minutes a corner against the 20 aimed at, are most of it.
+The four faults reran their rows in 672 s of wall time and all were caught.
+The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores,
+against the 30 minutes aimed at. The whole 500 ns transistor loop at N = 20
+(make loop-full, outside CI) took 100.3 CPU minutes at tt.

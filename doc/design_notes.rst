@@ -82,22 +82,22 @@ and the fix that was kept.
   schematic, ring mended as in note 2.8). The results are listed below, each
   against the run at 0.5 ps.
 
-  ===============================  ======  =======  ===========  =========  ==============  =========
-  Case                             Step    reltol   Frequency    Error      Window change   CPU
-  ===============================  ======  =======  ===========  =========  ==============  =========
-  ss, 100 °C, band 7, 0.284 V      4 ps    default  4.786561 GHz -3280 ppm  +1.4, -0.2 ppm  2.02 min
-  ss, 100 °C, band 7, 0.284 V      2 ps    default  4.798693 GHz -754 ppm   +1.3, +0.1 ppm  3.22 min
-  ss, 100 °C, band 7, 0.284 V      1 ps    default  4.801590 GHz -150 ppm   +1.7, -0.1 ppm  4.05 min
-  ss, 100 °C, band 7, 0.284 V      0.5 ps  default  4.802312 GHz 0          +1.7, 0.0 ppm   10.91 min
-  ss, 100 °C, band 7, 0.284 V      4 ps    1e-4     4.786539 GHz -3284 ppm  +1.3, -0.1 ppm  1.61 min
-  ss, 100 °C, band 7, 0.284 V      2 ps    1e-4     4.798599 GHz -773 ppm   +1.2, +0.1 ppm  3.41 min
-  ss, 100 °C, band 7, 0.284 V      1 ps    1e-4     4.801585 GHz -151 ppm   +1.6, +0.1 ppm  6.09 min
-  tt, 25 °C, band 6, 0.36 V        4 ps    default  4.981798 GHz -3588 ppm  +3.4, +2.9 ppm  1.98 min
-  tt, 25 °C, band 6, 0.36 V        2 ps    default  4.995654 GHz -817 ppm   +0.9, +0.7 ppm  3.50 min
-  tt, 25 °C, band 6, 0.36 V        1 ps    default  4.998931 GHz -162 ppm   +1.6, +0.4 ppm  5.57 min
-  tt, 25 °C, band 6, 0.36 V        0.5 ps  default  4.999739 GHz 0          +1.7, 0.0 ppm   9.81 min
-  tt, 25 °C, band 6, 0.36 V        1 ps    1e-4     4.998916 GHz -165 ppm   +1.8, +0.5 ppm  3.99 min
-  ===============================  ======  =======  ===========  =========  ==============  =========
+  ===============================  ======  =======  ============  =========  ==============  =========
+  Case                             Step    reltol   Frequency     Error      Window change   CPU
+  ===============================  ======  =======  ============  =========  ==============  =========
+  ss, 100 °C, band 7, 0.284 V      4 ps    default  4.786561 GHz  -3280 ppm  +1.4, -0.2 ppm  2.02 min
+  ss, 100 °C, band 7, 0.284 V      2 ps    default  4.798693 GHz  -754 ppm   +1.3, +0.1 ppm  3.22 min
+  ss, 100 °C, band 7, 0.284 V      1 ps    default  4.801590 GHz  -150 ppm   +1.7, -0.1 ppm  4.05 min
+  ss, 100 °C, band 7, 0.284 V      0.5 ps  default  4.802312 GHz  0          +1.7, 0.0 ppm   10.91 min
+  ss, 100 °C, band 7, 0.284 V      4 ps    1e-4     4.786539 GHz  -3284 ppm  +1.3, -0.1 ppm  1.61 min
+  ss, 100 °C, band 7, 0.284 V      2 ps    1e-4     4.798599 GHz  -773 ppm   +1.2, +0.1 ppm  3.41 min
+  ss, 100 °C, band 7, 0.284 V      1 ps    1e-4     4.801585 GHz  -151 ppm   +1.6, +0.1 ppm  6.09 min
+  tt, 25 °C, band 6, 0.36 V        4 ps    default  4.981798 GHz  -3588 ppm  +3.4, +2.9 ppm  1.98 min
+  tt, 25 °C, band 6, 0.36 V        2 ps    default  4.995654 GHz  -817 ppm   +0.9, +0.7 ppm  3.50 min
+  tt, 25 °C, band 6, 0.36 V        1 ps    default  4.998931 GHz  -162 ppm   +1.6, +0.4 ppm  5.57 min
+  tt, 25 °C, band 6, 0.36 V        0.5 ps  default  4.999739 GHz  0          +1.7, 0.0 ppm   9.81 min
+  tt, 25 °C, band 6, 0.36 V        1 ps    1e-4     4.998916 GHz  -165 ppm   +1.8, +0.5 ppm  3.99 min
+  ===============================  ======  =======  ============  =========  ==============  =========
 
   The error falls as the square of the step, and reltol barely moves it
   because the trapezoidal step stays at its maximum. At 2 ps the ring reads
@@ -303,15 +303,15 @@ and the fix that was kept.
   schematic at 5 GHz (tt band 6, ss band 7) and the model's jitter with the
   present loop (code 1, 9 kΩ, 0.5 pF) and a wider one (code 3, 7.5 kΩ, 0.3 pF).
 
-  ========================================  ==========  ==========  ==============  ==============  ====
-  Converter                                 L at 1 MHz  L at 1 MHz  Noise at vctrl  Jitter, code 1  Kept
-                                            tt (dBc/Hz) ss (dBc/Hz) tt, ss (nV/√Hz) and 3, ss (ps)
-  ========================================  ==========  ==========  ==============  ==============  ====
-  First unit, nmos branch at half current   -72.2       -70.6       30.7, 39.5      6.77, 4.96
-  nmos branch at full current, +24 µW       -73.3       -72.2       25.9, 32.6      5.78, 4.24      in 3
-  Twice the unit, mirror 1.33, +125 µW      -75.5       -74.2       18.5, 22.8      4.80, 3.52      no
-  2.5 times the unit, mirror 1.07, +176 µW  -76.2       -74.8       16.5, 20.5      4.54, 3.34      yes
-  ========================================  ==========  ==========  ==============  ==============  ====
+  ========================================  ===========  ===========  ===============  ==============  ====
+  Converter                                 L at 1 MHz   L at 1 MHz   Noise at vctrl   Jitter, code 1  Kept
+                                            tt (dBc/Hz)  ss (dBc/Hz)  tt, ss (nV/√Hz)  and 3, ss (ps)
+  ========================================  ===========  ===========  ===============  ==============  ====
+  First unit, nmos branch at half current   -72.2        -70.6        30.7, 39.5       6.77, 4.96
+  nmos branch at full current, +24 µW       -73.3        -72.2        25.9, 32.6       5.78, 4.24      in 3
+  Twice the unit, mirror 1.33, +125 µW      -75.5        -74.2        18.5, 22.8       4.80, 3.52      no
+  2.5 times the unit, mirror 1.07, +176 µW  -76.2        -74.8        16.5, 20.5       4.54, 3.34      yes
+  ========================================  ===========  ===========  ===============  ==============  ====
 
 2.10 The counter lost a count when hot
   The standby bench's wake at tt and 100 °C, N = 20, counted 22 oscillator

@@ -44,7 +44,7 @@ The blocks are listed in the following table.
 
 doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed corners and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-The rows of the specification are listed below with the worst figure over the corners and the run behind it. The analog rows come from .ci/run on a clean clone of commit aa64f77, whose circuits are those of this release. The wake and the flow rows come from the runs named in the table.
+The rows of the specification are listed below with the worst figure over the corners and the run behind it. Every figure comes from .ci/run on a clean clone of commit f54b812, whose sign-off at 2x wire load ended in SIGNOFF PASS with the four faults caught.
 
 | Row | Limit | Worst figure | Corner | Source and run |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ The rows of the specification are listed below with the worst figure over the co
 | Lock after a 100 ps step | at most 1000 ns | 246.1 ns | ff | schematic, loop bench settling runs |
 | Model against transistors | at most 20% | 9.43% | ss | settling run and model |
 | Logic bench, reset test | 0 failures, 0 unknown | 0, 0 | | RTL in Icarus with cocotb around the model |
-| Logic setup, hold, routing | at least 0 ns, 0 | 0.477 ns, 0.022 ns, 0 | slow, fast | routed layout, `make flow` |
+| Logic setup, hold, routing | at least 0 ns, 0 | 0.477 ns, 0.022 ns, 0 | slow, fast | routed layout, flow bench |
 | Ratio change in one band (stretch) | 300 ns | 666 ns, unmet | ss | model, model bench |
 | Supply-induced jitter (stretch) | printed | 77.0 ps | ss | model, model bench |
 
@@ -78,7 +78,7 @@ The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench,
 
 doc/plots/wake_transient.png draws the ss run at both ratios, by `python3 -m benches.wake_plot build/wake/ss`.
 
-The sign-off, `signoff run signoff/pll.toml`, ends in SIGNOFF OPEN: every row of the specification that is built is met, the four faults of the specification are caught, and what stays open is listed in signoff/pending with its reason, which CI prints. The open items are the loop bench's CPU time, the restart phase's budget, the whole 500 ns transistor loop as a recorded run, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
+The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF PASS in that run: all 39 rows, the specification's and the project's own, passed at every corner they name, and the four faults were caught. The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores, of which the benches used 343 (about 172 over two cores), against the 30 minutes and the 100 CPU minutes over two cores aimed at. What stays open is not a row of the sign-off and is listed in signoff/pending with its reason, which CI prints: the CPU time of the loop and wake benches, the restart phase's budget, the whole 500 ns transistor loop at ss, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
