@@ -300,6 +300,27 @@ Reference spur at N = 20 (dBc)                     -56.5   -56.6   -52.5   at mo
 Supply power at 5 GHz (mW)                         0.604                   at most 12, tt    ten cycles
 =================================================  ======  ======  ======  ================  ==========
 
+The whole 500 ns transistor loop at N = 20, every block on transistors with the
+worst pump seed, started at the curve's lock point with a 100 ps reference step
+(make loop-full, outside CI), gave the figures below, schematic, on the
+circuits of commit f54b812 at 2x wire load.
+
+=================================================  ========  ========  ================
+Figure                                             tt        ss        Limit
+=================================================  ========  ========  ================
+Lock held after the 100 ps step (ns)               222.1     162.1     at most 1000
+Static phase error (ps)                            -9.12     -6.99     ±15
+Last 20 cycles against the 20 before (ps)          -0.37     0.03      ±1 (own)
+Reference spur (dBc)                               -84.2     -92.8     at most -35
+Supply power (mW)                                  0.548     0.480     at most 12, tt
+Band, pump seed and its mismatch                   7, 16,    7, 16,
+                                                   3.63%     3.10%
+CPU minutes                                        100.3     99.8
+=================================================  ========  ========  ================
+
+The spur of the whole loop is 28 to 36 dB under the ten-cycle runs', whose
+20 ps offsets start a correction that the spur then includes.
+
 doc/plots/lock_transient.png draws both settling runs at ss, N = 20 and 14,
 from the loop bench's ss run folder in the same CI run, by ``python3 -m
 benches.plots --loop FOLDER``.
@@ -467,24 +488,25 @@ the release, by ``python3 -m benches.wake_plot FOLDER`` on the run folder.
 
 .. image:: plots/wake_transient.png
 
-The same bench at tt, ``python3 -m benches.run wake --corner tt --temp 100
---wire-scale 2`` (make wake CORNER=tt WIRE=2), gave the figures below, outside
-CI. The ff corner was not run.
+The same bench at tt and ff, ``python3 -m benches.run wake --corner tt --temp
+100 --wire-scale 2`` (make wake CORNER=tt WIRE=2) and the same at ff, gave the
+figures below, outside CI.
 
-=====================================================  ========  ========  ======================
-Figure, tt, 100 °C, 2x wire load                       N = 10    N = 20    Limit
-=====================================================  ========  ========  ======================
-vctrl step as hold closes (mV)                         -1.044    -0.763
-Held node at the release against the lock point (mV)   +0.414    -0.437    ±2.5 (own)
-Phase error at the first fb edge (ps)                  -189.7    +22.7     50 (architecture)
-Counts of the 20 divisions                             all 10    all 20
-Largest transistor less model, 20 cycles (ps)          8.79      3.44      10 (own)
-Model's relock from the wake edge (ns)                 142       58        300 (own)
-=====================================================  ========  ========  ======================
+=====================================================  ========  ========  ========  ========  ==================
+Figure, 100 °C, 2x wire load                           tt, 10    tt, 20    ff, 10    ff, 20    Limit
+=====================================================  ========  ========  ========  ========  ==================
+Band                                                   3         6         1         5
+vctrl step as hold closes (mV)                         -1.044    -0.763    -1.198    -1.283
+Held node at the release against the lock point (mV)   +0.414    -0.437    -0.274    +0.372    ±2.5 (own)
+Phase error at the first fb edge (ps)                  -189.7    +22.7     -203.3    -28.6     50 (architecture)
+Counts of the 20 divisions                             all 10    all 20    all 10    all 20
+Largest transistor less model, 20 cycles (ps)          8.79      3.44      6.35      2.29      10 (own)
+Model's relock from the wake edge (ns)                 142       58        150       42        300 (own)
+=====================================================  ========  ========  ========  ========  ==================
 
-The bench cost 74.7 CPU minutes at ss (lock points 4.6, hold decks 2.5,
-open-loop runs 17.1, wake decks 24.6 and 25.9) and 59.5 at tt, 39 and 32
-minutes of wall time. At the tt difference of 8.8 ps, at the fifth cycle of
+The bench cost 73.8 CPU minutes at ss in CI (74.7 by hand: lock points 4.6,
+hold decks 2.5, open-loop runs 17.1, wake decks 24.6 and 25.9), 59.5 at tt and
+80.9 at ff by hand. At the tt difference of 8.8 ps, at the fifth cycle of
 N = 10, the model keeps 1.2 ps of the 10 ps that its row allows.
 
 10. Band plan
@@ -650,7 +672,6 @@ Pump match at code 3        -21.6% at ss, 100 °C, RC 0.8                     ±
 Band 6 tuning               1.49 at ss, 100 °C, RC 0.8                       at least 1.6
 Pump switch error, low end  -6.4 to -11.1 ps at the crossings                3 ps
 Model at the crossings      not run                                          run and met
-Whole 500 ns loop           not recorded since the ring changed              recorded at tt and ss
 ==========================  ===============================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it
@@ -679,11 +700,12 @@ Run                                                     Commit      Sections
                                                         a7a2316
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
 ``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12
-``make loop-full`` at tt and ss, by hand                f54b812     15
+``make loop-full`` at tt and ss, by hand                2f366d4     6.3, 15
 ======================================================  ==========  ==============================
 
 The runs by hand on f54b812 were made on the working tree that became that
-commit. The circuits have not changed since commit a7a2316, so the analog figures of
+commit, and make loop-full on a copy of commit 2f366d4, whose circuits are the
+same. The circuits have not changed since commit a7a2316, so the analog figures of
 the earlier runs hold for this release. The CPU minutes of every bench at every
 corner are listed below, from the sign-off in the last run of the list.
 
@@ -709,4 +731,4 @@ benches, at 38 to 74 minutes a corner against the 20 aimed at, are most of it.
 The four faults reran their rows in 672 s of wall time and all were caught.
 The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores,
 against the 30 minutes aimed at. The whole 500 ns transistor loop at N = 20
-(make loop-full, outside CI) took 100.3 CPU minutes at tt.
+(make loop-full, outside CI) took 100.3 CPU minutes at tt and 99.8 at ss.

@@ -66,19 +66,19 @@ The rows of the specification are listed below with the worst figure over the co
 | Ratio change in one band (stretch) | 300 ns | 666 ns, unmet | ss | model, model bench |
 | Supply-induced jitter (stretch) | printed | 77.0 ps | ss | model, model bench |
 
-The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench, `make wake CORNER=ss`), is listed below at ss, which CI runs, and at tt, run by hand, both at 2x wire load. The whole PLL is started at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model is started from the transistor run's held error and first fb phase at the release. The ff corner was not run.
+The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench, `make wake CORNER=ss`), is listed below at ss, which CI runs, and at tt and ff, run by hand, all at 2x wire load. The whole PLL is started at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model is started from the transistor run's held error and first fb phase at the release.
 
-| Figure, 100 °C | ss, N = 10 | ss, N = 20 | tt, N = 10 | tt, N = 20 | Limit |
-|---|---|---|---|---|---|
-| First fb edge after the release (ps) | -131.2 | +57.9 | -189.7 | +22.7 | 50, the architecture's budget |
-| vctrl step as hold closes (mV) | -0.650 | -0.636 | -1.044 | -0.763 | |
-| Held node at the release against the lock point (mV) | -0.418 | -0.440 | +0.414 | -0.437 | ±2.5 (own row wake_held_error) |
-| Largest transistor less model phase error, 20 cycles (ps) | 5.73 | 5.04 | 8.79 | 3.44 | 10 (own row wake_model) |
-| Model's relock from that state (ns) | 218 | 62 | 142 | 58 | 300 (own row wake_relock) |
+| Figure, 100 °C | ss, N = 10 | ss, N = 20 | tt, N = 10 | tt, N = 20 | ff, N = 10 | ff, N = 20 | Limit |
+|---|---|---|---|---|---|---|---|
+| First fb edge after the release (ps) | -131.2 | +57.9 | -189.7 | +22.7 | -203.3 | -28.6 | 50, the architecture's budget |
+| vctrl step as hold closes (mV) | -0.650 | -0.636 | -1.044 | -0.763 | -1.198 | -1.283 | |
+| Held node at the release against the lock point (mV) | -0.418 | -0.440 | +0.414 | -0.437 | -0.274 | +0.372 | ±2.5 (own row wake_held_error) |
+| Largest transistor less model phase error, 20 cycles (ps) | 5.73 | 5.04 | 8.79 | 3.44 | 6.35 | 2.29 | 10 (own row wake_model) |
+| Model's relock from that state (ns) | 218 | 62 | 142 | 58 | 150 | 42 | 300 (own row wake_relock) |
 
 doc/plots/wake_transient.png draws the ss run at both ratios, by `python3 -m benches.wake_plot build/wake/ss`.
 
-The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF PASS in that run: all 39 rows, the specification's and the project's own, passed at every corner they name, and the four faults were caught. The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores, of which the benches used 343 (about 172 over two cores), against the 30 minutes and the 100 CPU minutes over two cores aimed at. What stays open is not a row of the sign-off and is listed in signoff/pending with its reason, which CI prints: the CPU time of the loop and wake benches, the restart phase's budget, the whole 500 ns transistor loop at ss, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
+The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF PASS in that run: all 39 rows, the specification's and the project's own, passed at every corner they name, and the four faults were caught. The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores, of which the benches used 343 (about 172 over two cores), against the 30 minutes and the 100 CPU minutes over two cores aimed at. What stays open is not a row of the sign-off and is listed in signoff/pending with its reason, which CI prints: the CPU time of the loop and wake benches, the restart phase's budget, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
@@ -111,7 +111,7 @@ The bench targets take CORNER and WIRE, the wire load in units of the 0.15 fF es
 | make drift CORNER=ss | Margin of a band chosen at 0 °C or 100 °C at the other end, every N |
 | make convergence | The ring's frequency and wander against maximum step and reltol |
 | make loop CORNER=tt | The loop bench: settling runs with a behavioural oscillator and dividers at N = 20 and at the N with the lowest lock point, the model's agreement, and ten cycles of the whole transistor PLL with the reference early and late |
-| make loop-full CORNER=tt | The whole 500 ns transistor loop at N = 20 |
+| make loop-full CORNER=tt | The whole 500 ns transistor loop at N = 20, about 100 CPU minutes a corner (recorded at tt and ss in the datasheet's section 6.3) |
 | make loop-behavioural | The whole loop with behavioural oscillator, buffer and dividers |
 | make model CORNER=ss | The model bench: block fits, bandwidth, phase margin, jitter by source, cold lock, ratio change, supply-induced jitter |
 | make standby CORNER=ss | The standby bench at 100 °C: held-voltage droop and release error on transistors with mismatch seeds, the restart phase of the first fb edge, and the model's relock |
