@@ -291,21 +291,21 @@ def open_run(ctx, cells, band, vctrl, folder, ratio=LOCK_RATIO):
     }
 
 
-def correct_drift(ctx, cells, band, vctrl, slope, workdir):
+def correct_drift(ctx, cells, band, vctrl, slope, workdir, ratio=LOCK_RATIO):
     """Secant steps on vctrl until the open-loop fb drift is within its limit."""
     # drift per cycle falls by T kvco / f for each volt
-    gain = -PERIOD * slope / (LOCK_RATIO * REFERENCE)
+    gain = -PERIOD * slope / (ratio * REFERENCE)
     runs = []
     for index in range(OPEN_RUNS):
-        runs.append(open_run(ctx, cells, band, vctrl, workdir / f"open_{index}"))
+        runs.append(open_run(ctx, cells, band, vctrl, workdir / f"open_{index}", ratio))
         drift = runs[-1]["drift"]
-        print(f"* open loop {index}: vctrl {vctrl:.6f} V, drift {drift * 1e12:+.3f} ps a cycle")
+        print(f"* N {ratio} open loop {index}: vctrl {vctrl:.6f} V, drift {drift * 1e12:+.3f} ps a cycle")
         if abs(drift) < DRIFT_LIMIT:
             break
         if len(runs) >= 2 and runs[-1]["vctrl"] != runs[-2]["vctrl"]:
             gain = (runs[-1]["drift"] - runs[-2]["drift"]) / (runs[-1]["vctrl"] - runs[-2]["vctrl"])
         if gain >= 0:
-            raise SimulationError("the open-loop drift does not fall as vctrl rises")
+            raise SimulationError(f"the open-loop drift at N {ratio} does not fall as vctrl rises")
         vctrl = vctrl - drift / gain
     return runs
 

@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import loop, measure, standby
-from benches.loop import (CYCLES_ENABLE, CYCLES_RELEASE, DRIFT_LIMIT, OPEN_RUNS, FewEdges,
-                          fitted_line, line_curve, open_run, parameter_lines)
+from benches.loop import (CYCLES_ENABLE, CYCLES_RELEASE, FewEdges, correct_drift, fitted_line,
+                          line_curve, parameter_lines)
 from benches.measure import MeasurementError
 from benches.model_bench import PUMP_CODES, WORKERS, Cpu, filter_at, pump_currents
 from benches.oscillator import REFERENCE
@@ -128,21 +128,8 @@ def analysis_seconds(log):
 # ------------------------------------------------------------------------------
 
 def correct_at(ctx, band, ratio, vctrl, slope, workdir):
-    """Secant steps on vctrl until the open-loop drift at ratio is within its
-    limit, as the loop bench corrects N = 20."""
-    gain = -PERIOD * slope / (ratio * REFERENCE)
-    runs = []
-    for index in range(OPEN_RUNS):
-        runs.append(open_run(ctx, ctx.cells, band, vctrl, Path(workdir) / f"open_{index}", ratio))
-        drift = runs[-1]["drift"]
-        print(f"* N {ratio} open loop {index}: vctrl {vctrl:.6f} V, drift {drift * 1e12:+.3f} ps a cycle")
-        if abs(drift) < DRIFT_LIMIT:
-            break
-        if len(runs) >= 2 and runs[-1]["vctrl"] != runs[-2]["vctrl"]:
-            gain = (runs[-1]["drift"] - runs[-2]["drift"]) / (runs[-1]["vctrl"] - runs[-2]["vctrl"])
-        if gain >= 0:
-            raise SimulationError(f"the open-loop drift at N {ratio} does not fall as vctrl rises")
-        vctrl = vctrl - drift / gain
+    """The lock point at ratio corrected by the loop bench's open-loop runs."""
+    runs = correct_drift(ctx, ctx.cells, band, vctrl, slope, Path(workdir), ratio)
     lock, fit_slope = fitted_line(runs, slope, ratio)
     final = runs[-1]
     aligned = float(np.mean(final["fb"] - np.arange(len(final["fb"])) * PERIOD))
@@ -465,7 +452,7 @@ def bench(ctx, pool):
           f"is the held node's mean from hold closing to the release")
     print(f"* model_difference_ps: phase-domain model from the same held error and first phase, "
           f"{CYCLES} cycles; relock_ns: the model's relock from the wake edge")
-    print(f"* cpu_minutes_n*: ngspice analysis time of each wake deck")
+    print("* cpu_minutes_n*: ngspice analysis time of each wake deck")
     for note in notes:
         print(f"* {note}")
     write_record(workdir / "wake_record.json", label, runs, opened)

@@ -70,9 +70,11 @@ def test_filter_values_of_the_circuit():
 # Drift correction
 # ------------------------------------------------------------------------------
 
-def fake_open_run(lock, gain, calls):
-    def run(ctx, cells, band, vctrl, folder):
+def fake_open_run(lock, gain, calls, ratios=None):
+    def run(ctx, cells, band, vctrl, folder, ratio):
         calls.append(vctrl)
+        if ratios is not None:
+            ratios.append(ratio)
         return {"vctrl": vctrl, "drift": gain * (vctrl - lock), "fb": None,
                 "ref_delay": 0.0, "fb_delay": np.array([DELAY])}
     return run
@@ -92,6 +94,17 @@ def test_correct_drift_reaches_the_limit(monkeypatch):
     assert abs(runs[-1]["drift"]) < loop.DRIFT_LIMIT
     assert abs(runs[-1]["vctrl"] - lock) < 0.2e-3
     assert 2 <= len(runs) <= loop.OPEN_RUNS
+
+
+def test_correct_drift_runs_at_its_ratio(monkeypatch):
+    calls, ratios = [], []
+    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
+    runs = loop.correct_drift(None, None, 3, 0.31, 1e9 * 1e3, Path("."), ratio=10)
+    assert ratios == [10] * len(runs)
+    calls, ratios = [], []
+    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
+    loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
+    assert set(ratios) == {loop.LOCK_RATIO}
 
 
 def test_correct_drift_stops_after_its_runs(monkeypatch):
