@@ -78,7 +78,7 @@ The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench,
 
 doc/plots/wake_transient.png draws the ss run at both ratios, by `python3 -m benches.wake_plot build/wake/ss`.
 
-The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF PASS in that run: all 39 rows, the specification's and the project's own, passed at every corner they name, and the four faults were caught. The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores, of which the benches used 343 (about 172 over two cores), against the 30 minutes and the 100 CPU minutes over two cores aimed at. What stays open is not a row of the sign-off and is listed in signoff/pending with its reason, which CI prints: the CPU time of the loop and wake benches, the restart phase's budget, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
+The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF PASS in that run: all 39 rows, the specification's and the project's own, passed at every corner they name, and the four faults were caught. The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores, of which the benches used 343 (about 172 over two cores), against the 30 minutes and the 100 CPU minutes over two cores aimed at. What stays open is not a row of the sign-off and is listed in signoff/pending with its reason, which CI prints: the stretch row for a ratio change (666 ns at ss against 300), the CPU time of the loop and wake benches, the restart phase's budget, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
