@@ -10,7 +10,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model loop-behavioural standby wake divider power crossings logic flow test signoff margins clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model fits loop-behavioural standby wake divider power crossings crossings-benches logic flow test signoff margins clean
 
 all: kit tables sizes
 
@@ -59,6 +59,9 @@ loop-full: kit
 model: kit
 	$(PYTHON) -m benches.run model --corner $(CORNER) --wire-scale $(WIRE)
 
+fits: kit
+	$(PYTHON) -m benches.run fits --corner $(CORNER) --wire-scale $(WIRE)
+
 loop-behavioural: kit
 	$(PYTHON) -m benches.run loop --corner $(CORNER) --wire-scale $(WIRE) --behavioural vco,obuf,div2,divm
 
@@ -78,6 +81,19 @@ power: kit
 # Every block deck at the four crossed conditions and at tt, ss and ff, outside CI.
 crossings: kit
 	$(PYTHON) -m benches.crossings --workdir build/crossings
+
+# The osc and model benches at the four crossed conditions at the sign-off's
+# wire load, one bench at a time, outside CI. A failed run does not stop the
+# others, and the target then fails.
+CROSSED = $(shell $(PYTHON) -c "from benches.crossings import CROSSINGS; print(*CROSSINGS)")
+
+crossings-benches: kit
+	@test -n "$(CROSSED)" || { echo "crossings-benches: no crossed conditions read"; exit 1; }
+	@status=0; for name in $(CROSSED); do for bench in osc model; do \
+	  echo "== $$bench $$name"; \
+	  $(PYTHON) -m benches.run $$bench --crossing $$name --wire-scale 2 \
+	    --workdir build/crossings_benches/$$name/$$bench || status=1; \
+	done; done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Logic

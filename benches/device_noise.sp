@@ -9,11 +9,8 @@ ring stage noise at frozen points of the cycle
 * is common to every stage, stays out of these runs. wsum adds the five
 * currents weighted by each node's impulse sensitivity at that instant. The
 * include holds 24 instants, selected by snap. The default sparse solver is
-* kept, because KLU breaks .noise. Going straight to gmin stepping (noopiter)
-* halved the cost of each operating point, but at one tt instant it settled
-* the unheld tap nodes near -3e17 V and the .noise read that as 3e-6 A^2/Hz,
-* so the default operating point is kept, and each instant's op prints the
-* tap nodes for the reader to check.
+* kept, because KLU breaks .noise. Each instant's operating point is written
+* to op_<instant>.raw, and the reader fails any node beyond the rails.
 
 .include noise_params.inc
 
@@ -48,25 +45,25 @@ Vbn       xvco.vbn  0  {vbn_now} ac 0 90
 * weighted sum of the stage currents
 Bsum      wsum  0  V = {w1_now}*i(V1) + {w2_now}*i(V2) + {w3_now}*i(V3) + {w4_now}*i(V4) + {w5_now}*i(V5)
 
+* The taps and the buffer follow held ring nodes that may sit mid-swing,
+* where these gates have their full gain. Started from 0 V, the operating
+* point put t3 and t3x at 3.5e21 V at one ss, 0 C instant, so every such
+* node starts at mid-supply, where both devices conduct.
+.nodeset v(tap)={vdd/2} v(xvco.t2)={vdd/2} v(xvco.t3)={vdd/2} v(xvco.t4)={vdd/2} v(xvco.t5)={vdd/2}
+.nodeset v(xvco.t2x)={vdd/2} v(xvco.t3x)={vdd/2} v(xvco.t4x)={vdd/2} v(xvco.t5x)={vdd/2}
+.nodeset v(xbuf.mid)={vdd/2} v(xbuf.tile)={vdd/2} v(xbuf.divider)={vdd/2} v(out)={vdd/2} v(div)={vdd/2}
+
 .options rshunt=1e12
 
 .control
+set filetype=ascii
 foreach s 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
   alterparam snap = $s
   reset
 
-  * tap nodes, which nothing holds
+  * operating point, every node
   op
-  let t1 = v(tap)
-  let t2 = v(xvco.t2)
-  let t3 = v(xvco.t3)
-  let t4 = v(xvco.t4)
-  let t5 = v(xvco.t5)
-  let u2 = v(xvco.t2x)
-  let u3 = v(xvco.t3x)
-  let u4 = v(xvco.t4x)
-  let u5 = v(xvco.t5x)
-  echo "op_$s = $&t1 $&t2 $&t3 $&t4 $&t5 $&u2 $&u3 $&u4 $&u5"
+  write op_{$s}.raw
   destroy all
 
   * gain of wsum from vbp (real part) and vbn (imaginary part)

@@ -7,7 +7,8 @@ divider gate noise at mid transition
 * fanout of three is held at mid transition, its output at vdd/2, once
 * pulling down and once pulling up. .noise gives the noise current into the
 * held output and AC its capacitance. The default sparse solver is kept,
-* because KLU breaks .noise.
+* because KLU breaks .noise. The operating point is written to op.raw for
+* the reader's check of every node.
 
 .include noise_params.inc
 
@@ -49,10 +50,16 @@ Vrise     rise  0     {vdd/2} ac 0
 Bfall     sfall 0  V = i(Vfall)
 Brise     srise 0  V = i(Vrise)
 
+* The fanout gates sit at their full gain with inputs held at vdd/2, so
+* their outputs start at mid-supply, as in device_noise.sp.
+.nodeset v(fo1)={vdd/2} v(fo2)={vdd/2} v(fo3)={vdd/2} v(ro1)={vdd/2} v(ro2)={vdd/2} v(ro3)={vdd/2}
+
 .options rshunt=1e12
 
 .control
+set filetype=ascii
 op
+write op.raw
 let ifall = abs(i(vfall))
 let irise = abs(i(vrise))
 echo "current = $&ifall $&irise"

@@ -18,7 +18,8 @@ TOP        = "pll_ctrl"
 TIMEOUT    = 1200
 CASES      = ("cold_start", "band_edge_and_tie", "ratio_write_locked", "standby_during_search",
               "standby_and_wake", "wake_without_lock", "loss_of_lock", "calibration_fails",
-              "calibration_fails_narrowly", "reset_during_search", "registers")
+              "calibration_fails_narrowly", "reset_during_search", "registers",
+              "ratio_write_rejected", "unused_address_rejected", "pump_code_rejected", "wake_sequence")
 
 
 def tool(name):
@@ -189,5 +190,5 @@ def logic_bench(ctx, args):
         "checks":          checks,
         "unknown_outputs": unknown,
         "latches":         latches,
-        "cpu_s":           cpu_seconds() - begin,
+        "cpu_minutes":     (cpu_seconds() - begin) / 60,
     }

@@ -5,6 +5,8 @@
 import math
 import re
 import resource
+import threading
+from concurrent.futures import Future
 
 import numpy as np
 
@@ -50,6 +52,7 @@ PACE_WIDE         = (150e-12, 300e-12)
 PACE_NARROW       = (40e-12, 130e-12)
 PACE_FALL         = (10e-12, 40e-12)
 PACE_WIDE_CYCLES  = 30
+SETTLED_CYCLES    = 20          # the static phase error's window
 
 # transistor cycles
 CYCLES_ENABLE     = 0.2e-9
@@ -217,13 +220,23 @@ class Curves:
     def __init__(self, ctx, cells, workdir):
         self.ctx, self.cells, self.workdir = ctx, cells, workdir
         self.points = {}
+        self.lock = threading.Lock()
 
     def __call__(self, band, vctrl, expected=None):
+        # A point asked for by two threads at once is run by the first.
         key = (band, round(float(vctrl), 6))
-        if key not in self.points:
-            folder = self.workdir / f"curve_b{band}_{len(self.points)}"
-            self.points[key] = curve_point(self.ctx, self.cells, band, vctrl, folder, expected)
-        return self.points[key]
+        with self.lock:
+            future = self.points.get(key)
+            owner = future is None
+            if owner:
+                future = self.points[key] = Future()
+                folder = self.workdir / f"curve_b{band}_{len(self.points) - 1}"
+        if owner:
+            try:
+                future.set_result(curve_point(self.ctx, self.cells, band, vctrl, folder, expected))
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
 
     def line(self, band, vctrl, expected, span=LOCAL_SPAN):
         """Local slope and frequency of a band around vctrl."""
@@ -369,7 +382,7 @@ def pace_points(ref_points, release):
     return [(0.0, 0)] + [(float(time), index % 2) for index, time in enumerate(times, start=1)]
 
 
-def settle_figures(folder, vdd, lock, release, first_moved):
+def settle_figures(folder, vdd, release, first_moved):
     table = measure.read_table(folder / "settle.txt",
                                ["v(ref)", "v(fb)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)"])
     time = table["time"]
@@ -381,11 +394,9 @@ def settle_figures(folder, vdd, lock, release, first_moved):
 
     # The behavioural divider counts exactly N, so the count is one fb edge a cycle.
     counts_ok = phase["count"] == 1
-    # start, the integrating capacitor over the first cycle after release
-    first = (time >= release) & (time <= release + PERIOD)
     result = {"time": time, "table": table, "phase": phase, "counts_ok": counts_ok,
               "first_moved": first_moved, "notes": [],
-              "start_offset": float(np.mean(table["v(xlfilt.held)"][first])) - lock}
+              "start_offset": start_offset(time, table["v(xlfilt.held)"], release)}
     try:
         result["lock"] = measure.lock_time(phase["time"], phase["error"], counts_ok, start=STEP_TIME)
     except measure.LockNotReached as error:
@@ -406,11 +417,35 @@ def settle_figures(folder, vdd, lock, release, first_moved):
     return result
 
 
+def time_mean(time, value, start, stop):
+    """Time average of a sampled wave from start to stop."""
+    time = measure._increasing("time", time, minimum=2)
+    value = measure._series("value", value, minimum=2)
+    measure._same_length(time=time, value=value)
+    start, stop = measure._scalar("start", start), measure._scalar("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
+                                       f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def start_offset(time, held, release, settled_cycles=SETTLED_CYCLES):
+    """Held node over the first cycle after the release less its mean over
+    the run's last cycles, where the loop has settled."""
+    time = measure._increasing("time", time, minimum=2)
+    start = time_mean(time, held, release, release + PERIOD)
+    settled = time_mean(time, held, time[-1] - settled_cycles * PERIOD, time[-1])
+    return start - settled
+
+
 def settle_run(ctx, cells, ratio, lock, kvco, delay, ref_delay, folder):
     lines, release, first_ref = settle_lines(ratio, lock, kvco, delay, ref_delay, ctx.vdd)
     run_deck("loop_settle.sp", "loop_settle.inc", ctx, cells, folder, lines)
     first_moved = math.ceil((STEP_TIME - first_ref) / PERIOD)
-    return settle_figures(folder, ctx.vdd, lock, release, first_moved)
+    return settle_figures(folder, ctx.vdd, release, first_moved)
 
 
 # ------------------------------------------------------------------------------
@@ -513,8 +548,10 @@ def two_runs(ctx):
         print(f"* N {ratio}: band {estimate['band']}, lock near {estimate['vctrl']:.4f} V")
     low_ratio = min(estimates, key=lambda ratio: (estimates[ratio]["vctrl"], -ratio))
     ratios = [LOCK_RATIO] + ([low_ratio] if low_ratio != LOCK_RATIO else [])
-    local = {ratio: local_lock(curves, estimates[ratio]["band"], ratio, estimates[ratio]["vctrl"])
-             for ratio in ratios}
+    local = dict(zip(ratios, spice.side_by_side(
+        lambda ratio=ratio: local_lock(curves, estimates[ratio]["band"], ratio,
+                                       estimates[ratio]["vctrl"])
+        for ratio in ratios)))
 
     # worst pump seed at each lock point
     points = [local[ratio][0] for ratio in ratios]
@@ -528,6 +565,7 @@ def two_runs(ctx):
         print(f"* N {ratio}: worst pump seed {seeds[ratio]}, mismatch "
               f"{100 * pumps[ratio]['mismatch']:+.2f} % at {points[index]:.4f} V")
     cells = {ratio: mismatch.apply(ctx.cells, "cp", seeds[ratio]) for ratio in ratios}
+    before_open = clock.minutes()
 
     # open loop at N = 20 on transistors, vctrl corrected for drift
     band = estimates[LOCK_RATIO]["band"]
@@ -544,18 +582,39 @@ def two_runs(ctx):
         final = {"vctrl": vctrl, "drift": NOT_REACHED * 1e-12, "ref_delay": 0.0,
                  "fb": CYCLES_RELEASE + PERIOD + np.arange(OPEN_CYCLES) * PERIOD}
         delay, lock20, slope20 = 0.0, vctrl, slope
+    open_minutes = clock.minutes() - before_open
 
-    # settling runs
-    settled = {}
-    for ratio in ratios:
+    # Both settling runs take the fb and ref delays of the last open-loop run
+    # and N = 20 its lock point from the fitted line, so they wait for the
+    # correction and then run beside the ten-cycle runs.
+    fb = final["fb"]
+    aligned = float(np.mean(fb - np.arange(len(fb)) * PERIOD))
+    ref_first = aligned - final["ref_delay"]
+
+    def settle(ratio):
         if ratio == LOCK_RATIO:
             lock, fit_slope = lock20, slope20
         else:
             lock, fit_slope = local[ratio]
-        curve = line_curve(lock, fit_slope, ratio)
-        settled[ratio] = settle_run(ctx, cells[ratio], ratio, lock, fit_slope, delay,
-                                    final["ref_delay"], workdir / f"settle_n{ratio}")
-        settled[ratio]["curve"] = curve
+        run = settle_run(ctx, cells[ratio], ratio, lock, fit_slope, delay, final["ref_delay"],
+                         workdir / f"settle_n{ratio}")
+        run["curve"] = line_curve(lock, fit_slope, ratio)
+        return run
+
+    def ten_cycles(name, shift):
+        table, edges = closed_run(ctx, cells[LOCK_RATIO], band, final["vctrl"], ref_first, shift,
+                                  workdir / f"cycles_{name}")
+        return cycles_figures(table, edges, passives, ctx.vdd)
+
+    # ten cycles early and late, then the settling runs
+    shifts = {"early": -REF_OFFSET, "late": REF_OFFSET}
+    results = spice.side_by_side(
+        [lambda name=name, shift=shift: ten_cycles(name, shift) for name, shift in shifts.items()]
+        + [lambda ratio=ratio: settle(ratio) for ratio in ratios])
+    cycles = dict(zip(shifts, results[:len(shifts)]))
+    settled = dict(zip(ratios, results[len(shifts):]))
+    side_minutes = clock.minutes() - before_open - open_minutes
+    for ratio in ratios:
         for note in settled[ratio]["notes"]:
             notes.append(f"N {ratio}: {note}")
 
@@ -566,15 +625,7 @@ def two_runs(ctx):
     if reason:
         notes.append(reason)
 
-    # ten cycles early and late
-    fb = final["fb"]
-    aligned = float(np.mean(fb - np.arange(len(fb)) * PERIOD))
-    ref_first = aligned - final["ref_delay"]
-    cycles = {}
-    for name, shift in (("early", -REF_OFFSET), ("late", REF_OFFSET)):
-        table, edges = closed_run(ctx, cells[LOCK_RATIO], band, final["vctrl"], ref_first, shift,
-                                  workdir / f"cycles_{name}")
-        cycles[name] = cycles_figures(table, edges, passives, ctx.vdd)
+    for name in shifts:
         notes += [f"{name} run: {note}" for note in cycles[name]["notes"]]
         print(f"* {name} run counts: " + " ".join(str(count) for count in cycles[name]["counts"]))
     sign, difference = measure.correction_sign(cycles["early"]["charge"], cycles["late"]["charge"])
@@ -596,10 +647,14 @@ def two_runs(ctx):
               f"drift {run['drift'] * 1e12:+.2f} ps, start {run['start_offset'] * 1e3:+.3f} mV, {label}")
     print(f"* lock_ns, phase_error_ps, phase_drift_ps, start_offset_mv: worse of the settling runs at "
           f"N {' and '.join(str(ratio) for ratio in ratios)} (behavioural oscillator and dividers)")
+    print(f"* start_offset_mv: held node over the first cycle after the release less its mean over "
+          f"the run's last {SETTLED_CYCLES} cycles")
     print("* model_error_pct: model started from the N 20 settling run before its step")
     print(f"* drift_ps_per_cycle: open-loop transistor run {len(runs)} of {len(runs)} at N 20, band {band}")
     print("* count_errors, correction_sign, charge_difference_fc, fb_delay_spread_ps, spur_dbc, "
           f"power_mw: transistor runs of {CLOSED_CYCLES} cycles at N 20, ref 20 ps early and late")
+    print(f"* cpu minutes: curves and pump {before_open:.2f}, open-loop runs {open_minutes:.2f}, "
+          f"ten-cycle and settling runs side by side {side_minutes:.2f}")
     for note in notes:
         print(f"* {note}")
 

@@ -4,6 +4,8 @@
 
 import json
 import resource
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from math import pi
 from pathlib import Path
@@ -19,7 +21,7 @@ from benches.stimulus import code_bits
 from model.lock import PHASES, cold_lock, ratio_change
 from model.loop import Loop, bandwidth, phase_margin, sampling_delay
 from model.noise import LABEL, SOURCES, NoiseSources, jitter_ps, phase_noise, supply_jitter_ps
-from model.search import COUNT, band_search
+from model.search import COUNT, fb_count, search
 from model.transient import NotSettled, Pll
 
 BENCHES = Path(__file__).resolve().parent
@@ -29,12 +31,18 @@ JITTER_RATIO    = 20
 REFERENCE_FLOOR = -150.0    # dBc/Hz
 JITTER_BAND     = (10e3, 100e6)
 
-# Pump code by band, as the logic's table holds it. Code 1 (10 uA) serves
+# Pump code by band that the transistor benches run. Code 1 (10 uA) serves
 # every band because Kvco/f is nearly the same in each.
 PUMP_CODES = {band: 1 for band in BANDS}
 
-# Two ngspice runs at once at most, one thread each.
-WORKERS = 2
+# Codes the register accepts, the same set as the 8-bit mask of the same
+# name in rtl/pll_ctrl.sv. The model's rows are the worst over these codes.
+ALL_PUMP_CODES      = tuple(range(8))
+ACCEPTED_PUMP_CODES = (1,)
+SHOWN_RATIOS        = (10, 20)      # per-code bandwidth and margin, printed only
+
+# Three ngspice runs at once at most, one thread each.
+WORKERS = 3
 
 # first guess of Kvco/f for placing a point beyond the lock point
 KVCO_PER_F_GUESS = 2.0
@@ -262,11 +270,20 @@ def divider_delay(path, vdd, n_ratio):
     return float(trigger_delays(clock, fb[:1])[0])
 
 
+# The deck's clock source starts at vdd/2, where both clock inverters and the
+# divider's clocked stages have their full gain. The operating point failed
+# under every stepping method at tt and 0 C, and with mid-supply node sets at
+# ss and 0 C, so it is taken with the clock held low, as between edges, and
+# the transient then frees it long before the release.
+DIVIDER_START = [".ic v(clk_mid)={vdd} v(clk)=0"]
+
+
 def dividers(ctx, folder):
     run_deck(ctx, "divdelay", folder, [
         f".param fref={REFERENCE:.6g}",
         f".param tstop={DIVIDER_STOP:.6g} tmax={min(TRANSISTOR_MAX_STEP, DIVIDER_MAX_STEP):.6g}",
         f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
+        *DIVIDER_START,
     ])
     return divider_delay(Path(folder) / "divdelay.txt", ctx.vdd, DIVIDER_RATIO)
 
@@ -290,13 +307,31 @@ def window_clip(vctrl, vdd):
     return float(min(max(vctrl, WINDOW_EDGE), vdd - WINDOW_EDGE))
 
 
+class MissingBand(Exception):
+    """The search reached a band whose vmid frequency is not measured yet."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} is not measured at vmid")
+        self.band = band
+
+
+def searched_band(mid, ratio, count=COUNT):
+    """The logic's band search at window phase zero, over the bands in mid."""
+    def count_band(band):
+        if band not in mid:
+            raise MissingBand(band)
+        return fb_count(mid[band], ratio, REFERENCE, count)
+    return search(count_band, target=count, count=count).band
+
+
 def candidate_bands(mid, ratio, count=COUNT, slack=2.0):
     """The search's band and, where the counts nearly tie, the other band of
-    its bracket, which a window opening at another phase can choose."""
+    its bracket, which a window opening at another phase can choose. mid
+    needs only the bands that the search visits."""
     target = ratio * REFERENCE
-    chosen = band_search(mid, ratio, REFERENCE).band
-    below = [band for band in BANDS if mid[band] < target]
-    above = [band for band in BANDS if mid[band] >= target]
+    chosen = searched_band(mid, ratio, count)
+    below = [band for band in mid if mid[band] < target]
+    above = [band for band in mid if mid[band] >= target]
     candidates = [chosen]
     if below and above:
         lower, upper = max(below), min(above)
@@ -363,12 +398,30 @@ class Bands:
     def mid(self):
         return {band: self.points[band][round(self.vmid, 6)] for band in BANDS}
 
+    def known_mid(self):
+        key = round(self.vmid, 6)
+        return {band: values[key] for band, values in self.points.items() if key in values}
+
+    def search(self, ratios):
+        """Candidate bands of each ratio, measuring at vmid only the bands
+        that the searches visit, one round of runs for each search step."""
+        while True:
+            missing = set()
+            for ratio in ratios:
+                try:
+                    searched_band(self.known_mid(), ratio)
+                except MissingBand as gap:
+                    missing.add(gap.band)
+            if not missing:
+                return {ratio: candidate_bands(self.known_mid(), ratio) for ratio in ratios}
+            self.measure({band: [self.vmid] for band in sorted(missing)})
+
     def lock(self, band, target):
         """Lock point in a band, with one more point toward the target if the
         measured ones do not reach it."""
         vdd = self.ctx.vdd
         if len(self.points[band]) < 2:
-            estimate = lock_estimate(self.vmid, self.mid()[band], target)
+            estimate = lock_estimate(self.vmid, self.known_mid()[band], target)
             side = 1.0 if estimate >= self.vmid else -1.0
             self.measure({band: [window_clip(estimate + side * CURVE_SPREAD, vdd)]})
         for _ in range(3):
@@ -454,34 +507,35 @@ def supply_to_vctrl(ctx, folder, vlock, band, code):
     return read_supply_transfer(Path(folder) / "supply_ac.txt", SUPPLY_FREQUENCY)
 
 
-def supply_jobs(ctx, pool, lock):
-    """The ring's two stepped runs and the AC run, started on the pool."""
+def supply_jobs(ctx, pool, parts, lock, codes):
+    """The ring's two stepped runs and an AC run for each code, started on the pool."""
     folder = ctx.workdir / "supply"
     return {
-        "low":      pool.submit(supply_point, ctx, folder / "below", lock["band"], lock["vctrl"],
-                                -SUPPLY_STEP),
-        "high":     pool.submit(supply_point, ctx, folder / "above", lock["band"], lock["vctrl"],
-                                SUPPLY_STEP),
-        "to_vctrl": pool.submit(supply_to_vctrl, ctx, folder / "ac", lock["vctrl"], lock["band"],
-                                lock["code"]),
+        "low":      parts.submit(pool, "supply", supply_point, ctx, folder / "below", lock["band"],
+                                 lock["vctrl"], -SUPPLY_STEP),
+        "high":     parts.submit(pool, "supply", supply_point, ctx, folder / "above", lock["band"],
+                                 lock["vctrl"], SUPPLY_STEP),
+        "to_vctrl": {code: parts.submit(pool, "supply", supply_to_vctrl, ctx, folder / f"ac_code{code}",
+                                        lock["vctrl"], lock["band"], code) for code in codes},
     }
 
 
 def supply_paths(jobs):
     f_low, f_high = jobs["low"].result(), jobs["high"].result()
     return {"f_low": f_low, "f_high": f_high, "kvdd": supply_gain(f_low, f_high, SUPPLY_STEP),
-            "to_vctrl": jobs["to_vctrl"].result()}
+            "to_vctrl": {code: job.result() for code, job in jobs["to_vctrl"].items()}}
 
 
-def supply_lines(supply, jitter, lock):
+def supply_lines(supply, jitter, lock, code=None):
     to_vctrl = supply["to_vctrl"]
+    label = "" if code is None else f"code {code}: "
     ripple_uv = abs(to_vctrl) * SUPPLY_RIPPLE * 1e6
     return [
         f"* supply at N {JITTER_RATIO}, band {lock['band']}, vctrl {lock['vctrl']:.4f} V held: "
         f"{supply['f_low'] / 1e9:.5f} GHz at -{SUPPLY_STEP * 1e3:g} mV, "
         f"{supply['f_high'] / 1e9:.5f} GHz at +{SUPPLY_STEP * 1e3:g} mV, "
         f"kvdd {supply['kvdd'] / 1e9:.4f} GHz/V",
-        f"* vctrl ripple {ripple_uv:.4g} uV at {np.degrees(np.angle(to_vctrl)):.1f} deg for "
+        f"* {label}vctrl ripple {ripple_uv:.4g} uV at {np.degrees(np.angle(to_vctrl)):.1f} deg for "
         f"{SUPPLY_RIPPLE * 1e3:g} mV at {SUPPLY_FREQUENCY / 1e6:g} MHz, pump idle, "
         f"{abs(to_vctrl) * lock['kvco'] / 1e9:.4g} GHz/V through kvco",
         f"* supply jitter by path: ring {jitter['ring']:.4g} ps, pump and bias through vctrl "
@@ -498,7 +552,7 @@ def supply_lines(supply, jitter, lock):
 # ------------------------------------------------------------------------------
 
 def loop_rows(locks, currents, fit, divider):
-    """Bandwidth and margin of each ratio with its band's pump code."""
+    """Bandwidth and margin of each ratio at one pump code."""
     rows = {}
     for ratio, lock in locks.items():
         ip = (currents[ratio]["up_a"] + currents[ratio]["dn_a"]) / 2
@@ -517,6 +571,30 @@ def row_figures(rows):
             "pm_min_deg": min(row["margin"] for row in rows.values())}
 
 
+def nearest_code(code, codes):
+    return min(codes, key=lambda other: (abs(other - code), other))
+
+
+def code_rows(locks, currents, fits, divider, codes):
+    """Loop rows of each code, with the filter fitted at that code or, for a
+    code not fitted, at the nearest fitted one."""
+    return {code: loop_rows(locks, currents[code], fits[nearest_code(code, list(fits))], divider)
+            for code in codes}
+
+
+def worst_figures(table, codes):
+    """Bandwidth and margin figures, the worst over the codes given."""
+    if not codes:
+        raise MeasurementError("no pump code to judge the loop at")
+    missing = [code for code in codes if code not in table]
+    if missing:
+        raise MeasurementError(f"no loop rows at pump codes {missing}")
+    figures = [row_figures(table[code]) for code in codes]
+    return {"bw_min_mhz": min(figure["bw_min_mhz"] for figure in figures),
+            "bw_max_mhz": max(figure["bw_max_mhz"] for figure in figures),
+            "pm_min_deg": min(figure["pm_min_deg"] for figure in figures)}
+
+
 def pump_currents(ctx, folder, locks):
     """Nominal up and down currents at each lock point, one run a code."""
     by_code = {}
@@ -532,6 +610,136 @@ def pump_currents(ctx, folder, locks):
     return currents
 
 
+def code_currents(ctx, folder, locks, code):
+    """Nominal up and down currents at every lock point at one code."""
+    ratios = sorted(locks)
+    rows = pump.measure(ctx.preamble(), Path(folder) / f"code{code}",
+                        [locks[ratio]["vctrl"] for ratio in ratios], code, [0], sigma_one_fin=0.0)
+    return dict(zip(ratios, rows))
+
+
+def code_lines(table, currents, accepted, ratios=SHOWN_RATIOS):
+    lines = []
+    for code in sorted(table):
+        parts = [f"N {ratio} ip {(currents[code][ratio]['up_a'] + currents[code][ratio]['dn_a']) * 5e5:.2f} uA "
+                 f"bandwidth {table[code][ratio]['bandwidth'] / 1e6:.3f} MHz "
+                 f"margin {table[code][ratio]['margin']:.2f} deg" for ratio in ratios]
+        state = "accepted" if code in accepted else "not accepted"
+        lines.append(f"* code {code} ({(code + 1) * 5} uA nominal, {state}): " + ", ".join(parts))
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Block fits for the loop rows
+# ------------------------------------------------------------------------------
+
+class Parts:
+    """Run seconds of each part of a bench, for the profile it prints."""
+
+    def __init__(self):
+        self.seconds = {}
+        self.guard = threading.Lock()
+
+    def run(self, name, function, *args):
+        start = time.perf_counter()
+        try:
+            return function(*args)
+        finally:
+            with self.guard:
+                self.seconds[name] = self.seconds.get(name, 0.0) + time.perf_counter() - start
+
+    def submit(self, pool, name, function, *args):
+        return pool.submit(self.run, name, function, *args)
+
+    def line(self):
+        return "* run seconds by part: " + ", ".join(
+            f"{name} {seconds:.0f}" for name, seconds in sorted(self.seconds.items(),
+                                                                  key=lambda item: -item[1]))
+
+
+def lock_points(ctx, pool, parts, ratios, every_band):
+    """Detector, divider delay, the search's bands and the lock points. With
+    every_band each band is measured at vmid, as the cold lock needs, and
+    otherwise only those that the searches visit."""
+    detector_job = parts.submit(pool, "detector", detector, ctx, ctx.workdir / "pfd_reset",
+                                PUMP_CODES[0])
+    divider_job = parts.submit(pool, "divider", dividers, ctx, ctx.workdir / "divdelay")
+    # The detector drives only the pump's switch gates, which no code
+    # changes, so the first code of the table serves as its load.
+    reset, vmid = detector_job.result()
+    bands = Bands(ctx, pool, vmid)
+    start = time.perf_counter()
+    if every_band:
+        bands.measure({band: [vmid] for band in BANDS})
+    candidates = bands.search(ratios)
+    mid = bands.known_mid()
+    bands.measure(planned_points(ratios, candidates, mid, vmid, ctx.vdd))
+    locks = {}
+    for ratio in ratios:
+        for band in candidates[ratio][1:]:
+            bands.lock(band, ratio * REFERENCE)
+        band = candidates[ratio][0]
+        vctrl, kvco = bands.lock(band, ratio * REFERENCE)
+        locks[ratio] = {"band": band, "vctrl": vctrl, "kvco": kvco}
+    parts.seconds["curves"] = time.perf_counter() - start
+    divider = divider_job.result()
+    print(f"* reset pulse up {reset['up'] * 1e12:.2f} ps, dn {reset['dn'] * 1e12:.2f} ps, "
+          f"vmid {vmid:.4f} V, divider delay {divider * 1e12:.2f} ps")
+    print("* band frequencies at vmid: "
+          + " ".join(f"{band}: {frequency / 1e9:.3f}" for band, frequency in sorted(mid.items()))
+          + " GHz")
+    return {"reset": reset, "vmid": vmid, "divider": divider, "bands": bands, "locks": locks}
+
+
+def loop_jobs(ctx, pool, parts, locks, codes, fit_codes):
+    """Pump currents at every lock point for each code, and the filter's AC
+    fit at the jitter ratio's lock point for each fit code, started on the
+    pool. Over 0.25 to 0.45 V at tt the fitted r_zero moved by 1.5% and the
+    capacitors by under 0.1%, so one lock point serves every ratio. The AC
+    deck holds the pump idle, and fits at codes 1, 2 and 3 agreed to five
+    digits at ss and 0 C, so the benches fit at the first accepted code."""
+    top = locks[JITTER_RATIO]
+    return {
+        "currents": {code: parts.submit(pool, "pump", code_currents, ctx, ctx.workdir / "pump",
+                                        locks, code) for code in codes},
+        "fits": {code: parts.submit(pool, "filter", filter_at, ctx,
+                                    ctx.workdir / f"lfilt_ac_code{code}", top["vctrl"],
+                                    top["band"], code) for code in fit_codes},
+    }
+
+
+def loop_results(jobs):
+    return ({code: job.result() for code, job in jobs["currents"].items()},
+            {code: job.result() for code, job in jobs["fits"].items()})
+
+
+def loop_report(blocks, currents, fits, codes, accepted):
+    """Printed lines and figures of the loop rows over the accepted codes."""
+    locks, divider = blocks["locks"], blocks["divider"]
+    judged = {ratio: locks[ratio] for ratio in RATIOS}
+    table = code_rows(judged, currents, fits, divider, codes)
+    for code, fit in sorted(fits.items()):
+        print(f"* filter fit at code {code}, N {JITTER_RATIO}, vctrl {locks[JITTER_RATIO]['vctrl']:.4f} V: "
+              f"r_zero {fit['r_zero'] / 1e3:.3f} kOhm, c_int {fit['c_int'] * 1e12:.3f} pF, "
+              f"c_ripple {fit['c_ripple'] * 1e12:.4f} pF, zero {fit['f_zero'] / 1e6:.3f} MHz, "
+              f"third pole {fit['f_pole'] / 1e6:.2f} MHz")
+    for ratio in RATIOS:
+        lock = locks[ratio]
+        print(f"* N {ratio}: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, "
+              f"kvco {lock['kvco'] / 1e9:.3f} GHz/V, "
+              + ", ".join(f"code {code} bandwidth {table[code][ratio]['bandwidth'] / 1e6:.3f} MHz "
+                          f"margin {table[code][ratio]['margin']:.2f} deg" for code in accepted))
+    shown = [code for code in codes if code not in fits]
+    if shown:
+        print(f"* codes {', '.join(map(str, shown))} use the filter fitted at code "
+              f"{', '.join(map(str, sorted(fits)))}")
+    for line in code_lines(table, currents, accepted):
+        print(line)
+    figures = worst_figures(table, accepted)
+    figures["kvco_per_f"] = locks[JITTER_RATIO]["kvco"] / (JITTER_RATIO * REFERENCE)
+    return table, figures
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -543,88 +751,87 @@ def model_bench(ctx, args):
 
 def bench(ctx, pool):
     cpu = Cpu()
+    parts = Parts()
     figures = {}
     ratios = tuple(range(RATIOS[0], RATIOS[-1] + 1, 2))
+    accepted = ACCEPTED_PUMP_CODES
 
-    # The detector drives only the pump's switch gates, which no code
-    # changes, so the first code of the table serves as its load.
-    detector_job = pool.submit(detector, ctx, ctx.workdir / "pfd_reset", PUMP_CODES[0])
-    divider_job = pool.submit(dividers, ctx, ctx.workdir / "divdelay")
-    reset, vmid = detector_job.result()
-    divider = divider_job.result()
-    print(f"* reset pulse up {reset['up'] * 1e12:.2f} ps, dn {reset['dn'] * 1e12:.2f} ps, "
-          f"vmid {vmid:.4f} V, divider delay {divider * 1e12:.2f} ps")
-
-    # bands at vmid and the search's choice
-    bands = Bands(ctx, pool, vmid)
-    bands.measure({band: [vmid] for band in BANDS})
-    mid = bands.mid()
-    print("* band frequencies at vmid: "
-          + " ".join(f"{mid[band] / 1e9:.3f}" for band in BANDS) + " GHz")
-    candidates = {ratio: candidate_bands(mid, ratio) for ratio in ratios}
-
-    # lock points
-    bands.measure(planned_points(ratios, candidates, mid, vmid, ctx.vdd))
-    locks = {}
-    for ratio in ratios:
-        for band in candidates[ratio][1:]:
-            bands.lock(band, ratio * REFERENCE)
-        band = candidates[ratio][0]
-        vctrl, kvco = bands.lock(band, ratio * REFERENCE)
-        locks[ratio] = {"band": band, "code": PUMP_CODES[band], "vctrl": vctrl, "kvco": kvco}
-
-    # pump at every lock point, filter at the jitter ratio's. Over 0.25 to
-    # 0.45 V at tt the fitted r_zero moved by 1.5% and the capacitors by
-    # under 0.1%, so one lock point serves every ratio.
+    # detector, divider, bands and lock points
+    blocks = lock_points(ctx, pool, parts, ratios, every_band=True)
+    reset, vmid, divider = blocks["reset"], blocks["vmid"], blocks["divider"]
+    bands, locks = blocks["bands"], blocks["locks"]
     top = locks[JITTER_RATIO]
-    noise_job = pool.submit(noise_sources, ctx, top, reset["mean"])
-    pump_job = pool.submit(pump_currents, ctx, ctx.workdir / "pump", locks)
-    fit_job = pool.submit(filter_at, ctx, ctx.workdir / "lfilt_ac", top["vctrl"],
-                          top["band"], top["code"])
-    supply_job = supply_jobs(ctx, pool, top)
-    currents = pump_job.result()
-    fit = fit_job.result()
-    supply = supply_paths(supply_job)
-    sources = noise_job.result()
 
-    print(f"* filter fit at N {JITTER_RATIO}, vctrl {top['vctrl']:.4f} V: "
-          f"zero {fit['f_zero'] / 1e6:.3f} MHz, third pole {fit['f_pole'] / 1e6:.2f} MHz")
+    # The ring's noise runs are the longest chain, so they start first.
+    ring_job = parts.submit(pool, "ring noise", noise.ring_phase_noise, ctx, top["band"],
+                            top["vctrl"])
+    jobs = loop_jobs(ctx, pool, parts, locks, ALL_PUMP_CODES, accepted[:1])
+    pump_noise_jobs = {code: parts.submit(pool, "pump noise", noise.pump_current_noise, ctx, code,
+                                          top["vctrl"], reset["mean"]) for code in accepted}
+    divider_noise_job = parts.submit(pool, "divider noise", noise.divider_phase_noise, ctx)
+    # The AC deck holds the pump idle, and codes 1, 2 and 3 gave the same
+    # transfer to four digits at ss and 0 C, so it runs at the first code.
+    supply_job = supply_jobs(ctx, pool, parts, top, accepted[:1])
+    currents, fits = loop_results(jobs)
+
+    # bandwidth and margin over the accepted codes
+    table, loop_figures = loop_report(blocks, currents, fits, ALL_PUMP_CODES, accepted)
+    first = accepted[0]
     figures.update({
         "vmid_v":            vmid,
         "reset_pulse_ps":    reset["mean"] * 1e12,
         "divider_delay_ps":  divider * 1e12,
-        "r_zero_kohm":       fit["r_zero"] / 1e3,
-        "c_int_pf":          fit["c_int"] * 1e12,
-        "c_ripple_pf":       fit["c_ripple"] * 1e12,
-        "filter_misfit_pct": fit["misfit"] * 100,
-        "ip_up_ua":          currents[JITTER_RATIO]["up_a"] * 1e6,
-        "ip_dn_ua":          currents[JITTER_RATIO]["dn_a"] * 1e6,
+        "r_zero_kohm":       fits[first]["r_zero"] / 1e3,
+        "c_int_pf":          fits[first]["c_int"] * 1e12,
+        "c_ripple_pf":       fits[first]["c_ripple"] * 1e12,
+        "filter_misfit_pct": fits[first]["misfit"] * 100,
+        "ip_up_ua":          currents[first][JITTER_RATIO]["up_a"] * 1e6,
+        "ip_dn_ua":          currents[first][JITTER_RATIO]["dn_a"] * 1e6,
+        **loop_figures,
     })
 
-    # bandwidth and margin
-    rows = loop_rows({ratio: locks[ratio] for ratio in RATIOS}, currents, fit, divider)
-    for ratio in RATIOS:
-        lock, row, current = locks[ratio], rows[ratio], currents[ratio]
-        print(f"* N {ratio}: band {lock['band']}, code {lock['code']}, vctrl {lock['vctrl']:.4f} V, "
-              f"kvco {lock['kvco'] / 1e9:.3f} GHz/V, ip up {current['up_a'] * 1e6:.3f} uA, "
-              f"dn {current['dn_a'] * 1e6:.3f} uA, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
-              f"margin {row['margin']:.2f} deg")
-    figures.update(row_figures(rows))
-    figures["kvco_per_f"] = locks[JITTER_RATIO]["kvco"] / (JITTER_RATIO * REFERENCE)
+    # cold lock and ratio change at each accepted code, beside the noise runs
+    fit = fits[accepted[0]]
+    settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
+                "f_ref": REFERENCE, "vdd": ctx.vdd, "vmid": vmid, "reset_width": reset["mean"],
+                "divider_delay": divider}
+    start = time.perf_counter()
+    colds, hops = {}, {}
+    for code in accepted:
+        print(f"* code {code}:")
+        colds[code] = cold_locks(bands, ratios, locks, currents[code], settings)
+        hops[code] = ratio_hops(bands, ratios, locks, currents[code], settings)
+    parts.seconds["cold lock and ratio change"] = time.perf_counter() - start
+    figures["cold_lock_us"] = max(colds.values()) * 1e6
+    if all(hop is not None for hop in hops.values()):
+        figures["hop_settle_ns"] = max(hops.values()) * 1e9
 
-    record = {"corner": ctx.corner, "vmid": vmid, "reset": reset, "divider_delay": divider,
-              "filter": fit, "currents": {ratio: currents[ratio] for ratio in ratios},
-              "locks": locks, "points": {band: sorted(values.items())
-                                         for band, values in bands.points.items()},
-              "supply": {"f_low": supply["f_low"], "f_high": supply["f_high"],
-                         "kvdd": supply["kvdd"], "to_vctrl_real": supply["to_vctrl"].real,
-                         "to_vctrl_imag": supply["to_vctrl"].imag}}
-    write_record(ctx.workdir / "model_inputs.json", record)
+    # supply tone at 5 GHz at each accepted code
+    supply = supply_paths(supply_job)
+    tones = {}
+    for code in accepted:
+        to_vctrl = supply["to_vctrl"][nearest_code(code, list(supply["to_vctrl"]))]
+        tones[code] = supply_jitter_ps(table[code][JITTER_RATIO]["loop"], SUPPLY_RIPPLE,
+                                       SUPPLY_FREQUENCY, supply["kvdd"], to_vctrl)
+        for line in supply_lines({**supply, "to_vctrl": to_vctrl}, tones[code], top, code):
+            print(line)
+    figures["supply_jitter_ps"] = max(tone["total"] for tone in tones.values())
+
+    # jitter at 5 GHz at each accepted code, the worst kept
+    offsets, ring, _ = ring_job.result()
+    divider_floor, _ = divider_noise_job.result()
     print(f"* block and noise runs {cpu.minutes():.2f} CPU minutes")
-
-    # jitter at 5 GHz
-    jitter, spectra = jitter_by_source(sources, rows[JITTER_RATIO]["loop"])
-    print(f"* {LABEL}")
+    jitters = {}
+    for code in accepted:
+        frequency, pump_psd, _ = pump_noise_jobs[code].result()
+        sources = NoiseSources(reference=REFERENCE_FLOOR, pump=(frequency, pump_psd),
+                               ring=(offsets, ring), divider=divider_floor,
+                               temperature=ctx.temp + 273.15)
+        jitters[code] = jitter_by_source(sources, table[code][JITTER_RATIO]["loop"])
+        print(f"* code {code}: jitter {jitters[code][0]['total']:.3f} ps")
+    worst_code = max(accepted, key=lambda code: jitters[code][0]["total"])
+    jitter, spectra = jitters[worst_code]
+    print(f"* jitter by source at code {worst_code}, the worst: {LABEL}")
     for name in SOURCES:
         figures[f"jitter_{name}_ps"] = jitter[name]
     figures["jitter_ps"] = jitter["total"]
@@ -634,41 +841,25 @@ def bench(ctx, pool):
           f"({'more' if share > 1 / 3 else 'less'} than a third), "
           f"{jitter['total'] * share ** 0.5:.3f} ps rms together")
     print("* the detector's own timing noise is not estimated apart from the pump's")
-    write_record(ctx.workdir / "phase_noise.json", {"corner": ctx.corner, **spectra})
+    write_record(ctx.workdir / "phase_noise.json", {"corner": ctx.corner, "code": worst_code,
+                                                     **spectra})
 
-    # supply tone at 5 GHz
-    tone = supply_jitter_ps(rows[JITTER_RATIO]["loop"], SUPPLY_RIPPLE, SUPPLY_FREQUENCY,
-                            supply["kvdd"], supply["to_vctrl"])
-    for line in supply_lines(supply, tone, top):
-        print(line)
-    figures["supply_jitter_ps"] = tone["total"]
+    record = {"corner": ctx.corner, "temp": ctx.temp, "vmid": vmid, "reset": reset,
+              "divider_delay": divider, "accepted_codes": list(accepted), "filters": fits,
+              "currents": currents, "locks": locks,
+              "loop": {code: {ratio: {"bandwidth": row["bandwidth"], "margin": row["margin"]}
+                              for ratio, row in rows.items()} for code, rows in table.items()},
+              "points": {band: sorted(values.items()) for band, values in bands.points.items()},
+              "supply": {"f_low": supply["f_low"], "f_high": supply["f_high"],
+                         "kvdd": supply["kvdd"],
+                         "to_vctrl": {code: [value.real, value.imag]
+                                      for code, value in supply["to_vctrl"].items()}}}
+    write_record(ctx.workdir / "model_inputs.json", record)
 
-    # cold lock
-    settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
-                "f_ref": REFERENCE, "vdd": ctx.vdd, "vmid": vmid,
-                "reset_width": reset["mean"], "divider_delay": divider}
-    worst = cold_locks(bands, ratios, locks, currents, settings)
-    figures["cold_lock_us"] = worst * 1e6
-
-    # ratio change within a band
-    hop = ratio_hops(bands, ratios, locks, currents, settings)
-    if hop is not None:
-        figures["hop_settle_ns"] = hop * 1e9
-
+    print(parts.line())
     figures["curve_points"] = bands.runs
     figures["cpu_minutes"] = cpu.minutes()
     return figures
-
-
-def noise_sources(ctx, lock, on_time):
-    """Ring, pump and divider noise at the lock point, estimates from the
-    ring's impulse sensitivity and the devices' .noise."""
-    offsets, ring, _ = noise.ring_phase_noise(ctx, lock["band"], lock["vctrl"])
-    frequency, pump_psd, _ = noise.pump_current_noise(ctx, lock["code"], lock["vctrl"], on_time)
-    divider_floor, _ = noise.divider_phase_noise(ctx)
-    return NoiseSources(reference=REFERENCE_FLOOR, pump=(frequency, pump_psd),
-                        ring=(offsets, ring), divider=divider_floor,
-                        temperature=ctx.temp + 273.15)
 
 
 def jitter_by_source(sources, loop):

@@ -31,8 +31,7 @@ RING_START     = 0.8e-9        # first kick, once the ring swings fully
 STEPS_A_CYCLE  = 200
 GAP_LIMIT      = 2 * math.pi / 8
 TILE_LOAD      = 20e-15
-TAP_SLACK      = 0.1           # V beyond a rail that an operating point may put a tap
-TAPS           = 9             # tap, and the four inner taps with their dummy loads
+NODE_SLACK     = 0.1           # V beyond a rail that an operating point may put a node
 DIV_LOAD       = 1e-15
 
 # free-running period and the lock search
@@ -386,25 +385,68 @@ def selector(values):
     return f"{{{choices} : 0}}"
 
 
-def check_taps(levels, vdd, label):
-    """Unheld tap nodes of a frozen ring must sit between the rails."""
-    levels = np.asarray(levels, dtype=float)
-    if levels.size == 0:
-        raise SimulationError(f"{label}: no tap nodes were printed")
-    bad = ~np.isfinite(levels) | (levels < -TAP_SLACK) | (levels > vdd + TAP_SLACK)
-    if np.any(bad):
-        raise SimulationError(f"{label}: the operating point put tap nodes at "
-                              + ", ".join(f"{value:.3g} V" for value in levels[bad]))
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file that ngspice wrote after op."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        names = lines.index("Variables:")
+        values = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise SimulationError(f"{path} is not an ASCII raw file") from None
+    variables = [line.split() for line in lines[names + 1:names + 1 + count]]
+    fields = " ".join(lines[values + 1:]).split()
+    if len(variables) != count or any(len(entry) < 2 for entry in variables) or len(fields) != count + 1:
+        raise SimulationError(f"{path} does not hold one point of {count} variables")
+    try:
+        numbers = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise SimulationError(f"{path} holds a value that is not a number") from None
+    levels = {entry[1]: number for entry, number in zip(variables, numbers) if entry[1].startswith("v(")}
+    if not levels:
+        raise SimulationError(f"{path} holds no node voltage")
+    return levels
+
+
+def check_nodes(levels, vdd, label, readouts=()):
+    """Every circuit node of an operating point must sit between the rails.
+    readouts are the deck's behavioural sums, in A or Hz, not node levels."""
+    levels = {name: value for name, value in levels.items()
+              if name not in {f"v({node})" for node in readouts}}
+    if not levels:
+        raise SimulationError(f"{label}: no node voltages were written")
+    bad = {name: value for name, value in levels.items()
+           if not (math.isfinite(value) and -NODE_SLACK <= value <= vdd + NODE_SLACK)}
+    if bad:
+        raise SimulationError(f"{label}: the operating point put "
+                              + ", ".join(f"{name} at {value:.3g} V" for name, value in sorted(bad.items())))
+
+
+def checked_operating_point(path, vdd, label, readouts=()):
+    levels = read_operating_point(path)
+    missing = [node for node in readouts if f"v({node})" not in levels]
+    if missing:
+        raise SimulationError(f"{label}: readouts {', '.join(missing)} are missing from {path}")
+    check_nodes(levels, vdd, label, readouts)
+
+
+def clear_operating_points(folder):
+    for path in Path(folder).glob("op*.raw"):
+        path.unlink()
 
 
 def stage_noise(ctx, band, vctrl, values, weights, folder):
     params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD, "snap": 0}
     extra = [f".param {name}_now = {selector(series)}" for name, series in values.items()]
     extra += [f".param w{k}_now = {selector(weights[:, k - 1])}" for k in range(1, STAGES + 1)]
+    clear_operating_points(folder)
     log, cpu = run_deck(ctx, "device_noise", folder, params, extra=extra)
-    taps = figure_rows(log, "op", SNAPSHOTS, TAPS)
     for index in range(SNAPSHOTS):
-        check_taps(taps[index], ctx.vdd, f"device_noise instant {index}")
+        checked_operating_point(Path(folder) / f"op_{index}.raw", ctx.vdd,
+                                f"device_noise instant {index}", readouts=["wsum"])
     gains = figure_rows(log, "gain", SNAPSHOTS, 2)
     noise = figure_rows(log, "noise", SNAPSHOTS, 2 + STAGES * len(STACK))
     capacitance = figure_rows(log, "cap", SNAPSHOTS // 6, 1)[:, 0]
@@ -415,8 +457,9 @@ def tuning_noise(ctx, band, vctrl, values, dfdvbp, dfdvbn, folder):
     params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD,
               "dfdvbp": dfdvbp, "dfdvbn": dfdvbn}
     params.update({f"r{k}_now": values[f"r{k}"][0] for k in range(1, STAGES + 1)})
+    clear_operating_points(folder)
     log, cpu = run_deck(ctx, "tuning_noise", folder, params)
-    check_taps(figure_row(log, "op", TAPS), ctx.vdd, "tuning_noise")
+    checked_operating_point(Path(folder) / "op.raw", ctx.vdd, "tuning_noise", readouts=["fout"])
     kvco = spice.parse_figures(log, ["kvco_isf"])["kvco_isf"]
     return kvco, figure_row(log, "frequency_noise", 2), cpu
 
@@ -538,7 +581,10 @@ def pump_current_noise(ctx, code, vctrl, on_time, period=1 / REFERENCE):
     """One-sided current PSD into the filter in A^2/Hz, both sources on for
     on_time a reference period, from .noise of the pump at its bias."""
     folder = Path(ctx.workdir) / f"noise_pump{code}"
+    clear_operating_points(folder)
     log, cpu = run_deck(ctx, "pump_noise", folder, {"code": code, "vctrl": vctrl})
+    checked_operating_point(folder / "op.raw", ctx.vdd, f"pump_noise code {code}",
+                            readouts=["sense"])
     net = spice.parse_figures(log, ["net_current"])["net_current"]
     table = measure.read_table(folder / "pump_noise.txt", ["onoise_spectrum"])
     on_psd = table["onoise_spectrum"] ** 2
@@ -570,7 +616,10 @@ def divider_phase_noise(ctx, gates=DIVIDER_GATES, rate=REFERENCE):
     """White phase noise floor at fb in dBc/Hz, an estimate from a minimum
     gate held at mid transition and the count of gates on the fb path."""
     folder = Path(ctx.workdir) / "noise_divider"
+    clear_operating_points(folder)
     log, cpu = run_deck(ctx, "divider_noise", folder, {})
+    checked_operating_point(folder / "op.raw", ctx.vdd, "divider_noise",
+                            readouts=["sfall", "srise"])
     current = figure_row(log, "current", 2)
     capacitance = figure_row(log, "capacitance", 2)
     noise = np.array([figure_row(log, "noise_fall", 1)[0], figure_row(log, "noise_rise", 1)[0]])

@@ -7,7 +7,8 @@ pump output current noise with both sources on
 * so the pump is held here with up and dn on and out at the lock voltage, and
 * .noise gives the current noise into out. The bias block is included, since
 * its noise reaches both sources. The default sparse solver is kept, because
-* KLU breaks .noise.
+* KLU breaks .noise. The operating point is written to op.raw for the
+* reader's check of every node.
 
 .include noise_params.inc
 
@@ -42,7 +43,9 @@ Bsense    sense 0  V = i(Vout)
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
+set filetype=ascii
 op
+write op.raw
 let inet = i(vout)
 echo "net_current = $&inet"
 noise v(sense) vout dec 10 1e3 1e9

@@ -8,6 +8,7 @@ import sys
 
 from benches import measure
 from benches.context import Context
+from benches.crossings import CROSSINGS
 from benches.spice import SimulationError
 from model.checks import ModelError
 
@@ -17,6 +18,7 @@ BENCHES = {
     "drift": ("benches.oscillator",  "drift_bench"),
     "loop":  ("benches.loop",        "loop_bench"),
     "model": ("benches.model_bench", "model_bench"),
+    "fits":  ("benches.fits",        "fits_bench"),
     "standby": ("benches.standby",   "standby_bench"),
     "wake":    ("benches.wake",      "wake_bench"),
     "divider": ("benches.divider",   "divider_bench"),
@@ -30,6 +32,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--crossing", choices=sorted(CROSSINGS),
+                        help="a crossed condition of benches/crossings.py instead of --corner and --temp")
     parser.add_argument("--workdir")
     parser.add_argument("--wire-scale", type=float, default=1.0,
                         help="wire load on every local net, in units of the 0.15 fF estimate")
@@ -42,7 +46,7 @@ def main(argv=None):
     module, function = BENCHES[args.bench]
     try:
         bench = getattr(importlib.import_module(module), function)
-        ctx = Context(args.corner, args.temp, args.workdir, args.wire_scale)
+        ctx = Context(args.corner, args.temp, args.workdir, args.wire_scale, args.crossing)
         figures = bench(ctx, args)
     except (SimulationError, measure.MeasurementError, ModelError) as error:
         print(f"bench {args.bench}: {error}", file=sys.stderr)

@@ -5,7 +5,9 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +16,10 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 WIRE_CAP = 0.15e-15      # F, the estimate on every local net
+# Benches run beside each other in the sign-off, so one bench runs at most
+# this many ngspice processes at once, whatever its threads.
+RUNS_AT_ONCE = 3
+SLOTS = threading.BoundedSemaphore(RUNS_AT_ONCE)
 
 
 class SimulationError(RuntimeError):
@@ -83,11 +89,12 @@ def run(deck_text, workdir, name="deck", timeout=3600):
     deck.write_text(deck_text)
 
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=workdir, capture_output=True, text=True, timeout=timeout,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
+        with SLOTS:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name],
+                cwd=workdir, capture_output=True, text=True, timeout=timeout,
+                env={**os.environ, "OMP_NUM_THREADS": "1"},
+            )
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
@@ -97,6 +104,17 @@ def run(deck_text, workdir, name="deck", timeout=3600):
     log.write_text(text)
     check_log(text, deck)
     return text
+
+
+def side_by_side(jobs):
+    """Call each job in a thread of its own and return the results in order.
+    The first failure in that order is raised once every job has ended."""
+    jobs = list(jobs)
+    if not jobs:
+        return []
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+    return [future.result() for future in futures]
 
 
 def check_log(text, deck="deck"):

@@ -2,6 +2,7 @@
 # standby.py   held-voltage droop, restart phase and model relock
 # ------------------------------------------------------------------------------
 
+import json
 import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -38,18 +39,41 @@ HOLD_FIRST    = 10e-12
 # are breakpoints that shorten the step where they fall.
 HOLD_MAX_STEP = 10e-9
 
-# restart deck, first reference rise and the wake on the second falling edge
+# restart deck, standby from the start, wake on the second falling edge and
+# release on the first rising edge after WAKE_CYCLES periods
 FIRST_RISE    = 0.5e-9
 WAKE          = FIRST_RISE + 1.5 * PERIOD
-RELEASE_EDGE  = WAKE + 1.5 * PERIOD
-AFTER_SECOND  = 0.5e-9
+WAKE_CYCLES   = 6
+RELEASE_EDGE  = WAKE + (WAKE_CYCLES + 0.5) * PERIOD
+AFTER_SECOND  = 0.5 * PERIOD
+OFFSET_GUARD  = 0.1e-9      # follower offset read this long before hold falls
 # The second fb edge must follow the first by one reference period, less the
 # drift that the held-voltage error gives, to within this.
 INTERVAL_LIMIT = 5e-12
+# A control edge may land this far from its logic delay, the kit driver's own
+# delay on its load against the reference driver's.
+DRIVER_SKEW    = 15e-12
+
+# restart seeds, the worst drawn follower offsets of a fixed pool
+SEED_POOL      = range(1, 3001)
+SEEDS_EACH_WAY = 1
+SIGMA_REACHED  = 3.0
+# Each half of the follower is a unity-gain pair with a mirror load, and the
+# two halves share the output about equally. Offset of follow against held
+# for a unit delvtrand on each device. A positive delvtrand lowers the
+# threshold's magnitude in this kit's model, as the simulated offsets show.
+FOLLOWER_WEIGHTS = {"Nfon1": 0.5, "Nfon2": -0.5, "Nfolb": 0.5, "Nfola": -0.5,
+                    "Nfop2": 0.5, "Nfop1": -0.5, "Nfoma": 0.5, "Nfomb": -0.5}
+
+# logic delays, corner of the flow for each SPICE corner
+DELAY_FILE    = ROOT / "benches" / "logic_delays.json"
+CONTROLS      = ("hold", "osc_en", "div_rst", "cp_en")
+FLOW_CORNERS  = {"ss": ("slow",), "ff": ("fast",), "tt": ("slow", "fast")}
+LONGEST_DELAY = 1e-9
 
 # model relock
 LEAD_IN         = 50
-RELOCK_START    = 6e-9      # wake edge to the divider's release
+RELOCK_START    = WAKE_CYCLES * PERIOD   # the release is the next rising edge
 RELOCK_CYCLES   = 250
 STATIC_BOUND    = 15e-12    # the static phase error row's bound
 
@@ -211,31 +235,46 @@ def restart_figures(ref_edges, fb_edges, clock_edges, release, n_ratio, period, 
     return result
 
 
-def read_restart(path, vdd, n_ratio, drift):
-    table = measure.read_table(path, ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)"])
+def read_restart(path, vdd, n_ratio, drift, wake=WAKE, release_edge=RELEASE_EDGE):
+    """Restart figures of one run, with the follower's offset as hold falls,
+    what is left of it as the ring starts, and the control edges' delays
+    from their reference edges."""
+    table = measure.read_table(path, ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)",
+                                      "v(osc_en)", "v(hold)", "v(vctrl)", "v(xlfilt.held)"])
     time = table["time"]
     edges = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "rise")
-             for name in ("ref", "fb", "clk_out")}
-    falls = measure.crossings(time, table["v(div_rst)"], vdd / 2, "fall")
-    if falls.size != 1:
-        raise MeasurementError(f"{path}: div_rst falls {falls.size} times, once expected")
-    result = restart_figures(edges["ref"], edges["fb"], edges["clk_out"], falls[0], n_ratio,
+             for name in ("ref", "fb", "clk_out", "osc_en")}
+    falls = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "fall")
+             for name in ("ref", "div_rst", "hold")}
+    for name, found in (("div_rst falls", falls["div_rst"]), ("hold falls", falls["hold"]),
+                        ("osc_en rises", edges["osc_en"])):
+        if found.size != 1:
+            raise MeasurementError(f"{path}: {name} {found.size} times, once expected")
+    release, started, closed = falls["div_rst"][0], edges["osc_en"][0], falls["hold"][0]
+    if not time[0] < closed - OFFSET_GUARD:
+        raise MeasurementError(f"{path}: hold falls at the start of the record")
+
+    result = restart_figures(edges["ref"], edges["fb"], edges["clk_out"], release, n_ratio,
                              PERIOD, drift)
-    result["release"] = float(falls[0])
+    result["release"] = float(release)
+    offset = table["v(vctrl)"] - table["v(xlfilt.held)"]
+    result["offset"] = float(np.interp(closed - OFFSET_GUARD, time, offset))
+    result["residual"] = float(np.interp(started, time, offset))
+    result["delays"] = {
+        "hold":    float(closed - nearest(falls["ref"], wake)),
+        "osc_en":  float(started - nearest(edges["ref"], release_edge)),
+        "div_rst": float(release - nearest(edges["ref"], release_edge))}
     return result
 
 
-def phase_span(phase, first_clock, oscillator_period, steps=8):
-    """Restart phases that the ring's phase at the release could give, from
-    a first clock edge just after the release to one a whole period later."""
-    phase = measure._scalar("phase", phase)
-    first_clock = measure._scalar("first_clock", first_clock)
-    oscillator_period = measure._scalar("oscillator_period", oscillator_period, positive=True)
-    steps = measure._count("steps", steps, 2)
-    if not 0 <= first_clock <= oscillator_period:
-        raise MeasurementError(f"the first clock edge {first_clock * 1e12:.1f} ps after the "
-                               f"release lies outside one period")
-    return phase - first_clock + oscillator_period * np.arange(1, steps + 1) / steps
+def nearest(edges, time):
+    """The one edge within a quarter period of a nominal time."""
+    edges = np.asarray(edges, dtype=float)
+    close = edges[np.abs(edges - time) < PERIOD / 4]
+    if close.size != 1:
+        raise MeasurementError(f"{close.size} reference edges near {time * 1e9:.3f} ns, "
+                               f"one expected")
+    return float(close[0])
 
 
 def worst_relock(times):
@@ -269,27 +308,149 @@ def hold_run(ctx, lock, seed, folder):
     return read_hold(Path(folder) / "standby_hold.txt", ctx.vdd, ENTRY, ENTRY + HOLD_TIME)
 
 
-def restart_lines(lock, ratio, vtune, vdd):
-    second = RELEASE_EDGE + 2 * PERIOD
-    stop = second + AFTER_SECOND
+def restart_lines(lock, ratio, vheld, delays, vdd):
+    stop = RELEASE_EDGE + 2 * PERIOD + AFTER_SECOND
     levels = {**code_bits(lock["band"], ["b0", "b1", "b2"]),
-              **code_bits(ratio // 2, ["m0", "m1", "m2", "m3"])}
-    # The flop's input changes on the falling edge between two rising edges.
-    return (parameter_lines({"vtune": vtune})
+              **code_bits(lock["code"], ["icp0", "icp1", "icp2"]),
+              **code_bits(ratio // 2, ["m0", "m1", "m2", "m3"]),
+              "cp_en": 0, "preset": 0}
+    # Each control leaves its kit driver the logic's delay after the
+    # reference edge that launches it, ref going through the same driver.
+    hold = WAKE + delays["hold"]["fall"]
+    start = RELEASE_EDGE + delays["osc_en"]["rise"]
+    release = RELEASE_EDGE + delays["div_rst"]["fall"]
+    return (parameter_lines({"vheld": vheld})
             + static_codes(levels, vdd)
-            + [driven("osc_en", vdd, edges=step_edges([(0.0, 0), (WAKE, 1)])),
-               driven("release_d", vdd, edges=step_edges([(0.0, 0), (WAKE + PERIOD, 1)])),
+            + [driven("hold", vdd, edges=step_edges([(0.0, 1), (hold, 0)])),
+               driven("osc_en", vdd, edges=step_edges([(0.0, 0), (start, 1)])),
+               driven("div_rst", vdd, edges=step_edges([(0.0, 1), (release, 0)])),
                driven("ref", vdd, edges=clock_edges(stop, PERIOD, FIRST_RISE))]
             + run_lines(stop, TRANSISTOR_MAX_STEP))
 
 
-def restart_run(ctx, lock, ratio, error, folder):
-    vtune = lock["vctrl"] + error
-    run_deck(ctx, "standby_restart", ctx.cells, folder, restart_lines(lock, ratio, vtune, ctx.vdd))
+def restart_run(ctx, lock, ratio, error, seed, delays, folder):
+    """One restart from standby at one follower seed. A run that fails or
+    cannot be read comes back with its reason, as a wake that did not count."""
+    cells = mismatch.apply(ctx.cells, "lfilt", seed)
     # A fast ring brings the second fb edge early by the period times the
     # relative frequency error.
     drift = -PERIOD * lock["kvco"] * error / (ratio * REFERENCE)
-    return read_restart(Path(folder) / "standby_restart.txt", ctx.vdd, ratio, drift)
+    try:
+        run_deck(ctx, "standby_restart", cells, folder,
+                 restart_lines(lock, ratio, lock["vctrl"] + error, delays, ctx.vdd))
+        result = read_restart(Path(folder) / "standby_restart.txt", ctx.vdd, ratio, drift)
+    except (SimulationError, MeasurementError) as problem:
+        return {"phase": math.nan, "interval_error": math.nan, "counts": [], "note": None,
+                "first_clock": math.nan, "release": math.nan, "offset": math.nan,
+                "residual": math.nan, "delays": {}, "reason": f"no restart measured, {problem}"}
+    for name, measured in result["delays"].items():
+        wanted = delays[name]["fall" if name in ("hold", "div_rst") else "rise"]
+        if abs(measured - wanted) > DRIVER_SKEW and not result["note"]:
+            result["note"] = (f"{name} came {measured * 1e12:.1f} ps after its reference edge, "
+                              f"{wanted * 1e12:.1f} ps wanted")
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Logic delays
+# ------------------------------------------------------------------------------
+
+def read_delays(path, corner):
+    """Clock-to-output delays of the logic's controls at one SPICE corner, in
+    seconds, rise and fall: ss from the flow's slow corner, ff from its fast
+    corner, tt the mean of the two."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist")
+    try:
+        table = json.loads(path.read_text())
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise MeasurementError(f"{path} is not JSON: {error}") from error
+    if corner not in FLOW_CORNERS:
+        raise MeasurementError(f"corner {corner} has no flow corner, only "
+                               f"{', '.join(FLOW_CORNERS)}")
+    if not isinstance(table, dict) or not isinstance(table.get("generated"), str):
+        raise MeasurementError(f"{path} does not say what generated it")
+
+    delays = {}
+    for control in CONTROLS:
+        delays[control] = {}
+        for edge in ("rise", "fall"):
+            values = []
+            for flow_corner in FLOW_CORNERS[corner]:
+                try:
+                    value = table[flow_corner][control][f"{edge}_ns"]
+                except (KeyError, TypeError) as error:
+                    raise MeasurementError(f"{path} has no {flow_corner} {control} "
+                                           f"{edge}_ns") from error
+                if isinstance(value, bool) or not isinstance(value, (int, float)):
+                    raise MeasurementError(f"{path}: {flow_corner} {control} {edge}_ns "
+                                           f"is not a number")
+                value = measure._scalar(f"{flow_corner} {control} {edge}_ns", value) * 1e-9
+                if not 0 < value < LONGEST_DELAY:
+                    raise MeasurementError(f"{path}: {flow_corner} {control} {edge}_ns of "
+                                           f"{value * 1e9:g} lies outside 0 to "
+                                           f"{LONGEST_DELAY * 1e9:g} ns")
+                values.append(value)
+            delays[control][edge] = float(np.mean(values))
+    return delays
+
+
+# ------------------------------------------------------------------------------
+# Follower seeds
+# ------------------------------------------------------------------------------
+
+def follower_offset(draws):
+    """Offset of the follower's output against the held node for one draw
+    of threshold offsets, by device name."""
+    missing = [name for name in FOLLOWER_WEIGHTS if name not in draws]
+    if missing:
+        raise MeasurementError(f"no draw for {', '.join(missing)}")
+    return float(sum(weight * measure._scalar(name, draws[name])
+                     for name, weight in FOLLOWER_WEIGHTS.items()))
+
+
+def follower_sigma(netlist, sigma_one_fin=mismatch.SIGMA_ONE_FIN):
+    fins = {name: nfin for name, nfin, _ in mismatch.devices(netlist.splitlines(), "lfilt")}
+    missing = [name for name in FOLLOWER_WEIGHTS if name not in fins]
+    if missing:
+        raise MeasurementError(f"lfilt has no {', '.join(missing)}")
+    return math.sqrt(sum(weight ** 2 * sigma_one_fin ** 2 / fins[name]
+                         for name, weight in FOLLOWER_WEIGHTS.items()))
+
+
+def worst_offsets(offsets, each_way=SEEDS_EACH_WAY):
+    """Seeds of the largest positive and the largest negative offsets,
+    each_way of each, larger first and the lower seed first of equals."""
+    measure._count("each_way", each_way, 1)
+    values = {seed: measure._scalar(f"offset of seed {seed}", value)
+              for seed, value in offsets.items()}
+    high = sorted((seed for seed in values if values[seed] > 0),
+                  key=lambda seed: (-values[seed], seed))
+    low = sorted((seed for seed in values if values[seed] < 0),
+                 key=lambda seed: (values[seed], seed))
+    if len(high) < each_way or len(low) < each_way:
+        raise MeasurementError(f"the pool holds {len(high)} positive and {len(low)} negative "
+                               f"offsets, {each_way} of each needed")
+    return high[:each_way] + low[:each_way]
+
+
+def restart_seeds(netlist, pool=SEED_POOL, each_way=SEEDS_EACH_WAY):
+    """Seeds of the worst drawn follower offsets in a fixed pool, from the
+    drawn delvtrand values alone, and every offset of the pool."""
+    offsets = {seed: follower_offset(mismatch.draws(netlist, "lfilt", seed)) for seed in pool}
+    return worst_offsets(offsets, each_way), offsets
+
+
+def worst_restart(restarts):
+    """Key of the worst restart: the first that failed, else the largest
+    phase magnitude, the first key of equals."""
+    if not restarts:
+        raise MeasurementError("no restarts given")
+    failed = [key for key, restart in restarts.items() if restart["reason"]]
+    if failed:
+        return failed[0]
+    return max(restarts, key=lambda key: abs(measure._scalar("phase", restarts[key]["phase"])))
 
 
 # ------------------------------------------------------------------------------
@@ -349,6 +510,17 @@ def bench(ctx, pool):
     figures, notes = {}, []
     label = f"schematic, {ctx.corner}, {ctx.temp:g} C, wire load {ctx.wire_cap * 1e15:.3g} fF"
 
+    # control delays and follower seeds, before any run
+    delays = read_delays(DELAY_FILE, ctx.corner)
+    seeds, offsets = restart_seeds(ctx.cells)
+    sigma = follower_sigma(ctx.cells)
+    reached = min(max(offsets[seed] for seed in seeds), -min(offsets[seed] for seed in seeds))
+    reached /= sigma
+    if reached < SIGMA_REACHED:
+        raise MeasurementError(f"the worst drawn follower offset of one sign in seeds "
+                               f"{SEED_POOL.start} to {SEED_POOL.stop - 1} is {reached:.2f} "
+                               f"sigma, under {SIGMA_REACHED:g}")
+
     # lock points
     bands, locks, reset, vmid, divider = lock_points(ctx, pool)
     print(f"* reset pulse {reset['mean'] * 1e12:.2f} ps, vmid {vmid:.4f} V, "
@@ -383,101 +555,125 @@ def bench(ctx, pool):
                   f"droop {hold['droop'] * 1e3:+.4f} mV, release error "
                   f"{hold['release_error'] * 1e3:+.4f} mV")
 
-    # restart at the worst release error
-    restart_jobs = {ratio: pool.submit(restart_run, ctx, locks[ratio], ratio,
-                                       worst[ratio]["release_error"], workdir / f"restart_n{ratio}")
-                    for ratio in RATIOS}
-    restarts = {ratio: job.result() for ratio, job in restart_jobs.items()}
+    # restarts from standby at the worst release error and each follower seed
+    restart_jobs = {(ratio, seed): pool.submit(restart_run, ctx, locks[ratio], ratio,
+                                               worst[ratio]["release_error"], seed, delays,
+                                               workdir / f"restart_n{ratio}_{seed}")
+                    for ratio in RATIOS for seed in seeds}
+    restarts = {key: job.result() for key, job in restart_jobs.items()}
+    for (ratio, seed), restart in restarts.items():
+        print(f"* restart N {ratio}, seed {seed}, drawn offset {offsets[seed] * 1e3:+.2f} mV: "
+              + restart_words(restart))
 
-    for ratio in RATIOS:
-        restart = restarts[ratio]
-        print(f"* restart N {ratio}: div_rst falls at {restart['release'] * 1e9:.4f} ns, "
-              f"clock edges to the first and second fb edges "
-              f"{' and '.join(str(count) for count in restart['counts']) or 'none'}, "
-              f"first fb edge {restart['phase'] * 1e12:+.1f} ps from its ref edge, "
-              f"first clock edge {restart['first_clock'] * 1e12:.1f} ps after the release")
+    # worst restart of each ratio
+    chosen = {ratio: worst_restart({seed: restarts[(ratio, seed)] for seed in seeds})
+              for ratio in RATIOS}
+    for (ratio, seed), restart in restarts.items():
+        if restart["reason"]:
+            notes.append(f"N {ratio}, seed {seed}: wake did not count, {restart['reason']}")
+        if restart["note"]:
+            notes.append(f"N {ratio}, seed {seed}: {restart['note']}")
 
-    # model relock
+    # model relock from each ratio's worst restart
     settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
                 "f_ref": REFERENCE, "vdd": ctx.vdd, "vmid": vmid,
                 "reset_width": reset["mean"], "divider_delay": divider}
     relocks = {}
     for ratio in RATIOS:
-        restart = restarts[ratio]
+        restart = restarts[(ratio, chosen[ratio])]
         if restart["reason"]:
-            notes.append(f"N {ratio}: wake did not count, {restart['reason']}")
-        if restart["note"]:
-            notes.append(f"N {ratio}: {restart['note']}")
-        if not math.isfinite(restart["phase"]):
             relocks[ratio] = None
-            notes.append(f"N {ratio}: relock not run, no restart phase")
+            notes.append(f"N {ratio}: relock not run, the worst restart did not count")
             continue
         (_, time), times, relock_notes = model_relock(
             bands.curve(locks[ratio]["band"]), ratio, currents[ratio], settings,
             worst[ratio]["release_error"], restart["phase"])
         relocks[ratio] = time
         notes += [f"N {ratio}: {note}" for note in relock_notes]
-
-        # The ring's phase at the release is fixed by the corner, so the span
-        # is shown for the levers only and sets no figure.
-        if restart["reason"]:
-            continue
-        span = phase_span(restart["phase"], restart["first_clock"], 1 / (ratio * REFERENCE))
-        spread = {}
-        for phase in span:
-            (_, time), _, _ = model_relock(bands.curve(locks[ratio]["band"]), ratio,
-                                           currents[ratio], settings,
-                                           worst[ratio]["release_error"], phase)
-            spread[phase] = time
-        longest = max(spread, key=lambda key: math.inf if spread[key] is None else spread[key])
-        print(f"* N {ratio}: over restart phases {span[0] * 1e12:+.1f} to {span[-1] * 1e12:+.1f} ps, "
-              f"one ring period, the model relocks in at most "
-              + ("no time within the run" if spread[longest] is None
-                 else f"{spread[longest] * 1e9:.1f} ns") + f" at {longest * 1e12:+.1f} ps")
-        print(f"* N {ratio}: model relock " + ", ".join(
+        print(f"* N {ratio}: model relock from seed {chosen[ratio]}, " + ", ".join(
             f"phase {(restart['phase'] + key) * 1e12:+.1f} ps "
             + ("not settled" if value is None else f"{value * 1e9:.1f} ns")
             for key, value in times.items()))
 
     # figures
     for ratio in RATIOS:
-        lock, hold, restart = locks[ratio], worst[ratio], restarts[ratio]
+        lock, hold = locks[ratio], worst[ratio]
+        restart = restarts[(ratio, chosen[ratio])]
+        runs = [restarts[(ratio, seed)] for seed in seeds]
         droops = [holds[(ratio, case)]["droop"] for case in cases]
         failed = restart["reason"] is not None
         interval = restart["interval_error"]
-        phase = NOT_REACHED if failed else restart["phase"] * 1e12
-        relock_ns = NOT_REACHED if failed or relocks[ratio] is None else relocks[ratio] * 1e9
+        measured = [run for run in runs if math.isfinite(run["offset"])]
         suffix = f"_n{ratio}"
         figures.update({
             "droop_mv" + suffix:             worse(droops) * 1e3,
             "release_error_mv" + suffix:     hold["release_error"] * 1e3,
             "frequency_error_mhz" + suffix:  lock["kvco"] * hold["release_error"] / 1e6,
-            "restart_phase_ps" + suffix:     phase,
+            "restart_phase_ps" + suffix:     NOT_REACHED if failed else restart["phase"] * 1e12,
             "fb_interval_error_ps" + suffix: interval * 1e12 if math.isfinite(interval) else NOT_REACHED,
-            "relock_ns" + suffix:            relock_ns,
+            "relock_ns" + suffix:            (NOT_REACHED if failed or relocks[ratio] is None
+                                              else relocks[ratio] * 1e9),
+            "restart_seed" + suffix:         chosen[ratio],
+            "follower_offset_mv" + suffix:   (worse([run["offset"] for run in measured]) * 1e3
+                                              if measured else NOT_REACHED),
+            "offset_at_start_mv" + suffix:   (worse([run["residual"] for run in measured]) * 1e3
+                                              if measured else NOT_REACHED),
             "worst_seed" + suffix:           hold["seed"] or 0,
             "vctrl_lock_v" + suffix:         lock["vctrl"],
             "kvco_ghz_per_v" + suffix:       lock["kvco"] / 1e9,
         })
-    for name in ("droop_mv", "release_error_mv", "frequency_error_mhz", "restart_phase_ps"):
+    for name in ("droop_mv", "release_error_mv", "frequency_error_mhz", "restart_phase_ps",
+                 "follower_offset_mv", "offset_at_start_mv"):
         figures[name] = worse([figures[f"{name}_n{ratio}"] for ratio in RATIOS])
     figures["relock_ns"] = max(figures[f"relock_ns_n{ratio}"] for ratio in RATIOS)
     figures["cpu_minutes"] = cpu.minutes()
 
+    flow = ("mean of the flow's slow and fast corners" if ctx.corner == "tt"
+            else f"flow's {FLOW_CORNERS[ctx.corner][0]} corner")
     print(f"* droop_mv, release_error_mv: standby_hold deck on transistors ({label}), lfilt, cp, "
           f"bias and the stopped vco, hold high {HOLD_TIME * 1e6:g} us, nominal and lfilt "
           f"delvtrand seeds {', '.join(str(seed) for seed in SEEDS)} at sigma "
           f"{mismatch.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin), maximum step "
           f"{HOLD_MAX_STEP * 1e9:g} ns between the hold edges' breakpoints; the worst seed by "
           f"the release error's magnitude is kept")
-    print(f"* restart_phase_ps: standby_restart deck on transistors ({label}), vco, obuf, div2, "
-          f"divm, pfd and a DFFHQNx1 release flop, vctrl at the lock point plus the worst "
-          f"release error, maximum step {TRANSISTOR_MAX_STEP * 1e12:g} ps")
+    print(f"* restart_phase_ps: standby_restart deck on transistors ({label}), lfilt holding "
+          f"with bias and the pump disabled, vco, obuf, div2, divm and pfd, held node at the "
+          f"lock point plus the worst release error, hold falling on the wake edge and osc_en "
+          f"and div_rst on the rising edge {WAKE_CYCLES} periods later, maximum step "
+          f"{TRANSISTOR_MAX_STEP * 1e12:g} ps; worst phase magnitude over N "
+          f"{' and '.join(str(ratio) for ratio in RATIOS)} and the follower seeds")
+    count = "" if SEEDS_EACH_WAY == 1 else f" {SEEDS_EACH_WAY}"
+    print(f"* follower seeds {', '.join(str(seed) for seed in seeds)}: the{count} largest "
+          f"positive and the{count} largest negative follower offsets drawn "
+          f"from the lfilt delvtrand values of seeds {SEED_POOL.start} to {SEED_POOL.stop - 1} "
+          f"without simulating, sigma {mismatch.SIGMA_ONE_FIN * 1e3:g} mV/sqrt(nfin), offset "
+          f"sigma {sigma * 1e3:.2f} mV, the worst of each sign at {reached:.2f} sigma or more")
+    print(f"* control delays from {DELAY_FILE.relative_to(ROOT)}, written by flow/flow.py from "
+          f"the routed logic, at the {flow}: " + ", ".join(f"{name} rise {delays[name]['rise'] * 1e12:.1f} ps fall "
+                                  f"{delays[name]['fall'] * 1e12:.1f} ps" for name in CONTROLS)
+          + "; cp_en stays low in the deck")
     print("* frequency_error_mhz: Kvco of the oscillator deck's curve at the lock point "
           "times the release error; worst_seed 0 is the nominal case")
     print(f"* relock_ns: phase-domain model from the wake edge, release {RELOCK_START * 1e9:g} ns "
-          f"later, restart phase and {STATIC_BOUND * 1e12:g} ps either way, worst of "
+          f"later at the next rising edge, worst restart phase of each N and "
+          f"{STATIC_BOUND * 1e12:g} ps either way, worst of "
           f"N {' and '.join(str(ratio) for ratio in RATIOS)}")
     for note in notes:
         print(f"* {note}")
     return figures
+
+
+def restart_words(restart):
+    if not math.isfinite(restart["offset"]):
+        return restart["reason"]
+    words = (f"follower offset {restart['offset'] * 1e3:+.2f} mV as hold falls and "
+             f"{restart['residual'] * 1e3:+.3f} mV as the ring starts, "
+             + ", ".join(f"{name} {delay * 1e12:.1f} ps"
+                         for name, delay in restart["delays"].items())
+             + " after their reference edges, ")
+    if restart["reason"]:
+        return words + restart["reason"]
+    return (words + f"clock edges to the first and second fb edges "
+            f"{' and '.join(str(count) for count in restart['counts'])}, first fb edge "
+            f"{restart['phase'] * 1e12:+.1f} ps from its ref edge, first clock edge "
+            f"{restart['first_clock'] * 1e12:.1f} ps after the release")

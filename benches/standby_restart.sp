@@ -1,42 +1,39 @@
-ring start and divider release on wake
+held filter, ring start and divider release on wake
 * ------------------------------------------------------------------------------
-* standby_restart.sp   ring start and divider release on wake
+* standby_restart.sp   held filter, ring start and divider release on wake
 * ------------------------------------------------------------------------------
 
-* standby_restart.inc is written by the standby bench. It holds the codes,
-* the control voltage, the kit drivers of osc_en, ref and the release flop's
-* input, the run's times and options.
+* standby_restart.inc is written by the standby bench. It holds the held
+* voltage, the codes, the kit drivers of ref, hold, osc_en and div_rst at the
+* logic's delays, the run's times and options.
 .include standby_restart.inc
 
 * ------------------------------------------------------------------------------
-* Supplies and control voltage
+* Supplies
 * ------------------------------------------------------------------------------
 
 Vpll   vdd       0 {vdd}
 Vdrive vdd_drive 0 {vdd}
 
-* held voltage through the impedance of the oscillator bench
-Vtune  tune  0     {vtune}
-Rtune  tune  vctrl {1k*res_scale}
-Ctune  vctrl 0     {1p*cap_scale}
-
 * ------------------------------------------------------------------------------
-* Release flop
+* Filter holding and releasing, pump disabled
 * ------------------------------------------------------------------------------
 
-* div_rst leaves a rising-edge flop on the reference, as in the logic. Its
-* output is inverted, so its input is the inverse of the release request.
-Xrelease 0 vdd_drive ref release_d div_rst DFFHQNx1_ASAP7_75t_L
+* The pump stays disabled through the run. Its first pulse could start no
+* earlier than the first fb edge, so the second fb edge measures the free ring.
+Xbias  nbias vmid vdd 0                                        bias
+Xlfilt vctrl hold preset vmid nbias vdd 0                      lfilt
+Xcp    up upb dn dnb icp0 icp1 icp2 cp_en nbias vctrl vdd 0    cp
 
 * ------------------------------------------------------------------------------
 * Oscillator, buffer, dividers and detector
 * ------------------------------------------------------------------------------
 
-Xvco   vctrl b0 b1 b2 osc_en tap vdd 0                      vco
-Xobuf  tap clk_out clk_div vdd 0                            obuf
-Xdiv2  clk_div div_rst half vdd 0                           div2
-Xdivm  half m0 m1 m2 m3 div_rst fb vdd 0                    divm
-Xpfd   ref fb div_rst up upb dn dnb vdd 0                   pfd
+Xvco   vctrl b0 b1 b2 osc_en tap vdd 0                         vco
+Xobuf  tap clk_out clk_div vdd 0                               obuf
+Xdiv2  clk_div div_rst half vdd 0                              div2
+Xdivm  half m0 m1 m2 m3 div_rst fb vdd 0                       divm
+Xpfd   ref fb div_rst up upb dn dnb vdd 0                      pfd
 
 * tile load, 20 fF of kit inputs and wire
 Xtile1 0 vdd_drive clk_out tile1 INVx8_ASAP7_75t_L
@@ -47,7 +44,9 @@ Ctile  clk_out 0 10.4f
 * Wire load
 * ------------------------------------------------------------------------------
 
-* The pump is left out, so its switch gates are not on the detector outputs.
+Cw_nbias   nbias   0 {wire_cap}
+Cw_vmid    vmid    0 {wire_cap}
+Cw_vctrl   vctrl   0 {wire_cap}
 Cw_tap     tap     0 {wire_cap}
 Cw_div     clk_div 0 {wire_cap}
 Cw_half    half    0 {wire_cap}
@@ -58,13 +57,17 @@ Cw_dn      dn      0 {wire_cap}
 Cw_dnb     dnb     0 {wire_cap}
 Cw_div_rst div_rst 0 {wire_cap}
 
+* Only the held node starts from a set value. The operating point then puts
+* vctrl and the middle node at the follower's output, offset included.
+.ic v(xlfilt.held)={vheld}
+
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(up) v(dn)
+save v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(hold) v(vctrl) v(xlfilt.held)
 tran 1p $&stop_time 0 $&max_step
-wrdata standby_restart.txt v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(up) v(dn)
+wrdata standby_restart.txt v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(hold) v(vctrl) v(xlfilt.held)
 rusage
 quit
 .endc

@@ -8,7 +8,8 @@ ring frequency noise from the V-to-I converter
 * sensitivities that the kicks and the frozen stages gave, so .noise of fout
 * is the frequency noise in Hz and its AC gain from vctrl is the tuning gain
 * that those sensitivities predict. The default sparse solver is kept,
-* because KLU breaks .noise.
+* because KLU breaks .noise. The operating point is written to op.raw, and
+* the reader fails any node beyond the rails.
 
 .include noise_params.inc
 
@@ -41,20 +42,17 @@ V5        xvco.r5   0  {r5_now}
 * frequency change, Hz
 Bfreq     fout  0  V = {dfdvbp}*v(xvco.vbp) + {dfdvbn}*v(xvco.vbn)
 
+* taps and buffer from mid-supply, as in device_noise.sp
+.nodeset v(tap)={vdd/2} v(xvco.t2)={vdd/2} v(xvco.t3)={vdd/2} v(xvco.t4)={vdd/2} v(xvco.t5)={vdd/2}
+.nodeset v(xvco.t2x)={vdd/2} v(xvco.t3x)={vdd/2} v(xvco.t4x)={vdd/2} v(xvco.t5x)={vdd/2}
+.nodeset v(xbuf.mid)={vdd/2} v(xbuf.tile)={vdd/2} v(xbuf.divider)={vdd/2} v(out)={vdd/2} v(div)={vdd/2}
+
 .options rshunt=1e12
 
 .control
+set filetype=ascii
 op
-let t1 = v(tap)
-let t2 = v(xvco.t2)
-let t3 = v(xvco.t3)
-let t4 = v(xvco.t4)
-let t5 = v(xvco.t5)
-let u2 = v(xvco.t2x)
-let u3 = v(xvco.t3x)
-let u4 = v(xvco.t4x)
-let u5 = v(xvco.t5x)
-echo "op = $&t1 $&t2 $&t3 $&t4 $&t5 $&u2 $&u3 $&u4 $&u5"
+write op.raw
 destroy all
 ac lin 1 1e3 1e3
 let kvco = real(v(fout))

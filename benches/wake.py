@@ -7,20 +7,20 @@ import math
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benches import loop, measure, standby
+from benches import loop, measure, spice, standby
 from benches.loop import (CYCLES_ENABLE, CYCLES_RELEASE, FewEdges, correct_drift, fitted_line,
                           line_curve, parameter_lines)
 from benches.measure import MeasurementError
-from benches.model_bench import PUMP_CODES, WORKERS, Cpu, filter_at, pump_currents
+from benches.model_bench import PUMP_CODES, Cpu, filter_at, pump_currents
 from benches.oscillator import REFERENCE
 from benches.settings import TRANSISTOR_MAX_STEP
 from benches.spice import ROOT, SimulationError
-from benches.standby import NOT_REACHED, RELOCK_CYCLES, RELOCK_START, SEEDS
+from benches.standby import NOT_REACHED, RELOCK_CYCLES, SEEDS
 from model.lock import LOCKING, relock, wake
 from model.transient import NotSettled, Pll
 
@@ -32,10 +32,14 @@ LEAD_IN      = 50           # model cycles in lock before standby
 # logic sequence, in falling reference edges
 ENTRY_EDGES   = 1           # first fb edge to the standby write
 STANDBY_EDGES = 2           # STANDBY reached to the wake write
+WAKE_CYCLES   = 6           # hold closed, ring stopped, follower offset decays
 # The write lands on the rising edge after it, SB_PUMP, SB_HOLD and STANDBY
-# follow on three falling edges, the wake write on the next rising edge, WAKE
-# and ACQUIRE on two falling edges and the release on the rising edge after.
-RELEASE_EDGE  = ENTRY_EDGES + STANDBY_EDGES + 5
+# follow on three falling edges, the wake write on the next rising edge, and
+# WAKE on the falling edge after it. Ring, pump and dividers start together
+# on the rising edge WAKE_CYCLES and a half periods after the wake edge.
+RELEASE_EDGE  = ENTRY_EDGES + STANDBY_EDGES + 4 + WAKE_CYCLES
+WAKE_TIME     = WAKE_CYCLES * PERIOD   # model release, the next rising edge
+SAME_EDGE     = 100e-12     # controls of one edge, apart by driver delays
 STOP_MARGIN   = PERIOD / 4  # after the last expected fb edge
 
 # release step of vctrl, read around the hold's falling crossing
@@ -153,7 +157,8 @@ def edges(table, vdd):
     return found
 
 
-def sequence(found, ref_first, period=PERIOD, release_edge=RELEASE_EDGE):
+def sequence(found, ref_first, period=PERIOD, release_edge=RELEASE_EDGE,
+             wake_cycles=WAKE_CYCLES):
     """Times of the logic's standby and wake, checked against the order of
     the architecture's standby section. A wrong order is a reason."""
     # osc_en, cp_en and div_rst also move once at the start in lock
@@ -169,11 +174,18 @@ def sequence(found, ref_first, period=PERIOD, release_edge=RELEASE_EDGE):
                 return None, (f"{name.replace('_', ' ')} is seen {values.size} times, "
                               f"{count} expected")
             times[name] = float(values[-1])
-    order = ["cp_off", "hold_open", "ring_stop", "hold_close", "cp_on", "release"]
-    if any(times[a] >= times[b] for a, b in zip(order, order[1:])):
-        return None, "the controls move out of the order pump off, hold, ring stop, wake, pump, release"
-    if abs(times["ring_start"] - times["hold_close"]) > period / 8:
-        return None, "the ring does not start on the edge where hold closes"
+    order = ["cp_off", "hold_open", "ring_stop", "hold_close", "release"]
+    if (any(times[a] >= times[b] for a, b in zip(order, order[1:]))
+            or min(times["ring_start"], times["cp_on"]) <= times["hold_close"]):
+        return None, "the controls move out of the order pump off, hold, ring stop, wake, release"
+    for name, words in (("ring_start", "the ring does not start"),
+                        ("cp_on", "the pump does not start")):
+        if abs(times[name] - times["release"]) > SAME_EDGE:
+            return None, f"{words} on the edge that releases the dividers"
+    waited = (times["release"] - times["hold_close"]) / period
+    if abs(waited - (wake_cycles + 0.5)) > 0.25:
+        return None, (f"the release follows the wake edge by {waited:.2f} periods, "
+                      f"not {wake_cycles + 0.5:g}")
     expected = ref_first + release_edge * period
     if abs(times["release"] - expected) > period / 4:
         return None, (f"div_rst falls at {times['release'] * 1e9:.3f} ns, not on the reference edge "
@@ -271,8 +283,13 @@ def wake_figures(table, vdd, ratio, ref_first, lock_vctrl):
                           PERIOD)
     result.update(errors=phases["errors"], counts=phases["counts"], reason=phases["reason"])
     result["step"] = release_step(time, table["v(xpll.vctrl)"], times["hold_close"])
-    result["held_error"] = standby.window_mean(time, table["v(xpll.xlfilt.held)"],
-                                               times["hold_close"], times["release"]) - lock_vctrl
+
+    # held node and what is left of the follower's offset, over the period
+    # before the release
+    before = (times["release"] - PERIOD, times["release"])
+    held = standby.window_mean(time, table["v(xpll.xlfilt.held)"], *before)
+    result["held_error"] = held - lock_vctrl
+    result["offset_left"] = standby.window_mean(time, table["v(xpll.vctrl)"], *before) - held
     return result
 
 
@@ -287,7 +304,7 @@ def model_pll(curve, ratio, currents, settings):
     return pll
 
 
-def model_errors(pll, vctrl_error, phase, cycles=CYCLES, start=RELOCK_START):
+def model_errors(pll, vctrl_error, phase, cycles=CYCLES, start=WAKE_TIME):
     """Phase errors after the release, woken as model.lock.relock wakes."""
     woken, _, _ = wake(pll, vctrl_error, phase, start)
     return np.array([record.phase_error for record in woken.run(cycles, LOCKING)])
@@ -295,7 +312,7 @@ def model_errors(pll, vctrl_error, phase, cycles=CYCLES, start=RELOCK_START):
 
 def model_relock_ns(pll, vctrl_error, phase):
     try:
-        return relock(pll, vctrl_error, phase, start=RELOCK_START, cycles=RELOCK_CYCLES).time * 1e9
+        return relock(pll, vctrl_error, phase, start=WAKE_TIME, cycles=RELOCK_CYCLES).time * 1e9
     except NotSettled:
         return None
 
@@ -305,8 +322,56 @@ def model_relock_ns(pll, vctrl_error, phase):
 # ------------------------------------------------------------------------------
 
 def wake_bench(ctx, args):
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(spice.RUNS_AT_ONCE) as pool:
         return bench(ctx, pool)
+
+
+def hold_seconds(folder):
+    return analysis_seconds((Path(folder) / "standby_hold.log").read_text())
+
+
+def side_runs(ctx, locks, workdir):
+    """Hold decks of each ratio, then the pump and the filter, one at a time
+    beside the two chains, as futures in that order."""
+    cases = [None, *SEEDS]
+    holds = {ratio: Future() for ratio in RATIOS}
+    pump, fit = Future(), Future()
+
+    def run():
+        for ratio in RATIOS:
+            try:
+                holds[ratio].set_result({
+                    seed: standby.hold_run(ctx, locks[ratio], seed,
+                                           workdir / f"hold_n{ratio}_{seed or 'nominal'}")
+                    for seed in cases})
+            except BaseException as error:
+                holds[ratio].set_exception(error)
+        top = locks[RATIOS[-1]]
+        for future, job in ((pump, lambda: pump_currents(ctx, workdir / "pump", locks)),
+                            (fit, lambda: filter_at(ctx, workdir / "lfilt_ac", top["vctrl"],
+                                                    top["band"], top["code"]))):
+            try:
+                future.set_result(job())
+            except BaseException as error:
+                future.set_exception(error)
+
+    return run, holds, pump, fit
+
+
+def chain(ctx, lock, ratio, holds, codes, workdir):
+    """One ratio from its lock point: open-loop correction, the worst hold
+    seed's release error, and the wake deck."""
+    try:
+        opened = correct_at(ctx, lock["band"], ratio, lock["vctrl"], lock["kvco"],
+                            workdir / f"open_n{ratio}")
+    except FewEdges as error:
+        raise SimulationError(f"N {ratio}: drift not measured: {error}") from error
+    by_case = {seed or 0: hold["release_error"] for seed, hold in holds.result().items()}
+    seed = measure.worst_seed(by_case) or None
+    worst = {**holds.result()[seed], "seed": seed}
+    table, seconds = wake_run(ctx, lock, ratio, codes, opened["vctrl"] + worst["release_error"],
+                              opened["ref_first"], workdir / f"wake_n{ratio}")
+    return opened, worst, table, seconds
 
 
 def bench(ctx, pool):
@@ -316,61 +381,35 @@ def bench(ctx, pool):
     label = f"schematic, {ctx.corner}, {ctx.temp:g} C, wire load {ctx.wire_cap * 1e15:.3g} fF"
 
     # lock points
-    part = Cpu()
     bands, locks, reset, vmid, divider = standby.lock_points(ctx, pool)
-    lock_minutes = part.minutes()
+    lock_minutes = total.minutes()
     print(f"* reset pulse {reset['mean'] * 1e12:.2f} ps, vmid {vmid:.4f} V, "
           f"divider delay {divider * 1e12:.2f} ps")
 
-    # hold decks, open-loop correction, pump and filter
-    part = Cpu()
-    top = locks[RATIOS[-1]]
-    pump_job = pool.submit(pump_currents, ctx, workdir / "pump", locks)
-    fit_job = pool.submit(filter_at, ctx, workdir / "lfilt_ac", top["vctrl"], top["band"],
-                          top["code"])
-    open_jobs = {ratio: pool.submit(correct_at, ctx, locks[ratio]["band"], ratio,
-                                    locks[ratio]["vctrl"], locks[ratio]["kvco"],
-                                    workdir / f"open_n{ratio}")
-                 for ratio in RATIOS}
-    cases = [None, *SEEDS]
-    hold_jobs = {(ratio, seed): pool.submit(standby.hold_run, ctx, locks[ratio], seed,
-                                            workdir / f"hold_n{ratio}_{seed or 'nominal'}")
-                 for ratio in RATIOS for seed in cases}
-    holds = {key: job.result() for key, job in hold_jobs.items()}
-    opened = {}
-    for ratio, job in open_jobs.items():
-        try:
-            opened[ratio] = job.result()
-        except FewEdges as error:
-            raise SimulationError(f"N {ratio}: drift not measured: {error}") from error
+    # Each ratio's open-loop correction and wake deck form one chain, and the
+    # two chains run side by side. The hold decks, the pump and the filter
+    # run one at a time beside them, the holds first, since a chain's wake
+    # deck starts from its worst hold seed.
+    codes = dict(PUMP_CODES)
+    side, holds, pump_job, fit_job = side_runs(ctx, locks, workdir)
+    results = spice.side_by_side(
+        [lambda ratio=ratio: chain(ctx, locks[ratio], ratio, holds[ratio], codes, workdir)
+         for ratio in RATIOS] + [side])
+    opened, worst, wakes = {}, {}, {}
+    for ratio, (corrected, hold, table, seconds) in zip(RATIOS, results):
+        opened[ratio], worst[ratio], wakes[ratio] = corrected, hold, (table, seconds)
     currents = pump_job.result()
     fit = fit_job.result()
-    middle_minutes = part.minutes()
-    hold_seconds = sum(analysis_seconds((workdir / f"hold_n{ratio}_{seed or 'nominal'}"
-                                         / "standby_hold.log").read_text())
-                       for ratio in RATIOS for seed in cases)
+    holds_seconds = sum(hold_seconds(workdir / f"hold_n{ratio}_{seed or 'nominal'}")
+                        for ratio in RATIOS for seed in [None, *SEEDS])
 
-    worst = {}
     for ratio in RATIOS:
-        by_case = {seed or 0: holds[(ratio, seed)]["release_error"] for seed in cases}
-        seed = measure.worst_seed(by_case) or None
-        worst[ratio] = {**holds[(ratio, seed)], "seed": seed}
-        corrected = opened[ratio]
+        corrected, seed = opened[ratio], worst[ratio]["seed"]
         print(f"* N {ratio}: band {locks[ratio]['band']}, curve lock {locks[ratio]['vctrl']:.5f} V, "
               f"corrected {corrected['vctrl']:.5f} V after {corrected['runs']} open-loop runs "
               f"(last drift {corrected['drift'] * 1e12:+.3f} ps a cycle), worst hold "
               f"{'seed ' + str(seed) if seed else 'nominal'}, release error "
               f"{worst[ratio]['release_error'] * 1e3:+.4f} mV")
-
-    # wake decks
-    part = Cpu()
-    codes = dict(PUMP_CODES)
-    wake_jobs = {ratio: pool.submit(wake_run, ctx, locks[ratio], ratio, codes,
-                                    opened[ratio]["vctrl"] + worst[ratio]["release_error"],
-                                    opened[ratio]["ref_first"], workdir / f"wake_n{ratio}")
-                 for ratio in RATIOS}
-    wakes = {ratio: job.result() for ratio, job in wake_jobs.items()}
-    wake_minutes = part.minutes()
 
     # figures
     settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
@@ -385,9 +424,9 @@ def bench(ctx, pool):
         suffix = f"_n{ratio}"
         first = NOT_REACHED
         difference = relock_ns = NOT_REACHED
-        step = NOT_REACHED
+        step = offset = NOT_REACHED
         if run["times"] is not None:
-            step = run["step"] * 1e3
+            step, offset = run["step"] * 1e3, run["offset_left"] * 1e3
         if run["errors"].size:
             first = run["errors"][0] * 1e12
             curve = line_curve(opened[ratio]["vctrl"], opened[ratio]["slope"], ratio)
@@ -414,9 +453,11 @@ def bench(ctx, pool):
         if times is not None:
             print(f"* N {ratio}: pump off {times['cp_off'] * 1e9:.3f} ns, hold {times['hold_open'] * 1e9:.3f} ns, "
                   f"ring stop {times['ring_stop'] * 1e9:.3f} ns, wake {times['hold_close'] * 1e9:.3f} ns, "
-                  f"pump on {times['cp_on'] * 1e9:.3f} ns, release {times['release'] * 1e9:.3f} ns")
+                  f"ring start {times['ring_start'] * 1e9:.3f} ns, pump on {times['cp_on'] * 1e9:.3f} ns, "
+                  f"release {times['release'] * 1e9:.3f} ns")
             print(f"* N {ratio}: held error {run['held_error'] * 1e3:+.4f} mV against "
-                  f"{opened[ratio]['vctrl']:.5f} V, vctrl step {step:+.4f} mV")
+                  f"{opened[ratio]['vctrl']:.5f} V, vctrl step {step:+.4f} mV, offset left at "
+                  f"the release {offset:+.4f} mV")
         if run["counts"]:
             print(f"* N {ratio}: counts " + " ".join(str(count) for count in run["counts"]))
         if run["errors"].size:
@@ -426,32 +467,34 @@ def bench(ctx, pool):
             print(f"* N {ratio}: model phase errors ps " + " ".join(
                 f"{value * 1e12:+.1f}" for value in run["model"]))
         figures.update({
-            "first_phase_ps" + suffix:     first,
-            "release_step_mv" + suffix:    step,
+            "first_phase_ps" + suffix:      first,
+            "release_step_mv" + suffix:     step,
+            "offset_left_mv" + suffix:      offset,
             "model_difference_ps" + suffix: difference,
-            "relock_ns" + suffix:          relock_ns,
-            "held_error_mv" + suffix:      run.get("held_error", NOT_REACHED * 1e-3) * 1e3,
-            "cpu_minutes" + suffix:        seconds / 60,
+            "relock_ns" + suffix:           relock_ns,
+            "held_error_mv" + suffix:       run.get("held_error", NOT_REACHED * 1e-3) * 1e3,
+            "cpu_minutes" + suffix:         seconds / 60,
         })
-    for name in ("first_phase_ps", "release_step_mv", "held_error_mv"):
+    for name in ("first_phase_ps", "release_step_mv", "offset_left_mv", "held_error_mv"):
         figures[name] = loop.worse([figures[f"{name}_n{ratio}"] for ratio in RATIOS])
     for name in ("model_difference_ps", "relock_ns"):
         figures[name] = max(figures[f"{name}_n{ratio}"] for ratio in RATIOS)
     figures["cpu_minutes"] = total.minutes()
 
-    print(f"* cpu minutes: lock points {lock_minutes:.2f}, hold decks, open-loop runs, pump and "
-          f"filter {middle_minutes:.2f} (hold decks {hold_seconds / 60:.2f} and open-loop runs "
-          f"{sum(run['seconds'] for run in opened.values()) / 60:.2f} of ngspice analysis), "
-          f"wake decks {wake_minutes:.2f} ("
-          + ", ".join(f"N {ratio} {runs[ratio]['seconds'] / 60:.2f}" for ratio in RATIOS)
-          + " of analysis)")
-    print(f"* first_phase_ps, release_step_mv, held_error_mv: wake deck on transistors ({label}), "
-          f"whole PLL with pll_ctrl in Icarus through d_cosim, started at the open-loop "
-          f"corrected lock point plus the worst hold-deck release error; step read "
-          f"{STEP_BEFORE * 1e9:g} ns before and {STEP_AFTER * 1e9:g} ns after hold falls; held error "
-          f"is the held node's mean from hold closing to the release")
+    print(f"* cpu minutes: lock points {lock_minutes:.2f}, then side by side the chains and the "
+          f"hold, pump and filter decks {figures['cpu_minutes'] - lock_minutes:.2f}; ngspice "
+          f"analysis of the hold decks {holds_seconds / 60:.2f}, "
+          + ", ".join(f"N {ratio} open-loop runs {opened[ratio]['seconds'] / 60:.2f} and wake deck "
+                      f"{runs[ratio]['seconds'] / 60:.2f}" for ratio in RATIOS))
+    print(f"* first_phase_ps, release_step_mv, held_error_mv, offset_left_mv: wake deck on "
+          f"transistors ({label}), whole PLL with pll_ctrl in Icarus through d_cosim, started at "
+          f"the open-loop corrected lock point plus the worst hold-deck release error; step read "
+          f"{STEP_BEFORE * 1e9:g} ns before and {STEP_AFTER * 1e9:g} ns after hold falls; held "
+          f"error is the held node's mean over the period before the release, and offset left "
+          f"is vctrl less the held node over the same period")
     print(f"* model_difference_ps: phase-domain model from the same held error and first phase, "
-          f"{CYCLES} cycles; relock_ns: the model's relock from the wake edge")
+          f"{CYCLES} cycles; relock_ns: the model's relock from the wake edge, released "
+          f"{WAKE_CYCLES} and a half periods after it")
     print("* cpu_minutes_n*: ngspice analysis time of each wake deck")
     for note in notes:
         print(f"* {note}")
@@ -469,6 +512,7 @@ def write_record(path, label, runs, opened):
             "times_ns": {name: value * 1e9 for name, value in (run["times"] or {}).items()},
             "vctrl_lock": opened[ratio]["vctrl"],
             "held_error_mv": run.get("held_error", math.nan) * 1e3,
+            "offset_left_mv": run.get("offset_left", math.nan) * 1e3,
             "reason": run["reason"],
         }
     Path(path).write_text(json.dumps(record, indent=1) + "\n")

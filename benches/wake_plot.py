@@ -15,7 +15,7 @@ import numpy as np
 
 from benches import measure
 
-WINDOW = (-10e-9, 30e-9)    # vctrl around the release
+WINDOW = (-30e-9, 30e-9)    # vctrl around the release, the wake edge inside
 
 
 def wake_transient(folder, target):

@@ -119,10 +119,10 @@ reg_rdata    out        Read data, one period after the address
 band         out        Band code, 3 bits
 m            out        Modulus, 4 bits
 icp          out        Pump code, 3 bits
-cp_en        out        Pump enable
+cp_en        out        Pump enable, rises after a rising edge, falls after a falling edge
 hold         out        Hold switch
 preset       out        Preset to vmid
-osc_en       out        Oscillator enable
+osc_en       out        Oscillator enable, rises after a rising edge, falls after a falling edge
 div_rst      out        Divider and detector reset, from a rising-edge flop
 ===========  =========  ==========================================================
 
@@ -131,23 +131,45 @@ div_rst      out        Divider and detector reset, from a rising-edge flop
 
 The register block sits at six addresses, listed below. Bits not listed read 0.
 
-=======  ========  ============================================================
-Address  Register  Fields
-=======  ========  ============================================================
-0        CTRL      bit 0 enable, bit 1 standby, bit 2 force search (write only,
-                   one period), bit 3 manual band, bit 4 manual pump code
-1        RATIO     bits 3 to 0 m = N/2, reset 10; a value outside 5 to 10 is
-                   ignored
-2        BAND      bits 2 to 0 manual band on write and the band in use on read,
-                   bits 15 to 8 the kept band's count of 32 on read
-3        PUMP      bits 23 to 0 pump code by band, three bits a band, reset code
-                   1 in every band; bits 26 to 24 manual pump code
-4        STATUS    bit 0 locked, bit 1 loss of lock (sticky, cleared by writing
-                   1), bit 2 calibration failed, bits 7 to 4 sequencer state,
-                   bits 9 to 8 searches in a row
-5        LIMIT     bits 15 to 0 standby limit in units of 64 reference periods,
-                   reset 40 (10.24 µs)
-=======  ========  ============================================================
+=======  ========  =======  =================================================  ===================
+Address  Register  Bits     Field and access                                   Reset
+=======  ========  =======  =================================================  ===================
+0        CTRL      0        enable, read and write                             0
+0        CTRL      1        standby, read and write                            0
+0        CTRL      2        force search, write only, acts for one period      0
+0        CTRL      3        manual band, read and write                        0
+0        CTRL      4        manual pump code, read and write                   0
+1        RATIO     3 to 0   m = N/2, 5 to 10, read and write                   10
+2        BAND      2 to 0   manual band on write, band in use on read          4
+2        BAND      15 to 8  count of 32 of the kept band, read only            0
+3        PUMP      23 to 0  pump code of band k in bits 3k + 2 to 3k           code 1 in every band
+3        PUMP      26 to 24 manual pump code                                   1
+4        STATUS    0        locked, read only                                  0
+4        STATUS    1        loss of lock, sticky, cleared by writing 1         0
+4        STATUS    2        calibration failed, read only                      0
+4        STATUS    3        write rejected, sticky, cleared by writing 1       0
+4        STATUS    7 to 4   sequencer state, read only (WAKE is 9)             0
+4        STATUS    9 to 8   searches in a row, read only                       0
+5        LIMIT     15 to 0  standby limit in units of 64 reference periods     40 (10.24 µs)
+=======  ========  =======  =================================================  ===================
+
+A write that pll_ctrl cannot serve is rejected whole. It changes no register,
+starts no action and sets write rejected in STATUS. A write is rejected when it
+goes to address 6 or 7, sets a bit that its register does not define, puts a
+value outside 5 to 10 into RATIO (N = 16 written in place of m = 8, for
+example), or holds a pump code outside the accepted set, in the table or as the
+manual code. STATUS accepts every write and acts only on bits 1 and 3, so a
+value read from it can be written back. N = 10 written in place of m = 5 reads
+as m = 10 and cannot be told apart.
+
+The only accepted pump code is 1 (10 µA). The model bench judges bandwidth and
+phase margin at N = 10 and 20 at every code over tt, ss and ff at 0 and
+100 °C, and code 1 is the one code at which every row holds with at least 5%
+of its limit to spare. Code 0 gives 3.57 MHz of bandwidth at ss and 0 °C,
+code 2 comes within 2% of the 20 MHz limit at ff and 100 °C, and code 3 and
+above pass 20 MHz or fall below 50° of margin (model bench by hand on the
+working tree, 2x wire load). The mask ACCEPTED_PUMP_CODES in the logic and the
+model bench's set are compared by a test.
 
 5. Operating modes
 ==================
@@ -189,11 +211,17 @@ A write of standby is taken on a falling reference edge once any search has
 ended. The pump is disabled, then hold opens the T-switch and the follower takes
 over vctrl, then osc_en stops the ring and div_rst holds the dividers and the
 detector, one falling edge apart. The band, ratio and pump codes stay in their
-registers. On wake osc_en starts the ring from its reset state and hold closes
-on a falling edge, cp_en follows one period later, and div_rst is released just
-after the next rising edge, 6 ns after the ring started. The ring's phase at the
-release is therefore fixed by the corner. The controller searches again instead
-when the ratio moved outside the kept band or standby lasted longer than LIMIT.
+registers.
+
+On wake, hold closes on the falling edge that leaves standby, the wake edge,
+while the ring stays stopped, the pump disabled and the dividers held. The
+logic stays in WAKE for six reference periods (24 ns), over three R·C2 at ss,
+so that the follower's offset of up to 22 mV on C2 decays below 1 mV before the
+ring starts. On the rising edge after them, 26 ns after the wake edge, osc_en,
+cp_en and div_rst change together from rising-edge flops, so that only fixed
+circuit delays set the restart phase. The first fb edge is expected one
+reference period later. The controller searches again instead when the ratio
+moved outside the kept band or standby lasted longer than LIMIT.
 Relock is counted from the wake edge until the phase error stays within 10 ps of
 its value before standby for 20 consecutive cycles.
 
@@ -254,23 +282,39 @@ every N.
 6.2 Loop by the model
 ---------------------
 
-The model rows come from the model bench at each corner. Every parameter of the
-model comes from block simulations of the schematic that the bench runs at that
-corner (pump currents, tuning curves of the chosen bands, an AC fit of the
-filter with its loads, the reset pulse and the divider delay), and the figures
-are the model's.
+The model rows come from the model bench at each corner at 0 and at 100 °C.
+Every parameter of the model comes from block simulations of the schematic
+that the bench runs at that corner and temperature (pump currents, tuning
+curves of the chosen bands, an AC fit of the filter with its loads, the reset
+pulse and the divider delay), and the figures are the model's. Bandwidth and
+margin are the worst over the accepted pump codes, which are code 1 alone
+(section 4). The figures below come from the model bench run by hand at each of
+the six points on the tree of this release, at 2x wire load.
 
-=================================================  ======  ======  ======  ================
-Figure                                             tt      ss      ff      Limit
-=================================================  ======  ======  ======  ================
-Least bandwidth, N = 10, 16, 20 (MHz)              8.20    9.52    9.26    at least 6
-Greatest bandwidth (MHz)                           9.79    10.40   10.26   at most 20
-Least phase margin (°)                             60.1    59.5    56.2    at least 50
-Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms)        3.87    4.17    3.43    at most 5
-Cold lock with band search (µs)                    0.966   1.254   0.902   at most 3
-Ratio change in one band to 100 ppm (ns)           454     666     370     300, stretch
-Supply-induced jitter, 10 mV at 1 MHz (ps)         58.6    77.0    11.2    printed, stretch
-=================================================  ======  ======  ======  ================
+=================================================  ======  ======  ======  ======  ======  ======  ================
+Figure                                             tt 0    tt 100  ss 0    ss 100  ff 0    ff 100  Limit
+=================================================  ======  ======  ======  ======  ======  ======  ================
+Least bandwidth, N = 10, 16, 20 (MHz)              7.51    10.43   6.61    9.52    9.26    12.23   at least 6
+Greatest bandwidth (MHz)                           9.01    12.37   7.15    10.40   10.26   13.22   at most 20
+Least phase margin (°)                             59.8    59.1    61.6    59.5    56.2    57.7    at least 50
+Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms)        3.97    3.59    4.74    4.17    3.43    3.10    at most 5
+Cold lock with band search (µs)                    0.958   0.974   1.226   1.254   0.902   0.838   at most 3
+Ratio change in one band to 100 ppm (ns)           450     458     1794    666     370     258     300, stretch
+Supply-induced jitter, 10 mV at 1 MHz (ps)         78.0    26.8    196.9   77.0    11.2    0.5     printed, stretch
+CPU minutes                                        9.4     8.9     11.2    9.6     8.6     8.3
+=================================================  ======  ======  ======  ======  ======  ======  ================
+
+The narrowest margins are at ss and 0 °C, where the pump's code 1 gives
+7.27 µA instead of 10 µA, so the bandwidth falls to 6.61 MHz and the jitter
+rises to 4.74 ps. The ratio change from N = 16 to 14 in band 6 takes 1794 ns
+there.
+
+The fits bench computes the same bandwidth and margin from the block fits
+alone, without the noise estimate, in about 3 CPU minutes a point. It serves
+the ripple capacitor fault, which it catches at ss and 0 °C, the point of the
+greatest margin, with 46.2° against 50° (by hand in a copy with the patch
+applied). It reads Kvco 5.5% higher at N = 20 at ss and 0 °C from fewer curve
+points, so its least bandwidth there is 6.97 MHz.
 
 6.3 Loop on transistors
 -----------------------
@@ -334,22 +378,43 @@ The standby bench runs at 100 °C at every corner. Its hold deck puts lfilt, the
 pump with cp_en low, the bias and the stopped ring's vctrl input on transistors,
 opens hold for 10 µs at the N = 10 and N = 20 lock points and closes it again,
 nominal and with four fixed delvtrand seeds on lfilt (σ = 15 mV/√nfin). Its
-restart deck starts the ring on the wake edge and releases the dividers through
-a kit flop 6 ns later. The model then relocks from the wake edge with the worst
-release error and the measured restart phase, widened by ±15 ps for the static
-phase error. Droop and errors come from the schematic, relock from the model.
+restart deck starts in standby with lfilt on transistors, its bias on and the
+pump disabled, the held node at the lock point plus the worst release error,
+and runs at the two lfilt seeds whose drawn follower offsets are the largest of
+each sign among seeds 1 to 3000 (+24.6 and -25.7 mV, 3.28σ and 3.42σ of the
+pair), chosen from the delvtrand values without simulating. hold falls on the
+wake edge, and osc_en and div_rst change on the rising edge six periods later,
+each through a kit driver at the routed logic's delay of section 11 (ss from
+the flow's slow corner, ff from its fast corner, tt from their mean). The model
+then relocks from the wake edge with the worst release error and the worst
+restart phase, widened by ±15 ps for the static phase error. Droop and errors
+come from the schematic, relock from the model.
 
-=================================================  =======  =======  =======  ====================
-Figure, 100 °C                                     tt       ss       ff       Limit
-=================================================  =======  =======  =======  ====================
-Held-voltage droop over 10 µs (mV)                 -0.043   -0.028   -0.058   printed, stretch
-vctrl error at release, worst seed (mV)            -0.445   -0.448   -0.335   ±2.5 (own)
-Frequency error at release (MHz)                   -3.31    -3.15    2.71
-First fb edge after the restart, N = 10 (ps)       -214.5   -184.0   -236.6   50 (architecture)
-First fb edge after the restart, N = 20 (ps)       -31.8    6.5      -57.9    50 (architecture)
-Relock from the wake edge, worst N (ns)            170      246      158      at most 300
-Divider chain's mean ratio at m = 10               20.00    20.00    20.00    19.96 to 20.04 (own)
-=================================================  =======  =======  =======  ====================
+The hold figures below come from the clean-clone CI run on commit f54b812,
+whose hold deck is unchanged, and the restart and relock figures from the
+standby bench run by hand at each corner on the tree of this release, 2x wire
+load. The first fb edge misses the ±50 ps of the project's row restart_phase at
+every corner (design note 8.5).
+
+=================================================  =========  =========  =========  ====================
+Figure, 100 °C                                     tt         ss         ff         Limit
+=================================================  =========  =========  =========  ====================
+Held-voltage droop over 10 µs (mV)                 -0.043     -0.028     -0.058     printed, stretch
+vctrl error at release, worst seed (mV)            -0.445     -0.448     -0.335     ±2.5 (own)
+Frequency error at release (MHz)                   -3.31      -3.15      2.71
+Follower offset as hold falls, worst (mV)          22 to 28   22 to 28   22 to 28
+Offset left when the ring starts (mV)              < 0.6      < 0.6      < 0.6      1 (architecture)
+First fb edge after the restart, N = 10 (ps)       +26.3      +150.5     -108.5     ±50 (own, missed)
+First fb edge after the restart, N = 20 (ps)       +209.1     +339.8     +91.0      ±50 (own, missed)
+Relock from the wake edge, worst N (ns)            202        282        154        at most 300
+Divider chain's mean ratio at m = 10               20.00      20.00      20.00      19.96 to 20.04 (own)
+Standby bench CPU minutes                          27.3       28.2       28.4
+=================================================  =========  =========  =========  ====================
+
+The same bench before the restart was rebuilt, with vctrl held from an ideal
+source, no follower offset and no logic delays, gave -214.5, -184.0 and
+-236.6 ps at N = 10 and -31.8, 6.5 and -57.9 ps at N = 20 at tt, ss and ff
+(clean-clone CI run on commit f54b812), and relock of 170, 246 and 158 ns.
 
 The wake with pll_ctrl acting in the run, on transistors, is in section 9.
 
@@ -565,26 +630,45 @@ SDC applies a 5% early and late derate to cells and nets. The script then times
 the routed design with its extracted parasitics in its own OpenSTA session, one
 corner at a time, and prints the worst slacks and the routing violations.
 
-The routed figures are listed below, from the flow bench in the CI run of
-section 6, the same as ``make flow`` gave by hand before it (routed layout with
-extracted parasitics, 10.1 minutes of wall time and 16.1 CPU minutes by hand,
-18.2 CPU minutes in CI).
+The routed figures are listed below, from ``make flow`` by hand on the
+logic of this release, with its write checks, accepted pump codes and wake
+sequence (routed layout with extracted parasitics, 10.1 minutes of wall time
+and 15.1 CPU minutes). The flow bench of the CI run in section 15 routes the
+same RTL again.
 
 ========================================  =========  =========  ==============
 Figure                                    Slow       Fast       Limit
 ========================================  =========  =========  ==============
-Setup slack (ns)                          0.477      0.748      at least 0
-Hold slack (ns)                           0.050      0.022      at least 0
+Setup slack (ns)                          0.470      0.744      at least 0
+Hold slack (ns)                           0.048      0.021      at least 0
 Routing and antenna violations            0                     0
 ========================================  =========  =========  ==============
 
-The layout holds 2436 logic cells, 274 of them hold buffers, on a die 29.73 µm
-square at 35% core utilisation.
+The layout holds 2372 logic cells, 174 of them hold buffers, on a die 29.82 µm
+square.
+
+The script also writes the clock-to-output delays of the controls that the
+restart depends on into benches/logic_delays.json, a generated file that the
+standby bench reads. They are listed below in ns, from the reference clock's
+edge at its port that launches each transition, clock tree included, on the
+latest path with the late derate at slow and the earliest with the early
+derate at fast (same run). hold changes on falling edges, div_rst on rising
+edges, and osc_en and cp_en rise after a rising edge and fall after a falling
+edge.
+
+=========  ==========  ==========  ==========  ==========
+Control    Slow rise   Slow fall   Fast rise   Fast fall
+=========  ==========  ==========  ==========  ==========
+hold       0.327       0.317       0.133       0.133
+osc_en     0.318       0.340       0.131       0.139
+div_rst    0.305       0.296       0.127       0.127
+cp_en      0.315       0.341       0.129       0.140
+=========  ==========  ==========  ==========  ==========
 
 The register bus inputs have a minimum input delay of zero, while the reference
-clock tree delays the registers by 65 to 130 ps, so 83 endpoints missed hold
+clock tree delays the registers by 65 to 130 ps, so 84 endpoints missed hold
 after the tree was built, and the flow's repair after clock tree synthesis and
-global routing put in the 274 hold buffers (design note 6.6). The flow's make
+global routing put in the 174 hold buffers (design note 6.6). The flow's make
 lvs fails as installed, so the routed logic has no LVS, and nothing stands in
 its place. doc/plots/logic_layout.png shows the routed layout, drawn from the
 final GDS by ``python3 flow/flow.py --picture``.
@@ -649,8 +733,53 @@ divchain    mean ratio, m = 10         20                      20               
 The pump current follows the beta multiplier, whose reference goes as absolute
 temperature over R, so the code 3 current leaves its window at every crossing.
 Up and down stay within 3% at code 1, the code of every band, and the loop's
-static phase error stays within its row at tt, ss and ff. The model bench and
-the osc bench were not run at the crossings.
+static phase error stays within its row at tt, ss and ff.
+
+The osc and model benches were run at the four crossed conditions at 2x wire
+load with ``make crossings-benches``, by hand, on the circuits of commit
+15a2a83 (the circuits of this release), schematic. The osc runs and the model
+run at ss, 0 °C used the noise decks of this release, and the other model runs
+the noise decks of that commit, which converged there. Their rows are listed
+below, failures too.
+
+=====================  ================  ================  ================  ================  ===============
+Row                    ss, 0 °C,         ff, 100 °C,       ss, 100 °C,       ff, 0 °C,         Limit
+                       0.665 V, RC 1.2   0.665 V, RC 0.8   0.665 V, RC 0.8   0.735 V, RC 1.2
+=====================  ================  ================  ================  ================  ===============
+Range (GHz)            0.569 to 5.572    1.291 to 7.461    1.168 to 6.581    0.613 to 6.502    2.5 to 5.0
+Band overlap (%)       39.7              43.0              21.9              83.7              at least 10
+Band span              9.79              5.78              5.63              10.60             printed
+Band tuning            1.750             1.722             1.478 (miss)      2.257             at least 1.6 (own)
+Lock band settling     38.7              66.7 (miss)       24.9              45.2              ±62.5 (own)
+(ppm)
+Duty cycle (%)         50.55 to 52.54    50.72 to 52.61    50.75 to 52.91    50.47 to 52.11    45 to 55 (own)
+Bandwidth (MHz)        6.61 to 7.15      10.99 to 12.19    8.66 to 9.58      9.94 to 11.40     6 to 20
+Phase margin (°)       61.6              57.4              56.1              58.8              at least 50
+Jitter (ps)            4.74              3.29              3.53              4.35              at most 5
+Cold lock (µs)         1.226             0.810             2.210             1.202             at most 3
+Ratio change (ns)      1794 (miss)       282               382 (miss)        662 (miss)        300, stretch
+Supply-induced         196.9             23.7              74.2              34.6              printed, stretch
+jitter (ps)
+Reset pulse, model     66.3              33.9              48.1              35.0              25 to 40 (block)
+bench's deck (ps)
+Pump at code 1, up     7.27 / 7.27       16.99 / 16.91     15.69 / 15.62     7.94 / 7.92       10 nominal
+and down (µA)
+=====================  ================  ================  ================  ================  ===============
+
+Every row of the specification holds at the four conditions, and two of the
+project's own rows miss. Band tuning at ss, 100 °C with small resistors and
+the lock band's settling at ff, 100 °C and low supply are described in
+design notes 8.3 and 8.4 and stay on the pending list. The first condition is
+the ss corner at 0 °C, at which the sign-off now judges the model's rows too.
+
+The block budgets that a crossing misses leave every row that they feed met at
+that crossing. The reset pulse reaches 66.3 ps at ss, 0 °C, where the
+bandwidth is 6.61 to 7.15 MHz, the margin 61.6° and the jitter 4.74 ps. The
+pump at code 3 leaves its window at every crossing, and code 3 is not an
+accepted code (section 4). Up and down differ by under 0.5% at code 1 at every
+crossing. The detector and pump deck's switch error feeds the static phase
+error, which the loop bench judges at tt, ss and ff and which was not run at
+the crossings, so that item stays listed.
 
 14. Unmet items
 ===============

@@ -157,6 +157,19 @@ and the fix that was kept.
   written with 15 digits, in the standby decks and in benches/stimulus.py,
   because any edge after about 1 µs was at risk.
 
+1.15 No operating point in the divider delay deck at tt and 0 °C
+  At tt and 0 °C the divider delay deck failed under every stepping method
+  and its vectors held NaN (model bench by hand, 2x wire load). The deck's
+  clock source starts at vdd/2, so the clock inverters and div2's clocked
+  stages sit at full gain. Starting the clock nodes at mid-supply passed tt
+  but failed ss at 0 °C, and going straight to gmin stepping passed all six
+  points but is the setting that note 5.8 found unsafe. The bench now takes
+  this deck's operating point with the clock held low through its settings
+  include, and the transient frees the clock long before the 0.3 ns
+  release. All six points then converge, with delays of 59.9, 64.6, 76.2,
+  82.0, 48.5 and 52.5 ps at tt, ss and ff at 0 and 100 °C, as every earlier
+  run that converged gave.
+
 2. Blocks in the loop
 =====================
 
@@ -534,6 +547,26 @@ behavioural, and the ring's own settling is the row osc_settled.
   instants, and each instant prints its tap nodes, which the reader holds
   within 0.1 V of the rails or fails.
 
+5.9 A frozen-ring operating point at 3.5e21 V
+  At ss, 0 °C and twice the wire load, instant 17 of the stage noise deck
+  put the tap t3 and its dummy load t3x at 3.53e21 V, and its .noise read
+  8.4e-10 against about 2e-12 at the instants either side (model bench by
+  hand, stopped). The held node r3 sat at 0.296 V, near the switching point
+  of the one-fin tap inverter, so t3 and t3x sat where those gates have
+  their full gain. Every unheld node started at 0 V, direct Newton failed at
+  every instant, dynamic gmin stepping ended at that point, and the relative
+  tolerance of a node at 1e21 V accepted it. Keeping the default operating
+  point (note 5.8) had only moved the hazard to another instant. The frozen
+  ring decks now start every node that follows a held node through a gate
+  (the five taps, the four dummy loads and the buffer's five nodes) at
+  mid-supply with .nodeset, where both devices of each gate conduct, and the
+  divider noise deck's fanout gates likewise. Each noise deck writes its
+  whole operating point, and the reader fails any circuit node more than
+  0.1 V beyond a rail, not only the taps. The same instant then sat at
+  0.619 V with 1.79e-12, between its neighbours, and the model bench passed
+  the check at every instant at tt, ss and ff at 0 and 100 °C (by hand, 2x
+  wire load).
+
 6. Logic
 ========
 
@@ -617,3 +650,77 @@ behavioural, and the ring's own settling is the row osc_settled.
   voltages negated only its first comparison, so edges that left no room
   were never refused. The whole condition is now negated, and a test gives
   such edges. No run had met the case.
+
+8. Release over the operating range
+===================================
+
+8.1 The reset test fell silent
+  Once writes that set undefined bits were rejected, the reset test's fully
+  random write data made almost every CTRL write fail, so no run started and
+  the bench counted the test as failed. Half of the random writes now keep
+  bits 31 to 5 clear. Every one of the 16 runs starts, and no output is
+  unknown after reset.
+
+8.2 Part-selects in a combinational block
+  Icarus warned that part-selects of reg_wdata inside always_comb were not
+  fully supported. The selects moved into continuous assignments.
+
+8.3 Band tuning below 1.6 at the slow corner with small resistors
+  At ss, 100 °C, 0.665 V and res_scale 0.8 every band tunes only 1.478 to
+  1.519 over the window (osc bench with make crossings-benches, 2x wire
+  load) against the 1.6 of the row band_tuning. The V-to-I converter's
+  fixed current goes as 1/R, 189 µA there against 142 µA at ss, while its
+  input branches are held by their devices' overdrive and grow by only
+  about 1.2 times, so the reference current's ratio over the window falls
+  from 2.10 at tt to 1.74, and the ring turns it into 0.83 to 0.88 of that
+  in frequency. The sizing script set the ratio at tt alone. Two attempts
+  were run in copies of the tree, each with its sizing script changed to
+  target a ratio of at least 1.95 at ss, 0.665 V and res_scale 0.8.
+  Widening the input devices (nmos 20 to 40 fins, pmos 10 to 15) gave
+  1.611 but doubled the gate on vctrl and its enable kick, so osc_settled
+  missed at tt and ss (79.6 to 89.1 ppm against 62.5). Keeping the inputs
+  and lowering the branch resistors to 1.56 kΩ with Rfix at 2.04 kΩ and the
+  enable switch at 56 fins gave 1.628, with every osc row held at tt, ss and
+  ff at 0 and 100 °C (osc_settled at most 56.1 ppm), and the model rows held
+  at ss and ff at 0 °C. It raises Kvco/f at lock to 2.17 /V and lowers the
+  bands at vmid by about 4%. It is not adopted in this release, because the
+  loop, drift, standby and wake benches have not been run with it, and the
+  row stays on the pending list as crossing-vco-tuning.
+
+8.4 Lock band settling at fast, hot and low supply
+  At ff, 100 °C, 0.665 V and res_scale 0.8 the lock band's second 3 ns
+  window read 66.7 ppm above the first (osc bench, make crossings-benches,
+  2x wire load) against the ±62.5 ppm of the row osc_settled, with its 1 ns
+  windows rising by up to 116 ppm over 4 ns and falling back. A probe at tt
+  and 0 °C shows the ring's enable kick leaving vctrl 0.126 mV low, which
+  recovers through the bench's 1 kΩ and 1 pF control source in about 1 ns,
+  and the frequency follows through Kvco. That condition itself was not
+  probed, so part of the miss may be the windows' scatter. It stays on the
+  pending list as crossing-osc-settled.
+
+8.5 The restart phase is a fixed delay less one period
+  The standby bench's restart deck now holds vctrl with lfilt on transistors
+  at the worst drawn follower offset (seeds 2684 and 212 of 1 to 3000, +24.6
+  and -25.7 mV, over 3σ), with the routed logic's clock-to-output delays,
+  hold closing six periods before the ring starts and the ring and dividers
+  started on one rising edge. Before any circuit change the first fb edge
+  came +26.3 and +209.1 ps from its ref edge at tt, +150.5 and +339.8 ps at
+  ss, and -108.5 and +91.0 ps at ff, at N = 10 and 20 (standby bench by hand,
+  100 °C, 2x wire load), against ±50 ps. The follower's offset of 22 to
+  28 mV had decayed to under 0.6 mV when the ring started. Every run fits
+  one relation, the phase being a fixed delay less one oscillator period.
+  The delay is about 540 ps at ss, 409 at tt and 291 at ff, made of the
+  routed osc_en delay (131 to 318 ps), the ring's start to its first edge
+  (about 145 ps) and the divider (53 to 82 ps), so N = 20 sits about 190 ps
+  later than N = 10 and the delay moves by 250 ps over the corners. Three
+  attempts were made in copies of the circuits. The first reset the fifth
+  ring stage high too, so that the first counted edge came two stage delays
+  after enable, which brought N = 10 at ss from -70.8 to +6.3 ps but moved
+  N = 20 from +118.5 to +161.7 ps (placeholder delays). The second took the
+  reset state that delays the first counted edge by a whole period, which
+  made both ratios equal to the whole fixed delay, +548 and +544 ps at ss
+  and +297 ps at ff, and left div2's dynamic node floating through standby.
+  ATTEMPT_THREE
+  The row restart_phase stays on the pending list with these figures. The
+  model's relock from the worst restart still meets 300 ns, at 202, 282 and
+  154 ns at tt, ss and ff.

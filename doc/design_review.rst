@@ -285,3 +285,146 @@ test or run that covers it.
        edges; the wake bench runs only through the release and 20 fb cycles,
        and a wake that does not restart, count or correct prints a failing
        figure with its reason
+
+4. Findings of the review of the signed-off design
+==================================================
+
+The design signed off at tt, ss and ff was read as a designer reads it at a
+design review, with its netlists, benches, model, logic, datasheet and pending
+list, one clean-clone CI run, and model bench runs at further conditions inside
+the specification's ranges. Each finding below gives the failing case, its
+severity, the fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The follower's offset, about 22 mV at 3σ, sat on C2 while the ring
+       started, and the restart deck held vctrl from an ideal source with no
+       offset and no logic delays, so the restart phase was never simulated
+       at its worst.
+     - high
+     - Hold closes six reference periods before the ring starts, the ring
+       and the dividers start on one rising edge, and the restart deck runs
+       lfilt on transistors at the worst follower seed of a fixed set with
+       the routed logic's clock-to-output delays.
+     - RESTART_COVER
+   * - X2
+     - The row loop_start compared the settling run's start with the value it
+       was set from, so it printed 0.02 µV whatever the start.
+     - medium
+     - LOOP_START_FIX
+     - LOOP_START_COVER
+   * - X3
+     - A ratio write outside 5 to 10, such as N = 16 in place of m = 8, was
+       dropped with no status, and lock stayed set at the old ratio.
+     - medium
+     - Every write that pll_ctrl cannot serve (a ratio outside 5 to 10, an
+       undefined bit, an address with no register, a pump code outside the
+       accepted set) is rejected whole and sets a sticky write rejected bit
+       in STATUS.
+     - logic bench cases ratio_write_rejected and unused_address_rejected,
+       run by the sign-off's logic bench
+   * - X4
+     - The register took any pump code for any band, and codes 0 and 7 break
+       the bandwidth and margin rows.
+     - medium
+     - The model bench judges bandwidth and margin at every code and prints
+       them, the register accepts only code 1, the one code at which every
+       row holds with 5% to spare at every corner and temperature, and a
+       test compares the logic's mask with the model bench's set.
+     - logic bench case pump_code_rejected; model bench per-code figures at
+       every corner at 0 and 100 °C; tests/test_pump_codes.py
+   * - X5
+     - The restart figures disagreed between the pending list and the
+       datasheet, and one had no run.
+     - low
+     - Every restart figure names its run.
+     - datasheet sections 6.4, 9 and 14 and the pending list
+   * - X6
+     - The model bench at ss and 0 °C stopped on a noise deck whose operating
+       point put tap nodes at 3.5e21 V, so the model's rows had no figure
+       there.
+     - high
+     - The frozen-ring decks start every gate-driven node at mid-supply, the
+       reader fails any node beyond a rail, and the locked rows are judged at
+       0 and 100 °C at every corner (design notes 5.9 and 1.15).
+     - the model bench at tt, ss and ff at 0 and 100 °C in the sign-off
+   * - X7
+     - CI took 76 minutes with 343 CPU minutes of benches, and the wake bench
+       ran its decks in one process and set the sign-off's wall time.
+     - high
+     - Independent decks run side by side in the loop, wake and model
+       benches, the ripple capacitor fault reruns only the block fits, and
+       every CI run prints the CPU minutes of every bench and their sum over
+       two.
+     - benches/cpu_table.py after the sign-off in .ci/run; the pending item
+       ci-two-cores while the sum over two exceeds 110 minutes
+
+5. Findings of the review of the fast hop
+=========================================
+
+The plan for the fast ratio hop of the architecture's section 9 and the
+revised sections 6, 7 and 10 were read by a reviewer with no part in the plan,
+who worked cases by hand. W3 and W5 are covered by the release work above. W1,
+W2 and W4 belong to the fast hop, which is not built yet, and they are covered
+by the work that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A comparator large enough for 2 mV of offset by size puts about 20 fC
+       onto C2 at each firing, which moves the locked fb edge.
+     - high
+     - The lock point is read only when the loop leaves a ratio, with the
+       pump off, through a sampling switch that opens before the comparator
+       fires, with the offset cancelled by swapped inputs.
+     - not built yet: the hop bench's comparator offset and kick, with the
+       fast hop (pending ratio-hop)
+   * - W2
+     - Offset, half a DAC step, INL and the tuning curve's curvature took
+       more than the 2.5 mV that the plain loop allows for 300 ns at ss.
+     - medium
+     - ±2 mV at 3σ in all, the DAC within 0.5 LSB of the line through any
+       two codes, interpolation between neighbouring ratios only, and a wider
+       loop during the hop where the budget still cannot close.
+     - not built yet: the hop bench's preset error and the model's
+       hop_settle_ns, with the fast hop
+   * - W3
+     - In lock one reference period is N oscillator periods, so moving
+       osc_en by whole reference edges cannot place the restart phase.
+     - medium
+     - The ring starts and the dividers are released on the same rising
+       edge from a reset state whose first counted edge comes one period
+       after enable.
+     - RESTART_COVER_W3
+   * - W4
+     - Stored lock points do not follow temperature, so a tile that warmed
+       by 20 °C presets 7.5 mV off.
+     - medium
+     - Each read shifts the band's other codes by the change it found, and
+       codes older than the standby limit expire.
+     - not built yet: a logic bench case that heats the model between a read
+       and a hop, with the fast hop
+   * - W5
+     - The recorded benches used 343 CPU minutes, and the model's rows at two
+       temperatures and the faults would add about 110 more.
+     - high
+     - 45 minutes of wall time on 8 cores, faults aimed at short benches,
+       and the pending item ci-two-cores while the sum over two cores
+       exceeds 110 minutes.
+     - the CPU table printed by .ci/run; the fits bench, which the ripple
+       capacitor fault reruns in place of the model bench

@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# slack.tcl   worst slack of the routed pll_ctrl at one corner
+# slack.tcl   slack and output delays of the routed pll_ctrl, one corner
 # ------------------------------------------------------------------------------
 
 # Environment: PLATFORM_TCL, LIBERTY_FILES, FINAL_ODB, FINAL_SPEF, FLOW_SDC,
-# CORNER_NAME. One corner a session, so that no latency mixes two corners.
+# CORNER_NAME, CLOCK_TO_OUTPUT. One corner a session, so that no latency
+# mixes two corners.
 source $::env(PLATFORM_TCL)
 foreach library $::env(LIBERTY_FILES) {
     read_liberty $library
@@ -40,4 +41,28 @@ foreach instance [$block getInsts] {
 }
 puts "instances [llength [$block getInsts]]"
 puts "logic_cells $logic_cells"
+
+# Clock to output
+# Each output transition is timed from the ref_clk port edge that launches it,
+# clock tree included, on its latest and its earliest path. CLOCK_TO_OUTPUT
+# lists port, transition and launching edge. waveform is in seconds.
+set clock  [get_clocks ref_clk]
+set launch_time(rise) [sta::time_sta_ui [lindex [$clock waveform] 0]]
+set launch_time(fall) [sta::time_sta_ui [lindex [$clock waveform] 1]]
+puts "begin clock_to_output"
+foreach {port transition launch} $::env(CLOCK_TO_OUTPUT) {
+    foreach kind {max min} {
+        set ends [find_timing_paths -path_delay $kind -${launch}_from $clock \
+                      -${transition}_to [get_ports $port] -group_path_count 1]
+        set delay none
+        if {[llength $ends] == 1} {
+            set last [lindex [get_property [lindex $ends 0] points] end]
+            if {[get_full_name [get_property $last pin]] eq $port} {
+                set delay [format %.3f [expr {[get_property $last arrival] - $launch_time($launch)}]]
+            }
+        }
+        puts "clock_to_output $port $transition $launch $kind $delay"
+    }
+}
+puts "end clock_to_output"
 exit

@@ -46,9 +46,13 @@ module pll_ctrl (
     localparam logic [8:0]  ACQUIRE_CYCLES = 9'd500;     // 2 us to lock
     localparam logic [5:0]  ACQUIRE_DELAY  = 6'd3;       // divider release and count lag
     localparam logic [2:0]  STOP_CYCLES    = 3'd4;       // fb silent this long is a loss
+    localparam logic [8:0]  WAKE_CYCLES    = 9'd6;       // follower offset decay, 24 ns
     localparam logic [1:0]  LOCK_WINDOWS   = 2'd2;
     localparam logic [1:0]  SEARCH_LIMIT   = 2'd2;
     localparam logic [7:0]  TARGET         = 8'd32;
+
+    // bit k set when pump code k is accepted, the codes the model judges
+    localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'b0000_0010;
 
     typedef enum logic [3:0] {
         OFF     = 4'd0,
@@ -85,29 +89,66 @@ module pll_ctrl (
     logic [2:0]  pump_manual;
     logic [15:0] standby_limit;
     logic        force_request, loss_clear;
+    logic        write_accepted, write_rejected;
 
     state_t      state;
     logic        locked, loss_sticky, cal_fail;
     logic [1:0]  searches;
     logic [7:0]  band_count;
 
+    function automatic logic codes_accepted(input logic [26:0] codes);
+        logic accepted;
+        accepted = 1'b1;
+        for (int index = 0; index < 9; index++)
+            accepted = accepted && ACCEPTED_PUMP_CODES[codes[3 * index +: 3]];
+        return accepted;
+    endfunction
+
+    // Any bit a register leaves undefined, a ratio outside 5 to 10, a pump
+    // code outside the accepted set or an address without a register rejects
+    // the whole write. STATUS ignores its read-only bits, so that a read value
+    // written back clears only what it meant to.
+    wire control_valid = reg_wdata[31:5] == '0;
+    wire ratio_valid   = reg_wdata >= 32'd5 && reg_wdata <= 32'd10;
+    wire band_valid    = reg_wdata[31:3] == '0;
+    wire pump_valid    = reg_wdata[31:27] == '0 && codes_accepted(reg_wdata[26:0]);
+    wire limit_valid   = reg_wdata[31:16] == '0;
+
+    always_comb
+        case (reg_addr)
+            ADDR_CTRL:   write_accepted = control_valid;
+            ADDR_RATIO:  write_accepted = ratio_valid;
+            ADDR_BAND:   write_accepted = band_valid;
+            ADDR_PUMP:   write_accepted = pump_valid;
+            ADDR_STATUS: write_accepted = 1'b1;
+            ADDR_LIMIT:  write_accepted = limit_valid;
+            default:     write_accepted = 1'b0;
+        endcase
+
+    wire write = reg_we && write_accepted;
+
     always_ff @(posedge ref_clk or negedge resetn)
         if (!resetn) begin
-            enable        <= 1'b0;
-            standby       <= 1'b0;
-            manual_band   <= 1'b0;
-            manual_pump   <= 1'b0;
-            ratio         <= RATIO_RESET;
-            band_manual   <= BAND_START;
-            pump_table    <= {8{PUMP_CODE}};
-            pump_manual   <= PUMP_CODE;
-            standby_limit <= LIMIT_RESET;
-            force_request <= 1'b0;
-            loss_clear    <= 1'b0;
+            enable         <= 1'b0;
+            standby        <= 1'b0;
+            manual_band    <= 1'b0;
+            manual_pump    <= 1'b0;
+            ratio          <= RATIO_RESET;
+            band_manual    <= BAND_START;
+            pump_table     <= {8{PUMP_CODE}};
+            pump_manual    <= PUMP_CODE;
+            standby_limit  <= LIMIT_RESET;
+            force_request  <= 1'b0;
+            loss_clear     <= 1'b0;
+            write_rejected <= 1'b0;
         end else begin
-            force_request <= reg_we && reg_addr == ADDR_CTRL && reg_wdata[2];
-            loss_clear    <= reg_we && reg_addr == ADDR_STATUS && reg_wdata[1];
-            if (reg_we)
+            force_request  <= write && reg_addr == ADDR_CTRL && reg_wdata[2];
+            loss_clear     <= write && reg_addr == ADDR_STATUS && reg_wdata[1];
+            if (reg_we && !write_accepted)
+                write_rejected <= 1'b1;
+            else if (write && reg_addr == ADDR_STATUS && reg_wdata[3])
+                write_rejected <= 1'b0;
+            if (write)
                 case (reg_addr)
                     ADDR_CTRL: begin
                         enable      <= reg_wdata[0];
@@ -115,10 +156,8 @@ module pll_ctrl (
                         manual_band <= reg_wdata[3];
                         manual_pump <= reg_wdata[4];
                     end
-                    // a ratio outside 5 to 10 is ignored
                     ADDR_RATIO:
-                        if (reg_wdata[3:0] >= 4'd5 && reg_wdata[3:0] <= 4'd10)
-                            ratio <= reg_wdata[3:0];
+                        ratio <= reg_wdata[3:0];
                     ADDR_BAND:
                         band_manual <= reg_wdata[2:0];
                     ADDR_PUMP: begin
@@ -140,7 +179,7 @@ module pll_ctrl (
                 ADDR_RATIO:  reg_rdata <= {28'd0, ratio};
                 ADDR_BAND:   reg_rdata <= {16'd0, band_count, 5'd0, band};
                 ADDR_PUMP:   reg_rdata <= {5'd0, pump_manual, pump_table};
-                ADDR_STATUS: reg_rdata <= {22'd0, searches, state, 1'b0, cal_fail, loss_sticky, locked};
+                ADDR_STATUS: reg_rdata <= {22'd0, searches, state, write_rejected, cal_fail, loss_sticky, locked};
                 ADDR_LIMIT:  reg_rdata <= {16'd0, standby_limit};
                 default:     reg_rdata <= '0;
             endcase
@@ -440,16 +479,20 @@ module pll_ctrl (
                         if (over_limit || !in_band) begin
                             searches_next = '0;
                             to_start      = 1'b1;
-                        end else
+                        end else begin
                             state_next = WAKE;
+                            timer_next = '0;
+                        end
                     end
                 end
 
-                // Ring started and hold closed on the wake edge. The pump
-                // follows a period later and div_rst half a period after
-                // that, 6 ns after osc_en.
+                // Hold closes on the wake edge and the ring stays stopped for
+                // six periods, while the follower's offset decays from C2
+                // through R. The ring, the pump and the dividers then start
+                // together on the rising edge after the last.
                 WAKE:
-                    to_acquire = 1'b1;
+                    if (timer == WAKE_CYCLES - 9'd1)
+                        to_acquire = 1'b1;
 
                 FAIL: ;
 
@@ -573,6 +616,7 @@ module pll_ctrl (
     // level on the way into standby, so that a standby taken straight after
     // a search never releases the dividers.
     logic [4:0] controls_next;
+    logic       cp_en_request, osc_en_request;
 
     always_comb
         case (state_next)
@@ -585,7 +629,7 @@ module pll_ctrl (
             SB_PUMP:  controls_next = {1'b0, 1'b0, 1'b0, 1'b1, div_rst_request};
             SB_HOLD:  controls_next = {1'b0, 1'b1, 1'b0, 1'b1, div_rst_request};
             STANDBY:  controls_next = {1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
-            WAKE:     controls_next = {1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
+            WAKE:     controls_next = {1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
             default:  controls_next = {1'b0, 1'b0, 1'b1, 1'b0, 1'b1};
         endcase
 
@@ -594,22 +638,41 @@ module pll_ctrl (
             band            <= BAND_START;
             m               <= RATIO_RESET;
             icp             <= PUMP_CODE;
-            cp_en           <= 1'b0;
+            cp_en_request   <= 1'b0;
             hold            <= 1'b0;
             preset          <= 1'b1;
-            osc_en          <= 1'b0;
+            osc_en_request  <= 1'b0;
             div_rst_request <= 1'b1;
         end else begin
             band            <= band_run_next;
             m               <= ratio_run_next;
             icp             <= manual_pump ? pump_manual : pump_table[3 * band_run_next +: 3];
-            {cp_en, hold, preset, osc_en, div_rst_request} <= controls_next;
+            {cp_en_request, hold, preset, osc_en_request, div_rst_request} <= controls_next;
         end
 
-    // Released on the rising edge, so that the detector and the dividers start
-    // together just after a reference edge.
+    // -------------------------------------------------------------------------
+    // Start and release bank, rising edge
+    // -------------------------------------------------------------------------
+
+    // The ring, the pump and the dividers start together just after a rising
+    // edge, so that only fixed delays set the restart phase. cp_en and osc_en
+    // are each the AND of their falling-edge request and its rising-edge copy,
+    // so they rise on the rising edge and fall on the falling edge. The two
+    // flops never change on the same edge, so the gate cannot glitch.
+    logic cp_en_started, osc_en_started;
+
     always_ff @(posedge ref_clk or negedge resetn)
-        if (!resetn) div_rst <= 1'b1;
-        else         div_rst <= div_rst_request;
+        if (!resetn) begin
+            cp_en_started  <= 1'b0;
+            osc_en_started <= 1'b0;
+            div_rst        <= 1'b1;
+        end else begin
+            cp_en_started  <= cp_en_request;
+            osc_en_started <= osc_en_request;
+            div_rst        <= div_rst_request;
+        end
+
+    assign cp_en  = cp_en_request && cp_en_started;
+    assign osc_en = osc_en_request && osc_en_started;
 
 endmodule

@@ -2,6 +2,7 @@
 # analysis.py   tuning curves, search windows and output edge rules
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 from model.search import COUNT, SETTLE, band_search
@@ -125,16 +126,23 @@ def model_search(curves, n_ratio, phases=()):
 # Output edges
 # ------------------------------------------------------------------------------
 
+def launching_phase(name, value):
+    """Phase in the period of the edge that moves an output to value: div_rst
+    on rising edges, cp_en and osc_en rising on rising edges and falling on
+    falling edges, the rest on falling edges."""
+    if name == "div_rst" or name in ("cp_en", "osc_en") and int(value) == 1:
+        return 0
+    return HALF_PS
+
+
 def misplaced_edges(changes, quiet=()):
-    """Output changes off their clock edge: div_rst on rising edges, the rest on
-    falling edges. Changes inside a quiet interval (reset) are skipped."""
+    """Output changes off their clock edge. Changes inside a quiet interval
+    (reset) are skipped."""
     wrong = []
     for time, name, value in changes:
         if any(low <= time <= high for low, high in quiet):
             continue
-        phase = time % PERIOD_PS
-        expected = 0 if name == "div_rst" else HALF_PS
-        if phase != expected:
+        if time % PERIOD_PS != launching_phase(name, value):
             wrong.append((time, name, value))
     return wrong
 
@@ -142,3 +150,26 @@ def misplaced_edges(changes, quiet=()):
 def in_band(band_count, band_ratio, new_ratio):
     """The logic's rule: the band's vmid frequency lies within an eighth of the new target."""
     return abs(band_count * band_ratio - COUNT * new_ratio) <= COUNT * new_ratio / 8
+
+
+# ------------------------------------------------------------------------------
+# Register constants
+# ------------------------------------------------------------------------------
+
+def accepted_pump_codes(path):
+    """Codes set in the 8-bit mask ACCEPTED_PUMP_CODES of the RTL, bit k for code k."""
+    path = Path(path)
+    if not path.is_file():
+        raise AnalysisError(f"{path} is missing")
+    found = re.findall(r"^\s*localparam\s+logic\s*\[7:0\]\s*ACCEPTED_PUMP_CODES\s*=\s*(\S+?)\s*;",
+                       path.read_text(), flags=re.MULTILINE)
+    if len(found) != 1:
+        raise AnalysisError(f"{path.name}: {len(found)} definitions of ACCEPTED_PUMP_CODES")
+    match = re.fullmatch(r"8'b([01_]+)", found[0])
+    digits = match.group(1).replace("_", "") if match else ""
+    if len(digits) != 8:
+        raise AnalysisError(f"{path.name}: ACCEPTED_PUMP_CODES = {found[0]} is no 8-bit binary mask")
+    mask = int(digits, 2)
+    if mask == 0:
+        raise AnalysisError(f"{path.name}: ACCEPTED_PUMP_CODES accepts no code")
+    return [code for code in range(8) if mask >> code & 1]

@@ -18,9 +18,13 @@ FILTER    = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
 VDD       = 0.7
 VMID      = 0.35
 OUTPUTS   = ("band", "m", "icp", "cp_en", "hold", "preset", "osc_en", "div_rst")
+# outputs that follow a falling-edge request through a rising-edge flop
+STARTED   = ("cp_en", "osc_en", "div_rst")
 
 ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_PUMP, ADDR_STATUS, ADDR_LIMIT = range(6)
+ADDR_UNUSED    = (6, 7)
 ENABLE, STANDBY, FORCE, MANUAL_BAND, MANUAL_PUMP = (1 << bit for bit in range(5))
+REJECTED_CLEAR = 1 << 3
 STATE = {"OFF": 0, "START": 1, "SEARCH": 2, "RESTART": 3, "ACQUIRE": 4, "LOCKED": 5,
          "SB_PUMP": 6, "SB_HOLD": 7, "STANDBY": 8, "WAKE": 9, "FAIL": 10}
 
@@ -35,11 +39,11 @@ class Snapshot:
     band:     int
     m:        int
     icp:      int
-    cp_en:    int
+    cp_en:    int            # request, as osc_en and div_rst
     hold:     int
     preset:   int
     osc_en:   int
-    div_rst:  int            # value just after the following rising edge
+    div_rst:  int
     feedback: tuple          # fb edges driven in this period, ps
     error:    float = 0.0    # model's fb minus ref, s, NaN unless one fb edge
 
@@ -73,15 +77,21 @@ class Checks:
 
 class Plant:
     """Steps the model one reference period at each falling edge with the
-    controls pll_ctrl drives, and drives fb with the model's fb edges."""
+    controls pll_ctrl drives, and drives fb with the model's fb edges.
+
+    cp_en, osc_en and div_rst are taken as their falling-edge requests. A
+    request that starts the ring, the pump or the dividers reaches its port
+    on the next rising edge, so the model starts the ring half a period after
+    the falling edge that opens its step."""
 
     def __init__(self, dut, curves, **options):
         self.dut = dut
         self.start = None
         self.trace = []
         self.fb_cut = False
-        self.div_rst_wrong = []      # rising edges where div_rst missed its request, ps
+        self.started_wrong = []      # (rising edge ps, port) where a port missed its request
         self.set_curves(curves)
+        options = {"start_delay": PERIOD_PS / 2 * 1e-12, **options}
         self.pll = Pll(self.curves[4], 2 * 10, ip_up=2 * IP_UNIT, ip_dn=2 * IP_UNIT,
                        vdd=VDD, vmid=VMID, **FILTER, **options)
 
@@ -100,12 +110,10 @@ class Plant:
             edge = now_ps() - 1
             band, m, icp = self.value("band"), self.value("m"), self.value("icp")
 
-            # div_rst leaves a rising-edge flop, so the value it takes just
-            # after the next rising edge is its flop's input now.
-            div_rst = self.value("div_rst_request")
-            controls = Controls(cp_en=bool(self.value("cp_en")), hold=bool(self.value("hold")),
-                                preset=bool(self.value("preset")), osc_en=bool(self.value("osc_en")),
-                                div_rst=bool(div_rst))
+            requests = {name: self.value(f"{name}_request") for name in STARTED}
+            controls = Controls(cp_en=bool(requests["cp_en"]), hold=bool(self.value("hold")),
+                                preset=bool(self.value("preset")), osc_en=bool(requests["osc_en"]),
+                                div_rst=bool(requests["div_rst"]))
 
             self.pll.select(self.curves[band])
             self.pll.n_ratio = 2 * m
@@ -116,15 +124,16 @@ class Plant:
                           for time in record.feedback)
             if not self.fb_cut and edges:
                 cocotb.start_soon(self.drive(edges))
-            self.trace.append(Snapshot(edge, band, m, icp, int(controls.cp_en), int(controls.hold),
-                                       int(controls.preset), int(controls.osc_en), div_rst,
+            self.trace.append(Snapshot(edge, band, m, icp, requests["cp_en"], int(controls.hold),
+                                       int(controls.preset), requests["osc_en"], requests["div_rst"],
                                        () if self.fb_cut else edges, record.phase_error))
 
-            # the port follows the request just after the rising edge
+            # each port follows its request just after the rising edge
             await RisingEdge(self.dut.ref_clk)
             await Timer(1, "ps")
-            if self.value("div_rst") != div_rst:
-                self.div_rst_wrong.append(now_ps() - 1)
+            for name in STARTED:
+                if self.value(name) != requests[name]:
+                    self.started_wrong.append((now_ps() - 1, name))
             await FallingEdge(self.dut.ref_clk)
 
     async def drive(self, edges):
@@ -214,7 +223,7 @@ class Harness:
     async def status(self):
         word = await self.read(ADDR_STATUS)
         return {"lock": word & 1, "loss": word >> 1 & 1, "cal_fail": word >> 2 & 1,
-                "state": word >> 4 & 15, "searches": word >> 8 & 3}
+                "rejected": word >> 3 & 1, "state": word >> 4 & 15, "searches": word >> 8 & 3}
 
     def state(self):
         return int(self.dut.state.value)

@@ -77,10 +77,12 @@ module pll_ctrl_wake (
         force dut.band         = 3'(`WAKE_BAND);
         force dut.m            = 4'(`WAKE_M);
         force dut.icp          = 3'((`WAKE_PUMP_TABLE >> (3 * `WAKE_BAND)) & 7);
-        force dut.cp_en        = 1'b1;
+        force dut.cp_en_request  = 1'b1;
+        force dut.cp_en_started  = 1'b1;
         force dut.hold         = 1'b0;
         force dut.preset       = 1'b0;
-        force dut.osc_en       = 1'b1;
+        force dut.osc_en_request = 1'b1;
+        force dut.osc_en_started = 1'b1;
         force dut.div_rst_request = 1'b0;
         force dut.div_rst      = 1'b0;
         #0.001;
@@ -98,10 +100,12 @@ module pll_ctrl_wake (
         release dut.band;
         release dut.m;
         release dut.icp;
-        release dut.cp_en;
+        release dut.cp_en_request;
+        release dut.cp_en_started;
         release dut.hold;
         release dut.preset;
-        release dut.osc_en;
+        release dut.osc_en_request;
+        release dut.osc_en_started;
         release dut.div_rst_request;
         release dut.div_rst;
     end

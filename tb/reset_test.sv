@@ -89,10 +89,12 @@ module reset_test;
         end
 
         // Writes enable the loop often, so that the sequencer leaves OFF.
+        // Half keep the upper bits clear, which the registers reject when set.
         task automatic drive_random();
             reg_we    = $random(seed);
             reg_addr  = $random(seed);
             reg_wdata = $random(seed);
+            if ($random(seed) & 1) reg_wdata[31:5] = '0;
             if (reg_addr == 3'd0 && ($random(seed) & 1)) reg_wdata[0] = 1'b1;
         endtask
 

@@ -9,14 +9,16 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from tb.analysis import (PERIOD_PS, in_band, invented_curves, misplaced_edges,
-                         model_search, read_curves, search_segments, search_windows)
+from tb.analysis import (HALF_PS, PERIOD_PS, accepted_pump_codes, in_band, invented_curves,
+                         misplaced_edges, model_search, read_curves, search_segments, search_windows)
 from tb.plant import (ADDR_BAND, ADDR_CTRL, ADDR_LIMIT, ADDR_PUMP, ADDR_RATIO, ADDR_STATUS,
-                      ENABLE, FORCE, MANUAL_BAND, MANUAL_PUMP, STANDBY, STATE, Harness, now_ps)
+                      ADDR_UNUSED, ENABLE, FORCE, MANUAL_BAND, MANUAL_PUMP, REJECTED_CLEAR, STANDBY,
+                      STATE, Harness, now_ps)
 
-ROOT    = Path(__file__).resolve().parents[1]
-CURVES  = read_curves(ROOT / "tests" / "cases" / "logic_curves_tt.txt")
-RESULTS = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
+ROOT     = Path(__file__).resolve().parents[1]
+CURVES   = read_curves(ROOT / "tests" / "cases" / "logic_curves_tt.txt")
+ACCEPTED = accepted_pump_codes(ROOT / "rtl" / "pll_ctrl.sv")
+RESULTS  = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 
 COLD_LOCK   = 750            # periods, 3 us
 RELOCK      = 500            # periods, 2 us
@@ -28,6 +30,9 @@ RESET_CODES = {"band": 4, "m": 10, "icp": 1, "cp_en": 0, "hold": 0, "preset": 1,
                "osc_en": 0, "div_rst": 1}
 SAFE        = {"cp_en": 0, "hold": 0, "preset": 1, "osc_en": 0, "div_rst": 1}
 LOCKED_OUT  = {"cp_en": 1, "hold": 0, "preset": 0, "osc_en": 1, "div_rst": 0}
+WAKE_CYCLES = 6
+REGISTERS   = {"CTRL": ADDR_CTRL, "RATIO": ADDR_RATIO, "BAND": ADDR_BAND, "PUMP": ADDR_PUMP,
+               "STATUS": ADDR_STATUS, "LIMIT": ADDR_LIMIT}
 
 
 # ------------------------------------------------------------------------------
@@ -48,9 +53,9 @@ def case(body):
         finally:
             wrong = misplaced_edges(harness.monitor.changes, harness.quiet)
             harness.checks(not wrong, f"outputs off their clock edge: {wrong[:4]}")
-            wrong = [time for time in harness.plant.div_rst_wrong
+            wrong = [(time, name) for time, name in harness.plant.started_wrong
                      if not any(low <= time <= high for low, high in harness.quiet)]
-            harness.checks(not wrong, f"div_rst unlike the plant's after rising edges {wrong[:4]}")
+            harness.checks(not wrong, f"ports unlike their requests after rising edges {wrong[:4]}")
             record = {"case": body.__name__, "checks": harness.checks.count,
                       "failed": harness.checks.failed}
             with RESULTS.open("a") as handle:
@@ -165,6 +170,14 @@ async def cold_lock(harness, n_ratio, label, curves=CURVES, expected_band=None, 
     if periods is not None:
         check_outputs(harness, {**LOCKED_OUT, "m": n_ratio // 2}, f"{label}, locked")
     return expected
+
+
+async def read_registers(harness):
+    return {name: await harness.read(address) for name, address in REGISTERS.items()}
+
+
+def pump_word(table, manual):
+    return sum(code << 3 * band for band, code in enumerate(table)) | manual << 24
 
 
 def edge_times(harness, name, value, after):
@@ -301,24 +314,43 @@ def check_entry(harness, after, label, from_search=False):
 
 
 def check_wake(harness, after, n_ratio, label):
-    """osc_en and hold together, the pump a period later, div_rst released at
-    the next rising edge, and the first fb edge next to the following ref edge."""
-    start = edge_times(harness, "osc_en", 1, after)
+    """hold falls on the wake edge, the falling edge after the rising edge that
+    takes the write. osc_en, cp_en and div_rst hold still for WAKE_CYCLES
+    periods and change together on the rising edge after them, the release
+    edge, and the first fb edge comes a period after the release."""
+    # the write is driven on the first falling edge after the request
+    driven = after + ((HALF_PS - after) % PERIOD_PS or PERIOD_PS)
+    wake_edge = driven + PERIOD_PS
+    release_edge = wake_edge + WAKE_CYCLES * PERIOD_PS + HALF_PS
+    checks = harness.checks
+
     hold = edge_times(harness, "hold", 0, after)
+    start = edge_times(harness, "osc_en", 1, after)
     pump = edge_times(harness, "cp_en", 1, after)
     release = edge_times(harness, "div_rst", 0, after)
     if not (start and hold and pump and release):
-        harness.checks(False, f"{label}: wake controls did not all move")
+        checks(False, f"{label}: wake controls did not all move")
         return
-    harness.checks.equal(hold[0], start[0], f"{label}: hold closed with osc_en")
-    harness.checks.equal(pump[0] - start[0], PERIOD_PS, f"{label}: pump on after osc_en, ps")
-    harness.checks.equal(release[0] - start[0], 3 * PERIOD_PS // 2,
-                         f"{label}: div_rst release after osc_en, ps")
-    harness.checks.equal(release[0] % PERIOD_PS, 0, f"{label}: div_rst released at a rising edge")
+    checks.equal(hold[0], wake_edge, f"{label}: hold falls on the wake edge, ps")
+    checks.equal((start[0], pump[0], release[0]), (release_edge,) * 3,
+                 f"{label}: osc_en, cp_en and div_rst on the release edge, ps")
+    checks.equal(release[0] - hold[0], WAKE_CYCLES * PERIOD_PS + HALF_PS,
+                 f"{label}: release after the wake edge, ps")
+    checks.equal(release[0] % PERIOD_PS, 0, f"{label}: release on a rising edge")
+    still = [(time, name) for time, name, _ in harness.monitor.changes
+             if name in ("cp_en", "osc_en", "div_rst", "preset") and after < time < release_edge]
+    checks.equal(still, [], f"{label}: controls still until the release")
+
+    # falling edges of WAKE in the plant's trace
+    waiting = [snapshot for snapshot in harness.plant.trace
+               if wake_edge <= snapshot.time < wake_edge + WAKE_CYCLES * PERIOD_PS]
+    checks.equal([(snapshot.hold, snapshot.osc_en, snapshot.cp_en, snapshot.div_rst) for snapshot in waiting],
+                 [(0, 0, 0, 1)] * WAKE_CYCLES, f"{label}: hold closed, ring stopped through WAKE")
+
     edges = [edge for snapshot in harness.plant.trace for edge in snapshot.feedback if edge > release[0]]
-    harness.checks(bool(edges) and abs(edges[0] - release[0] - PERIOD_PS) < PERIOD_PS // 4,
-                   f"{label}: first fb edge {edges[0] - release[0] if edges else None} ps after "
-                   f"release, one period expected at N = {n_ratio}")
+    checks(bool(edges) and abs(edges[0] - release[0] - PERIOD_PS) < PERIOD_PS // 4,
+           f"{label}: first fb edge {edges[0] - release[0] if edges else None} ps after "
+           f"release, one period expected at N = {n_ratio}")
 
 
 async def standby_cycle(harness, label, idle=250, ratio=None):
@@ -447,7 +479,7 @@ async def wake_without_lock(harness):
         # wake, then 500 periods of acquisition, then the start wait
         start = trace[segments[0][0]].time
         waited = (start - wake) // PERIOD_PS
-        harness.checks(RELOCK + START <= waited <= RELOCK + START + 6,
+        harness.checks(RELOCK + START + WAKE_CYCLES <= waited <= RELOCK + START + WAKE_CYCLES + 6,
                        f"drifted wake: search {waited} periods after the wake request")
         expected = check_search(harness, trace, segments[0], slower, n_ratio, "drifted wake")
         await check_band_register(harness, expected, "drifted wake")
@@ -558,10 +590,7 @@ async def reset_during_search(harness):
     await RisingEdge(harness.dut.ref_clk)
     await RisingEdge(harness.dut.ref_clk)
 
-    words = {}
-    for name, address in (("CTRL", ADDR_CTRL), ("RATIO", ADDR_RATIO), ("BAND", ADDR_BAND),
-                          ("PUMP", ADDR_PUMP), ("STATUS", ADDR_STATUS), ("LIMIT", ADDR_LIMIT)):
-        words[name] = await harness.read(address)
+    words = await read_registers(harness)
     harness.checks.equal(words, {"CTRL": 0, "RATIO": 10, "BAND": 4, "PUMP": 0x1249249,
                                  "STATUS": 0, "LIMIT": 40}, "registers after reset")
     check_outputs(harness, RESET_CODES, "after reset")
@@ -574,9 +603,10 @@ async def reset_during_search(harness):
 
 @case
 async def registers(harness):
-    # pump code follows the band from the table
-    table = [7, 6, 5, 4, 3, 2, 1, 0]
-    word = sum(code << 3 * band for band, code in enumerate(table)) | 5 << 24
+    # pump code follows the band from the table, in the accepted codes
+    table = [ACCEPTED[(7 - band) % len(ACCEPTED)] for band in range(8)]
+    manual = ACCEPTED[len(ACCEPTED) // 2]
+    word = pump_word(table, manual)
     await harness.write(ADDR_PUMP, word)
     harness.checks.equal(await harness.read(ADDR_PUMP), word, "PUMP read back")
     expected = await cold_lock(harness, 18, "lock at N = 18")
@@ -586,7 +616,7 @@ async def registers(harness):
     # manual pump code
     await harness.write(ADDR_CTRL, ENABLE | MANUAL_PUMP)
     await FallingEdge(harness.dut.ref_clk)
-    harness.checks.equal(int(harness.dut.icp.value), 5, "manual icp")
+    harness.checks.equal(int(harness.dut.icp.value), manual, "manual icp")
 
     # a ratio outside 5 to 10 is ignored
     await harness.write(ADDR_RATIO, 3)
@@ -612,3 +642,134 @@ async def registers(harness):
         harness.checks(periods is not None, "manual band: lock within 3 us")
         harness.checks.equal(len(searches_since(harness, mark)[1]), 0, "manual band: searches")
         harness.checks.equal(int(harness.dut.band.value), expected.band, "manual band kept")
+
+
+# ------------------------------------------------------------------------------
+# Rejected writes
+# ------------------------------------------------------------------------------
+
+async def check_rejected(harness, address, data, words, label):
+    """A write that changes nothing, sets the sticky bit, and keeps lock."""
+    await harness.write(address, data)
+    status = await harness.status()
+    harness.checks.equal((status["rejected"], status["lock"], status["state"]),
+                         (1, 1, STATE["LOCKED"]), f"{label}: STATUS rejected, lock and state")
+    after = await read_registers(harness)
+    harness.checks.equal({name: word for name, word in after.items() if name != "STATUS"},
+                         {name: word for name, word in words.items() if name != "STATUS"},
+                         f"{label}: registers unchanged")
+    await harness.write(ADDR_STATUS, REJECTED_CLEAR)
+    harness.checks.equal((await harness.status())["rejected"], 0, f"{label}: cleared by writing 1")
+
+
+@case
+async def ratio_write_rejected(harness):
+    n_ratio = 16
+    await cold_lock(harness, n_ratio, "lock at N = 16")
+    mark = len(harness.plant.trace)
+    words = await read_registers(harness)
+    harness.checks.equal(words["STATUS"] >> 3 & 1, 0, "nothing rejected before")
+
+    # N = 16 written in place of m = 8
+    await harness.write(ADDR_RATIO, n_ratio)
+    periods = await harness.until(lambda: int(harness.dut.locked.value) == 0, HOLD_CHECK)
+    harness.checks(periods is None, f"N written as m: lock held {HOLD_CHECK} periods ({periods})")
+    status = await harness.status()
+    harness.checks.equal((status["rejected"], status["lock"], status["loss"]), (1, 1, 0),
+                         "N written as m: STATUS rejected, lock and loss")
+    harness.checks.equal(await harness.read(ADDR_RATIO), n_ratio // 2, "N written as m: RATIO")
+    harness.checks.equal(int(harness.dut.m.value), n_ratio // 2, "N written as m: m")
+    harness.checks.equal(len(searches_since(harness, mark)[1]), 0, "N written as m: searches")
+
+    # sticky until a 1 is written to its bit
+    await harness.write(ADDR_STATUS, 0)
+    harness.checks.equal((await harness.status())["rejected"], 1, "a write of 0 keeps it")
+    await harness.write(ADDR_STATUS, REJECTED_CLEAR)
+    status = await harness.status()
+    harness.checks.equal((status["rejected"], status["lock"]), (0, 1), "cleared by writing 1, lock kept")
+
+    # below 5, above 10, a valid low nibble with upper bits set
+    for value in (4, 11, 0x15, 1 << 31 | n_ratio // 2):
+        await check_rejected(harness, ADDR_RATIO, value, words, f"RATIO written as {value:#x}")
+
+
+@case
+async def unused_address_rejected(harness):
+    n_ratio = 12
+    await cold_lock(harness, n_ratio, "lock at N = 12")
+    words = await read_registers(harness)
+    band = int(harness.dut.band.value)
+
+    # values that would act if the address aliased CTRL, BAND or PUMP
+    for address in ADDR_UNUSED:
+        for value in (ENABLE | STANDBY, (band + 1) % 8, 0xFFFF_FFFF):
+            await check_rejected(harness, address, value, words, f"address {address} written {value:#x}")
+        harness.checks.equal(await harness.read(address), 0, f"address {address} reads 0")
+    harness.checks.equal(int(harness.dut.band.value), band, "band kept")
+    check_outputs(harness, {**LOCKED_OUT, "m": n_ratio // 2}, "unused addresses, locked")
+
+    # undefined bits of the other registers
+    for name, value in (("CTRL", ENABLE | 1 << 5), ("BAND", band | 1 << 3), ("LIMIT", 1 << 16)):
+        await check_rejected(harness, REGISTERS[name], value, words, f"{name} with bit set above its fields")
+
+
+@case
+async def pump_code_rejected(harness):
+    rejected = [code for code in range(8) if code not in ACCEPTED]
+    harness.dut._log.info("pump codes accepted %s, rejected %s", ACCEPTED, rejected)
+    table = [ACCEPTED[band % len(ACCEPTED)] for band in range(8)]
+    good = pump_word(table, ACCEPTED[-1])
+    await harness.write(ADDR_PUMP, good)
+    status = await harness.status()
+    harness.checks.equal((status["rejected"], await harness.read(ADDR_PUMP)), (0, good),
+                         "accepted codes taken")
+
+    await cold_lock(harness, 18, "lock at N = 18")
+    band = int(harness.dut.band.value)
+    words = await read_registers(harness)
+    icp = int(harness.dut.icp.value)
+    harness.checks.equal(icp, table[band], f"icp from the table at band {band}")
+
+    # one code outside the set rejects the whole word
+    variants = [("upper bits set", good | 1 << 27)]
+    for code in rejected:
+        variants += [(f"code {code} in the band in use", pump_word([code if index == band else value
+                                                                    for index, value in enumerate(table)],
+                                                                   ACCEPTED[-1])),
+                     (f"code {code} in band {(band + 4) % 8}",
+                      pump_word([code if index == (band + 4) % 8 else value for index, value in enumerate(table)],
+                                ACCEPTED[-1])),
+                     (f"manual code {code}", pump_word(table, code))]
+    for label, word in variants:
+        await check_rejected(harness, ADDR_PUMP, word, words, f"PUMP with {label}")
+        harness.checks.equal(int(harness.dut.icp.value), icp, f"PUMP with {label}: icp kept")
+
+    # manual pump with a rejected manual write keeps the accepted code
+    if rejected:
+        await harness.write(ADDR_PUMP, pump_word(table, rejected[-1]))
+        await harness.write(ADDR_CTRL, ENABLE | MANUAL_PUMP)
+        await FallingEdge(harness.dut.ref_clk)
+        harness.checks.equal(int(harness.dut.icp.value), ACCEPTED[-1], "manual icp after a rejected write")
+
+
+# ------------------------------------------------------------------------------
+# Wake sequence
+# ------------------------------------------------------------------------------
+
+@case
+async def wake_sequence(harness):
+    n_ratio = 10
+    await cold_lock(harness, n_ratio, "lock at N = 10")
+    band = int(harness.dut.band.value)
+    mark, wake = await standby_cycle(harness, "standby at N = 10", idle=50)
+    periods = await wait_state(harness, "WAKE", 4)
+    harness.checks(periods is not None, "WAKE entered")
+    periods = await wait_state(harness, "ACQUIRE", WAKE_CYCLES + 2)
+    harness.checks(periods is not None, f"ACQUIRE after WAKE ({periods})")
+    await relock(harness, "wake at N = 10", wake)
+    check_wake(harness, wake, n_ratio, "wake at N = 10")
+    harness.checks.equal(len(searches_since(harness, mark)[1]), 0, "wake at N = 10: searches")
+    harness.checks.equal(int(harness.dut.band.value), band, "wake at N = 10: band kept")
+    status = await harness.status()
+    harness.checks.equal((status["lock"], status["rejected"], status["state"]), (1, 0, STATE["LOCKED"]),
+                         "wake at N = 10: STATUS")

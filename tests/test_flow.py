@@ -2,6 +2,7 @@
 # test_flow.py   report reading of the OpenROAD flow script
 # ------------------------------------------------------------------------------
 
+import json
 import struct
 import zlib
 from pathlib import Path
@@ -67,6 +68,94 @@ def test_bad_slack_report_fails(name):
 def test_empty_slack_report_fails():
     with pytest.raises(FlowError):
         flow.read_slack("", "empty")
+
+
+# ------------------------------------------------------------------------------
+# Clock-to-output delays
+# ------------------------------------------------------------------------------
+
+def delay_log(name):
+    return (CASES / f"flow_delays_{name}.log").read_text()
+
+
+def delays(name):
+    path = CASES / f"flow_delays_{name}.log"
+    return flow.read_delays(path.read_text(), path)
+
+
+def test_delays_of_a_routed_run():
+    slow = delays("slow")
+    assert len(slow) == 2 * len(flow.LAUNCHES)
+    assert slow[("osc_en", "rise", "rise", "max")] == pytest.approx(316.545)
+    assert slow[("hold", "fall", "fall", "min")] == pytest.approx(271.937)
+
+
+def test_delay_table_takes_the_latest_at_slow_and_the_earliest_at_fast():
+    table = flow.delay_table({"slow": delays("slow"), "fast": delays("fast")})
+    assert list(table)[0] == "generated" and "flow/flow.py" in table["generated"]
+    assert table["slow"]["osc_en"]["rise_ns"] == pytest.approx(316.545 / 1000, abs=1e-4)
+    assert table["fast"]["osc_en"]["rise_ns"] == pytest.approx(130.458 / 1000, abs=1e-4)
+    assert table["fast"]["hold"]["fall_ns"] == pytest.approx(132.519 / 1000, abs=1e-4)
+    assert table["launching_edge"]["hold"] == {"rise": "fall", "fall": "fall"}
+    assert table["launching_edge"]["div_rst"] == {"rise": "rise", "fall": "rise"}
+    for corner in ("slow", "fast"):
+        assert set(table[corner]) == {"hold", "osc_en", "div_rst", "cp_en"}
+        assert all(set(entry) == {"rise_ns", "fall_ns"} for entry in table[corner].values())
+
+
+def test_delay_table_with_the_corners_swapped_fails():
+    with pytest.raises(FlowError):
+        flow.delay_table({"slow": delays("fast"), "fast": delays("slow")})
+
+
+def test_delay_table_without_a_corner_fails():
+    with pytest.raises(FlowError):
+        flow.delay_table({"slow": delays("slow")})
+
+
+def test_delay_file_round_trip(tmp_path):
+    path = tmp_path / "logic_delays.json"
+    flow.write_delays({"slow": delays("slow"), "fast": delays("fast")}, path)
+    table = json.loads(path.read_text())
+    assert list(table)[:3] == ["generated", "slow", "fast"]
+    assert table["slow"]["osc_en"]["rise_ns"] == pytest.approx(316.545 / 1000, abs=1e-4)
+
+
+def test_committed_delay_file_has_the_form_of_the_writer():
+    table = json.loads(flow.DELAYS_JSON.read_text())
+    assert table["generated"] == flow.DELAYS_NOTE
+    for corner in ("slow", "fast"):
+        for port, transition, _ in flow.LAUNCHES:
+            assert 0 < table[corner][port][f"{transition}_ns"] < 1
+
+
+@pytest.mark.parametrize("prefix, line", [
+    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max none"),
+    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max x"),
+    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max -5.0"),
+    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max 4500.0"),
+    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise 300.0"),
+    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise fall max 300.0"),
+    ("clock_to_output osc_en rise rise min", "clock_to_output osc_en rise rise max 300.0"),
+    ("begin clock_to_output", "begin clock"),
+    ("end clock_to_output", ""),
+])
+def test_garbled_delays_fail(prefix, line):
+    lines = [line if text.startswith(prefix) else text for text in delay_log("slow").splitlines()]
+    with pytest.raises(FlowError):
+        flow.read_delays("\n".join(lines) + "\n", "garbled")
+
+
+def test_missing_delay_line_fails():
+    text = delay_log("slow")
+    lines = [line for line in text.splitlines() if not line.startswith("clock_to_output cp_en fall")]
+    with pytest.raises(FlowError):
+        flow.read_delays("\n".join(lines) + "\n", "missing")
+
+
+def test_empty_delay_report_fails():
+    with pytest.raises(FlowError):
+        flow.read_delays("", "empty")
 
 
 # ------------------------------------------------------------------------------

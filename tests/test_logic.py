@@ -128,9 +128,18 @@ def test_search_windows_band_change_inside_a_step():
 def test_misplaced_edges():
     period, half = analysis.PERIOD_PS, analysis.HALF_PS
     changes = [(10 * period, "div_rst", 0), (10 * period + half, "hold", 1),
-               (11 * period + half, "div_rst", 1), (12 * period, "cp_en", 1)]
+               (11 * period + half, "div_rst", 1), (12 * period, "hold", 0)]
     assert analysis.misplaced_edges(changes) == changes[2:]
     assert analysis.misplaced_edges(changes, quiet=[(11 * period, 12 * period)]) == []
+
+
+def test_pump_and_ring_rise_on_rising_edges_and_fall_on_falling_edges():
+    period, half = analysis.PERIOD_PS, analysis.HALF_PS
+    right = [(10 * period, "cp_en", 1), (10 * period, "osc_en", 1),
+             (11 * period + half, "cp_en", 0), (11 * period + half, "osc_en", 0)]
+    wrong = [(12 * period + half, "cp_en", 1), (12 * period + half, "osc_en", 1),
+             (13 * period, "cp_en", 0), (13 * period, "osc_en", 0)]
+    assert analysis.misplaced_edges(right + wrong) == wrong
 
 
 def test_in_band_both_sides():
@@ -203,3 +212,48 @@ def test_results_known_answer():
 def test_results_garbled(records, xml):
     with pytest.raises(SimulationError):
         logic.read_results(records, xml, ("one",))
+
+
+# ------------------------------------------------------------------------------
+# Accepted pump codes
+# ------------------------------------------------------------------------------
+
+def rtl_with(tmp_path, line):
+    path = tmp_path / "pll_ctrl.sv"
+    path.write_text(f"module pll_ctrl;\n    localparam logic [2:0]  PUMP_CODE = 3'd1;\n{line}\nendmodule\n")
+    return path
+
+
+def test_accepted_pump_codes_of_the_rtl():
+    codes = analysis.accepted_pump_codes(Path(logic.RTL))
+    assert codes and all(0 <= code < 8 for code in codes)
+
+
+@pytest.mark.parametrize("mask, codes", [("8'b0000_0010", [1]), ("8'b1000_0011", [0, 1, 7]),
+                                         ("8'b01100000", [5, 6])])
+def test_accepted_pump_codes_known_answer(tmp_path, mask, codes):
+    path = rtl_with(tmp_path, f"    localparam logic [7:0]  ACCEPTED_PUMP_CODES = {mask};")
+    assert analysis.accepted_pump_codes(path) == codes
+
+
+@pytest.mark.parametrize("line", [
+    "    localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'h02;",          # not binary
+    "    localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'b0010;",        # four digits
+    "    localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'b0000_0000;",   # no code
+    "    localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'b0000_0010;\n"
+    "    localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'b0000_0110;",   # twice
+    "    localparam logic [7:0]  PUMP_CODES = 8'b0000_0010;",            # other name
+])
+def test_accepted_pump_codes_garbled(tmp_path, line):
+    with pytest.raises(analysis.AnalysisError):
+        analysis.accepted_pump_codes(rtl_with(tmp_path, line))
+
+
+def test_accepted_pump_codes_missing_file(tmp_path):
+    with pytest.raises(analysis.AnalysisError):
+        analysis.accepted_pump_codes(tmp_path / "none.sv")
+
+
+def test_new_cases_are_counted():
+    for name in ("ratio_write_rejected", "unused_address_rejected", "pump_code_rejected", "wake_sequence"):
+        assert name in logic.CASES

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import math
+import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import loop, measure
+from benches import loop, measure, spice
 from benches.spice import SimulationError
 from benches.stimulus import clock_edges
 from model import transient
@@ -312,3 +315,133 @@ def test_read_cycles_refuses_a_table_without_the_supply_current():
 def test_read_cycles_refuses_a_missing_table(tmp_path):
     with pytest.raises(measure.MeasurementError):
         loop.read_cycles(tmp_path, 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Settling run's start against its own settled value
+# ------------------------------------------------------------------------------
+
+SETTLE_RELEASE = 1.5e-9
+
+
+def settling_held(offset, settled=0.4165, tau=60e-9, stop=loop.SETTLE_STOP, ripple=0.0):
+    """Held node starting offset away from where the run settles, decaying
+    with tau, with a ripple of one reference period on top."""
+    time = np.arange(0, stop + 1e-12, 5 * PS)
+    held = settled + offset * np.exp(-np.clip(time - SETTLE_RELEASE, 0, None) / tau)
+    held += ripple * np.sin(2 * np.pi * time / loop.PERIOD)
+    return time, held
+
+
+@pytest.mark.parametrize("offset", [2e-3, -0.7e-3, 0.0])
+def test_start_offset_of_a_start_off_by_a_known_amount(offset):
+    time, held = settling_held(offset, ripple=0.2e-3)
+    # the mean of the decay over the first cycle after the release
+    first = offset * 60e-9 / loop.PERIOD * (1 - np.exp(-loop.PERIOD / 60e-9))
+    assert loop.start_offset(time, held, SETTLE_RELEASE) == pytest.approx(first, abs=2e-6)
+
+
+def test_start_offset_needs_no_lock_point():
+    # the same start against two settled values gives their difference
+    time, high = settling_held(0.0, settled=0.4165)
+    _, low = settling_held(0.0, settled=0.4160)
+    start = np.where(time < 100e-9, high, low)
+    assert loop.start_offset(time, start, SETTLE_RELEASE) == pytest.approx(0.5e-3, abs=1e-6)
+    assert loop.start_offset(time, np.where(time < 100e-9, low, high),
+                             SETTLE_RELEASE) == pytest.approx(-0.5e-3, abs=1e-6)
+
+
+def test_start_offset_reads_the_last_cycles_only():
+    # a step 25 cycles before the end lies outside the 20 settled cycles
+    time, held = settling_held(0.0)
+    held = np.where(time > time[-1] - 25 * loop.PERIOD, held + 1e-3, held)
+    assert loop.start_offset(time, held, SETTLE_RELEASE) == pytest.approx(-1e-3, abs=1e-6)
+    held = np.where(time > time[-1] - 15 * loop.PERIOD, held + 1e-3, held)
+    assert loop.start_offset(time, held, SETTLE_RELEASE) == pytest.approx(-1.75e-3, abs=1e-6)
+
+
+def test_start_offset_refuses_short_or_garbled_records():
+    time, held = settling_held(1e-3, stop=60e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.start_offset(time, held, SETTLE_RELEASE)
+    time, held = settling_held(1e-3)
+    with pytest.raises(measure.MeasurementError):
+        loop.start_offset(time, held[:-1], SETTLE_RELEASE)
+    with pytest.raises(measure.MeasurementError):
+        loop.start_offset(time[::-1], held, SETTLE_RELEASE)
+    with pytest.raises(measure.MeasurementError):
+        loop.start_offset(time, np.where(time > 300e-9, np.nan, held), SETTLE_RELEASE)
+
+
+def test_settle_figures_give_the_start_offset(tmp_path, monkeypatch):
+    time, held = settling_held(-1.2e-3, tau=20e-9, stop=loop.SETTLE_STOP)
+    ref = 2.0e-9 + np.arange(130) * loop.PERIOD
+    fb = ref + 3 * PS
+    table = {"time": time, "v(ref)": square(time, ref, 2e-9), "v(fb)": square(time, fb, 60 * PS),
+             "v(vctrl)": held, "v(xlfilt.held)": held,
+             "v(up)": square(time, ref, 30 * PS), "v(dn)": square(time, fb, 30 * PS)}
+    monkeypatch.setattr(measure, "read_table", lambda path, names: table)
+    run = loop.settle_figures(tmp_path, 0.7, SETTLE_RELEASE, 0)
+    first = -1.2e-3 * 20e-9 / loop.PERIOD * (1 - np.exp(-loop.PERIOD / 20e-9))
+    assert run["start_offset"] == pytest.approx(first, abs=2e-6)
+    assert run["static"] == pytest.approx(3 * PS, abs=0.1 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+def test_correct_drift_stops_at_the_first_run_under_the_limit(monkeypatch):
+    calls = []
+    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls))
+    runs = loop.correct_drift(None, None, 6, 0.3 + 0.1e-3, 1e9 * 1e3, Path("."))
+    assert len(runs) == len(calls) == 1
+
+
+def test_correct_drift_runs_no_point_twice(monkeypatch):
+    calls = []
+    lock, gain = 0.29473, -0.2e-9 / 0.1
+    monkeypatch.setattr(loop, "open_run", fake_open_run(lock, gain, calls))
+    slope = 0.5 * -gain * loop.LOCK_RATIO * loop.REFERENCE / loop.PERIOD
+    runs = loop.correct_drift(None, None, 6, lock + 2.7e-3, slope, Path("."))
+    assert len(set(calls)) == len(calls) == len(runs)
+    assert all(abs(run["drift"]) >= loop.DRIFT_LIMIT for run in runs[:-1])
+
+
+def fake_ngspice(state, pause=0.05):
+    def run(command, **options):
+        with state["lock"]:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        time.sleep(pause)
+        with state["lock"]:
+            state["now"] -= 1
+        return subprocess.CompletedProcess(command, 0, "Total analysis time (seconds) = 1\n", "")
+    return run
+
+
+def test_side_by_side_holds_ngspice_to_its_slots(tmp_path, monkeypatch):
+    state = {"lock": threading.Lock(), "now": 0, "most": 0}
+    monkeypatch.setattr(spice.subprocess, "run", fake_ngspice(state))
+    monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    results = spice.side_by_side(
+        lambda index=index: (index, spice.run("* deck\n.end\n", tmp_path / f"run{index}"))
+        for index in range(8))
+    assert [index for index, _ in results] == list(range(8))
+    assert state["most"] == spice.RUNS_AT_ONCE == 3
+
+
+def test_side_by_side_raises_the_first_failure_after_all_end():
+    ended = []
+
+    def job(index):
+        time.sleep(0.01 * (4 - index))
+        ended.append(index)
+        if index in (1, 3):
+            raise SimulationError(f"job {index}")
+        return index
+
+    with pytest.raises(SimulationError, match="job 1"):
+        spice.side_by_side(lambda index=index: job(index) for index in range(4))
+    assert sorted(ended) == [0, 1, 2, 3]
+    assert spice.side_by_side([]) == []

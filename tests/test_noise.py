@@ -291,15 +291,84 @@ def test_kick_response_recovers_isf_of_both_rings():
 
 
 # ------------------------------------------------------------------------------
-# check_taps
+# Operating points of the frozen decks
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("levels", [[0.0, 0.7, 0.35], [-0.05, 0.75]])
-def test_check_taps_passes_levels_between_the_rails(levels):
-    noise.check_taps(levels, 0.7, "case")
+def test_operating_point_reads_node_voltages_only():
+    levels = noise.read_operating_point(CASES / "op_held_ring.raw")
+    assert levels == {"v(vdd)": 0.665, "v(xvco.t3)": 0.619392, "v(xvco.t3x)": 2.11082e-06,
+                      "v(n.xvco.n3dn#t)": 0.6649997}
+    noise.check_nodes(levels, 0.665, "case")
 
 
-@pytest.mark.parametrize("levels", [[-2.99e17, 0.3], [0.3, 0.81], [0.3, float("nan")], []])
-def test_check_taps_fails_a_broken_operating_point(levels):
+def test_operating_point_off_the_rails_fails():
+    levels = noise.read_operating_point(CASES / "op_far_off_rail.raw")
+    with pytest.raises(SimulationError, match=r"v\(xvco.t3\) at 3.53e\+21 V"):
+        noise.check_nodes(levels, 0.665, "device_noise instant 17")
+
+
+@pytest.mark.parametrize("name, message", [("op_garbled.raw", "not a number"),
+                                           ("op_short.raw", "one point of 6"),
+                                           ("noise_rows.log", "not an ASCII raw file"),
+                                           ("op_missing.raw", "does not exist")])
+def test_broken_operating_point_file_fails(name, message):
+    with pytest.raises(SimulationError, match=message):
+        noise.read_operating_point(CASES / name)
+
+
+@pytest.mark.parametrize("levels", [{"v(a)": 0.0, "v(b)": 0.7, "v(c)": 0.35},
+                                    {"v(a)": -0.05, "v(b)": 0.75}])
+def test_check_nodes_passes_levels_between_the_rails(levels):
+    noise.check_nodes(levels, 0.7, "case")
+
+
+@pytest.mark.parametrize("levels", [{"v(a)": -2.99e17, "v(b)": 0.3}, {"v(a)": 0.3, "v(b)": 0.81},
+                                    {"v(a)": -0.11, "v(b)": 0.3}, {"v(a)": 0.3, "v(b)": float("nan")},
+                                    {}])
+def test_check_nodes_fails_a_broken_operating_point(levels):
     with pytest.raises(SimulationError):
-        noise.check_taps(levels, 0.7, "case")
+        noise.check_nodes(levels, 0.7, "case")
+
+
+def test_stale_operating_points_are_cleared(tmp_path):
+    (tmp_path / "op_3.raw").write_text("old")
+    (tmp_path / "op.raw").write_text("old")
+    (tmp_path / "device_noise.log").write_text("kept")
+    noise.clear_operating_points(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["device_noise.log"]
+    with pytest.raises(SimulationError, match="does not exist"):
+        noise.checked_operating_point(tmp_path / "op_3.raw", 0.7, "case")
+
+
+@pytest.mark.parametrize("deck", ["device_noise", "tuning_noise"])
+def test_frozen_ring_decks_start_every_unheld_gate_at_mid_supply(deck):
+    text = (noise.BENCHES / f"{deck}.sp").read_text()
+    nodesets = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
+    for node in ["tap", "xvco.t2", "xvco.t3", "xvco.t4", "xvco.t5", "xvco.t2x", "xvco.t3x",
+                 "xvco.t4x", "xvco.t5x", "xbuf.mid", "xbuf.tile", "xbuf.divider", "out", "div"]:
+        assert f"v({node})={{vdd/2}}" in nodesets
+    assert "write op" in text
+
+
+def test_readouts_are_left_out_of_the_rail_check():
+    levels = {"v(xvco.t3)": 0.62, "v(fout)": 7.64e9}
+    with pytest.raises(SimulationError, match="fout"):
+        noise.check_nodes(levels, 0.665, "tuning_noise")
+    noise.check_nodes(levels, 0.665, "tuning_noise", readouts=["fout"])
+    with pytest.raises(SimulationError, match="no node voltages"):
+        noise.check_nodes({"v(fout)": 7.64e9}, 0.665, "tuning_noise", readouts=["fout"])
+
+
+def test_a_readout_missing_from_the_operating_point_fails():
+    with pytest.raises(SimulationError, match="readouts wsum are missing"):
+        noise.checked_operating_point(CASES / "op_held_ring.raw", 0.665, "case", readouts=["wsum"])
+
+
+@pytest.mark.parametrize("deck, readouts", [("device_noise", ["wsum"]), ("tuning_noise", ["fout"]),
+                                            ("pump_noise", ["sense"]),
+                                            ("divider_noise", ["sfall", "srise"])])
+def test_each_noise_deck_writes_its_operating_point_with_its_readouts(deck, readouts):
+    text = (noise.BENCHES / f"{deck}.sp").read_text()
+    assert "set filetype=ascii" in text and "write op" in text
+    sources = [line.split()[1] for line in text.splitlines() if line.startswith("B")]
+    assert sources == readouts

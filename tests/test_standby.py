@@ -195,18 +195,11 @@ def test_restart_garbled_edges_fail():
         standby.restart_figures(reference, fb, clock, 0.1 * NS, 20, PERIOD)
 
 
-def test_restart_first_clock_and_phase_span():
+def test_restart_first_clock():
     reference, fb, clock, release = restart_edges(phase=-100 * PS)
     result = standby.restart_figures(reference, fb, clock, release, 20, PERIOD)
     expected = clock[clock > release][0] - release
     assert result["first_clock"] == pytest.approx(expected)
-
-    span = standby.phase_span(-100 * PS, 150 * PS, 200 * PS, steps=4)
-    assert span == pytest.approx(np.array([-200, -150, -100, -50]) * PS)
-    with pytest.raises(MeasurementError):
-        standby.phase_span(-100 * PS, 250 * PS, 200 * PS)
-    with pytest.raises(MeasurementError):
-        standby.phase_span(nan, 50 * PS, 200 * PS)
 
 
 # ------------------------------------------------------------------------------

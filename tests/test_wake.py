@@ -155,29 +155,64 @@ def test_growth_reason():
 def controls(ref_first=6 * NS, **moves):
     edge = lambda index: ref_first + index * PERIOD
     found = {"cp_en_fall": [edge(1.5)], "hold_rise": [edge(2.5)], "osc_en_fall": [edge(3.5)],
-             "hold_fall": [edge(6.5)], "osc_en_rise": [0.2 * NS, edge(6.5)],
-             "cp_en_rise": [0.02 * NS, edge(7.5)], "div_rst_fall": [2 * NS, edge(8)],
+             "hold_fall": [edge(6.5)], "osc_en_rise": [0.2 * NS, edge(13) + 5 * PS],
+             "cp_en_rise": [0.02 * NS, edge(13) + 8 * PS], "div_rst_fall": [2 * NS, edge(13)],
              "div_rst_rise": [edge(4)]}
     found.update(moves)
     return {name: np.array(values) for name, values in found.items()}
 
 
 def test_sequence_in_order():
+    assert wake.RELEASE_EDGE == 13
     times, reason = wake.sequence(controls(), 6 * NS)
     assert reason is None
-    assert times["release"] == pytest.approx(6 * NS + 8 * PERIOD)
+    assert times["release"] == pytest.approx(6 * NS + 13 * PERIOD)
     assert times["hold_close"] == pytest.approx(6 * NS + 6.5 * PERIOD)
+    assert times["ring_start"] == pytest.approx(6 * NS + 13 * PERIOD + 5 * PS)
 
 
 def test_sequence_out_of_order_is_a_reason():
     # pump back before the wake edge
     _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + 5.5 * PERIOD]), 6 * NS)
-    assert "order" in reason
+    assert "order" in reason or "pump does not start" in reason
     # no release on wake
     _, reason = wake.sequence(controls(div_rst_fall=[2 * NS]), 6 * NS)
     assert "release is seen 1 times" in reason
-    # release a period late
-    _, reason = wake.sequence(controls(div_rst_fall=[2 * NS, 6 * NS + 9 * PERIOD]), 6 * NS)
+    # release a period late, with the ring and the pump
+    late = 6 * NS + 14 * PERIOD
+    _, reason = wake.sequence(controls(div_rst_fall=[2 * NS, late], osc_en_rise=[0.2 * NS, late],
+                                       cp_en_rise=[0.02 * NS, late]), 6 * NS)
+    assert "7.50 periods" in reason
+
+
+def test_sequence_ring_started_on_the_wake_edge_is_a_reason():
+    # the old sequence, ring started as hold closes
+    _, reason = wake.sequence(controls(osc_en_rise=[0.2 * NS, 6 * NS + 6.5 * PERIOD + 10 * PS]),
+                              6 * NS)
+    assert reason == "the ring does not start on the edge that releases the dividers"
+
+
+def test_sequence_pump_a_period_after_the_release_is_a_reason():
+    _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + 14 * PERIOD]), 6 * NS)
+    assert reason == "the pump does not start on the edge that releases the dividers"
+
+
+def test_sequence_release_soon_after_the_wake_edge_is_a_reason():
+    # all three a period early, so the follower's offset has not decayed
+    early = 6 * NS + 12 * PERIOD
+    _, reason = wake.sequence(controls(div_rst_fall=[2 * NS, early], osc_en_rise=[0.2 * NS, early],
+                                       cp_en_rise=[0.02 * NS, early]), 6 * NS)
+    assert "5.50 periods, not 6.5" in reason
+
+
+def test_sequence_release_on_the_wrong_reference_edge_is_a_reason():
+    # the whole wake a period late keeps its own spacing
+    moved = {name: [6 * NS + (index + 1) * PERIOD] for name, index in
+             (("hold_fall", 6.5),)}
+    late = 6 * NS + 14 * PERIOD
+    _, reason = wake.sequence(controls(**moved, div_rst_fall=[2 * NS, late],
+                                       osc_en_rise=[0.2 * NS, late], cp_en_rise=[0.02 * NS, late]),
+                              6 * NS)
     assert "not on the reference edge" in reason
 
 
@@ -263,15 +298,15 @@ def test_wrapper_goes_through_standby_and_wake(tmp_path):
                       (0, 1, 0, 1, 0),      # hold
                       (0, 1, 0, 0, 0),      # ring stopped
                       (0, 1, 0, 0, 1),      # dividers held on the next rising edge
-                      (0, 0, 0, 1, 1),      # wake, ring started and hold closed
-                      (1, 0, 0, 1, 1),      # pump on
-                      (1, 0, 0, 1, 0)]      # release on the next rising edge
+                      (0, 0, 0, 0, 1),      # wake, hold closed, ring still stopped
+                      (1, 0, 0, 1, 0)]      # ring, pump and release on one rising edge
     # driver reference rises at 6 ns + k 4 ns, falls 2 ns later
     falling = [time for time, state in zip(times[1:], states[1:]) if state != (0, 1, 0, 0, 1)
                and state != (1, 0, 0, 1, 0)]
+    assert len(falling) == 4
     assert all((time - 8.0) % 4.0 == pytest.approx(0.0) for time in falling)
     assert (times[-1] - 6.0) % 4.0 == pytest.approx(0.0)
-    assert times[-1] - times[5] == pytest.approx(6.0)
+    assert times[-1] - times[5] == pytest.approx((wake.WAKE_CYCLES + 0.5) * 4.0)
 
 
 # ------------------------------------------------------------------------------
@@ -292,14 +327,14 @@ def square(time, rises, falls, start=0):
     return np.interp(time, points_t, points_v)
 
 
-def test_wake_figures_of_a_synthetic_record():
-    ref_first, ratio = 6 * NS, 10
+def synthetic_record(ratio=10, ref_first=6 * NS):
+    """A wake with known phase errors, held error and offset left."""
     edge = lambda index: ref_first + index * PERIOD
-    time = np.arange(0, edge(29), 1 * PS)
-    release = edge(8) + 20 * PS
+    time = np.arange(0, edge(34), 1 * PS)
+    release = edge(13) + 20 * PS
     errors = np.linspace(-100, -10, 20) * PS
-    ref_rises = [edge(index) for index in range(29)]
-    fb_rises = [edge(index) for index in range(4)] + [edge(9 + index) + errors[index]
+    ref_rises = [edge(index) for index in range(34)]
+    fb_rises = [edge(index) for index in range(4)] + [edge(14 + index) + errors[index]
                                                       for index in range(20)]
     clock = list(edge(0) + np.arange(4 * ratio) * PERIOD / ratio)
     previous = release
@@ -307,23 +342,106 @@ def test_wake_figures_of_a_synthetic_record():
         clock += list(np.linspace(previous, fb, ratio + 1)[1:] - 1 * PS)
         previous = fb
     hold_close = edge(6.5)
-    vctrl = np.where(time < hold_close, 0.301, 0.3012)
-    held = np.where(time < hold_close, 0.3005, 0.3004)
+
+    # The follower's offset lifts vctrl 0.2 mV as hold closes and has
+    # decayed to 0.05 mV over the held node before the release.
+    vctrl = np.select([time < hold_close, time < edge(11)], [0.301, 0.3012], 0.30045)
+    held = np.select([time < hold_close, time < edge(10)], [0.3005, 0.3008], 0.3004)
     table = {"time": time,
              "v(ref)": square(time, ref_rises, [rise + PERIOD / 2 for rise in ref_rises]),
              "v(fb)": square(time, fb_rises, [rise + PERIOD / 2 for rise in fb_rises]),
              "v(clk_out)": square(time, clock, [rise + PERIOD / (2 * ratio) for rise in clock]),
              "v(div_rst)": square(time, [edge(4)], [2 * NS, release], start=1),
-             "v(osc_en)": square(time, [0.2 * NS, hold_close], [edge(3.5)]),
+             "v(osc_en)": square(time, [0.2 * NS, release + 5 * PS], [edge(3.5)]),
              "v(hold)": square(time, [edge(2.5)], [hold_close]),
-             "v(cp_en)": square(time, [20 * PS, edge(7.5)], [edge(1.5)]),
+             "v(cp_en)": square(time, [20 * PS, release + 8 * PS], [edge(1.5)]),
              "v(xpll.vctrl)": vctrl, "v(xpll.xlfilt.held)": held}
+    return table, errors, edge
+
+
+def test_wake_figures_of_a_synthetic_record():
+    ratio, ref_first = 10, 6 * NS
+    table, errors, edge = synthetic_record(ratio, ref_first)
     result = wake.wake_figures(table, VDD, ratio, ref_first, 0.3)
     assert result["reason"] is None
     assert np.allclose(result["errors"], errors, atol=0.5 * PS)
     assert result["counts"][1:] == [ratio] * 19
     assert result["step"] == pytest.approx(0.2e-3)
+    # the held node over the period before the release, not since hold closed
     assert result["held_error"] == pytest.approx(0.4e-3, abs=1e-6)
-    # the same record with the pump back on the wake edge is out of order
-    table["v(cp_en)"] = square(time, [20 * PS, edge(6.4)], [edge(1.5)])
-    assert "order" in wake.wake_figures(table, VDD, ratio, ref_first, 0.3)["reason"]
+    assert result["offset_left"] == pytest.approx(0.05e-3, abs=1e-6)
+
+
+def test_wake_figures_held_error_sign():
+    ratio, ref_first = 10, 6 * NS
+    table, _, _ = synthetic_record(ratio, ref_first)
+    assert wake.wake_figures(table, VDD, ratio, ref_first, 0.3010)["held_error"] == pytest.approx(
+        -0.6e-3, abs=1e-6)
+
+
+def test_wake_figures_of_the_old_sequence_fail():
+    ratio, ref_first = 10, 6 * NS
+    table, _, edge = synthetic_record(ratio, ref_first)
+    time = table["time"]
+    # the pump back on the wake edge
+    moved = dict(table, **{"v(cp_en)": square(time, [20 * PS, edge(6.4)], [edge(1.5)])})
+    assert "order" in wake.wake_figures(moved, VDD, ratio, ref_first, 0.3)["reason"]
+    # the ring started as hold closes
+    moved = dict(table, **{"v(osc_en)": square(time, [0.2 * NS, edge(6.5) + 10 * PS],
+                                                [edge(3.5)])})
+    assert "ring does not start" in wake.wake_figures(moved, VDD, ratio, ref_first, 0.3)["reason"]
+
+
+# ------------------------------------------------------------------------------
+# Chains of the two ratios
+# ------------------------------------------------------------------------------
+
+def test_side_runs_give_holds_then_pump_and_filter(monkeypatch, tmp_path):
+    order = []
+    monkeypatch.setattr(wake.standby, "hold_run", lambda ctx, lock, seed, folder: order.append(
+        ("hold", lock["ratio"], seed)) or {"release_error": 0.1e-3 * (seed or 0)})
+    monkeypatch.setattr(wake, "pump_currents", lambda ctx, folder, locks: order.append("pump") or 1)
+    monkeypatch.setattr(wake, "filter_at", lambda ctx, folder, *values: order.append("fit") or 2)
+    locks = {ratio: {"ratio": ratio, "vctrl": 0.4, "band": 6, "code": 1} for ratio in wake.RATIOS}
+    run, holds, pump, fit = wake.side_runs(None, locks, tmp_path)
+    run()
+    cases = [None, *wake.SEEDS]
+    assert order == [("hold", ratio, seed) for ratio in wake.RATIOS for seed in cases] + ["pump", "fit"]
+    assert sorted(holds[10].result(), key=lambda seed: seed or 0) == cases
+    assert (pump.result(), fit.result()) == (1, 2)
+
+
+def test_side_runs_pass_a_failed_hold_to_its_chain(monkeypatch, tmp_path):
+    def hold(ctx, lock, seed, folder):
+        if lock["ratio"] == 10:
+            raise wake.SimulationError("hold deck stopped")
+        return {"release_error": 0.0}
+    monkeypatch.setattr(wake.standby, "hold_run", hold)
+    monkeypatch.setattr(wake, "pump_currents", lambda ctx, folder, locks: 1)
+    monkeypatch.setattr(wake, "filter_at", lambda ctx, folder, *values: 2)
+    locks = {ratio: {"ratio": ratio, "vctrl": 0.4, "band": 6, "code": 1} for ratio in wake.RATIOS}
+    run, holds, _, _ = wake.side_runs(None, locks, tmp_path)
+    run()
+    with pytest.raises(wake.SimulationError):
+        holds[10].result()
+    assert holds[20].result()[None] == {"release_error": 0.0}
+
+
+@pytest.mark.parametrize("errors, worst", [({None: 0.1e-3, 1: -0.6e-3, 2: 0.4e-3}, 1),
+                                           ({None: 0.1e-3, 1: 0.4e-3, 2: -0.6e-3}, 2)])
+def test_chain_starts_the_wake_at_the_worst_release_error(monkeypatch, tmp_path, errors, worst):
+    started = {}
+    monkeypatch.setattr(wake, "correct_at", lambda ctx, band, ratio, vctrl, slope, folder: {
+        "vctrl": vctrl + 1e-3, "ref_first": 2.5e-9})
+
+    def wake_run(ctx, lock, ratio, codes, vctrl_start, ref_first, folder):
+        started.update(vctrl=vctrl_start, ref_first=ref_first)
+        return "table", 60.0
+    monkeypatch.setattr(wake, "wake_run", wake_run)
+    holds = wake.Future()
+    holds.set_result({seed: {"release_error": value} for seed, value in errors.items()})
+    lock = {"band": 6, "vctrl": 0.4, "kvco": 10e9}
+    opened, hold, table, seconds = wake.chain(None, lock, 20, holds, {}, tmp_path)
+    assert hold["seed"] == worst
+    assert started["vctrl"] == pytest.approx(0.4 + 1e-3 - 0.6e-3)
+    assert started["ref_first"] == 2.5e-9 and (table, seconds) == ("table", 60.0)

@@ -1,0 +1,272 @@
+# ------------------------------------------------------------------------------
+# test_standby_restart.py   follower seeds, logic delays and restart from standby
+# ------------------------------------------------------------------------------
+
+from math import nan
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import mismatch, standby
+from benches.measure import MeasurementError
+from benches.spice import ROOT, SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases"
+LFILT = (ROOT / "circuits" / "lfilt.sp").read_text()
+
+PS     = 1e-12
+NS     = 1e-9
+MV     = 1e-3
+VDD    = 0.7
+PERIOD = standby.PERIOD
+RISE   = 20 * PS
+
+
+# ------------------------------------------------------------------------------
+# Follower seeds
+# ------------------------------------------------------------------------------
+
+def test_follower_offset_of_single_draws():
+    quiet = {name: 0.0 for name in standby.FOLLOWER_WEIGHTS}
+    # a lowered input threshold in the nmos half pushes follow up by half of it
+    assert standby.follower_offset({**quiet, "Nfon1": 10 * MV}) == pytest.approx(5 * MV)
+    assert standby.follower_offset({**quiet, "Nfon2": 10 * MV}) == pytest.approx(-5 * MV)
+    # and in the pmos half pulls it down
+    assert standby.follower_offset({**quiet, "Nfop1": 10 * MV}) == pytest.approx(-5 * MV)
+    assert standby.follower_offset({**quiet, "Nfomb": -4 * MV}) == pytest.approx(2 * MV)
+    # devices outside the follower do not count
+    assert standby.follower_offset({**quiet, "Nt1n": 30 * MV}) == 0.0
+    with pytest.raises(MeasurementError, match="Nfop2"):
+        standby.follower_offset({name: 0.0 for name in quiet if name != "Nfop2"})
+    with pytest.raises(MeasurementError):
+        standby.follower_offset({**quiet, "Nfon1": nan})
+
+
+def test_follower_sigma_of_the_eight_fin_pairs():
+    # eight devices of 8 fins at half weight: sqrt(8 / 4) * 15 mV / sqrt(8)
+    assert standby.follower_sigma(LFILT) == pytest.approx(7.5 * MV)
+    assert standby.follower_sigma(LFILT, 30 * MV) == pytest.approx(15 * MV)
+
+
+def test_worst_offsets_in_both_orders():
+    offsets = {1: 3 * MV, 2: -9 * MV, 3: 12 * MV, 4: -1 * MV, 5: 7 * MV, 6: -20 * MV}
+    assert standby.worst_offsets(offsets, each_way=2) == [3, 5, 6, 2]
+    reverse = dict(reversed(list(offsets.items())))
+    assert standby.worst_offsets(reverse, each_way=2) == [3, 5, 6, 2]
+    assert standby.worst_offsets(offsets, each_way=1) == [3, 6]
+    # equal offsets keep the lower seed
+    assert standby.worst_offsets({9: 5 * MV, 4: 5 * MV, 7: -1 * MV}, each_way=1) == [4, 7]
+
+
+def test_worst_offsets_refuse_a_short_or_garbled_pool():
+    with pytest.raises(MeasurementError, match="1 negative"):
+        standby.worst_offsets({1: 3 * MV, 2: 4 * MV, 3: -1 * MV}, each_way=2)
+    with pytest.raises(MeasurementError):
+        standby.worst_offsets({1: 3 * MV, 2: nan, 3: -1 * MV, 4: -2 * MV}, each_way=1)
+    with pytest.raises(MeasurementError):
+        standby.worst_offsets({1: 3 * MV, 2: -1 * MV}, each_way=0)
+
+
+def test_restart_seeds_hold_the_worst_draws_of_the_pool():
+    seeds, offsets = standby.restart_seeds(LFILT, pool=range(1, 61), each_way=2)
+    assert set(offsets) == set(range(1, 61))
+    # the drawn offset of each seed, computed here from its own draws
+    for seed in (1, 17, 60):
+        draws = mismatch.draws(LFILT, "lfilt", seed)
+        expected = sum(weight * draws[name] for name, weight in standby.FOLLOWER_WEIGHTS.items())
+        assert offsets[seed] == pytest.approx(expected)
+    ranked = sorted(offsets, key=lambda seed: offsets[seed])
+    assert seeds == [ranked[-1], ranked[-2], ranked[0], ranked[1]]
+    # a larger pool keeps the worst of the smaller one unless it finds worse
+    wider, wider_offsets = standby.restart_seeds(LFILT, pool=range(1, 121), each_way=2)
+    assert wider_offsets[wider[0]] >= offsets[seeds[0]]
+    assert wider_offsets[wider[2]] <= offsets[seeds[2]]
+
+
+def test_the_bench_pool_reaches_three_sigma_each_way():
+    seeds, offsets = standby.restart_seeds(LFILT)
+    sigma = standby.follower_sigma(LFILT)
+    assert offsets[seeds[0]] >= 3 * sigma
+    assert offsets[seeds[standby.SEEDS_EACH_WAY]] <= -3 * sigma
+
+
+# ------------------------------------------------------------------------------
+# Logic delays
+# ------------------------------------------------------------------------------
+
+def test_read_delays_maps_the_corners():
+    path = CASES / "logic_delays.json"
+    slow = standby.read_delays(path, "ss")
+    fast = standby.read_delays(path, "ff")
+    typical = standby.read_delays(path, "tt")
+    assert set(slow) == {"hold", "osc_en", "div_rst", "cp_en"}
+    assert slow["hold"]["fall"] == pytest.approx(110 * PS)
+    assert slow["osc_en"]["rise"] == pytest.approx(95 * PS)
+    assert fast["div_rst"]["fall"] == pytest.approx(55 * PS)
+    assert typical["div_rst"]["fall"] == pytest.approx(80 * PS)
+    assert typical["hold"]["rise"] == pytest.approx(80 * PS)
+
+
+def test_read_delays_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="does not exist"):
+        standby.read_delays(tmp_path / "logic_delays.json", "ss")
+    with pytest.raises(MeasurementError, match="not JSON"):
+        standby.read_delays(CASES / "logic_delays_garbled.json", "ss")
+    no_fast = CASES / "logic_delays_no_fast.json"
+    assert standby.read_delays(no_fast, "ss")["cp_en"]["rise"] == pytest.approx(98 * PS)
+    for corner in ("ff", "tt"):
+        with pytest.raises(MeasurementError, match="no fast hold rise_ns"):
+            standby.read_delays(no_fast, corner)
+    with pytest.raises(MeasurementError, match="is not a number"):
+        standby.read_delays(CASES / "logic_delays_text_value.json", "ss")
+    with pytest.raises(MeasurementError, match="no flow corner"):
+        standby.read_delays(CASES / "logic_delays.json", "nokit")
+
+
+# ------------------------------------------------------------------------------
+# Restart from standby
+# ------------------------------------------------------------------------------
+
+def level(time, changes, start):
+    """A 0/1 wave with 20 ps ramps at the given times, in volts."""
+    wave = np.full(time.size, float(start))
+    value = start
+    for moment in changes:
+        value = 1 - value
+        ramp = np.clip((time - moment) / RISE + 0.5, 0.0, 1.0)
+        wave = np.where(time >= moment - RISE / 2, value * ramp + (1 - value) * (1 - ramp), wave)
+    return wave * VDD
+
+
+def clock(time, rises, high):
+    return level(time, sorted([*rises, *(np.asarray(rises) + high)]), 0)
+
+
+def restart_record(path, n_ratio=10, phase=30 * PS, offset=20 * MV, hold_delay=110 * PS,
+                   start_delay=95 * PS, release_delay=105 * PS, ring=True):
+    """A wrdata record of a restart with every edge placed: ref from 0.5 ns,
+    hold falling after the wake edge, osc_en and div_rst after the release
+    edge, and fb one period after the release edge plus phase."""
+    stop = standby.RELEASE_EDGE + 2 * PERIOD + standby.AFTER_SECOND
+    time = np.arange(0.0, stop, 1 * PS)
+    rises = standby.FIRST_RISE + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    hold = standby.WAKE + hold_delay
+    start = standby.RELEASE_EDGE + start_delay
+    release = standby.RELEASE_EDGE + release_delay
+    first = standby.RELEASE_EDGE + PERIOD + phase
+    fb = np.array([first, first + PERIOD]) if ring else np.array([])
+    tick = PERIOD / n_ratio
+    clocks = first - 30 * PS - (n_ratio - 1) * tick + tick * np.arange(2 * n_ratio + 2)
+    clocks = clocks[clocks > release] if ring else np.array([])
+
+    held = np.full(time.size, 0.3)
+    vctrl = held + offset * np.where(time < hold, 1.0, np.exp(-(time - hold) / (6 * NS)))
+    columns = {"v(ref)": clock(time, rises, PERIOD / 2),
+               "v(fb)": clock(time, fb, 2 * tick),
+               "v(clk_out)": clock(time, clocks, tick / 2),
+               "v(div_rst)": level(time, [release], 1),
+               "v(osc_en)": level(time, [start], 0),
+               "v(hold)": level(time, [hold], 1),
+               "v(vctrl)": vctrl, "v(xlfilt.held)": held}
+    rows = [" time " + " ".join(columns)]
+    table = np.column_stack([time, *columns.values()])
+    rows += [" " + " ".join(f"{value:.15e}" for value in row) for row in table]
+    path.write_text("\n".join(rows) + "\n")
+    return {"hold": hold, "start": start, "release": release, "clocks": clocks}
+
+
+@pytest.mark.parametrize("n_ratio, phase", [(10, 30 * PS), (20, -45 * PS)])
+def test_read_restart_known_edges(tmp_path, n_ratio, phase):
+    path = tmp_path / "standby_restart.txt"
+    placed = restart_record(path, n_ratio, phase)
+    result = standby.read_restart(path, VDD, n_ratio, 0.0)
+    assert result["reason"] is None
+    assert result["phase"] == pytest.approx(phase, abs=0.1 * PS)
+    assert result["counts"] == [n_ratio, n_ratio]
+    assert result["release"] == pytest.approx(placed["release"], abs=0.1 * PS)
+    assert result["delays"]["hold"] == pytest.approx(110 * PS, abs=0.1 * PS)
+    assert result["delays"]["osc_en"] == pytest.approx(95 * PS, abs=0.1 * PS)
+    assert result["delays"]["div_rst"] == pytest.approx(105 * PS, abs=0.1 * PS)
+    assert result["offset"] == pytest.approx(20 * MV, rel=1e-3)
+    decayed = 20 * MV * np.exp(-(placed["start"] - placed["hold"]) / (6 * NS))
+    assert result["residual"] == pytest.approx(decayed, rel=1e-3)
+    assert result["first_clock"] == pytest.approx(placed["clocks"][0] - placed["release"],
+                                                  abs=0.1 * PS)
+
+
+def test_read_restart_negative_offset_and_swapped_delays(tmp_path):
+    path = tmp_path / "standby_restart.txt"
+    restart_record(path, offset=-15 * MV, start_delay=130 * PS, release_delay=60 * PS)
+    result = standby.read_restart(path, VDD, 10, 0.0)
+    assert result["offset"] == pytest.approx(-15 * MV, rel=1e-3)
+    assert result["residual"] < 0
+    assert result["delays"]["osc_en"] == pytest.approx(130 * PS, abs=0.1 * PS)
+    assert result["delays"]["div_rst"] == pytest.approx(60 * PS, abs=0.1 * PS)
+
+
+def test_read_restart_without_a_ring_gives_a_reason(tmp_path):
+    path = tmp_path / "standby_restart.txt"
+    restart_record(path, ring=False)
+    result = standby.read_restart(path, VDD, 10, 0.0)
+    assert "0 fb edges" in result["reason"]
+    assert np.isnan(result["phase"])
+
+
+def test_read_restart_wrong_count_gives_a_reason(tmp_path):
+    path = tmp_path / "standby_restart.txt"
+    restart_record(path, n_ratio=10)
+    assert "not 12" in standby.read_restart(path, VDD, 12, 0.0)["reason"]
+
+
+def test_read_restart_missing_column_or_control_edge_fails(tmp_path):
+    path = tmp_path / "standby_restart.txt"
+    restart_record(path, release_delay=40 * NS)
+    with pytest.raises(MeasurementError, match="div_rst falls 0 times"):
+        standby.read_restart(path, VDD, 10, 0.0)
+    # a hold deck's record has no ref, fb or clock column
+    with pytest.raises(MeasurementError, match="no vector v\\(ref\\)"):
+        standby.read_restart(CASES / "standby_hold_no_hold.txt", VDD, 10, 0.0)
+
+
+def test_restart_run_failure_comes_back_as_a_reason(tmp_path, monkeypatch):
+    def fails(*args, **kwargs):
+        raise SimulationError("timestep too small twice")
+
+    class Context:
+        cells = LFILT
+        vdd = VDD
+
+    monkeypatch.setattr(standby, "run_deck", fails)
+    lock = {"band": 3, "code": 1, "vctrl": 0.3, "kvco": 3e9}
+    delays = standby.read_delays(CASES / "logic_delays.json", "ss")
+    result = standby.restart_run(Context(), lock, 10, 0.4 * MV, 1, delays, tmp_path)
+    assert "timestep too small" in result["reason"]
+    assert np.isnan(result["phase"])
+
+
+def test_worst_restart_in_both_orders():
+    good = {"reason": None, "phase": -20 * PS}
+    worse = {"reason": None, "phase": 35 * PS}
+    failed = {"reason": "0 fb edges", "phase": nan}
+    assert standby.worst_restart({1: good, 2: worse}) == 2
+    assert standby.worst_restart({2: worse, 1: good}) == 2
+    assert standby.worst_restart({1: good, 3: failed, 2: worse}) == 3
+    assert standby.worst_restart({3: failed, 1: good}) == 3
+    with pytest.raises(MeasurementError):
+        standby.worst_restart({})
+
+
+def test_restart_lines_place_the_controls_at_the_logic_delays():
+    delays = standby.read_delays(CASES / "logic_delays.json", "ss")
+    lock = {"band": 5, "code": 1, "vctrl": 0.31}
+    text = "\n".join(standby.restart_lines(lock, 20, 0.3104, delays, VDD))
+    assert ".param vheld = 0.3104" in text
+    hold = standby.WAKE + 110 * PS
+    start = standby.RELEASE_EDGE + 95 * PS
+    release = standby.RELEASE_EDGE + 105 * PS
+    # the kit driver inverts, so each PWL steps the other way
+    assert f"{hold:.15g} 0 {hold + RISE:.15g} 0.7" in text
+    assert f"{start:.15g} 0.7 {start + RISE:.15g} 0" in text
+    assert f"{release:.15g} 0 {release + RISE:.15g} 0.7" in text
+    assert "Vcp_en_source cp_en_drive 0 0.7" in text
