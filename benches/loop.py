@@ -417,27 +417,12 @@ def settle_figures(folder, vdd, release, first_moved):
     return result
 
 
-def time_mean(time, value, start, stop):
-    """Time average of a sampled wave from start to stop."""
-    time = measure._increasing("time", time, minimum=2)
-    value = measure._series("value", value, minimum=2)
-    measure._same_length(time=time, value=value)
-    start, stop = measure._scalar("start", start), measure._scalar("stop", stop)
-    if not time[0] <= start < stop <= time[-1]:
-        raise measure.MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
-                                       f"{time[0]:g} to {time[-1]:g} s")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
-
-
 def start_offset(time, held, release, settled_cycles=SETTLED_CYCLES):
     """Held node over the first cycle after the release less its mean over
     the run's last cycles, where the loop has settled."""
     time = measure._increasing("time", time, minimum=2)
-    start = time_mean(time, held, release, release + PERIOD)
-    settled = time_mean(time, held, time[-1] - settled_cycles * PERIOD, time[-1])
+    start = measure.window_mean(time, held, release, release + PERIOD)
+    settled = measure.window_mean(time, held, time[-1] - settled_cycles * PERIOD, time[-1])
     return start - settled
 
 

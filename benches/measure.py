@@ -138,6 +138,21 @@ def read_table(path, names):
 # Edges
 # ------------------------------------------------------------------------------
 
+def window_mean(time, value, start, stop):
+    """Time average of a sampled wave over start to stop."""
+    time = _increasing("time", time, minimum=2)
+    value = _series("value", value, minimum=2)
+    _same_length(time=time, value=value)
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
+                               f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
 def crossings(time, value, level, edge="rise"):
     if edge not in EDGES:
         raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")

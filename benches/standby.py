@@ -118,21 +118,6 @@ def static_codes(levels, vdd):
 # Measurements
 # ------------------------------------------------------------------------------
 
-def window_mean(time, value, start, stop):
-    """Time average of a sampled wave over start to stop."""
-    time = measure._increasing("time", time, minimum=2)
-    value = measure._series("value", value, minimum=2)
-    measure._same_length(time=time, value=value)
-    start, stop = measure._scalar("start", start), measure._scalar("stop", stop)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasurementError(f"window {start:g} to {stop:g} s lies outside the record "
-                               f"{time[0]:g} to {time[-1]:g} s")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate([[start], time[inside], [stop]])
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)) / (stop - start))
-
-
 def hold_figures(time, held, vctrl, entry, wake):
     """Droop of the held voltage over standby and the vctrl error once the
     filter has settled after the release."""
@@ -151,8 +136,8 @@ def hold_figures(time, held, vctrl, entry, wake):
     opened = float(np.interp(entry + OPEN_SETTLE, time, held))
     released = float(np.interp(wake - RELEASE_GUARD, time, held))
     width = SETTLED[1] - SETTLED[0]
-    settled = window_mean(time, vctrl, wake + SETTLED[0], wake + SETTLED[1])
-    earlier = window_mean(time, vctrl, wake + SETTLED[0] - width, wake + SETTLED[0])
+    settled = measure.window_mean(time, vctrl, wake + SETTLED[0], wake + SETTLED[1])
+    earlier = measure.window_mean(time, vctrl, wake + SETTLED[0] - width, wake + SETTLED[0])
     if abs(settled - earlier) > SETTLED_DRIFT:
         raise MeasurementError(f"vctrl still moves by {(settled - earlier) * 1e3:.3f} mV "
                                f"in the last {2 * width * 1e9:.0f} ns after the release")

@@ -287,9 +287,9 @@ def wake_figures(table, vdd, ratio, ref_first, lock_vctrl):
     # held node and what is left of the follower's offset, over the period
     # before the release
     before = (times["release"] - PERIOD, times["release"])
-    held = standby.window_mean(time, table["v(xpll.xlfilt.held)"], *before)
+    held = measure.window_mean(time, table["v(xpll.xlfilt.held)"], *before)
     result["held_error"] = held - lock_vctrl
-    result["offset_left"] = standby.window_mean(time, table["v(xpll.vctrl)"], *before) - held
+    result["offset_left"] = measure.window_mean(time, table["v(xpll.vctrl)"], *before) - held
     return result
 
 

@@ -314,13 +314,19 @@ severity, the fix and the test or run that covers it.
        and the dividers start on one rising edge, and the restart deck runs
        lfilt on transistors at the worst follower seed of a fixed set with
        the routed logic's clock-to-output delays.
-     - RESTART_COVER
+     - the standby bench's restart deck at every corner at 100 °C (row
+       restart_phase, which misses ±50 ps at every corner and stays pending
+       with three recorded attempts, design note 8.5), with relock_ns taken
+       from the worst restart; the wake bench's offset_left_mv and sequence
+       checks at ss
    * - X2
      - The row loop_start compared the settling run's start with the value it
        was set from, so it printed 0.02 µV whatever the start.
      - medium
-     - LOOP_START_FIX
-     - LOOP_START_COVER
+     - The figure compares the held node over the first cycle after the
+       release with its mean over the run's last 20 cycles.
+     - tests of the figure with starts off by known amounts of both signs;
+       the row loop_start at every corner
    * - X3
      - A ratio write outside 5 to 10, such as N = 16 in place of m = 8, was
        dropped with no status, and lock stayed set at the old ratio.
@@ -410,7 +416,10 @@ by the work that builds it.
      - The ring starts and the dividers are released on the same rising
        edge from a reset state whose first counted edge comes one period
        after enable.
-     - RESTART_COVER_W3
+     - the standby bench's restart deck at every corner at 100 °C (row
+       restart_phase, missed and pending with three attempts, design note
+       8.5); logic bench case wake_sequence; the wake bench's sequence
+       checks at ss
    * - W4
      - Stored lock points do not follow temperature, so a tile that warmed
        by 20 °C presets 7.5 mV off.

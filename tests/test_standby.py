@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import standby
+from benches import measure, standby
 from benches.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -56,14 +56,14 @@ def hold_level(time, entry=ENTRY, wake=WAKE):
 
 def test_window_mean_of_a_ramp_and_a_step():
     time = np.array([0.0, 1.0, 2.0, 3.0])
-    assert standby.window_mean(time, time, 0.5, 2.5) == pytest.approx(1.5)
+    assert measure.window_mean(time, time, 0.5, 2.5) == pytest.approx(1.5)
     step = np.array([0.0, 0.0, 1.0, 1.0])
     # half the window before the step's ramp, half after
-    assert standby.window_mean(time, step, 0.0, 3.0) == pytest.approx(0.5)
+    assert measure.window_mean(time, step, 0.0, 3.0) == pytest.approx(0.5)
     with pytest.raises(MeasurementError):
-        standby.window_mean(time, time, 2.0, 4.0)
+        measure.window_mean(time, time, 2.0, 4.0)
     with pytest.raises(MeasurementError):
-        standby.window_mean(time, time, 2.0, 1.0)
+        measure.window_mean(time, time, 2.0, 1.0)
 
 
 @pytest.mark.parametrize("droop, offset, step", [(-2e-3, 1e-3, 0.2e-3), (1.5e-3, -4e-3, -0.1e-3)])

@@ -113,15 +113,17 @@ The bench targets take CORNER and WIRE, the wire load in units of the 0.15 fF es
 | make loop CORNER=tt | The loop bench: settling runs with a behavioural oscillator and dividers at N = 20 and at the N with the lowest lock point, the model's agreement, and ten cycles of the whole transistor PLL with the reference early and late |
 | make loop-full CORNER=tt | The whole 500 ns transistor loop at N = 20, about 100 CPU minutes a corner (recorded at tt and ss in the datasheet's section 6.3) |
 | make loop-behavioural | The whole loop with behavioural oscillator, buffer and dividers |
-| make model CORNER=ss | The model bench: block fits, bandwidth, phase margin, jitter by source, cold lock, ratio change, supply-induced jitter |
-| make standby CORNER=ss | The standby bench at 100 °C: held-voltage droop and release error on transistors with mismatch seeds, the restart phase of the first fb edge, and the model's relock |
+| make model CORNER=ss | The model bench: block fits, bandwidth and phase margin at every pump code, jitter by source, cold lock, ratio change, supply-induced jitter |
+| make fits CORNER=ss | The block fits alone and the loop's bandwidth and phase margin at the accepted pump codes, the bench that the ripple capacitor fault reruns |
+| make standby CORNER=ss | The standby bench at 100 °C: held-voltage droop and release error on transistors with mismatch seeds, the restart phase of the first fb edge with lfilt holding on transistors at the worst follower seed and the routed logic's delays, and the model's relock from the worst restart |
 | make wake CORNER=ss | The wake bench at 100 °C: the whole transistor PLL with pll_ctrl acting through d_cosim, from lock through standby and wake to 20 fb cycles after the release at N = 10 and 20, against the model started from the same state |
 | make divider CORNER=ff | The divider chain's count on a free-running 5.05 GHz clock at 100 °C |
 | make power CORNER=tt | Supply power of each block in lock at N = 20 and 5 GHz, outside the sign-off |
 | make crossings | Every block deck at the four crossed conditions beside tt, ss and ff, against the block limits that the project states |
+| make crossings-benches | The osc and model benches at the four crossed conditions at 2x wire load, outside CI |
 | make margins | `signoff run` at 1x and at 2x the wire load estimate, and the margin table of the datasheet's section 7 |
 | make logic | Latch count of pll_ctrl, its Icarus reset test, and its cocotb bench around the model |
-| make flow | pll_ctrl through the stock OpenROAD flow for asap7 to a routed layout, its slacks at slow and fast and its routing violations, and doc/plots/logic_layout.png |
+| make flow | pll_ctrl through the stock OpenROAD flow for asap7 to a routed layout, its slacks at slow and fast and its routing violations, the controls' clock-to-output delays in benches/logic_delays.json (generated, committed), and doc/plots/logic_layout.png |
 | make signoff | `signoff run signoff/pll.toml`, every bench at every corner at twice the wire load estimate |
 
 The logic bench (`make logic`, or `python3 -m benches.run logic --workdir build/logic`) synthesises rtl/pll_ctrl.sv with yosys and counts latches, runs the reset test tb/reset_test.sv in Icarus, and runs the cocotb bench tb/test_pll_ctrl.py, whose plant steps the phase-domain model one reference period for each reference edge. It prints failures, unknown_outputs and latches.
