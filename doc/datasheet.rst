@@ -236,11 +236,12 @@ and stops with the pump disabled, until enable is written low.
 ==================
 
 Unless a table says otherwise, the figures in this section come from .ci/run on
-a clean clone of commit f54b812, whose ``signoff run signoff/pll.toml`` ran every
+a clean clone of commit 70a707d, whose ``signoff run signoff/pll.toml`` ran every
 bench at every corner at twice the 0.15 fF wire-load estimate on every local net
-(0.30 fF), the load at which the design is signed off, and ended in SIGNOFF
-PASS. The same run on commit aa64f77, with the same circuits, gave the same
-analog figures to the last digit. The corners are listed below.
+(0.30 fF), the load at which the design is signed off. The circuits have not
+changed since commit a7a2316, and every osc, drift, divider and loop figure
+that this datasheet shows from that run equals the one of the clean-clone CI
+run on commit f54b812, but the loop's start figure, which is measured anew. The corners are listed below.
 
 ======  =======  ========  ======  ========================
 Corner  Process  Supply    Temp    Passives
@@ -288,8 +289,8 @@ that the bench runs at that corner and temperature (pump currents, tuning
 curves of the chosen bands, an AC fit of the filter with its loads, the reset
 pulse and the divider delay), and the figures are the model's. Bandwidth and
 margin are the worst over the accepted pump codes, which are code 1 alone
-(section 4). The figures below come from the model bench run by hand at each of
-the six points on the tree of this release, at 2x wire load.
+(section 4). The model bench in the CI run gave the figures below, equal to
+those of the same bench run by hand on the tree before that commit.
 
 =================================================  ======  ======  ======  ======  ======  ======  ================
 Figure                                             tt 0    tt 100  ss 0    ss 100  ff 0    ff 100  Limit
@@ -301,7 +302,7 @@ Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms)        3.97    3.59    4.74    4.17 
 Cold lock with band search (µs)                    0.958   0.974   1.226   1.254   0.902   0.838   at most 3
 Ratio change in one band to 100 ppm (ns)           450     458     1794    666     370     258     300, stretch
 Supply-induced jitter, 10 mV at 1 MHz (ps)         78.0    26.8    196.9   77.0    11.2    0.5     printed, stretch
-CPU minutes                                        9.4     8.9     11.2    9.6     8.6     8.3
+CPU minutes                                        9.0     8.6     10.2    8.7     7.7     7.5
 =================================================  ======  ======  ======  ======  ======  ======  ================
 
 The narrowest margins are at ss and 0 °C, where the pump's code 1 gives
@@ -310,7 +311,8 @@ rises to 4.74 ps. The ratio change from N = 16 to 14 in band 6 takes 1794 ns
 there.
 
 The fits bench computes the same bandwidth and margin from the block fits
-alone, without the noise estimate, in about 3 CPU minutes a point. It serves
+alone, without the noise estimate, in 2.9 to 3.5 CPU minutes a point in the CI
+run, with a least margin of 56.2° at ff and 0 °C. It serves
 the ripple capacitor fault, which it catches at ss and 0 °C, the point of the
 greatest margin, with 46.2° against 50° (by hand in a copy with the patch
 applied). It reads Kvco 5.5% higher at N = 20 at ss and 0 °C from fewer curve
@@ -339,7 +341,7 @@ Open-loop drift at the runs' vctrl (ps a cycle)    -0.113  0.011   0.084   ±0.2
 Cycles with a wrong count                          0       0       0       0 (own)           ten cycles
 Sign of early less late net charge                 +1      +1      +1      +1 (own)          ten cycles
 Spread of the fb delay (ps)                        0.075   0.072   0.117   at most 1 (own)   ten cycles
-Start from the lock point (µV)                     0.02    0.02    0.03    ±500 (own)        settling
+Start against the settled held value (µV)          0.78    17.7    0.76    ±500 (own)        settling
 Reference spur at N = 20 (dBc)                     -56.5   -56.6   -52.5   at most -35       ten cycles
 Supply power at 5 GHz (mW)                         0.604                   at most 12, tt    ten cycles
 =================================================  ======  ======  ======  ================  ==========
@@ -390,10 +392,8 @@ then relocks from the wake edge with the worst release error and the worst
 restart phase, widened by ±15 ps for the static phase error. Droop and errors
 come from the schematic, relock from the model.
 
-The hold figures below come from the clean-clone CI run on commit f54b812,
-whose hold deck is unchanged, and the restart and relock figures from the
-standby bench run by hand at each corner on the tree of this release, 2x wire
-load. The first fb edge misses the ±50 ps of the project's row restart_phase at
+The figures below come from the standby bench in the clean-clone CI run on
+commit 70a707d (section 15), 2x wire load. The first fb edge misses the ±50 ps of the project's row restart_phase at
 every corner (design note 8.5).
 
 =================================================  =========  =========  =========  ====================
@@ -402,13 +402,13 @@ Figure, 100 °C                                     tt         ss         ff    
 Held-voltage droop over 10 µs (mV)                 -0.043     -0.028     -0.058     printed, stretch
 vctrl error at release, worst seed (mV)            -0.445     -0.448     -0.335     ±2.5 (own)
 Frequency error at release (MHz)                   -3.31      -3.15      2.71
-Follower offset as hold falls, worst (mV)          22 to 28   22 to 28   22 to 28
-Offset left when the ring starts (mV)              < 0.6      < 0.6      < 0.6      1 (architecture)
-First fb edge after the restart, N = 10 (ps)       +26.3      +150.5     -108.5     ±50 (own, missed)
-First fb edge after the restart, N = 20 (ps)       +209.1     +339.8     +91.0      ±50 (own, missed)
+Follower offset as hold falls, worst (mV)          -28.2      -27.7      -26.8
+Offset left when the ring starts (mV)              -0.21      -0.58      -0.27      1 (architecture)
+First fb edge after the restart, N = 10 (ps)       +26.3      +151.5     -108.5     ±50 (own, missed)
+First fb edge after the restart, N = 20 (ps)       +209.1     +340.8     +91.0      ±50 (own, missed)
 Relock from the wake edge, worst N (ns)            202        282        154        at most 300
 Divider chain's mean ratio at m = 10               20.00      20.00      20.00      19.96 to 20.04 (own)
-Standby bench CPU minutes                          27.3       28.2       28.4
+Standby bench CPU minutes                          27.6       28.0       28.0
 =================================================  =========  =========  =========  ====================
 
 The same bench before the restart was rebuilt, with vctrl held from an ideal
@@ -483,24 +483,25 @@ transient) and .noise of its devices at the cycle's bias points, .noise of the
 pump and the dividers, the filter resistor's thermal noise and a -150 dBc/Hz
 reference floor, shaped by the model's closed loop, not a noisy simulation. The
 terms add in power. The split below comes from the model bench in the CI run
-of section 6, at 2x wire load.
+of section 6, at 2x wire load, at 0 and 100 °C.
 
-=====================================  ======  ======  ======  ==========
-Source, 10 kHz to 100 MHz at 5 GHz     tt      ss      ff      Budget
-=====================================  ======  ======  ======  ==========
-Ring, thermal and flicker (ps)         3.48    3.78    3.02    2.5
-Filter resistor (ps)                   1.58    1.62    1.53    1.5
-Detector and pump (ps)                 0.57    0.61    0.52    1.0
-Dividers (ps)                          0.11    0.23    0.08    0.5
-Reference floor (ps)                   0.10    0.10    0.11    0.2
-Total (ps rms)                         3.87    4.17    3.43    5 (limit)
-=====================================  ======  ======  ======  ==========
+=====================================  ======  ======  ======  ======  ======  ======  ==========
+Source, 10 kHz to 100 MHz at 5 GHz     tt 0    tt 100  ss 0    ss 100  ff 0    ff 100  Budget
+=====================================  ======  ======  ======  ======  ======  ======  ==========
+Ring, thermal and flicker (ps)         3.59    3.22    4.36    3.78    3.02    2.73    2.5
+Filter resistor (ps)                   1.59    1.49    1.71    1.62    1.53    1.39    1.5
+Detector and pump (ps)                 0.60    0.50    0.75    0.61    0.52    0.44    1.0
+Dividers (ps)                          0.10    0.16    0.14    0.23    0.08    0.13    0.5
+Reference floor (ps)                   0.09    0.11    0.09    0.10    0.11    0.12    0.2
+Total (ps rms)                         3.97    3.59    4.74    4.17    3.43    3.10    5 (limit)
+=====================================  ======  ======  ======  ======  ======  ======  ==========
 
-The ring takes about 81% of the jitter power at tt, over its budget of 2.5 ps,
-and the total stays within the limit. The filter resistor and the pump carry
+The ring takes about 80% of the jitter power, over its budget of 2.5 ps, and
+the total stays within the limit, by 0.26 ps at ss and 0 °C, where the pump's
+code 1 gives only 7.3 µA and the loop is narrowest. The filter resistor and the pump carry
 17 to 22% of the power, under the third that would call for narrower bands, so
 the wide band plan of section 10 stands. doc/plots/phase_noise.png draws the
-phase noise by source at tt from the same run, by ``python3 -m benches.plots
+phase noise by source at tt and 0 °C from the same run, by ``python3 -m benches.plots
 --noise FOLDER`` on the bench's tt run folder.
 
 .. image:: plots/phase_noise.png
@@ -797,10 +798,13 @@ Item                        Best figure                                      Tar
 ==========================  ===============================================  ===============================
 Ratio change in one band    258 ns at ff, 100 °C, 1794 ns at ss, 0 °C         300 ns, stretch row
                             (model bench by hand, section 6.2)
-Restart phase on wake       +26.3 to +209.1 ps at tt, +150.5 to +339.8 ps    ±50 ps (own row restart_phase)
+Restart phase on wake       +26.3 to +209.1 ps at tt, +151.5 to +340.8 ps    ±50 ps (own row restart_phase)
                             at ss, -108.5 to +91.0 ps at ff (standby bench
-                            by hand, worst follower seed, section 6.4)
-Benches over two cores      CI_TWO_CORES                                     110 CPU minutes
+                            in CI, worst follower seed, section 6.4); at
+                            best 134.3 ps in a copy with retimed controls
+                            (design note 8.5)
+Benches over two cores      203.4 CPU minutes (406.7 on 8 cores, CI run of  110 CPU minutes
+                            section 15)
 Band tuning at a crossing   1.478 at ss, 100 °C, RC 0.8 (osc bench by hand,  at least 1.6 (own row)
                             section 13)
 Lock band settling at a     66.7 ppm at ff, 100 °C, 0.665 V, RC 0.8 (osc     ±62.5 ppm (own row)
@@ -835,41 +839,52 @@ schematic or the routed logic.
 ======================================================  ==========  ==============================
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
-.ci/run on a clean clone, sign-off at 2x wire load      f54b812     6, 7, 8, 9, 10, 11, 15
+.ci/run on a clean clone, sign-off at 2x wire load      70a707d     6, 8, 10, 14, 15
+.ci/run on a clean clone, sign-off at 2x wire load      f54b812     6.4, 7, 9, 12
 ``signoff run signoff/pll.toml -D wire_scale=1``        a7a2316     7
 ``make crossings`` and the divider decks again          24b89ab,    13
                                                         a7a2316
+``make crossings-benches`` by hand                      15a2a83     13
+``make flow`` by hand                                   70a707d     11
+``python3 -m benches.run wake`` at ss, by hand          70a707d     9
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
 ``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12
 ``make loop-full`` at tt and ss, by hand                2f366d4     6.3, 15
 ======================================================  ==========  ==============================
 
-The runs by hand on f54b812 were made on the working tree that became that
-commit, and make loop-full on a copy of commit 2f366d4, whose circuits are the
-same. The circuits have not changed since commit a7a2316, so the analog figures of
-the earlier runs hold for this release. The CPU minutes of every bench at every
-corner are listed below, from the sign-off in the last run of the list.
+The runs by hand marked with a commit were made on the working tree that became
+that commit, and make crossings-benches on the circuits of commit 15a2a83, which
+are those of this release. The circuits have not changed since commit a7a2316,
+so the analog figures of the earlier runs hold for this release where their
+benches have not changed. The CPU minutes of every bench at every corner and
+temperature are listed below, from the sign-off in the clean-clone CI run on
+commit 70a707d, printed by benches/cpu_table.py at the end of .ci/run.
 
 =========  =============  =============  =============  ======
 Bench      tt             ss             ff             Sum
 =========  =============  =============  =============  ======
-osc        6.5, 6.2       7.4, 6.9       6.3, 6.0       39.2
-drift      7.3            5.9            8.4            21.6
-model      10.0           10.2           7.5            27.7
-standby    10.9           11.9           11.2           33.9
-divider    2.5            2.6            2.7            7.8
-loop       37.8           39.5           43.7           120.9
-wake                      73.8                          73.8
+osc        5.3, 5.1       6.0, 5.5       5.0, 4.9       31.8
+drift      6.0            4.4            7.1            17.5
+model      9.0, 8.6       10.2, 8.7      7.7, 7.5       51.7
+fits       3.5, 3.2       3.3, 3.2       2.9, 2.9       18.9
+standby    27.6           28.0           28.0           83.5
+divider    2.3            2.1            2.2            6.5
+loop       33.5           36.2           38.4           108.2
+wake                      73.5                          73.5
 logic      0.2                                          0.2
-flow       18.2                                         18.2
-all                                                     343.3
+flow       14.9                                         14.9
+all                                                     406.7
 =========  =============  =============  =============  ======
 
-The osc bench runs at 0 and 100 °C at each corner, the standby, divider and
-wake benches at 100 °C. The benches used 343 CPU minutes, or about 172 over two
-cores against the 100 that a 2-core machine allows, and the loop and wake
-benches, at 38 to 74 minutes a corner against the 20 aimed at, are most of it.
-The four faults reran their rows in 672 s of wall time and all were caught.
-The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores,
-against the 30 minutes aimed at. The whole 500 ns transistor loop at N = 20
-(make loop-full, outside CI) took 100.3 CPU minutes at tt and 99.8 at ss.
+The osc, model and fits benches run at 0 and 100 °C at each corner (two
+figures a cell, 0 °C first), the standby, divider and wake benches at 100 °C.
+The benches used 406.7 CPU minutes, or 203.4 over two cores against the 110
+that a 2-core machine of that speed allows. The four faults reran their rows in
+790 s of wall time and all were caught, the ripple capacitor fault now on the
+fits bench. The sign-off took 96 minutes of wall time and the whole .ci/run 98
+minutes and 457 CPU minutes on 8 cores, with a release run of the same commit
+sharing the machine at low priority, against the 45 minutes that the sign-off
+aims at. The wake bench's two wake decks, which start only once its lock
+points, holds and open-loop runs have finished, end last. The whole 500 ns
+transistor loop at N = 20 (make loop-full, outside CI) took 100.3 CPU minutes
+at tt and 99.8 at ss.

@@ -720,7 +720,21 @@ behavioural, and the ring's own settling is the row osc_settled.
   reset state that delays the first counted edge by a whole period, which
   made both ratios equal to the whole fixed delay, +548 and +544 ps at ss
   and +297 ps at ff, and left div2's dynamic node floating through standby.
-  ATTEMPT_THREE
+  The third retimed osc_en and div_rst inside the IP with a kit flop each,
+  clocked by ref at the detector, which takes the routed logic's delay out
+  of the restart (the flops' own delay is 34 to 67 ps). Alone it gave
+  -124.1 and +80.3 ps at ss and -204.0 and -4.6 ps at ff at N = 10 and 20,
+  and with the first attempt's ring state -46.7 and +124.0 ps at ss and
+  -134.3 and +35.5 ps at ff (restart decks by hand in a copy of the tree,
+  worst seed for the sign of each phase, 56 CPU minutes). The fixed delay
+  that remains, 276 to 280 ps at ss and 195 to 196 ps at ff, sets N = 10 and
+  N = 20 apart by the share of a ring period that the reset state leaves,
+  so no reset state lines both ratios up at both corners. A ring started
+  ahead of the divider's release would make the phase depend on the delay
+  modulo one period, which departs from starting both on one edge and was
+  not simulated. None of the three changes is adopted, the third because it
+  moves the IP's release a reference period after the logic's and still
+  misses.
   The row restart_phase stays on the pending list with these figures. The
   model's relock from the worst restart still meets 300 ns, at 202, 282 and
   154 ns at tt, ss and ff.

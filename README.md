@@ -44,47 +44,49 @@ The blocks are listed in the following table.
 
 doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed corners and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-The rows of the specification are listed below with the worst figure over the corners and the run behind it. Every figure comes from .ci/run on a clean clone of commit f54b812, whose sign-off at 2x wire load ended in SIGNOFF PASS with the four faults caught.
+The rows of the specification are listed below with the worst figure over the corners and the run behind it. Every figure comes from .ci/run on a clean clone of commit 70a707d, whose sign-off at 2x wire load ended in SIGNOFF OPEN: every row of the specification passed at every corner and temperature it names, and the one failure, the project's own row restart_phase, is on the pending list. The model's rows are judged at 0 and 100 °C at every corner.
 
 | Row | Limit | Worst figure | Corner | Source and run |
 |---|---|---|---|---|
 | 1. Range, low end | at most 2.5 GHz | 1.342 GHz | ff, 100 °C | schematic, osc bench |
 | 1. Range, high end | at least 5.0 GHz | 5.572 GHz | ss, 0 °C | schematic, osc bench |
 | 1. Band overlap | at least 10% | 33.8% | ss, 100 °C | schematic, osc bench |
-| 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 8.20 to 10.40 MHz | tt, ss | model, model bench |
-| 2. Phase margin | at least 50° | 56.2° | ff | model, model bench |
-| 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.17 ps | ss | model, model bench |
+| 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 6.61 to 13.22 MHz | ss 0 °C, ff 100 °C | model, model bench |
+| 2. Phase margin | at least 50° | 56.2° | ff, 0 °C | model, model bench |
+| 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.74 ps | ss, 0 °C | model, model bench |
 | 4. Reference spur at N = 20 | at most -35 dBc | -52.5 dBc | ff | schematic, loop bench ten-cycle runs |
 | 5. Static phase error | ±15 ps | -9.63 ps | ff | schematic, loop bench settling runs |
-| 6. Relock after 10 µs at 100 °C | at most 300 ns | 246 ns | ss | model from the standby bench's transistor droop and restart |
-| 7. Cold lock with band search | at most 3 µs | 1.254 µs | ss | model, model bench |
+| 6. Relock after 10 µs at 100 °C | at most 300 ns | 282 ns | ss | model from the standby bench's transistor droop and worst restart |
+| 7. Cold lock with band search | at most 3 µs | 1.254 µs | ss, 100 °C | model, model bench |
 | 8. Power at 5 GHz | at most 12 mW | 0.604 mW | tt | schematic, loop bench ten-cycle runs |
 | Lock after a 100 ps step | at most 1000 ns | 246.1 ns | ff | schematic, loop bench settling runs |
 | Model against transistors | at most 20% | 9.43% | ss | settling run and model |
 | Logic bench, reset test | 0 failures, 0 unknown | 0, 0 | | RTL in Icarus with cocotb around the model |
-| Logic setup, hold, routing | at least 0 ns, 0 | 0.477 ns, 0.022 ns, 0 | slow, fast | routed layout, flow bench |
-| Ratio change in one band (stretch) | 300 ns | 666 ns, unmet | ss | model, model bench |
-| Supply-induced jitter (stretch) | printed | 77.0 ps | ss | model, model bench |
+| Logic setup, hold, routing | at least 0 ns, 0 | 0.470 ns, 0.021 ns, 0 | slow, fast | routed layout, flow bench |
+| Ratio change in one band (stretch) | 300 ns | 1794 ns, unmet | ss, 0 °C | model, model bench |
+| Supply-induced jitter (stretch) | printed | 196.9 ps | ss, 0 °C | model, model bench |
 
-The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench, `make wake CORNER=ss`), is listed below at ss, which CI runs, and at tt and ff, run by hand, all at 2x wire load. The whole PLL is started at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model is started from the transistor run's held error and first fb phase at the release.
+The restart after a wake is measured by the standby bench with lfilt holding on transistors at the worst follower seed and the routed logic's clock-to-output delays. Its first fb edge comes +26.3 to +209.1 ps from its reference edge at tt, +151.5 to +340.8 ps at ss and -108.5 to +91.0 ps at ff, at N = 10 and 20 and 100 °C, against the ±50 ps of the project's row restart_phase, which stays open after three recorded attempts (datasheet section 6.4, design note 8.5). Relock from the worst restart meets 300 ns at every corner.
 
-| Figure, 100 °C | ss, N = 10 | ss, N = 20 | tt, N = 10 | tt, N = 20 | ff, N = 10 | ff, N = 20 | Limit |
-|---|---|---|---|---|---|---|---|
-| First fb edge after the release (ps) | -131.2 | +57.9 | -189.7 | +22.7 | -203.3 | -28.6 | 50, the architecture's budget |
-| vctrl step as hold closes (mV) | -0.650 | -0.636 | -1.044 | -0.763 | -1.198 | -1.283 | |
-| Held node at the release against the lock point (mV) | -0.418 | -0.440 | +0.414 | -0.437 | -0.274 | +0.372 | ±2.5 (own row wake_held_error) |
-| Largest transistor less model phase error, 20 cycles (ps) | 5.73 | 5.04 | 8.79 | 3.44 | 6.35 | 2.29 | 10 (own row wake_model) |
-| Model's relock from that state (ns) | 218 | 62 | 142 | 58 | 150 | 42 | 300 (own row wake_relock) |
+The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench, `make wake CORNER=ss`), is listed below at ss from the same CI run, 2x wire load. The whole PLL is started at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it: hold closes on the wake edge with the ring stopped, and 6.5 periods later the ring, the pump and the dividers start on one rising edge. The model is started from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
-doc/plots/wake_transient.png draws the ss run at both ratios, by `python3 -m benches.wake_plot build/wake/ss`.
+| Figure, ss, 100 °C | N = 10 | N = 20 | Limit |
+|---|---|---|---|
+| First fb edge after the release (ps) | -152.3 | +36.8 | ±50, the architecture's budget |
+| Offset left on vctrl at the release (mV) | -0.062 | -0.068 | 1, the architecture's budget |
+| Held node before the release against the lock point (mV) | -0.481 | -0.509 | ±2.5 (own row wake_held_error) |
+| Largest transistor less model phase error, 20 cycles (ps) | 7.00 | 6.62 | 10 (own row wake_model) |
+| Model's relock from that state (ns) | 254 | 98 | 300 (own row wake_relock) |
 
-The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF PASS in that run: all 39 rows, the specification's and the project's own, passed at every corner they name, and the four faults were caught. The whole .ci/run took 75.6 minutes of wall time and 395 CPU minutes on 8 cores, of which the benches used 343 (about 172 over two cores), against the 30 minutes and the 100 CPU minutes over two cores aimed at. What stays open is not a row of the sign-off and is listed in signoff/pending with its reason, which CI prints: the stretch row for a ratio change (666 ns at ss against 300), the CPU time of the loop and wake benches, the restart phase's budget, and the crossed corners that run outside CI. Section 14 of the datasheet gives each with its best figure.
+doc/plots/wake_transient.png draws both ratios of the same bench run by hand on the tree before that commit, which gave the same figures, by `python3 -m benches.wake_plot FOLDER` on its run folder.
+
+The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF OPEN in that run: 40 of 41 rows passed at every corner and temperature they name, restart_phase failed and is pending, and the four faults were caught in 790 s. The whole .ci/run took 98 minutes of wall time on 8 cores (96 of them the sign-off), with a release run of the same commit sharing the machine at low priority, against the 30 minutes that the specification aims CI at and the 45 that the sign-off aims at. The benches used 406.7 CPU minutes, 203.4 over two cores, against 110, so a 2-core machine of that speed could not finish CI within its 120 minutes (pending item ci-two-cores). What else stays open is listed in signoff/pending with its reason, which CI prints: the stretch row for a ratio change, the CPU time over two cores, and the crossed conditions that run outside CI. Section 14 of the datasheet gives each with its best figure. RELEASE_LINE
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| ripple_capacitor | C2 written as 1.5 pF instead of 0.5 pF | phase_margin, a row of the model |
+| ripple_capacitor | C2 written as 1.5 pF instead of 0.5 pF | fit_phase_margin, the model's phase margin from the block fits alone |
 | divider_stack_order | the divider's first bit with its load transistor nearest the dynamic node again | divider_count, the divider chain at 100 °C |
 | logic_tie_upper | the band search keeps the upper band of a tie | logic_bench |
 | flow_no_hold_repair | the flow skips timing repair after the clock tree and after global routing | logic_hold, on the routed layout |
