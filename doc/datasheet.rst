@@ -829,6 +829,11 @@ and the pump's current and match at code 3 miss their block budgets at the
 crossings while every row they feed holds there, so they are stated in section
 13 and are no longer listed.
 
+``signoff run signoff/pll.toml --release`` on a clean clone of commit 70a707d,
+run beside the CI run of section 15 at low priority, ended in SIGNOFF FAIL. Its
+spec check failed on restart_phase alone, which a release cannot accept while
+the row is open, and the four faults were caught in 808 s.
+
 15. Runs behind the figures
 ===========================
 
