@@ -683,20 +683,101 @@ behavioural, and the ring's own settling is the row osc_settled.
   enable switch at 56 fins gave 1.628, with every osc row held at tt, ss and
   ff at 0 and 100 °C (osc_settled at most 56.1 ppm), and the model rows held
   at ss and ff at 0 °C. It raises Kvco/f at lock to 2.17 /V and lowers the
-  bands at vmid by about 4%. It is not adopted in this release, because the
-  loop, drift, standby and wake benches have not been run with it, and the
-  row stays on the pending list as crossing-vco-tuning.
+  bands at vmid by about 4%.
+  The second attempt was then run through the other benches at 2x wire load,
+  by hand on the working tree of this release, and is not adopted. The wake
+  bench at ss and 100 °C missed the row wake_model with 13.42 ps at N = 10
+  against 10 ps (7.00 ps before), because the wider tuning moved N = 10's
+  lock from band 4 at 0.394 V to band 5 at 0.287 V, where the transistor loop
+  settles about 6 ps below the model and lags it in the first cycles. The
+  bench fits the filter at the N = 20 lock point alone, now 120 mV away, and
+  the detector and pump's switch error grows at the window's low end, and
+  either may account for the gap, which was not probed further. The osc
+  bench at ff, 0 °C, 0.735 V and RC 1.2 read the lock band's settling at
+  82.8 ppm against 62.5 (45.2 before), and the model bench at ss and 100 °C
+  stopped on a noise deck whose operating point at one instant put stage 3's
+  taps at 1.9e22 V, the fault of note 5.9 at another snapshot. The loop
+  bench held every row at tt, ss and ff (static phase error at most -9.80 ps,
+  at ff), the model and fits benches every row at
+  the other five points (least margin 53.7° at ss, 100 °C, greatest
+  bandwidth 16.04 MHz at ff, 100 °C), and the osc bench met band tuning at
+  every crossing (1.628 at ss, 100 °C, RC 0.8) and the lock band's settling
+  at ff, 100 °C and low supply (48.5 ppm).
+  A third attempt kept Rfix at 1.88 kΩ and lowered only the branch
+  resistors. At mid-window the two input branches nearly cancel, so the
+  fixed current alone sets the bands there, and the second attempt's higher
+  Rfix had lowered every band by about 4% at vmid and moved N = 10 at ss and
+  100 °C across the tie between bands 4 and 5, which the released circuits
+  clear by 1.2% in frequency. With branches of 1.32 kΩ and the enable switch
+  at 60 fins, band 4 at vmid reads 2.254 GHz against 2.230 GHz released, and
+  N = 10 and 20 at ss and 100 °C lock in bands 4 and 7 at about 0.375 and
+  0.379 V (the wake bench's lock-point stage, stopped after it). Band tuning
+  at the crossing is 1.604, and every osc row holds at tt, ss and ff at 0 and
+  100 °C (osc_settled at most 52.7 ppm), with Kvco/f at lock up to 2.16 /V at
+  tt and 0 °C. Branches of 1.2 kΩ gave 1.634 but 114.6 ppm in osc_settled at
+  ff and 0 °C. The third attempt meets the row by 0.004, and the wake, loop,
+  drift, standby and model benches have not been run with it, so it is not
+  adopted in this release, and the row stays on the pending list as
+  crossing-vco-tuning (osc benches by hand in copies of the tree, 2x wire
+  load, about 100 CPU minutes).
 
 8.4 Lock band settling at fast, hot and low supply
   At ff, 100 °C, 0.665 V and res_scale 0.8 the lock band's second 3 ns
   window read 66.7 ppm above the first (osc bench, make crossings-benches,
-  2x wire load) against the ±62.5 ppm of the row osc_settled, with its 1 ns
-  windows rising by up to 116 ppm over 4 ns and falling back. A probe at tt
-  and 0 °C shows the ring's enable kick leaving vctrl 0.126 mV low, which
-  recovers through the bench's 1 kΩ and 1 pF control source in about 1 ns,
-  and the frequency follows through Kvco. That condition itself was not
-  probed, so part of the miss may be the windows' scatter. It stays on the
-  pending list as crossing-osc-settled.
+  2x wire load) against the ±62.5 ppm of the row osc_settled.
+
+  The drift is the V-to-I converter's enable kick on vctrl. When en rises,
+  vsw falls from 664 to 21 mV and vbp from 665 to 318 mV within 0.2 ns, the
+  input devices turn on, and their gates draw about 0.28 fC from vctrl.
+  Behind the bench's 1 kΩ and 1 pF source vctrl is 0.277 mV low at 0.2 ns
+  and recovers with a time constant of 1.0 ns, so it is still about 0.075 mV
+  low at the settle time of 1.5 ns, and Kvco turns the difference of the two
+  windows' mean vctrl into about 46 ppm. The converter's own nodes hold
+  still after 0.5 ns. Behind a 10 Ω source the ring shows no slow state of
+  the kind in note 2.8, and its 1 ns windows run in a sawtooth between 0 and
+  -93 ppm with a period of about 4 ns, the beat of the ring's period against
+  the 2 ps step (note 1.10), which moves a pair of 3 ns windows by up to
+  about 20 ppm. The miss was thus about 46 ppm of the source's recovery and
+  21 ppm of the windows' scatter (copies of the settle deck probing vctrl,
+  vbp, vsw and the frequency in 1 ns windows, 0.6 to 1.1 CPU minutes each).
+  The bench's source is gentler than the loop filter. Behind r_zero and
+  c_ripple the kick holds vctrl 0.57 mV low in the first nanosecond and
+  leaves with a time constant of 2.9 ns.
+
+  Three attempts were run in copies of the tree, the first two with the
+  converter of note 8.3 and the third on both converters. The first adds a
+  dummy nmos of 16 fins, 0.8 of the nmos input, with its gate on vctrl and
+  its source and drain on en, whose channel vanishes at the edge that turns
+  the inputs on and gives their charge back. The kick at 0.2 ns falls to
+  -0.005 mV at mid-window, -0.090 mV at 0.15 V and +0.108 mV at 0.515 V,
+  against -0.276, -0.316 and -0.273 mV without it. The second holds vctrl
+  in the settle run with the loop filter's own network, r_zero to c_int with
+  c_ripple at vctrl, fed through 1 MΩ, and without the dummy reads 214 to
+  471 ppm, since the kick is real. The third does both. Their figures are
+  listed below (osc bench or its settle run, lock band at mid-window, 2x
+  wire load, in ppm), where the crossing is ff, 100 °C, 0.665 V and RC 0.8.
+
+  ==========================  ========  =====  ======  =====  ======  =====  ======
+  Case                        Crossing  tt 0   tt 100  ss 0   ss 100  ff 0   ff 100
+  ==========================  ========  =====  ======  =====  ======  =====  ======
+  Converter of note 8.3       +48.5     +56.1  +47.2   +41.8  +40.1   +47.9  +47.2
+  Kick dummy                  -1.7      +3.3   +1.5    -2.7   -0.7    -8.3   -6.2
+  Filter network              +400.1    +352.9 +322.7  +236.4 +213.6  +470.5 +415.3
+  Dummy and filter network    +3.3      +11.0  +1.3    +12.6  +7.1    -12.1  -0.9
+  Released converter          +66.7     +41.7  +32.1   +38.7  +29.3   +47.3  +34.8
+  Released, dummy and filter  -7.9      +7.1   +0.3    +10.4  +9.7    +0.5   -10.7
+  ==========================  ========  =====  ======  =====  ======  =====  ======
+
+  With the dummy on the released converter every other osc row holds at tt,
+  ss and ff at 0 and 100 °C and at the crossing (band tuning 1.664 to 2.004,
+  band 7 at least 5.572 GHz, band 0 at most 1.342 GHz, duty cycle 50.55 to
+  52.58%), and the lfilt and vco block decks hold every figure, the dummy
+  adding about 5 fA to the free drift of vctrl. The third attempt is not
+  adopted in this release, because the loop, drift, standby, wake and model
+  benches have not been run with it, and the row stays on the pending list
+  as crossing-osc-settled. The same kick lands on c_ripple when the ring
+  starts after a standby, so the dummy bears on the restart of note 8.5 too,
+  which was not simulated.
 
 8.5 The restart phase is a fixed delay less one period
   The standby bench's restart deck now holds vctrl with lfilt on transistors
@@ -738,3 +819,30 @@ behavioural, and the ring's own settling is the row osc_settled.
   The row restart_phase stays on the pending list with these figures. The
   model's relock from the worst restart still meets 300 ns, at 202, 282 and
   154 ns at tt, ss and ff.
+
+8.6 CPU minutes over two cores
+  The specification aims CI at 30 minutes, and on a 2-core machine of this
+  speed that leaves about 110 CPU minutes for the benches. The clean-clone
+  CI run on commit f54b812 used 343 CPU minutes of benches, and the one on
+  commit 70a707d 406.7, after the model and osc benches took on 100 °C and
+  the fits bench was added. Three measures on the cost were run and
+  recorded. The first scaled the osc bench's step to each band's period
+  (note 1.11), which took the bench at ss and 100 °C from 9.5 to 6.0 CPU
+  minutes, and was taken out again when it stopped two bands on a timestep
+  too small. The second runs the wake bench at ss alone in CI, with tt and
+  ff by hand (note 7.4). The third lets the loop bench's settling runs start
+  beside the ten-cycle runs with the last open-loop correction's delays, and
+  between those two runs, with other changes too, the loop bench went from
+  37.8 to 43.7 CPU minutes a corner to 33.5 to 38.4. Running decks side by side,
+  three at a time, shortens the wall time and not the CPU minutes. What
+  remains is the whole transistor PLL at the 2 ps step that the ring's
+  convergence test chose (note 1.9), at 0.16 to 0.21 CPU minutes a simulated
+  nanosecond, in the standby bench's four 42.5 ns restart decks at each
+  corner, the loop bench's ten-cycle and open-loop runs and the wake
+  bench's two 119 ns wake decks. Those three benches took 265.2 CPU minutes
+  in the run on commit 70a707d, 132.6 over two cores, more than the 110
+  alone. A larger step over the stretches where
+  the ring is stopped would cut the restart decks, but ngspice takes one
+  largest step a run, and no run was made that changes it part way. The
+  item stays on the pending list as ci-two-cores with the figure of the
+  latest CI run.
