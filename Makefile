@@ -82,14 +82,14 @@ power: kit
 crossings: kit
 	$(PYTHON) -m benches.crossings --workdir build/crossings
 
-# The osc and model benches at the four crossed conditions at the sign-off's
-# wire load, one bench at a time, outside CI. A failed run does not stop the
-# others, and the target then fails.
+# The osc, model and loop benches at the four crossed conditions at the
+# sign-off's wire load, one bench at a time, outside CI. A failed run does not
+# stop the others, and the target then fails.
 CROSSED = $(shell $(PYTHON) -c "from benches.crossings import CROSSINGS; print(*CROSSINGS)")
 
 crossings-benches: kit
 	@test -n "$(CROSSED)" || { echo "crossings-benches: no crossed conditions read"; exit 1; }
-	@status=0; for name in $(CROSSED); do for bench in osc model; do \
+	@status=0; for name in $(CROSSED); do for bench in osc model loop; do \
 	  echo "== $$bench $$name"; \
 	  $(PYTHON) -m benches.run $$bench --crossing $$name --wire-scale 2 \
 	    --workdir build/crossings_benches/$$name/$$bench || status=1; \

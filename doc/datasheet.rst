@@ -131,27 +131,27 @@ div_rst      out        Divider and detector reset, from a rising-edge flop
 
 The register block sits at six addresses, listed below. Bits not listed read 0.
 
-=======  ========  =======  =================================================  ===================
-Address  Register  Bits     Field and access                                   Reset
-=======  ========  =======  =================================================  ===================
-0        CTRL      0        enable, read and write                             0
-0        CTRL      1        standby, read and write                            0
-0        CTRL      2        force search, write only, acts for one period      0
-0        CTRL      3        manual band, read and write                        0
-0        CTRL      4        manual pump code, read and write                   0
-1        RATIO     3 to 0   m = N/2, 5 to 10, read and write                   10
-2        BAND      2 to 0   manual band on write, band in use on read          4
-2        BAND      15 to 8  count of 32 of the kept band, read only            0
-3        PUMP      23 to 0  pump code of band k in bits 3k + 2 to 3k           code 1 in every band
-3        PUMP      26 to 24 manual pump code                                   1
-4        STATUS    0        locked, read only                                  0
-4        STATUS    1        loss of lock, sticky, cleared by writing 1         0
-4        STATUS    2        calibration failed, read only                      0
-4        STATUS    3        write rejected, sticky, cleared by writing 1       0
-4        STATUS    7 to 4   sequencer state, read only (WAKE is 9)             0
-4        STATUS    9 to 8   searches in a row, read only                       0
-5        LIMIT     15 to 0  standby limit in units of 64 reference periods     40 (10.24 µs)
-=======  ========  =======  =================================================  ===================
+=======  ========  ========  =================================================  ===================
+Address  Register  Bits      Field and access                                   Reset
+=======  ========  ========  =================================================  ===================
+0        CTRL      0         enable, read and write                             0
+0        CTRL      1         standby, read and write                            0
+0        CTRL      2         force search, write only, acts for one period      0
+0        CTRL      3         manual band, read and write                        0
+0        CTRL      4         manual pump code, read and write                   0
+1        RATIO     3 to 0    m = N/2, 5 to 10, read and write                   10
+2        BAND      2 to 0    manual band on write, band in use on read          4
+2        BAND      15 to 8   count of 32 of the kept band, read only            0
+3        PUMP      23 to 0   pump code of band k in bits 3k + 2 to 3k           code 1 in every band
+3        PUMP      26 to 24  manual pump code                                   1
+4        STATUS    0         locked, read only                                  0
+4        STATUS    1         loss of lock, sticky, cleared by writing 1         0
+4        STATUS    2         calibration failed, read only                      0
+4        STATUS    3         write rejected, sticky, cleared by writing 1       0
+4        STATUS    7 to 4    sequencer state, read only (WAKE is 9)             0
+4        STATUS    9 to 8    searches in a row, read only                       0
+5        LIMIT     15 to 0   standby limit in units of 64 reference periods     40 (10.24 µs)
+=======  ========  ========  =================================================  ===================
 
 A write that pll_ctrl cannot serve is rejected whole. It changes no register,
 starts no action and sets write rejected in STATUS. A write is rejected when it
@@ -772,20 +772,62 @@ Pump at code 1, up     7.27 / 7.27       16.99 / 16.91     15.69 / 15.62     7.9
 and down (µA)
 =====================  ================  ================  ================  ================  ===============
 
-Every row of the specification holds at the four conditions, and two of the
-project's own rows miss. Band tuning at ss, 100 °C with small resistors and
-the lock band's settling at ff, 100 °C and low supply are described in
-design notes 8.3 and 8.4 and stay on the pending list. The first condition is
-the ss corner at 0 °C, at which the sign-off now judges the model's rows too.
+Every row of the specification that the osc and model benches judge holds at
+the four conditions, and two of the project's own rows miss. Band tuning at ss,
+100 °C with small resistors and the lock band's settling at ff, 100 °C and low
+supply are described in design notes 8.3 and 8.4, each with three recorded
+attempts, and stay on the pending list. The first condition is the ss corner at
+0 °C, at which the sign-off now judges the model's rows too.
 
 The block budgets that a crossing misses leave every row that they feed met at
-that crossing. The reset pulse reaches 66.3 ps at ss, 0 °C, where the
+that crossing, save one. The reset pulse reaches 66.3 ps at ss, 0 °C, where the
 bandwidth is 6.61 to 7.15 MHz, the margin 61.6° and the jitter 4.74 ps. The
 pump at code 3 leaves its window at every crossing, and code 3 is not an
 accepted code (section 4). Up and down differ by under 0.5% at code 1 at every
 crossing. The detector and pump deck's switch error feeds the static phase
-error, which the loop bench judges at tt, ss and ff and which was not run at
-the crossings, so that item stays listed.
+error, which the loop bench gives at the crossings in the table below.
+
+The loop bench was run at the four crossed conditions at 2x wire load, by hand
+on the circuits of this release (the tree of commit aebc59f), schematic, with
+``python3 -m benches.run loop --crossing NAME``. Its settling runs use the
+behavioural oscillator and dividers, and its ten-cycle and open-loop runs the
+whole transistor PLL. The switch error comes from the detector and pump deck of
+``make crossings`` at the code's nominal 10 µA. The figures are listed below,
+failures too.
+
+=======================================  ================  ================  ================  ================  ===============
+Figure                                   ss, 0 °C,         ff, 100 °C,       ss, 100 °C,       ff, 0 °C,         Limit
+                                         0.665 V, RC 1.2   0.665 V, RC 0.8   0.665 V, RC 0.8   0.735 V, RC 1.2
+=======================================  ================  ================  ================  ================  ===============
+Switch error at 0.2 V (ps)               -6.4 (miss)       -9.9 (miss)       -7.7 (miss)       -11.1 (miss)      ±3 (block)
+Settling runs, N                         20, 14            20, 18            20, 16            20, 12            printed
+Static phase error, worse N (ps)         -14.73            -4.29             -4.80             -12.77            ±15
+Last 20 cycles against 20 before (ps)    -1.15 (miss)      -0.01             +0.06             -0.64             ±1 (own)
+Lock after the 100 ps step (ns)          174.1             218.1             250.1             134.1             at most 1000
+Model against transistors (%)            17.65             7.06              8.54              7.91              at most 20
+Open-loop drift (ps a cycle)             -0.005            +0.056            +0.010            -0.011            ±0.25 (own)
+Cycles with a wrong count                0                 0                 0                 0                 0 (own)
+Sign of early less late charge           +1                +1                +1                +1                +1 (own)
+Spread of the fb delay (ps)              0.037             0.071             0.068             0.101             at most 1 (own)
+Start against settled held value (µV)    +12.2             -0.01             -0.27             +9.4              ±500 (own)
+Reference spur at N = 20 (dBc)           -56.4             -53.6             -53.4             -55.8             at most -35
+Worst pump seed at N = 20, mismatch      3, -3.69%         16, +3.14%        16, +2.99%        16, +4.02%        printed
+CPU minutes                              35.9              45.0              43.4              41.2              printed
+=======================================  ================  ================  ================  ================  ===============
+
+At ss, 0 °C, 0.665 V and RC 1.2 the N = 20 settling run, at the pump seed of
+-3.69% mismatch and with the beta multiplier's current at 7.27 µA for code 1,
+reads -14.73 ps, 0.27 ps inside the row, and its last 20 cycles sit 1.15 ps
+below the 20 before, outside the ±1 ps of the own row phase_settled. One
+exponential fitted to the run's last 30 to 40 cycles settles at -15.01 to
+-15.07 ps with a time constant of 12 to 14 cycles, at or past the
+specification's 15 ps. The same deck with the pump's mismatch draws taken out
+reads +1.13 ps, so the seed's mismatch makes most of the error, and its 3.69%
+between up and down over the 51.3 ps reset pulse only about 1.9 ps of it
+(design note 8.7). The item stays on the pending list as
+crossing-pfdcp-static with no attempt yet. Every loop row holds at the other
+three crossings, the static phase error reaching -12.77 ps at ff, 0 °C,
+0.735 V and RC 1.2, where the worst pump seed is 4.02% off.
 
 14. Unmet items
 ===============
@@ -793,41 +835,64 @@ the crossings, so that item stays listed.
 The items below are not met, each with its best figure and its run.
 signoff/pending holds them, and CI prints it.
 
-==========================  ===============================================  ===============================
-Item                        Best figure                                      Target
-==========================  ===============================================  ===============================
-Ratio change in one band    258 ns at ff, 100 °C, 1794 ns at ss, 0 °C         300 ns, stretch row
+==========================  =================================================  ===============================
+Item                        Best figure                                        Target
+==========================  =================================================  ===============================
+Ratio change in one band    258 ns at ff, 100 °C, 1794 ns at ss, 0 °C          300 ns, stretch row
                             (model bench by hand, section 6.2)
-Restart phase on wake       +26.3 to +209.1 ps at tt, +151.5 to +340.8 ps    ±50 ps (own row restart_phase)
+Restart phase on wake       +26.3 to +209.1 ps at tt, +151.5 to +340.8 ps      ±50 ps (own row restart_phase)
                             at ss, -108.5 to +91.0 ps at ff (standby bench
                             in CI, worst follower seed, section 6.4); at
                             best 134.3 ps in a copy with retimed controls
                             (design note 8.5)
-Benches over two cores      203.4 CPU minutes (406.7 on 8 cores, CI run of  110 CPU minutes
+Benches over two cores      203.4 CPU minutes (406.7 on 8 cores, CI run of  1  10 CPU minutes
                             section 15)
-Band tuning at a crossing   1.478 at ss, 100 °C, RC 0.8 (osc bench by hand,  at least 1.6 (own row)
-                            section 13)
-Lock band settling at a     66.7 ppm at ff, 100 °C, 0.665 V, RC 0.8 (osc     ±62.5 ppm (own row)
-crossing                    bench by hand, section 13)
-Pump switch error, low end  -6.4 to -11.1 ps at the crossings (make          3 ps
-                            crossings, section 13)
-==========================  ===============================================  ===============================
+Band tuning at a crossing   1.478 at ss, 100 °C, RC 0.8 (osc bench by hand,    at least 1.6 (own row)
+                            section 13); 1.604 in a copy with smaller
+                            branch resistors (design note 8.3)
+Lock band settling at a     66.7 ppm at ff, 100 °C, 0.665 V, RC 0.8 (osc       ±62.5 ppm (own row)
+crossing                    bench by hand, section 13); -7.9 ppm in a copy
+                            with a kick dummy (design note 8.4)
+Pump switch error, low end  -6.4 to -11.1 ps at the crossings (make            3 ps (block), static phase
+                            crossings), static phase error -14.73 ps and       error ±15 ps, settled to ±1 ps
+                            still moving by 1.15 ps at ss, 0 °C, RC 1.2,       (own row phase_settled)
+                            settling at about -15.0 ps by a fit (loop bench
+                            by hand, section 13)
+==========================  =================================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it
 that is not met. The fast ratio hop that presets the filter from a DAC, later
 work of the specification, is not built yet. The restart phase is the fixed
 restart delay less one oscillator period (design note 8.5), and three recorded
 attempts on the ring's reset state and the retiming of the controls have not
-met ±50 ps at both ratios. Relock still meets 300 ns at every corner from the
-worst restart, 282 ns at ss. Band tuning at the slow corner with small
-resistors has a circuit change that meets it in the oscillator's rows (design
-note 8.3), held back until the loop, drift, standby and wake benches have run
-with it. The lock band's settling at the fast, hot, low-supply crossing has one
-run and no attempt. The pump's switch error feeds the static phase error row,
-which holds at tt, ss and ff and was not run at the crossings. The reset pulse
-and the pump's current and match at code 3 miss their block budgets at the
-crossings while every row they feed holds there, so they are stated in section
-13 and are no longer listed.
+met ±50 ps at both ratios. The row restart_phase carries those three attempts
+as its record of being out of reach. Relock still meets 300 ns at every corner
+from the worst restart, 282 ns at ss. Band tuning at the slow corner with small
+resistors has three recorded attempts (design note 8.3). The second met every
+osc and loop row and missed wake_model at ss with 13.42 ps against 10, and the
+third meets band tuning by 0.004 with every osc row held and has not been run
+through the other benches. The lock band's settling at the fast, hot,
+low-supply crossing is the converter's enable kick against the bench's control
+source, and of three recorded attempts (design note 8.4) the third, a dummy
+that gives the kick back, holds every osc row and has not been run through the
+other benches. Neither circuit change is adopted in this release. The pump's
+mismatch at its worst seed leaves the static phase error at ss, 0 °C, RC 1.2
+at -14.73 ps and still moving toward about -15.0 ps, a row of the
+specification at or past its limit at a crossed condition inside the operating
+range, with no attempt yet. The reset pulse and the pump's current and match at
+code 3 miss their block budgets at the crossings while every row they feed
+holds there, so they are stated in section 13 and are not listed.
+
+The clean-clone .ci/run on commit aebc59f, whose circuits and benches are
+those of commit 70a707d, passed 751 tests with 2 expected failures and ended
+its sign-off in SIGNOFF OPEN, with 40 of 41 spec items, restart_phase pending,
+and the four faults caught in 736 s. Its sign-off took 96 minutes of wall time,
+and its benches 501.3 CPU minutes, 250.7 over two cores, on a machine shared
+with the crossing runs of section 13 and a release run at low priority. That
+release run of the same commit ended in SIGNOFF FAIL because its osc, model
+and standby benches, starved at low priority, did not finish within their
+time-outs, so it gives no verdict on the design, and no release run was made
+alone.
 
 ``signoff run signoff/pll.toml --release`` on a clean clone of commit 70a707d,
 run beside the CI run of section 15 at low priority, ended in SIGNOFF FAIL. Its
@@ -850,6 +915,7 @@ Run                                                     Commit      Sections
 ``make crossings`` and the divider decks again          24b89ab,    13
                                                         a7a2316
 ``make crossings-benches`` by hand                      15a2a83     13
+``python3 -m benches.run loop --crossing``, by hand     aebc59f     13, 14
 ``make flow`` by hand                                   70a707d     11
 ``python3 -m benches.run wake`` at ss, by hand          70a707d     9
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9

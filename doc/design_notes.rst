@@ -757,16 +757,16 @@ behavioural, and the ring's own settling is the row osc_settled.
   listed below (osc bench or its settle run, lock band at mid-window, 2x
   wire load, in ppm), where the crossing is ff, 100 °C, 0.665 V and RC 0.8.
 
-  ==========================  ========  =====  ======  =====  ======  =====  ======
-  Case                        Crossing  tt 0   tt 100  ss 0   ss 100  ff 0   ff 100
-  ==========================  ========  =====  ======  =====  ======  =====  ======
-  Converter of note 8.3       +48.5     +56.1  +47.2   +41.8  +40.1   +47.9  +47.2
-  Kick dummy                  -1.7      +3.3   +1.5    -2.7   -0.7    -8.3   -6.2
-  Filter network              +400.1    +352.9 +322.7  +236.4 +213.6  +470.5 +415.3
-  Dummy and filter network    +3.3      +11.0  +1.3    +12.6  +7.1    -12.1  -0.9
-  Released converter          +66.7     +41.7  +32.1   +38.7  +29.3   +47.3  +34.8
-  Released, dummy and filter  -7.9      +7.1   +0.3    +10.4  +9.7    +0.5   -10.7
-  ==========================  ========  =====  ======  =====  ======  =====  ======
+  ==========================  ========  ======  ======  ======  ======  ======  ======
+  Case                        Crossing  tt 0    tt 100  ss 0    ss 100  ff 0    ff 100
+  ==========================  ========  ======  ======  ======  ======  ======  ======
+  Converter of note 8.3       +48.5     +56.1   +47.2   +41.8   +40.1   +47.9   +47.2
+  Kick dummy                  -1.7      +3.3    +1.5    -2.7    -0.7    -8.3    -6.2
+  Filter network              +400.1    +352.9  +322.7  +236.4  +213.6  +470.5  +415.3
+  Dummy and filter network    +3.3      +11.0   +1.3    +12.6   +7.1    -12.1   -0.9
+  Released converter          +66.7     +41.7   +32.1   +38.7   +29.3   +47.3   +34.8
+  Released, dummy and filter  -7.9      +7.1    +0.3    +10.4   +9.7    +0.5    -10.7
+  ==========================  ========  ======  ======  ======  ======  ======  ======
 
   With the dummy on the released converter every other osc row holds at tt,
   ss and ff at 0 and 100 °C and at the crossing (band tuning 1.664 to 2.004,
@@ -846,3 +846,25 @@ behavioural, and the ring's own settling is the row osc_settled.
   largest step a run, and no run was made that changes it part way. The
   item stays on the pending list as ci-two-cores with the figure of the
   latest CI run.
+
+8.7 Static phase error at the slow, cold crossing
+  The loop bench at ss, 0 °C, 0.665 V and RC 1.2 (by hand on the circuits of
+  this release, 2x wire load) gave a static phase error of -14.73 ps in the
+  N = 20 settling run at pump seed 3, whose up current is 3.69% below its
+  down current at the lock point, against the specification's ±15 ps. The
+  run had not settled: its last 20 cycles sat 1.15 ps below the 20 before,
+  outside the ±1 ps of the row phase_settled, where note 3.3 found 0.5 ps at
+  tt, ss and ff. One exponential fitted to the last 30 and 40 cycles of the
+  run's phase errors settles at -15.01 and -15.07 ps, with a time constant
+  of 12 and 14 cycles and a residual under 0.02 ps, so the settled error is
+  at or just past the limit. The N = 14 run settles at about -6.7 ps. At this
+  crossing the beta multiplier gives 7.27 µA at code 1 against 10 µA, the
+  reset pulse is 51.3 ps and the detector and pump deck's switch error is
+  -6.4 ps at 0.2 V and -3.3 ps at half supply at 10 µA. The same settling
+  deck run again with every mismatch draw taken out of the pump (a copy of
+  the run's deck, nothing else changed) reads +1.13 ps and settles at about
+  +0.6 ps, so the pump's mismatch at seed 3 makes about -16 ps of the error.
+  Its 3.69% between up and down over the 51.3 ps reset pulse accounts for
+  about 1.9 ps of that, and the rest comes from the other devices' draws in
+  the pump, which were not taken apart. No attempt has been made yet, and
+  the item stays on the pending list as crossing-pfdcp-static.

@@ -122,7 +122,7 @@ The bench targets take CORNER and WIRE, the wire load in units of the 0.15 fF es
 | make divider CORNER=ff | The divider chain's count on a free-running 5.05 GHz clock at 100 °C |
 | make power CORNER=tt | Supply power of each block in lock at N = 20 and 5 GHz, outside the sign-off |
 | make crossings | Every block deck at the four crossed conditions beside tt, ss and ff, against the block limits that the project states |
-| make crossings-benches | The osc and model benches at the four crossed conditions at 2x wire load, outside CI |
+| make crossings-benches | The osc, model and loop benches at the four crossed conditions at 2x wire load, outside CI |
 | make margins | `signoff run` at 1x and at 2x the wire load estimate, and the margin table of the datasheet's section 7 |
 | make logic | Latch count of pll_ctrl, its Icarus reset test, and its cocotb bench around the model |
 | make flow | pll_ctrl through the stock OpenROAD flow for asap7 to a routed layout, its slacks at slow and fast and its routing violations, the controls' clock-to-output delays in benches/logic_delays.json (generated, committed), and doc/plots/logic_layout.png |
