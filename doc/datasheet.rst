@@ -823,9 +823,14 @@ exponential fitted to the run's last 30 to 40 cycles settles at -15.01 to
 -15.07 ps with a time constant of 12 to 14 cycles, at or past the
 specification's 15 ps. The same deck with the pump's mismatch draws taken out
 reads +1.13 ps, so the seed's mismatch makes most of the error, and its 3.69%
-between up and down over the 51.3 ps reset pulse only about 1.9 ps of it
-(design note 8.7). The item stays on the pending list as
-crossing-pfdcp-static with no attempt yet. Every loop row holds at the other
+between up and down over the 51.3 ps reset pulse only about 1.9 ps of it.
+Copies of the detector and pump deck held at the lock point, 0.411 V, find
+the steering buffer's offset the cause (design note 8.7). Its draws alone give
+-23.13 ps there, and all of seed 3's draws -22.12 ps. With the buffer's input
+pairs and mirrors at 128 fins in place of 8 the same deck reads -6.07 ps. That
+copy is not adopted in this release, as its other benches have not been run,
+and the item stays on the pending list as crossing-pfdcp-static with three
+recorded attempts. Every loop row holds at the other
 three crossings, the static phase error reaching -12.77 ps at ff, 0 °C,
 0.735 V and RC 1.2, where the worst pump seed is 4.02% off.
 
@@ -845,8 +850,8 @@ Restart phase on wake       +26.3 to +209.1 ps at tt, +151.5 to +340.8 ps      �
                             in CI, worst follower seed, section 6.4); at
                             best 134.3 ps in a copy with retimed controls
                             (design note 8.5)
-Benches over two cores      203.4 CPU minutes (406.7 on 8 cores, CI run of  1  10 CPU minutes
-                            section 15)
+Benches over two cores      250.7 CPU minutes (501.3 on 8 cores, clean-clone   110 CPU minutes
+                            CI run on commit aebc59f, section 15)
 Band tuning at a crossing   1.478 at ss, 100 °C, RC 0.8 (osc bench by hand,    at least 1.6 (own row)
                             section 13); 1.604 in a copy with smaller
                             branch resistors (design note 8.3)
@@ -857,7 +862,10 @@ Pump switch error, low end  -6.4 to -11.1 ps at the crossings (make            3
                             crossings), static phase error -14.73 ps and       error ±15 ps, settled to ±1 ps
                             still moving by 1.15 ps at ss, 0 °C, RC 1.2,       (own row phase_settled)
                             settling at about -15.0 ps by a fit (loop bench
-                            by hand, section 13)
+                            by hand, section 13); in the detector and pump
+                            deck at the lock point -22.12 ps, and -6.07 ps
+                            in a copy with a larger steering buffer (design
+                            note 8.7)
 ==========================  =================================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it
@@ -879,7 +887,10 @@ other benches. Neither circuit change is adopted in this release. The pump's
 mismatch at its worst seed leaves the static phase error at ss, 0 °C, RC 1.2
 at -14.73 ps and still moving toward about -15.0 ps, a row of the
 specification at or past its limit at a crossed condition inside the operating
-range, with no attempt yet. The reset pulse and the pump's current and match at
+range. The steering buffer's offset is its cause, and of three recorded
+attempts that enlarge the buffer's matched devices (design note 8.7) the 128
+fin copy cuts the deck's error at the lock point from -22.12 to -6.07 ps and
+has not been run through the other benches. The reset pulse and the pump's current and match at
 code 3 miss their block budgets at the crossings while every row they feed
 holds there, so they are stated in section 13 and are not listed.
 
@@ -916,6 +927,7 @@ Run                                                     Commit      Sections
                                                         a7a2316
 ``make crossings-benches`` by hand                      15a2a83     13
 ``python3 -m benches.run loop --crossing``, by hand     aebc59f     13, 14
+Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13, 14
 ``make flow`` by hand                                   70a707d     11
 ``python3 -m benches.run wake`` at ss, by hand          70a707d     9
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9

@@ -866,5 +866,54 @@ behavioural, and the ring's own settling is the row osc_settled.
   +0.6 ps, so the pump's mismatch at seed 3 makes about -16 ps of the error.
   Its 3.69% between up and down over the 51.3 ps reset pulse accounts for
   about 1.9 ps of that, and the rest comes from the other devices' draws in
-  the pump, which were not taken apart. No attempt has been made yet, and
-  the item stays on the pending list as crossing-pfdcp-static.
+  the pump.
+
+  The draws were then taken apart in copies of the detector and pump deck
+  run by hand at the same crossing, with the middle pump held at the lock
+  point, 0.411 V, its net charge written as phase error at 7.27 µA, and the
+  pump's cell given the draws of seed 3 by device group. The table below
+  gives the figures.
+
+  ==========================================  ===========  ==========
+  Draws of seed 3 in the pump                 0.411 V      0.2 V
+  ==========================================  ===========  ==========
+  none                                        -2.95 ps     -9.98 ps
+  all                                         -22.12 ps    -21.52 ps
+  steering buffer only                        -23.13 ps    -24.17 ps
+  all but the steering buffer                 -1.62 ps     -7.09 ps
+  equaliser only                              -2.95 ps     -10.07 ps
+  switches and their drivers only             -4.52 ps     -9.91 ps
+  ==========================================  ===========  ==========
+
+  Cause. The steering buffer's offset makes it. The buffer holds steer at
+  out to within its own offset, and at seed 3 its eight-fin n input pair
+  alone draws 14.4 mV of threshold between its two devices. The switch nodes sup and
+  sdn, which carry the drain capacitance of the code's sources, sit at steer
+  between pulses and are pulled to out at each pulse. Each carries the
+  offset times its capacitance onto out, up and down nodes in the same
+  direction, so the net charge does not cancel, and as a charge it weighs
+  most at the lowest current, 7.27 µA at this crossing.
+
+  Fix, three attempts in copies. Each scales the buffer's eight matched
+  devices (both input pairs and all four mirror devices) and leaves the
+  tails, the switches and every other device as they are. The same seed then
+  draws the same standard normal values, each divided by the square root of
+  the fin ratio, so the attempts compare one to one. The figures are those
+  of the same deck with all draws of seed 3 and with none.
+
+  ======================  ===========  ===========  ===========  ===========
+  Buffer matched devices  0.411 V      no draws     0.2 V        no draws
+  ======================  ===========  ===========  ===========  ===========
+  8 fins, this release    -22.12 ps    -2.95 ps     -21.52 ps    -9.98 ps
+  32 fins                 -11.17 ps    -2.73 ps     -15.96 ps    -10.80 ps
+  128 fins                -6.07 ps     -2.59 ps     -13.16 ps    -11.74 ps
+  256 fins                -4.65 ps     -2.59 ps     -12.30 ps    -12.07 ps
+  ======================  ===========  ===========  ===========  ===========
+
+  In the loop bench the deck's -22.12 ps became -14.73 ps, so 128 fins
+  would put the static phase error near -4 ps at this crossing. The low end
+  of the window loses up to 2.1 ps without draws, a cause not looked
+  into. None of the three is adopted in this release: the
+  loop, wake, standby, model and drift benches and the faults have not been
+  run with them, and the item stays on the pending list as
+  crossing-pfdcp-static with the 128 fin copy as the candidate.
