@@ -827,8 +827,9 @@ between up and down over the 51.3 ps reset pulse only about 1.9 ps of it.
 Copies of the detector and pump deck held at the lock point, 0.411 V, find
 the steering buffer's offset the cause (design note 8.7). Its draws alone give
 -23.13 ps there, and all of seed 3's draws -22.12 ps. With the buffer's input
-pairs and mirrors at 128 fins in place of 8 the same deck reads -6.07 ps. That
-copy is not adopted in this release, as its other benches have not been run,
+pairs and mirrors at 128 fins in place of 8 the same deck reads -6.07 ps, and a
+copy of the N = 20 settling run reads -0.20 ps with its last 20 cycles 0.98 ps
+from the 20 before. That copy is not adopted in this release, as its other benches have not been run,
 and the item stays on the pending list as crossing-pfdcp-static with three
 recorded attempts. Every loop row holds at the other
 three crossings, the static phase error reaching -12.77 ps at ff, 0 °C,
@@ -864,8 +865,8 @@ Pump switch error, low end  -6.4 to -11.1 ps at the crossings (make            3
                             settling at about -15.0 ps by a fit (loop bench
                             by hand, section 13); in the detector and pump
                             deck at the lock point -22.12 ps, and -6.07 ps
-                            in a copy with a larger steering buffer (design
-                            note 8.7)
+                            in a copy with a larger steering buffer, whose
+                            settling run reads -0.20 ps (design note 8.7)
 ==========================  =================================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it
@@ -890,7 +891,8 @@ specification at or past its limit at a crossed condition inside the operating
 range. The steering buffer's offset is its cause, and of three recorded
 attempts that enlarge the buffer's matched devices (design note 8.7) the 128
 fin copy cuts the deck's error at the lock point from -22.12 to -6.07 ps and
-has not been run through the other benches. The reset pulse and the pump's current and match at
+the settling run's from -14.73 to -0.20 ps, and has not been run through the
+other benches. The reset pulse and the pump's current and match at
 code 3 miss their block budgets at the crossings while every row they feed
 holds there, so they are stated in section 13 and are not listed.
 
@@ -928,6 +930,7 @@ Run                                                     Commit      Sections
 ``make crossings-benches`` by hand                      15a2a83     13
 ``python3 -m benches.run loop --crossing``, by hand     aebc59f     13, 14
 Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13, 14
+A copy of the loop bench's settling deck, by hand       4c6e1f9     13, 14
 ``make flow`` by hand                                   70a707d     11
 ``python3 -m benches.run wake`` at ss, by hand          70a707d     9
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9

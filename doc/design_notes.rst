@@ -910,8 +910,12 @@ behavioural, and the ring's own settling is the row osc_settled.
   256 fins                -4.65 ps     -2.59 ps     -12.30 ps    -12.07 ps
   ======================  ===========  ===========  ===========  ===========
 
-  In the loop bench the deck's -22.12 ps became -14.73 ps, so 128 fins
-  would put the static phase error near -4 ps at this crossing. The low end
+  The loop bench's N = 20 settling deck at this crossing, copied with the
+  128 fin buffer at seed 3 and nothing else changed, reads a static phase
+  error of -0.20 ps against -14.73 ps, its last 20 cycles -0.98 ps from the
+  20 before against the ±1 ps of phase_settled, and lock in 170.1 ns against
+  174.1 ns (by hand on the tree of commit 4c6e1f9, 175 s of analysis). The
+  measure is the loop bench's own, run on both decks' outputs. The low end
   of the window loses up to 2.1 ps without draws, a cause not looked
   into. None of the three is adopted in this release: the
   loop, wake, standby, model and drift benches and the faults have not been
