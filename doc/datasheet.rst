@@ -874,8 +874,8 @@ that is not met. The fast ratio hop that presets the filter from a DAC, later
 work of the specification, is not built yet. The restart phase is the fixed
 restart delay less one oscillator period (design note 8.5), and three recorded
 attempts on the ring's reset state and the retiming of the controls have not
-met ±50 ps at both ratios. The row restart_phase carries those three attempts
-as its record of being out of reach. Relock still meets 300 ns at every corner
+met ±50 ps at both ratios. The row stays on the pending list with those three
+attempts. Relock still meets 300 ns at every corner
 from the worst restart, 282 ns at ss. Band tuning at the slow corner with small
 resistors has three recorded attempts (design note 8.3). The second met every
 osc and loop row and missed wake_model at ss with 13.42 ps against 10, and the
