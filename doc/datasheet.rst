@@ -851,8 +851,8 @@ Restart phase on wake       +26.3 to +209.1 ps at tt, +151.5 to +340.8 ps      �
                             in CI, worst follower seed, section 6.4); at
                             best 134.3 ps in a copy with retimed controls
                             (design note 8.5)
-Benches over two cores      250.7 CPU minutes (501.3 on 8 cores, clean-clone   110 CPU minutes
-                            CI run on commit aebc59f, section 15)
+Benches over two cores      237.5 CPU minutes (475.1 on 8 cores, clean-clone   110 CPU minutes
+                            CI run on commit 4c6e1f9, section 15)
 Band tuning at a crossing   1.478 at ss, 100 °C, RC 0.8 (osc bench by hand,    at least 1.6 (own row)
                             section 13); 1.604 in a copy with smaller
                             branch resistors (design note 8.3)
@@ -907,6 +907,15 @@ and standby benches, starved at low priority, did not finish within their
 time-outs, so it gives no verdict on the design, and no release run was made
 alone.
 
+The clean-clone .ci/run on commit 4c6e1f9, whose circuits and benches are
+those of commit 70a707d, passed 751 tests with 2 expected failures and ended
+its sign-off in SIGNOFF OPEN, with 40 of 41 spec items, restart_phase pending,
+and the four faults caught in 638 s. Its sign-off took 81 minutes of wall time
+and the whole .ci/run 83 minutes, and its benches 475.1 CPU minutes, 237.5 over
+two cores. The row restart_phase then carried a list of its attempts that the
+sign-off reads as names of files, and it printed an error there (design note
+8.8). That list is gone from commit ebefe39 on, and the row stays pending.
+
 ``signoff run signoff/pll.toml --release`` on a clean clone of commit 70a707d,
 run beside the CI run of section 15 at low priority, ended in SIGNOFF FAIL. Its
 spec check failed on restart_phase alone, which a release cannot accept while
@@ -932,6 +941,7 @@ Run                                                     Commit      Sections
 Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13, 14
 A copy of the loop bench's settling deck, by hand       4c6e1f9     13, 14
 ``make flow`` by hand                                   70a707d     11
+.ci/run on a clean clone, sign-off at 2x wire load      4c6e1f9     14, 15
 ``python3 -m benches.run wake`` at ss, by hand          70a707d     9
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
 ``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12
@@ -944,33 +954,34 @@ are those of this release. The circuits have not changed since commit a7a2316,
 so the analog figures of the earlier runs hold for this release where their
 benches have not changed. The CPU minutes of every bench at every corner and
 temperature are listed below, from the sign-off in the clean-clone CI run on
-commit 70a707d, printed by benches/cpu_table.py at the end of .ci/run.
+commit 4c6e1f9, printed by benches/cpu_table.py at the end of .ci/run.
 
 =========  =============  =============  =============  ======
 Bench      tt             ss             ff             Sum
 =========  =============  =============  =============  ======
-osc        5.3, 5.1       6.0, 5.5       5.0, 4.9       31.8
-drift      6.0            4.4            7.1            17.5
-model      9.0, 8.6       10.2, 8.7      7.7, 7.5       51.7
-fits       3.5, 3.2       3.3, 3.2       2.9, 2.9       18.9
-standby    27.6           28.0           28.0           83.5
-divider    2.3            2.1            2.2            6.5
-loop       33.5           36.2           38.4           108.2
-wake                      73.5                          73.5
-logic      0.2                                          0.2
-flow       14.9                                         14.9
-all                                                     406.7
+osc        7.0, 6.7       8.1, 7.7       6.9, 6.3       42.8
+drift      6.9            5.2            7.3            19.3
+model      12.1, 11.5     13.6, 11.4     10.3, 9.9      68.7
+fits       3.6, 3.3       3.6, 3.5       3.4, 3.1       20.5
+standby    33.9           34.2           34.4           102.5
+divider    2.2            2.4            2.3            7.0
+loop       38.1           40.6           43.8           122.4
+wake                      74.2                          74.2
+logic      0.3                                          0.3
+flow       17.4                                         17.4
+all                                                     475.1
 =========  =============  =============  =============  ======
 
 The osc, model and fits benches run at 0 and 100 °C at each corner (two
 figures a cell, 0 °C first), the standby, divider and wake benches at 100 °C.
-The benches used 406.7 CPU minutes, or 203.4 over two cores against the 110
+The benches used 475.1 CPU minutes, or 237.5 over two cores against the 110
 that a 2-core machine of that speed allows. The four faults reran their rows in
-790 s of wall time and all were caught, the ripple capacitor fault now on the
-fits bench. The sign-off took 96 minutes of wall time and the whole .ci/run 98
-minutes and 457 CPU minutes on 8 cores, with a release run of the same commit
-sharing the machine at low priority, against the 45 minutes that the sign-off
-aims at. The wake bench's two wake decks, which start only once its lock
+638 s of wall time and all were caught, the ripple capacitor fault on the fits
+bench. The sign-off took 81 minutes of wall time and the whole .ci/run 83
+minutes on 8 cores against the 45 minutes that the sign-off aims at. The
+divider's sum is that of its unrounded figures. The clean-clone CI run on
+commit 70a707d, with a release run sharing the machine at low priority, gave
+406.7 CPU minutes in all. The wake bench's two wake decks, which start only once its lock
 points, holds and open-loop runs have finished, end last. The whole 500 ns
 transistor loop at N = 20 (make loop-full, outside CI) took 100.3 CPU minutes
 at tt and 99.8 at ss.

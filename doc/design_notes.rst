@@ -921,3 +921,13 @@ behavioural, and the ring's own settling is the row osc_settled.
   loop, wake, standby, model and drift benches and the faults have not been
   run with them, and the item stays on the pending list as
   crossing-pfdcp-static with the 128 fin copy as the candidate.
+
+8.8 A list of attempts the sign-off could not read
+  The row restart_phase carried its three attempts in signoff/pll.toml as a
+  list under out_of_reach. The sign-off reads each entry of that list as the
+  name of a file that records an attempt, and the clean-clone CI run on
+  commit 4c6e1f9 printed an error on the row, "there is no file", for the
+  first entry. The spec group was open on that row in any case. The tool
+  notes also reserve out_of_reach for the lead. The list was taken out of
+  the configuration, and the row stays on the pending list with its attempts
+  in note 8.5.

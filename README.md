@@ -80,7 +80,7 @@ The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench,
 
 doc/plots/wake_transient.png draws both ratios of the same bench run by hand on the tree before that commit, which gave the same figures, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF OPEN in that run: 40 of its 41 spec items passed at every corner and temperature they name, the row restart_phase failed and is pending, and the four faults were caught in 790 s. The whole .ci/run took 98 minutes of wall time on 8 cores (96 of them the sign-off), with a release run of the same commit sharing the machine at low priority, against the 30 minutes that the specification aims CI at and the 45 that the sign-off aims at. The benches used 406.7 CPU minutes, 203.4 over two cores, against 110, so a 2-core machine of that speed could not finish CI within its 120 minutes (pending item ci-two-cores). What else stays open is listed in signoff/pending with its reason, which CI prints: the stretch row for a ratio change, the CPU time over two cores, and the crossed conditions that run outside CI. Section 14 of the datasheet gives each with its best figure. `signoff run signoff/pll.toml --release` on a clean clone of the same commit, run beside the CI at low priority, ended in SIGNOFF FAIL: the spec check failed on restart_phase, the one failing row, which a release does not accept while it is open and has no record of being out of reach, and the four faults were caught in 808 s. A clean-clone .ci/run on commit aebc59f, with the circuits and benches of 70a707d, again ended in SIGNOFF OPEN with restart_phase the one failure and the four faults caught, in 96 minutes of sign-off wall time and 501.3 CPU minutes of benches (250.7 over two cores) on a machine shared with by-hand crossing runs; a release run beside it at low priority timed out on starved benches and gives no verdict (datasheet section 14).
+The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF OPEN in that run: 40 of its 41 spec items passed at every corner and temperature they name, the row restart_phase failed and is pending, and the four faults were caught in 790 s. The whole .ci/run took 98 minutes of wall time on 8 cores (96 of them the sign-off), with a release run of the same commit sharing the machine at low priority, against the 30 minutes that the specification aims CI at and the 45 that the sign-off aims at. The benches used 406.7 CPU minutes, 203.4 over two cores, against 110, so a 2-core machine of that speed could not finish CI within its 120 minutes (pending item ci-two-cores). What else stays open is listed in signoff/pending with its reason, which CI prints: the stretch row for a ratio change, the CPU time over two cores, and the crossed conditions that run outside CI. Section 14 of the datasheet gives each with its best figure. `signoff run signoff/pll.toml --release` on a clean clone of the same commit, run beside the CI at low priority, ended in SIGNOFF FAIL: the spec check failed on restart_phase, the one failing row, which a release does not accept while it is open and has no record of being out of reach, and the four faults were caught in 808 s. A clean-clone .ci/run on commit aebc59f, with the circuits and benches of 70a707d, again ended in SIGNOFF OPEN with restart_phase the one failure and the four faults caught, in 96 minutes of sign-off wall time and 501.3 CPU minutes of benches (250.7 over two cores) on a machine shared with by-hand crossing runs; a release run beside it at low priority timed out on starved benches and gives no verdict (datasheet section 14). A clean-clone .ci/run on commit 4c6e1f9, with the same circuits and benches on an otherwise idle machine, passed and ended in SIGNOFF OPEN with restart_phase the one failure and the four faults caught in 638 s, in 81 minutes of sign-off wall time (83 for the whole .ci/run) and 475.1 CPU minutes of benches, 237.5 over two cores (datasheet sections 14 and 15).
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
