@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, mismatch, spice
+from benches import measure, mismatch, spice, state
 from benches.loop import RETRY_OPTIONS, parameter_lines, worse
 from benches.measure import MeasurementError
 from benches.model_bench import (PUMP_CODES, WORKERS, Bands, Cpu, candidate_bands, detector,
@@ -46,6 +46,13 @@ WAKE          = FIRST_RISE + 1.5 * PERIOD
 WAKE_CYCLES   = 6
 RELEASE_EDGE  = WAKE + (WAKE_CYCLES + 0.5) * PERIOD
 AFTER_SECOND  = 0.5 * PERIOD
+# The ring stays stopped until the release, so the run up to half a nanosecond
+# before it holds no edge a row reads. It runs as its own deck at a coarse
+# step, and its node voltages start the run that releases the ring.
+SPLIT         = RELEASE_EDGE - 0.5e-9
+STOPPED_STEP  = 50e-12
+RESTART_TRACES = ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)", "v(osc_en)", "v(hold)",
+                  "v(vctrl)", "v(xlfilt.held)"]
 OFFSET_GUARD  = 0.1e-9      # follower offset read this long before hold falls
 # The second fb edge must follow the first by one reference period, less the
 # drift that the held-voltage error gives, to within this.
@@ -224,8 +231,7 @@ def read_restart(path, vdd, n_ratio, drift, wake=WAKE, release_edge=RELEASE_EDGE
     """Restart figures of one run, with the follower's offset as hold falls,
     what is left of it as the ring starts, and the control edges' delays
     from their reference edges."""
-    table = measure.read_table(path, ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)",
-                                      "v(osc_en)", "v(hold)", "v(vctrl)", "v(xlfilt.held)"])
+    table = measure.read_table(path, RESTART_TRACES)
     time = table["time"]
     edges = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "rise")
              for name in ("ref", "fb", "clk_out", "osc_en")}
@@ -293,7 +299,8 @@ def hold_run(ctx, lock, seed, folder):
     return read_hold(Path(folder) / "standby_hold.txt", ctx.vdd, ENTRY, ENTRY + HOLD_TIME)
 
 
-def restart_lines(lock, ratio, vheld, delays, vdd):
+def restart_controls(lock, ratio, delays, vdd, start=0.0):
+    """Codes and kit drivers of a restart, with start as time zero."""
     stop = RELEASE_EDGE + 2 * PERIOD + AFTER_SECOND
     levels = {**code_bits(lock["band"], ["b0", "b1", "b2"]),
               **code_bits(lock["code"], ["icp0", "icp1", "icp2"]),
@@ -302,15 +309,51 @@ def restart_lines(lock, ratio, vheld, delays, vdd):
     # Each control leaves its kit driver the logic's delay after the
     # reference edge that launches it, ref going through the same driver.
     hold = WAKE + delays["hold"]["fall"]
-    start = RELEASE_EDGE + delays["osc_en"]["rise"]
+    begin = RELEASE_EDGE + delays["osc_en"]["rise"]
     release = RELEASE_EDGE + delays["div_rst"]["fall"]
-    return (parameter_lines({"vheld": vheld})
-            + static_codes(levels, vdd)
-            + [driven("hold", vdd, edges=step_edges([(0.0, 1), (hold, 0)])),
-               driven("osc_en", vdd, edges=step_edges([(0.0, 0), (start, 1)])),
-               driven("div_rst", vdd, edges=step_edges([(0.0, 1), (release, 0)])),
-               driven("ref", vdd, edges=clock_edges(stop, PERIOD, FIRST_RISE))]
-            + run_lines(stop, TRANSISTOR_MAX_STEP))
+    waves = {"hold":    step_edges([(0.0, 1), (hold, 0)]),
+             "osc_en":  step_edges([(0.0, 0), (begin, 1)]),
+             "div_rst": step_edges([(0.0, 1), (release, 0)]),
+             "ref":     clock_edges(stop, PERIOD, FIRST_RISE)}
+    return (static_codes(levels, vdd)
+            + [driven(name, vdd, edges=state.shifted(points, start))
+               for name, points in waves.items()])
+
+
+def stopped_lines(lock, ratio, vheld, delays, vdd):
+    return (parameter_lines({"vheld": vheld, "stopped_part": 1})
+            + [".ic v(xlfilt.held)={vheld}"]
+            + restart_controls(lock, ratio, delays, vdd)
+            + run_lines(SPLIT, STOPPED_STEP))
+
+
+def started_lines(lock, ratio, voltages, delays, vdd):
+    stop = RELEASE_EDGE + 2 * PERIOD + AFTER_SECOND
+    return (parameter_lines({"stopped_part": 0})
+            + state.ic_lines(voltages)
+            + restart_controls(lock, ratio, delays, vdd, SPLIT)
+            + run_lines(stop - SPLIT, TRANSISTOR_MAX_STEP))
+
+
+def restart_parts(ctx, cells, lock, ratio, vheld, delays, folder):
+    """The stopped part at a coarse step, then the started part from its
+    node voltages, joined into one record of the whole restart."""
+    folder = Path(folder)
+    stopped, started = folder / "stopped", folder / "started"
+    run_deck(ctx, "standby_restart", cells, stopped,
+             stopped_lines(lock, ratio, vheld, delays, ctx.vdd))
+    raw = stopped / "standby_stopped.raw"
+    end, voltages = state.read_final_voltages(raw)
+    if abs(end - SPLIT) > 1e-15:
+        raise MeasurementError(f"{raw} ends at {end * 1e9:.6f} ns, not at {SPLIT * 1e9:.6f} ns")
+    raw.unlink()
+    run_deck(ctx, "standby_restart", cells, started,
+             started_lines(lock, ratio, voltages, delays, ctx.vdd))
+    joined = state.join_tables(measure.read_table(stopped / "standby_restart.txt", RESTART_TRACES),
+                               measure.read_table(started / "standby_restart.txt", RESTART_TRACES),
+                               SPLIT)
+    state.write_table(folder / "standby_restart.txt", joined, RESTART_TRACES)
+    return voltages
 
 
 def restart_run(ctx, lock, ratio, error, seed, delays, folder):
@@ -321,8 +364,7 @@ def restart_run(ctx, lock, ratio, error, seed, delays, folder):
     # relative frequency error.
     drift = -PERIOD * lock["kvco"] * error / (ratio * REFERENCE)
     try:
-        run_deck(ctx, "standby_restart", cells, folder,
-                 restart_lines(lock, ratio, lock["vctrl"] + error, delays, ctx.vdd))
+        restart_parts(ctx, cells, lock, ratio, lock["vctrl"] + error, delays, folder)
         result = read_restart(Path(folder) / "standby_restart.txt", ctx.vdd, ratio, drift)
     except (SimulationError, MeasurementError) as problem:
         return {"phase": math.nan, "interval_error": math.nan, "counts": [], "note": None,
@@ -624,8 +666,10 @@ def bench(ctx, pool):
     print(f"* restart_phase_ps: standby_restart deck on transistors ({label}), lfilt holding "
           f"with bias and the pump disabled, vco, obuf, div2, divm and pfd, held node at the "
           f"lock point plus the worst release error, hold falling on the wake edge and osc_en "
-          f"and div_rst on the rising edge {WAKE_CYCLES} periods later, maximum step "
-          f"{TRANSISTOR_MAX_STEP * 1e12:g} ps; worst phase magnitude over N "
+          f"and div_rst on the rising edge {WAKE_CYCLES} periods later, the stopped ring at "
+          f"a maximum step of {STOPPED_STEP * 1e12:g} ps up to {(RELEASE_EDGE - SPLIT) * 1e9:g} "
+          f"ns before that edge and its node voltages carried as .ic into the run from there "
+          f"at {TRANSISTOR_MAX_STEP * 1e12:g} ps; worst phase magnitude over N "
           f"{' and '.join(str(ratio) for ratio in RATIOS)} and the follower seeds")
     count = "" if SEEDS_EACH_WAY == 1 else f" {SEEDS_EACH_WAY}"
     print(f"* follower seeds {', '.join(str(seed) for seed in seeds)}: the{count} largest "

@@ -3,8 +3,8 @@ held filter, ring start and divider release on wake
 * standby_restart.sp   held filter, ring start and divider release on wake
 * ------------------------------------------------------------------------------
 
-* standby_restart.inc is written by the standby bench. It holds the held
-* voltage, the codes, the kit drivers of ref, hold, osc_en and div_rst at the
+* standby_restart.inc is written by the standby bench. It holds the starting
+* voltages, the codes, the kit drivers of ref, hold, osc_en and div_rst at the
 * logic's delays, the run's times and options.
 .include standby_restart.inc
 
@@ -57,16 +57,26 @@ Cw_dn      dn      0 {wire_cap}
 Cw_dnb     dnb     0 {wire_cap}
 Cw_div_rst div_rst 0 {wire_cap}
 
-* Only the held node starts from a set value. The operating point then puts
-* vctrl and the middle node at the follower's output, offset included.
-.ic v(xlfilt.held)={vheld}
+* The run comes in two parts. The stopped part starts from the held node
+* alone, whose .ic the include holds, so that the operating point puts vctrl
+* and the middle node at the follower's output, offset included. It runs at a
+* coarse step to just before the release and writes every node. The started
+* part takes those voltages as .ic lines in its include, at the transistor
+* step, from that time on.
+.csparam stopped_part = {stopped_part}
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(hold) v(vctrl) v(xlfilt.held)
-tran 1p $&stop_time 0 $&max_step
+if stopped_part
+  set filetype=binary
+  tran 1p $&stop_time 0 $&max_step
+  write standby_stopped.raw
+else
+  save v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(hold) v(vctrl) v(xlfilt.held)
+  tran 1p $&stop_time 0 $&max_step
+end
 wrdata standby_restart.txt v(ref) v(fb) v(clk_out) v(div_rst) v(osc_en) v(hold) v(vctrl) v(xlfilt.held)
 rusage
 quit

@@ -2,6 +2,7 @@
 # test_standby_restart.py   follower seeds, logic delays and restart from standby
 # ------------------------------------------------------------------------------
 
+import re
 from math import nan
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 
 from benches import mismatch, standby
 from benches.measure import MeasurementError
+from benches.settings import TRANSISTOR_MAX_STEP
 from benches.spice import ROOT, SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -257,11 +259,15 @@ def test_worst_restart_in_both_orders():
         standby.worst_restart({})
 
 
-def test_restart_lines_place_the_controls_at_the_logic_delays():
+def test_stopped_lines_place_the_controls_at_the_logic_delays():
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     lock = {"band": 5, "code": 1, "vctrl": 0.31}
-    text = "\n".join(standby.restart_lines(lock, 20, 0.3104, delays, VDD))
-    assert ".param vheld = 0.3104" in text
+    text = "\n".join(standby.stopped_lines(lock, 20, 0.3104, delays, VDD))
+    assert re.search(r"^\.param vheld\s+= 0\.3104$", text, re.MULTILINE)
+    assert re.search(r"^\.param stopped_part\s+= 1$", text, re.MULTILINE)
+    assert ".ic v(xlfilt.held)={vheld}" in text
+    assert f".param stop_time  = {standby.SPLIT:.9g}" in text
+    assert f".param max_step   = {standby.STOPPED_STEP:.9g}" in text
     hold = standby.WAKE + 110 * PS
     start = standby.RELEASE_EDGE + 95 * PS
     release = standby.RELEASE_EDGE + 105 * PS
@@ -270,3 +276,31 @@ def test_restart_lines_place_the_controls_at_the_logic_delays():
     assert f"{start:.15g} 0.7 {start + RISE:.15g} 0" in text
     assert f"{release:.15g} 0 {release + RISE:.15g} 0.7" in text
     assert "Vcp_en_source cp_en_drive 0 0.7" in text
+
+
+def test_started_lines_carry_the_nodes_and_shift_the_controls():
+    delays = standby.read_delays(CASES / "logic_delays.json", "ss")
+    lock = {"band": 5, "code": 1, "vctrl": 0.31}
+    voltages = {"vctrl": 0.3101, "xlfilt.held": 0.3104, "xvco.r2": 0.7}
+    text = "\n".join(standby.started_lines(lock, 20, voltages, delays, VDD))
+    assert re.search(r"^\.param stopped_part\s+= 0$", text, re.MULTILINE)
+    assert ".ic v(vctrl)=0.3101 v(xlfilt.held)=0.3104 v(xvco.r2)=0.7" in text
+    assert "{vheld}" not in text
+    stop = standby.RELEASE_EDGE + 2 * PERIOD + standby.AFTER_SECOND
+    assert f".param stop_time  = {stop - standby.SPLIT:.9g}" in text
+    assert f".param max_step   = {TRANSISTOR_MAX_STEP:.9g}" in text
+    # hold fell before the split, so its driver's source sits high from zero
+    assert "Vhold_source hold_drive 0 PWL(0 0.7)" in text
+    start = standby.RELEASE_EDGE + 95 * PS - standby.SPLIT
+    release = standby.RELEASE_EDGE + 105 * PS - standby.SPLIT
+    assert pwl(text, "osc_en") == pytest.approx([0, 0.7, start, 0.7, start + RISE, 0], abs=1e-18)
+    assert pwl(text, "div_rst") == pytest.approx([0, 0, release, 0, release + RISE, 0.7], abs=1e-18)
+    # the releasing ref edge lands half a nanosecond after the new zero
+    edge = standby.RELEASE_EDGE - standby.SPLIT
+    assert pwl(text, "ref")[:6] == pytest.approx([0, 0.7, edge, 0.7, edge + RISE, 0], abs=1e-18)
+
+
+def pwl(text, port):
+    """The numbers of one driver's PWL source."""
+    line = next(line for line in text.splitlines() if line.startswith(f"V{port}_source "))
+    return [float(value) for value in line.partition("PWL(")[2].rstrip(")").split()]
