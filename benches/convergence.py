@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# convergence.py   ring frequency against maximum step and reltol
+# convergence.py   ring frequency and pump currents against run length
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, oscillator
+from benches import measure, oscillator, pump, spice
 from benches.context import Context
 from benches.spice import SimulationError
 
@@ -50,8 +50,131 @@ def run_case(ctx, folder, band, vctrl, stop, step, reltol, start, count, reread=
     return frequencies, nodes, cpu
 
 
+# ------------------------------------------------------------------------------
+# Pump deck length
+# ------------------------------------------------------------------------------
+
+PUMP_CORNERS = ("tt", "ss", "ff")
+PUMP_CODE    = 1                  # the loop's code, the smallest current
+PUMP_SEEDS   = range(1, 21)
+PUMP_LIMIT   = 1e-3               # of each current and of the worst seed's mismatch
+
+
+def pump_points(vdd):
+    return [0.15, vdd / 2, vdd - 0.15]
+
+
+def cached_run(deck_text, workdir, name="deck", timeout=3600):
+    """A deck already run to its end in workdir, as written, is read again."""
+    deck, log = Path(workdir) / f"{name}.sp", Path(workdir) / f"{name}.log"
+    if deck.is_file() and log.is_file() and deck.read_text() == deck_text:
+        text = log.read_text()
+        spice.check_log(text, deck)
+        return text
+    return SPICE_RUN(deck_text, workdir, name, timeout)
+
+
+SPICE_RUN = spice.run
+
+
+def pump_case(corner, folder, cells, wire_cap, timing, temp=None):
+    """Currents of every seed at three points with one deck timing."""
+    circuits = sorted((spice.ROOT / "circuits").glob("*.sp"))
+    if cells is not None:
+        circuits = [cells if path.name == "cp.sp" else path for path in circuits]
+    preamble = spice.block_preamble(corner, temp, wire_cap=wire_cap, circuits=circuits)
+    vdd = spice.corners()[corner]["vdd"]
+    return pump.measure(preamble, folder, pump_points(vdd), PUMP_CODE, list(PUMP_SEEDS),
+                        timing=timing)
+
+
+def pump_compare(reference, shorter):
+    """Largest change of a current, and of the worst seed's mismatch."""
+    pairs = {(row["seed"], row["vctrl"]): row for row in reference}
+    current = max(abs(row[key] / pairs[(row["seed"], row["vctrl"])][key] - 1)
+                  for row in shorter for key in ("up_a", "dn_a"))
+    worst = {name: pump.summary(rows) for name, rows in (("reference", reference), ("shorter", shorter))}
+    change = worst["shorter"]["worst_mismatch"] - worst["reference"]["worst_mismatch"]
+    return {"current": current, "mismatch": change,
+            "mismatch_share": abs(change / worst["reference"]["worst_mismatch"]),
+            "worst": (worst["reference"]["worst_seed"], worst["shorter"]["worst_seed"]),
+            "worst_mismatch": worst["reference"]["worst_mismatch"]}
+
+
+def pump_main(args):
+    timings = {"reference": pump.REFERENCE_TIMING, "shorter": pump.TIMING}
+    if args.pump_first:
+        timings["first"] = pump.FIRST_TIMING
+    for text in args.pump_timing or []:
+        timing = pump.Timing(*(float(value) * 1e-6 for value in text.split(",")))
+        timings[f"try_{text.replace(',', '_')}"] = timing
+    cells = Path(args.pump_cells).resolve() if args.pump_cells else None
+    wire_cap = spice.WIRE_CAP * args.wire_scale
+    failed = False
+    spice.run = cached_run
+    for corner in args.pump_corner or PUMP_CORNERS:
+        rows, minutes = {}, {}
+        for name, timing in timings.items():
+            clock = spice_minutes()
+            try:
+                label = corner if args.pump_temp is None else f"{corner}_t{args.pump_temp:g}"
+                rows[name] = pump_case(corner, Path(args.workdir) / "pump" / label / name, cells,
+                                       wire_cap, timing, args.pump_temp)
+            except SimulationError as error:
+                # A deck that fails is reported, and fails the check if it is the pump's own.
+                if name in ("reference", "shorter"):
+                    raise
+                rows[name] = error
+            minutes[name] = spice_minutes() - clock
+        temp = spice.corners()[corner]["temp"] if args.pump_temp is None else args.pump_temp
+        print(f"pump {corner}, {temp:g} C: code {PUMP_CODE}, {len(PUMP_SEEDS)} seeds at "
+              + ", ".join(f"{value:.3f}" for value in pump_points(spice.corners()[corner]["vdd"]))
+              + f" V, {cells.name if cells else 'circuits/cp.sp'}, schematic")
+        for name, timing in timings.items():
+            print(f"  {name:<10} ramp {timing.ramp * 1e6:g} us, step {timing.step * 1e6:g} us, "
+                  f"window {timing.window * 1e6:g} us, "
+                  f"{'one bias' if timing.shared_bias else 'a bias a seed'}: cpu_min = {minutes[name]:.2f}")
+            if name == "reference":
+                continue
+            if isinstance(rows[name], Exception):
+                print(f"    failed: {rows[name]}")
+                continue
+            result = pump_compare(rows["reference"], rows[name])
+            passed = (result["current"] <= PUMP_LIMIT and result["mismatch_share"] <= PUMP_LIMIT
+                      and result["worst"][0] == result["worst"][1])
+            if name == "shorter":
+                failed |= not passed
+            print(f"    largest current change {result['current'] * 100:.4f} %")
+            print(f"    worst seed {result['worst'][0]} then {result['worst'][1]}, mismatch "
+                  f"{result['worst_mismatch'] * 100:+.4f} %, change {result['mismatch'] * 100:+.5f} points "
+                  f"({result['mismatch_share'] * 100:.3f} % of it)")
+            print(f"    {'within' if passed else 'outside'} {PUMP_LIMIT * 100:g} %")
+        sys.stdout.flush()
+    return 1 if failed else 0
+
+
+def spice_minutes():
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Ring frequency in 10 ns windows against step and reltol.")
+    parser = argparse.ArgumentParser(description="Ring frequency in 10 ns windows against step and reltol, "
+                                                 "or pump currents against the pump deck's length.")
+    parser.add_argument("--pump", action="store_true", help="the pump deck's timing against the first deck's")
+    parser.add_argument("--pump-corner", action="append", choices=PUMP_CORNERS)
+    parser.add_argument("--pump-cells", help="a pump netlist in place of circuits/cp.sp")
+    parser.add_argument("--pump-temp", type=float, help="temperature, the corner's own if not given")
+    parser.add_argument("--pump-first", action="store_true",
+                        help="the first deck too, one bias for every pump")
+    parser.add_argument("--pump-timing", action="append",
+                        help="another ramp,step,window in us to compare, beside the deck's own")
+    parser.add_argument("--wire-scale", type=float, default=2.0)
     parser.add_argument("--case", action="append", choices=sorted(CASES),
                         help="corner and band to run, every case if not given")
     parser.add_argument("--windows", type=int, default=WINDOWS)
@@ -61,6 +184,12 @@ def main(argv=None):
     parser.add_argument("--workdir", default="build/convergence")
     parser.add_argument("--reread", action="store_true", help="measure the records of an earlier run")
     args = parser.parse_args(argv)
+    if args.pump:
+        try:
+            return pump_main(args)
+        except (SimulationError, measure.MeasurementError) as error:
+            print(f"convergence: {error}", file=sys.stderr)
+            return 1
 
     steps = [float(value) for value in args.steps.split(",")]
     reltols = ["" if value == "default" else value for value in args.reltols.split(",")]

@@ -3,9 +3,11 @@ whole transistor loop started in lock
 * loop_cycles.sp   transistor PLL, open loop or a few cycles
 * ------------------------------------------------------------------------------
 
-* The same deck serves the open-loop runs, with the pump never enabled, and the
-* closed runs, where cp_en rises before the first reference edge. The filter
-* starts at vctrl_start, where the pump's absence leaves it to within leakage.
+* The same deck serves the closed runs, where cp_en rises before the first
+* reference edge, and the open-loop runs, where the bench puts pll_open in
+* place of pll: the detector held in reset on its ref and fb loads and no
+* pump. The filter starts at vctrl_start, where the pump's absence leaves it
+* to within leakage.
 * loop_cycles.inc is written by the loop bench. It holds the codes, the
 * times below, the run's options and the saved vectors.
 
@@ -70,6 +72,13 @@ Ctile  clk_out 0 10.4f
 
 * filter at the starting point
 .ic v(xpll.vctrl)={vctrl_start} v(xpll.xlfilt.held)={vctrl_start}
+
+* The ring's start kicks vctrl 0.4 mV low, and it recovers through r_zero
+* over about 7 ns, which moved the open-loop drift by 0.2 ps a cycle between
+* windows. A 10 mS clamp to vctrl_start takes the kick until the release,
+* and lets go over 20 ps.
+Vclamp clamp 0 pwl(0 1 {release} 1 {release + 20p} 0)
+Bclamp 0 xpll.vctrl i = {10m}*v(clamp)*({vctrl_start} - v(xpll.vctrl))
 
 .control
 set wr_singlescale

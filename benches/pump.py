@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import re
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -53,20 +54,28 @@ def variant(text, seed, sigma_one_fin):
 # Deck
 # ------------------------------------------------------------------------------
 
-RAMP = 0.5e-6
-STEP = 1.0e-6
-WINDOW = 0.2e-6
+# Supply ramp, time at each vctrl point, the averaging window at its end, and
+# whether one bias serves every pump. Forty pumps on one bias settled over
+# 1.5 us and their leakage pulled nbias 0.2 mV low, so each seed has its own
+# bias, as the pump has in the PLL. After a step of out at ss and 0 C the
+# currents settle to 0.03% in 0.3 us, so a point holds 0.4 us. The pump
+# convergence check (benches/convergence.py --pump) compares it with 1 us.
+Timing = namedtuple("Timing", "ramp step window shared_bias", defaults=(False,))
+FIRST_TIMING = Timing(0.5e-6, 1.0e-6, 0.2e-6, True)
+REFERENCE_TIMING = Timing(0.5e-6, 1.0e-6, 0.2e-6)
+TIMING = Timing(0.5e-6, 0.4e-6, 0.05e-6)
+RAMP, STEP, WINDOW = TIMING.ramp, TIMING.step, TIMING.window
 
 
-def drivers(code):
+def drivers(code, ramp=RAMP, shared_bias=True):
     # Every pin is driven by a kit inverter from a source at the opposite level,
     # and the supply ramps from zero so that the run starts from a known state.
     bits = [(code >> index) & 1 for index in range(3)]
     lines = [
-        f"Vdd   vdd  0 pwl(0 0 {RAMP:.4g} {{vdd}})",
-        "Xbias nbias vmid vdd 0 bias",
+        f"Vdd   vdd  0 pwl(0 0 {ramp:.4g} {{vdd}})",
+        *(["Xbias nbias vmid vdd 0 bias"] if shared_bias else []),
         "Vlow  low  0 0",
-        f"Vhigh high 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
+        f"Vhigh high 0 pwl(0 0 {ramp:.4g} {{vdd}})",
         "Xen   0 vdd low en   INVx1_ASAP7_75t_L",
         "Xuon  0 vdd low upon  INVx1_ASAP7_75t_L",
         "Xuoff 0 vdd high upoff INVx1_ASAP7_75t_L",
@@ -78,19 +87,20 @@ def drivers(code):
     return lines
 
 
-def deck(preamble, include, names, vctrl_points, code):
+def deck(preamble, include, names, vctrl_points, code, timing=None):
+    ramp, step, window_width, shared_bias = timing or TIMING
     lines = ["pump currents over mismatch seeds", preamble.rstrip(), f".include {include}"]
     # An amplifier half that is cut off near a rail leaves its mirror node on
     # femtoamperes, and a 1 TOhm shunt on each node (0.7 pA at most) keeps the
     # matrix well conditioned.
     lines.append(".options method=trap rshunt=1e12")
-    lines += drivers(code)
+    lines += drivers(code, ramp, shared_bias)
 
     # The operating point of a drawn pump can defeat every stepping method,
     # so out is stepped in a transient and each current is read once settled.
     table = [f"0 {vctrl_points[0]:.6g}"]
     for point, vctrl in enumerate(vctrl_points):
-        start = RAMP + point * STEP
+        start = ramp + point * step
         if point:
             table.append(f"{start:.6g} {vctrl_points[point - 1]:.6g}")
             table.append(f"{start + 1e-9:.6g} {vctrl:.6g}")
@@ -98,20 +108,23 @@ def deck(preamble, include, names, vctrl_points, code):
 
     # up on: up=1 upb=0 dn=0 dnb=1, dn on: the reverse
     for seed, name in names.items():
-        lines.append(f"Xup{seed} upon upoff dnoff dnon icp0 icp1 icp2 en nbias "
+        bias = "nbias" if shared_bias else f"nbias{seed}"
+        if not shared_bias:
+            lines.append(f"Xbias{seed} nbias{seed} vmid{seed} vdd 0 bias")
+        lines.append(f"Xup{seed} upon upoff dnoff dnon icp0 icp1 icp2 en {bias} "
                      f"outup{seed} vdd 0 {name}")
         lines.append(f"Vup{seed} outup{seed} out 0")
-        lines.append(f"Xdn{seed} upoff upon dnon dnoff icp0 icp1 icp2 en nbias "
+        lines.append(f"Xdn{seed} upoff upon dnon dnoff icp0 icp1 icp2 en {bias} "
                      f"outdn{seed} vdd 0 {name}")
         lines.append(f"Vdn{seed} outdn{seed} out 0")
         for node in (f"outup{seed}", f"outdn{seed}"):
             lines.append(f"Cw_{node} {node} 0 {{wire_cap}}")
 
-    stop = RAMP + len(vctrl_points) * STEP
+    stop = ramp + len(vctrl_points) * step
     lines += [".control", f"tran 1n {stop:.6g} 0 5n"]
     for point in range(len(vctrl_points)):
-        end = RAMP + (point + 1) * STEP
-        window = f"from={end - WINDOW:.6g} to={end:.6g}"
+        end = ramp + (point + 1) * step
+        window = f"from={end - window_width:.6g} to={end:.6g}"
         for seed in names:
             lines.append(f"meas tran up_s{seed}_p{point} avg i(Vup{seed}) {window}")
             lines.append(f"meas tran dn_raw_s{seed}_p{point} avg i(Vdn{seed}) {window}")
@@ -125,7 +138,8 @@ def deck(preamble, include, names, vctrl_points, code):
 # Measurement
 # ------------------------------------------------------------------------------
 
-def measure(preamble, workdir, vctrl_points, code, seeds, sigma_one_fin=mismatch.SIGMA_ONE_FIN):
+def measure(preamble, workdir, vctrl_points, code, seeds, sigma_one_fin=mismatch.SIGMA_ONE_FIN,
+            timing=None):
     vctrl_points = [float(value) for value in vctrl_points]
     seeds = [int(seed) for seed in seeds]
     if not vctrl_points or not seeds:
@@ -141,7 +155,7 @@ def measure(preamble, workdir, vctrl_points, code, seeds, sigma_one_fin=mismatch
     for start in range(0, len(seeds), SEEDS_PER_RUN):
         batch = seeds[start:start + SEEDS_PER_RUN]
         figures = run_batch(preamble, workdir / f"seed{batch[0]}", text, batch,
-                            vctrl_points, code, sigma_one_fin)
+                            vctrl_points, code, sigma_one_fin, timing)
         for seed in batch:
             for point, vctrl in enumerate(vctrl_points):
                 up = figures[f"up_s{seed}_p{point}"]
@@ -154,7 +168,7 @@ def measure(preamble, workdir, vctrl_points, code, seeds, sigma_one_fin=mismatch
     return results
 
 
-def run_batch(preamble, workdir, text, seeds, vctrl_points, code, sigma_one_fin):
+def run_batch(preamble, workdir, text, seeds, vctrl_points, code, sigma_one_fin, timing=None):
     workdir.mkdir(parents=True, exist_ok=True)
     names = {}
     blocks = []
@@ -164,7 +178,7 @@ def run_batch(preamble, workdir, text, seeds, vctrl_points, code, sigma_one_fin)
     include = workdir / "cp_seeds.sp"
     include.write_text("* pump variants with drawn offsets\n" + "\n\n".join(blocks) + "\n")
 
-    log = spice.run(deck(preamble, include.resolve(), names, vctrl_points, code), workdir, "pump")
+    log = spice.run(deck(preamble, include.resolve(), names, vctrl_points, code, timing), workdir, "pump")
     keys = [f"{side}_s{seed}_p{point}" for seed in seeds for point in range(len(vctrl_points))
             for side in ("up", "dn")]
     return spice.parse_figures(log, keys)

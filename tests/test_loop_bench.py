@@ -73,11 +73,13 @@ def test_filter_values_of_the_circuit():
 # Drift correction
 # ------------------------------------------------------------------------------
 
-def fake_open_run(lock, gain, calls, ratios=None):
-    def run(ctx, cells, band, vctrl, folder, ratio):
+def fake_open_run(lock, gain, calls, ratios=None, releases=None):
+    def run(ctx, cells, band, vctrl, folder, ratio, release):
         calls.append(vctrl)
         if ratios is not None:
             ratios.append(ratio)
+        if releases is not None:
+            releases.append(release)
         return {"vctrl": vctrl, "drift": gain * (vctrl - lock), "fb": None,
                 "ref_delay": 0.0, "fb_delay": np.array([DELAY])}
     return run
@@ -108,6 +110,16 @@ def test_correct_drift_runs_at_its_ratio(monkeypatch):
     monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
     loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
     assert set(ratios) == {loop.LOCK_RATIO}
+
+
+def test_correct_drift_keeps_the_release_of_its_caller(monkeypatch):
+    releases = []
+    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, [], releases=releases))
+    loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
+    assert set(releases) == {loop.CYCLES_RELEASE}
+    releases.clear()
+    loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."), release=loop.LOOP_RELEASE)
+    assert set(releases) == {loop.LOOP_RELEASE}
 
 
 def test_correct_drift_stops_after_its_runs(monkeypatch):
@@ -315,6 +327,65 @@ def test_read_cycles_refuses_a_table_without_the_supply_current():
 def test_read_cycles_refuses_a_missing_table(tmp_path):
     with pytest.raises(measure.MeasurementError):
         loop.read_cycles(tmp_path, 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Open-loop top level
+# ------------------------------------------------------------------------------
+
+def test_open_subcircuit_holds_the_detector_and_drops_the_pump():
+    top = loop.open_subcircuit((Path(loop.ROOT) / "circuits" / "pll.sp").read_text())
+    lines = [line.split() for line in top.splitlines() if line.strip()]
+    assert lines[0][:2] == [".subckt", "pll_open"]
+    assert lines[-1] == [".ends", "pll_open"]
+    pfd = [fields for fields in lines if fields[-1] == "pfd"]
+    assert len(pfd) == 1 and pfd[0][1:4] == ["ref", "fb", "vdd"]
+    assert not [fields for fields in lines if fields[-1] == "cp"]
+    for block in ("vco", "obuf", "div2", "divm", "lfilt", "bias"):
+        assert len([fields for fields in lines if fields[-1] == block]) == 1
+
+
+def test_open_subcircuit_refuses_a_top_level_without_the_pump():
+    top = (Path(loop.ROOT) / "circuits" / "pll.sp").read_text()
+    without = "\n".join(line for line in top.splitlines() if not line.startswith("Xcp "))
+    with pytest.raises(SimulationError):
+        loop.open_subcircuit(without)
+
+
+def test_open_deck_instances_pll_open():
+    class Context:
+        def preamble(self, cells=None, extra=""):
+            return "* preamble\n" + extra
+    text = loop.deck_text("loop_cycles.sp", Context(), "", open_loop=True)
+    instances = [line.split() for line in text.splitlines() if line.startswith("Xpll ")]
+    assert len(instances) == 1 and instances[0][-1] == "pll_open"
+    assert ".subckt pll_open" in text
+    closed = loop.deck_text("loop_cycles.sp", Context(), "")
+    assert [line.split()[-1] for line in closed.splitlines() if line.startswith("Xpll ")] == ["pll"]
+
+
+def test_cycles_deck_clamps_vctrl_until_the_release():
+    text = (Path(loop.ROOT) / "benches" / "loop_cycles.sp").read_text()
+    clamp = [line for line in text.splitlines() if line.startswith("Bclamp ")]
+    assert len(clamp) == 1 and "xpll.vctrl" in clamp[0] and "{vctrl_start}" in clamp[0]
+    control = [line for line in text.splitlines() if line.startswith("Vclamp ")]
+    assert len(control) == 1 and "{release} 1 {release + 20p} 0" in control[0]
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.15e-9, 0.3e-9])
+def test_run_lengths_hold_the_last_edge(lag):
+    # the first fb edge lags the release by a period, up to a ring period
+    # and the divider's delay
+    first_fb = loop.LOOP_RELEASE + loop.PERIOD + lag
+    open_stop = loop.LOOP_RELEASE + loop.OPEN_CYCLES * loop.PERIOD + loop.LOOP_MARGIN
+    closed_stop = loop.LOOP_RELEASE + loop.CLOSED_CYCLES * loop.PERIOD + loop.LOOP_MARGIN
+    assert first_fb + (loop.OPEN_CYCLES - 1) * loop.PERIOD < open_stop
+    last_pulse_end = first_fb + (loop.CLOSED_CYCLES - 1) * loop.PERIOD + loop.REF_OFFSET + 0.1e-9
+    assert last_pulse_end < closed_stop
+
+    # spur and power read whole periods from the second reference edge
+    second_ref = first_fb + loop.PERIOD + loop.REF_OFFSET
+    assert int((closed_stop - second_ref) / loop.PERIOD) == loop.CLOSED_CYCLES - 2
 
 
 # ------------------------------------------------------------------------------

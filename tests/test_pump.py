@@ -100,3 +100,24 @@ def test_measure_fails_without_the_pump(tmp_path):
 def test_measure_rejects_bad_code(tmp_path):
     with pytest.raises(ValueError):
         pump.measure(CELL, tmp_path, [0.15], 8, [1])
+
+
+# ------------------------------------------------------------------------------
+# Deck timing
+# ------------------------------------------------------------------------------
+
+def test_deck_places_each_point_and_window_by_its_timing():
+    timing = pump.Timing(0.1e-6, 0.3e-6, 0.05e-6)
+    text = pump.deck("* header", "cells.sp", {3: "cp_seed3"}, [0.15, 0.35], 1, timing)
+    assert "tran 1n 0.7e-06 0 5n" in text or "tran 1n 7e-07 0 5n" in text
+    assert "Vout out 0 pwl(0 0.15 4e-07 0.15 4.01e-07 0.35)" in text
+    assert "avg i(Vup3) from=3.5e-07 to=4e-07" in text
+    assert "avg i(Vup3) from=6.5e-07 to=7e-07" in text
+    assert "Vdd   vdd  0 pwl(0 0 1e-07 {vdd})" in text
+
+
+def test_deck_takes_the_shorter_timing_unless_told():
+    text = pump.deck("* header", "cells.sp", {3: "cp_seed3"}, [0.35], 1)
+    assert pump.TIMING.ramp + pump.TIMING.step <= pump.REFERENCE_TIMING.ramp + pump.REFERENCE_TIMING.step
+    end = pump.TIMING.ramp + pump.TIMING.step
+    assert f"to={end:.6g}" in text
