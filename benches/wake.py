@@ -30,14 +30,21 @@ CYCLES       = 20           # fb cycles after the release
 LEAD_IN      = 50           # model cycles in lock before standby
 
 # logic sequence, in falling reference edges
-ENTRY_EDGES   = 1           # first fb edge to the standby write
-STANDBY_EDGES = 2           # STANDBY reached to the wake write
+ENTRY_EDGES   = 0           # release to the standby write
+STANDBY_EDGES = 0           # STANDBY reached to the wake write
 WAKE_CYCLES   = 6           # hold closed, ring stopped, follower offset decays
-# The write lands on the rising edge after it, SB_PUMP, SB_HOLD and STANDBY
-# follow on three falling edges, the wake write on the next rising edge, and
-# WAKE on the falling edge after it. Ring, pump and dividers start together
-# on the rising edge WAKE_CYCLES and a half periods after the wake edge.
-RELEASE_EDGE  = ENTRY_EDGES + STANDBY_EDGES + 4 + WAKE_CYCLES
+# The deck holds only the edges the rows read. The standby write is set at
+# the release and taken on the first reference edge, whose comparison with
+# the first fb edge is the lead-in in lock. SB_PUMP, SB_HOLD and STANDBY
+# follow on three falling edges, the wake write is set as STANDBY is reached
+# and taken on the next rising edge, and WAKE follows on the falling edge
+# after it. Hold is open for two periods before the wake edge, longer than
+# the 5 ns after which the standby bench reads the held node, and the ring
+# stops one period before it. Ring, pump and dividers start together on the
+# rising edge WAKE_CYCLES and a half periods after the wake edge.
+RELEASE_EDGE  = ENTRY_EDGES + STANDBY_EDGES + 4 + WAKE_CYCLES   # 10
+PUMP_EDGE     = ENTRY_EDGES + 0.5                  # pump off
+WAKE_EDGE     = RELEASE_EDGE - WAKE_CYCLES - 0.5   # hold closes
 WAKE_TIME     = WAKE_CYCLES * PERIOD   # model release, the next rising edge
 SAME_EDGE     = 100e-12     # controls of one edge, apart by driver delays
 STOP_MARGIN   = PERIOD / 4  # after the last expected fb edge
@@ -137,10 +144,13 @@ def correct_at(ctx, band, ratio, vctrl, slope, workdir):
     lock, fit_slope = fitted_line(runs, slope, ratio)
     final = runs[-1]
     aligned = float(np.mean(final["fb"] - np.arange(len(final["fb"])) * PERIOD))
+    # every open-loop deck's log, whatever its deck is named
+    logs = sorted(Path(workdir).rglob("*.log"))
+    if not logs:
+        raise MeasurementError(f"the open-loop runs left no ngspice log in {workdir}")
     return {"vctrl": lock, "slope": fit_slope, "drift": final["drift"], "runs": len(runs),
-            "ref_first": aligned - final["ref_delay"], "seconds": sum(
-                analysis_seconds((Path(workdir) / f"open_{index}" / "loop_cycles.log").read_text())
-                for index in range(len(runs)))}
+            "ref_first": aligned - final["ref_delay"],
+            "seconds": sum(analysis_seconds(log.read_text()) for log in logs)}
 
 
 # ------------------------------------------------------------------------------
@@ -454,7 +464,8 @@ def bench(ctx, pool):
             print(f"* N {ratio}: pump off {times['cp_off'] * 1e9:.3f} ns, hold {times['hold_open'] * 1e9:.3f} ns, "
                   f"ring stop {times['ring_stop'] * 1e9:.3f} ns, wake {times['hold_close'] * 1e9:.3f} ns, "
                   f"ring start {times['ring_start'] * 1e9:.3f} ns, pump on {times['cp_on'] * 1e9:.3f} ns, "
-                  f"release {times['release'] * 1e9:.3f} ns")
+                  f"release {times['release'] * 1e9:.3f} ns, deck end "
+                  f"{stop_time(opened[ratio]['ref_first']) * 1e9:.3f} ns")
             print(f"* N {ratio}: held error {run['held_error'] * 1e3:+.4f} mV against "
                   f"{opened[ratio]['vctrl']:.5f} V, vctrl step {step:+.4f} mV, offset left at "
                   f"the release {offset:+.4f} mV")

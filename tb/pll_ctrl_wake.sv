@@ -29,7 +29,8 @@ module pll_ctrl_wake (
 
     // run values, written by the wake bench into the run folder
     // WAKE_BAND, WAKE_M, WAKE_PUMP_TABLE, WAKE_ENABLE, WAKE_RELEASE (ns),
-    // WAKE_ENTRY_EDGES and WAKE_STANDBY_EDGES (falling ref edges)
+    // WAKE_ENTRY_EDGES (falling ref edges from the release to the standby
+    // write) and WAKE_STANDBY_EDGES (from STANDBY to the wake write)
     `include "pll_ctrl_wake.svh"
 
     logic        rst_n     = 1'b1;
@@ -133,7 +134,7 @@ module pll_ctrl_wake (
     // Standby request and wake through the register port
     // -------------------------------------------------------------------------
 
-    // Written on a falling edge, taken on the next rising edge.
+    // Set while ref is low, taken on the next rising edge.
     task automatic write_control(input logic standby);
         reg_addr  = 3'd0;
         reg_wdata = {30'd0, standby, 1'b1};
@@ -142,9 +143,10 @@ module pll_ctrl_wake (
         reg_we    = 1'b0;
     endtask
 
+    // ref stays low until its first edge, so a write set at the release is
+    // taken on that edge, as the detector compares it with the first fb edge.
     initial begin
         wait (released);
-        @(posedge fb);
         repeat (`WAKE_ENTRY_EDGES) @(negedge ref_clk);
         write_control(1'b1);
         wait (dut.state == dut.STANDBY);

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -20,6 +21,14 @@ NS     = 1e-9
 PERIOD = 4 * NS
 VDD    = 0.7
 RELEASE = 34.01 * NS     # just after the ref edge at 34 ns
+
+# reference edges of the logic's sequence
+PUMP_OFF  = wake.PUMP_EDGE
+HOLD_OPEN = PUMP_OFF + 1
+RING_STOP = PUMP_OFF + 2
+HELD      = PUMP_OFF + 2.5      # div_rst rises on the rising edge after
+WAKE_EDGE = wake.WAKE_EDGE
+RELEASED  = wake.RELEASE_EDGE
 
 
 # ------------------------------------------------------------------------------
@@ -154,32 +163,40 @@ def test_growth_reason():
 
 def controls(ref_first=6 * NS, **moves):
     edge = lambda index: ref_first + index * PERIOD
-    found = {"cp_en_fall": [edge(1.5)], "hold_rise": [edge(2.5)], "osc_en_fall": [edge(3.5)],
-             "hold_fall": [edge(6.5)], "osc_en_rise": [0.2 * NS, edge(13) + 5 * PS],
-             "cp_en_rise": [0.02 * NS, edge(13) + 8 * PS], "div_rst_fall": [2 * NS, edge(13)],
-             "div_rst_rise": [edge(4)]}
+    found = {"cp_en_fall": [edge(PUMP_OFF)], "hold_rise": [edge(HOLD_OPEN)],
+             "osc_en_fall": [edge(RING_STOP)], "hold_fall": [edge(WAKE_EDGE)],
+             "osc_en_rise": [0.2 * NS, edge(RELEASED) + 5 * PS],
+             "cp_en_rise": [0.02 * NS, edge(RELEASED) + 8 * PS],
+             "div_rst_fall": [2 * NS, edge(RELEASED)], "div_rst_rise": [edge(HELD)]}
     found.update(moves)
     return {name: np.array(values) for name, values in found.items()}
 
 
+def test_sequence_edges():
+    # standby write on the first edge, wake write as STANDBY is reached
+    assert (wake.ENTRY_EDGES, wake.STANDBY_EDGES) == (0, 0)
+    assert (wake.PUMP_EDGE, wake.WAKE_EDGE, wake.RELEASE_EDGE) == (0.5, 3.5, 10)
+    assert wake.stop_time(6 * NS) == pytest.approx(6 * NS + 30 * PERIOD + wake.STOP_MARGIN)
+
+
 def test_sequence_in_order():
-    assert wake.RELEASE_EDGE == 13
     times, reason = wake.sequence(controls(), 6 * NS)
     assert reason is None
-    assert times["release"] == pytest.approx(6 * NS + 13 * PERIOD)
-    assert times["hold_close"] == pytest.approx(6 * NS + 6.5 * PERIOD)
-    assert times["ring_start"] == pytest.approx(6 * NS + 13 * PERIOD + 5 * PS)
+    assert times["release"] == pytest.approx(6 * NS + RELEASED * PERIOD)
+    assert times["hold_close"] == pytest.approx(6 * NS + WAKE_EDGE * PERIOD)
+    assert times["ring_start"] == pytest.approx(6 * NS + RELEASED * PERIOD + 5 * PS)
 
 
 def test_sequence_out_of_order_is_a_reason():
     # pump back before the wake edge
-    _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + 5.5 * PERIOD]), 6 * NS)
+    _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + (WAKE_EDGE - 1) * PERIOD]),
+                              6 * NS)
     assert "order" in reason or "pump does not start" in reason
     # no release on wake
     _, reason = wake.sequence(controls(div_rst_fall=[2 * NS]), 6 * NS)
     assert "release is seen 1 times" in reason
     # release a period late, with the ring and the pump
-    late = 6 * NS + 14 * PERIOD
+    late = 6 * NS + (RELEASED + 1) * PERIOD
     _, reason = wake.sequence(controls(div_rst_fall=[2 * NS, late], osc_en_rise=[0.2 * NS, late],
                                        cp_en_rise=[0.02 * NS, late]), 6 * NS)
     assert "7.50 periods" in reason
@@ -187,19 +204,21 @@ def test_sequence_out_of_order_is_a_reason():
 
 def test_sequence_ring_started_on_the_wake_edge_is_a_reason():
     # the old sequence, ring started as hold closes
-    _, reason = wake.sequence(controls(osc_en_rise=[0.2 * NS, 6 * NS + 6.5 * PERIOD + 10 * PS]),
+    _, reason = wake.sequence(controls(osc_en_rise=[0.2 * NS,
+                                                    6 * NS + WAKE_EDGE * PERIOD + 10 * PS]),
                               6 * NS)
     assert reason == "the ring does not start on the edge that releases the dividers"
 
 
 def test_sequence_pump_a_period_after_the_release_is_a_reason():
-    _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + 14 * PERIOD]), 6 * NS)
+    _, reason = wake.sequence(controls(cp_en_rise=[0.02 * NS, 6 * NS + (RELEASED + 1) * PERIOD]),
+                              6 * NS)
     assert reason == "the pump does not start on the edge that releases the dividers"
 
 
 def test_sequence_release_soon_after_the_wake_edge_is_a_reason():
     # all three a period early, so the follower's offset has not decayed
-    early = 6 * NS + 12 * PERIOD
+    early = 6 * NS + (RELEASED - 1) * PERIOD
     _, reason = wake.sequence(controls(div_rst_fall=[2 * NS, early], osc_en_rise=[0.2 * NS, early],
                                        cp_en_rise=[0.02 * NS, early]), 6 * NS)
     assert "5.50 periods, not 6.5" in reason
@@ -207,9 +226,8 @@ def test_sequence_release_soon_after_the_wake_edge_is_a_reason():
 
 def test_sequence_release_on_the_wrong_reference_edge_is_a_reason():
     # the whole wake a period late keeps its own spacing
-    moved = {name: [6 * NS + (index + 1) * PERIOD] for name, index in
-             (("hold_fall", 6.5),)}
-    late = 6 * NS + 14 * PERIOD
+    moved = {"hold_fall": [6 * NS + (WAKE_EDGE + 1) * PERIOD]}
+    late = 6 * NS + (RELEASED + 1) * PERIOD
     _, reason = wake.sequence(controls(**moved, div_rst_fall=[2 * NS, late],
                                        osc_en_rise=[0.2 * NS, late], cp_en_rise=[0.02 * NS, late]),
                               6 * NS)
@@ -231,6 +249,37 @@ def test_analysis_time_from_the_log():
     assert wake.analysis_seconds("Total analysis time (seconds) = 312.958\n") == 312.958
     with pytest.raises(MeasurementError):
         wake.analysis_seconds("ngspice-45 done\n")
+
+
+def correct_runs(folder, names):
+    """Two open-loop runs in lock, each leaving its log under folder."""
+    runs = []
+    for index, name in enumerate(names):
+        (folder / f"open_{index}").mkdir(parents=True)
+        log = folder / f"open_{index}" / name
+        log.write_text(f"Total analysis time (seconds) = {60 * (index + 1)}\n")
+        runs.append({"vctrl": 0.4 + 1e-3 * index, "drift": 0.0, "ref_delay": 10 * PS,
+                     "fb": 6 * NS + 50 * PS + PERIOD * np.arange(4)})
+    return runs
+
+
+@pytest.mark.parametrize("names", [("loop_cycles.log", "loop_cycles.log"),
+                                   ("loop_open.log", "loop_open.log")])
+def test_correct_at_counts_every_open_loop_log(monkeypatch, tmp_path, names):
+    runs = correct_runs(tmp_path, names)
+    monkeypatch.setattr(wake, "correct_drift", lambda *args, **kwargs: runs)
+    opened = wake.correct_at(SimpleNamespace(cells=None), 6, 10, 0.4, 5e9, tmp_path)
+    assert opened["seconds"] == pytest.approx(180.0)
+    assert opened["runs"] == 2
+    assert opened["ref_first"] == pytest.approx(6 * NS + 40 * PS)
+
+
+def test_correct_at_without_logs_fails(monkeypatch, tmp_path):
+    runs = correct_runs(tmp_path, ("loop_cycles.log",))
+    (tmp_path / "open_0" / "loop_cycles.log").unlink()
+    monkeypatch.setattr(wake, "correct_drift", lambda *args, **kwargs: runs)
+    with pytest.raises(MeasurementError):
+        wake.correct_at(SimpleNamespace(cells=None), 6, 10, 0.4, 5e9, tmp_path)
 
 
 def test_pump_table():
@@ -330,31 +379,33 @@ def square(time, rises, falls, start=0):
 def synthetic_record(ratio=10, ref_first=6 * NS):
     """A wake with known phase errors, held error and offset left."""
     edge = lambda index: ref_first + index * PERIOD
-    time = np.arange(0, edge(34), 1 * PS)
-    release = edge(13) + 20 * PS
+    end = RELEASED + 21
+    time = np.arange(0, edge(end), 1 * PS)
+    release = edge(RELEASED) + 20 * PS
     errors = np.linspace(-100, -10, 20) * PS
-    ref_rises = [edge(index) for index in range(34)]
-    fb_rises = [edge(index) for index in range(4)] + [edge(14 + index) + errors[index]
-                                                      for index in range(20)]
-    clock = list(edge(0) + np.arange(4 * ratio) * PERIOD / ratio)
+    ref_rises = [edge(index) for index in range(end)]
+    stopped = int(RING_STOP) + 1
+    fb_rises = [edge(index) for index in range(stopped)] + [
+        edge(RELEASED + 1 + index) + errors[index] for index in range(20)]
+    clock = list(edge(0) + np.arange(stopped * ratio) * PERIOD / ratio)
     previous = release
-    for fb in fb_rises[4:]:
+    for fb in fb_rises[stopped:]:
         clock += list(np.linspace(previous, fb, ratio + 1)[1:] - 1 * PS)
         previous = fb
-    hold_close = edge(6.5)
+    hold_close = edge(WAKE_EDGE)
 
     # The follower's offset lifts vctrl 0.2 mV as hold closes and has
     # decayed to 0.05 mV over the held node before the release.
-    vctrl = np.select([time < hold_close, time < edge(11)], [0.301, 0.3012], 0.30045)
-    held = np.select([time < hold_close, time < edge(10)], [0.3005, 0.3008], 0.3004)
+    vctrl = np.select([time < hold_close, time < edge(RELEASED - 2)], [0.301, 0.3012], 0.30045)
+    held = np.select([time < hold_close, time < edge(RELEASED - 3)], [0.3005, 0.3008], 0.3004)
     table = {"time": time,
              "v(ref)": square(time, ref_rises, [rise + PERIOD / 2 for rise in ref_rises]),
              "v(fb)": square(time, fb_rises, [rise + PERIOD / 2 for rise in fb_rises]),
              "v(clk_out)": square(time, clock, [rise + PERIOD / (2 * ratio) for rise in clock]),
-             "v(div_rst)": square(time, [edge(4)], [2 * NS, release], start=1),
-             "v(osc_en)": square(time, [0.2 * NS, release + 5 * PS], [edge(3.5)]),
-             "v(hold)": square(time, [edge(2.5)], [hold_close]),
-             "v(cp_en)": square(time, [20 * PS, release + 8 * PS], [edge(1.5)]),
+             "v(div_rst)": square(time, [edge(HELD)], [2 * NS, release], start=1),
+             "v(osc_en)": square(time, [0.2 * NS, release + 5 * PS], [edge(RING_STOP)]),
+             "v(hold)": square(time, [edge(HOLD_OPEN)], [hold_close]),
+             "v(cp_en)": square(time, [20 * PS, release + 8 * PS], [edge(PUMP_OFF)]),
              "v(xpll.vctrl)": vctrl, "v(xpll.xlfilt.held)": held}
     return table, errors, edge
 
@@ -384,11 +435,12 @@ def test_wake_figures_of_the_old_sequence_fail():
     table, _, edge = synthetic_record(ratio, ref_first)
     time = table["time"]
     # the pump back on the wake edge
-    moved = dict(table, **{"v(cp_en)": square(time, [20 * PS, edge(6.4)], [edge(1.5)])})
+    moved = dict(table, **{"v(cp_en)": square(time, [20 * PS, edge(WAKE_EDGE - 0.1)],
+                                               [edge(PUMP_OFF)])})
     assert "order" in wake.wake_figures(moved, VDD, ratio, ref_first, 0.3)["reason"]
     # the ring started as hold closes
-    moved = dict(table, **{"v(osc_en)": square(time, [0.2 * NS, edge(6.5) + 10 * PS],
-                                                [edge(3.5)])})
+    moved = dict(table, **{"v(osc_en)": square(time, [0.2 * NS, edge(WAKE_EDGE) + 10 * PS],
+                                                [edge(RING_STOP)])})
     assert "ring does not start" in wake.wake_figures(moved, VDD, ratio, ref_first, 0.3)["reason"]
 
 
