@@ -3,7 +3,7 @@ oscillator at one band and control voltage
 * osc.sp   ring, buffer and divider at one band and vctrl
 * ------------------------------------------------------------------------------
 
-* band bits, vtune, tstop, tmax and the simulator options
+* band bits, vtune, source, filter values, tstop, tmax and simulator options
 .include osc_settings.inc
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
@@ -24,10 +24,19 @@ Xb2_driver      0 vdd_drive b2_drive      b2      INVx2_ASAP7_75t_L
 Xen_driver      0 vdd_drive en_drive      en      INVx2_ASAP7_75t_L
 Xdiv_rst_driver 0 vdd_drive div_rst_drive div_rst INVx2_ASAP7_75t_L
 
-* control voltage through the filter's impedance
+* control voltage, for the settle run behind the loop filter's own network
+* The ring's enable kicks vctrl. The 1 MOhm feed leaves the kick to the
+* network as in the loop, where the 1 kOhm source took it back in 1 ns.
 Vtune     tune   0      {vtune}
+.if (filter_source)
+Rfeed     tune   vctrl  1meg
+Rzero     vctrl  zero   {r_zero}
+Cint      zero   0      {c_int}
+Cripple   vctrl  0      {c_ripple}
+.else
 Rtune     tune   vctrl  1k
 Ctune     vctrl  0      1p
+.endif
 
 * oscillator, buffer and divide-by-2
 Xvco      vctrl b0 b1 b2 en tap vdd 0 vco

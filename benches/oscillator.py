@@ -10,7 +10,7 @@ import numpy as np
 
 from benches import measure, spice
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
-from benches.spice import SimulationError
+from benches.spice import ROOT, SimulationError
 from benches.stimulus import code_bits
 
 REFERENCE        = 250e6
@@ -19,6 +19,8 @@ WINDOW_EDGE      = 0.15
 VCTRL_POINTS     = 3
 LOCK_RATIO       = 20
 OSC_DECK         = Path(__file__).resolve().parent / "osc.sp"
+FILTER           = ROOT / "circuits" / "lfilt.sp"
+FILTER_NETWORK   = ("r_zero", "c_int", "c_ripple")
 
 # The mended ring at ss, band 7, is within 30 ppm of its final frequency
 # 1.5 ns after enable, and 1 ns windows at the shared 2 ps step scatter by
@@ -38,14 +40,36 @@ BAND0_LOW_MAX    = 2.25e9
 # Deck
 # ------------------------------------------------------------------------------
 
-def run_osc(ctx, folder, band, vtune, stop, max_step, options="", deck=OSC_DECK):
-    """Fill the oscillator deck through its include, run it, return its CPU seconds."""
+def filter_network(path=FILTER):
+    """The loop filter's passive values, as expressions of its schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: loop filter schematic not found")
+    text = path.read_text()
+    values = {}
+    for name in FILTER_NETWORK:
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*(\{{[^{{}}\n]+\}})\s*$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"{path}: {len(found)} lines set {name}, one needed")
+        values[name] = found[0]
+    return values
+
+
+def run_osc(ctx, folder, band, vtune, stop, max_step, options="", deck=OSC_DECK, network=False):
+    """Fill the oscillator deck through its include, run it, return its CPU seconds.
+    With network, vctrl sits behind the loop filter's own network instead of
+    the 1 kOhm and 1 pF source."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     bits = code_bits(band, ["b0", "b1", "b2"])
+
+    # The deck parses both sources, so the network's values are always set.
+    values = filter_network()
     (folder / "osc_settings.inc").write_text("\n".join([
         f".param b0={bits['b0']} b1={bits['b1']} b2={bits['b2']}",
         f".param vtune={vtune:.6g}",
+        f".param filter_source={int(bool(network))}",
+        *(f".param {name} = {value}" for name, value in values.items()),
         f".param tstop={stop:.6g} tmax={max_step:.6g}",
         f".options method=trap {SHUNT} {options}",
     ]) + "\n")
@@ -185,10 +209,12 @@ def tuning_curve(ctx, band, vctrl_values, label="osc"):
 
 
 def settle_run(ctx, band, vctrl, label="settle"):
-    """Frequency in two windows after the settle time, and CPU seconds."""
+    """Frequency in two windows after the settle time, and CPU seconds.
+    The ring's enable kicks vctrl, and the run holds vctrl on the loop
+    filter's network so that the kick recovers as it does in the loop."""
     folder = ctx.workdir / f"{label}_band{band}"
     stop = OSC_SETTLE + 2 * SETTLE_WINDOW
-    cpu = run_osc(ctx, folder, band, vctrl, stop, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS)
+    cpu = run_osc(ctx, folder, band, vctrl, stop, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, network=True)
     table = measure.read_table(folder / "osc.txt", ["v(clk_out)"])
     rises = measure.crossings(table["time"], table["v(clk_out)"], ctx.vdd / 2, "rise")
     return window_frequencies(rises, OSC_SETTLE, SETTLE_WINDOW, 2), cpu
@@ -226,7 +252,7 @@ def oscillator(ctx):
     cpu += settle_cpu
     print(f"* band {band} at {ctx.vdd / 2:.4f} V: " + " then ".join(
         f"{value / 1e9:.6f}" for value in windows) + f" GHz in {SETTLE_WINDOW * 1e9:g} ns windows "
-        f"from {OSC_SETTLE * 1e9:g} ns")
+        f"from {OSC_SETTLE * 1e9:g} ns, behind the loop filter's network")
 
     scale_low, scale_high = measure.coverage_scale(curves)
     print(f"* 2.5 to 5.0 GHz stay covered with 10% overlap for a common factor of "

@@ -20,13 +20,19 @@ Cwenb     enb    vss {wire_cap}
 * tuning curve stays smooth where the nmos input is still off. The converter
 * is 2.5 times the unit that the ring's current needs, because its noise moves
 * every stage together and its noise power against the signal falls as one
-* over its width.
+* over its width. The branches are set at ss, 100 C, 0.665 V and res_scale
+* 0.8, where the fixed current grows as 1/R and the branches do not. Rfix
+* alone sets the bands at mid-window, where the two branches cancel.
 Nvin      vbp    vctrl  sn     vss  nmos_lvt l=20n nfin=20     $ rising branch, slope 1/R above threshold
-Rvin      sn     vsw    {2k*res_scale}
+Rvin      sn     vsw    {1.32k*res_scale}               $ current ratio 1.95 at ss, 0.665 V, R x 0.8
 Nvip      vbp    vctrl  sp     vdd  pmos_lvt l=20n nfin=10     $ falling branch, active below mid-window
-Rvip      vdd    sp     {2k*res_scale}
-Rfix      vbp    vsw    {1.88k*res_scale}               $ fixed current sets the tuning ratio
-Nvsw      vsw    en     vss    vss  nmos_lvt l=20n nfin=54     $ 30 mV drop at the top current
+Rvip      vdd    sp     {1.32k*res_scale}               $ equal to Rvin
+Rfix      vbp    vsw    {1.88k*res_scale}               $ ratio 2.1 at tt with 2 kOhm branches, bands at vmid
+Nvsw      vsw    en     vss    vss  nmos_lvt l=20n nfin=60     $ 30 mV drop at the top current
+
+* The input devices' gates draw charge from vctrl when en turns them on.
+* The dummy's channel on en vanishes at that edge and gives the charge back.
+Nkick     en     vctrl  en     vss  nmos_lvt l=20n nfin=16     $ 0.8 of the nmos input, cancels the kick
 Cwsn      sn     vss {wire_cap}
 Cwsp      sp     vss {wire_cap}
 Cwvsw     vsw    vss {wire_cap}

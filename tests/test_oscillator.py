@@ -2,15 +2,18 @@
 # test_oscillator.py   known-answer tests of the oscillator measurements
 # ------------------------------------------------------------------------------
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import oscillator
+from benches import oscillator, spice
 from benches.measure import MeasurementError, crossings
 from benches.convergence import window_means
 from benches.oscillator import settle_ppm, wander_ppm, window_frequencies
+from benches.spice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -181,4 +184,134 @@ def test_window_means_reject_empty_window():
     time = np.linspace(0, 4e-9, 401)
     with pytest.raises(MeasurementError):
         window_means(time, np.ones_like(time), 0.0, 2e-9, 3)
+
+
+# ------------------------------------------------------------------------------
+# Settle source
+# ------------------------------------------------------------------------------
+
+FILTER_TEXT = """.subckt lfilt vctrl hold preset vmid nbias vdd vss
+
+.param r_zero   = {9k*res_scale}
+.param c_int    = {10p*cap_scale}
+.param c_ripple = {0.5p*cap_scale}
+"""
+
+
+def test_filter_network_reads_the_schematic(tmp_path):
+    path = tmp_path / "lfilt.sp"
+    path.write_text(FILTER_TEXT)
+
+    assert oscillator.filter_network(path) == {
+        "r_zero": "{9k*res_scale}", "c_int": "{10p*cap_scale}", "c_ripple": "{0.5p*cap_scale}"}
+    assert set(oscillator.filter_network()) == {"r_zero", "c_int", "c_ripple"}
+
+
+@pytest.mark.parametrize("case", ["absent", "no_c_int", "two_r_zero", "bare_value"])
+def test_filter_network_rejects(tmp_path, case):
+    path = tmp_path / "lfilt.sp"
+    if case == "no_c_int":
+        path.write_text(FILTER_TEXT.replace(".param c_int", "* c_int"))
+    elif case == "two_r_zero":
+        path.write_text(FILTER_TEXT + ".param r_zero   = {8k*res_scale}\n")
+    elif case == "bare_value":
+        path.write_text(FILTER_TEXT.replace("{0.5p*cap_scale}", "0.5p"))
+    with pytest.raises(SimulationError):
+        oscillator.filter_network(path)
+
+
+class FakeContext:
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.vdd = 0.7
+
+    def preamble(self):
+        return "* preamble\n"
+
+
+def test_settle_run_sits_behind_the_filter_network(tmp_path, monkeypatch):
+    # a 4 GHz clock written in place of the run, read in two windows
+    written = {}
+
+    def fake_run(deck, folder, name):
+        written["deck"] = deck
+        written["settings"] = (Path(folder) / "osc_settings.inc").read_text()
+        write_record(Path(folder), *clock_wave(4e9, 0.5, 8e-9))
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    windows, _ = oscillator.settle_run(FakeContext(tmp_path), 5, 0.35)
+
+    assert windows == pytest.approx([4e9, 4e9], rel=1e-4)
+    assert ".param filter_source=1" in written["settings"]
+    assert ".param r_zero = {9k*res_scale}" in written["settings"]
+    assert ".param vtune=0.35" in written["settings"]
+    assert written["deck"].startswith("oscillator at one band and control voltage\n* preamble\n")
+
+
+def test_curve_point_keeps_the_stiff_source(tmp_path, monkeypatch):
+    written = {}
+
+    def fake_run(deck, folder, name):
+        written["settings"] = (Path(folder) / "osc_settings.inc").read_text()
+        write_record(Path(folder), *clock_wave(4e9, 0.5, 4e-9))
+        return ""
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    oscillator.curve_point(FakeContext(tmp_path), tmp_path / "point", 5, 0.35)
+    assert ".param filter_source=0" in written["settings"]
+
+
+def source_deck(filter_source):
+    """The osc deck's control source alone, with a 0.28 fC kick on vctrl at 1 ns."""
+    deck = oscillator.OSC_DECK.read_text()
+    source = deck[deck.index("Vtune "):deck.index(".endif")] + ".endif\n"
+    values = oscillator.filter_network()
+    return "\n".join([
+        "control source",
+        ".param res_scale=1 cap_scale=1 vtune=0.35",
+        f".param filter_source={filter_source}",
+        *(f".param {name} = {value}" for name, value in values.items()),
+        source,
+        "Ikick vctrl 0 pulse(0 28u 1n 1p 1p 9p)",
+        ".control",
+        "tran 1p 61n 0 10p",
+        "meas tran early find v(vctrl) at=2.01n",
+        "meas tran late find v(vctrl) at=60n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def kick_response(tmp_path, filter_source):
+    folder = tmp_path / f"source{filter_source}"
+    folder.mkdir()
+    (folder / "source.sp").write_text(source_deck(filter_source))
+    result = subprocess.run(["ngspice", "-b", "source.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=60)
+    figures = {}
+    for name in ("early", "late"):
+        line = [line for line in result.stdout.splitlines() if line.strip().startswith(name)]
+        assert line, f"{name} missing from the ngspice log:\n{result.stdout}{result.stderr}"
+        figures[name] = (float(line[0].split("=")[1].split()[0]) - 0.35) * 1e3
+    return figures
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_kick_stays_on_the_filter_network(tmp_path):
+    # The 0.28 fC kick first lands on c_ripple and then shares into c_int,
+    # where the 1 MOhm feed holds it for microseconds. The 1 kOhm source
+    # takes it back within a few nanoseconds.
+    network = kick_response(tmp_path, 1)
+    stiff = kick_response(tmp_path, 0)
+
+    # in mV, 1 ns after the kick
+    charge, c_ripple, c_int, r_zero = 0.28e-15, 0.5e-12, 10e-12, 9e3
+    settled = -charge / (c_ripple + c_int) * 1e3
+    tau = r_zero * c_ripple * c_int / (c_ripple + c_int)
+    assert network["early"] == pytest.approx(
+        settled + (-charge / c_ripple * 1e3 - settled) * np.exp(-1e-9 / tau), rel=0.03)
+    assert network["late"] == pytest.approx(settled, rel=0.03)
+    assert stiff["early"] == pytest.approx(-charge / 1e-12 * 1e3 * np.exp(-1.0), rel=0.03)
+    assert abs(stiff["late"]) < 1e-6
 
