@@ -8,11 +8,16 @@ pfdcp bench: net pump charge with aligned ref and fb
 * window through 100 ohms, and the net charge of one reference cycle is written
 * as the static phase error that would cancel it at the code's nominal 10 uA.
 * The middle pump's net charge is also printed for each of five cycles, so a
-* state that changes from cycle to cycle shows.
+* state that changes from cycle to cycle shows. The pfdcp bench holds all
+* three pumps at the loop's lock point, each with a seed of its own, and
+* writes its own analysis in place of the one below.
 
-.param period  = 4n
-.param edge    = 15p
-.param first   = 3n
+.param period    = 4n
+.param edge      = 15p
+.param first     = 3n
+.param hold_low  = 0.2
+.param hold_mid  = {vdd/2}
+.param hold_high = {vdd-0.2}
 
 * ------------------------------------------------------------------------------
 * Supplies and shared drive
@@ -43,7 +48,7 @@ Xifb_l  0 vdd fbsrc  fb_l  INVx2_ASAP7_75t_L
 Xpfd_l  ref_l fb_l rst up_l upb_l dn_l dnb_l vdd 0 pfd
 Xcp_l   up_l upb_l dn_l dnb_l icp0 icp1 icp2 en nbias out_l vdd 0 cp
 Rout_l  out_l hold_l 100
-Vout_l  hold_l 0 0.2
+Vout_l  hold_l 0 {hold_low}
 
 * middle
 Xiref_m 0 vdd refsrc ref_m INVx2_ASAP7_75t_L
@@ -51,7 +56,7 @@ Xifb_m  0 vdd fbsrc  fb_m  INVx2_ASAP7_75t_L
 Xpfd_m  ref_m fb_m rst up_m upb_m dn_m dnb_m vdd 0 pfd
 Xcp_m   up_m upb_m dn_m dnb_m icp0 icp1 icp2 en nbias out_m vdd 0 cp
 Rout_m  out_m hold_m 100
-Vout_m  hold_m 0 {vdd/2}
+Vout_m  hold_m 0 {hold_mid}
 
 * high end, vdd - 0.2 V
 Xiref_h 0 vdd refsrc ref_h INVx2_ASAP7_75t_L
@@ -59,7 +64,7 @@ Xifb_h  0 vdd fbsrc  fb_h  INVx2_ASAP7_75t_L
 Xpfd_h  ref_h fb_h rst up_h upb_h dn_h dnb_h vdd 0 pfd
 Xcp_h   up_h upb_h dn_h dnb_h icp0 icp1 icp2 en nbias out_h vdd 0 cp
 Rout_h  out_h hold_h 100
-Vout_h  hold_h 0 {vdd-0.2}
+Vout_h  hold_h 0 {hold_high}
 
 * ------------------------------------------------------------------------------
 * Analysis

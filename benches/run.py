@@ -24,6 +24,7 @@ BENCHES = {
     "divider": ("benches.divider",   "divider_bench"),
     "logic": ("benches.logic",       "logic_bench"),
     "power": ("benches.power",       "power_bench"),
+    "pfdcp": ("benches.pfdcp_bench", "pfdcp_bench"),
 }
 
 

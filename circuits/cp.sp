@@ -314,18 +314,23 @@ Cw_eqp1 eqp1 vss {wire_cap}
 * Steering buffer: holds steer at out
 * ------------------------------------------------------------------------------
 
-Nbfn1 bfa   out   bfns vss nmos_lvt l=20n nfin=8          $ same input pair as the equaliser
-Nbfn2 steer steer bfns vss nmos_lvt l=20n nfin=8
+* Its offset lands on out each cycle through the switch nodes' capacitance,
+* up and down alike, so it weighs most at the lowest pump current. Input
+* pairs and mirrors of 8 fins gave -22 ps of static phase error at ss, 0 C,
+* 0.665 V and RC 1.2 with the pump's worst seeds, and 128 fins, a quarter of
+* the offset, give -7 ps.
+Nbfn1 bfa   out   bfns vss nmos_lvt l=20n nfin=128        $ offset onto out: 128 fins for a quarter of 8
+Nbfn2 steer steer bfns vss nmos_lvt l=20n nfin=128
 Nbfnt bfns  nbias bfn1 vss nmos_lvt l=20n nfin=140        $ 5 uA, covers the idle imbalance
 Nbfnu bfn1  nbias vss  vss nmos_lvt l=20n nfin=140
-Nbfla bfa   bfa   vdd  vdd pmos_lvt l=20n nfin=8
-Nbflb steer bfa   vdd  vdd pmos_lvt l=20n nfin=8
-Nbfp1 bfb   out   bfps vdd pmos_lvt l=20n nfin=8
-Nbfp2 steer steer bfps vdd pmos_lvt l=20n nfin=8
+Nbfla bfa   bfa   vdd  vdd pmos_lvt l=20n nfin=128
+Nbflb steer bfa   vdd  vdd pmos_lvt l=20n nfin=128
+Nbfp1 bfb   out   bfps vdd pmos_lvt l=20n nfin=128
+Nbfp2 steer steer bfps vdd pmos_lvt l=20n nfin=128
 Nbfpt bfps  vbt   bfp1 vdd pmos_lvt l=20n nfin=40         $ 5 uA
 Nbfpu bfp1  vbt   vdd  vdd pmos_lvt l=20n nfin=40
-Nbfma bfb   bfb   vss  vss nmos_lvt l=20n nfin=8
-Nbfmb steer bfb   vss  vss nmos_lvt l=20n nfin=8
+Nbfma bfb   bfb   vss  vss nmos_lvt l=20n nfin=128
+Nbfmb steer bfb   vss  vss nmos_lvt l=20n nfin=128
 Csteer steer vss {c_steer}
 Cw_bfa  bfa  vss {wire_cap}
 Cw_bfb  bfb  vss {wire_cap}

@@ -32,6 +32,11 @@ TAIL_STACK      = 2
 FANOUT          = 4         # switch gate load over driver input
 WIRE_LOAD_FF    = 0.15
 INPUT_FINS      = 8         # amplifier pairs and mirrors, 7.5 mV offset
+# The steering buffer's offset lands on out through the switch nodes'
+# capacitance each cycle, and 8 fins gave -22 ps of static phase error at ss,
+# 0 C, 0.665 V, RC 1.2 and 7.0 uA with the pump's worst seeds. 128 fins cut
+# the offset by four and the error to -7 ps (design notes, section 9.6).
+BUFFER_FINS     = 128       # steering buffer pairs and mirrors
 PMOS_TAIL_FINS  = 20        # two in series carry the 2.5 uA reference
 LOGIC_FINS      = 1         # static enable and code gates
 PASS_FINS       = 2         # gate selection, static
@@ -144,6 +149,8 @@ def sizes():
 
     result["amplifier_input_fins"] = INPUT_FINS
     result["amplifier_mirror_fins"] = INPUT_FINS
+    result["buffer_input_fins"] = BUFFER_FINS
+    result["buffer_mirror_fins"] = BUFFER_FINS
     result["pmos_tail_reference_fins"] = PMOS_TAIL_FINS
     result["pmos_tail_fins"] = PMOS_TAIL_FINS * round(TAIL_EQUALISER / TAIL_BIAS)
     result["logic_fins"] = LOGIC_FINS
