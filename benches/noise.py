@@ -6,6 +6,7 @@ import argparse
 import math
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +46,17 @@ SNAPSHOTS      = 24
 NOISE_LOW      = 1e5
 NOISE_HIGH     = 1e6
 WEIGHT_CHARGE  = 1e-15         # weights are Gamma/q_max times this, near one
+
+# operating point grid
+GRID_CORNERS   = ("tt", "ss", "ff")
+GRID_TEMPS     = (0, 50, 100)
+GRID_SUPPLIES  = (0.665, 0.735)
+GRID_RES       = (0.8, 1.2)
+GRID_CAP       = (0.8, 1.2)
+GRID_BANDS     = (6, 5, 7)         # first the band that holds 5 GHz at tt
+GRID_TARGET    = 5e9
+GRID_GUESS     = 0.3
+GRID_WORKERS   = 2
 
 # outputs
 OFFSETS        = np.logspace(4, 8, 41)
@@ -294,10 +306,11 @@ def lock_vctrl(ctx, band, guess, target, step=0.02, tolerance=2e-3):
     raise SimulationError(f"band {band} did not reach {target / 1e9:.2f} GHz within {tolerance:.1%}")
 
 
-def ring_kicks(ctx, band, vctrl, folder, period, same_phases=False):
+def ring_kicks(ctx, band, vctrl, folder, period, same_phases=False, t_stop=None):
     """Kick times of the two kicked rings, their transient, and CPU seconds.
     The second ring's kicks continue the first's golden sequence of phases,
-    or repeat them for the linearity check."""
+    or repeat them for the linearity check. t_stop cuts the run short where
+    only the unkicked ring is wanted."""
     offset = 0.0 if same_phases else (KICKS_PER_RING * KICK_SPACING) % 1.0 * period
     first = kick_schedule(period)
     kicks = {"one": first, "two": first + offset}
@@ -308,7 +321,7 @@ def ring_kicks(ctx, band, vctrl, folder, period, same_phases=False):
         "t_first": first[0] - KICK_EDGE - KICK_FLAT / 2,
         "t_offset_two": offset,
         "t_interval": KICK_SPACING * period,
-        "t_stop": kicks["two"][-1] + (KICK_WINDOW[1] + 0.3) * period,
+        "t_stop": t_stop or kicks["two"][-1] + (KICK_WINDOW[1] + 0.3) * period,
         "t_max": min(TRANSISTOR_MAX_STEP, period / STEPS_A_CYCLE),
     }
     _, cpu = run_deck(ctx, "ring_kicks", folder, params, f"method=trap {SHUNT} {TRANSISTOR_OPTIONS}")
@@ -425,6 +438,12 @@ def check_nodes(levels, vdd, label, readouts=()):
                               + ", ".join(f"{name} at {value:.3g} V" for name, value in sorted(bad.items())))
 
 
+def excursion(levels, vdd, readouts=()):
+    """How far the farthest node sits beyond a rail, negative inside both."""
+    return max(max(-value, value - vdd) for name, value in levels.items()
+               if name not in {f"v({node})" for node in readouts})
+
+
 def checked_operating_point(path, vdd, label, readouts=()):
     levels = read_operating_point(path)
     missing = [node for node in readouts if f"v({node})" not in levels]
@@ -438,28 +457,45 @@ def clear_operating_points(folder):
         path.unlink()
 
 
-def stage_noise(ctx, band, vctrl, values, weights, folder):
-    params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD, "snap": 0}
+def frozen_instants(ctx, band, vctrl, values, weights, folder, analyses=True):
+    """Run the stage noise deck and check every instant's operating point.
+    Returns the log, the CPU seconds and the farthest excursion beyond a rail."""
+    params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD, "snap": 0,
+              "analyses": int(analyses)}
     extra = [f".param {name}_now = {selector(series)}" for name, series in values.items()]
     extra += [f".param w{k}_now = {selector(weights[:, k - 1])}" for k in range(1, STAGES + 1)]
     clear_operating_points(folder)
     log, cpu = run_deck(ctx, "device_noise", folder, params, extra=extra)
+    errors, excursions = [], []
     for index in range(SNAPSHOTS):
-        checked_operating_point(Path(folder) / f"op_{index}.raw", ctx.vdd,
-                                f"device_noise instant {index}", readouts=["wsum"])
+        path = Path(folder) / f"op_{index}.raw"
+        try:
+            checked_operating_point(path, ctx.vdd, f"device_noise instant {index}", readouts=["wsum"])
+            excursions.append(excursion(read_operating_point(path), ctx.vdd, readouts=["wsum"]))
+        except SimulationError as error:
+            errors.append(str(error))
+    if errors:
+        raise SimulationError("; ".join(errors))
+    return log, cpu, max(excursions)
+
+
+def stage_noise(ctx, band, vctrl, values, weights, folder):
+    log, cpu, _ = frozen_instants(ctx, band, vctrl, values, weights, folder)
     gains = figure_rows(log, "gain", SNAPSHOTS, 2)
     noise = figure_rows(log, "noise", SNAPSHOTS, 2 + STAGES * len(STACK))
     capacitance = figure_rows(log, "cap", SNAPSHOTS // 6, 1)[:, 0]
     return gains, noise, capacitance, cpu
 
 
-def tuning_noise(ctx, band, vctrl, values, dfdvbp, dfdvbn, folder):
+def tuning_noise(ctx, band, vctrl, values, dfdvbp, dfdvbn, folder, analyses=True):
     params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD,
-              "dfdvbp": dfdvbp, "dfdvbn": dfdvbn}
+              "dfdvbp": dfdvbp, "dfdvbn": dfdvbn, "analyses": int(analyses)}
     params.update({f"r{k}_now": values[f"r{k}"][0] for k in range(1, STAGES + 1)})
     clear_operating_points(folder)
     log, cpu = run_deck(ctx, "tuning_noise", folder, params)
     checked_operating_point(Path(folder) / "op.raw", ctx.vdd, "tuning_noise", readouts=["fout"])
+    if not analyses:
+        return excursion(read_operating_point(Path(folder) / "op.raw"), ctx.vdd, ["fout"]), None, cpu
     kvco = spice.parse_figures(log, ["kvco_isf"])["kvco_isf"]
     return kvco, figure_row(log, "frequency_noise", 2), cpu
 
@@ -632,6 +668,86 @@ def divider_phase_noise(ctx, gates=DIVIDER_GATES, rate=REFERENCE):
 
 
 # ------------------------------------------------------------------------------
+# Operating points over the ranges
+# ------------------------------------------------------------------------------
+
+def grid_conditions():
+    return [(corner, temp, vdd, res, cap) for corner in GRID_CORNERS for temp in GRID_TEMPS
+            for vdd in GRID_SUPPLIES for res in GRID_RES for cap in GRID_CAP]
+
+
+def condition_label(corner, temp, vdd, res, cap):
+    return f"{corner} {temp:g} C vdd {vdd:.3f} V res {res:.1f} cap {cap:.1f}"
+
+
+def condition_context(corner, temp, vdd, res, cap, workdir, wire_scale):
+    """A context at a process corner with its own temperature, supply and
+    resistor and capacitor scales, as a crossed condition sets them."""
+    if spice.signoff_context():
+        raise SimulationError("the operating point grid sets its own conditions, not the sign-off's")
+    ctx = Context(corner, temp, workdir, wire_scale)
+    ctx.corner = condition_label(corner, temp, vdd, res, cap)
+    ctx.vdd = vdd
+    ctx.header = f"* {ctx.corner}\n" + spice.corner_header(
+        corner, temp, vdd, {"res_scale": res, "cap_scale": cap})
+    return ctx
+
+
+def grid_lock(ctx):
+    """Band and vctrl at which the ring alone runs at the grid's target."""
+    errors = []
+    for band in GRID_BANDS:
+        try:
+            vctrl, frequency, _ = lock_vctrl(ctx, band, GRID_GUESS, GRID_TARGET)
+            return band, vctrl, frequency
+        except SimulationError as error:
+            errors.append(str(error))
+    raise SimulationError("; ".join(errors))
+
+
+def grid_point(condition, workdir, wire_scale):
+    """Every operating point of the frozen ring decks at one condition, from
+    the unkicked ring of the kick deck at the lock point. Returns the line
+    to print and whether every point sat within the rails."""
+    label = condition_label(*condition)
+    folder = Path(workdir) / label.replace(" ", "_")
+    start = child_cpu()
+    try:
+        ctx = condition_context(*condition, folder, wire_scale)
+        band, vctrl, frequency = grid_lock(ctx)
+        place = folder / f"noise_band{band}"
+        _, table, _ = ring_kicks(ctx, band, vctrl, place / "ring", 1 / frequency, t_stop=PERIOD_STOP)
+        period, rises = ring_period(table, ctx.vdd, RING_START / 2)
+        values, _ = snapshot_values(table, ctx.vdd, period, rises[-3])
+        weights = np.zeros((SNAPSHOTS, STAGES))
+        _, _, farthest = frozen_instants(ctx, band, vctrl, values, weights, place / "stages",
+                                         analyses=False)
+        tuning, _, _ = tuning_noise(ctx, band, vctrl, values, 0.0, 0.0, place / "tuning", analyses=False)
+    except (SimulationError, measure.MeasurementError) as error:
+        return f"{label}: FAIL {error} ({child_cpu() - start:.0f} CPU s)", False
+    return (f"{label}: pass, band {band}, vctrl {vctrl:.4f} V, {SNAPSHOTS + 1} operating points, "
+            f"farthest node {max(farthest, tuning) * 1e3:+.2f} mV beyond a rail "
+            f"({child_cpu() - start:.0f} CPU s)"), True
+
+
+def grid_report(args):
+    conditions = grid_conditions()
+    workdir = Path(args.workdir or ROOT / "build" / "noise_grid")
+    workers = max(1, min(args.workers, GRID_WORKERS))
+    failed = 0
+    with ProcessPoolExecutor(workers) as pool:
+        mapper = pool.map if workers > 1 else map
+        jobs = mapper(grid_point, conditions, [workdir] * len(conditions),
+                      [args.wire_scale] * len(conditions))
+        for line, passed in jobs:
+            failed += not passed
+            print(line, flush=True)
+    print(f"noise_grid_conditions = {len(conditions)}")
+    print(f"noise_grid_failed = {failed}")
+    return 1 if failed else 0
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -708,14 +824,22 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
     parser.add_argument("--temp", type=float)
     parser.add_argument("--workdir")
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--vctrl", type=float, required=True, help="vctrl, or the first guess with --target")
+    parser.add_argument("--band", type=int)
+    parser.add_argument("--vctrl", type=float, help="vctrl, or the first guess with --target")
     parser.add_argument("--target", type=float, help="frequency at which the ring alone should run, Hz")
     parser.add_argument("--code", type=int, default=1)
     parser.add_argument("--on-time", type=float, default=30e-12, help="reset pulse of the detector, s")
     parser.add_argument("--linearity", action="store_true",
                         help="kick q and 2q at the same phases instead, and print the ratios")
+    parser.add_argument("--grid", action="store_true",
+                        help="only the frozen ring decks' operating points, over every condition of the grid")
+    parser.add_argument("--wire-scale", type=float, default=2.0, help="wire load of the grid's runs")
+    parser.add_argument("--workers", type=int, default=GRID_WORKERS, help="grid conditions at once, at most 2")
     args = parser.parse_args(argv)
+    if args.grid:
+        return grid_report(args)
+    if args.band is None or args.vctrl is None:
+        parser.error("--band and --vctrl are needed without --grid")
 
     try:
         ctx = Context(args.corner, args.temp, args.workdir)

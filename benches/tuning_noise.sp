@@ -42,27 +42,29 @@ V5        xvco.r5   0  {r5_now}
 * frequency change, Hz
 Bfreq     fout  0  V = {dfdvbp}*v(xvco.vbp) + {dfdvbn}*v(xvco.vbn)
 
-* taps and buffer from mid-supply, as in device_noise.sp
-.nodeset v(tap)={vdd/2} v(xvco.t2)={vdd/2} v(xvco.t3)={vdd/2} v(xvco.t4)={vdd/2} v(xvco.t5)={vdd/2}
-.nodeset v(xvco.t2x)={vdd/2} v(xvco.t3x)={vdd/2} v(xvco.t4x)={vdd/2} v(xvco.t5x)={vdd/2}
-.nodeset v(xbuf.mid)={vdd/2} v(xbuf.tile)={vdd/2} v(xbuf.divider)={vdd/2} v(out)={vdd/2} v(div)={vdd/2}
+* analyses = 0 runs the operating point alone
+.csparam analyses = {analyses}
 
 .options rshunt=1e12
 
 .control
 set filetype=ascii
+* source stepping alone, as in device_noise.sp
+optran 0 0 1 1p 1n 0
 op
 write op.raw
 destroy all
-ac lin 1 1e3 1e3
-let kvco = real(v(fout))
-echo "kvco_isf = $&kvco"
-destroy all
-noise v(fout) vtune dec 1 1e5 1e6
-setplot previous
-let n0 = onoise_spectrum[0]
-let n1 = onoise_spectrum[1]
-echo "frequency_noise = $&n0 $&n1"
+if analyses > 0
+  ac lin 1 1e3 1e3
+  let kvco = real(v(fout))
+  echo "kvco_isf = $&kvco"
+  destroy all
+  noise v(fout) vtune dec 1 1e5 1e6
+  setplot previous
+  let n0 = onoise_spectrum[0]
+  let n1 = onoise_spectrum[1]
+  echo "frequency_noise = $&n0 $&n1"
+end
 rusage
 quit
 .endc

@@ -341,13 +341,16 @@ def test_stale_operating_points_are_cleared(tmp_path):
 
 
 @pytest.mark.parametrize("deck", ["device_noise", "tuning_noise"])
-def test_frozen_ring_decks_start_every_unheld_gate_at_mid_supply(deck):
-    text = (noise.BENCHES / f"{deck}.sp").read_text()
-    nodesets = " ".join(line for line in text.splitlines() if line.startswith(".nodeset"))
-    for node in ["tap", "xvco.t2", "xvco.t3", "xvco.t4", "xvco.t5", "xvco.t2x", "xvco.t3x",
-                 "xvco.t4x", "xvco.t5x", "xbuf.mid", "xbuf.tile", "xbuf.divider", "out", "div"]:
-        assert f"v({node})={{vdd/2}}" in nodesets
-    assert "write op" in text
+def test_frozen_ring_decks_find_every_operating_point_by_source_stepping(deck):
+    lines = [line.strip() for line in (noise.BENCHES / f"{deck}.sp").read_text().splitlines()]
+    control = lines[lines.index(".control"):]
+    steps = [index for index, line in enumerate(control) if line == "optran 0 0 1 1p 1n 0"]
+    resets = [index for index, line in enumerate(control) if line == "reset"]
+    first = min(index for index, line in enumerate(control) if line in ("op", "reset"))
+    assert steps and not any(line.startswith(".nodeset") for line in lines)
+    assert all(index + 1 in steps for index in resets)
+    assert control[first] == "reset" or min(steps) < first
+    assert "write op" in "\n".join(lines)
 
 
 def test_readouts_are_left_out_of_the_rail_check():
@@ -372,3 +375,77 @@ def test_each_noise_deck_writes_its_operating_point_with_its_readouts(deck, read
     assert "set filetype=ascii" in text and "write op" in text
     sources = [line.split()[1] for line in text.splitlines() if line.startswith("B")]
     assert sources == readouts
+
+
+# ------------------------------------------------------------------------------
+# Operating point grid and the stored divergence
+# ------------------------------------------------------------------------------
+
+def stored_case(name):
+    """Condition, lock point and held node values of one frozen instant."""
+    case = {}
+    for line in (CASES / name).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, value = line.split()
+            case[key] = value if key == "corner" else float(value)
+    return case
+
+
+def frozen_case(case, folder, decks=None):
+    ctx = noise.condition_context(case["corner"], case["temp"], case["vdd"], case["res_scale"],
+                                  case["cap_scale"], folder, case["wire_scale"])
+    values = {name: np.full(noise.SNAPSHOTS, case[name])
+              for name in ("r1", "r2", "r3", "r4", "r5", "vbp", "vbn")}
+    weights = np.zeros((noise.SNAPSHOTS, noise.STAGES))
+    return noise.frozen_instants(ctx, int(case["band"]), case["vctrl"], values, weights,
+                                 folder / "stages", analyses=False)
+
+
+def old_start_deck(folder):
+    """The stage noise deck as it was before source stepping: default
+    operating point, taps and buffer from mid-supply."""
+    text = (noise.BENCHES / "device_noise.sp").read_text().replace("  optran 0 0 1 1p 1n 0\n", "")
+    middle = " ".join(f"v({node})={{vdd/2}}" for node in
+                      ["tap", "xvco.t2", "xvco.t3", "xvco.t4", "xvco.t5", "xvco.t2x", "xvco.t3x",
+                       "xvco.t4x", "xvco.t5x", "xbuf.mid", "xbuf.tile", "xbuf.divider", "out", "div"])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "device_noise.sp").write_text(
+        text.replace(".options rshunt=1e12", f".nodeset {middle}\n.options rshunt=1e12", 1))
+    return folder
+
+
+def test_stored_divergence_lands_within_the_rails(tmp_path):
+    case = stored_case("noise_op_divergence.txt")
+    _, _, farthest = frozen_case(case, tmp_path)
+    assert farthest <= noise.NODE_SLACK
+
+
+def test_stored_divergence_still_diverges_from_the_old_start(tmp_path, monkeypatch):
+    case = stored_case("noise_op_divergence.txt")
+    monkeypatch.setattr(noise, "BENCHES", old_start_deck(tmp_path / "old"))
+    with pytest.raises(SimulationError, match="the operating point put"):
+        frozen_case(case, tmp_path)
+
+
+def test_grid_covers_72_conditions():
+    conditions = noise.grid_conditions()
+    assert len(conditions) == len(set(conditions)) == 72
+    assert {condition[2] for condition in conditions} == {0.665, 0.735}
+    assert {condition[1] for condition in conditions} == {0, 50, 100}
+    assert {condition[3:] for condition in conditions} == {(0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2)}
+
+
+def test_grid_context_sets_supply_and_rc(tmp_path):
+    ctx = noise.condition_context("ss", 50, 0.735, 1.2, 0.8, tmp_path, 2.0)
+    assert ctx.vdd == 0.735
+    for line in [".temp 50", ".param vdd=0.735", ".param res_scale=1.2", ".param cap_scale=0.8"]:
+        assert line in ctx.header.splitlines()
+
+
+def test_grid_fails_on_one_failed_condition(tmp_path, monkeypatch, capsys):
+    def point(condition, workdir, wire_scale):
+        return noise.condition_label(*condition), condition != ("ff", 50, 0.735, 0.8, 1.2)
+    monkeypatch.setattr(noise, "grid_point", point)
+    assert noise.main(["--grid", "--workers", "1", "--workdir", str(tmp_path)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 74 and lines[-1] == "noise_grid_failed = 1"
