@@ -4,9 +4,10 @@
 
 # The loop rows need only the detector, the divider delay, the lock points,
 # the pump currents and the filter's AC fit. This bench measures them as the
-# model bench does, with the same code, and leaves out the noise estimate,
-# the supply runs, the cold lock and the slow bands that no search visits,
-# so that a fault aimed at the filter reruns only these runs.
+# model bench does, with the same code, in every band that the search can
+# keep, and leaves out the noise estimate, the supply runs, the cold lock's
+# settling and the slow bands that no search visits, so that a fault aimed
+# at the filter reruns only these runs.
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -25,7 +26,7 @@ def bench(ctx, pool):
     codes = ACCEPTED_PUMP_CODES
 
     blocks = lock_points(ctx, pool, parts, RATIOS, every_band=False)
-    currents, fits = loop_results(loop_jobs(ctx, pool, parts, blocks["locks"], codes, codes[:1]))
+    currents, fits = loop_results(loop_jobs(ctx, pool, parts, blocks, codes, codes[:1]))
     _, figures = loop_report(blocks, currents, fits, codes, codes)
 
     print(parts.line())

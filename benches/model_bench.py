@@ -2,6 +2,7 @@
 # model_bench.py   block figures into the phase-domain model
 # ------------------------------------------------------------------------------
 
+import copy
 import json
 import resource
 import threading
@@ -18,7 +19,7 @@ from benches.measure import MeasurementError
 from benches.oscillator import BANDS, OSC_SETTLE, OSC_WINDOW, REFERENCE, WINDOW_EDGE
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
 from benches.stimulus import code_bits
-from model.lock import PHASES, cold_lock, ratio_change
+from model.lock import PHASES, cold_lock, cold_search, ratio_change
 from model.loop import Loop, bandwidth, phase_margin, sampling_delay
 from model.noise import LABEL, SOURCES, NoiseSources, jitter_ps, phase_noise, supply_jitter_ps
 from model.search import COUNT, fb_count, search
@@ -39,6 +40,10 @@ PUMP_CODES = {band: 1 for band in BANDS}
 # name in rtl/pll_ctrl.sv. The model's rows are the worst over these codes.
 ALL_PUMP_CODES      = tuple(range(8))
 ACCEPTED_PUMP_CODES = (1,)
+# The rejected codes run only at the points that hold the datasheet's
+# reasons for rejecting them: code 0 where the bandwidth is least, codes 2
+# and above where it is greatest.
+REJECTED_CODE_POINTS = {("ss", 0.0): (0,), ("ff", 100.0): (2, 3, 4, 5, 6, 7)}
 SHOWN_RATIOS        = (10, 20)      # per-code bandwidth and margin, printed only
 
 # Three ngspice runs at once at most, one thread each.
@@ -384,12 +389,14 @@ class Bands:
                     self.runs += 1
                     requests.append((band, vctrl, f"curve{self.runs}"))
         for (band, vctrl, _), frequency in zip(requests, curve_points(self.ctx, self.pool, requests)):
+            if not np.isfinite(frequency) or frequency <= 0:
+                raise MeasurementError(f"band {band} at {vctrl:.3f} V reads {frequency} Hz")
             self.points[band][vctrl] = frequency
 
     def curve(self, band):
         vctrl = np.array(sorted(self.points[band]))
         frequency = np.array([self.points[band][value] for value in vctrl])
-        if vctrl.size < 2 or np.any(np.diff(frequency) <= 0):
+        if vctrl.size < 2 or not np.all(np.diff(frequency) > 0):
             raise MeasurementError(f"band {band} does not rise with vctrl: "
                                    + ", ".join(f"{volts:.3f} V {hertz / 1e9:.4f} GHz"
                                                for volts, hertz in zip(vctrl, frequency)))
@@ -401,6 +408,17 @@ class Bands:
     def known_mid(self):
         key = round(self.vmid, 6)
         return {band: values[key] for band, values in self.points.items() if key in values}
+
+    def search_curve(self, band):
+        """A band's curve as the cold lock's search reads it, at vmid alone.
+        A band measured at vmid only gets a line through that point."""
+        mid = self.known_mid()
+        if band not in mid:
+            raise MissingBand(band)
+        if len(self.points[band]) >= 2:
+            return self.curve(band)
+        vctrl = self.vmid + np.array([-CURVE_SPREAD, CURVE_SPREAD])
+        return vctrl, mid[band] * (1 + KVCO_PER_F_GUESS * (vctrl - self.vmid))
 
     def search(self, ratios):
         """Candidate bands of each ratio, measuring at vmid only the bands
@@ -456,6 +474,76 @@ class Bands:
             vctrl, frequency = self.curve(nearest)
             curves[band] = (vctrl, frequency * mid[band] / mid[nearest])
         return curves, measured
+
+
+# ------------------------------------------------------------------------------
+# Bands the search can keep
+# ------------------------------------------------------------------------------
+
+class SearchCurves:
+    """Band curves as the cold lock's search reads them, from measured points."""
+
+    def __init__(self, bands):
+        self.bands = bands
+
+    def __getitem__(self, band):
+        return self.bands.search_curve(band)
+
+
+def search_settings(ctx, vmid, reset, divider):
+    """The loop settings that the cold lock's search reads."""
+    return {"f_ref": REFERENCE, "vdd": ctx.vdd, "vmid": vmid, "reset_width": reset["mean"],
+            "divider_delay": divider}
+
+
+def cold_searches(bands, ratios, settings, phases=PHASES):
+    """Band that the cold lock's search keeps at each ratio and starting
+    phase, measuring at vmid the bands it counts that are not measured yet,
+    one round of runs for each search step."""
+    while True:
+        kept, missing = {}, set()
+        for ratio in ratios:
+            for phase in phases:
+                try:
+                    kept[ratio, phase] = cold_search(SearchCurves(bands), ratio, phase,
+                                                     **settings).band
+                except MissingBand as gap:
+                    missing.add(gap.band)
+        if not missing:
+            return {ratio: {phase: kept[ratio, phase] for phase in phases} for ratio in ratios}
+        bands.measure({band: [bands.vmid] for band in sorted(missing)})
+
+
+def band_choices(candidates, cold, mid, count=COUNT):
+    """Bands judged at each ratio, in order, each with its reasons: the
+    count's band at window phase zero, both bands of a near tie, and each
+    band that the cold lock's search keeps at some starting phase."""
+    choices = {}
+    for ratio, kept in candidates.items():
+        target = ratio * REFERENCE
+        reasons = {kept[0]: ["kept by the count at window phase zero"]}
+        if len(kept) > 1:
+            pair = sorted(kept)
+            distances = " and ".join(f"{count * abs(mid[band] / target - 1):.2f}" for band in pair)
+            for band in pair:
+                reasons.setdefault(band, []).append(
+                    f"near tie of bands {pair[0]} and {pair[1]}, {distances} counts from {count}")
+        if ratio not in cold:
+            raise MeasurementError(f"N {ratio}: no cold lock search")
+        by_band = {}
+        for phase, band in cold[ratio].items():
+            by_band.setdefault(band, []).append(phase)
+        for band, found in sorted(by_band.items()):
+            phases = ", ".join(f"{phase:g}" for phase in found)
+            reasons.setdefault(band, []).append(f"kept by the cold lock's search at phase {phases}")
+        choices[ratio] = reasons
+    return choices
+
+
+def band_lines(choices):
+    return [f"* N {ratio}: bands judged " + "; ".join(
+                f"{band} ({', '.join(reasons)})" for band, reasons in kept.items())
+            for ratio, kept in choices.items()]
 
 
 # ------------------------------------------------------------------------------
@@ -551,17 +639,27 @@ def supply_lines(supply, jitter, lock, code=None):
 # Loop figures
 # ------------------------------------------------------------------------------
 
+def ratio_of(key):
+    """Ratio of a row's key, a ratio or a (ratio, band) pair."""
+    return key[0] if isinstance(key, tuple) else key
+
+
+def row_label(key):
+    return f"N {key[0]} band {key[1]}" if isinstance(key, tuple) else f"N {key}"
+
+
 def loop_rows(locks, currents, fit, divider):
-    """Bandwidth and margin of each ratio at one pump code."""
+    """Bandwidth and margin of each lock point at one pump code, keyed as
+    the locks are, by ratio or by (ratio, band)."""
     rows = {}
-    for ratio, lock in locks.items():
-        ip = (currents[ratio]["up_a"] + currents[ratio]["dn_a"]) / 2
+    for key, lock in locks.items():
+        ip = (currents[key]["up_a"] + currents[key]["dn_a"]) / 2
         loop = Loop(ip=ip, kvco=lock["kvco"], r_zero=fit["r_zero"], c_int=fit["c_int"],
-                    c_ripple=fit["c_ripple"], n_ratio=ratio, f_ref=REFERENCE)
+                    c_ripple=fit["c_ripple"], n_ratio=ratio_of(key), f_ref=REFERENCE)
         # The divider's delay adds to the detector's sampling delay.
         delay = sampling_delay(loop) + divider
-        rows[ratio] = {"loop": loop, "bandwidth": bandwidth(loop),
-                       "margin": phase_margin(loop, delay)}
+        rows[key] = {"loop": loop, "bandwidth": bandwidth(loop),
+                     "margin": phase_margin(loop, delay)}
     return rows
 
 
@@ -610,20 +708,35 @@ def pump_currents(ctx, folder, locks):
     return currents
 
 
+def pump_codes(corner, temp):
+    """Codes whose pump decks run at a point, the accepted ones first."""
+    rejected = REJECTED_CODE_POINTS.get((corner, float(temp)), ())
+    return ACCEPTED_PUMP_CODES + tuple(code for code in rejected
+                                       if code not in ACCEPTED_PUMP_CODES)
+
+
+def code_names(codes):
+    codes = list(codes)
+    return ("code " if len(codes) == 1 else "codes ") + ", ".join(map(str, codes))
+
+
 def code_currents(ctx, folder, locks, code):
-    """Nominal up and down currents at every lock point at one code."""
-    ratios = sorted(locks)
+    """Nominal up and down currents at every lock point at one code, keyed
+    as the locks are."""
+    keys = sorted(locks)
     rows = pump.measure(ctx.preamble(), Path(folder) / f"code{code}",
-                        [locks[ratio]["vctrl"] for ratio in ratios], code, [0], sigma_one_fin=0.0)
-    return dict(zip(ratios, rows))
+                        [locks[key]["vctrl"] for key in keys], code, [0], sigma_one_fin=0.0)
+    return dict(zip(keys, rows))
 
 
 def code_lines(table, currents, accepted, ratios=SHOWN_RATIOS):
     lines = []
     for code in sorted(table):
-        parts = [f"N {ratio} ip {(currents[code][ratio]['up_a'] + currents[code][ratio]['dn_a']) * 5e5:.2f} uA "
-                 f"bandwidth {table[code][ratio]['bandwidth'] / 1e6:.3f} MHz "
-                 f"margin {table[code][ratio]['margin']:.2f} deg" for ratio in ratios]
+        keys = [key for key in sorted(table[code]) if ratio_of(key) in ratios]
+        ip = {key: (currents[code][key]["up_a"] + currents[code][key]["dn_a"]) / 2 for key in keys}
+        parts = [f"{row_label(key)} ip {ip[key] * 1e6:.2f} uA "
+                 f"bandwidth {table[code][key]['bandwidth'] / 1e6:.3f} MHz "
+                 f"margin {table[code][key]['margin']:.2f} deg" for key in keys]
         state = "accepted" if code in accepted else "not accepted"
         lines.append(f"* code {code} ({(code + 1) * 5} uA nominal, {state}): " + ", ".join(parts))
     return lines
@@ -658,9 +771,13 @@ class Parts:
 
 
 def lock_points(ctx, pool, parts, ratios, every_band):
-    """Detector, divider delay, the search's bands and the lock points. With
-    every_band each band is measured at vmid, as the cold lock needs, and
-    otherwise only those that the searches visit."""
+    """Detector, divider delay, the bands that the search can keep at each
+    ratio and the lock points in each. With every_band each band is
+    measured at vmid, as the cold lock needs, and otherwise only those that
+    the searches visit. Returns choices, each ratio's judged bands with
+    their reasons, judged, the lock points by (ratio, band), locks, the
+    lock point by ratio in the band kept at window phase zero, and cold,
+    the band the cold lock's search keeps by ratio and starting phase."""
     detector_job = parts.submit(pool, "detector", detector, ctx, ctx.workdir / "pfd_reset",
                                 PUMP_CODES[0])
     divider_job = parts.submit(pool, "divider", dividers, ctx, ctx.workdir / "divdelay")
@@ -672,36 +789,46 @@ def lock_points(ctx, pool, parts, ratios, every_band):
     if every_band:
         bands.measure({band: [vmid] for band in BANDS})
     candidates = bands.search(ratios)
-    mid = bands.known_mid()
-    bands.measure(planned_points(ratios, candidates, mid, vmid, ctx.vdd))
-    locks = {}
-    for ratio in ratios:
-        for band in candidates[ratio][1:]:
-            bands.lock(band, ratio * REFERENCE)
-        band = candidates[ratio][0]
-        vctrl, kvco = bands.lock(band, ratio * REFERENCE)
-        locks[ratio] = {"band": band, "vctrl": vctrl, "kvco": kvco}
-    parts.seconds["curves"] = time.perf_counter() - start
     divider = divider_job.result()
+    cold = cold_searches(bands, ratios, search_settings(ctx, vmid, reset, divider))
+    mid = bands.known_mid()
+    choices = band_choices(candidates, cold, mid)
+    bands.measure(planned_points(ratios, choices, mid, vmid, ctx.vdd))
+    # Every lock is read again from the final curves, so that a point
+    # added for one lock serves each lock of its band.
+    for ratio in ratios:
+        for band in choices[ratio]:
+            bands.lock(band, ratio * REFERENCE)
+    judged = {}
+    for ratio in ratios:
+        for band in choices[ratio]:
+            vctrl, kvco = bands.lock(band, ratio * REFERENCE)
+            judged[ratio, band] = {"ratio": ratio, "band": band, "vctrl": vctrl, "kvco": kvco}
+    locks = {ratio: judged[ratio, candidates[ratio][0]] for ratio in ratios}
+    parts.seconds["curves"] = time.perf_counter() - start
     print(f"* reset pulse up {reset['up'] * 1e12:.2f} ps, dn {reset['dn'] * 1e12:.2f} ps, "
           f"vmid {vmid:.4f} V, divider delay {divider * 1e12:.2f} ps")
     print("* band frequencies at vmid: "
           + " ".join(f"{band}: {frequency / 1e9:.3f}" for band, frequency in sorted(mid.items()))
           + " GHz")
-    return {"reset": reset, "vmid": vmid, "divider": divider, "bands": bands, "locks": locks}
+    for line in band_lines(choices):
+        print(line)
+    return {"reset": reset, "vmid": vmid, "divider": divider, "bands": bands, "locks": locks,
+            "judged": judged, "choices": choices, "cold": cold}
 
 
-def loop_jobs(ctx, pool, parts, locks, codes, fit_codes):
-    """Pump currents at every lock point for each code, and the filter's AC
-    fit at the jitter ratio's lock point for each fit code, started on the
-    pool. Over 0.25 to 0.45 V at tt the fitted r_zero moved by 1.5% and the
-    capacitors by under 0.1%, so one lock point serves every ratio. The AC
-    deck holds the pump idle, and fits at codes 1, 2 and 3 agreed to five
-    digits at ss and 0 C, so the benches fit at the first accepted code."""
-    top = locks[JITTER_RATIO]
+def loop_jobs(ctx, pool, parts, blocks, codes, fit_codes):
+    """Pump currents at every judged lock point for each code, and the
+    filter's AC fit at the jitter ratio's lock point for each fit code,
+    started on the pool. Over 0.25 to 0.45 V at tt the fitted r_zero moved
+    by 1.5% and the capacitors by under 0.1%, so one lock point serves every
+    ratio and band. The AC deck holds the pump idle, and fits at codes 1, 2
+    and 3 agreed to five digits at ss and 0 C, so the benches fit at the
+    first accepted code."""
+    top = blocks["locks"][JITTER_RATIO]
     return {
         "currents": {code: parts.submit(pool, "pump", code_currents, ctx, ctx.workdir / "pump",
-                                        locks, code) for code in codes},
+                                        blocks["judged"], code) for code in codes},
         "fits": {code: parts.submit(pool, "filter", filter_at, ctx,
                                     ctx.workdir / f"lfilt_ac_code{code}", top["vctrl"],
                                     top["band"], code) for code in fit_codes},
@@ -713,31 +840,58 @@ def loop_results(jobs):
             {code: job.result() for code, job in jobs["fits"].items()})
 
 
+def judged_rows(blocks, ratios=RATIOS):
+    """Lock points of the row ratios in every band judged there."""
+    return {(ratio, band): blocks["judged"][ratio, band]
+            for ratio in ratios for band in blocks["choices"][ratio]}
+
+
 def loop_report(blocks, currents, fits, codes, accepted):
-    """Printed lines and figures of the loop rows over the accepted codes."""
+    """Printed lines and figures of the loop rows over the accepted codes
+    and every band judged at each row ratio."""
     locks, divider = blocks["locks"], blocks["divider"]
-    judged = {ratio: locks[ratio] for ratio in RATIOS}
+    judged = judged_rows(blocks)
     table = code_rows(judged, currents, fits, divider, codes)
     for code, fit in sorted(fits.items()):
         print(f"* filter fit at code {code}, N {JITTER_RATIO}, vctrl {locks[JITTER_RATIO]['vctrl']:.4f} V: "
               f"r_zero {fit['r_zero'] / 1e3:.3f} kOhm, c_int {fit['c_int'] * 1e12:.3f} pF, "
               f"c_ripple {fit['c_ripple'] * 1e12:.4f} pF, zero {fit['f_zero'] / 1e6:.3f} MHz, "
               f"third pole {fit['f_pole'] / 1e6:.2f} MHz")
-    for ratio in RATIOS:
-        lock = locks[ratio]
-        print(f"* N {ratio}: band {lock['band']}, vctrl {lock['vctrl']:.4f} V, "
+    for key, lock in judged.items():
+        print(f"* {row_label(key)}: vctrl {lock['vctrl']:.4f} V, "
               f"kvco {lock['kvco'] / 1e9:.3f} GHz/V, "
-              + ", ".join(f"code {code} bandwidth {table[code][ratio]['bandwidth'] / 1e6:.3f} MHz "
-                          f"margin {table[code][ratio]['margin']:.2f} deg" for code in accepted))
+              + ", ".join(f"code {code} bandwidth {table[code][key]['bandwidth'] / 1e6:.3f} MHz "
+                          f"margin {table[code][key]['margin']:.2f} deg" for code in accepted))
+    for line in worst_band_lines(table, accepted):
+        print(line)
     shown = [code for code in codes if code not in fits]
     if shown:
-        print(f"* codes {', '.join(map(str, shown))} use the filter fitted at code "
-              f"{', '.join(map(str, sorted(fits)))}")
+        print(f"* {code_names(shown)} {'uses' if len(shown) == 1 else 'use'} the filter "
+              f"fitted at {code_names(sorted(fits))}")
     for line in code_lines(table, currents, accepted):
         print(line)
     figures = worst_figures(table, accepted)
     figures["kvco_per_f"] = locks[JITTER_RATIO]["kvco"] / (JITTER_RATIO * REFERENCE)
     return table, figures
+
+
+def worst_band_lines(table, accepted):
+    """The band that sets each figure, at each ratio judged in more than one."""
+    lines = []
+    ratios = sorted({ratio_of(key) for code in accepted for key in table[code]})
+    for ratio in ratios:
+        rows = [(code, key, table[code][key]) for code in accepted for key in table[code]
+                if isinstance(key, tuple) and key[0] == ratio]
+        if len({key for _, key, _ in rows}) < 2:
+            continue
+        low = min(rows, key=lambda row: row[2]["bandwidth"])
+        high = max(rows, key=lambda row: row[2]["bandwidth"])
+        margin = min(rows, key=lambda row: row[2]["margin"])
+        lines.append(f"* N {ratio}, worst over its bands: least bandwidth "
+                     f"{low[2]['bandwidth'] / 1e6:.3f} MHz in band {low[1][1]}, greatest "
+                     f"{high[2]['bandwidth'] / 1e6:.3f} MHz in band {high[1][1]}, least margin "
+                     f"{margin[2]['margin']:.2f} deg in band {margin[1][1]}")
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -759,24 +913,36 @@ def bench(ctx, pool):
     # detector, divider, bands and lock points
     blocks = lock_points(ctx, pool, parts, ratios, every_band=True)
     reset, vmid, divider = blocks["reset"], blocks["vmid"], blocks["divider"]
-    bands, locks = blocks["bands"], blocks["locks"]
+    bands, locks, judged, cold = blocks["bands"], blocks["locks"], blocks["judged"], blocks["cold"]
     top = locks[JITTER_RATIO]
+    tops = {band: judged[JITTER_RATIO, band] for band in blocks["choices"][JITTER_RATIO]}
+    places = {band: band_context(ctx, band, top["band"]) for band in tops}
 
     # The ring's noise runs are the longest chain, so they start first.
-    ring_job = parts.submit(pool, "ring noise", noise.ring_phase_noise, ctx, top["band"],
-                            top["vctrl"])
-    jobs = loop_jobs(ctx, pool, parts, locks, ALL_PUMP_CODES, accepted[:1])
-    pump_noise_jobs = {code: parts.submit(pool, "pump noise", noise.pump_current_noise, ctx, code,
-                                          top["vctrl"], reset["mean"]) for code in accepted}
+    ring_jobs = {band: parts.submit(pool, "ring noise", noise.ring_phase_noise, places[band], band,
+                                    lock["vctrl"]) for band, lock in tops.items()}
+    codes = pump_codes(ctx.corner, ctx.temp)
+    jobs = loop_jobs(ctx, pool, parts, blocks, codes, accepted[:1])
+    pump_noise_jobs = {(code, band): parts.submit(pool, "pump noise", noise.pump_current_noise,
+                                                  places[band], code, lock["vctrl"], reset["mean"])
+                       for code in accepted for band, lock in tops.items()}
     divider_noise_job = parts.submit(pool, "divider noise", noise.divider_phase_noise, ctx)
     # The AC deck holds the pump idle, and codes 1, 2 and 3 gave the same
     # transfer to four digits at ss and 0 C, so it runs at the first code.
-    supply_job = supply_jobs(ctx, pool, parts, top, accepted[:1])
+    supply_job = {band: supply_jobs(places[band], pool, parts, lock, accepted[:1])
+                  for band, lock in tops.items()}
     currents, fits = loop_results(jobs)
 
-    # bandwidth and margin over the accepted codes
-    table, loop_figures = loop_report(blocks, currents, fits, ALL_PUMP_CODES, accepted)
+    # bandwidth and margin over the accepted codes and judged bands
+    table, loop_figures = loop_report(blocks, currents, fits, codes, accepted)
+    skipped = [code for code in ALL_PUMP_CODES if code not in codes]
+    if skipped:
+        print(f"* {code_names(skipped)} {'is' if len(skipped) == 1 else 'are'} rejected and "
+              f"not run here, the rejected codes running at "
+              + " and ".join(f"{code_names(rejected)} at {corner} and {temp:g} C"
+                             for (corner, temp), rejected in REJECTED_CODE_POINTS.items()))
     first = accepted[0]
+    top_key = (JITTER_RATIO, top["band"])
     figures.update({
         "vmid_v":            vmid,
         "reset_pulse_ps":    reset["mean"] * 1e12,
@@ -785,53 +951,57 @@ def bench(ctx, pool):
         "c_int_pf":          fits[first]["c_int"] * 1e12,
         "c_ripple_pf":       fits[first]["c_ripple"] * 1e12,
         "filter_misfit_pct": fits[first]["misfit"] * 100,
-        "ip_up_ua":          currents[first][JITTER_RATIO]["up_a"] * 1e6,
-        "ip_dn_ua":          currents[first][JITTER_RATIO]["dn_a"] * 1e6,
+        "ip_up_ua":          currents[first][top_key]["up_a"] * 1e6,
+        "ip_dn_ua":          currents[first][top_key]["dn_a"] * 1e6,
         **loop_figures,
     })
 
     # cold lock and ratio change at each accepted code, beside the noise runs
     fit = fits[accepted[0]]
     settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
-                "f_ref": REFERENCE, "vdd": ctx.vdd, "vmid": vmid, "reset_width": reset["mean"],
-                "divider_delay": divider}
+                **search_settings(ctx, vmid, reset, divider)}
     start = time.perf_counter()
     colds, hops = {}, {}
     for code in accepted:
         print(f"* code {code}:")
-        colds[code] = cold_locks(bands, ratios, locks, currents[code], settings)
-        hops[code] = ratio_hops(bands, ratios, locks, currents[code], settings)
+        colds[code] = cold_locks(bands, ratios, cold, currents[code], settings)
+        hops[code] = ratio_hops(bands, ratios, cold, currents[code], settings)
     parts.seconds["cold lock and ratio change"] = time.perf_counter() - start
     figures["cold_lock_us"] = max(colds.values()) * 1e6
     if all(hop is not None for hop in hops.values()):
         figures["hop_settle_ns"] = max(hops.values()) * 1e9
 
-    # supply tone at 5 GHz at each accepted code
-    supply = supply_paths(supply_job)
-    tones = {}
-    for code in accepted:
-        to_vctrl = supply["to_vctrl"][nearest_code(code, list(supply["to_vctrl"]))]
-        tones[code] = supply_jitter_ps(table[code][JITTER_RATIO]["loop"], SUPPLY_RIPPLE,
-                                       SUPPLY_FREQUENCY, supply["kvdd"], to_vctrl)
-        for line in supply_lines({**supply, "to_vctrl": to_vctrl}, tones[code], top, code):
-            print(line)
+    # supply tone at 5 GHz at each accepted code and band
+    supplies, tones = {}, {}
+    for band, lock in tops.items():
+        supplies[band] = supply_paths(supply_job[band])
+        for code in accepted:
+            supply = supplies[band]
+            to_vctrl = supply["to_vctrl"][nearest_code(code, list(supply["to_vctrl"]))]
+            tones[code, band] = supply_jitter_ps(table[code][JITTER_RATIO, band]["loop"],
+                                                 SUPPLY_RIPPLE, SUPPLY_FREQUENCY, supply["kvdd"],
+                                                 to_vctrl)
+            for line in supply_lines({**supply, "to_vctrl": to_vctrl}, tones[code, band], lock,
+                                     code):
+                print(line)
     figures["supply_jitter_ps"] = max(tone["total"] for tone in tones.values())
 
-    # jitter at 5 GHz at each accepted code, the worst kept
-    offsets, ring, _ = ring_job.result()
+    # jitter at 5 GHz at each accepted code and band, the worst kept
+    rings = {band: job.result()[:2] for band, job in ring_jobs.items()}
     divider_floor, _ = divider_noise_job.result()
     print(f"* block and noise runs {cpu.minutes():.2f} CPU minutes")
     jitters = {}
-    for code in accepted:
-        frequency, pump_psd, _ = pump_noise_jobs[code].result()
+    for (code, band), job in pump_noise_jobs.items():
+        frequency, pump_psd, _ = job.result()
         sources = NoiseSources(reference=REFERENCE_FLOOR, pump=(frequency, pump_psd),
-                               ring=(offsets, ring), divider=divider_floor,
+                               ring=rings[band], divider=divider_floor,
                                temperature=ctx.temp + 273.15)
-        jitters[code] = jitter_by_source(sources, table[code][JITTER_RATIO]["loop"])
-        print(f"* code {code}: jitter {jitters[code][0]['total']:.3f} ps")
-    worst_code = max(accepted, key=lambda code: jitters[code][0]["total"])
-    jitter, spectra = jitters[worst_code]
-    print(f"* jitter by source at code {worst_code}, the worst: {LABEL}")
+        jitters[code, band] = jitter_by_source(sources, table[code][JITTER_RATIO, band]["loop"])
+        print(f"* code {code}, N {JITTER_RATIO} band {band}: "
+              f"jitter {jitters[code, band][0]['total']:.3f} ps")
+    worst_code, worst_band = max(jitters, key=lambda key: jitters[key][0]["total"])
+    jitter, spectra = jitters[worst_code, worst_band]
+    print(f"* jitter by source at code {worst_code}, band {worst_band}, the worst: {LABEL}")
     for name in SOURCES:
         figures[f"jitter_{name}_ps"] = jitter[name]
     figures["jitter_ps"] = jitter["total"]
@@ -842,24 +1012,48 @@ def bench(ctx, pool):
           f"{jitter['total'] * share ** 0.5:.3f} ps rms together")
     print("* the detector's own timing noise is not estimated apart from the pump's")
     write_record(ctx.workdir / "phase_noise.json", {"corner": ctx.corner, "code": worst_code,
-                                                     **spectra})
+                                                     "band": worst_band, **spectra})
 
     record = {"corner": ctx.corner, "temp": ctx.temp, "vmid": vmid, "reset": reset,
               "divider_delay": divider, "accepted_codes": list(accepted), "filters": fits,
-              "currents": currents, "locks": locks,
-              "loop": {code: {ratio: {"bandwidth": row["bandwidth"], "margin": row["margin"]}
-                              for ratio, row in rows.items()} for code, rows in table.items()},
+              "currents": {code: by_ratio(rows) for code, rows in currents.items()},
+              "locks": locks, "judged": by_ratio(judged), "band_choices": blocks["choices"],
+              "cold_search": cold,
+              "loop": {code: by_ratio({key: {"bandwidth": row["bandwidth"], "margin": row["margin"]}
+                                       for key, row in rows.items()})
+                       for code, rows in table.items()},
               "points": {band: sorted(values.items()) for band, values in bands.points.items()},
-              "supply": {"f_low": supply["f_low"], "f_high": supply["f_high"],
-                         "kvdd": supply["kvdd"],
-                         "to_vctrl": {code: [value.real, value.imag]
-                                      for code, value in supply["to_vctrl"].items()}}}
+              "supply": {band: {"f_low": supply["f_low"], "f_high": supply["f_high"],
+                                "kvdd": supply["kvdd"],
+                                "to_vctrl": {code: [value.real, value.imag]
+                                             for code, value in supply["to_vctrl"].items()}}
+                         for band, supply in supplies.items()}}
     write_record(ctx.workdir / "model_inputs.json", record)
 
     print(parts.line())
     figures["curve_points"] = bands.runs
     figures["cpu_minutes"] = cpu.minutes()
     return figures
+
+
+def band_context(ctx, band, first):
+    """The context of a band's noise and supply runs. The pump noise and
+    supply decks name their folders without the band, so each band after
+    the first runs under a folder of its own."""
+    if band == first:
+        return ctx
+    place = copy.copy(ctx)
+    place.workdir = Path(ctx.workdir) / f"band{band}"
+    place.workdir.mkdir(parents=True, exist_ok=True)
+    return place
+
+
+def by_ratio(rows):
+    """Rows keyed by (ratio, band), nested by ratio then band for the record."""
+    nested = {}
+    for (ratio, band), row in rows.items():
+        nested.setdefault(ratio, {})[band] = row
+    return nested
 
 
 def jitter_by_source(sources, loop):
@@ -885,50 +1079,58 @@ def write_record(path, record):
     Path(path).write_text(text + "\n")
 
 
-def ratio_hops(bands, ratios, locks, currents, settings, lead_in=50, cycles=500):
-    """Worst settling to 100 ppm after a write to the neighbouring ratio that
-    the search keeps in the same band, both ways, from lock. None when no
+def ratio_hops(bands, ratios, cold, currents, settings, lead_in=50, cycles=500):
+    """Worst settling to 100 ppm after a write to the neighbouring ratio,
+    both ways, from lock in each band where the cold lock ends at both
+    ratios. A write whose new ratio the cold lock never keeps in the band
+    leaves the band, which is a search and not a ratio change. None when no
     pair shares a band or a change does not settle within the cycles."""
     worst = None
     for low, high in zip(ratios[:-1], ratios[1:]):
-        band = locks[low]["band"]
-        if locks[high]["band"] != band:
-            continue
+        ends = {ratio: sorted(set(cold[ratio].values())) for ratio in (low, high)}
         for start, end in ((low, high), (high, low)):
-            pll = Pll(bands.curve(band), start, ip_up=currents[start]["up_a"],
-                      ip_dn=currents[start]["dn_a"], **settings)
-            pll.start_locked()
-            pll.run(lead_in)
-            try:
-                time = ratio_change(pll, end, cycles=cycles).time
-            except NotSettled:
-                print(f"* ratio change N {start} to {end} in band {band}: not within 100 ppm "
-                      f"in {cycles} cycles")
-                return None
-            print(f"* ratio change N {start} to {end} in band {band}: {time * 1e9:.1f} ns to 100 ppm")
-            worst = time if worst is None else max(worst, time)
+            for band in ends[start]:
+                if band not in ends[end]:
+                    print(f"* ratio change N {start} to {end} from band {band}: the cold lock at "
+                          f"N {end} ends in band {', '.join(map(str, ends[end]))}, so the change "
+                          f"is a search and is not modelled")
+                    continue
+                pll = Pll(bands.curve(band), start, ip_up=currents[start, band]["up_a"],
+                          ip_dn=currents[start, band]["dn_a"], **settings)
+                pll.start_locked()
+                pll.run(lead_in)
+                try:
+                    time = ratio_change(pll, end, cycles=cycles).time
+                except NotSettled:
+                    print(f"* ratio change N {start} to {end} in band {band}: not within 100 ppm "
+                          f"in {cycles} cycles")
+                    return None
+                print(f"* ratio change N {start} to {end} in band {band}: "
+                      f"{time * 1e9:.1f} ns to 100 ppm")
+                worst = time if worst is None else max(worst, time)
+    if worst is None:
+        print("* ratio change: no neighbouring ratios share a band where the cold lock ends")
     return worst
 
 
-def cold_locks(bands, ratios, locks, currents, settings):
-    """Worst cold lock over the ratios and the ring's starting phases."""
+def cold_locks(bands, ratios, cold, currents, settings):
+    """Worst cold lock over the ratios and the ring's starting phases, each
+    with the pump current at the lock point of the band its search keeps,
+    which must be the band that the search alone kept."""
+    curves, measured = bands.model_curves()
     worst = 0.0
     for ratio in ratios:
         times = {}
-        for phase in PHASES:
-            for _ in range(2):
-                curves, measured = bands.model_curves()
-                result = cold_lock(curves, ratio, phases=(phase,), ip_up=currents[ratio]["up_a"],
-                                   ip_dn=currents[ratio]["dn_a"], **settings)
-                if result.band in measured:
-                    break
-                # The search chose a band whose curve is not measured yet.
-                bands.lock(result.band, ratio * REFERENCE)
-            else:
-                raise MeasurementError(f"N {ratio}: no measured curve for band {result.band}")
+        for phase, band in cold[ratio].items():
+            if band not in measured:
+                raise MeasurementError(f"N {ratio}: no measured curve for band {band}")
+            result = cold_lock(curves, ratio, phases=(phase,), ip_up=currents[ratio, band]["up_a"],
+                               ip_dn=currents[ratio, band]["dn_a"], **settings)
+            if result.band != band:
+                raise MeasurementError(f"N {ratio}, phase {phase:g}: the cold lock kept band "
+                                       f"{result.band}, its search alone band {band}")
             times[phase] = (result.time, result.band)
-        slowest = max(times, key=lambda phase: times[phase][0])
         print(f"* N {ratio}: cold lock " + ", ".join(
             f"phase {phase:g} band {band} {time * 1e6:.3f} us" for phase, (time, band) in times.items()))
-        worst = max(worst, times[slowest][0])
+        worst = max(worst, max(time for time, _ in times.values()))
     return worst

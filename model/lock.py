@@ -61,8 +61,6 @@ def cold_lock(curves, n_ratio, start=100e-9, phases=PHASES, vctrl_start=0.0,
     value, the mean of the last window of acquisition cycles.
     """
     bands = _curves(curves, settings.get("vdd", 0.7), settings.get("margin", MARGIN))
-    if whole("settle", settle, minimum=0) < SYNCHRONISER:
-        raise ModelError(f"settle must cover the {SYNCHRONISER} synchroniser periods")
     phases = [number("phase", phase, minimum=0.0) for phase in phases]
     if not phases:
         raise ModelError("no starting phase given")
@@ -77,22 +75,59 @@ def cold_lock(curves, n_ratio, start=100e-9, phases=PHASES, vctrl_start=0.0,
     return ColdLock(by_phase[worst], worst, result.band, result, by_phase)
 
 
-def _cold_lock_once(bands, n_ratio, start, phase, vctrl_start, acquisition, settle, count,
-                    window, tolerance, settings):
-    pll = Pll(bands[FIRST_BAND], n_ratio, restart_phase=phase,
+# The pump is off and preset holds vctrl at vmid through the search, so no
+# pump or filter value bears on the band it keeps. These stand in for them.
+SEARCH_LOOP = {"ip_up": 0.0, "ip_dn": 0.0, "r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
+
+
+def cold_search(curves, n_ratio, phase=0.0, start=100e-9, vctrl_start=0.0, settle=SETTLE,
+                count=COUNT, **settings):
+    """The band search of a cold lock at one starting phase, alone.
+
+    The arguments are those of cold_lock, and the search is the same one.
+    Preset holds vctrl at vmid, so each band is read there alone, and
+    curves need hold only the bands that the search counts. The pump and
+    filter settings may be left out.
+    """
+    vdd, margin = settings.get("vdd", 0.7), settings.get("margin", MARGIN)
+
+    def band_curve(band):
+        try:
+            curve = curves[band]
+        except (KeyError, IndexError, TypeError) as error:
+            raise ModelError(f"curves give no curve for band {band}") from error
+        return tuning_curve(curve, vdd, margin)
+
+    phase = number("phase", phase, minimum=0.0)
+    _, _, result = _search_from_reset(band_curve, n_ratio, start, phase, vctrl_start, settle,
+                                      count, {**SEARCH_LOOP, **settings})
+    return result
+
+
+def _search_from_reset(band_curve, n_ratio, start, phase, vctrl_start, settle, count, settings):
+    """A pll from reset through its band search, the reset time and the search."""
+    if whole("settle", settle, minimum=0) < SYNCHRONISER:
+        raise ModelError(f"settle must cover the {SYNCHRONISER} synchroniser periods")
+    pll = Pll(band_curve(FIRST_BAND), n_ratio, restart_phase=phase,
               start_delay=number("start", start, minimum=0.0), **settings)
     pll.reset(vctrl_start)
     reset_time = pll.time
     pll.run(max(1, ceil(start * pll.f_ref)), STARTING)
 
     def count_band(band):
-        pll.select(bands[band])
+        pll.select(band_curve(band))
         pll.run(settle - SYNCHRONISER, SEARCHING)
         fb_edges = sum(len(record.feedback) for record in pll.run(count, SEARCHING))
         pll.run(SYNCHRONISER, SEARCHING)
         return fb_edges
 
-    result = search(count_band, target=count, settle=settle, count=count)
+    return pll, reset_time, search(count_band, target=count, settle=settle, count=count)
+
+
+def _cold_lock_once(bands, n_ratio, start, phase, vctrl_start, acquisition, settle, count,
+                    window, tolerance, settings):
+    pll, reset_time, result = _search_from_reset(bands.__getitem__, n_ratio, start, phase,
+                                                 vctrl_start, settle, count, settings)
     pll.select(bands[result.band])
     pll.step(RESTARTING)
 

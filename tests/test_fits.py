@@ -13,6 +13,11 @@ FIT = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12, "f_zero": 1.77e6, "f
        "misfit": 1e-3}
 LOCKS = {ratio: {"band": 7 if ratio == 20 else 5, "vctrl": 0.35, "kvco": 9.7e9 * ratio / 20}
          for ratio in model_bench.RATIOS}
+# N = 16 judged in band 5 and, as the cold lock's search keeps it, band 6
+JUDGED = {**{(ratio, lock["band"]): lock for ratio, lock in LOCKS.items()},
+          (16, 6): {"band": 6, "vctrl": 0.22, "kvco": 6.1e9}}
+CHOICES = {ratio: {band: ["reason"] for (judged, band) in JUDGED if judged == ratio}
+           for ratio in model_bench.RATIOS}
 
 
 class FakeBands:
@@ -30,12 +35,12 @@ def fake_bench(monkeypatch, fit, ip_scale=1.0):
         seen["every_band"] = every_band
         seen["ratios"] = ratios
         return {"reset": {"mean": 35e-12}, "vmid": 0.35, "divider": 50e-12,
-                "bands": FakeBands(), "locks": LOCKS}
+                "bands": FakeBands(), "locks": LOCKS, "judged": JUDGED, "choices": CHOICES}
 
-    def loop_jobs(ctx, pool, parts, locks, codes, fit_codes):
+    def loop_jobs(ctx, pool, parts, blocks, codes, fit_codes):
         seen["codes"], seen["fit_codes"] = codes, fit_codes
-        currents = {code: {ratio: {"up_a": (code + 1) * 5e-6 * ip_scale,
-                                   "dn_a": (code + 1) * 5e-6 * ip_scale} for ratio in locks}
+        currents = {code: {key: {"up_a": (code + 1) * 5e-6 * ip_scale,
+                                 "dn_a": (code + 1) * 5e-6 * ip_scale} for key in blocks["judged"]}
                     for code in codes}
         return currents, {code: fit for code in fit_codes}
 
@@ -62,13 +67,18 @@ def test_fits_bench_judges_the_accepted_codes_at_the_row_ratios(monkeypatch):
     assert seen == {"every_band": False, "ratios": model_bench.RATIOS,
                     "codes": model_bench.ACCEPTED_PUMP_CODES,
                     "fit_codes": model_bench.ACCEPTED_PUMP_CODES[:1]}
-    currents = {code: {ratio: {"up_a": (code + 1) * 5e-6, "dn_a": (code + 1) * 5e-6}
-                       for ratio in LOCKS} for code in model_bench.ACCEPTED_PUMP_CODES}
-    table = model_bench.code_rows(LOCKS, currents, {1: FIT}, 50e-12,
+    currents = {code: {key: {"up_a": (code + 1) * 5e-6, "dn_a": (code + 1) * 5e-6}
+                       for key in JUDGED} for code in model_bench.ACCEPTED_PUMP_CODES}
+    table = model_bench.code_rows(JUDGED, currents, {1: FIT}, 50e-12,
                                   model_bench.ACCEPTED_PUMP_CODES)
     expected = model_bench.worst_figures(table, model_bench.ACCEPTED_PUMP_CODES)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-12)
+    # the second band of N = 16 sets the least bandwidth
+    alone = model_bench.code_rows({key: JUDGED[key] for key in JUDGED if key != (16, 6)},
+                                  currents, {1: FIT}, 50e-12, model_bench.ACCEPTED_PUMP_CODES)
+    assert figures["bw_min_mhz"] < model_bench.worst_figures(
+        alone, model_bench.ACCEPTED_PUMP_CODES)["bw_min_mhz"]
     assert figures["curve_points"] == 9
     assert figures["cpu_minutes"] >= 0
 
@@ -80,7 +90,7 @@ def test_fits_bench_sees_the_ripple_capacitor_fault(monkeypatch):
 
 
 def test_fits_bench_with_a_failed_fit_fails(monkeypatch):
-    def broken(ctx, pool, parts, locks, codes, fit_codes):
+    def broken(ctx, pool, parts, blocks, codes, fit_codes):
         raise MeasurementError("the fitted filter misses the impedance by 9.0%")
     monkeypatch.setattr(fits, "lock_points", lambda *args, **kwargs: {"locks": LOCKS})
     monkeypatch.setattr(fits, "loop_jobs", broken)

@@ -293,16 +293,50 @@ class FakeBands:
 
 HOP_SETTINGS = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12, "f_ref": 250e6,
                 "vdd": 0.7, "vmid": 0.35, "reset_width": 35e-12, "divider_delay": 50e-12}
-HOP_CURRENTS = {ratio: {"up_a": 10e-6, "dn_a": 10e-6} for ratio in (16, 18, 20)}
+HOP_CURRENTS = {(ratio, band): {"up_a": 10e-6, "dn_a": 10e-6}
+                for ratio in (16, 18, 20) for band in (5, 6, 7)}
 
 
-def test_ratio_hop_needs_a_shared_band():
-    locks = {16: {"band": 5}, 18: {"band": 6}, 20: {"band": 7}}
-    assert model_bench.ratio_hops(FakeBands(), (16, 18, 20), locks, HOP_CURRENTS,
+def cold_ends(bands):
+    """Cold lock searches ending in the given band of each ratio at every phase."""
+    return {ratio: {phase: band for phase in (0.0, 0.25, 0.5, 0.75)}
+            for ratio, band in bands.items()}
+
+
+def test_ratio_hop_needs_a_shared_band(capsys):
+    cold = cold_ends({16: 5, 18: 6, 20: 7})
+    assert model_bench.ratio_hops(FakeBands(), (16, 18, 20), cold, HOP_CURRENTS,
                                   HOP_SETTINGS) is None
+    printed = capsys.readouterr().out
+    assert "N 16 to 18 from band 5: the cold lock at N 18 ends in band 6" in printed
+    assert "is a search and is not modelled" in printed
+    assert "no neighbouring ratios share a band" in printed
 
 
-def test_ratio_hop_within_a_band_settles():
-    locks = {16: {"band": 5}, 18: {"band": 6}, 20: {"band": 6}}
-    time = model_bench.ratio_hops(FakeBands(), (16, 18, 20), locks, HOP_CURRENTS, HOP_SETTINGS)
+def test_ratio_hop_within_a_band_settles(capsys):
+    cold = cold_ends({16: 5, 18: 6, 20: 6})
+    time = model_bench.ratio_hops(FakeBands(), (16, 18, 20), cold, HOP_CURRENTS, HOP_SETTINGS)
     assert 50e-9 < time < 2e-6
+    printed = capsys.readouterr().out
+    assert "N 18 to 20 in band 6" in printed and "N 20 to 18 in band 6" in printed
+    assert "N 16 to 18 from band 5" in printed
+
+
+def test_ratio_hop_is_modelled_in_the_cold_lock_band_only(capsys):
+    # N = 16 ends in band 6 at one phase and band 7 at the others, N = 18 in
+    # band 7 alone, so only band 7 holds a ratio change both ways
+    cold = cold_ends({16: 7, 18: 7})
+    cold[16][0.0] = 6
+    time = model_bench.ratio_hops(FakeBands(), (16, 18), cold, HOP_CURRENTS, HOP_SETTINGS)
+    assert time is not None
+    printed = capsys.readouterr().out
+    assert "N 16 to 18 in band 7" in printed and "N 18 to 16 in band 7" in printed
+    assert "N 16 to 18 from band 6: the cold lock at N 18 ends in band 7" in printed
+    assert "in band 6:" not in printed
+
+
+def test_ratio_hop_without_the_currents_of_its_band_fails():
+    cold = cold_ends({16: 7, 18: 7})
+    currents = {key: row for key, row in HOP_CURRENTS.items() if key[1] != 7}
+    with pytest.raises(KeyError):
+        model_bench.ratio_hops(FakeBands(), (16, 18), cold, currents, HOP_SETTINGS)

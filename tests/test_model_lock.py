@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model.checks import ModelError
-from model.lock import cold_lock, ratio_change, relock
+from model.lock import cold_lock, cold_search, ratio_change, relock
 from model.search import band_search
 from model.transient import NotSettled, Pll
 
@@ -73,6 +73,41 @@ def test_cold_lock_out_of_reach_raises():
     with pytest.raises(NotSettled):
         cold_lock(invented_curves(lowest=0.2e9), 20, phases=(0.0,), acquisition=100,
                   **SETTINGS)
+
+
+@pytest.mark.parametrize("ratio", [12, 16, 20])
+def test_cold_search_keeps_the_cold_lock_band_at_each_phase(ratio):
+    curves = invented_curves()
+    for phase in (0.0, 0.25, 0.5, 0.75):
+        whole = cold_lock(curves, ratio, phases=(phase,), **SETTINGS)
+        alone = cold_search(curves, ratio, phase, **SETTINGS)
+        assert alone.band == whole.band
+        assert alone.steps == whole.search.steps
+
+
+def test_cold_search_reads_only_the_bands_it_counts():
+    curves = invented_curves()
+    expected = cold_search(curves, 16, 0.5, reset_width=30e-12, divider_delay=40e-12)
+    counted = {band for band, _ in expected.steps}
+    partial = {band: curves[band] for band in counted}
+    assert cold_search(partial, 16, 0.5, reset_width=30e-12, divider_delay=40e-12) == expected
+    del partial[expected.steps[-1][0]]
+    with pytest.raises(ModelError, match=f"band {expected.steps[-1][0]}"):
+        cold_search(partial, 16, 0.5, reset_width=30e-12, divider_delay=40e-12)
+
+
+def test_cold_search_does_not_read_the_pump_or_filter():
+    curves = invented_curves()
+    drawn = cold_search(curves, 16, 0.25, **SETTINGS)
+    other = cold_search(curves, 16, 0.25, **{**SETTINGS, "ip_up": 40e-6, "r_zero": 2e3})
+    assert drawn == other
+
+
+def test_cold_search_with_a_short_settle_raises():
+    with pytest.raises(ModelError, match="synchroniser"):
+        cold_search(invented_curves(), 16, 0.0, settle=1)
+    with pytest.raises(ModelError, match="synchroniser"):
+        cold_lock(invented_curves(), 16, phases=(0.0,), settle=1, **SETTINGS)
 
 
 # ------------------------------------------------------------------------------
