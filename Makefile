@@ -10,7 +10,7 @@ BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
 DECKS    = $(BLOCKS) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model fits loop-behavioural standby wake divider power crossings crossings-benches logic flow test signoff margins clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model fits loop-behavioural standby wake divider pfdcp power crossings crossings-benches noise-grid logic flow test signoff margins clean
 
 all: kit tables sizes
 
@@ -74,6 +74,11 @@ wake: kit
 divider: kit
 	$(PYTHON) -m benches.run divider --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/divider/$(CORNER)
 
+# The detector and pump at the N = 20 lock point and the pump's worst seed,
+# at the crossing of its row, slow devices, cold, low supply and RC 1.2.
+pfdcp: kit
+	$(PYTHON) -m benches.run pfdcp --crossing slow_cold --wire-scale 2 --workdir build/pfdcp/slow_cold
+
 # Supply power of each block in lock at N = 20, outside the sign-off.
 power: kit
 	$(PYTHON) -m benches.run power --corner $(CORNER) --wire-scale $(WIRE) --workdir build/power/$(CORNER)
@@ -94,6 +99,13 @@ crossings-benches: kit
 	  $(PYTHON) -m benches.run $$bench --crossing $$name --wire-scale 2 \
 	    --workdir build/crossings_benches/$$name/$$bench || status=1; \
 	done; done; exit $$status
+
+# The ring noise decks' operating points at 72 conditions of process,
+# temperature, supply, resistor and capacitor scales at the sign-off's wire
+# load, two at a time, outside CI. A failed condition does not stop the
+# others, and the target then fails.
+noise-grid: kit
+	$(PYTHON) -m benches.noise --grid --wire-scale 2 --workdir build/noise_grid
 
 # ------------------------------------------------------------------------------
 # Logic

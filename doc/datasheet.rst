@@ -169,7 +169,10 @@ of its limit to spare. Code 0 gives 3.57 MHz of bandwidth at ss and 0 °C,
 code 2 comes within 2% of the 20 MHz limit at ff and 100 °C, and code 3 and
 above pass 20 MHz or fall below 50° of margin (model bench by hand on the
 working tree, 2x wire load). The mask ACCEPTED_PUMP_CODES in the logic and the
-model bench's set are compared by a test.
+model bench's set are compared by a test. The model bench now runs the
+rejected codes only where these reasons hold, code 0 at ss and 0 °C, where
+the bandwidth is least, and codes 2 to 7 at ff and 100 °C, where it is
+greatest, and code 1 at every point.
 
 5. Operating modes
 ==================

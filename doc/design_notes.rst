@@ -565,7 +565,8 @@ behavioural, and the ring's own settling is the row osc_settled.
   0.1 V beyond a rail, not only the taps. The same instant then sat at
   0.619 V with 1.79e-12, between its neighbours, and the model bench passed
   the check at every instant at tt, ss and ff at 0 and 100 °C (by hand, 2x
-  wire load).
+  wire load). The mid-supply start failed at other conditions inside the
+  ranges, and the ring decks now use source stepping alone (note 9.7).
 
 6. Logic
 ========
@@ -719,7 +720,8 @@ behavioural, and the ring's own settling is the row osc_settled.
   drift, standby and model benches have not been run with it, so it is not
   adopted in this release, and the row stays on the pending list as
   crossing-vco-tuning (osc benches by hand in copies of the tree, 2x wire
-  load, about 100 CPU minutes).
+  load, about 100 CPU minutes). The third attempt was adopted later, once the
+  sign-off's cost was cut (note 9.5).
 
 8.4 Lock band settling at fast, hot and low supply
   At ff, 100 °C, 0.665 V and res_scale 0.8 the lock band's second 3 ns
@@ -777,7 +779,7 @@ behavioural, and the ring's own settling is the row osc_settled.
   benches have not been run with it, and the row stays on the pending list
   as crossing-osc-settled. The same kick lands on c_ripple when the ring
   starts after a standby, so the dummy bears on the restart of note 8.5 too,
-  which was not simulated.
+  which was not simulated. The third attempt was adopted later (note 9.5).
 
 8.5 The restart phase is a fixed delay less one period
   The standby bench's restart deck now holds vctrl with lfilt on transistors
@@ -920,7 +922,8 @@ behavioural, and the ring's own settling is the row osc_settled.
   into. None of the three is adopted in this release: the
   loop, wake, standby, model and drift benches and the faults have not been
   run with them, and the item stays on the pending list as
-  crossing-pfdcp-static with the 128 fin copy as the candidate.
+  crossing-pfdcp-static with the 128 fin copy as the candidate. The 128 fin
+  buffer was adopted later (note 9.6).
 
 8.8 A list of attempts the sign-off could not read
   The row restart_phase carried its three attempts in signoff/pll.toml as a
@@ -928,6 +931,537 @@ behavioural, and the ring's own settling is the row osc_settled.
   name of a file that records an attempt, and the clean-clone CI run on
   commit 4c6e1f9 printed an error on the row, "there is no file", for the
   first entry. The spec group was open on that row in any case. The tool
-  notes also reserve out_of_reach for the lead. The list was taken out of
-  the configuration, and the row stays on the pending list with its attempts
-  in note 8.5.
+  notes also reserve out_of_reach to the release decision, not to the
+  project. The list was taken out of the configuration, and the row stays on
+  the pending list with its attempts in note 8.5.
+
+
+9. Sign-off cost and the held fixes
+===================================
+
+The release's sign-off cost 227 CPU minutes of benches on the faster machine and
+475 on the slower, and three circuit fixes measured in copies had waited on it.
+The notes below record how the benches were cut, how the fixes went in, and
+two faults found on the way.
+
+9.1 The restart decks' stopped stretch at a coarse step
+  Each restart deck of the standby bench ran 42.5 ns at the 2 ps step, and
+  the ring stayed stopped for the first 32.5 ns of it, through the wake edge,
+  the fall of hold and the six periods in which the follower's offset decays
+  on C2. No edge that a row reads falls in that stretch, but ngspice keeps one
+  largest step for a whole transient, so the stretch cost as many steps as the
+  restart itself. The deck now runs in two parts. The stopped part starts, as
+  before, from the held node's .ic, runs to 0.5 ns before the rising edge that
+  starts the ring at a largest step of 50 ps, and writes every node's voltage
+  at its end. The started part takes those voltages as .ic lines, without
+  uic, so that its operating point honours them, and runs the last 10.5 ns at
+  the 2 ps step with every control's PWL shifted to its own time zero. The
+  bench joins the two records into one table, from which the figures are read
+  as before. The kit's internal device nodes, whose names carry '#', are left
+  to the operating point.
+
+  The split was checked at tt and 100 °C with 2x wire load (standby bench,
+  schematic, stopped part at 20 ps) against the unsplit deck of commit
+  732f302 run on the same machine. Both gave first fb edges of +26.3 and
+  +9.9 ps at N = 10 and +209.1 and +195.0 ps at N = 20 for follower seeds
+  212 and 2684, follower offsets of -25.02, +25.67, -28.16 and +22.61 mV as
+  hold falls, and the same first clock edges after the release to 0.1 ps.
+  The stopped part of the N = 20 deck at seed 212 was then run again by hand
+  at 50 ps. The first fb edge moved from +209.145 to +209.143 ps, the
+  follower's offset as hold falls agreed to 1 nV, and the offset left as the
+  ring starts agreed to 0.05 µV. The hold edge, read in the stopped part,
+  comes 230.9 ps after its reference edge against 229.1 ps in the unsplit
+  deck, inside the 15 ps that the bench allows a control edge. The bench
+  therefore runs its stopped parts at 50 ps. That part took 792 points and
+  14.8 s of CPU, the started part 5303 points and 74 s, against about 21000
+  points of the unsplit deck. The whole bench at tt took 10.28 CPU minutes
+  with the 20 ps stopped part against 19.48 for the unsplit deck, both on a
+  loaded machine.
+
+9.2 Cost of the loop bench
+  The loop bench spent most of its CPU minutes on the whole transistor PLL at
+  the 2 ps step of note 1.9. Its open-loop runs, the ends of its transistor
+  decks and its pump deck were cut, and every step and tolerance was kept.
+  Three changes were made.
+
+  The open-loop runs now hold the detector in reset and leave out the pump.
+  The detector's pins keep their load on ref and fb, so the reference driver's
+  delay is still read there. The ring, buffer, dividers, filter and bias stay
+  on transistors in the loop's loads. In an open-loop run at vctrl 0.41106 V
+  (ss, 0 °C, 2x wire load, schematic, before the clamp below) the held
+  detector left the trace of vctrl within 1 µV of the run with the detector
+  switching and the pump in, and the ring's rate in three windows within
+  0.003 ps a reference cycle. The fb delay read open loop is 0.39 ps shorter,
+  most likely because the detector's fb-side fire node no longer
+  switches.
+
+  The bench's own transistor decks release the dividers at 1.0 ns instead of
+  2.0 ns, since the ring is within 30 ppm of its rate 1.5 ns after enable and
+  no figure reads an edge before the first fb edge. They end 0.45 ns after
+  the last counted period instead of 0.6 ns. That margin holds the first fb
+  edge's lag of up to a ring period and the divider's delay, and the last
+  pump pulse, and it leaves eight whole periods for the spur and the power.
+  The open-loop runs read three fb edges instead of four. A ten-cycle deck
+  now runs 41.45 ns instead of 42.6 ns, and an open-loop deck 13.45 ns
+  instead of 18.6 ns. The wake and power benches keep their release of
+  2.0 ns, which the open-loop correction keeps unless its caller gives
+  another. The settling decks
+  were left at 500 ns, because their figures read the last 40 cycles
+  (note 3.3).
+
+  The third change mends a fault of the open-loop correction. The ring's
+  start at enable kicked vctrl about 0.4 mV low, and vctrl came back to the
+  held node through r_zero over about 7 ns. The drift read from the fb edges
+  therefore fell along the run. At vctrl 0.41106 V the ring ran +0.88 ps a
+  reference cycle between 2 and 6 ns, +0.26 ps between 6 and 10 ns and
+  -0.04 ps between 10 and 13 ns, and the fb edges from 6 to 18 ns gave a
+  drift of -0.005 ps a cycle, which met the ±0.25 ps row. With the kick
+  taken away the same vctrl gives -0.582 ps a cycle (loop bench at ss, 0 °C,
+  2x wire load, schematic), outside the row. The ten-cycle deck now clamps
+  vctrl to its starting value through 10 mS until the release and lets go
+  over 20 ps, so the open-loop and ten-cycle runs start without the kick. One
+  secant step then brought the drift to +0.027 ps a cycle at 0.410947 V.
+
+  The loop bench at ss, 0 °C and 2x wire load gave the figures below before
+  and after the three changes and the pump deck of note 9.3, schematic. Both
+  runs used the circuits of commit 732f302, with the steering buffer of
+  8 fins.
+
+  ========================================  ===========  ===========
+  Figure                                    Before       After
+  ========================================  ===========  ===========
+  Lock after the step (ns)                  174.1        174.1
+  Static phase error, worse N (ps)          -14.73       -14.55
+  Last 20 cycles against 20 before (ps)     -1.15        -1.22
+  Start against settled held (mV)           0.0122       0.0121
+  Model against transistors (%)             17.65        17.46
+  Open-loop drift (ps a cycle)              -0.005       +0.027
+  Ten-cycle runs' vctrl (V)                 0.411060     0.410947
+  fb delay, open loop (ps)                  57.59        57.20
+  Cycles with a wrong count                 0            0
+  Sign of early less late charge            +1           +1
+  Early less late charge (fC)               1.770        1.774
+  Spread of the fb delay (ps)               0.037        0.046
+  Reference spur (dBc)                      -56.36       -56.08
+  Supply power (mW)                         0.4250       0.4250
+  Worst pump seed and mismatch (%)          3, -3.690    3, -3.688
+  Open-loop runs                            1            2
+  CPU minutes, curves and pump              2.91         2.72
+  CPU minutes, open-loop runs               2.04         2.36
+  CPU minutes, ten-cycle and settling       16.08        15.82
+  CPU minutes, whole bench                  21.03        20.90
+  ========================================  ===========  ===========
+
+  The static phase error moved by 0.18 ps, under the 1 ps by which its own
+  last 40 cycles disagree, and follows the shorter fb delay and the pump
+  currents of note 9.3. An open-loop run costs 1.18 CPU minutes against
+  2.04, but the mended correction needs two runs at this corner where the
+  kick had hidden the second. The decks' lengths take 3% off the ten-cycle
+  runs. The machine's load moved the CPU minutes of the same decks by about
+  20% between runs: a run of the same code with the pump deck at 0.2 µs a
+  point gave the same figures in 18.58 CPU minutes, 13.20 of them in the
+  ten-cycle and settling runs. The bench's cost a corner is therefore about
+  what it was, and far from half. The ten-cycle runs remain the cost. The
+  early and late runs are alike up to the first reference edge, about 5 ns
+  of their 41.45 ns, and no run was made that carries that state from one
+  deck into two.
+
+9.3 A shorter pump deck
+  The pump deck ran every seed's two pumps from one bias block. Forty pumps
+  on one bias slowed its settling, so the first point's currents were still
+  0.19% low 1 µs after the supply ramp, and their leakage pulled nbias
+  0.2 mV low once settled. Every current then sat about 0.7% under that of
+  a seed on its own bias (seed 16 at tt, 0.15 V, code 1, schematic). In the
+  PLL one bias serves one pump. Each seed now has its own bias, and each
+  point is held 0.4 µs with a 50 ns window instead of 1 µs with 0.2 µs,
+  after the same 0.5 µs ramp. After a step of the output at ss and 0 °C the
+  currents settle to 0.14% in 0.2 µs, 0.03% in 0.3 µs and 0.005% in 0.4 µs
+  (one seed, schematic), which set the 0.4 µs. A ramp of 0.1 µs stopped on
+  a timestep too small at nbias, and one of 0.25 µs saved nothing, so the
+  ramp stays.
+
+  The check (benches/convergence.py --pump, 20 seeds at code 1, at 0.15 V,
+  vdd/2 and vdd - 0.15 V, 2x wire load, schematic) compares the deck with
+  the same deck at 1 µs a point. The pump with its steering buffer of 128
+  fins was checked at tt and ss too. The results are listed below.
+
+  ===========  ========  ==============  ==========  =============  =============
+  Corner       Buffer    Largest         Worst seed  Its mismatch   CPU minutes,
+                         current change              change         1 and 0.4 µs
+  ===========  ========  ==============  ==========  =============  =============
+  tt, 25 °C    8 fins    0.008%          16          0.000%         1.38, 0.95
+  ss, 100 °C   8 fins    0.011%          16          0.000%         1.43, 0.87
+  ff, 0 °C     8 fins    0.002%          16          0.002%         1.49, 1.01
+  ss, 0 °C     8 fins    0.033%          16          0.001%         1.90, 1.29
+  tt, 25 °C    128 fins  0.005%          16          0.000%         1.33, 0.88
+  ss, 100 °C   128 fins  0.004%          16          0.000%         1.45, 0.90
+  ===========  ========  ==============  ==========  =============  =============
+
+  Every current stays within 0.1% and the worst seed and its mismatch are
+  unchanged. Held 0.2 µs a point the currents moved by up to 0.18% at ss and
+  0 °C, outside the check. Against the first deck with one bias the currents
+  rise by up to 1.11% at tt and 1.23% at ss and 0 °C, and the worst seed's
+  mismatch moves by 0.034% and 0.017% of itself. At ss and 0 °C the first
+  deck took 1.67 CPU minutes against 1.29 for the new one, so the deck is
+  about a quarter cheaper. The loop bench's figures in note 9.2 are those of
+  the deck at 0.4 µs. The run with the deck at 0.2 µs agreed within 0.001
+  in every figure, its worst mismatch -3.6874% against -3.6879%.
+
+9.4 Cost of the wake bench
+  The wake deck runs pll_ctrl in d_cosim from time zero, so it cannot be
+  split and is cut by its length alone. Its 139 ns held the start to the
+  first reference edge at about 6 ns (ring enabled at 0.2 ns and dividers
+  released at 2 ns, as the open-loop correction places the first fb edge),
+  13 reference periods to the release and 20 fb cycles after it with a
+  quarter period of margin. The 13 periods were one from the first fb edge
+  to the standby write, three falling edges of the logic's entry (pump off,
+  hold, ring stopped), two periods in STANDBY before the wake write, one to
+  the wake edge and 6.5 of wake.
+
+  The standby write is now set at the release and taken on the first
+  reference edge, whose comparison with the first fb edge is the lead-in in
+  lock, and the wake write is set as STANDBY is reached. The release falls on
+  reference edge 10 instead of 13, and each deck ends at 127.0 ns instead of
+  139.0 ns, 8.6 % shorter. The start stays, because the open-loop correction
+  aligns the first reference edge with the first fb edge at that timing. The
+  6.5 wake periods are the logic's, and wake_model reads all 20 cycles.
+
+  Hold is now open for two periods before the wake edge and the ring stops
+  one period before it. In the run below, the held node stayed within 0.1 µV
+  from 1 ns after hold opened to the wake edge, and vctrl moved by 0.06 mV at
+  N = 10 and 0.08 mV at N = 20 over the last 1.9 ns before it. C2 shares about
+  5 % of such a move into C1 as hold closes, under 4 µV, so the shorter stretch
+  reaches the held state that the rows read.
+
+  The wake bench was run once with the shorter deck, ``python3 -m benches.run
+  wake --corner ss --temp 100 --wire-scale 2``, schematic, 2x wire load. Its
+  oscillator already carried the V-to-I converter's 1.32 kΩ branches and the
+  16-fin dummy on vctrl (design notes 8.3 and 8.4), and its pump
+  the 8-fin steering buffer, so the run differs from the recorded one in the
+  oscillator as well as in the deck's length. Its figures are listed below
+  against the last recorded ones (datasheet section 9), all from the
+  schematic except the relock, which is the model's.
+
+  ====================================================  ==============  ==============  ==========
+  Figure, ss, 100 °C, 2x wire load                      N = 10          N = 20          Limit
+  ====================================================  ==============  ==============  ==========
+  vctrl step as hold closes (mV)                        -0.287, -0.242  -0.281, -0.230
+  Held node before the release against the lock (mV)    -0.373, -0.481  -0.392, -0.509  ±2.5
+  Offset left on vctrl at the release (mV)              -0.043, -0.062  -0.046, -0.068  1
+  Phase error at the first fb edge (ps)                 -151.9, -152.3  +37.3, +36.8    ±50
+  Counts of the 20 divisions                            all 10          all 20
+  Largest transistor less model, 20 cycles (ps)         6.59, 7.00      4.61, 6.62      10
+  Model's relock from the wake edge (ns)                214, 254        74, 98          300
+  ====================================================  ==============  ==============  ==========
+
+  Each cell gives this run first and the recorded run second. Every row
+  holds. The held error follows the worst hold seed's release error, which
+  this run found at seed 3 with -0.374 and -0.388 mV, and the smaller held
+  error gives the shorter relock. The vctrl step as hold closes, a printed
+  figure with no row, is 0.045 to 0.051 mV larger. With the oscillator
+  changed in the same run, these moves are not set down to the deck's length.
+
+  The bench used 38.0 CPU minutes, 1.8 of them for the lock points, on a
+  machine running at a load of about 30 on 8 cores. ngspice's analysis time,
+  which is elapsed time and was stretched by that load, read 16.5 and 17.3
+  minutes for the two wake decks and 7.9 and 8.7 for the open-loop runs. The
+  correction took two open-loop runs at each ratio, four in all against five
+  in the recorded run, because its first step landed within 0.25 ps a cycle
+  at both ratios. That count is set by the loop bench's correction, which the
+  wake bench calls unchanged, and each run is needed to reach that limit. The
+  wake decks' length falls by 8.6 %, about 2.6 of the 30 CPU minutes that
+  the table of the architecture's section 7 gives them on the faster machine.
+  The whole bench's CPU minutes under this load cannot be set against the
+  37.8 of that table, and the saving is to be read from the next CI run's
+  CPU table.
+
+9.5 The held oscillator fixes adopted
+  Two osc rows failed at crossed conditions with the circuits of the release.
+  At ss, 100 °C, 0.665 V and RC 0.8 every band tuned only 1.478 to 1.519
+  against the 1.6 of band_tuning, because the V-to-I converter's fixed
+  current grows as 1/R while its input branches, held by their devices'
+  overdrive, grow by only about 1.2 times (note 8.3). At ff, 100 °C, 0.665 V
+  and RC 0.8 the lock band's second 3 ns window read 66.7 ppm above the first
+  against the ±62.5 ppm of osc_settled. About 46 ppm of it was the bench's
+  1 kΩ and 1 pF source recovering from the 0.28 fC that the converter's input
+  gates draw from vctrl when en rises (note 8.4).
+
+  The third attempts of both notes are now in the circuit, sized by the
+  sizing script. The script keeps Rfix at 1.88 kΩ from the ratio of 2.1 at
+  tt, since the fixed current alone sets the bands at mid-window, and takes
+  the largest E24 branch resistor whose reference current ratio at ss,
+  0.665 V and res_scale 0.8 reaches 1.95 (1.98 with 3.3 kΩ a unit, 1.935
+  with 3.6 kΩ). The enable switch follows the higher top current, 272 µA at
+  tt against 246 µA. A dummy nmos with its gate on vctrl and its source and
+  drain on en loses its channel at the edge that turns the inputs on, and
+  gives their charge back. The script now checks every sized device of the
+  schematic against its own figures and stops on a difference. The changed
+  devices are listed below.
+
+  ==========  ===============  ===============  ====================================
+  Device      Released         Adopted          Reason
+  ==========  ===============  ===============  ====================================
+  Rvin, Rvip  2 kΩ             1.32 kΩ          ratio at ss, 0.665 V, RC 0.8
+  Rfix        1.88 kΩ          1.88 kΩ          bands at mid-window
+  Nvsw        54 fins          60 fins          30 mV drop at the top current
+  Nkick       none             16 fins          0.8 of the nmos input, kick nulled
+  ==========  ===============  ===============  ====================================
+
+  The osc bench's settle run now holds vctrl on the loop filter's own
+  network, r_zero to c_int with c_ripple at vctrl, fed through 1 MΩ, with
+  the values that the filter's schematic sets, so that the kick leaves vctrl
+  as it does in the loop. The curve points keep the 1 kΩ and 1 pF source.
+
+  The osc bench was run on the adopted circuits at 2x wire load, one run at a
+  time (python3 -m benches.run osc with --crossing or --corner and --temp,
+  --wire-scale 2). Its figures are listed below, from the schematic, where
+  the crossings are slow_small_rc (ss, 100 °C, 0.665 V, RC 0.8), fast_hot_low
+  (ff, 100 °C, 0.665 V, RC 0.8), fast_large_rc (ff, 0 °C, 0.735 V, RC 1.2)
+  and slow_cold (ss, 0 °C, 0.665 V, RC 1.2). The range's ends are band 0's
+  bottom and band 7's top, and slow_cold is the condition of ss at 0 °C and
+  read the same figures.
+
+  ===================  ===============  =======  ======  ========  ===============  ====  ======  =======
+  Point                Range (GHz)      Overlap  Band    Settling  Duty cycle       Lock  Kvco/f  CPU
+                                        (%)      tuning  (ppm)     (%)              band  (/V)    minutes
+  ===================  ===============  =======  ======  ========  ===============  ====  ======  =======
+  tt, 0 °C             0.728 to 7.379   89.1     2.279   +18.0     50.58 to 52.62   7     2.16    3.12
+  tt, 100 °C           0.827 to 7.287   70.3     2.068   +1.0      50.63 to 52.66   6     1.55    2.89
+  ss, 0 °C             0.518 to 5.949   63.7     2.045   +23.2     50.53 to 52.64   7     1.63    4.12
+  ss, 100 °C           0.585 to 5.940   52.7     1.892   +15.0     50.56 to 52.69   7     1.48    3.19
+  ff, 0 °C             1.065 to 8.944   108.5    2.475   -2.4      50.59 to 52.67   5     1.81    2.84
+  ff, 100 °C           1.213 to 8.754   84.3     2.202   -18.4     50.64 to 52.72   5     1.65    2.78
+  slow_small_rc        1.118 to 6.845   33.0     1.604   +21.4     50.74 to 53.03   6     1.16    2.63
+  fast_hot_low         1.189 to 7.932   65.7     1.985   +9.8      50.69 to 52.70   5     1.60    2.80
+  fast_large_rc        0.509 to 7.184   145.7    2.994   -20.7     50.41 to 52.27   7     2.14    3.41
+  ===================  ===============  =======  ======  ========  ===============  ====  ======  =======
+
+  Every osc row holds at every point run. Band tuning at the slow, small-RC
+  crossing meets its row by 0.004, as the third attempt of note 8.3 did, and
+  the lock band's settling at the fast, hot, low-supply crossing reads
+  +9.8 ppm against +66.7 released. The same settle run on the adopted
+  circuit behind the old 1 kΩ and 1 pF source reads +3.5 ppm (0.27 CPU
+  minutes, by hand), so the dummy alone clears the row there. Kvco/f at lock
+  rises to 2.16 /V at tt and 0 °C (1.2 to 1.7 /V released), as note 8.3
+  found for its third attempt. In 40 of the 251 decks the dynamic gmin
+  stepping of the first operating point warns of a singular matrix at the
+  dummy's inner drain or thermal node, whose source and drain share one net,
+  and then completes. No deck failed.
+
+  The rows band_tuning_slow_small_rc and osc_settled_fast_hot_low keep the
+  two crossings in the sign-off, each with a stretch row of the osc bench's
+  CPU minutes at its condition. The wake, loop, drift, standby and model
+  benches have not been run on the adopted circuits, and the next CI run
+  judges them. With the third attempt, note 8.3 found N = 10 and 20 at ss
+  and 100 °C locking in bands 4 and 7 at about 0.375 and 0.379 V, clear of
+  the tie between bands 4 and 5 whose crossing had cost the second attempt
+  the row wake_model.
+
+9.6 The 128-fin steering buffer adopted
+  The steering buffer's input pairs and mirrors in the pump go from 8 to 128
+  fins. This was the candidate of note 8.7, and the buffer's tails and every
+  other device stay as they were. The buffer holds steer at out to within
+  its own offset, and the switch nodes carry that offset onto out at each
+  pulse, up and down alike. The net charge therefore does not cancel, and it
+  weighs most at the lowest pump current. Sixteen times the fins draw a
+  quarter of the offset.
+
+  The crossing's case is kept as the row pfdcp_static_phase, on a short bench
+  at ss, 0 °C, 0.665 V and RC 1.2 with 2x wire load. The bench reads the
+  N = 20 lock point from six runs of the ring's own curve and measures pump
+  seeds 1 to 20 at code 1 at that point. The detector and pump deck then
+  holds each of its three pumps at the lock point with one of the three
+  worst seeds by current mismatch, for five reference cycles. The row is the
+  net charge of the fifth cycle over that seed's measured up current, taken
+  for the seed farthest from zero. A charge that moved by more than 1 ps from
+  the fourth cycle stops the bench. Three seeds are run because the worst
+  seed by mismatch is a near tie at this crossing. At the curve's lock point
+  seed 16 reads +3.70% and seed 3, the loop bench's seed at this crossing,
+  reads -3.67%, while seed 3's steering buffer draws the larger offset. The
+  curve gives 0.3865 V against the loop's 0.411 V, because the curve runs
+  fast of the loop (note 3.2).
+
+  The table below gives the bench's figures on the circuits of the last
+  commit and with the 128-fin buffer (pfdcp bench at the slow_cold crossing,
+  schematic). Each figure is the phase error of that seed at its own up
+  current, 7.40, 6.95 and 7.11 µA for seeds 16, 3 and 13 with either buffer.
+
+  ==================  ===========  ===========  ===========  ===========
+  Buffer devices      seed 16      seed 3       seed 13      CPU minutes
+  ==================  ===========  ===========  ===========  ===========
+  8 fins              -7.54 ps     -22.15 ps    +4.82 ps     4.59
+  128 fins            -7.00 ps     -5.68 ps     +1.33 ps     4.47
+  ==================  ===========  ===========  ===========  ===========
+
+  The row reads -22.15 ps at seed 3 with 8 fins against the specification's
+  ±15 ps, as note 8.7 found at 0.411 V, and -7.00 ps at seed 16 with 128
+  fins. The fifth cycle's charge is within 0.70 ps of the fourth with 8 fins
+  and within 0.05 ps with 128. Of each run about 0.7 CPU minutes are curves,
+  1.5 the pump seeds and 2.3 the detector and pump deck.
+
+  Without draws, the detector and pump deck at ss and 100 °C with 1x wire
+  load gives -8.56, -3.46 and -1.47 ps at 0.2 V, mid-window and vdd - 0.2 V
+  at 10 µA with 128 fins (benches/pfdcp.sp, schematic). Note 2.7 gives -8.1
+  to -2.1 ps there with 8 fins, so the low end stays outside its 3 ps budget.
+
+  The loop, wake, standby, model and drift benches and the faults have not
+  been run with the 128-fin buffer, and the next CI run judges them. The loop
+  bench at this crossing is run by hand, and its N = 20 settling run with
+  the 128-fin buffer is known only from the copy of note 8.7.
+
+9.7 Noise operating points at every condition
+  The model bench stopped at a condition inside the specification's ranges
+  that the sign-off does not run, in its stage noise deck, on an internal
+  node of a ring device at -9.33e3 V, and printed no jitter. Notes 5.8 and
+  5.9 had each moved the start of the unheld nodes of the frozen ring, first
+  back to the default operating point and then to mid-supply for the taps,
+  the dummy loads and the buffer. Each move cleared the instants then known
+  and left others.
+
+  Cause. Each frozen instant holds the five ring nodes, and in the stage
+  deck both bias lines, and leaves every other node to the operating point.
+  The taps and the dummy loads follow a held node through a gate, which may
+  sit near its switching point at full gain, and each device carries
+  internal nodes that no start sets. ngspice first tried direct Newton from
+  the start given. From a start far from the answer a Newton step can carry
+  such a node to where the device currents are flat, and a node at 1e4 V or
+  more passes the relative tolerance. The run then reports a converged
+  point, so neither gmin nor source stepping is tried. Whether an instant
+  fails depends only on the start and on the held values. Starting every
+  unheld node from the running ring's own value at the same instant, tried
+  here as a fix, failed as well. At tt, 0 °C, 0.665 V and RC 0.8, instant 8
+  put t4 and t4x at -3.18e16 V, because the tap lags its input in the
+  running ring. There t4 sat at 0.092 V against 0.663 V at its operating
+  point with r4 held at 0.210 V, so that start was no nearer the answer.
+
+  Fix. Both frozen ring decks now find every operating point by source
+  stepping alone. ngspice's optran setting after each reset turns off
+  direct Newton and gmin stepping, keeps source stepping, and keeps a 1 ns
+  pseudo-transient as the last resort. Each source step starts Newton at
+  the previous step's answer, so no Newton solve starts far from its own.
+  The mid-supply starts are gone. The reader still fails any node more than
+  0.1 V beyond a rail, and an instant that fails still fails the bench. The
+  24 operating points of the stage deck take about 4 s together at one
+  condition. The noise tests hold the inputs of the instant at tt, 0 °C,
+  0.735 V and RC 1.2 below, and check that the old start still diverges on
+  them and that source stepping lands within the rails (7.8 mV beyond a
+  rail, the held r4 itself).
+
+  Grid. The make target noise-grid runs the operating points of both frozen
+  decks, and no analysis, at 72 conditions. These are tt, ss and ff, 0, 50
+  and 100 °C, 0.665 and 0.735 V, and res_scale and cap_scale each 0.8 or
+  1.2, at twice the wire load. At each condition the ring alone is locked
+  to 5 GHz in band 6, or in band 5 or 7 where band 6 cannot reach it. The
+  kick deck then runs for 1.6 ns, and its unkicked ring gives the 24
+  instants as in the bench. The target ran once in full on the working
+  tree of commit 732f302, with the converter of note 9.5 (schematic decks,
+  two conditions at a time, 53.0 CPU minutes, 35 minutes of wall time). All
+  72 conditions passed, with 25 operating points each, and the farthest
+  node sat 18.0 to 27.4 mV beyond a rail, a held ring node in its own
+  overshoot. Band 6 held 5 GHz at 55 conditions and band 7 at 17.
+
+  The old start, with direct Newton first and the taps and buffer at
+  mid-supply, was run again on the same 72 sets of inputs. It failed at 12
+  conditions and 14 instants of the stage deck, and the tuning deck passed
+  at all 72. Every failing node belongs to a tap or a dummy load of stages
+  2 to 5. The table below gives each failing instant with its farthest node.
+
+  ======  ======  =======  =========  =========  =======  ================  ===========
+  Corner  Temp    vdd      res_scale  cap_scale  Instant  Farthest node     Level
+  ======  ======  =======  =========  =========  =======  ================  ===========
+  tt      0 °C    0.665 V  1.2        1.2        19       n.xvco.n4dn#di    -2.65e18 V
+  tt      0 °C    0.735 V  1.2        1.2        3        n.xvco.n2tp#di    -1.02e4 V
+  tt      50 °C   0.735 V  1.2        0.8        9        n.xvco.n5tp#t     -2.35e16 V
+  tt      100 °C  0.665 V  1.2        0.8        8        n.xvco.n4tp#di    -8.22e3 V
+  ss      0 °C    0.665 V  1.2        0.8        8        n.xvco.n4tp#di    -8.92e3 V
+  ss      0 °C    0.665 V  1.2        0.8        22       n.xvco.n5tn#t     -1.48e17 V
+  ss      0 °C    0.735 V  1.2        0.8        4        n.xvco.n3tp#di    -7.22e3 V
+  ss      100 °C  0.665 V  0.8        1.2        4        n.xvco.n3tn#t     1.42e19 V
+  ff      0 °C    0.735 V  0.8        1.2        10       n.xvco.n2tp#t     -9.22e16 V
+  ff      0 °C    0.735 V  0.8        1.2        22       n.xvco.n5tn#di    1.46e6 V
+  ff      50 °C   0.665 V  0.8        1.2        3        n.xvco.n2tp#t     -2.77e16 V
+  ff      50 °C   0.735 V  0.8        1.2        19       n.xvco.n4dp#t     -2.88e23 V
+  ff      100 °C  0.665 V  0.8        0.8        22       n.xvco.n5tp#di    -4.54e3 V
+  ff      100 °C  0.735 V  0.8        0.8        19       n.xvco.n4tp#t     -7.28e4 V
+  ======  ======  =======  =========  =========  =======  ================  ===========
+
+  At the other 1714 instants both starts found the same operating point.
+  Every node agreed within 0.49 mV except nodes held only by leakage. The
+  band capacitor plates of unselected bands differed by up to 13 mV, and
+  the band decoder's series nodes between two off pmos devices by up to
+  0.358 V. Neither carries ring current.
+
+  The model bench at ss, 0 °C and twice the wire load then ran through its
+  noise decks and printed a jitter of 4.38 ps (4.73 CPU minutes, schematic
+  decks with model.noise, on the same working tree).
+
+9.8 Rows judged in every band the search can keep
+  The model bench judged the loop rows at each ratio in one band only, the
+  band that the count at window phase zero keeps, and ran its cold lock and
+  its ratio change from that choice. The logic's own search, as the cold
+  lock models it with the divider delay, the synchroniser and the ring's
+  starting phase, counts one edge fewer in some windows and can keep the
+  other band of a near tie. At ss and 0 °C the review found the rows at
+  N = 16 judged in band 6 while the cold lock ended in band 7 at all four
+  starting phases, and the ratio change from N = 16 to 14 modelled in band 6,
+  1794 ns against 638 ns the other way (model bench, 2x wire load, model
+  figures from schematic block runs).
+
+  The bench now runs the cold lock's band search alone, with the pump off
+  and preset holding vctrl at vmid, at every ratio and starting phase before
+  it places any lock point. The bands judged at a ratio are the band that
+  the count keeps at window phase zero, both bands of a near tie (bands
+  whose distances from the count of 32 differ by under 2), and each band
+  that the cold lock's search keeps at some starting phase, and the bench prints
+  each with its reasons. Bandwidth and margin at N = 10, 16 and 20, and
+  jitter and supply jitter at N = 20, are the worst over these bands. The
+  cold lock runs in the band its search keeps and fails if the two
+  disagree. A ratio change is modelled only in a band where the cold lock
+  ends at both ratios, and a write whose new ratio the cold lock never keeps
+  in that band is printed as a search.
+
+  The table below gives the bands judged at each ratio in two runs of the
+  model bench by hand on the working tree (ss and 0 °C and tt and 0 °C,
+  2x wire load).
+
+  ======  ==============================  ==============================
+  N       ss 0 °C                         tt 0 °C
+  ======  ==============================  ==============================
+  10      4, and 5 by a near tie          3
+  12      5                               4
+  14      6                               4 at phase zero, 5 by the cold
+                                          lock at every phase
+  16      6, and 7 by a near tie          5
+  18      7                               6
+  20      7                               6 at phase zero, 7 by the cold
+                                          lock at every phase
+  ======  ==============================  ==============================
+
+  At ss and 0 °C on this tree the cold lock's search keeps the phase-zero
+  band at every ratio, so the finding's band 7 at N = 16 does not recur,
+  but band 7 is judged there by the near tie. The near-tie bands set the
+  greatest bandwidth, 11.91 MHz against 9.25 MHz in the phase-zero bands,
+  and the least margin, 57.93° against 60.38°, both at N = 10 in band 5.
+  The ratio change is modelled from N = 14 to 16 and from 18 to 20, both
+  ways, and takes 678 ns at worst (N = 16 to 14 in band 6). The other four
+  pairs of neighbours cross a band and are searches. At tt and 0 °C the
+  cold lock ends in band 7 at N = 20 and in band 5 at N = 14 at all four
+  phases while the count at phase zero keeps bands 6 and 4, the case of the
+  finding, and both bands are judged. Jitter at N = 20 is 3.99 ps in band 7
+  against 3.73 ps in band 6, and supply jitter 36.3 ps in band 6 against
+  0.55 ps in band 7. The change from N = 18 to 20 now leaves band 6 and is a
+  search, and the one change modelled, N = 16 to 14 in band 5, takes
+  458 ns.
+
+  Every band needs its own ring noise decks, since a band's phase noise
+  comes from that band's ring with its own switched load, so the noise and
+  supply decks run once for each band judged at N = 20 and not at all for
+  bands judged at other ratios. The pump decks ran at all eight codes at
+  every point although the register accepts code 1 alone. The rejected
+  codes now run only where the datasheet's reasons for rejecting them hold,
+  code 0 at ss and 0 °C and codes 2 to 7 at ff and 100 °C, which takes the
+  six points from 48 pump decks to 13. The model bench at ss and 0 °C took
+  5.12 CPU minutes against 10.2 in the datasheet, with its two pump decks
+  in 12 s of run time, and at tt and 0 °C 6.40 against 9.0, where the
+  second band's ring noise, pump noise and supply decks at N = 20 ran in
+  parallel with the first's.

@@ -437,3 +437,102 @@ by the work that builds it.
        exceeds 110 minutes.
      - the CPU table printed by .ci/run; the fits bench, which the ripple
        capacitor fault reruns in place of the model bench
+
+6. Findings of the review of the release over the operating range
+=================================================================
+
+The release was read as built, its clean-clone CI was run again, and further
+conditions inside the specification's ranges were run on the model and loop
+benches. Y2 to Y6 and Z2 are covered by the work below. Y1, Z1, Z3 and Z4
+belong to the calibrated restart of the architecture's section 6, which is not
+built yet, and restart_phase stays on the pending list until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The first fb edge after a wake came +26 to +341 ps from its
+       reference edge at 100 °C, a fixed restart delay less one period.
+     - high
+     - A calibrated restart with a reference delay line whose code a
+       binary search over test restarts finds.
+     - not built yet: restart_phase at every corner with the calibrated
+       code, and the logic bench's calibration cases
+   * - Y2
+     - Three circuit fixes measured in copies were held back, because each
+       needed about 100 CPU minutes of benches again.
+     - high
+     - The sign-off's cost is cut (design notes 9.1 to 9.4 and 9.8), and the
+       V-to-I converter's branches, the kick dummy and the 128-fin steering
+       buffer are in the circuits (design notes 9.5 and 9.6).
+     - the crossing rows band_tuning_slow_small_rc,
+       osc_settled_fast_hot_low and pfdcp_static_phase, and the CPU table
+       that every CI run prints
+   * - Y3
+     - At a condition inside the ranges that the sign-off does not run, a
+       ring noise deck put an internal node of a ring device at -9.33e3 V.
+     - high
+     - The cause is removed for every condition (design note 9.7).
+     - make noise-grid over tt, ss and ff, 0, 50 and 100 °C, 0.665 and
+       0.735 V and RC 0.8 and 1.2, and the test on a stored failing
+       operating point in the noise tests
+   * - Y4
+     - At cold and low supply the N = 20 settling run's static phase error
+       crept by -1.08 ps over its last 20 cycles, from the steering
+       buffer's offset.
+     - medium
+     - The 128-fin steering buffer (design note 9.6).
+     - phase_settled in the loop bench, and pfdcp_static_phase on the
+       detector and pump deck at ss, 0 °C, 0.665 V and RC 1.2
+   * - Y5
+     - At ss and 0 °C the rows at N = 16 were judged in band 6 while the
+       cold lock ended in band 7, and the ratio change was modelled in
+       band 6.
+     - medium
+     - The rows are judged in every band that the search can keep, both
+       bands of a near tie, and the ratio change in the band where the
+       cold lock ends (design note 9.8).
+     - the near-tie and cold-lock-band tests of the model bench's codes,
+       and the bands printed by every model bench run
+   * - Y6
+     - The README told five CI runs in one paragraph, and pending reasons
+       ran to 150 words.
+     - low
+     - The README states one named run's figures and what is open, and a
+       pending reason gives the best figure, the cause and its design note.
+     - reading
+   * - Z1
+     - A reference delay before the detector stores a stale UP at wake.
+     - high
+     - The detector's rst is released by its own flop on the delayed
+       reference.
+     - not built yet: the first up and dn widths of the restart and wake
+       decks, with the calibrated restart
+   * - Z2
+     - The plan's coarse stopped stretches saved about 29 of 227 CPU
+       minutes, and the rest needed 138 minutes over two cores on the
+       slower machine.
+     - high
+     - The budget is stated for the slower machine, no bench whose rows
+       have passed leaves CI, decks end at the edges their rows read, and
+       the wake deck is cut by its length (design notes 9.1 to 9.4).
+     - the CPU table that every CI run prints, and ci-two-cores on the
+       pending list while it misses
+   * - Z3
+     - A reference delay moves the figures read at the pins.
+     - high
+     - Every phase figure is read at the detector's inputs.
+     - not built yet: static_phase, spur and restart_phase read at the
+       detector's inputs, with the calibrated restart
+   * - Z4
+     - A fixed replica of kit cells leaves about ±64 to ±70 ps of restart
+       phase with mismatch.
+     - medium
+     - The delay is a line with a code found by calibration.
+     - not built yet: restart_phase with the code the calibration picks
