@@ -78,7 +78,7 @@ Ip                     10 µA, pump code 1, in every band
 R (r_zero)             9 kΩ
 C1 (c_int)             10 pF
 C2 (c_ripple)          0.5 pF
-Kvco/f at lock         1.2 to 1.7 /V (osc bench, 2x wire load)
+Kvco/f at lock         1.5 to 2.2 /V (osc bench, 2x wire load)
 =====================  ===========================================
 
 3. Ports
@@ -169,7 +169,7 @@ of its limit to spare. Code 0 gives 3.57 MHz of bandwidth at ss and 0 °C,
 code 2 comes within 2% of the 20 MHz limit at ff and 100 °C, and code 3 and
 above pass 20 MHz or fall below 50° of margin (model bench by hand on the
 working tree, 2x wire load). The mask ACCEPTED_PUMP_CODES in the logic and the
-model bench's set are compared by a test. The model bench now runs the
+model bench's set are compared by a test. The model bench runs the
 rejected codes only where these reasons hold, code 0 at ss and 0 °C, where
 the bandwidth is least, and codes 2 to 7 at ff and 100 °C, where it is
 greatest, and code 1 at every point.
@@ -186,7 +186,7 @@ A write of enable starts the bias and the ring with vctrl preset to vmid for
 keeps the band whose count is nearer 32. preset is then released, the dividers
 and the detector are held for one period, and div_rst and cp_en release them
 just after a rising reference edge. Lock is declared after two windows of exactly
-32 fb edges. The model gives the cold lock within 0.90 to 1.25 µs over every N
+32 fb edges. The model gives the cold lock within 0.79 to 1.27 µs over every N
 and starting phase (section 6.2).
 
 5.2 Lock
@@ -204,7 +204,7 @@ the old deadline, and a later loss restarts it.
 A write of RATIO while locked takes effect at the divider's next division. If the
 kept band's count scaled to the new ratio lies within an eighth of the new
 target, the band stays and the loop reacquires. Otherwise the sequencer searches
-again. A change inside one band settles to 100 ppm in 370 to 666 ns by the model
+again. A change inside one band settles to 100 ppm in 258 to 678 ns by the model
 (section 6.2), against the 300 ns of the stretch row, which is not met.
 
 5.4 Standby and wake
@@ -239,12 +239,11 @@ and stops with the pump disabled, until enable is written low.
 ==================
 
 Unless a table says otherwise, the figures in this section come from .ci/run on
-a clean clone of commit 70a707d, whose ``signoff run signoff/pll.toml`` ran every
+a clean clone of commit 80427bb, whose ``signoff run signoff/pll.toml`` ran every
 bench at every corner at twice the 0.15 fF wire-load estimate on every local net
-(0.30 fF), the load at which the design is signed off. The circuits have not
-changed since commit a7a2316, and every osc, drift, divider and loop figure
-that this datasheet shows from that run equals the one of the clean-clone CI
-run on commit f54b812, but the loop's start figure, which is measured anew. The corners are listed below.
+(0.30 fF), the load at which the design is signed off. Its circuits carry the
+V-to-I converter's 1.32 kΩ branches, the kick dummy on vctrl and the 128-fin
+steering buffer (design notes 9.5 and 9.6). The corners are listed below.
 
 ======  =======  ========  ======  ========================
 Corner  Process  Supply    Temp    Passives
@@ -261,22 +260,23 @@ supply and passives.
 --------------
 
 The oscillator rows come from the osc bench (three control voltages a band, each
-point read 1.5 ns after enable at the shared 2 ps step), schematic, with the
+point read 1.5 ns after enable at the shared 2 ps step, and the lock band's
+settling read behind the loop filter's own network), schematic, with the
 figure of 0 and 100 °C nearer its limit shown.
 
 =====================================  ============  ============  ============  =====================
 Figure                                 tt            ss            ff            Limit
 =====================================  ============  ============  ============  =====================
-Lowest frequency (GHz)                 0.904         0.630         1.342         at most 2.5
-Highest frequency (GHz)                6.831         5.572         8.166         at least 5.0
-Least overlap of adjacent bands (%)    45.3          33.8          54.8          at least 10
-Span, highest over lowest              7.6           8.9           6.1           stretch
-Least tuning ratio of a band           1.776         1.664         1.860         at least 1.6 (own)
-Band 7 at the window's top (GHz)       6.831         5.572         8.166         at least 5.5 (own)
-Band 0 at the window's bottom (GHz)    0.904         0.630         1.342         at most 2.25 (own)
-Duty cycle at clk_out (%)              50.6 to 52.5  50.6 to 52.6  50.6 to 52.6  45 to 55 (own)
-Lock band settling (ppm)               41.7          38.7          47.3          ±62.5 (own)
-Band margin over 0 to 100 °C (%)       19.5          10.8          20.6          at least 0 (own)
+Lowest frequency (GHz)                 0.827         0.585         1.213         at most 2.5
+Highest frequency (GHz)                7.287         5.940         8.754         at least 5.0
+Least overlap of adjacent bands (%)    70.3          52.7          84.3          at least 10
+Span, highest over lowest              8.8           10.2          7.2           stretch
+Least tuning ratio of a band           2.068         1.892         2.202         at least 1.6 (own)
+Band 7 at the window's top (GHz)       7.287         5.940         8.754         at least 5.5 (own)
+Band 0 at the window's bottom (GHz)    0.827         0.585         1.213         at most 2.25 (own)
+Duty cycle at clk_out (%)              50.6 to 52.7  50.5 to 52.7  50.6 to 52.7  45 to 55 (own)
+Lock band settling (ppm)               18.0          23.2          -18.4         ±62.5 (own)
+Band margin over 0 to 100 °C (%)       24.3          18.8          29.5          at least 0 (own)
 =====================================  ============  ============  ============  =====================
 
 The last row is the drift bench's held_band, the least margin by which a band
@@ -292,34 +292,39 @@ that the bench runs at that corner and temperature (pump currents, tuning
 curves of the chosen bands, an AC fit of the filter with its loads, the reset
 pulse and the divider delay), and the figures are the model's. Bandwidth and
 margin are the worst over the accepted pump codes, which are code 1 alone
-(section 4). The model bench in the CI run gave the figures below, equal to
-those of the same bench run by hand on the tree before that commit.
+(section 4), and over every band that the search can keep at a ratio, both
+bands of a near tie and each band where the cold lock's search ends (design
+note 9.8). The ratio change is modelled only in a band where the cold lock
+ends at both ratios. The model bench in the CI run gave the figures below.
 
 =================================================  ======  ======  ======  ======  ======  ======  ================
 Figure                                             tt 0    tt 100  ss 0    ss 100  ff 0    ff 100  Limit
 =================================================  ======  ======  ======  ======  ======  ======  ================
-Least bandwidth, N = 10, 16, 20 (MHz)              7.51    10.43   6.61    9.52    9.26    12.23   at least 6
-Greatest bandwidth (MHz)                           9.01    12.37   7.15    10.40   10.26   13.22   at most 20
-Least phase margin (°)                             59.8    59.1    61.6    59.5    56.2    57.7    at least 50
-Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms)        3.97    3.59    4.74    4.17    3.43    3.10    at most 5
-Cold lock with band search (µs)                    0.958   0.974   1.226   1.254   0.902   0.838   at most 3
-Ratio change in one band to 100 ppm (ns)           450     458     1794    666     370     258     300, stretch
-Supply-induced jitter, 10 mV at 1 MHz (ps)         78.0    26.8    196.9   77.0    11.2    0.5     printed, stretch
-CPU minutes                                        9.0     8.6     10.2    8.7     7.7     7.5
+Least bandwidth, N = 10, 16, 20 (MHz)              10.00   13.71   8.56    12.14   10.43   13.90   at least 6
+Greatest bandwidth (MHz)                           12.46   16.58   11.91   16.03   13.11   17.07   at most 20
+Least phase margin (°)                             58.9    56.0    57.9    53.3    57.0    56.6    at least 50
+Jitter, 10 kHz to 100 MHz at 5 GHz (ps rms)        3.99    3.72    4.38    4.03    3.32    2.98    at most 5
+Cold lock with band search (µs)                    0.990   1.014   1.274   1.246   0.790   0.810   at most 3
+Ratio change in one band to 100 ppm (ns)           458     466     678     646     258     278     300, stretch
+Supply-induced jitter, 10 mV at 1 MHz (ps)         36.3    8.7     121.0   44.9    3.6     7.3     printed, stretch
+CPU minutes                                        7.0     6.3     6.4     4.9     4.7     5.1
 =================================================  ======  ======  ======  ======  ======  ======  ================
 
-The narrowest margins are at ss and 0 °C, where the pump's code 1 gives
-7.27 µA instead of 10 µA, so the bandwidth falls to 6.61 MHz and the jitter
-rises to 4.74 ps. The ratio change from N = 16 to 14 in band 6 takes 1794 ns
-there.
+The least bandwidth and the greatest jitter are at ss and 0 °C, where the
+pump's code 1 gives the least current, and the least margin at ss and
+100 °C. The converter of design note 9.5 raises Kvco/f at lock, so the
+bandwidth sits 1.3 to 4.8 MHz above that of the earlier circuits. At ss and
+0 °C the rows at N = 10 and 16 are judged in both bands of a near tie, bands
+4 and 5 and bands 6 and 7, and the ratio change takes 678 ns at worst,
+from N = 16 to 14 in band 6.
 
 The fits bench computes the same bandwidth and margin from the block fits
-alone, without the noise estimate, in 2.9 to 3.5 CPU minutes a point in the CI
-run, with a least margin of 56.2° at ff and 0 °C. It serves
-the ripple capacitor fault, which it catches at ss and 0 °C, the point of the
-greatest margin, with 46.2° against 50° (by hand in a copy with the patch
-applied). It reads Kvco 5.5% higher at N = 20 at ss and 0 °C from fewer curve
-points, so its least bandwidth there is 6.97 MHz.
+alone, without the noise estimate, in 1.7 to 2.3 CPU minutes a point in the CI
+run, with a least margin of 53.3° at ss and 100 °C, equal to the model
+bench's to 0.01°. It serves the ripple capacitor fault, which the CI run
+caught (section 15). On the circuits before design notes 9.5 and 9.6 the
+fault read 46.2° against 50° at ss and 0 °C (by hand in a copy with the patch
+applied).
 
 6.3 Loop on transistors
 -----------------------
@@ -331,28 +336,33 @@ dividers fitted at that corner, started at their own lock point with a 100 ps
 reference step, for 500 ns, at N = 20 and at the N whose lock point sits lowest
 in its band. The ten-cycle runs put the whole PLL on transistors at N = 20,
 started in lock after an open-loop correction of vctrl, with the reference 20 ps
-early and then 20 ps late.
+early and then 20 ps late. The open-loop runs of that correction hold the
+detector in reset and leave the pump out, and vctrl is clamped to its start
+until the release, so that the ring's enable kick does not bias the drift
+read from the fb edges (design note 9.2). The settling runs' worst pump seed
+is seed 16 at every corner, at +3.52%, +3.10% and +3.96% at tt, ss and ff.
 
 =================================================  ======  ======  ======  ================  ==========
 Figure                                             tt      ss      ff      Limit             Run
 =================================================  ======  ======  ======  ================  ==========
-Lock held after the 100 ps step (ns)               146.1   138.1   246.1   at most 1000      settling
-Static phase error, worse N (ps)                   -8.51   -5.85   -9.63   ±15               settling
-Last 20 cycles against the 20 before (ps)          -0.53   -0.52   0.30    ±1 (own)          settling
-Model against transistors after the step (%)       4.63    9.43    6.13    at most 20        settling
-Open-loop drift at the runs' vctrl (ps a cycle)    -0.113  0.011   0.084   ±0.25 (own)       open loop
+Lock held after the 100 ps step (ns)               210.1   146.1   210.1   at most 1000      settling
+Static phase error, worse N (ps)                   -7.14   -5.91   -9.75   ±15               settling
+Last 20 cycles against the 20 before (ps)          -0.26   -0.35   0.07    ±1 (own)          settling
+Model against transistors after the step (%)       3.81    5.99    6.05    at most 20        settling
+Open-loop drift at the runs' vctrl (ps a cycle)    0.009   0.010   -0.006  ±0.25 (own)       open loop
 Cycles with a wrong count                          0       0       0       0 (own)           ten cycles
 Sign of early less late net charge                 +1      +1      +1      +1 (own)          ten cycles
-Spread of the fb delay (ps)                        0.075   0.072   0.117   at most 1 (own)   ten cycles
-Start against the settled held value (µV)          0.78    17.7    0.76    ±500 (own)        settling
-Reference spur at N = 20 (dBc)                     -56.5   -56.6   -52.5   at most -35       ten cycles
-Supply power at 5 GHz (mW)                         0.604                   at most 12, tt    ten cycles
+Spread of the fb delay (ps)                        0.088   0.062   0.104   at most 1 (own)   ten cycles
+Start against the settled held value (µV)          2.06    15.1    -0.31   ±500 (own)        settling
+Reference spur at N = 20 (dBc)                     -54.7   -54.9   -52.5   at most -35       ten cycles
+Supply power at 5 GHz (mW)                         0.609                   at most 12, tt    ten cycles
 =================================================  ======  ======  ======  ================  ==========
 
 The whole 500 ns transistor loop at N = 20, every block on transistors with the
 worst pump seed, started at the curve's lock point with a 100 ps reference step
 (make loop-full, outside CI), gave the figures below, schematic, on the
-circuits of commit f54b812 at 2x wire load.
+circuits of commit f54b812 at 2x wire load, before the fixes of design notes
+9.5 and 9.6. It was not run again on the circuits of this release.
 
 =================================================  ========  ========  ================
 Figure                                             tt        ss        Limit
@@ -387,7 +397,10 @@ restart deck starts in standby with lfilt on transistors, its bias on and the
 pump disabled, the held node at the lock point plus the worst release error,
 and runs at the two lfilt seeds whose drawn follower offsets are the largest of
 each sign among seeds 1 to 3000 (+24.6 and -25.7 mV, 3.28σ and 3.42σ of the
-pair), chosen from the delvtrand values without simulating. hold falls on the
+pair), chosen from the delvtrand values without simulating. The stretch with
+the ring stopped runs at a 50 ps step up to 0.5 ns before the rising edge that
+starts the ring, and its node voltages start the rest at the 2 ps step as
+.ic (design note 9.1). hold falls on the
 wake edge, and osc_en and div_rst change on the rising edge six periods later,
 each through a kit driver at the routed logic's delay of section 11 (ss from
 the flow's slow corner, ff from its fast corner, tt from their mean). The model
@@ -396,22 +409,22 @@ restart phase, widened by ±15 ps for the static phase error. Droop and errors
 come from the schematic, relock from the model.
 
 The figures below come from the standby bench in the clean-clone CI run on
-commit 70a707d (section 15), 2x wire load. The first fb edge misses the ±50 ps of the project's row restart_phase at
-every corner (design note 8.5).
+commit 80427bb (section 15), 2x wire load. The first fb edge misses the ±50 ps
+of the project's row restart_phase at every corner (design note 8.5).
 
 =================================================  =========  =========  =========  ====================
 Figure, 100 °C                                     tt         ss         ff         Limit
 =================================================  =========  =========  =========  ====================
-Held-voltage droop over 10 µs (mV)                 -0.043     -0.028     -0.058     printed, stretch
-vctrl error at release, worst seed (mV)            -0.445     -0.448     -0.335     ±2.5 (own)
-Frequency error at release (MHz)                   -3.31      -3.15      2.71
-Follower offset as hold falls, worst (mV)          -28.2      -27.7      -26.8
-Offset left when the ring starts (mV)              -0.21      -0.58      -0.27      1 (architecture)
-First fb edge after the restart, N = 10 (ps)       +26.3      +151.5     -108.5     ±50 (own, missed)
-First fb edge after the restart, N = 20 (ps)       +209.1     +340.8     +91.0      ±50 (own, missed)
-Relock from the wake edge, worst N (ns)            202        282        154        at most 300
+Held-voltage droop over 10 µs (mV)                 -0.035     -0.021     -0.049     printed, stretch
+vctrl error at release, worst seed (mV)            +0.384     -0.389     +0.372     ±2.5 (own)
+Frequency error at release (MHz)                   -3.61      -3.48      3.98
+Follower offset as hold falls, worst (mV)          -27.0      -26.7      -25.9
+Offset left when the ring starts (mV)              0.30       0.65       0.23       1 (architecture)
+First fb edge after the restart, N = 10 (ps)       +26.6      +150.6     -117.2     ±50 (own, missed)
+First fb edge after the restart, N = 20 (ps)       +207.6     +338.0     +91.1      ±50 (own, missed)
+Relock from the wake edge, worst N (ns)            166        238        134        at most 300
 Divider chain's mean ratio at m = 10               20.00      20.00      20.00      19.96 to 20.04 (own)
-Standby bench CPU minutes                          27.6       28.0       28.0
+Standby bench CPU minutes                          11.3       10.8       11.4
 =================================================  =========  =========  =========  ====================
 
 The same bench before the restart was rebuilt, with vctrl held from an ideal
@@ -426,7 +439,7 @@ The wake with pll_ctrl acting in the run, on transistors, is in section 9.
 
 The logic bench runs pll_ctrl's RTL in Icarus around the phase-domain model
 through cocotb, with a case where calibration cannot succeed, and needs no SPICE
-corner. It gave 0 failures over 530 checks, 0 unknown outputs in the Icarus
+corner. It gave 0 failures over 771 checks, 0 unknown outputs in the Icarus
 reset test and no latch in synthesis (rows logic_bench, logic_reset and the own
 row logic_latches). The routed logic is in section 11.
 
@@ -437,8 +450,10 @@ No analog block is drawn, so the wire load on every local net stands for the
 layout, 0.15 fF at 1x. ``make margins`` runs the sign-off at both loads. The 1x
 figures come from ``signoff run signoff/pll.toml -D wire_scale=1`` on commit
 a7a2316 in a clone (with the osc bench at ss and the divider bench rerun by
-``signoff sim``), and the 2x figures from the CI run of section 6. The
-circuits are the same in both. Each cell holds the figure at 1x and at 2x and,
+``signoff sim``), and the 2x figures from the clean-clone CI run on commit
+70a707d. The circuits are the same in both, those before the fixes of design
+notes 9.5 and 9.6, and the table was not made again on the circuits of this
+release, whose 2x figures are in section 6. Each cell holds the figure at 1x and at 2x and,
 in parentheses, its margin to the limit, positive inside. The rows are listed
 below, schematic or model fed by it as section 6 says.
 
@@ -491,18 +506,20 @@ of section 6, at 2x wire load, at 0 and 100 °C.
 =====================================  ======  ======  ======  ======  ======  ======  ==========
 Source, 10 kHz to 100 MHz at 5 GHz     tt 0    tt 100  ss 0    ss 100  ff 0    ff 100  Budget
 =====================================  ======  ======  ======  ======  ======  ======  ==========
-Ring, thermal and flicker (ps)         3.59    3.22    4.36    3.78    3.02    2.73    2.5
-Filter resistor (ps)                   1.59    1.49    1.71    1.62    1.53    1.39    1.5
-Detector and pump (ps)                 0.60    0.50    0.75    0.61    0.52    0.44    1.0
-Dividers (ps)                          0.10    0.16    0.14    0.23    0.08    0.13    0.5
-Reference floor (ps)                   0.09    0.11    0.09    0.10    0.11    0.12    0.2
-Total (ps rms)                         3.97    3.59    4.74    4.17    3.43    3.10    5 (limit)
+Ring, thermal and flicker (ps)         3.31    3.13    3.83    3.52    2.75    2.47    2.5
+Filter resistor (ps)                   2.10    1.90    1.95    1.83    1.75    1.59    1.5
+Detector and pump (ps)                 0.74    0.62    0.83    0.68    0.58    0.49    1.0
+Dividers (ps)                          0.12    0.19    0.16    0.25    0.09    0.14    0.5
+Reference floor (ps)                   0.12    0.13    0.10    0.11    0.12    0.13    0.2
+Total (ps rms)                         3.99    3.72    4.38    4.03    3.32    2.98    5 (limit)
 =====================================  ======  ======  ======  ======  ======  ======  ==========
 
-The ring takes about 80% of the jitter power, over its budget of 2.5 ps, and
-the total stays within the limit, by 0.26 ps at ss and 0 °C, where the pump's
-code 1 gives only 7.3 µA and the loop is narrowest. The filter resistor and the pump carry
-17 to 22% of the power, under the third that would call for narrower bands, so
+Each column is the worst band judged at N = 20, band 5 at tt and 7 at ss
+and ff. The ring takes 66 to 77% of the jitter power, over its budget of
+2.5 ps, and the total stays within the limit, by 0.62 ps at ss and 0 °C, where
+the pump's code 1 gives the least current and the loop is narrowest. The
+filter resistor, over its 1.5 ps budget at every point, and the pump carry 23
+to 31% of the power, under the third that would call for narrower bands, so
 the wide band plan of section 10 stands. doc/plots/phase_noise.png draws the
 phase noise by source at tt and 0 °C from the same run, by ``python3 -m benches.plots
 --noise FOLDER`` on the bench's tt run folder.
@@ -519,42 +536,44 @@ mismatch seeds, and corrects each ratio's lock point by open-loop runs of the
 transistor PLL until its fb drift is under 0.25 ps a cycle. The wake deck then
 starts the PLL at that corrected point plus the worst seed's release error, with
 the band, codes and divider of lock, and pll_ctrl starts in its LOCKED state. A
-write of standby takes the loop down by the logic's own sequence (pump off,
-hold, ring stopped with div_rst), and a write of standby low a few periods later
-wakes it by the sequence of section 5.4: hold closes on the wake edge with the
+write of standby, taken on the first reference edge, takes the loop down by
+the logic's own sequence (pump off, hold, ring stopped with div_rst), and a
+write of standby low, set as STANDBY is reached, wakes it by the sequence of
+section 5.4: hold closes on the wake edge with the
 ring stopped, and 6.5 periods later the ring, the pump and the dividers start
 on one rising edge. The run goes on through the release and the first 20 fb
 cycles, at N = 10 and N = 20. The phase-domain model is then started from the
 transistor run's held error and first fb phase at the release and run over the
 same 20 cycles.
 
-The figures at ss are listed below, from ``python3 -m benches.run wake --corner
-ss --temp 100 --wire-scale 2`` run by hand on the tree of this release with the
-new wake sequence, schematic, except the relock, which is the model's. The
-bench runs the follower at its nominal offset, so its first fb edge differs
-from the standby bench's worst seed.
+The figures at ss are listed below, from the wake bench in the clean-clone CI
+run on commit 80427bb, schematic, except the relock, which is the model's. Each
+wake deck runs 127 ns (design note 9.4). The bench runs the follower at its
+nominal offset, so its first fb edge differs from the standby bench's worst
+seed.
 
 =====================================================  ========  ========  ======================
 Figure, ss, 100 °C, 2x wire load                       N = 10    N = 20    Limit
 =====================================================  ========  ========  ======================
 Wake edge to the release (ns)                          26.0      26.0      6.5 periods
-vctrl step as hold closes (mV)                         -0.242    -0.230
-Held node before the release against the lock (mV)     -0.481    -0.509    ±2.5 (own)
-Offset left on vctrl at the release (mV)               -0.062    -0.068    1 (architecture)
-Phase error at the first fb edge (ps)                  -152.3    +36.8     ±50 (architecture)
+vctrl step as hold closes (mV)                         -0.285    -0.280
+Held node before the release against the lock (mV)     -0.375    -0.394    ±2.5 (own)
+Offset left on vctrl at the release (mV)               -0.044    -0.047    1 (architecture)
+Phase error at the first fb edge (ps)                  -151.9    +37.3     ±50 (architecture)
 Counts of the 20 divisions                             all 10    all 20
-Largest transistor less model, 20 cycles (ps)          7.00      6.62      10 (own)
-Model's relock from the wake edge (ns)                 254       98        300 (own)
-CPU minutes, whole bench                               68.9
+Largest transistor less model, 20 cycles (ps)          6.19      4.46      10 (own)
+Model's relock from the wake edge (ns)                 214       74        300 (own)
+CPU minutes, whole bench                               39.1
 =====================================================  ========  ========  ======================
 
-The bench ran its two ratios' chains side by side, 44.1 minutes of wall time
-on a loaded machine (lock points 3.8 CPU minutes, hold decks 3.7, open-loop runs
-8.9 and 13.5, wake decks 28.7 and 28.4). The wake before the new sequence, with
-the ring started on the wake edge, gave -131.2 and +57.9 ps at the first fb
-edge and relock of 218 and 62 ns (clean-clone CI run on commit f54b812).
+The bench ran its two ratios' chains side by side (lock points 2.5 CPU
+minutes, and ngspice analysis times of 2.9 minutes for the hold decks, 4.0 and
+4.1 for the open-loop runs and 19.5 and 20.3 for the wake decks, read on a
+machine shared by the whole sign-off). The wake before the present sequence,
+with the ring started on the wake edge, gave -131.2 and +57.9 ps at the first
+fb edge and relock of 218 and 62 ns (clean-clone CI run on commit f54b812).
 
-The model follows the transistors to within 7.0 ps, inside the 10 ps that
+The model follows the transistors to within 6.2 ps, inside the 10 ps that
 ends a relock, so the relock the model counts stands for the transistors
 (design review case S1). doc/plots/wake_transient.png draws both ratios of
 that run, phase error by cycle against the model's and vctrl from 30 ns before
@@ -566,8 +585,8 @@ run folder.
 The same bench at tt and ff, ``python3 -m benches.run wake --corner tt --temp
 100 --wire-scale 2`` (make wake CORNER=tt WIRE=2) and the same at ff, gave the
 figures below, outside CI, with the sequence before this release, in which the
-ring started on the wake edge and the dividers were released 6 ns later. They
-were not run again with the new sequence.
+ring started on the wake edge and the dividers were released 6 ns later, on
+the circuits before design notes 9.5 and 9.6. They were not run again.
 
 =====================================================  ========  ========  ========  ========  ==================
 Figure, 100 °C, 2x wire load                           tt, 10    tt, 20    ff, 10    ff, 20    Limit
@@ -594,14 +613,14 @@ load, schematic, at 0 °C.
 ======  ===============  ===============  ===============
 Band    tt (GHz)         ss (GHz)         ff (GHz)
 ======  ===============  ===============  ===============
-0       0.819 to 1.602   0.569 to 1.034   1.219 to 2.516
-1       1.031 to 2.015   0.727 to 1.321   1.502 to 3.093
-2       1.295 to 2.524   0.931 to 1.688   1.837 to 3.770
-3       1.623 to 3.153   1.196 to 2.164   2.228 to 4.553
-4       2.020 to 3.907   1.537 to 2.771   2.667 to 5.425
-5       2.487 to 4.781   1.968 to 3.526   3.138 to 6.353
-6       3.020 to 5.764   2.505 to 4.449   3.626 to 7.304
-7       3.628 to 6.856   3.185 to 5.572   4.124 to 8.266
+0       0.728 to 1.735   0.518 to 1.112   1.065 to 2.738
+1       0.917 to 2.182   0.662 to 1.419   1.314 to 3.365
+2       1.152 to 2.733   0.847 to 1.813   1.607 to 4.099
+3       1.445 to 3.412   1.089 to 2.324   1.949 to 4.947
+4       1.800 to 4.224   1.400 to 2.973   2.334 to 5.888
+5       2.216 to 5.163   1.793 to 3.780   2.749 to 6.889
+6       2.693 to 6.215   2.285 to 4.762   3.177 to 7.913
+7       3.238 to 7.379   2.909 to 5.949   3.614 to 8.944
 ======  ===============  ===============  ===============
 
 The span and overlap at each corner and end of temperature are these, from the
@@ -610,13 +629,15 @@ same runs.
 ======  ===========  ===========  ================  ================
 Corner  Span 0 °C    Span 100 °C  Overlap 0 °C (%)  Overlap 100 °C (%)
 ======  ===========  ===========  ================  ================
-tt      8.37         7.56         55.4              45.3
-ss      9.79         8.91         39.7              33.8
-ff      6.78         6.09         67.4              54.8
+tt      10.13        8.81         89.1              70.3
+ss      11.49        10.15        63.7              52.7
+ff      8.40         7.22         108.5             84.3
 ======  ===========  ===========  ================  ================
 
-The span of 6.1:1 to 9.8:1 is wider than the specification's description of
-about 5:1. It keeps margin for a slower drawn ring and for temperature, at the
+The span of 7.2:1 to 11.5:1 is wider than the specification's description of
+about 5:1. The converter's 1.32 kΩ branches (design note 9.5) widen each
+band's tuning to 2.0:1 to 2.5:1 at 0 °C, which widens the span and the overlap
+against the earlier circuits. It keeps margin for a slower drawn ring and for temperature, at the
 cost of oscillator gain (section 8). doc/plots/tuning_curves.png draws the tt
 curves at 0 °C from the osc bench in the same CI run, by ``python3 -m
 benches.plots --osc FOLDER``.
@@ -688,7 +709,8 @@ final GDS by ``python3 flow/flow.py --picture``.
 ==================
 
 The supply power by block is listed below, from ``python3 -m benches.run power
---corner tt --wire-scale 2`` (make power CORNER=tt WIRE=2), with every block of
+--corner tt --wire-scale 2`` (make power CORNER=tt WIRE=2) on the circuits
+before design notes 9.5 and 9.6, which was not run again, with every block of
 the schematic on its own supply. The PLL runs in lock at N = 20 and 5 GHz in
 band 6 with pump code 1 enabled, started as the loop bench's ten-cycle runs
 after one open-loop correction of vctrl, and each supply is averaged over 8
@@ -713,13 +735,43 @@ Total             0.603               0.561       1.8 mW, limit 12 mW at tt
 The pump, bias and detector together draw 0.081 mW against their 0.2 mW. The
 tile load's own inverters (0.014 mW) and the kit drivers of the codes and the
 reference (under 0.001 mW) draw from supplies of their own and are not counted.
-The total agrees with the loop bench's single-supply figure of 0.604 mW at tt
-(section 6.3), which uses the worst pump seed and the 20 ps reference offsets.
+The total agreed with the loop bench's single-supply figure of 0.604 mW at tt
+on those circuits, which used the worst pump seed and the 20 ps reference
+offsets. The loop bench on the circuits of this release reads 0.609 mW
+(section 6.3).
 
 13. Crossed corners
 ===================
 
-Each block's shortest deck was run once at four crossed conditions by ``make
+Three crossed conditions are rows of the sign-off, each run by its own bench
+at that condition in CI. The clean-clone CI run on commit 80427bb gave the
+figures below at 2x wire load, schematic, on the circuits of this release. RC
+is the shared value of res_scale and cap_scale.
+
+================================  ===============================  ==========  =============  ===============
+Row                               Condition                        Bench       Figure         Limit
+================================  ===============================  ==========  =============  ===============
+band_tuning_slow_small_rc         ss, 100 °C, 0.665 V, RC 0.8      osc         1.604          at least 1.6
+osc_settled_fast_hot_low          ff, 100 °C, 0.665 V, RC 0.8      osc         +9.8 ppm       ±62.5 ppm
+pfdcp_static_phase                ss, 0 °C, 0.665 V, RC 1.2        pfdcp       -7.00 ps       ±15 ps
+================================  ===============================  ==========  =============  ===============
+
+The pfdcp bench reads the N = 20 lock point from six runs of the ring's own
+curve, measures pump seeds 1 to 20 at code 1 there, and holds the detector and
+pump deck's three pumps at that point, each with one of the three worst seeds,
+for five reference cycles. The row is the fifth cycle's net charge over that
+seed's up current, for the seed farthest from zero (design note 9.6). With
+the 8-fin steering buffer of the earlier circuits the same bench read
+-22.15 ps at seed 3. The detector and pump deck's switch error at the window's
+low end still misses the 3 ps block budget of the architecture, -8.56 ps at
+ss and 100 °C without draws at 1x wire load (benches/pfdcp.sp by hand with the
+128-fin buffer), while every row it feeds holds. The static phase error reads
+-7.00 ps in pfdcp_static_phase at the slow, cold crossing and at most -9.75 ps
+in the loop bench at tt, ss and ff (section 6.3). The budget miss is stated
+here and is not listed as unmet.
+
+The tables that follow were made on the circuits before design notes 9.5 and
+9.6, and they are kept as the record that led to those fixes. Each block's shortest deck was run once at four crossed conditions by ``make
 crossings``, outside CI, on the circuits of commit 24b89ab, with the div2, divm
 and divchain decks run again on the circuits of commit a7a2316, schematic. RC is
 the shared value of res_scale and cap_scale. The figures that miss a limit the
@@ -775,12 +827,14 @@ Pump at code 1, up     7.27 / 7.27       16.99 / 16.91     15.69 / 15.62     7.9
 and down (µA)
 =====================  ================  ================  ================  ================  ===============
 
-Every row of the specification that the osc and model benches judge holds at
-the four conditions, and two of the project's own rows miss. Band tuning at ss,
-100 °C with small resistors and the lock band's settling at ff, 100 °C and low
-supply are described in design notes 8.3 and 8.4, each with three recorded
-attempts, and stay on the pending list. The first condition is the ss corner at
-0 °C, at which the sign-off now judges the model's rows too.
+Every row of the specification that the osc and model benches judge held at
+the four conditions, and two of the project's own rows missed. Band tuning at
+ss, 100 °C with small resistors and the lock band's settling at ff, 100 °C and
+low supply are described in design notes 8.3 and 8.4, each with three recorded
+attempts, and the third attempts are now in the circuits and the cases rows of
+the sign-off (design note 9.5, the table at the head of this section). The
+first condition is the ss corner at 0 °C, at which the sign-off judges the
+model's rows too.
 
 The block budgets that a crossing misses leave every row that they feed met at
 that crossing, save one. The reset pulse reaches 66.3 ps at ss, 0 °C, where the
@@ -832,9 +886,8 @@ the steering buffer's offset the cause (design note 8.7). Its draws alone give
 -23.13 ps there, and all of seed 3's draws -22.12 ps. With the buffer's input
 pairs and mirrors at 128 fins in place of 8 the same deck reads -6.07 ps, and a
 copy of the N = 20 settling run reads -0.20 ps with its last 20 cycles 0.98 ps
-from the 20 before. That copy is not adopted in this release, as its other benches have not been run,
-and the item stays on the pending list as crossing-pfdcp-static with three
-recorded attempts. Every loop row holds at the other
+from the 20 before. That copy is now the pump's steering buffer, and the case
+is the row pfdcp_static_phase (design note 9.6). Every loop row held at the other
 three crossings, the static phase error reaching -12.77 ps at ff, 0 °C,
 0.735 V and RC 1.2, where the worst pump seed is 4.02% off.
 
@@ -847,29 +900,16 @@ signoff/pending holds them, and CI prints it.
 ==========================  =================================================  ===============================
 Item                        Best figure                                        Target
 ==========================  =================================================  ===============================
-Ratio change in one band    258 ns at ff, 100 °C, 1794 ns at ss, 0 °C          300 ns, stretch row
-                            (model bench by hand, section 6.2)
-Restart phase on wake       +26.3 to +209.1 ps at tt, +151.5 to +340.8 ps      ±50 ps (own row restart_phase)
-                            at ss, -108.5 to +91.0 ps at ff (standby bench
+Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model      300 ns, stretch row
+                            bench in CI, section 6.2)
+Restart phase on wake       +26.6 to +207.6 ps at tt, +150.6 to +338.0 ps      ±50 ps (own row restart_phase)
+                            at ss, -117.2 to +91.1 ps at ff (standby bench
                             in CI, worst follower seed, section 6.4); at
-                            best 134.3 ps in a copy with retimed controls
-                            (design note 8.5)
-Benches over two cores      237.5 CPU minutes (475.1 on 8 cores, clean-clone   110 CPU minutes
-                            CI run on commit 4c6e1f9, section 15)
-Band tuning at a crossing   1.478 at ss, 100 °C, RC 0.8 (osc bench by hand,    at least 1.6 (own row)
-                            section 13); 1.604 in a copy with smaller
-                            branch resistors (design note 8.3)
-Lock band settling at a     66.7 ppm at ff, 100 °C, 0.665 V, RC 0.8 (osc       ±62.5 ppm (own row)
-crossing                    bench by hand, section 13); -7.9 ppm in a copy
-                            with a kick dummy (design note 8.4)
-Pump switch error, low end  -6.4 to -11.1 ps at the crossings (make            3 ps (block), static phase
-                            crossings), static phase error -14.73 ps and       error ±15 ps, settled to ±1 ps
-                            still moving by 1.15 ps at ss, 0 °C, RC 1.2,       (own row phase_settled)
-                            settling at about -15.0 ps by a fit (loop bench
-                            by hand, section 13); in the detector and pump
-                            deck at the lock point -22.12 ps, and -6.07 ps
-                            in a copy with a larger steering buffer, whose
-                            settling run reads -0.20 ps (design note 8.7)
+                            best -134.3 to +124.0 ps in a copy with
+                            retimed controls (design note 8.5)
+Benches over two cores      125.5 CPU minutes (250.9 in all, clean-clone CI    95 CPU minutes on the slower
+                            run on commit 80427bb, section 15), about 230      machine
+                            on the slower machine
 ==========================  =================================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it
@@ -877,52 +917,20 @@ that is not met. The fast ratio hop that presets the filter from a DAC, later
 work of the specification, is not built yet. The restart phase is the fixed
 restart delay less one oscillator period (design note 8.5), and three recorded
 attempts on the ring's reset state and the retiming of the controls have not
-met ±50 ps at both ratios. The row stays on the pending list with those three
-attempts. Relock still meets 300 ns at every corner
-from the worst restart, 282 ns at ss. Band tuning at the slow corner with small
-resistors has three recorded attempts (design note 8.3). The second met every
-osc and loop row and missed wake_model at ss with 13.42 ps against 10, and the
-third meets band tuning by 0.004 with every osc row held and has not been run
-through the other benches. The lock band's settling at the fast, hot,
-low-supply crossing is the converter's enable kick against the bench's control
-source, and of three recorded attempts (design note 8.4) the third, a dummy
-that gives the kick back, holds every osc row and has not been run through the
-other benches. Neither circuit change is adopted in this release. The pump's
-mismatch at its worst seed leaves the static phase error at ss, 0 °C, RC 1.2
-at -14.73 ps and still moving toward about -15.0 ps, a row of the
-specification at or past its limit at a crossed condition inside the operating
-range. The steering buffer's offset is its cause, and of three recorded
-attempts that enlarge the buffer's matched devices (design note 8.7) the 128
-fin copy cuts the deck's error at the lock point from -22.12 to -6.07 ps and
-the settling run's from -14.73 to -0.20 ps, and has not been run through the
-other benches. The reset pulse and the pump's current and match at
-code 3 miss their block budgets at the crossings while every row they feed
-holds there, so they are stated in section 13 and are not listed.
+met ±50 ps at both ratios. The calibrated restart of the architecture's
+section 6 is not built yet, and the row stays on the pending list with those
+three attempts. Relock still meets 300 ns at every corner from the worst
+restart, 238 ns at ss. The cost of the benches fell by about 3% against
+commit 732f302 on the same machine where half was the aim (section 15). The
+reset pulse, the pump's current and match at code 3 and the detector and
+pump's switch error at the window's low end miss their block budgets at the
+crossings while every row they feed holds there, so they are stated in
+section 13 and are not listed.
 
-The clean-clone .ci/run on commit aebc59f, whose circuits and benches are
-those of commit 70a707d, passed 751 tests with 2 expected failures and ended
-its sign-off in SIGNOFF OPEN, with 40 of 41 spec items, restart_phase pending,
-and the four faults caught in 736 s. Its sign-off took 96 minutes of wall time,
-and its benches 501.3 CPU minutes, 250.7 over two cores, on a machine shared
-with the crossing runs of section 13 and a release run at low priority. That
-release run of the same commit ended in SIGNOFF FAIL because its osc, model
-and standby benches, starved at low priority, did not finish within their
-time-outs, so it gives no verdict on the design, and no release run was made
-alone.
-
-The clean-clone .ci/run on commit 4c6e1f9, whose circuits and benches are
-those of commit 70a707d, passed 751 tests with 2 expected failures and ended
-its sign-off in SIGNOFF OPEN, with 40 of 41 spec items, restart_phase pending,
-and the four faults caught in 638 s. Its sign-off took 81 minutes of wall time
-and the whole .ci/run 83 minutes, and its benches 475.1 CPU minutes, 237.5 over
-two cores. The row restart_phase then carried a list of its attempts that the
-sign-off reads as names of files, and it printed an error there (design note
-8.8). That list is gone from commit ebefe39 on, and the row stays pending.
-
-``signoff run signoff/pll.toml --release`` on a clean clone of commit 70a707d,
-run beside the CI run of section 15 at low priority, ended in SIGNOFF FAIL. Its
-spec check failed on restart_phase alone, which a release cannot accept while
-the row is open, and the four faults were caught in 808 s.
+The crossing items of the earlier release, band tuning at ss, 100 °C with small
+resistors, the lock band's settling at ff, 100 °C and low supply, and the
+static phase error at ss, 0 °C, low supply and RC 1.2, are met by the adopted
+fixes of design notes 9.5 and 9.6 and are rows of the sign-off (section 13).
 
 15. Runs behind the figures
 ===========================
@@ -934,57 +942,81 @@ schematic or the routed logic.
 ======================================================  ==========  ==============================
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
-.ci/run on a clean clone, sign-off at 2x wire load      70a707d     6, 8, 10, 14, 15
-.ci/run on a clean clone, sign-off at 2x wire load      f54b812     6.4, 7, 9, 12
+.ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 9, 10, 13, 14, 15
+.ci/run on a clean clone, sign-off at 2x wire load      70a707d     7
+.ci/run on a clean clone, sign-off at 2x wire load      f54b812     6.4, 9, 12
 ``signoff run signoff/pll.toml -D wire_scale=1``        a7a2316     7
 ``make crossings`` and the divider decks again          24b89ab,    13
                                                         a7a2316
 ``make crossings-benches`` by hand                      15a2a83     13
-``python3 -m benches.run loop --crossing``, by hand     aebc59f     13, 14
-Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13, 14
-A copy of the loop bench's settling deck, by hand       4c6e1f9     13, 14
+``python3 -m benches.run loop --crossing``, by hand     aebc59f     13
+Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13
+A copy of the loop bench's settling deck, by hand       4c6e1f9     13
+benches/pfdcp.sp with the 128-fin buffer, by hand       80427bb     13
 ``make flow`` by hand                                   70a707d     11
-.ci/run on a clean clone, sign-off at 2x wire load      4c6e1f9     14, 15
-``python3 -m benches.run wake`` at ss, by hand          70a707d     9
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
 ``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12
-``make loop-full`` at tt and ss, by hand                2f366d4     6.3, 15
+``make loop-full`` at tt and ss, by hand                2f366d4     6.3
+The spec group of ``signoff run signoff/pll.toml``      732f302     15
+and the standby and flow benches, same machine
 ======================================================  ==========  ==============================
 
 The runs by hand marked with a commit were made on the working tree that became
-that commit, and make crossings-benches on the circuits of commit 15a2a83, which
-are those of this release. The circuits have not changed since commit a7a2316,
-so the analog figures of the earlier runs hold for this release where their
-benches have not changed. The CPU minutes of every bench at every corner and
-temperature are listed below, from the sign-off in the clean-clone CI run on
-commit 4c6e1f9, printed by benches/cpu_table.py at the end of .ci/run.
+that commit. The runs on commits before 80427bb used the circuits before the
+fixes of design notes 9.5 and 9.6, and their sections say so.
 
-=========  =============  =============  =============  ======
-Bench      tt             ss             ff             Sum
-=========  =============  =============  =============  ======
-osc        7.0, 6.7       8.1, 7.7       6.9, 6.3       42.8
-drift      6.9            5.2            7.3            19.3
-model      12.1, 11.5     13.6, 11.4     10.3, 9.9      68.7
-fits       3.6, 3.3       3.6, 3.5       3.4, 3.1       20.5
-standby    33.9           34.2           34.4           102.5
-divider    2.2            2.4            2.3            7.0
-loop       38.1           40.6           43.8           122.4
-wake                      74.2                          74.2
-logic      0.3                                          0.3
-flow       17.4                                         17.4
-all                                                     475.1
-=========  =============  =============  =============  ======
+The clean-clone .ci/run on commit 80427bb, with an empty HOME, passed 821 tests
+with 2 expected failures, and its sign-off ended in SIGNOFF OPEN. The lock
+check passed, 43 of 44 spec items passed with restart_phase the one failure,
+which is pending, and the four faults were caught in 367 s, the ripple
+capacitor fault on the fits bench. The sign-off took 42 minutes of wall time on
+8 cores, 36 of them for the spec group, and the whole .ci/run 43 minutes,
+against the 45 minutes that the sign-off aims at.
+
+The CPU minutes of every bench at every corner and temperature are listed below
+from that run, printed by benches/cpu_table.py at the end of .ci/run, beside
+those of commit 732f302 on the same machine. The commit's spec group ran by
+``signoff run signoff/pll.toml --only spec`` in a clean clone on a machine
+shared with other bench runs, and its standby and flow benches, which that run
+stopped at their time-outs, ran again by ``python3 -m benches.run standby``
+and ``python3 flow/flow.py`` in the same clone.
+
+=========  ===================  ===================  ===================  ===========  ======  =============
+Bench      tt                   ss                   ff                   Crossings    Sum     Sum, 732f302
+=========  ===================  ===================  ===================  ===========  ======  =============
+osc        3.8, 3.7             4.7, 4.1             3.6, 3.3             3.2, 3.2     29.6    18.5
+drift      3.6                  2.9                  4.1                               10.6    10.3
+model      7.0, 6.3             6.4, 4.9             4.7, 5.1                          34.2    30.6
+fits       2.2, 2.3             2.3, 1.7             2.0, 2.2                          12.6    11.0
+standby    11.3                 10.8                 11.4                              33.4    59.6
+divider    1.3                  1.3                  1.7                               4.3     4.0
+loop       24.0                 22.1                 24.8                              70.9    70.8
+wake                            39.1                                                   39.1    44.2
+pfdcp                                                                     6.2          6.2
+logic      0.1                                                                         0.1     0.1
+flow       9.7                                                                         9.7     9.5
+all                                                                                    250.9   258.6
+=========  ===================  ===================  ===================  ===========  ======  =============
 
 The osc, model and fits benches run at 0 and 100 °C at each corner (two
 figures a cell, 0 °C first), the standby, divider and wake benches at 100 °C.
-The benches used 475.1 CPU minutes, or 237.5 over two cores against the 110
-that a 2-core machine of that speed allows. The four faults reran their rows in
-638 s of wall time and all were caught, the ripple capacitor fault on the fits
-bench. The sign-off took 81 minutes of wall time and the whole .ci/run 83
-minutes on 8 cores against the 45 minutes that the sign-off aims at. The
-divider's sum is that of its unrounded figures. The clean-clone CI run on
-commit 70a707d, with a release run sharing the machine at low priority, gave
-406.7 CPU minutes in all. The wake bench's two wake decks, which start only once its lock
-points, holds and open-loop runs have finished, end last. The whole 500 ns
-transistor loop at N = 20 (make loop-full, outside CI) took 100.3 CPU minutes
-at tt and 99.8 at ss.
+The osc bench's crossings are ss and ff at 100 °C, 0.665 V and RC 0.8, and the
+pfdcp bench's is ss at 0 °C, 0.665 V and RC 1.2. The benches used 250.9 CPU
+minutes, or 125.5 over two cores, against 258.6 for commit 732f302 on the same
+machine, a fall of 3%. The slower machine ran commit 732f302 in 475 CPU
+minutes, so about 230 over two cores are to be expected there against the 95
+that the budget allows, and ci-two-cores stays on the pending list.
+
+The cuts of design notes 9.1 to 9.4 and 9.8 took 26 CPU minutes off the
+standby bench and 5 off the wake bench. The loop bench's open-loop runs fell
+from 12.9 to 8.6 CPU minutes over the three corners, while its ten-cycle and
+settling runs, unchanged but for their ends, rose from 47.0 to 51.9 on the
+adopted circuits, so the bench stayed where it was. The rows kept for the
+adopted circuits and the osc bench's settle run behind the filter's network
+added 11 minutes of osc runs and 6 of the pfdcp bench, and the model bench
+grew by 3.6, its second bands of near ties outweighing the pump decks of
+rejected codes that it no longer runs at every point. The whole transistor PLL at the 2 ps step
+takes about 66 of the 250.9 minutes in the loop bench's ten-cycle runs and the
+wake decks, which the rows read cycle by cycle, and no step was loosened. The
+whole 500 ns transistor loop at N = 20 (make loop-full, outside CI) took
+100.3 CPU minutes at tt and 99.8 at ss on the earlier circuits.

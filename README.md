@@ -42,45 +42,47 @@ The blocks are listed in the following table.
 
 ## 2. Results
 
-doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed corners and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
+doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed conditions and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-The rows of the specification are listed below with the worst figure over the corners and the run behind it. Every figure comes from .ci/run on a clean clone of commit 70a707d, whose sign-off at 2x wire load ended in SIGNOFF OPEN: every row of the specification passed at every corner and temperature it names, and the one failure, the project's own row restart_phase, is on the pending list. The model's rows are judged at 0 and 100 °C at every corner.
+Every figure below comes from .ci/run on a clean clone of commit 80427bb with an empty HOME. Its tests passed (821, with 2 listed misses), and its sign-off at 2x wire load ended in SIGNOFF OPEN. Of 44 spec items 43 passed at every corner, temperature and crossed condition they name, the one failure is the project's own row restart_phase, which is on the pending list, and the four faults were caught. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
 
-| Row | Limit | Worst figure | Corner | Source and run |
+| Row | Limit | Worst figure | Corner | Source and bench |
 |---|---|---|---|---|
-| 1. Range, low end | at most 2.5 GHz | 1.342 GHz | ff, 100 °C | schematic, osc bench |
-| 1. Range, high end | at least 5.0 GHz | 5.572 GHz | ss, 0 °C | schematic, osc bench |
-| 1. Band overlap | at least 10% | 33.8% | ss, 100 °C | schematic, osc bench |
-| 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 6.61 to 13.22 MHz | ss 0 °C, ff 100 °C | model, model bench |
-| 2. Phase margin | at least 50° | 56.2° | ff, 0 °C | model, model bench |
-| 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.74 ps | ss, 0 °C | model, model bench |
-| 4. Reference spur at N = 20 | at most -35 dBc | -52.5 dBc | ff | schematic, loop bench ten-cycle runs |
-| 5. Static phase error | ±15 ps | -9.63 ps | ff | schematic, loop bench settling runs |
-| 6. Relock after 10 µs at 100 °C | at most 300 ns | 282 ns | ss | model from the standby bench's transistor droop and worst restart |
-| 7. Cold lock with band search | at most 3 µs | 1.254 µs | ss, 100 °C | model, model bench |
-| 8. Power at 5 GHz | at most 12 mW | 0.604 mW | tt | schematic, loop bench ten-cycle runs |
-| Lock after a 100 ps step | at most 1000 ns | 246.1 ns | ff | schematic, loop bench settling runs |
-| Model against transistors | at most 20% | 9.43% | ss | settling run and model |
+| 1. Range, low end | at most 2.5 GHz | 1.213 GHz | ff, 100 °C | schematic, osc |
+| 1. Range, high end | at least 5.0 GHz | 5.940 GHz | ss, 100 °C | schematic, osc |
+| 1. Band overlap | at least 10% | 52.7% | ss, 100 °C | schematic, osc |
+| 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 8.56 to 17.07 MHz | ss 0 °C, ff 100 °C | model, model |
+| 2. Phase margin | at least 50° | 53.3° | ss, 100 °C | model, model |
+| 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.38 ps | ss, 0 °C | model, model |
+| 4. Reference spur at N = 20 | at most -35 dBc | -52.5 dBc | ff | schematic, loop ten-cycle runs |
+| 5. Static phase error | ±15 ps | -9.75 ps | ff | schematic, loop settling runs |
+| 6. Relock after 10 µs at 100 °C | at most 300 ns | 238 ns | ss | model from the standby bench's droop and worst restart |
+| 7. Cold lock with band search | at most 3 µs | 1.274 µs | ss, 0 °C | model, model |
+| 8. Power at 5 GHz | at most 12 mW | 0.609 mW | tt | schematic, loop ten-cycle runs |
+| Lock after a 100 ps step | at most 1000 ns | 210.1 ns | tt, ff | schematic, loop settling runs |
+| Model against transistors | at most 20% | 6.05% | ff | settling run and model |
 | Logic bench, reset test | 0 failures, 0 unknown | 0, 0 | | RTL in Icarus with cocotb around the model |
-| Logic setup, hold, routing | at least 0 ns, 0 | 0.470 ns, 0.021 ns, 0 | slow, fast | routed layout, flow bench |
-| Ratio change in one band (stretch) | 300 ns | 1794 ns, unmet | ss, 0 °C | model, model bench |
-| Supply-induced jitter (stretch) | printed | 196.9 ps | ss, 0 °C | model, model bench |
+| Logic setup, hold, routing | at least 0 ns, 0 | 0.470 ns, 0.021 ns, 0 | slow, fast | routed layout, flow |
+| Ratio change in one band (stretch) | 300 ns | 678 ns, unmet | ss, 0 °C | model, model |
+| Supply-induced jitter (stretch) | printed | 121.0 ps | ss, 0 °C | model, model |
 
-The restart after a wake is measured by the standby bench with lfilt holding on transistors at the worst follower seed and the routed logic's clock-to-output delays. Its first fb edge comes +26.3 to +209.1 ps from its reference edge at tt, +151.5 to +340.8 ps at ss and -108.5 to +91.0 ps at ff, at N = 10 and 20 and 100 °C, against the ±50 ps of the project's row restart_phase, which stays open after three recorded attempts (datasheet section 6.4, design note 8.5). Relock from the worst restart meets 300 ns at every corner.
+The crossed conditions that once failed are rows of the sign-off. At ss, 100 °C, 0.665 V and RC 0.8 the least tuning ratio of a band is 1.604 against 1.6, at ff, 100 °C, 0.665 V and RC 0.8 the lock band settles to +9.8 ppm against ±62.5, and at ss, 0 °C, 0.665 V and RC 1.2 the detector and pump's static phase error at the worst pump seed is -7.00 ps against ±15, all from the schematic. The circuits of that commit carry the V-to-I converter's 1.32 kΩ branches, the kick dummy on vctrl and the 128-fin steering buffer (design notes 9.5 and 9.6).
 
-The wake with pll_ctrl acting in the run, on transistors at 100 °C (wake bench, `make wake CORNER=ss`), is listed below at ss from the same CI run, 2x wire load. The whole PLL is started at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it: hold closes on the wake edge with the ring stopped, and 6.5 periods later the ring, the pump and the dividers start on one rising edge. The model is started from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
+The restart after a wake misses the project's row restart_phase. The standby bench, with lfilt holding on transistors at the worst follower seed and the routed logic's delays, puts the first fb edge +26.6 and +207.6 ps from its reference edge at tt, +150.6 and +338.0 ps at ss and -117.2 and +91.1 ps at ff, at N = 10 and 20 and 100 °C, against ±50 ps. The restart is a fixed delay less one oscillator period (design note 8.5), and the calibrated restart of the architecture's section 6 is not built yet. Relock from the worst restart meets 300 ns at every corner, at most 238 ns at ss.
+
+The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
 | Figure, ss, 100 °C | N = 10 | N = 20 | Limit |
 |---|---|---|---|
-| First fb edge after the release (ps) | -152.3 | +36.8 | ±50, the architecture's budget |
-| Offset left on vctrl at the release (mV) | -0.062 | -0.068 | 1, the architecture's budget |
-| Held node before the release against the lock point (mV) | -0.481 | -0.509 | ±2.5 (own row wake_held_error) |
-| Largest transistor less model phase error, 20 cycles (ps) | 7.00 | 6.62 | 10 (own row wake_model) |
-| Model's relock from that state (ns) | 254 | 98 | 300 (own row wake_relock) |
+| First fb edge after the release (ps) | -151.9 | +37.3 | ±50, the architecture's budget |
+| Offset left on vctrl at the release (mV) | -0.044 | -0.047 | 1, the architecture's budget |
+| Held node before the release against the lock point (mV) | -0.375 | -0.394 | ±2.5 (own row wake_held_error) |
+| Largest transistor less model phase error, 20 cycles (ps) | 6.19 | 4.46 | 10 (own row wake_model) |
+| Model's relock from that state (ns) | 214 | 74 | 300 (own row wake_relock) |
 
-doc/plots/wake_transient.png draws both ratios of the same bench run by hand on the tree before that commit, which gave the same figures, by `python3 -m benches.wake_plot FOLDER` on its run folder.
+doc/plots/wake_transient.png draws both ratios of that run, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off, `signoff run signoff/pll.toml`, ended in SIGNOFF OPEN in that run: 40 of its 41 spec items passed at every corner and temperature they name, the row restart_phase failed and is pending, and the four faults were caught in 790 s. The whole .ci/run took 98 minutes of wall time on 8 cores (96 of them the sign-off), with a release run of the same commit sharing the machine at low priority, against the 30 minutes that the specification aims CI at and the 45 that the sign-off aims at. The benches used 406.7 CPU minutes, 203.4 over two cores, against 110, so a 2-core machine of that speed could not finish CI within its 120 minutes (pending item ci-two-cores). What else stays open is listed in signoff/pending with its reason, which CI prints: the stretch row for a ratio change, the CPU time over two cores, and the crossed conditions that run outside CI. Section 14 of the datasheet gives each with its best figure. `signoff run signoff/pll.toml --release` on a clean clone of the same commit, run beside the CI at low priority, ended in SIGNOFF FAIL: the spec check failed on restart_phase, the one failing row, which a release does not accept while it is open and has no record of being out of reach, and the four faults were caught in 808 s. A clean-clone .ci/run on commit aebc59f, with the circuits and benches of 70a707d, again ended in SIGNOFF OPEN with restart_phase the one failure and the four faults caught, in 96 minutes of sign-off wall time and 501.3 CPU minutes of benches (250.7 over two cores) on a machine shared with by-hand crossing runs; a release run beside it at low priority timed out on starved benches and gives no verdict (datasheet section 14). A clean-clone .ci/run on commit 4c6e1f9, with the same circuits and benches on an otherwise idle machine, passed and ended in SIGNOFF OPEN with restart_phase the one failure and the four faults caught in 638 s, in 81 minutes of sign-off wall time (83 for the whole .ci/run) and 475.1 CPU minutes of benches, 237.5 over two cores (datasheet sections 14 and 15).
+The sign-off took 42 minutes of wall time on 8 cores, 36 of them for the spec group and 6 for the faults, and the whole .ci/run 43 minutes, against the 30 minutes that the specification aims CI at. The benches used 250.9 CPU minutes, 125.5 over two cores. Commit 732f302 used about 259 on the same machine, so the cost fell by about 3% where half was the aim, and a 2-core machine of the slower kind would still not finish CI within its 120 minutes (pending item ci-two-cores, datasheet section 15). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the row restart_phase and the CPU time over two cores, each with its best figure and design note.
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
@@ -120,6 +122,8 @@ The bench targets take CORNER and WIRE, the wire load in units of the 0.15 fF es
 | make standby CORNER=ss | The standby bench at 100 °C: held-voltage droop and release error on transistors with mismatch seeds, the restart phase of the first fb edge with lfilt holding on transistors at the worst follower seed and the routed logic's delays, and the model's relock from the worst restart |
 | make wake CORNER=ss | The wake bench at 100 °C: the whole transistor PLL with pll_ctrl acting through d_cosim, from lock through standby and wake to 20 fb cycles after the release at N = 10 and 20, against the model started from the same state |
 | make divider CORNER=ff | The divider chain's count on a free-running 5.05 GHz clock at 100 °C |
+| make pfdcp | The detector and pump's static phase error at the slow, cold crossing, at the N = 20 lock point with the three worst of 20 pump seeds |
+| make noise-grid | The ring noise decks' operating points at tt, ss and ff, 0, 50 and 100 °C, 0.665 and 0.735 V and res_scale and cap_scale 0.8 and 1.2, 72 conditions, outside CI |
 | make power CORNER=tt | Supply power of each block in lock at N = 20 and 5 GHz, outside the sign-off |
 | make crossings | Every block deck at the four crossed conditions beside tt, ss and ff, against the block limits that the project states |
 | make crossings-benches | The osc, model and loop benches at the four crossed conditions at 2x wire load, outside CI |
