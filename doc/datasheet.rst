@@ -767,8 +767,12 @@ low end still misses the 3 ps block budget of the architecture, -8.56 ps at
 ss and 100 °C without draws at 1x wire load (benches/pfdcp.sp by hand with the
 128-fin buffer), while every row it feeds holds. The static phase error reads
 -7.00 ps in pfdcp_static_phase at the slow, cold crossing and at most -9.75 ps
-in the loop bench at tt, ss and ff (section 6.3). The budget miss is stated
-here and is not listed as unmet.
+in the loop bench at tt, ss and ff (section 6.3). The loop bench at the slow,
+cold crossing itself, run by hand on the tree of commit 80427bb, held every
+loop row, with static phase errors of -4.77 and -6.03 ps at N = 20 and 14,
+their last 20 cycles -0.66 and -0.44 ps from the 20 before, lock in 142.1 ns
+and the spur at -57.2 dBc (schematic, 19.7 CPU minutes). The budget miss is
+stated here and is not listed as unmet.
 
 The tables that follow were made on the circuits before design notes 9.5 and
 9.6, and they are kept as the record that led to those fixes. Each block's shortest deck was run once at four crossed conditions by ``make
@@ -953,6 +957,7 @@ Run                                                     Commit      Sections
 Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13
 A copy of the loop bench's settling deck, by hand       4c6e1f9     13
 benches/pfdcp.sp with the 128-fin buffer, by hand       80427bb     13
+``python3 -m benches.run loop --crossing slow_cold``    80427bb     13
 ``make flow`` by hand                                   70a707d     11
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
 ``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12

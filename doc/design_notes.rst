@@ -1304,10 +1304,18 @@ two faults found on the way.
   at 10 µA with 128 fins (benches/pfdcp.sp, schematic). Note 2.7 gives -8.1
   to -2.1 ps there with 8 fins, so the low end stays outside its 3 ps budget.
 
-  The loop, wake, standby, model and drift benches and the faults have not
-  been run with the 128-fin buffer, and the next CI run judges them. The loop
-  bench at this crossing is run by hand, and its N = 20 settling run with
-  the 128-fin buffer is known only from the copy of note 8.7.
+  The clean-clone CI run on commit 80427bb judged the loop, wake, standby,
+  model and drift benches and the faults with the 128-fin buffer, and every
+  row held but restart_phase, which is pending for its own cause. The loop
+  bench at the slow, cold crossing was then run by hand on the same tree
+  (``python3 -m benches.run loop --crossing slow_cold --wire-scale 2``,
+  schematic, 19.7 CPU minutes). Its worst pump seed by mismatch is now
+  seed 16 at +3.70%, and its N = 20 and 14 settling runs read static phase
+  errors of -4.77 and -6.03 ps with their last 20 cycles -0.66 and -0.44 ps
+  from the 20 before, against -14.73 and -1.15 ps on the earlier circuits.
+  Every other loop row held there too, with lock in 142.1 ns, the model
+  within 4.63%, the open-loop drift at +0.041 ps a cycle after two runs and
+  the spur at -57.2 dBc.
 
 9.7 Noise operating points at every condition
   The model bench stopped at a condition inside the specification's ranges
