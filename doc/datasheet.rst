@@ -947,6 +947,7 @@ schematic or the routed logic.
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
 .ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 9, 10, 13, 14, 15
+.ci/run on a clean clone, sign-off at 2x wire load      3d2d34e     15
 .ci/run on a clean clone, sign-off at 2x wire load      70a707d     7
 .ci/run on a clean clone, sign-off at 2x wire load      f54b812     6.4, 9, 12
 ``signoff run signoff/pll.toml -D wire_scale=1``        a7a2316     7
@@ -1008,9 +1009,15 @@ figures a cell, 0 °C first), the standby, divider and wake benches at 100 °C.
 The osc bench's crossings are ss and ff at 100 °C, 0.665 V and RC 0.8, and the
 pfdcp bench's is ss at 0 °C, 0.665 V and RC 1.2. The benches used 250.9 CPU
 minutes, or 125.5 over two cores, against 258.6 for commit 732f302 on the same
-machine, a fall of 3%. The slower machine ran commit 732f302 in 475 CPU
-minutes, so about 230 over two cores are to be expected there against the 95
-that the budget allows, and ci-two-cores stays on the pending list.
+machine. A second clean-clone .ci/run of the same circuits and benches, on
+commit 3d2d34e, gave every figure again to the last digit and 258.2 CPU
+minutes, with single benches moving by up to 12% between the two runs (the
+loop bench 70.9 and 79.4). The sum therefore did not fall beyond the spread
+between runs, where half was the aim. The slower machine ran commit 732f302
+in 475 CPU minutes, so about 230 over two cores are to be expected there
+against the 95 that the budget allows, and ci-two-cores stays on the pending
+list. That second run's sign-off took 45 minutes of wall time, and its faults
+433 s.
 
 The cuts of design notes 9.1 to 9.4 and 9.8 took 26 CPU minutes off the
 standby bench and 5 off the wake bench. The loop bench's open-loop runs fell

@@ -82,7 +82,7 @@ The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake
 
 doc/plots/wake_transient.png draws both ratios of that run, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off took 42 minutes of wall time on 8 cores, 36 of them for the spec group and 6 for the faults, and the whole .ci/run 43 minutes, against the 30 minutes that the specification aims CI at. The benches used 250.9 CPU minutes, 125.5 over two cores. Commit 732f302 used about 259 on the same machine, so the cost fell by about 3% where half was the aim, and a 2-core machine of the slower kind would still not finish CI within its 120 minutes (pending item ci-two-cores, datasheet section 15). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the row restart_phase and the CPU time over two cores, each with its best figure and design note.
+The sign-off took 42 minutes of wall time on 8 cores, 36 of them for the spec group and 6 for the faults, and the whole .ci/run 43 minutes, against the 30 minutes that the specification aims CI at. The benches used 250.9 CPU minutes, 125.5 over two cores. Commit 732f302 used about 259 on the same machine, so the cost did not fall beyond the spread between runs, where half was the aim, and a 2-core machine of the slower kind would still not finish CI within its 120 minutes (pending item ci-two-cores, datasheet section 15). A second clean-clone .ci/run, on commit 3d2d34e, which adds only documents to 80427bb, gave every figure again to the last digit, SIGNOFF OPEN with the same failure and the four faults caught, in 45 minutes of sign-off and 258.2 CPU minutes of benches. What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the row restart_phase and the CPU time over two cores, each with its best figure and design note.
 
 The four faults are patches that the sign-off applies to a copy. They are listed below.
 
