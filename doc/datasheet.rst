@@ -924,8 +924,9 @@ attempts on the ring's reset state and the retiming of the controls have not
 met ±50 ps at both ratios. The calibrated restart of the architecture's
 section 6 is not built yet, and the row stays on the pending list with those
 three attempts. Relock still meets 300 ns at every corner from the worst
-restart, 238 ns at ss. The cost of the benches fell by about 3% against
-commit 732f302 on the same machine where half was the aim (section 15). The
+restart, 238 ns at ss. The cost of the benches did not fall beyond the
+spread between runs against commit 732f302 on the same machine, where half
+was the aim (section 15). The
 reset pulse, the pump's current and match at code 3 and the detector and
 pump's switch error at the window's low end miss their block budgets at the
 crossings while every row they feed holds there, so they are stated in
