@@ -6,11 +6,11 @@ PYTHON  ?= python3
 CORNER  ?= tt
 WIRE    ?= 1
 CORNERS  = tt ss ff
-BLOCKS   = pfd cp lfilt vco obuf bias div2 divm
-DECKS    = $(BLOCKS) pfdcp divchain
+BLOCKS   = pfd cp lfilt vco obuf bias div2 divm restart refdel
+DECKS    = $(filter-out restart refdel,$(BLOCKS)) pfdcp divchain
 TABLES   = $(foreach corner,$(CORNERS),build/tables/$(corner)/stage_delay.csv)
 
-.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model fits loop-behavioural standby wake divider pfdcp power crossings crossings-benches noise-grid logic flow test signoff margins clean
+.PHONY: all kit tables sizes blocks osc drift convergence loop loop-full model fits loop-behavioural standby restart-drift wake divider refdel pfdcp power crossings crossings-benches noise-grid logic flow test signoff margins clean
 
 all: kit tables sizes
 
@@ -68,11 +68,19 @@ loop-behavioural: kit
 standby: kit
 	$(PYTHON) -m benches.run standby --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/standby/$(CORNER)
 
+# The restart delay from the ref pin to the first fb edge at 0 and 100 C, at
+# the sign-off's wire load, outside CI.
+restart-drift: kit
+	$(PYTHON) -m benches.run restart_drift --corner $(CORNER) --wire-scale 2 --workdir build/restart_drift/$(CORNER)
+
 wake: kit
 	$(PYTHON) -m benches.run wake --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/wake/$(CORNER)
 
 divider: kit
 	$(PYTHON) -m benches.run divider --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/divider/$(CORNER)
+
+refdel: kit
+	$(PYTHON) -m benches.run refdel --corner $(CORNER) --temp 100 --wire-scale $(WIRE) --workdir build/refdel/$(CORNER)
 
 # The detector and pump at the N = 20 lock point and the pump's worst seed,
 # at the crossing of its row, slow devices, cold, low supply and RC 1.2.

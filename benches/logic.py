@@ -19,7 +19,9 @@ TIMEOUT    = 1200
 CASES      = ("cold_start", "band_edge_and_tie", "ratio_write_locked", "standby_during_search",
               "standby_and_wake", "wake_without_lock", "loss_of_lock", "calibration_fails",
               "calibration_fails_narrowly", "reset_during_search", "registers",
-              "ratio_write_rejected", "unused_address_rejected", "pump_code_rejected", "wake_sequence")
+              "ratio_write_rejected", "unused_address_rejected", "pump_code_rejected", "wake_sequence",
+              "calibration_ends", "calibration_out_of_range", "drift_over_wakes",
+              "standby_during_calibration", "ratio_write_during_calibration", "sampler_read_once")
 
 
 def tool(name):

@@ -65,6 +65,15 @@ CYCLES_MARGIN     = 0.6e-9      # the power bench's
 # and the divider's delay, 0.3 ns at most, and the last pump pulse ends 0.1 ns
 # after its edges. Spur and power then still read eight whole periods.
 LOOP_MARGIN       = 0.45e-9
+# The restart block takes osc_en and div_rst on rising ref edges at the pin,
+# so the ring's start and the release are each a short ref pulse, with the
+# logic's level set this long before it. A pulse's delayed edge reaches refd
+# up to 360 ps later, inside the pulse.
+PIN_PULSE         = 0.4e-9
+LOGIC_LEAD        = 0.15e-9
+RETIME_LIMIT      = 0.2e-9      # pin edge to osc_on or div_hold, at most
+# The loop aligns fb with refd whatever the code, so no figure depends on it.
+DELAY_CODE        = 8
 CLOSED_CYCLES     = 10
 # Three fb edges give the drift over two cycles, about 0.03 ps of edge error.
 OPEN_CYCLES       = 3
@@ -210,25 +219,103 @@ def run_deck(name, include, ctx, cells, folder, lines, open_loop=False):
 # Transistor PLL, open or closed for a few cycles
 # ------------------------------------------------------------------------------
 
-def cycles_lines(band, ratio, vctrl, stop, release, pump_on, ref_first, ref_shift=0.0):
+def reference_points(stop, enable, release, ref_first, rise=20e-12):
+    """ref at the pin: a pulse that starts the ring, one that releases the
+    dividers, and the periodic reference from ref_first on."""
+    if not enable + PIN_PULSE + rise < release < release + PIN_PULSE + rise < ref_first:
+        raise SimulationError(f"ref pulses at {enable * 1e9:.3f} and {release * 1e9:.3f} ns do not "
+                              f"precede the first periodic edge at {ref_first * 1e9:.3f} ns")
+    points = [(0.0, 0.0)]
+    for start in (enable, release):
+        points += [(start, 0.0), (start + rise, 1.0), (start + PIN_PULSE, 1.0),
+                   (start + PIN_PULSE + rise, 0.0)]
+    return points + clock_edges(stop, PERIOD, ref_first, rise=rise)[1:]
+
+
+def restart_drivers(stop, release, ref_first, vdd, enable=CYCLES_ENABLE):
+    """Kit drivers of ref and of the logic's osc_en and div_rst, each level
+    set before the ref edge that retimes it."""
+    return [driven("ref", vdd, edges=reference_points(stop, enable, release, ref_first)),
+            driven("osc_en", vdd, edges=step_edges([(0.0, 0), (enable - LOGIC_LEAD, 1)])),
+            driven("div_rst", vdd, edges=step_edges([(0.0, 1), (release - LOGIC_LEAD, 0)]))]
+
+
+def cycles_lines(band, ratio, vctrl, stop, release, pump_on, ref_first, vdd, ref_shift=0.0):
     values = {**code_bits(band, ["bit_b0", "bit_b1", "bit_b2"]),
               **code_bits(ratio // 2, ["bit_m0", "bit_m1", "bit_m2", "bit_m3"]),
-              "vctrl_start": vctrl, "enable": CYCLES_ENABLE, "release": release,
-              "pump_on": pump_on, "ref_first": ref_first, "ref_shift": ref_shift,
-              "period": PERIOD}
-    return parameter_lines(values) + run_lines(stop, TRANSISTOR_MAX_STEP)
+              **code_bits(DELAY_CODE, ["bit_d0", "bit_d1", "bit_d2", "bit_d3"]),
+              "vctrl_start": vctrl, "release": release, "pump_on": pump_on}
+    return (parameter_lines(values) + run_lines(stop, TRANSISTOR_MAX_STEP)
+            + restart_drivers(stop + PERIOD, release, ref_first + ref_shift, vdd))
+
+
+CYCLES_TRACES = ["v(ref)", "v(xpll.refd)", "v(fb)", "v(clk_out)", "v(xpll.osc_on)",
+                 "v(xpll.div_hold)", "v(xpll.pfd_rst)", "v(xpll.vctrl)", "v(xpll.xlfilt.held)",
+                 "i(vpll)"]
+
+
+def restart_edges(time, waves, vdd):
+    """Edges of a run through the restart block. ref is the delayed
+    reference's periodic edges, from the first after the release pulse's,
+    the detector's input that every phase figure reads. pin and delayed hold
+    every rising edge at the ref pin and at refd."""
+    edges = {name: measure.crossings(time, waves[name], vdd / 2, "rise")
+             for name in ("pin", "delayed", "fb", "clk_out", "osc_on")}
+    falls = {name: measure.crossings(time, waves[name], vdd / 2, "fall")
+             for name in ("div_hold", "pfd_rst")}
+    edges["release"] = float(falls["div_hold"][0]) if falls["div_hold"].size else math.nan
+    edges["armed"] = float(falls["pfd_rst"][0]) if falls["pfd_rst"].size else math.nan
+    edges["start"] = float(edges["osc_on"][0]) if edges["osc_on"].size else math.nan
+    delayed = edges["delayed"]
+    edges["ref"] = (delayed[delayed > edges["release"] + PERIOD / 2]
+                    if math.isfinite(edges["release"]) else delayed[:0])
+    return edges
 
 
 def read_cycles(folder, vdd):
-    table = measure.read_table(folder / "cycles.txt",
-                               ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)", "v(xpll.vctrl)",
-                                "v(xpll.xlfilt.held)", "i(vpll)"])
-    time = table["time"]
-    edges = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "rise")
-             for name in ("ref", "fb", "clk_out")}
-    falls = measure.crossings(time, table["v(div_rst)"], vdd / 2, "fall")
-    edges["release"] = float(falls[0]) if falls.size else math.nan
-    return table, edges
+    table = measure.read_table(folder / "cycles.txt", CYCLES_TRACES)
+    waves = {"pin": table["v(ref)"], "delayed": table["v(xpll.refd)"], "fb": table["v(fb)"],
+             "clk_out": table["v(clk_out)"], "osc_on": table["v(xpll.osc_on)"],
+             "div_hold": table["v(xpll.div_hold)"], "pfd_rst": table["v(xpll.pfd_rst)"]}
+    return table, restart_edges(table["time"], waves, vdd)
+
+
+def check_restart(edges, enable, release, armed=True):
+    """The ring starts on the pin edge at enable, the dividers are released
+    on the pin edge at release, and, where the detector is in the loop, it
+    arms after the release pulse's delayed edge and before the first
+    periodic one."""
+    pin, delayed = edges["pin"], edges["delayed"]
+
+    def pin_edge(time, name):
+        near = pin[np.abs(pin - time) < PIN_PULSE / 2]
+        if near.size != 1:
+            raise SimulationError(f"{near.size} ref edges at the pin near the {name} pulse at "
+                                  f"{time * 1e9:.3f} ns, one expected")
+        return float(near[0])
+
+    for name, time, retimed in (("enable", enable, edges["start"]),
+                                ("release", release, edges["release"])):
+        edge = pin_edge(time, name)
+        if not math.isfinite(retimed) or not 0 < retimed - edge < RETIME_LIMIT:
+            what = "osc_on rose" if name == "enable" else "div_hold fell"
+            at = f"at {retimed * 1e9:.4f} ns" if math.isfinite(retimed) else "never"
+            raise SimulationError(f"{what} {at}, not within {RETIME_LIMIT * 1e12:.0f} ps after the "
+                                  f"{name} pulse's pin edge at {edge * 1e9:.4f} ns")
+    if not armed:
+        return
+    edge = pin_edge(release, "release")
+    following = delayed[(delayed > edge) & (delayed < edge + PIN_PULSE)]
+    if following.size != 1:
+        raise SimulationError(f"{following.size} delayed edges within the release pulse, one expected")
+    if not edges["ref"].size:
+        raise SimulationError("no periodic delayed reference edge after the release")
+    first = float(edges["ref"][0])
+    if not following[0] < edges["armed"] < first:
+        at = f"at {edges['armed'] * 1e9:.4f} ns" if math.isfinite(edges["armed"]) else "never"
+        raise SimulationError(f"pfd_rst fell {at}, not between the release pulse's delayed edge at "
+                              f"{following[0] * 1e9:.4f} ns and the first periodic one at "
+                              f"{first * 1e9:.4f} ns")
 
 
 def curve_point(ctx, cells, band, vctrl, folder, expected=None):
@@ -327,13 +414,15 @@ def open_run(ctx, cells, band, vctrl, folder, ratio=LOCK_RATIO, release=CYCLES_R
     detector held in reset and no pump."""
     stop = release + OPEN_CYCLES * PERIOD + LOOP_MARGIN
     run_deck("loop_cycles.sp", "loop_cycles.inc", ctx, cells, folder,
-             cycles_lines(band, ratio, vctrl, stop, release, 2 * stop, release + PERIOD),
+             cycles_lines(band, ratio, vctrl, stop, release, 2 * stop, release + PERIOD, ctx.vdd),
              open_loop=True)
     table, edges = read_cycles(folder, ctx.vdd)
+    check_restart(edges, CYCLES_ENABLE, release, armed=False)
     fb = edges["fb"][edges["fb"] > edges["release"]][:OPEN_CYCLES]
     if len(fb) < 3:
         raise FewEdges(f"the open loop at {vctrl:.5f} V gave {len(fb)} fb edges in "
                        f"{OPEN_CYCLES} cycles")
+    # from the source's periodic edges to refd, the detector's input
     ref = edges["ref"]
     sources = release + PERIOD + np.arange(len(ref)) * PERIOD
     return {
@@ -385,6 +474,7 @@ def line_curve(lock, slope, ratio):
 # ------------------------------------------------------------------------------
 
 def settle_lines(ratio, lock, kvco, delay, ref_delay, vdd):
+    """ref_delay runs from the source's edge to refd, the detector's input."""
     f_lock = ratio * REFERENCE
 
     # First fb edge on the second reference period, N oscillator periods and
@@ -396,17 +486,19 @@ def settle_lines(ratio, lock, kvco, delay, ref_delay, vdd):
 
     points = clock_edges(SETTLE_STOP + PERIOD, PERIOD, first_ref, PHASE_STEP, STEP_TIME, REF_EDGE)
     pwl = " ".join(f"{time:.12g} {vdd * (1 - level):.6g}" for time, level in points)
-    pace = " ".join(f"{time:.12g} {level:g}" for time, level in pace_points(points, release))
-    values = {"n_ratio": ratio, "f_ref": REFERENCE, "f_lock": f_lock, "kvco": kvco,
+    pace = " ".join(f"{time:.12g} {level:g}" for time, level in pace_points(points, release, ref_delay))
+    values = {**code_bits(DELAY_CODE, ["bit_d0", "bit_d1", "bit_d2", "bit_d3"]),
+              "n_ratio": ratio, "f_ref": REFERENCE, "f_lock": f_lock, "kvco": kvco,
               "vctrl_lock": lock, "vctrl_start": lock, "cycles_start": cycles_start,
               "release": release, "fb_edge": FB_EDGE, "fb_width": FB_WIDTH}
     lines = parameter_lines(values) + run_lines(SETTLE_STOP, SETTLE_MAX_STEP)
     return lines + [f"Vref_source refs 0 pwl({pwl})", f"Vpace pace 0 pwl({pace})"], release, first_ref
 
 
-def pace_points(ref_points, release):
-    """Breakpoints around the release and every reference edge, wide where
-    the step moves fb away from ref."""
+def pace_points(ref_points, release, ref_delay=0.0):
+    """Breakpoints around the release and every edge at the detector's
+    reference input, ref_delay after the source's, wide where the step moves
+    fb away from it."""
     offsets = {"wide": np.arange(-PACE_WIDE[0], PACE_WIDE[1], PACE_STEP),
                "narrow": np.arange(-PACE_NARROW[0], PACE_NARROW[1], PACE_STEP),
                "fall": np.arange(-PACE_FALL[0], PACE_FALL[1], PACE_STEP)}
@@ -418,18 +510,19 @@ def pace_points(ref_points, release):
             window = "wide"
         else:
             window = "narrow"
-        times += list(time + offsets[window])
+        times += list(time + ref_delay + offsets[window])
     times = sorted(time for time in set(np.round(times, 15)) if time > 0)
     return [(0.0, 0)] + [(float(time), index % 2) for index, time in enumerate(times, start=1)]
 
 
 def settle_figures(folder, vdd, release, first_moved):
     table = measure.read_table(folder / "settle.txt",
-                               ["v(ref)", "v(fb)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)"])
+                               ["v(refd)", "v(fb)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)"])
     time = table["time"]
     if time[-1] < SETTLE_STOP * (1 - 1e-6):
         raise SimulationError(f"{folder} ends at {time[-1] * 1e9:.1f} ns, before the run's end")
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+    # phase at the detector's inputs
+    ref = measure.crossings(time, table["v(refd)"], vdd / 2, "rise")
     fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
     phase = measure.phase_errors(ref, fb, PERIOD)
 
@@ -512,8 +605,9 @@ def model_comparison(run, curve, ratio, ip_up, ip_dn, passives, delay, vdd):
 def closed_run(ctx, cells, band, vctrl, ref_first, shift, folder, release=LOOP_RELEASE):
     stop = release + CLOSED_CYCLES * PERIOD + LOOP_MARGIN
     run_deck("loop_cycles.sp", "loop_cycles.inc", ctx, cells, folder,
-             cycles_lines(band, LOCK_RATIO, vctrl, stop, release, release, ref_first, shift))
+             cycles_lines(band, LOCK_RATIO, vctrl, stop, release, release, ref_first, ctx.vdd, shift))
     table, edges = read_cycles(folder, ctx.vdd)
+    check_restart(edges, CYCLES_ENABLE, release)
     return table, edges
 
 
@@ -521,11 +615,13 @@ def cycles_figures(table, edges, passives, vdd):
     time = table["time"]
     release = edges["release"]
     if not math.isfinite(release):
-        raise SimulationError("div_rst never fell in the ten-cycle run")
+        raise SimulationError("div_hold never fell in the ten-cycle run")
     errors, counts = measure.count_errors(release, edges["fb"], edges["clk_out"], LOCK_RATIO,
                                           CLOSED_CYCLES)
     fb = edges["fb"][edges["fb"] > release][:CLOSED_CYCLES]
     delays = measure.fb_delays(fb, edges["clk_out"]) if fb.size else np.array([])
+    pin = edges["pin"][edges["pin"] > release + PERIOD / 2]
+    pin_to_fb = pin_delay(pin, fb)
 
     # net charge into the filter from the release to the run's end
     at = [release, time[-1]]
@@ -534,7 +630,7 @@ def cycles_figures(table, edges, passives, vdd):
     charge = measure.filter_charge(passives["c_int"], passives["c_ripple"], held[0], held[1],
                                    vctrl[0], vctrl[1])
 
-    # spur and power over whole reference periods from the second ref edge
+    # spur and power over whole periods from the second periodic refd edge
     ref = edges["ref"]
     start = ref[1] if ref.size > 1 else release + PERIOD
     periods = int((time[-1] - start) / PERIOD)
@@ -548,7 +644,15 @@ def cycles_figures(table, edges, passives, vdd):
         notes.append(f"spur not measured: {error}")
     power = measure.mean_power(time, -table["i(vpll)"], vdd, start, start + periods * PERIOD)
     return {"count_errors": errors, "counts": counts, "delays": delays, "charge": charge,
-            "spur": spur, "power": power, "notes": notes}
+            "spur": spur, "power": power, "pin_to_fb": pin_to_fb, "notes": notes}
+
+
+def pin_delay(pin, fb):
+    """Mean delay from each periodic ref edge at the pin to the fb edge that
+    follows it within a period."""
+    pairs = [float(edge - pin[pin < edge][-1]) for edge in fb
+             if np.any(pin < edge) and edge - pin[pin < edge][-1] < PERIOD]
+    return float(np.mean(pairs)) if pairs else math.nan
 
 
 # ------------------------------------------------------------------------------
@@ -679,7 +783,10 @@ def two_runs(ctx):
     print(f"* drift_ps_per_cycle: open-loop transistor run {len(runs)} of {len(runs)} at N 20, band {band}, "
           "detector held in reset and no pump")
     print("* count_errors, correction_sign, charge_difference_fc, fb_delay_spread_ps, spur_dbc, "
-          f"power_mw: transistor runs of {CLOSED_CYCLES} cycles at N 20, ref 20 ps early and late")
+          f"power_mw: transistor runs of {CLOSED_CYCLES} cycles at N 20, refd 20 ps early and late "
+          "against fb at the detector's inputs")
+    print(f"* ref_delay_ps: source edge to refd at delay code {DELAY_CODE}, open-loop run; "
+          "ref_pin_to_fb_ps: ref pin to fb, mean of the early and late runs")
     print(f"* cpu minutes: curves and pump {before_open:.2f}, open-loop runs {open_minutes:.2f}, "
           f"ten-cycle and settling runs side by side {side_minutes:.2f}")
     for note in notes:
@@ -700,6 +807,8 @@ def two_runs(ctx):
         "correction_sign": sign,
         "charge_difference_fc": difference * 1e15,
         "fb_delay_spread_ps": measure.spread(delays) * 1e12 if delays.size >= 2 else NOT_REACHED,
+        "ref_delay_ps": final["ref_delay"] * 1e12,
+        "ref_pin_to_fb_ps": float(np.mean([cycles[name]["pin_to_fb"] for name in cycles])) * 1e12,
         "spur_dbc": max(cycles[name]["spur"] for name in cycles),
         "power_mw": max(cycles[name]["power"] for name in cycles) * 1e3,
         "band": band,
@@ -726,32 +835,44 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
     controls = {**code_bits(band, ["b0", "b1", "b2"]),
                 **code_bits(LOCK_RATIO // 2, ["m0", "m1", "m2", "m3"]),
                 **code_bits(LOCK_PUMP_CODE, ["icp0", "icp1", "icp2"]),
+                **code_bits(DELAY_CODE, ["d0", "d1", "d2", "d3"]),
                 "hold": 0, "preset": 0}
     lines = [f"closed loop band {band} N {LOCK_RATIO}", preamble,
              f"Vpll vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
     lines += static_controls(controls, vdd)
-    lines.append(driven("osc_en", vdd, edges=step_edges([(0, 0), (0.2e-9, 1)])))
-    lines.append(driven("div_rst", vdd, edges=step_edges([(0, 1), (RELEASE_TIME + 0.1e-9, 0)])))
+
+    # The ring starts on a ref pulse at the pin, and the dividers are
+    # released on the periodic reference's first edge.
+    ref = clock_edges(LOOP_STOP + PERIOD, PERIOD, RELEASE_TIME, PHASE_STEP, STEP_TIME)
+    pulse = [(0.0, 0.0), (CYCLES_ENABLE, 0.0), (CYCLES_ENABLE + 20e-12, 1.0),
+             (CYCLES_ENABLE + PIN_PULSE, 1.0), (CYCLES_ENABLE + PIN_PULSE + 20e-12, 0.0)]
+    lines.append(driven("osc_en", vdd, edges=step_edges([(0, 0), (CYCLES_ENABLE - LOGIC_LEAD, 1)])))
+    lines.append(driven("div_rst", vdd, edges=step_edges([(0, 1), (RELEASE_TIME - LOGIC_LEAD, 0)])))
     lines.append(driven("cp_en", vdd, edges=step_edges([(0, 0), (RELEASE_TIME + 0.1e-9, 1)])))
-    lines.append(driven("ref", vdd, edges=clock_edges(LOOP_STOP + PERIOD, PERIOD, RELEASE_TIME,
-                                                      PHASE_STEP, STEP_TIME)))
+    lines.append(driven("ref", vdd, edges=pulse + ref[1:]))
     lines += [
-        "Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst clk_out fb vdd 0 pll",
+        "Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 "
+        "clk_out fb early vdd 0 pll",
         "Cw_fb fb 0 {wire_cap}",
+        "Cw_early early 0 {wire_cap}",
         tile_load("clk_out"),
         f".ic v(xpll.vctrl)={vctrl_start:.5g} " + " ".join(
             f"v({node})={vctrl_start:.5g}" for node in filter_nodes(behavioural_blocks)),
         f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
         ".control",
         *WRITE_SETTINGS,
-        "save v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
+        "save " + " ".join(LOOP_TRACES),
         f"tran 1p {LOOP_STOP:.4g} 0 {TRANSISTOR_MAX_STEP:.4g}",
-        "wrdata loop.txt v(ref) v(fb) v(clk_out) v(xpll.vctrl) i(vpll)",
+        "wrdata loop.txt " + " ".join(LOOP_TRACES),
         "quit",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+LOOP_TRACES = ["v(ref)", "v(xpll.refd)", "v(fb)", "v(clk_out)", "v(xpll.osc_on)", "v(xpll.div_hold)",
+               "v(xpll.pfd_rst)", "v(xpll.vctrl)", "i(vpll)"]
 
 
 def swap_block(top, block, name=None):
@@ -806,15 +927,18 @@ def full_loop(ctx, behavioural_blocks=(), seeds=PUMP_SEEDS):
 
 
 def loop_figures(path, vdd):
-    table = measure.read_table(path, ["v(ref)", "v(fb)", "v(clk_out)", "i(vpll)"])
+    table = measure.read_table(path, LOOP_TRACES)
     time = table["time"]
     if time[-1] < LOOP_STOP * (1 - 1e-6):
         raise SimulationError(f"{path} ends at {time[-1] * 1e9:.1f} ns, before the run's end")
-    ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
-    vco = measure.crossings(time, table["v(clk_out)"], vdd / 2, "rise")
+    waves = {"pin": table["v(ref)"], "delayed": table["v(xpll.refd)"], "fb": table["v(fb)"],
+             "clk_out": table["v(clk_out)"], "osc_on": table["v(xpll.osc_on)"],
+             "div_hold": table["v(xpll.div_hold)"], "pfd_rst": table["v(xpll.pfd_rst)"]}
+    edges = restart_edges(time, waves, vdd)
+    check_restart(edges, CYCLES_ENABLE, RELEASE_TIME)
 
-    ref = ref[ref > RELEASE_TIME + PERIOD / 2]
+    # phase at the detector's inputs
+    ref, fb, vco = edges["ref"], edges["fb"], edges["clk_out"]
     phase = measure.phase_errors(ref, fb, PERIOD)
     ratio = measure.cycle_counts(fb, vco)
     ratio_ok = np.ones(len(phase["time"]), dtype=bool)

@@ -5,11 +5,14 @@ whole transistor loop started in lock
 
 * The same deck serves the closed runs, where cp_en rises before the first
 * reference edge, and the open-loop runs, where the bench puts pll_open in
-* place of pll: the detector held in reset on its ref and fb loads and no
+* place of pll: the detector held in reset on its refd and fb loads and no
 * pump. The filter starts at vctrl_start, where the pump's absence leaves it
 * to within leakage.
 * loop_cycles.inc is written by the loop bench. It holds the codes, the
-* times below, the run's options and the saved vectors.
+* times below, the run's options, and the kit drivers of ref, osc_en and
+* div_rst. The restart block retimes osc_en and div_rst on rising ref edges,
+* so ref gives one short pulse that starts the ring, one that releases the
+* dividers, and then the periodic reference.
 
 .include loop_cycles.inc
 
@@ -46,24 +49,28 @@ Xicp2  0 vdd_drive icp2s icp2  INVx2_ASAP7_75t_L
 Xhold  0 vdd_drive holds hold  INVx2_ASAP7_75t_L
 Xpre   0 vdd_drive pres  preset INVx2_ASAP7_75t_L
 
-* enable, release and pump, each a rising level
-Ven    ens   0 pwl(0 {vdd} {enable} {vdd} {enable + 20p} 0)
-Vrst   rsts  0 pwl(0 0 {release} 0 {release + 20p} {vdd})
-Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
-Xen    0 vdd_drive ens   osc_en  INVx2_ASAP7_75t_L
-Xrst   0 vdd_drive rsts  div_rst INVx2_ASAP7_75t_L
-Xcpen  0 vdd_drive cpens cp_en   INVx2_ASAP7_75t_L
+* reference delay code, static
+Vd0    d0s   0 {vdd*(1 - bit_d0)}
+Vd1    d1s   0 {vdd*(1 - bit_d1)}
+Vd2    d2s   0 {vdd*(1 - bit_d2)}
+Vd3    d3s   0 {vdd*(1 - bit_d3)}
+Xd0    0 vdd_drive d0s   d0    INVx2_ASAP7_75t_L
+Xd1    0 vdd_drive d1s   d1    INVx2_ASAP7_75t_L
+Xd2    0 vdd_drive d2s   d2    INVx2_ASAP7_75t_L
+Xd3    0 vdd_drive d3s   d3    INVx2_ASAP7_75t_L
 
-* reference from its first edge on, shifted by ref_shift
-Vref   refs  0 pulse({vdd} 0 {ref_first + ref_shift} 20p 20p {period/2 - 20p} {period})
-Xref   0 vdd_drive refs  ref     INVx2_ASAP7_75t_L
+* pump enable, a rising level
+Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
+Xcpen  0 vdd_drive cpens cp_en   INVx2_ASAP7_75t_L
 
 * ------------------------------------------------------------------------------
 * PLL and loads
 * ------------------------------------------------------------------------------
 
-Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst clk_out fb vdd 0 pll
-Cw_fb  fb 0 {wire_cap}
+* one line, so that the open-loop runs can swap the subcircuit's name
+Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 clk_out fb early vdd 0 pll
+Cw_fb    fb    0 {wire_cap}
+Cw_early early 0 {wire_cap}
 
 * tile load, 20 fF of kit inputs and wire
 Xtile1 0 vdd_drive clk_out tile1 INVx8_ASAP7_75t_L
@@ -85,7 +92,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 1p $&stop_time 0 $&max_step
-wrdata cycles.txt v(ref) v(fb) v(clk_out) v(div_rst) v(xpll.vctrl) v(xpll.xlfilt.held) i(vpll)
+wrdata cycles.txt v(ref) v(xpll.refd) v(fb) v(clk_out) v(xpll.osc_on) v(xpll.div_hold) v(xpll.pfd_rst) v(xpll.vctrl) v(xpll.xlfilt.held) i(vpll)
 rusage
 quit
 .endc

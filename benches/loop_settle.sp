@@ -3,11 +3,12 @@ closed loop settling with behavioural oscillator and dividers
 * loop_settle.sp   phase step on transistor detector, pump and filter
 * ------------------------------------------------------------------------------
 
-* The detector, pump, filter and bias are the transistor blocks. The
-* oscillator and the divide-by-N are one behavioural phase fitted at the
-* corner. loop_settle.inc is written by the loop bench. It holds the
-* parameters below, the reference source with its phase step and the run's
-* options.
+* The reference delay line, detector, pump, filter and bias are the
+* transistor blocks. The oscillator and the divide-by-N are one behavioural
+* phase fitted at the corner. The detector compares refd, the delayed
+* reference, with fb, as in the top level. loop_settle.inc is written by the
+* loop bench. It holds the parameters below, the reference source with its
+* phase step and the run's options.
 
 .include loop_settle.inc
 
@@ -30,6 +31,16 @@ Xicp2  0 vdd_drive icp2s icp2   INVx2_ASAP7_75t_L
 Xhold  0 vdd_drive holds hold   INVx2_ASAP7_75t_L
 Xpre   0 vdd_drive pres  preset INVx2_ASAP7_75t_L
 
+* reference delay code, static
+Vd0    d0s   0 {vdd*(1 - bit_d0)}
+Vd1    d1s   0 {vdd*(1 - bit_d1)}
+Vd2    d2s   0 {vdd*(1 - bit_d2)}
+Vd3    d3s   0 {vdd*(1 - bit_d3)}
+Xd0    0 vdd_drive d0s   d0     INVx2_ASAP7_75t_L
+Xd1    0 vdd_drive d1s   d1     INVx2_ASAP7_75t_L
+Xd2    0 vdd_drive d2s   d2     INVx2_ASAP7_75t_L
+Xd3    0 vdd_drive d3s   d3     INVx2_ASAP7_75t_L
+
 * release, with the pump enabled at the same time, and the reference
 Vrst   rsts  0 pwl(0 0 {release} 0 {release + 20p} {vdd})
 Vcpen  cpens 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
@@ -48,8 +59,17 @@ Rpace  pace  0 {1k*res_scale}
 
 Xbias  nbias vmid vdd 0                                        bias
 Xlfilt vctrl hold preset vmid nbias vdd 0                      lfilt
-Xpfd   ref fb div_rst up upb dn dnb vdd 0                      pfd
+Xrefdel ref d0 d1 d2 d3 refd vdd 0                             refdel
+Xpfd   refd fb div_rst up upb dn dnb vdd 0                     pfd
 Xcp    up upb dn dnb icp0 icp1 icp2 cp_en nbias vctrl vdd 0    cp
+
+* The restart block's flops as they load the top level: on ref the two
+* retiming flops' clocks, on refd the release flop's clock and the sampler's
+* D. Their other pins are tied, so they never switch but on these edges.
+Xload_enable  0 vdd ref  0    load_q1 DFFHQNx1_ASAP7_75t_L
+Xload_reset   0 vdd ref  0    load_q2 DFFHQNx1_ASAP7_75t_L
+Xload_release 0 vdd refd 0    load_q3 DFFHQNx1_ASAP7_75t_L
+Xload_sampler 0 vdd 0    refd load_q4 DFFHQNx1_ASAP7_75t_L
 
 * ------------------------------------------------------------------------------
 * Oscillator and divider as one phase
@@ -84,6 +104,7 @@ Cw_nbias nbias 0 {wire_cap}
 Cw_vmid  vmid  0 {wire_cap}
 Cw_vctrl vctrl 0 {wire_cap}
 Cw_fb    fb    0 {wire_cap}
+Cw_refd  refd  0 {wire_cap}
 
 * start at the lock point
 .ic v(vctrl)={vctrl_start} v(xlfilt.held)={vctrl_start} v(cycles)={cycles_start}
@@ -93,7 +114,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 tran 1p $&stop_time 0 $&max_step
-wrdata settle.txt v(ref) v(fb) v(vctrl) v(xlfilt.held) v(up) v(dn) v(cycles)
+wrdata settle.txt v(ref) v(refd) v(fb) v(vctrl) v(xlfilt.held) v(up) v(dn) v(cycles)
 rusage
 quit
 .endc

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import copy
+import math
 import json
 import resource
 import threading
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from benches import measure, noise, oscillator, pump, spice
+from benches import measure, noise, oscillator, pump, refdel_bench, spice
 from benches.measure import MeasurementError
 from benches.oscillator import BANDS, OSC_SETTLE, OSC_WINDOW, REFERENCE, WINDOW_EDGE
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
@@ -30,6 +31,9 @@ BENCHES = Path(__file__).resolve().parent
 RATIOS          = (10, 16, 20)
 JITTER_RATIO    = 20
 REFERENCE_FLOOR = -150.0    # dBc/Hz
+# The reference delay line adds its own edge jitter, largest at its longest
+# code.
+LINE_NOISE_CODE = 15
 JITTER_BAND     = (10e3, 100e6)
 
 # Pump code by band that the transistor benches run. Code 1 (10 uA) serves
@@ -927,6 +931,8 @@ def bench(ctx, pool):
                                                   places[band], code, lock["vctrl"], reset["mean"])
                        for code in accepted for band, lock in tops.items()}
     divider_noise_job = parts.submit(pool, "divider noise", noise.divider_phase_noise, ctx)
+    line_noise_job = parts.submit(pool, "delay line noise", refdel_bench.line_jitter, ctx,
+                                  LINE_NOISE_CODE, ctx.workdir / "noise_refdel")
     # The AC deck holds the pump idle, and codes 1, 2 and 3 gave the same
     # transfer to four digits at ss and 0 C, so it runs at the first code.
     supply_job = {band: supply_jobs(places[band], pool, parts, lock, accepted[:1])
@@ -989,11 +995,18 @@ def bench(ctx, pool):
     # jitter at 5 GHz at each accepted code and band, the worst kept
     rings = {band: job.result()[:2] for band, job in ring_jobs.items()}
     divider_floor, _ = divider_noise_job.result()
+    line_rising, _, _ = line_noise_job.result()
+    line_floor = noise.sampled_floor(line_rising, REFERENCE)
+    reference_floor = 10 * math.log10(10 ** (REFERENCE_FLOOR / 10) + 10 ** (line_floor / 10))
+    figures["line_jitter_fs"] = line_rising * 1e15
+    print(f"* reference floor {REFERENCE_FLOOR:g} dBc/Hz at the pin and the delay line's "
+          f"{line_rising * 1e15:.1f} fs rms at code {LINE_NOISE_CODE}, {line_floor:.1f} dBc/Hz, "
+          f"together {reference_floor:.2f} dBc/Hz at the detector")
     print(f"* block and noise runs {cpu.minutes():.2f} CPU minutes")
     jitters = {}
     for (code, band), job in pump_noise_jobs.items():
         frequency, pump_psd, _ = job.result()
-        sources = NoiseSources(reference=REFERENCE_FLOOR, pump=(frequency, pump_psd),
+        sources = NoiseSources(reference=reference_floor, pump=(frequency, pump_psd),
                                ring=rings[band], divider=divider_floor,
                                temperature=ctx.temp + 273.15)
         jitters[code, band] = jitter_by_source(sources, table[code][JITTER_RATIO, band]["loop"])

@@ -41,17 +41,18 @@ def lock_transient(folder, vdd, target):
     # settling runs of the two-run bench, else the whole transistor loop
     runs = sorted(folder.glob("settle_n*/settle.txt"), key=lambda path: -int(path.parent.name[8:]))
     if runs:
-        records = [(path, "v(vctrl)", f"N = {path.parent.name[8:]}") for path in runs]
+        records = [(path, "v(vctrl)", f"N = {path.parent.name[8:]}", "v(refd)") for path in runs]
         title = "Settling after a 100 ps reference step, transistor detector and pump, schematic"
     else:
-        records = [(folder / "loop" / "loop.txt", "v(xpll.vctrl)", "N = 20")]
+        records = [(folder / "loop" / "loop.txt", "v(xpll.vctrl)", "N = 20", "v(xpll.refd)")]
         title = "Lock after a 100 ps reference step, schematic, N = 20"
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
-    for path, vctrl, label in records:
-        table = measure.read_table(path, ["v(ref)", "v(fb)", vctrl])
+    # the phase at the detector's inputs, against the delayed reference
+    for path, vctrl, label, reference in records:
+        table = measure.read_table(path, [reference, "v(fb)", vctrl])
         time = table["time"]
-        ref = measure.crossings(time, table["v(ref)"], vdd / 2, "rise")
+        ref = measure.crossings(time, table[reference], vdd / 2, "rise")
         fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
         ref = ref[ref > loop.RELEASE_TIME + loop.PERIOD / 2]
         phase = measure.phase_errors(ref, fb, loop.PERIOD)

@@ -7,18 +7,19 @@ import math
 import numpy as np
 
 from benches import loop, measure, spice
-from benches.loop import CLOSED_CYCLES, CYCLES_RELEASE, PERIOD, CpuClock, FewEdges, NOT_REACHED
+from benches.loop import CLOSED_CYCLES, CYCLES_ENABLE, CYCLES_RELEASE, PERIOD, CpuClock, FewEdges, NOT_REACHED
 from benches.oscillator import LOCK_RATIO, REFERENCE, WINDOW_EDGE
 from benches.spice import SimulationError
 from model import search as band_search
 
-BLOCKS   = ("bias", "lfilt", "pfd", "cp", "vco", "obuf", "div2", "divm")
+BLOCKS   = ("bias", "lfilt", "refdel", "restart", "pfd", "cp", "vco", "obuf", "div2", "divm")
 SUPPLIES = {**{block: f"i(v{block})" for block in BLOCKS},
             "tile": "i(vtile)", "drivers": "i(vdrive)"}
-SIGNALS  = ("v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)")
+SIGNALS  = ("v(ref)", "v(refd)", "v(fb)", "v(clk_out)", "v(osc_on)", "v(div_hold)", "v(pfd_rst)")
 
-# Averaging starts at the second reference edge after the release, as the
-# loop bench's power does, so the two totals share a window.
+# Averaging starts at the second periodic edge of the delayed reference after
+# the release, as the loop bench's power does, so the two totals share a
+# window.
 SETTLED_EDGE = 1
 
 
@@ -43,6 +44,14 @@ def whole_cycles(ref_edges, release, end, period=PERIOD, skip=SETTLED_EDGE):
         raise measure.MeasurementError(
             f"no whole reference cycle between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
     return start, start + cycles * period
+
+
+def restart_edges(table, vdd):
+    """The loop bench's edges, read from the power deck's nets."""
+    waves = {"pin": table["v(ref)"], "delayed": table["v(refd)"], "fb": table["v(fb)"],
+             "clk_out": table["v(clk_out)"], "osc_on": table["v(osc_on)"],
+             "div_hold": table["v(div_hold)"], "pfd_rst": table["v(pfd_rst)"]}
+    return loop.restart_edges(table["time"], waves, vdd)
 
 
 def supply_powers(table, vdd, start, stop):
@@ -128,19 +137,16 @@ def power_bench(ctx, args):
     stop = CYCLES_RELEASE + CLOSED_CYCLES * PERIOD + loop.CYCLES_MARGIN
     folder = workdir / "power"
     run_power_deck(ctx, loop.cycles_lines(band, LOCK_RATIO, final["vctrl"], stop, CYCLES_RELEASE,
-                                          CYCLES_RELEASE, ref_first), folder)
+                                          CYCLES_RELEASE, ref_first, ctx.vdd), folder)
     table = read_supplies(folder / "power.txt")
     time = table["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{folder} ends at {time[-1] * 1e9:.2f} ns, before the run's end")
 
-    # lock in the window
-    edges = {name: measure.crossings(time, table[f"v({name})"], ctx.vdd / 2, "rise")
-             for name in ("ref", "fb", "clk_out")}
-    falls = measure.crossings(time, table["v(div_rst)"], ctx.vdd / 2, "fall")
-    if not falls.size:
-        raise SimulationError("div_rst never fell in the power run")
-    release = float(falls[0])
+    # restart sequence, then lock in the window on refd's periods
+    edges = restart_edges(table, ctx.vdd)
+    loop.check_restart(edges, CYCLES_ENABLE, CYCLES_RELEASE)
+    release = edges["release"]
     start, end = whole_cycles(edges["ref"], release, time[-1])
     errors, counts = measure.count_errors(release, edges["fb"], edges["clk_out"], LOCK_RATIO,
                                           CLOSED_CYCLES)
@@ -157,7 +163,7 @@ def power_bench(ctx, args):
     print(f"* power_mw: {ctx.corner}, schematic, transistor PLL at N {LOCK_RATIO} band {band}, "
           f"pump code {loop.LOCK_PUMP_CODE} enabled, nominal devices, mean over {cycles} whole "
           f"reference cycles from {start * 1e9:.3f} to {end * 1e9:.3f} ns")
-    print("* power_mw_total: the eight blocks, without the tile load and the kit drivers")
+    print(f"* power_mw_total: the {len(BLOCKS)} blocks, without the tile load and the kit drivers")
     for note in notes:
         print(f"* {note}")
 

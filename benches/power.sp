@@ -5,7 +5,8 @@ supply power of each PLL block in lock
 
 * The blocks of the top level, each on its own supply, with its wire load.
 * power.inc is written by the power bench. It holds the codes, the times of
-* the ten-cycle run of the loop bench, the run's options and its length.
+* the ten-cycle run of the loop bench, the run's options and its length, and
+* the kit drivers of ref, osc_en and div_rst, as the loop bench writes them.
 
 .include power.inc
 
@@ -21,6 +22,8 @@ Vvco   vdd_vco   0 {vdd}
 Vobuf  vdd_obuf  0 {vdd}
 Vdiv2  vdd_div2  0 {vdd}
 Vdivm  vdd_divm  0 {vdd}
+Vrefdel  vdd_refdel  0 {vdd}
+Vrestart vdd_restart 0 {vdd}
 Vtile  vdd_tile  0 {vdd}
 Vdrive vdd_drive 0 {vdd}
 
@@ -54,17 +57,19 @@ Xicp2  0 vdd_drive icp2s icp2  INVx2_ASAP7_75t_L
 Xhold  0 vdd_drive holds hold  INVx2_ASAP7_75t_L
 Xpre   0 vdd_drive pres  preset INVx2_ASAP7_75t_L
 
-* enable, release and pump, each a rising level
-Ven    ens   0 pwl(0 {vdd} {enable} {vdd} {enable + 20p} 0)
-Vrst   rsts  0 pwl(0 0 {release} 0 {release + 20p} {vdd})
-Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
-Xen    0 vdd_drive ens   osc_en  INVx2_ASAP7_75t_L
-Xrst   0 vdd_drive rsts  div_rst INVx2_ASAP7_75t_L
-Xcpen  0 vdd_drive cpens cp_en   INVx2_ASAP7_75t_L
+* reference delay code, static
+Vd0    d0s   0 {vdd*(1 - bit_d0)}
+Vd1    d1s   0 {vdd*(1 - bit_d1)}
+Vd2    d2s   0 {vdd*(1 - bit_d2)}
+Vd3    d3s   0 {vdd*(1 - bit_d3)}
+Xd0    0 vdd_drive d0s   d0    INVx2_ASAP7_75t_L
+Xd1    0 vdd_drive d1s   d1    INVx2_ASAP7_75t_L
+Xd2    0 vdd_drive d2s   d2    INVx2_ASAP7_75t_L
+Xd3    0 vdd_drive d3s   d3    INVx2_ASAP7_75t_L
 
-* reference from its first edge on, shifted by ref_shift
-Vref   refs  0 pulse({vdd} 0 {ref_first + ref_shift} 20p 20p {period/2 - 20p} {period})
-Xref   0 vdd_drive refs  ref     INVx2_ASAP7_75t_L
+* pump enable, a rising level
+Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
+Xcpen  0 vdd_drive cpens cp_en   INVx2_ASAP7_75t_L
 
 * ------------------------------------------------------------------------------
 * Blocks of the top level
@@ -74,17 +79,21 @@ Xref   0 vdd_drive refs  ref     INVx2_ASAP7_75t_L
 Xbias  nbias vmid vdd_bias 0                                       bias
 Xlfilt vctrl hold preset vmid nbias vdd_lfilt 0                    lfilt
 
+* reference delay and restart retiming
+Xrefdel   ref d0 d1 d2 d3 refd vdd_refdel 0                       refdel
+Xrestart  ref refd osc_en div_rst fb osc_on div_hold pfd_rst early vdd_restart 0 restart
+
 * detector and pump
-Xpfd   ref fb div_rst up upb dn dnb vdd_pfd 0                      pfd
+Xpfd   refd fb pfd_rst up upb dn dnb vdd_pfd 0                     pfd
 Xcp    up upb dn dnb icp0 icp1 icp2 cp_en nbias vctrl vdd_cp 0     cp
 
 * oscillator and buffer
-Xvco   vctrl b0 b1 b2 osc_en tap vdd_vco 0                         vco
+Xvco   vctrl b0 b1 b2 osc_on tap vdd_vco 0                         vco
 Xobuf  tap clk_out clk_div vdd_obuf 0                              obuf
 
 * dividers
-Xdiv2  clk_div div_rst half vdd_div2 0                             div2
-Xdivm  half m0 m1 m2 m3 div_rst fb vdd_divm 0                      divm
+Xdiv2  clk_div div_hold half vdd_div2 0                            div2
+Xdivm  half m0 m1 m2 m3 div_hold fb vdd_divm 0                     divm
 
 * wire load of the top level and of fb
 Cw_up    up      0 {wire_cap}
@@ -97,7 +106,12 @@ Cw_vctrl vctrl   0 {wire_cap}
 Cw_tap   tap     0 {wire_cap}
 Cw_div   clk_div 0 {wire_cap}
 Cw_half  half    0 {wire_cap}
+Cw_refd  refd    0 {wire_cap}
+Cw_osc   osc_on  0 {wire_cap}
+Cw_hold  div_hold 0 {wire_cap}
+Cw_prst  pfd_rst 0 {wire_cap}
 Cw_fb    fb      0 {wire_cap}
+Cw_early early   0 {wire_cap}
 
 * ------------------------------------------------------------------------------
 * Tile load
@@ -115,9 +129,9 @@ Ctile  clk_out 0 10.4f
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(ref) v(fb) v(clk_out) v(div_rst) v(vctrl) v(xlfilt.held) i(vbias) i(vlfilt) i(vpfd) i(vcp) i(vvco) i(vobuf) i(vdiv2) i(vdivm) i(vtile) i(vdrive)
+save v(ref) v(refd) v(fb) v(clk_out) v(osc_on) v(div_hold) v(pfd_rst) v(vctrl) v(xlfilt.held) i(vbias) i(vlfilt) i(vrefdel) i(vrestart) i(vpfd) i(vcp) i(vvco) i(vobuf) i(vdiv2) i(vdivm) i(vtile) i(vdrive)
 tran 1p $&stop_time 0 $&max_step
-wrdata power.txt v(ref) v(fb) v(clk_out) v(div_rst) v(vctrl) v(xlfilt.held) i(vbias) i(vlfilt) i(vpfd) i(vcp) i(vvco) i(vobuf) i(vdiv2) i(vdivm) i(vtile) i(vdrive)
+wrdata power.txt v(ref) v(refd) v(fb) v(clk_out) v(osc_on) v(div_hold) v(pfd_rst) v(vctrl) v(xlfilt.held) i(vbias) i(vlfilt) i(vrefdel) i(vrestart) i(vpfd) i(vcp) i(vvco) i(vobuf) i(vdiv2) i(vdivm) i(vtile) i(vdrive)
 rusage
 quit
 .endc

@@ -20,11 +20,14 @@ BENCHES = {
     "model": ("benches.model_bench", "model_bench"),
     "fits":  ("benches.fits",        "fits_bench"),
     "standby": ("benches.standby",   "standby_bench"),
+    "restart_drift": ("benches.standby", "drift_bench"),
     "wake":    ("benches.wake",      "wake_bench"),
     "divider": ("benches.divider",   "divider_bench"),
     "logic": ("benches.logic",       "logic_bench"),
     "power": ("benches.power",       "power_bench"),
     "pfdcp": ("benches.pfdcp_bench", "pfdcp_bench"),
+    "refdel": ("benches.refdel_bench", "refdel_bench"),
+    "restart": ("benches.restart_bench", "restart_bench"),
 }
 
 

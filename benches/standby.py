@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, mismatch, spice, state
+from benches import measure, mismatch, refdel_bench, spice, state
+from benches.context import Context
 from benches.loop import RETRY_OPTIONS, parameter_lines, worse
 from benches.measure import MeasurementError
 from benches.model_bench import (PUMP_CODES, WORKERS, Bands, Cpu, candidate_bands, detector,
@@ -45,15 +46,34 @@ FIRST_RISE    = 0.5e-9
 WAKE          = FIRST_RISE + 1.5 * PERIOD
 WAKE_CYCLES   = 6
 RELEASE_EDGE  = WAKE + (WAKE_CYCLES + 0.5) * PERIOD
-AFTER_SECOND  = 0.5 * PERIOD
 # The ring stays stopped until the release, so the run up to half a nanosecond
 # before it holds no edge a row reads. It runs as its own deck at a coarse
 # step, and its node voltages start the run that releases the ring.
 SPLIT         = RELEASE_EDGE - 0.5e-9
 STOPPED_STEP  = 50e-12
-RESTART_TRACES = ["v(ref)", "v(fb)", "v(clk_out)", "v(div_rst)", "v(osc_en)", "v(hold)",
-                  "v(vctrl)", "v(xlfilt.held)"]
+# At that step the delay line's edge stopped on a timestep too small, so the
+# step is held short from each pin edge while the edge runs through the line
+# and the flops.
+PACE_STEP     = 10e-12
+PACE_SPAN     = 0.7e-9
+START_EDGE    = 20e-12
+RESTART_TRACES = ["v(ref)", "v(refd)", "v(fb)", "v(clk_out)", "v(div_hold)", "v(osc_on)",
+                  "v(hold)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)", "v(early)",
+                  "v(pfd_rst)"]
 OFFSET_GUARD  = 0.1e-9      # follower offset read this long before hold falls
+# A test restart ends once the first fb edge, at most this long after its
+# pin edge, and the sampler's reading have passed. A calibrated restart runs
+# to the third fb edge, so that the first three comparisons are read.
+RESTART_MARGIN = 0.8e-9
+TEST_STOP      = RELEASE_EDGE + PERIOD + RESTART_MARGIN
+FULL_STOP      = RELEASE_EDGE + 3 * PERIOD + RESTART_MARGIN
+SAMPLER_READ   = 0.15e-9    # sampler output read this long after the first fb edge
+SAMPLER_GUARD  = 5e-12      # a reading is judged only this far from the edge
+FIRST_PULSES   = 3
+# The reference delay line's code, the mid code for the test restart that
+# measures the restart delay
+CODE_BITS      = 4
+TEST_CODE      = 8
 # The second fb edge must follow the first by one reference period, less the
 # drift that the held-voltage error gives, to within this.
 INTERVAL_LIMIT = 5e-12
@@ -83,6 +103,9 @@ LEAD_IN         = 50
 RELOCK_START    = WAKE_CYCLES * PERIOD   # the release is the next rising edge
 RELOCK_CYCLES   = 250
 STATIC_BOUND    = 15e-12    # the static phase error row's bound
+
+# drift of the restart delay
+DRIFT_TEMPS     = (0, 100)
 
 
 # ------------------------------------------------------------------------------
@@ -187,74 +210,126 @@ def release_edges(ref_edges, fb_edges, clock_edges, release, n_ratio, period):
 
 
 def restart_figures(ref_edges, fb_edges, clock_edges, release, n_ratio, period, drift=0.0,
-                    limit=INTERVAL_LIMIT):
-    """Phase of the first fb edge after the release against the ref edge one
-    period after the releasing edge, and the check of the second fb edge.
-    A wrong count or a missing edge comes back as a reason, not an error. An
-    interval off by more than limit, which the ring's settling after enable
-    and the curve's interpolation can also give, comes back as a note."""
+                    limit=INTERVAL_LIMIT, detector_edges=None, fb_needed=2):
+    """Phase of the first fb edge after the release against the detector's
+    reference edge one period after the releasing pin edge, its delay from
+    that pin edge, and the check of the second fb edge. The detector's edge
+    is the pin edge itself where no delayed edges are given. A wrong count or
+    a missing edge comes back as a reason, not an error. An interval off by
+    more than limit, which the ring's settling after enable and the curve's
+    interpolation can also give, comes back as a note."""
     reference, feedback, clock, releasing = release_edges(ref_edges, fb_edges, clock_edges,
                                                          release, n_ratio, period)
     release = float(release)
     drift = measure._scalar("drift", drift)
+    measure._count("fb_needed", fb_needed, 1)
     expected = releasing[-1] + period
     following = reference[np.abs(reference - expected) < period / 4]
     if following.size != 1:
         raise MeasurementError("no ref edge follows the releasing edge one period later")
+    if detector_edges is None:
+        compared = following
+    else:
+        delayed = measure._increasing("detector edges", detector_edges)
+        compared = delayed[(delayed >= following[0]) & (delayed < following[0] + period / 2)]
+        if compared.size != 1:
+            raise MeasurementError(f"{compared.size} detector reference edges within half a "
+                                   f"period after the pin edge, one expected")
 
     result = {"phase": math.nan, "interval_error": math.nan, "counts": [], "reason": None,
-              "note": None, "first_clock": math.nan}
+              "note": None, "first_clock": math.nan, "pin_delay": math.nan,
+              "line_delay": float(compared[0] - following[0]), "compared": float(compared[0])}
     after = feedback[feedback > release]
-    if after.size < 2 or not np.any(clock > release):
+    if after.size < fb_needed or not np.any(clock > release):
         result["reason"] = (f"{after.size} fb edges and {np.count_nonzero(clock > release)} "
-                            f"clock edges after the release, 2 fb edges needed")
+                            f"clock edges after the release, {fb_needed} fb edges needed")
         return result
-    first, second = after[0], after[1]
-    counts = [int(np.count_nonzero((clock > release) & (clock <= first))),
-              int(np.count_nonzero((clock > first) & (clock <= second)))]
-    result["counts"] = counts
+    first = after[0]
+    result["counts"] = [int(np.count_nonzero((clock > release) & (clock <= first)))]
     result["first_clock"] = float(clock[clock > release][0] - release)
-    result["phase"] = float(first - following[0])
-    result["interval_error"] = float(second - first - (period + drift))
-    if counts[1] != n_ratio:
-        result["reason"] = f"the second fb edge follows {counts[1]} clock edges, not {n_ratio}"
-    elif abs(result["phase"]) >= period / 2:
+    result["phase"] = float(first - compared[0])
+    result["pin_delay"] = float(first - following[0])
+    if abs(result["phase"]) >= period / 2:
         result["reason"] = (f"the first fb edge falls {result['phase'] * 1e12:.1f} ps from its "
                             f"ref edge, outside half a period")
+        return result
+    if fb_needed < 2:
+        return result
+    second = after[1]
+    result["counts"].append(int(np.count_nonzero((clock > first) & (clock <= second))))
+    result["interval_error"] = float(second - first - (period + drift))
+    if result["counts"][1] != n_ratio:
+        result["reason"] = f"the second fb edge follows {result['counts'][1]} clock edges, not {n_ratio}"
     elif abs(result["interval_error"]) > limit:
         result["note"] = (f"the second fb edge is {result['interval_error'] * 1e12:+.2f} ps "
                           f"from one period after the first, beyond {limit * 1e12:g} ps")
     return result
 
 
-def read_restart(path, vdd, n_ratio, drift, wake=WAKE, release_edge=RELEASE_EDGE):
-    """Restart figures of one run, with the follower's offset as hold falls,
-    what is left of it as the ring starts, and the control edges' delays
-    from their reference edges."""
+def pulse_widths(time, wave, vdd, after, count=FIRST_PULSES):
+    """Widths of the first count high pulses that rise after a time."""
+    rises = measure.crossings(time, wave, vdd / 2, "rise")
+    falls = measure.crossings(time, wave, vdd / 2, "fall")
+    widths = []
+    for rise in rises[rises > after][:count]:
+        ending = falls[falls > rise]
+        if ending.size == 0:
+            raise MeasurementError(f"a pulse rising at {rise * 1e9:.4f} ns never falls")
+        widths.append(float(ending[0] - rise))
+    return widths
+
+
+def read_restart(path, vdd, n_ratio, drift, wake=WAKE, release_edge=RELEASE_EDGE, fb_needed=2):
+    """Restart figures of one run, read at the detector's inputs, with the
+    follower's offset as hold falls, what is left of it as the ring starts,
+    the sampler's reading, the first up and dn pulses, and the control edges'
+    delays from their reference edges."""
     table = measure.read_table(path, RESTART_TRACES)
     time = table["time"]
     edges = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "rise")
-             for name in ("ref", "fb", "clk_out", "osc_en")}
+             for name in ("ref", "refd", "fb", "clk_out", "osc_on")}
     falls = {name: measure.crossings(time, table[f"v({name})"], vdd / 2, "fall")
-             for name in ("ref", "div_rst", "hold")}
-    for name, found in (("div_rst falls", falls["div_rst"]), ("hold falls", falls["hold"]),
-                        ("osc_en rises", edges["osc_en"])):
+             for name in ("ref", "div_hold", "hold", "pfd_rst")}
+    for name, found in (("div_hold falls", falls["div_hold"]), ("hold falls", falls["hold"]),
+                        ("osc_on rises", edges["osc_on"]), ("pfd_rst falls", falls["pfd_rst"])):
         if found.size != 1:
             raise MeasurementError(f"{path}: {name} {found.size} times, once expected")
-    release, started, closed = falls["div_rst"][0], edges["osc_en"][0], falls["hold"][0]
+    release, started, closed = falls["div_hold"][0], edges["osc_on"][0], falls["hold"][0]
+    armed = falls["pfd_rst"][0]
     if not time[0] < closed - OFFSET_GUARD:
         raise MeasurementError(f"{path}: hold falls at the start of the record")
 
     result = restart_figures(edges["ref"], edges["fb"], edges["clk_out"], release, n_ratio,
-                             PERIOD, drift)
+                             PERIOD, drift, detector_edges=edges["refd"], fb_needed=fb_needed)
     result["release"] = float(release)
     offset = table["v(vctrl)"] - table["v(xlfilt.held)"]
     result["offset"] = float(np.interp(closed - OFFSET_GUARD, time, offset))
     result["residual"] = float(np.interp(started, time, offset))
+    # The pin is quiet at the wake edge, so hold is read against its nominal
+    # time plus the kit driver's delay that the releasing pin edge shows.
+    driver = nearest(edges["ref"], release_edge) - release_edge
     result["delays"] = {
-        "hold":    float(closed - nearest(falls["ref"], wake)),
+        "hold":    float(closed - wake - driver),
         "osc_en":  float(started - nearest(edges["ref"], release_edge)),
         "div_rst": float(release - nearest(edges["ref"], release_edge))}
+
+    # The detector arms after the delayed edge of the releasing pin edge and
+    # before the next, so that it first compares the next with the first fb edge.
+    delayed = edges["refd"]
+    before = delayed[delayed < armed]
+    result["armed_after"] = float(armed - before[-1]) if before.size else math.nan
+    result["arm_edge"] = int(before.size > 0 and math.isfinite(result["compared"])
+                             and abs(before[-1] - (result["compared"] - PERIOD)) < PERIOD / 4
+                             and armed < result["compared"])
+
+    # sampler, read just after the first fb edge
+    after = edges["fb"][edges["fb"] > release]
+    result["early"] = None
+    if after.size:
+        level = float(np.interp(after[0] + SAMPLER_READ, time, table["v(early)"]))
+        result["early"] = level > vdd / 2
+    result["up_widths"] = pulse_widths(time, table["v(up)"], vdd, armed)
+    result["dn_widths"] = pulse_widths(time, table["v(dn)"], vdd, armed)
     return result
 
 
@@ -299,56 +374,79 @@ def hold_run(ctx, lock, seed, folder):
     return read_hold(Path(folder) / "standby_hold.txt", ctx.vdd, ENTRY, ENTRY + HOLD_TIME)
 
 
-def restart_controls(lock, ratio, delays, vdd, start=0.0):
+def restart_controls(lock, ratio, code, delays, vdd, stop, start=0.0):
     """Codes and kit drivers of a restart, with start as time zero."""
-    stop = RELEASE_EDGE + 2 * PERIOD + AFTER_SECOND
     levels = {**code_bits(lock["band"], ["b0", "b1", "b2"]),
               **code_bits(lock["code"], ["icp0", "icp1", "icp2"]),
               **code_bits(ratio // 2, ["m0", "m1", "m2", "m3"]),
+              **code_bits(code, ["d0", "d1", "d2", "d3"]),
               "cp_en": 0, "preset": 0}
     # Each control leaves its kit driver the logic's delay after the
     # reference edge that launches it, ref going through the same driver.
+    # osc_en and div_rst leave on the falling edge before the rising edge on
+    # which the IP's flops take them.
+    launch = RELEASE_EDGE - PERIOD / 2
     hold = WAKE + delays["hold"]["fall"]
-    begin = RELEASE_EDGE + delays["osc_en"]["rise"]
-    release = RELEASE_EDGE + delays["div_rst"]["fall"]
+    begin = launch + delays["osc_en"]["rise"]
+    release = launch + delays["div_rst"]["fall"]
     waves = {"hold":    step_edges([(0.0, 1), (hold, 0)]),
              "osc_en":  step_edges([(0.0, 0), (begin, 1)]),
              "div_rst": step_edges([(0.0, 1), (release, 0)]),
-             "ref":     clock_edges(stop, PERIOD, FIRST_RISE)}
+             "ref":     reference_points(stop)}
     return (static_codes(levels, vdd)
             + [driven(name, vdd, edges=state.shifted(points, start))
                for name, points in waves.items()])
 
 
-def stopped_lines(lock, ratio, vheld, delays, vdd):
+def reference_points(stop):
+    """The reference at the pin: one period at the start, whose edge clocks
+    the IP's flops with the standby levels, as the running reference does,
+    since the operating point leaves their latches undecided, then quiet,
+    then from the period before the release on. The quiet pin holds no edge
+    that a row reads."""
+    first = clock_edges(START_EDGE + PERIOD, PERIOD, START_EDGE)
+    return first + clock_edges(stop, PERIOD, RELEASE_EDGE - PERIOD)[1:]
+
+
+def pace_lines(points, until):
+    """Breakpoints every PACE_STEP from each pin edge for PACE_SPAN, so that
+    the stopped part's coarse step stays short while an edge runs through
+    the delay line and the flops. pace drives nothing."""
+    times = sorted({round(time + offset, 15) for time, _ in points[1:]
+                    for offset in np.arange(0.0, PACE_SPAN, PACE_STEP) if time + offset < until})
+    pwl = " ".join(f"{time:.12g} 0" for time in [0.0, *times])
+    return [f"Vpace pace 0 PWL({pwl})", "Rpace pace 0 1k"]
+
+
+def stopped_lines(lock, ratio, code, vheld, delays, vdd, stop):
     return (parameter_lines({"vheld": vheld, "stopped_part": 1})
             + [".ic v(xlfilt.held)={vheld}"]
-            + restart_controls(lock, ratio, delays, vdd)
+            + restart_controls(lock, ratio, code, delays, vdd, stop)
+            + pace_lines(reference_points(stop), SPLIT)
             + run_lines(SPLIT, STOPPED_STEP))
 
 
-def started_lines(lock, ratio, voltages, delays, vdd):
-    stop = RELEASE_EDGE + 2 * PERIOD + AFTER_SECOND
+def started_lines(lock, ratio, code, voltages, delays, vdd, stop):
     return (parameter_lines({"stopped_part": 0})
             + state.ic_lines(voltages)
-            + restart_controls(lock, ratio, delays, vdd, SPLIT)
+            + restart_controls(lock, ratio, code, delays, vdd, stop, SPLIT)
             + run_lines(stop - SPLIT, TRANSISTOR_MAX_STEP))
 
 
-def restart_parts(ctx, cells, lock, ratio, vheld, delays, folder):
+def restart_parts(ctx, cells, lock, ratio, code, vheld, delays, folder, stop):
     """The stopped part at a coarse step, then the started part from its
     node voltages, joined into one record of the whole restart."""
     folder = Path(folder)
     stopped, started = folder / "stopped", folder / "started"
     run_deck(ctx, "standby_restart", cells, stopped,
-             stopped_lines(lock, ratio, vheld, delays, ctx.vdd))
+             stopped_lines(lock, ratio, code, vheld, delays, ctx.vdd, stop))
     raw = stopped / "standby_stopped.raw"
     end, voltages = state.read_final_voltages(raw)
     if abs(end - SPLIT) > 1e-15:
         raise MeasurementError(f"{raw} ends at {end * 1e9:.6f} ns, not at {SPLIT * 1e9:.6f} ns")
     raw.unlink()
     run_deck(ctx, "standby_restart", cells, started,
-             started_lines(lock, ratio, voltages, delays, ctx.vdd))
+             started_lines(lock, ratio, code, voltages, delays, ctx.vdd, stop))
     joined = state.join_tables(measure.read_table(stopped / "standby_restart.txt", RESTART_TRACES),
                                measure.read_table(started / "standby_restart.txt", RESTART_TRACES),
                                SPLIT)
@@ -356,26 +454,98 @@ def restart_parts(ctx, cells, lock, ratio, vheld, delays, folder):
     return voltages
 
 
-def restart_run(ctx, lock, ratio, error, seed, delays, folder):
-    """One restart from standby at one follower seed. A run that fails or
-    cannot be read comes back with its reason, as a wake that did not count."""
-    cells = mismatch.apply(ctx.cells, "lfilt", seed)
+def failed_restart(reason):
+    return {"phase": math.nan, "interval_error": math.nan, "counts": [], "note": None,
+            "first_clock": math.nan, "release": math.nan, "offset": math.nan,
+            "residual": math.nan, "delays": {}, "pin_delay": math.nan, "line_delay": math.nan,
+            "early": None, "up_widths": [], "dn_widths": [], "arm_edge": 0,
+            "armed_after": math.nan, "reason": reason}
+
+
+def restart_run(ctx, lock, ratio, error, seed, delays, folder, code, test=False):
+    """One restart from standby at one follower seed and delay code. A test
+    restart ends once the first fb edge and the sampler's reading have
+    passed. A run that fails or cannot be read comes back with its reason,
+    as a wake that did not count."""
+    cells = ctx.cells if seed is None else mismatch.apply(ctx.cells, "lfilt", seed)
     # A fast ring brings the second fb edge early by the period times the
     # relative frequency error.
     drift = -PERIOD * lock["kvco"] * error / (ratio * REFERENCE)
+    stop = TEST_STOP if test else FULL_STOP
     try:
-        restart_parts(ctx, cells, lock, ratio, lock["vctrl"] + error, delays, folder)
-        result = read_restart(Path(folder) / "standby_restart.txt", ctx.vdd, ratio, drift)
+        restart_parts(ctx, cells, lock, ratio, code, lock["vctrl"] + error, delays, folder, stop)
+        result = read_restart(Path(folder) / "standby_restart.txt", ctx.vdd, ratio, drift,
+                              fb_needed=1 if test else 2)
     except (SimulationError, MeasurementError) as problem:
-        return {"phase": math.nan, "interval_error": math.nan, "counts": [], "note": None,
-                "first_clock": math.nan, "release": math.nan, "offset": math.nan,
-                "residual": math.nan, "delays": {}, "reason": f"no restart measured, {problem}"}
-    for name, measured in result["delays"].items():
-        wanted = delays[name]["fall" if name in ("hold", "div_rst") else "rise"]
-        if abs(measured - wanted) > DRIVER_SKEW and not result["note"]:
-            result["note"] = (f"{name} came {measured * 1e12:.1f} ps after its reference edge, "
-                              f"{wanted * 1e12:.1f} ps wanted")
+        return failed_restart(f"no restart measured, {problem}")
+    result["code"] = code
+    # osc_en and div_rst come from the IP's flops, hold from the logic
+    measured, wanted = result["delays"]["hold"], delays["hold"]["fall"]
+    if abs(measured - wanted) > DRIVER_SKEW and not result["note"]:
+        result["note"] = (f"hold came {measured * 1e12:.1f} ps after its reference edge, "
+                          f"{wanted * 1e12:.1f} ps wanted")
     return result
+
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+
+def line_delays(ctx, folder):
+    """Rising delay of the reference delay line at each code, in the loads
+    that the detector and the restart block put on it."""
+    table, _ = refdel_bench.run_curve(ctx, folder)
+    return [float(delay) for delay in refdel_bench.curve_figures(table, ctx.vdd)["rise"]]
+
+
+def calibrate(pin_delay, line_delays, bits=CODE_BITS):
+    """The logic's binary search over test restarts: for each bit from the
+    highest, the trial code keeps the bit unless the first fb edge comes
+    before the delayed reference edge. Each reading is the sign of the
+    restart delay from the pin less the line's delay at the trial code."""
+    pin_delay = measure._scalar("pin delay", pin_delay)
+    if len(line_delays) != 1 << bits:
+        raise MeasurementError(f"{len(line_delays)} line delays, {1 << bits} expected")
+    code, readings = 0, []
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        early = pin_delay < measure._scalar(f"line delay {trial}", line_delays[trial])
+        readings.append((trial, early))
+        if not early:
+            code = trial
+    at_limit = len({early for _, early in readings}) == 1
+    return code, readings, at_limit
+
+
+def sampler_word(early):
+    return "unread" if early is None else "early" if early else "late"
+
+
+def sampler_disagreements(restarts, guard=SAMPLER_GUARD):
+    """Restarts whose sampler reading contradicts the measured side of the
+    first fb edge, where that edge lies more than guard from the delayed
+    reference edge. A reading that is missing counts against."""
+    count = 0
+    for restart in restarts:
+        if restart["reason"] or not math.isfinite(restart["phase"]):
+            continue
+        if abs(restart["phase"]) <= guard:
+            continue
+        if restart["early"] is None or restart["early"] != (restart["phase"] < 0):
+            count += 1
+    return count
+
+
+def first_pulse(restarts):
+    """The widest of the first up and dn pulses after the release over the
+    runs, a missing or failed run counting as a whole period."""
+    widest = 0.0
+    for restart in restarts:
+        widths = restart["up_widths"] + restart["dn_widths"]
+        if restart["reason"] or not widths:
+            return PERIOD
+        widest = max(widest, max(widths))
+    return widest
 
 
 # ------------------------------------------------------------------------------
@@ -420,6 +590,17 @@ def read_delays(path, corner):
                                            f"{LONGEST_DELAY * 1e9:g} ns")
                 values.append(value)
             delays[control][edge] = float(np.mean(values))
+
+    # The restart deck launches osc_en and div_rst on the falling edge
+    # before the rising edge on which the IP's flops take them.
+    for control, edge in (("osc_en", "rise"), ("div_rst", "fall")):
+        try:
+            launch = table["launching_edge"][control][edge]
+        except (KeyError, TypeError) as error:
+            raise MeasurementError(f"{path} has no launching edge of {control} {edge}") from error
+        if launch != "fall":
+            raise MeasurementError(f"{path}: {control} {edge} leaves on the {launch} edge, the "
+                                   f"falling edge expected")
     return delays
 
 
@@ -510,6 +691,45 @@ def standby_bench(ctx, args):
         return bench(ctx, pool)
 
 
+def drift_bench(ctx, args):
+    """The restart delay from the ref pin to the first fb edge at 0 and
+    100 C at one corner, from test restarts at the lock point, and the code
+    the calibration picks at each end."""
+    cpu = Cpu()
+    figures = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for temp in DRIFT_TEMPS:
+            hot = Context(ctx.corner, temp, Path(ctx.workdir) / f"t{temp:g}",
+                          ctx.wire_cap / spice.WIRE_CAP)
+            delays = read_delays(DELAY_FILE, ctx.corner)
+            _, locks, _, _, _ = lock_points(hot, pool)
+            line = pool.submit(line_delays, hot, hot.workdir / "refdel")
+            tests = {ratio: pool.submit(restart_run, hot, locks[ratio], ratio, 0.0, None, delays,
+                                        hot.workdir / f"test_n{ratio}", TEST_CODE, test=True)
+                     for ratio in RATIOS}
+            for ratio, job in tests.items():
+                test = job.result()
+                if test["reason"]:
+                    raise MeasurementError(f"{temp:g} C, N {ratio}: the test restart did not "
+                                           f"count, {test['reason']}")
+                code, _, at_limit = calibrate(test["pin_delay"], line.result())
+                suffix = f"_n{ratio}_t{temp:g}"
+                figures["restart_delay_ps" + suffix] = test["pin_delay"] * 1e12
+                figures["restart_code" + suffix] = code
+                print(f"* {ctx.corner}, {temp:g} C, N {ratio}: restart delay from the pin "
+                      f"{test['pin_delay'] * 1e12:.1f} ps, code {code}"
+                      + (", at an end of the line" if at_limit else ""))
+    for ratio in RATIOS:
+        figures[f"restart_drift_ps_n{ratio}"] = (figures[f"restart_delay_ps_n{ratio}_t{DRIFT_TEMPS[-1]:g}"]
+                                                 - figures[f"restart_delay_ps_n{ratio}_t{DRIFT_TEMPS[0]:g}"])
+    figures["cpu_minutes"] = cpu.minutes()
+    print(f"* restart_delay_ps: test restarts of the standby bench (schematic, {ctx.corner}, "
+          f"wire load {ctx.wire_cap * 1e15:.3g} fF), held node at the lock point, nominal "
+          f"follower, code {TEST_CODE}, first fb edge against the ref pin edge a period after the "
+          f"releasing edge; restart_drift_ps is {DRIFT_TEMPS[-1]:g} C less {DRIFT_TEMPS[0]:g} C")
+    return figures
+
+
 def lock_points(ctx, pool):
     """Band, lock vctrl and Kvco at each ratio, with the block figures the
     model needs, measured as the model bench measures them."""
@@ -562,10 +782,19 @@ def bench(ctx, pool):
     pump_job = pool.submit(pump_currents, ctx, workdir / "pump", locks)
     fit_job = pool.submit(filter_at, ctx, workdir / "lfilt_ac", top["vctrl"], top["band"],
                           top["code"])
+    curve_job = pool.submit(line_delays, ctx, workdir / "refdel")
     cases = [None, *SEEDS]
     hold_jobs = {(ratio, seed): pool.submit(hold_run, ctx, locks[ratio], seed,
                                             workdir / f"hold_n{ratio}_{seed or 'nominal'}")
                  for ratio in RATIOS for seed in cases}
+
+    # Test restarts as the calibration makes them, held only a few periods
+    # and so at the lock point, at the mid code, with the nominal follower,
+    # whose offset has decayed to under a millivolt when the ring starts.
+    # The restart delay from the pin does not depend on the code.
+    test_jobs = {ratio: pool.submit(restart_run, ctx, locks[ratio], ratio, 0.0, None, delays,
+                                    workdir / f"test_n{ratio}", TEST_CODE, test=True)
+                 for ratio in RATIOS}
     holds = {key: job.result() for key, job in hold_jobs.items()}
     currents = pump_job.result()
     fit = fit_job.result()
@@ -582,15 +811,41 @@ def bench(ctx, pool):
                   f"droop {hold['droop'] * 1e3:+.4f} mV, release error "
                   f"{hold['release_error'] * 1e3:+.4f} mV")
 
-    # restarts from standby at the worst release error and each follower seed
+    # the calibration's code at each N and seed from its test restart
+    line = curve_job.result()
+    print("* line delay by code: " + " ".join(f"{delay * 1e12:.1f}" for delay in line) + " ps")
+    tests = {ratio: job.result() for ratio, job in test_jobs.items()}
+    codes = {}
+    for ratio, test in tests.items():
+        words = f"* test restart N {ratio}, nominal follower, code {TEST_CODE}: "
+        if test["reason"]:
+            codes.update({(ratio, seed): None for seed in seeds})
+            notes.append(f"N {ratio}: test restart did not count, {test['reason']}")
+            print(words + test["reason"])
+            continue
+        code, readings, at_limit = calibrate(test["pin_delay"], line)
+        codes.update({(ratio, seed): code for seed in seeds})
+        test["calibration"] = (code, readings, at_limit)
+        print(words + f"restart delay from the pin {test['pin_delay'] * 1e12:.1f} ps, line "
+              f"{test['line_delay'] * 1e12:.1f} ps in the deck against "
+              f"{line[TEST_CODE] * 1e12:.1f} ps in the line deck, sampler "
+              f"{sampler_word(test['early'])}, readings "
+              + " ".join(f"{trial}:{'early' if early else 'late'}" for trial, early in readings)
+              + f", code {code}" + (", at an end of the line" if at_limit else ""))
+
+    # restarts from standby at the worst release error with the calibrated code
     restart_jobs = {(ratio, seed): pool.submit(restart_run, ctx, locks[ratio], ratio,
                                                worst[ratio]["release_error"], seed, delays,
-                                               workdir / f"restart_n{ratio}_{seed}")
-                    for ratio in RATIOS for seed in seeds}
+                                               workdir / f"restart_n{ratio}_{seed}",
+                                               codes[(ratio, seed)])
+                    for ratio in RATIOS for seed in seeds if codes[(ratio, seed)] is not None}
     restarts = {key: job.result() for key, job in restart_jobs.items()}
+    for key in codes:
+        if codes[key] is None:
+            restarts[key] = failed_restart("no code, the test restart did not count")
     for (ratio, seed), restart in restarts.items():
-        print(f"* restart N {ratio}, seed {seed}, drawn offset {offsets[seed] * 1e3:+.2f} mV: "
-              + restart_words(restart))
+        print(f"* restart N {ratio}, seed {seed}, drawn offset {offsets[seed] * 1e3:+.2f} mV, "
+              f"code {codes[(ratio, seed)]}: " + restart_words(restart))
 
     # worst restart of each ratio
     chosen = {ratio: worst_restart({seed: restarts[(ratio, seed)] for seed in seeds})
@@ -600,6 +855,7 @@ def bench(ctx, pool):
             notes.append(f"N {ratio}, seed {seed}: wake did not count, {restart['reason']}")
         if restart["note"]:
             notes.append(f"N {ratio}, seed {seed}: {restart['note']}")
+    disagreements = sampler_disagreements(list(tests.values()) + list(restarts.values()))
 
     # model relock from each ratio's worst restart
     settings = {"r_zero": fit["r_zero"], "c_int": fit["c_int"], "c_ripple": fit["c_ripple"],
@@ -641,6 +897,13 @@ def bench(ctx, pool):
             "relock_ns" + suffix:            (NOT_REACHED if failed or relocks[ratio] is None
                                               else relocks[ratio] * 1e9),
             "restart_seed" + suffix:         chosen[ratio],
+            "restart_code" + suffix:         (codes[(ratio, chosen[ratio])]
+                                              if codes[(ratio, chosen[ratio])] is not None
+                                              else NOT_REACHED),
+            "restart_delay_ps" + suffix:     (restart["pin_delay"] * 1e12
+                                              if math.isfinite(restart["pin_delay"]) else NOT_REACHED),
+            "first_pulse_ps" + suffix:       first_pulse(runs) * 1e12,
+            "arm_edge" + suffix:             min(run["arm_edge"] for run in runs),
             "follower_offset_mv" + suffix:   (worse([run["offset"] for run in measured]) * 1e3
                                               if measured else NOT_REACHED),
             "offset_at_start_mv" + suffix:   (worse([run["residual"] for run in measured]) * 1e3
@@ -653,6 +916,11 @@ def bench(ctx, pool):
                  "follower_offset_mv", "offset_at_start_mv"):
         figures[name] = worse([figures[f"{name}_n{ratio}"] for ratio in RATIOS])
     figures["relock_ns"] = max(figures[f"relock_ns_n{ratio}"] for ratio in RATIOS)
+    figures["first_pulse_ps"] = max(figures[f"first_pulse_ps_n{ratio}"] for ratio in RATIOS)
+    figures["arm_edge"] = min(figures[f"arm_edge_n{ratio}"] for ratio in RATIOS)
+    figures["code_at_limit"] = sum(int(test.get("calibration", (0, [], True))[2])
+                                   for test in tests.values())
+    figures["sampler_disagreements"] = disagreements
     figures["cpu_minutes"] = cpu.minutes()
 
     flow = ("mean of the flow's slow and fast corners" if ctx.corner == "tt"
@@ -664,13 +932,27 @@ def bench(ctx, pool):
           f"{HOLD_MAX_STEP * 1e9:g} ns between the hold edges' breakpoints; the worst seed by "
           f"the release error's magnitude is kept")
     print(f"* restart_phase_ps: standby_restart deck on transistors ({label}), lfilt holding "
-          f"with bias and the pump disabled, vco, obuf, div2, divm and pfd, held node at the "
-          f"lock point plus the worst release error, hold falling on the wake edge and osc_en "
-          f"and div_rst on the rising edge {WAKE_CYCLES} periods later, the stopped ring at "
-          f"a maximum step of {STOPPED_STEP * 1e12:g} ps up to {(RELEASE_EDGE - SPLIT) * 1e9:g} "
-          f"ns before that edge and its node voltages carried as .ic into the run from there "
-          f"at {TRANSISTOR_MAX_STEP * 1e12:g} ps; worst phase magnitude over N "
-          f"{' and '.join(str(ratio) for ratio in RATIOS)} and the follower seeds")
+          f"with bias and the pump disabled, refdel, restart, vco, obuf, div2, divm and pfd, "
+          f"held node at the lock point plus the worst release error, hold falling on the wake "
+          f"edge, osc_en and div_rst leaving the logic on the falling edge before the rising "
+          f"edge {WAKE_CYCLES} periods later and taken by the IP's flops on it, the stopped ring "
+          f"at a maximum step of {STOPPED_STEP * 1e12:g} ps up to "
+          f"{(RELEASE_EDGE - SPLIT) * 1e9:g} ns before that edge and its node voltages carried "
+          f"as .ic into the run from there at {TRANSISTOR_MAX_STEP * 1e12:g} ps to the third fb "
+          f"edge; first fb edge against the delayed reference edge at the detector's input, "
+          f"with the code that the calibration picks from that N and seed's test restart; "
+          f"worst phase magnitude over N {' and '.join(str(ratio) for ratio in RATIOS)} and the "
+          f"follower seeds")
+    print(f"* restart_code: the logic's binary search over {CODE_BITS} bits, each reading the "
+          f"side of the test restart's delay from the ref pin to the first fb edge (held node "
+          f"at the lock point, nominal follower, code {TEST_CODE}, run to the first fb edge) "
+          f"against the line's "
+          f"delay at the trial code from the refdel deck in the PLL's loads; code_at_limit "
+          f"counts searches whose readings all fell one way")
+    print(f"* first_pulse_ps, arm_edge: the widest of the first {FIRST_PULSES} up and dn pulses "
+          f"after the detector arms, and whether pfd_rst fell between the delayed edges of the "
+          f"releasing and the next pin edge; sampler_disagreements counts readings that "
+          f"contradict the side of the first fb edge beyond {SAMPLER_GUARD * 1e12:g} ps")
     count = "" if SEEDS_EACH_WAY == 1 else f" {SEEDS_EACH_WAY}"
     print(f"* follower seeds {', '.join(str(seed) for seed in seeds)}: the{count} largest "
           f"positive and the{count} largest negative follower offsets drawn "
@@ -699,10 +981,15 @@ def restart_words(restart):
              f"{restart['residual'] * 1e3:+.3f} mV as the ring starts, "
              + ", ".join(f"{name} {delay * 1e12:.1f} ps"
                          for name, delay in restart["delays"].items())
-             + " after their reference edges, ")
+             + " after their reference edges, detector armed "
+             f"{restart['armed_after'] * 1e12:.1f} ps after a delayed edge, ")
     if restart["reason"]:
         return words + restart["reason"]
     return (words + f"clock edges to the first and second fb edges "
             f"{' and '.join(str(count) for count in restart['counts'])}, first fb edge "
-            f"{restart['phase'] * 1e12:+.1f} ps from its ref edge, first clock edge "
-            f"{restart['first_clock'] * 1e12:.1f} ps after the release")
+            f"{restart['phase'] * 1e12:+.1f} ps from the delayed ref edge and "
+            f"{restart['pin_delay'] * 1e12:.1f} ps from the pin edge, line "
+            f"{restart['line_delay'] * 1e12:.1f} ps, sampler {sampler_word(restart['early'])}, "
+            f"first up pulses " + " ".join(f"{width * 1e12:.1f}" for width in restart["up_widths"])
+            + " ps and dn pulses " + " ".join(f"{width * 1e12:.1f}" for width in restart["dn_widths"])
+            + f" ps, first clock edge {restart['first_clock'] * 1e12:.1f} ps after the release")

@@ -29,6 +29,14 @@ Nn7 state rst vss vss nmos_lvt l=20n nfin=1        $ keeps state low with clk st
 Cw6 state vss {wire_cap}
 Cw7 s4 vss {wire_cap}
 
+* The ring's reset leaves clk high in standby, where neither the precharge nor
+* the evaluate stack drives sb. The keeper holds it high through sa and state,
+* both low in reset. It conducts only while both are low, where sb must be
+* high, so it never opposes the evaluate stack.
+Np6 k1 state vdd vdd pmos_lvt l=20n nfin=1         $ keeper, leakage only, minimum
+Np7 sb sa k1 vdd pmos_lvt l=20n nfin=1             $ sa side at sb, off while sb falls
+Cw8 k1 vss {wire_cap}
+
 * output driver
 Nn8 q state vss vss nmos_lvt l=20n nfin=1          $ drives the divm clock gate, 3 fins
 Np8 q state vdd vdd pmos_lvt l=20n nfin=1

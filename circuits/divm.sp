@@ -7,7 +7,8 @@
 * edge loads m. fb is the decode of states 3 and 2 delayed by two flops,
 * which puts its first rising edge on the m-th clk edge and keeps it high for
 * two clk cycles. The flops are true single-phase, so every stage holds its
-* node dynamically for half a clk period at most.
+* node dynamically for half a clk period at most. In reset clki is high and
+* every node has a static path, through a standby of any length.
 
 .subckt divm clk m0 m1 m2 m3 rst fb vdd vss
 
@@ -98,6 +99,7 @@ Np14 z1 qb0 y1 vdd pmos_lvt l=20n nfin=1
 Np15 s1 c1 z1 vdd pmos_lvt l=20n nfin=1
 Np16 s1 c0 z1 vdd pmos_lvt l=20n nfin=1
 Np17 a1 clki s1 vdd pmos_lvt l=20n nfin=1
+Nn1d a1 rst vss vss nmos_lvt l=20n nfin=1          $ holds a low in reset where m1 is 0
 
 * precharge and evaluate
 Np18 b1 clki vdd vdd pmos_lvt l=20n nfin=1         $ precharge has the whole low phase
@@ -148,6 +150,7 @@ Np26 s2 c2 z2 vdd pmos_lvt l=20n nfin=1
 Np27 p2 c1 z2 vdd pmos_lvt l=20n nfin=1
 Np28 s2 c0 p2 vdd pmos_lvt l=20n nfin=1
 Np29 a2 clki s2 vdd pmos_lvt l=20n nfin=1
+Nn2g a2 rst vss vss nmos_lvt l=20n nfin=1          $ holds a low in reset where m2 is 0
 
 * precharge and evaluate
 Np2a b2 clki vdd vdd pmos_lvt l=20n nfin=1         $ precharge has the whole low phase
@@ -194,6 +197,7 @@ Np33 s3 c3 y3 vdd pmos_lvt l=20n nfin=1
 Np34 p3 c1 y3 vdd pmos_lvt l=20n nfin=1
 Np35 s3 c0 p3 vdd pmos_lvt l=20n nfin=1
 Np36 a3 clki s3 vdd pmos_lvt l=20n nfin=1
+Nn3d a3 rst vss vss nmos_lvt l=20n nfin=1          $ holds a low in reset where m3 is 0
 
 * precharge and evaluate
 Np37 b3 clki vdd vdd pmos_lvt l=20n nfin=1         $ precharge has the whole low phase
@@ -258,6 +262,7 @@ Cw87 v4 vss {wire_cap}
 Nn51 a5 fb1 vss vss nmos_lvt l=20n nfin=1          $ minimum, one evaluate gate
 Np51 s5 fb1 vdd vdd pmos_lvt l=20n nfin=1
 Np52 a5 clki s5 vdd pmos_lvt l=20n nfin=1
+Nn59 a5 rst vss vss nmos_lvt l=20n nfin=1          $ holds a low in reset, fb1 is low there
 
 * While fb is low, each rising clk edge turns on the output pull-down of this
 * flop before b5 has discharged, so fbb dips. The evaluate stack is made three

@@ -120,10 +120,13 @@ Cwg7      g7     vss {wire_cap}
 * ------------------------------------------------------------------------------
 
 * Stage k drives rk from the previous node. When disabled the starve
-* devices are off and the reset devices hold r1 r3 r5 low and r2 r4
-* high, so exactly one edge is in flight at start. Every node carries
-* one nmos and one pmos reset device, one of them always off, to keep
-* the stage loads equal.
+* devices are off and the reset devices hold r1 r2 r4 high and r3 r5
+* low, so exactly one edge is in flight at start. It leaves from r2 and
+* reaches r1 rising, the divider's first counted edge, after ten stage
+* delays, so the restart delay holds no fraction of a period that
+* changes with N. The stopped ring leaves the divider clock high. Every
+* node carries one nmos and one pmos reset device, one of them always
+* off, to keep the stage loads equal.
 
 * stage 1
 N1spa     r1p    vbp    r1pm   vdd  pmos_lvt l=20n nfin=64     $ two gates in series for flicker
@@ -132,8 +135,8 @@ N1ip      r1     r5     r1p    vdd  pmos_lvt l=20n nfin=40     $ fixed load unde
 N1in      r1     r5     r1n    vss  nmos_lvt l=20n nfin=40     $ equal fins, mirrors set equal rise and fall
 N1sna     r1n    vbn    r1nm   vss  nmos_lvt l=20n nfin=64     $ two gates in series for flicker
 N1snb     r1nm   vbn    vss    vss  nmos_lvt l=20n nfin=64
-N1rn      r1     enb    vss    vss  nmos_lvt l=20n nfin=1      $ reset low
-N1rp      r1     vdd    vdd    vdd  pmos_lvt l=20n nfin=1      $ always off, equal load
+N1rn      r1     vss    vss    vss  nmos_lvt l=20n nfin=1      $ always off, equal load
+N1rp      r1     en     vdd    vdd  pmos_lvt l=20n nfin=1      $ reset high, first counted edge a period on
 C1b1      r1     r1c1   {8.3f*cap_scale}                       $ step 7
 N1b1      r1c1   g1     vss    vss  nmos_lvt l=20n nfin=6      $ RC a tenth of the stage delay in its band
 N1p1      r1c1   g1     r1     vdd  pmos_lvt l=20n nfin=1      $ shorts it while off, so it holds no charge

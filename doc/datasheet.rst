@@ -97,10 +97,12 @@ icp0 to 2    in         Pump code, Ip = (code + 1) × 5 µA
 cp_en        in         Pump enable
 hold         in         Opens the T-switch, the follower then holds vctrl
 preset       in         Ties vctrl to vmid for the band search
-osc_en       in         Runs the ring, low stops it in a known state
-div_rst      in         Holds div2, divm and the detector in reset
+osc_en       in         Runs the ring, low stops it in a known state, taken on a rising ref edge
+div_rst      in         Holds div2, divm and the detector in reset, taken on a rising ref edge
+d0 to d3     in         Code of the reference delay line, 0 to 15, delay rising with the code
 clk_out      out        Tile clock, 20 fF load
 fb           out        Divided clock to the detector and the logic
+early        out        Sampler reading, high when the first fb edge after a restart came first
 vdd, vss     supply     0.7 V ±5%
 ===========  =========  ==========================================================
 
@@ -122,14 +124,16 @@ icp          out        Pump code, 3 bits
 cp_en        out        Pump enable, rises after a rising edge, falls after a falling edge
 hold         out        Hold switch
 preset       out        Preset to vmid
-osc_en       out        Oscillator enable, rises after a rising edge, falls after a falling edge
-div_rst      out        Divider and detector reset, from a rising-edge flop
+osc_en       out        Oscillator enable, from a falling-edge flop, retimed in the IP
+div_rst      out        Divider and detector reset, from a falling-edge flop, retimed in the IP
+delay_code   out        Code of the reference delay line, 4 bits, from a falling-edge flop
+early        in         Sampler reading, asynchronous, through two flops on the rising edge
 ===========  =========  ==========================================================
 
 4. Registers
 ============
 
-The register block sits at six addresses, listed below. Bits not listed read 0.
+The register block sits at seven addresses, listed below. Bits not listed read 0.
 
 =======  ========  ========  =================================================  ===================
 Address  Register  Bits      Field and access                                   Reset
@@ -151,11 +155,16 @@ Address  Register  Bits      Field and access                                   
 4        STATUS    7 to 4    sequencer state, read only (WAKE is 9)             0
 4        STATUS    9 to 8    searches in a row, read only                       0
 5        LIMIT     15 to 0   standby limit in units of 64 reference periods     40 (10.24 µs)
+6        RESTART   3 to 0    delay code in use, read only                       8
+6        RESTART   7 to 4    delay code for the next wake, read only            8
+6        RESTART   8         last sampler reading, 1 early, read only           0
+6        RESTART   9         a reading was taken, read only                     0
+6        RESTART   10        at limit, the reading points past an end code      0
 =======  ========  ========  =================================================  ===================
 
 A write that pll_ctrl cannot serve is rejected whole. It changes no register,
 starts no action and sets write rejected in STATUS. A write is rejected when it
-goes to address 6 or 7, sets a bit that its register does not define, puts a
+goes to address 6, which is read only, or 7, sets a bit that its register does not define, puts a
 value outside 5 to 10 into RATIO (N = 16 written in place of m = 8, for
 example), or holds a pump code outside the accepted set, in the table or as the
 manual code. STATUS accepts every write and acts only on bits 1 and 3, so a
@@ -185,9 +194,10 @@ A write of enable starts the bias and the ring with vctrl preset to vmid for
 8 periods of settling, takes three binary steps from band 4 and a fourth that
 keeps the band whose count is nearer 32. preset is then released, the dividers
 and the detector are held for one period, and div_rst and cp_en release them
-just after a rising reference edge. Lock is declared after two windows of exactly
-32 fb edges. The model gives the cold lock within 0.79 to 1.27 µs over every N
-and starting phase (section 6.2).
+just after a rising reference edge. After two windows of exactly 32 fb edges
+the restart calibration of section 5.6 runs, and lock is declared after two
+more windows of 32 that follow it. The model's cold lock, calibration
+included, is given in section 6.2.
 
 5.2 Lock
 --------
@@ -220,10 +230,17 @@ On wake, hold closes on the falling edge that leaves standby, the wake edge,
 while the ring stays stopped, the pump disabled and the dividers held. The
 logic stays in WAKE for six reference periods (24 ns), over three R·C2 at ss,
 so that the follower's offset of up to 22 mV on C2 decays below 1 mV before the
-ring starts. On the rising edge after them, 26 ns after the wake edge, osc_en,
-cp_en and div_rst change together from rising-edge flops, so that only fixed
-circuit delays set the restart phase. The first fb edge is expected one
-reference period later. The controller searches again instead when the ratio
+ring starts. osc_en and div_rst leave the logic on the falling edge before
+the rising edge that follows them, and a kit flop each in the restart block
+takes them on that rising edge at the IP, 26 ns after the wake edge, where
+cp_en rises too. The routed logic's delay therefore leaves the restart, and
+only the flops, the ring's start and the dividers set it. The ring starts from
+a reset state whose first counted edge comes one whole oscillator period after
+enable, so the restart delay holds no share of a period that moves with N. The
+detector's reset is released by its own flop on the delayed reference, after
+the delayed edge of the releasing pin edge, so the detector first compares the
+next delayed edge with the first fb edge, which falls there to within one step
+of the delay line (section 5.6). The controller searches again instead when the ratio
 moved outside the kept band or standby lasted longer than LIMIT.
 Relock is counted from the wake edge until the phase error stays within 10 ps of
 its value before standby for 20 consecutive cycles.
@@ -234,6 +251,42 @@ its value before standby for 20 consecutive cycles.
 When lock is not back within 2 µs of a search, the sequencer searches again.
 After two searches in a row without lock it sets calibration failed in STATUS
 and stops with the pump disabled, until enable is written low.
+
+5.6 Restart calibration
+-----------------------
+
+The reference reaches the detector through a delay line of 16 codes, and the
+loop aligns fb with the delayed reference, so the code changes no loop figure
+and every phase figure is read at the detector's inputs. After a wake the
+first fb edge comes a restart delay after its reference edge at the pin, the
+retiming flop, the ring's start and the dividers together. The code that puts
+the delayed edge on it is found by the logic and follows the die's
+temperature.
+
+After the first lock that follows a band search, before lock is declared, the
+logic runs a binary search of the code over four test restarts, one a code
+bit from the highest. Each test restart disables the pump for one period,
+opens hold for one, stops the ring and holds the dividers for one, writes the
+trial code, closes hold for six periods with the ring stopped, and then starts
+the ring, releases the dividers and enables the pump on one rising edge as a
+wake does. The sampler in the restart block says whether the first fb edge
+came before the delayed reference edge, and the logic reads it through two
+flops on the falling edge 3.5 periods after the release. An early reading
+clears the trial bit. The pump then runs for 32 periods, so that the held
+voltage is back at the lock point before the next test. After the fourth test
+two windows of 32 declare lock. The calibration adds 231 reference periods,
+924 ns, to the cold lock. The code found is written at the next standby entry,
+once the dividers are held, so that it never moves the delayed reference while
+the loop is closed.
+
+On every wake the reading taken at the same edge after the release steps the
+code for the next wake by one toward it, early down and late up, which follows
+the drift of the restart delay with temperature. A search that reads the same
+way at every test, or a reading that points past code 0 or 15, sets at limit
+in RESTART, keeps the nearest code and declares lock as usual. The RESTART
+register of section 4 shows the code in use, the code for the next wake, the
+last reading, whether a reading was taken, and at limit. A standby request or
+a ratio write during the test restarts waits for the lock that ends them.
 
 6. Characteristics
 ==================

@@ -443,9 +443,8 @@ by the work that builds it.
 
 The release was read as built, its clean-clone CI was run again, and further
 conditions inside the specification's ranges were run on the model and loop
-benches. Y2 to Y6 and Z2 are covered by the work below. Y1, Z1, Z3 and Z4
-belong to the calibrated restart of the architecture's section 6, which is not
-built yet, and restart_phase stays on the pending list until it is.
+benches. Each finding is covered by the work below, Y1, Z1, Z3 and Z4 by the
+calibrated restart of the architecture's section 6 (design note 10).
 
 .. list-table::
    :header-rows: 1
@@ -461,9 +460,10 @@ built yet, and restart_phase stays on the pending list until it is.
        reference edge at 100 °C, a fixed restart delay less one period.
      - high
      - A calibrated restart with a reference delay line whose code a
-       binary search over test restarts finds.
-     - not built yet: restart_phase at every corner with the calibrated
-       code, and the logic bench's calibration cases
+       binary search over test restarts finds (design notes 10.1 to 10.4).
+     - restart_phase at every corner with the code that the calibration
+       picks at that corner and N (design note 10.6), the restart block's
+       rows, and the logic bench's calibration cases
    * - Y2
      - Three circuit fixes measured in copies were held back, because each
        needed about 100 CPU minutes of benches again.
@@ -511,9 +511,10 @@ built yet, and restart_phase stays on the pending list until it is.
      - A reference delay before the detector stores a stale UP at wake.
      - high
      - The detector's rst is released by its own flop on the delayed
-       reference.
-     - not built yet: the first up and dn widths of the restart and wake
-       decks, with the calibrated restart
+       reference (design note 10.2).
+     - restart_arm_edge and restart_first_pulse on the standby bench's
+       restarts, wake_first_pulse on the wake deck, and restart_block_arm
+       on the restart block's own deck
    * - Z2
      - The plan's coarse stopped stretches saved about 29 of 227 CPU
        minutes, and the rest needed 138 minutes over two cores on the
@@ -527,12 +528,16 @@ built yet, and restart_phase stays on the pending list until it is.
    * - Z3
      - A reference delay moves the figures read at the pins.
      - high
-     - Every phase figure is read at the detector's inputs.
-     - not built yet: static_phase, spur and restart_phase read at the
-       detector's inputs, with the calibrated restart
+     - Every phase figure is read at the detector's inputs (design notes
+       10.5 to 10.7).
+     - static_phase_error, the ten-cycle runs' offsets and spur, and
+       restart_phase, all read between refd and fb, with the delay from
+       the ref pin to fb in the datasheet
    * - Z4
      - A fixed replica of kit cells leaves about ±64 to ±70 ps of restart
        phase with mismatch.
      - medium
-     - The delay is a line with a code found by calibration.
-     - not built yet: restart_phase with the code the calibration picks
+     - The delay is a line with a code found by calibration (design notes
+       10.1 and 10.6).
+     - restart_phase with the code that the calibration picks, and the
+       refdel rows that keep the line's range over the restart delay

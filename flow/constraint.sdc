@@ -33,9 +33,20 @@ set_input_delay -clock ref_clk -min 0 $bus_inputs
 
 # Outputs
 # A quarter period is kept outside for the wires to the analog blocks and the
-# bus, which take their values on the next rising reference edge.
+# bus, which take their values on the next rising reference edge. osc_en,
+# div_rst and delay_code leave the falling-edge bank, so theirs is a
+# half-period path, a quarter period inside. The IP's flops retime osc_en and
+# div_rst on that rising edge, and delay_code moves only while the dividers
+# are held.
 set_output_delay -clock ref_clk -max [expr {$ref_period * $output_share}] [all_outputs]
 set_output_delay -clock ref_clk -min 0 [all_outputs]
+
+# Sampler
+# early is asynchronous, a reading of the sampler at the IP, and two flops on
+# the rising edge retime it. A zero input delay bounds it by one period, and
+# it has no hold check.
+set_input_delay -clock ref_clk 0 [get_ports early]
+set_false_path -hold -from [get_ports early]
 
 # Reset
 # rst_n is asynchronous, and the reset synchroniser retimes its release. The

@@ -35,9 +35,18 @@ CORNERS = (("slow", "WC_NLDM_LIB_FILES"),
 
 # port, transition and the ref_clk edge that launches it
 LAUNCHES = (("hold",    "rise", "fall"), ("hold",    "fall", "fall"),
-            ("osc_en",  "rise", "rise"), ("osc_en",  "fall", "fall"),
-            ("div_rst", "rise", "rise"), ("div_rst", "fall", "rise"),
+            ("osc_en",  "rise", "fall"), ("osc_en",  "fall", "fall"),
+            ("div_rst", "rise", "fall"), ("div_rst", "fall", "fall"),
             ("cp_en",   "rise", "rise"), ("cp_en",   "fall", "fall"))
+
+# bus outputs in the delay file, one entry over their bits, and their edge
+BUSES      = {"delay_code": 4}
+BUS_LAUNCH = "fall"
+BUS_BITS   = tuple((bus, f"{bus}[{bit}]") for bus, width in BUSES.items() for bit in range(width))
+
+# every timed port bit, transition and launching edge
+TIMED = LAUNCHES + tuple((bit, transition, BUS_LAUNCH) for _, bit in BUS_BITS
+                         for transition in ("rise", "fall"))
 
 # path of each corner in the delay file, the latest at slow, the earliest at fast
 DELAY_PATHS = {"slow": "max", "fast": "min"}
@@ -164,7 +173,7 @@ def read_delays(text, source):
         delays[key] = read_number(fields[5], r"^(.*)$", source, f"delay of {' '.join(key)}")
         if not 0 < delays[key] < REF_PERIOD:
             raise FlowError(f"{source}: delay of {' '.join(key)} is {fields[5]} ps")
-    expected = {(port, transition, launch, kind) for port, transition, launch in LAUNCHES
+    expected = {(port, transition, launch, kind) for port, transition, launch in TIMED
                 for kind in ("max", "min")}
     if set(delays) != expected:
         missing = sorted(expected - set(delays))
@@ -173,25 +182,37 @@ def read_delays(text, source):
     return delays
 
 
+def delay_entries():
+    """Port, transition and launching edge of each entry of the delay file."""
+    return LAUNCHES + tuple((bus, transition, BUS_LAUNCH) for bus in BUSES
+                            for transition in ("rise", "fall"))
+
+
 def delay_table(corners):
-    """The delay file's content from {corner: delays in ps}, in ns."""
+    """The delay file's content from {corner: delays in ps}, in ns. A bus
+    takes its latest bit at slow and its earliest at fast."""
     table = {"generated": DELAYS_NOTE}
     for corner, kind in DELAY_PATHS.items():
         if corner not in corners:
             raise FlowError(f"no delays at the {corner} corner")
+        pick = max if kind == "max" else min
         table[corner] = {}
-        for port, transition, launch in LAUNCHES:
-            delay = corners[corner][(port, transition, launch, kind)]
+        for port, transition, launch in delay_entries():
+            bits = [bit for bus, bit in BUS_BITS if bus == port] or [port]
+            try:
+                delay = pick(corners[corner][(bit, transition, launch, kind)] for bit in bits)
+            except KeyError as error:
+                raise FlowError(f"no {corner} delay of {port} {transition}") from error
             table[corner].setdefault(port, {})[f"{transition}_ns"] = round(delay / 1000, 4)
 
     # a fast path slower than the slow one means swapped libraries
-    for port, transition, _ in LAUNCHES:
+    for port, transition, _ in delay_entries():
         slow = table["slow"][port][f"{transition}_ns"]
         fast = table["fast"][port][f"{transition}_ns"]
         if not fast < slow:
             raise FlowError(f"{port} {transition}: {fast} ns at fast, {slow} ns at slow")
     table["launching_edge"] = {}
-    for port, transition, launch in LAUNCHES:
+    for port, transition, launch in delay_entries():
         table["launching_edge"].setdefault(port, {})[transition] = launch
     return table
 
@@ -246,7 +267,7 @@ def time_corner(workdir, results, corner, key):
                FINAL_SPEF=str(results / "6_final.spef"),
                FLOW_SDC=str(SDC),
                CORNER_NAME=corner,
-               CLOCK_TO_OUTPUT=" ".join(" ".join(launch) for launch in LAUNCHES),
+               CLOCK_TO_OUTPUT=" ".join(" ".join(launch) for launch in TIMED),
                PLATFORM_TCL=str(flow_home() / "platforms" / PLATFORM / "liberty_suppressions.tcl"))
     log = workdir / f"slack_{corner}.log"
     text = run([tool("openroad"), "-no_init", "-no_splash", "-exit", str(SLACK_TCL)], log, env=env)

@@ -18,6 +18,16 @@ PHASES    = (0.0, 0.25, 0.5, 0.75)
 # window opens and closes two periods early within each search step.
 SYNCHRONISER = 2
 
+# Restart calibration of pll_ctrl, in reference periods. After the second
+# window of 32 that counts right, four test restarts of pump off, hold, ring
+# stop, six wake periods and 32 periods run with the pump on, then a new
+# acquisition of three periods and two windows flags lock.
+ACQUIRE_DELAY     = 3
+LOCK_WINDOWS      = 2
+CAL_TESTS         = 4
+CAL_TEST_PERIODS  = 3 + 6 + 32
+CALIBRATION       = CAL_TESTS * CAL_TEST_PERIODS + ACQUIRE_DELAY + LOCK_WINDOWS * COUNT
+
 # controls of each phase of the sequence
 STARTING   = Controls(cp_en=False, preset=True, osc_en=True, div_rst=True)
 SEARCHING  = Controls(cp_en=False, preset=True, osc_en=True, div_rst=False)
@@ -135,10 +145,29 @@ def _cold_lock_once(bands, n_ratio, start, phase, vctrl_start, acquisition, sett
     errors = np.array([record.phase_error for record in records])
     try:
         first = settle_time(errors, window, tolerance)
+        counted = lock_windows(records, n_ratio)
     except NotSettled as error:
         raise NotSettled(f"no cold lock at N = {n_ratio}, starting phase {phase:g}, "
                          f"band {result.band}: {error}") from error
-    return records[first].reference - reset_time, result
+
+    # The calibration starts once the windows count right. Its last test
+    # restarts from within one delay step and settles within the final
+    # acquisition, as a wake's relock does.
+    settled = max(records[first].reference, records[counted].reference)
+    return settled + CALIBRATION / pll.f_ref - reset_time, result
+
+
+def lock_windows(records, n_ratio, delay=ACQUIRE_DELAY, windows=LOCK_WINDOWS, count=COUNT):
+    """Index of the cycle that ends the logic's run of good windows: windows
+    of count cycles from delay cycles after the restart, each holding count
+    fb edges of the divided clock."""
+    good = 0
+    for start in range(delay, len(records) - count + 1, count):
+        edges = sum(len(record.feedback) for record in records[start:start + count])
+        good = good + 1 if edges == count else 0
+        if good == windows:
+            return start + count - 1
+    raise NotSettled(f"no {windows} windows of {count} fb edges in {len(records)} cycles")
 
 
 def _curves(curves, vdd, margin):

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// pll_ctrl.sv   sequencer, band search, lock and standby control
+// pll_ctrl.sv   sequencer, band search, restart calibration and standby
 // -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -21,7 +21,9 @@ module pll_ctrl (
     output logic        hold,
     output logic        preset,
     output logic        osc_en,
-    output logic        div_rst
+    output logic        div_rst,
+    output logic [3:0]  delay_code,
+    input  logic        early
 );
 
     // -------------------------------------------------------------------------
@@ -34,6 +36,7 @@ module pll_ctrl (
     localparam logic [2:0]  ADDR_PUMP      = 3'd3;
     localparam logic [2:0]  ADDR_STATUS    = 3'd4;
     localparam logic [2:0]  ADDR_LIMIT     = 3'd5;
+    localparam logic [2:0]  ADDR_RESTART   = 3'd6;
 
     localparam logic [3:0]  RATIO_RESET    = 4'd10;
     localparam logic [2:0]  BAND_START     = 3'd4;
@@ -51,6 +54,27 @@ module pll_ctrl (
     localparam logic [1:0]  SEARCH_LIMIT   = 2'd2;
     localparam logic [7:0]  TARGET         = 8'd32;
 
+    // Restart calibration. Each test restart lasts CAL_TEST_CYCLES periods,
+    // pump off, hold open, ring stopped, WAKE_CYCLES with hold closed and the
+    // ring stopped, then CAL_SETTLE_CYCLES from the release edge to the next
+    // test. From the end of the first good lock window to lock flagged,
+    //   WINDOW_CYCLES + CAL_TESTS * CAL_TEST_CYCLES
+    //     + ACQUIRE_DELAY + LOCK_WINDOWS * WINDOW_CYCLES
+    //   = 32 + 4 * 41 + 3 + 2 * 32 = 263 periods, 1052 ns,
+    // when every window counts 32, against 32 periods without calibration.
+    localparam logic [3:0]  CODE_RESET        = 4'd8;       // middle of the line
+    localparam logic [2:0]  CAL_TESTS         = 3'd4;       // one a code bit
+    localparam logic [8:0]  CAL_SETTLE_CYCLES = 9'd32;      // held voltage back at lock
+    localparam logic [8:0]  CAL_TEST_CYCLES   = 9'd3 + WAKE_CYCLES + CAL_SETTLE_CYCLES;
+    // The release leaves the IP's flops on rising edge R, one period after
+    // the release falls out of the falling-edge bank at R - T/2. The first
+    // fb edge comes near R + T + D, D under 1 ns, and the sampler holds that
+    // comparison until the second fb edge near R + 2T + D. The synchroniser's
+    // first flop takes it at R + 2T and its second at R + 3T, where it stays
+    // until R + 4T, so the reading is taken on the falling edge R + 3.5T, the
+    // fourth after the one that issues the release.
+    localparam logic [2:0]  READ_EDGES        = 3'd4;
+
     // bit k set when pump code k is accepted, the codes the model judges
     localparam logic [7:0]  ACCEPTED_PUMP_CODES = 8'b0000_0010;
 
@@ -64,8 +88,13 @@ module pll_ctrl (
         SB_PUMP = 4'd6,
         SB_HOLD = 4'd7,
         STANDBY = 4'd8,
-        WAKE    = 4'd9,
-        FAIL    = 4'd10
+        WAKE     = 4'd9,
+        FAIL     = 4'd10,
+        CAL_PUMP = 4'd11,
+        CAL_HOLD = 4'd12,
+        CAL_STOP = 4'd13,
+        CAL_WAIT = 4'd14,
+        CAL_RUN  = 4'd15
     } state_t;
 
     // -------------------------------------------------------------------------
@@ -95,6 +124,8 @@ module pll_ctrl (
     logic        locked, loss_sticky, cal_fail;
     logic [1:0]  searches;
     logic [7:0]  band_count;
+    logic [3:0]  code, code_pending;
+    logic        reading, reading_valid, at_limit;
 
     function automatic logic codes_accepted(input logic [26:0] codes);
         logic accepted;
@@ -105,9 +136,9 @@ module pll_ctrl (
     endfunction
 
     // Any bit a register leaves undefined, a ratio outside 5 to 10, a pump
-    // code outside the accepted set or an address without a register rejects
-    // the whole write. STATUS ignores its read-only bits, so that a read value
-    // written back clears only what it meant to.
+    // code outside the accepted set, an address without a register or the
+    // read-only RESTART rejects the whole write. STATUS ignores its read-only
+    // bits, so that a read value written back clears only what it meant to.
     wire control_valid = reg_wdata[31:5] == '0;
     wire ratio_valid   = reg_wdata >= 32'd5 && reg_wdata <= 32'd10;
     wire band_valid    = reg_wdata[31:3] == '0;
@@ -170,7 +201,9 @@ module pll_ctrl (
                 endcase
         end
 
-    // read back, one period after the address
+    // Read back, one period after the address. RESTART holds the code in
+    // use, the pending code, the last reading (early), its valid bit and
+    // at_limit, from bit 0 up.
     always_ff @(posedge ref_clk or negedge resetn)
         if (!resetn) reg_rdata <= '0;
         else
@@ -181,6 +214,7 @@ module pll_ctrl (
                 ADDR_PUMP:   reg_rdata <= {5'd0, pump_manual, pump_table};
                 ADDR_STATUS: reg_rdata <= {22'd0, searches, state, write_rejected, cal_fail, loss_sticky, locked};
                 ADDR_LIMIT:  reg_rdata <= {16'd0, standby_limit};
+                ADDR_RESTART: reg_rdata <= {21'd0, at_limit, reading_valid, reading, code_pending, code};
                 default:     reg_rdata <= '0;
             endcase
 
@@ -221,6 +255,16 @@ module pll_ctrl (
     wire [7:0] fb_count = gray_to_binary(gray_sync);
 
     // -------------------------------------------------------------------------
+    // Sampler synchroniser, rising edge
+    // -------------------------------------------------------------------------
+
+    logic early_meta, early_sync;
+
+    always_ff @(posedge ref_clk or negedge resetn)
+        if (!resetn) {early_sync, early_meta} <= 2'b00;
+        else         {early_sync, early_meta} <= {early_meta, early};
+
+    // -------------------------------------------------------------------------
     // Sequencer state
     // -------------------------------------------------------------------------
 
@@ -237,7 +281,12 @@ module pll_ctrl (
     logic [3:0]  ratio_run, ratio_band;
     logic [5:0]  standby_prescale;
     logic [15:0] standby_units;
-    logic        div_rst_request;
+    logic        calibrate, cal_settling;
+    logic [1:0]  cal_bit;
+    logic [3:0]  cal_code;
+    logic        cal_all_early, cal_all_late;
+    logic        read_armed;
+    logic [2:0]  read_edge;
 
     state_t      state_next;
     logic [8:0]  timer_next, held_next;
@@ -252,6 +301,12 @@ module pll_ctrl (
     logic [5:0]  standby_prescale_next;
     logic [15:0] standby_units_next;
     logic        locked_next, loss_sticky_next, cal_fail_next;
+    logic        calibrate_next, cal_settling_next, cal_all_early_next, cal_all_late_next;
+    logic [1:0]  cal_bit_next;
+    logic [3:0]  cal_code_next, code_next, code_pending_next;
+    logic        reading_next, reading_valid_next, at_limit_next;
+    logic        read_armed_next;
+    logic [2:0]  read_edge_next;
 
     // -------------------------------------------------------------------------
     // Window count and decisions
@@ -274,6 +329,11 @@ module pll_ctrl (
                                  : target_frequency - band_frequency;
     wire        in_band          = manual_band || frequency_error <= {6'd0, ratio, 2'd0};
     wire        over_limit       = standby_units > standby_limit;
+
+    // calibration trial and the reading's moment
+    wire [3:0]  cal_mask         = 4'd1 << cal_bit;
+    wire [3:0]  cal_trial        = cal_code | cal_mask;
+    wire        read_now         = read_armed && read_edge == READ_EDGES - 3'd1;
 
     // bracket after this count
     logic       bracket_low_valid, bracket_high_valid;
@@ -323,6 +383,19 @@ module pll_ctrl (
         locked_next           = locked;
         loss_sticky_next      = loss_sticky && !loss_clear;
         cal_fail_next         = cal_fail;
+        calibrate_next        = calibrate;
+        cal_settling_next     = cal_settling;
+        cal_bit_next          = cal_bit;
+        cal_code_next         = cal_code;
+        cal_all_early_next    = cal_all_early;
+        cal_all_late_next     = cal_all_late;
+        code_next             = code;
+        code_pending_next     = code_pending;
+        reading_next          = reading;
+        reading_valid_next    = reading_valid;
+        at_limit_next         = at_limit;
+        read_armed_next       = read_armed;
+        read_edge_next        = &read_edge ? read_edge : read_edge + 3'd1;
         to_start              = 1'b0;
         to_acquire            = 1'b0;
         to_resume             = 1'b0;
@@ -330,10 +403,12 @@ module pll_ctrl (
         take_requests         = 1'b0;
 
         if (!enable) begin
-            state_next    = OFF;
-            locked_next   = 1'b0;
-            cal_fail_next = 1'b0;
-            searches_next = '0;
+            state_next        = OFF;
+            locked_next       = 1'b0;
+            cal_fail_next     = 1'b0;
+            searches_next     = '0;
+            calibrate_next    = 1'b0;
+            cal_settling_next = 1'b0;
         end else
             case (state)
 
@@ -348,8 +423,9 @@ module pll_ctrl (
                     if (timer == START_CYCLES - 9'd1) begin
                         searches_next = searches + 2'd1;
                         if (manual_band) begin
-                            state_next    = RESTART;
-                            band_run_next = band_manual;
+                            state_next     = RESTART;
+                            band_run_next  = band_manual;
+                            calibrate_next = 1'b1;
                         end else begin
                             state_next      = SEARCH;
                             band_run_next   = BAND_START;
@@ -389,6 +465,7 @@ module pll_ctrl (
                         end else begin
                             state_next      = RESTART;
                             ratio_band_next = ratio_run;
+                            calibrate_next  = 1'b1;
                             if (bracket_low_valid && (!bracket_high_valid || lower_nearer)) begin
                                 trial_next      = bracket_low_band;
                                 band_count_next = bracket_low_count;
@@ -413,6 +490,9 @@ module pll_ctrl (
                 // opens three periods after entry, once the dividers have
                 // restarted and their first fb edge has passed the
                 // synchroniser, so that a loop already in lock counts 32.
+                // The first lock after a search calibrates the restart
+                // before it is flagged, and requests wait until the lock
+                // that follows the calibration.
                 ACQUIRE: begin
                     if (tick == 6'd63)
                         window_start_next = fb_count;
@@ -425,13 +505,69 @@ module pll_ctrl (
                             good_windows_next = '0;
                     end
                     if (window_end && count_now == TARGET && good_windows == LOCK_WINDOWS - 2'd1) begin
-                        state_next  = LOCKED;
-                        locked_next = 1'b1;
-                        held_next   = '0;
+                        if (calibrate) begin
+                            state_next         = CAL_PUMP;
+                            cal_bit_next       = 2'(CAL_TESTS - 3'd1);
+                            cal_code_next      = '0;
+                            cal_all_early_next = 1'b1;
+                            cal_all_late_next  = 1'b1;
+                        end else begin
+                            state_next        = LOCKED;
+                            locked_next       = 1'b1;
+                            held_next         = '0;
+                            cal_settling_next = 1'b0;
+                        end
                     end else if (timed_out)
                         to_retry = 1'b1;
-                    else
+                    else if (!calibrate && !cal_settling)
                         take_requests = 1'b1;
+                end
+
+                // Test restart for one code bit, as a standby and a wake.
+                // The trial code is written on the edge after the one that
+                // holds the dividers, once the IP's flop has taken div_rst.
+                CAL_PUMP:
+                    state_next = CAL_HOLD;
+
+                CAL_HOLD:
+                    state_next = CAL_STOP;
+
+                CAL_STOP: begin
+                    state_next = CAL_WAIT;
+                    timer_next = '0;
+                    code_next  = cal_trial;
+                end
+
+                CAL_WAIT:
+                    if (timer == WAKE_CYCLES - 9'd1) begin
+                        state_next      = CAL_RUN;
+                        timer_next      = '0;
+                        read_armed_next = 1'b1;
+                        read_edge_next  = '0;
+                    end
+
+                // early clears the trial bit, then the loop settles
+                CAL_RUN: begin
+                    if (read_now) begin
+                        if (!early_sync)
+                            cal_code_next = cal_trial;
+                        cal_all_early_next = cal_all_early && early_sync;
+                        cal_all_late_next  = cal_all_late && !early_sync;
+                    end
+                    if (timer == CAL_SETTLE_CYCLES - 9'd1) begin
+                        if (cal_bit != 2'd0) begin
+                            state_next   = CAL_PUMP;
+                            cal_bit_next = cal_bit - 2'd1;
+                        end else begin
+                            // The found code waits as the pending code for
+                            // the next standby, since the loop is closed.
+                            calibrate_next    = 1'b0;
+                            cal_settling_next = 1'b1;
+                            code_pending_next = cal_code;
+                            at_limit_next     = cal_all_early || cal_all_late;
+                            to_acquire        = 1'b1;
+                        end
+                    end
                 end
 
                 // a lock held for 2 us, or left on request, ends the run of
@@ -470,7 +606,9 @@ module pll_ctrl (
                     standby_units_next    = '0;
                 end
 
+                // the pending code, once the IP holds the dividers
                 STANDBY: begin
+                    code_next             = code_pending;
                     standby_prescale_next = standby_prescale + 6'd1;
                     if (&standby_prescale && !(&standby_units))
                         standby_units_next = standby_units + 16'd1;
@@ -491,14 +629,32 @@ module pll_ctrl (
                 // through R. The ring, the pump and the dividers then start
                 // together on the rising edge after the last.
                 WAKE:
-                    if (timer == WAKE_CYCLES - 9'd1)
-                        to_acquire = 1'b1;
+                    if (timer == WAKE_CYCLES - 9'd1) begin
+                        to_acquire      = 1'b1;
+                        read_armed_next = 1'b1;
+                        read_edge_next  = '0;
+                    end
 
                 FAIL: ;
 
                 default:
                     state_next = OFF;
             endcase
+
+        // The wake's reading steps the pending code by one toward it. A
+        // test restart's reading was taken by its own state.
+        if (read_now) begin
+            read_armed_next    = 1'b0;
+            reading_next       = early_sync;
+            reading_valid_next = 1'b1;
+            if (state != CAL_RUN) begin
+                at_limit_next = early_sync ? code == 4'd0 : code == 4'd15;
+                if (early_sync && code != 4'd0)
+                    code_pending_next = code - 4'd1;
+                else if (!early_sync && code != 4'd15)
+                    code_pending_next = code + 4'd1;
+            end
+        end
 
         // ratio, forced search and standby, in that order
         if (take_requests) begin
@@ -531,9 +687,14 @@ module pll_ctrl (
         end
 
         if (to_start) begin
-            state_next = START;
-            timer_next = '0;
+            state_next        = START;
+            timer_next        = '0;
+            cal_settling_next = 1'b0;
         end
+
+        // dividers held again before the first comparison, nothing to read
+        if (state_next == OFF || state_next == START || state_next == FAIL)
+            read_armed_next = 1'b0;
 
         // new windows, with a new 2 us deadline unless resumed
         if (to_acquire || to_resume) begin
@@ -578,6 +739,19 @@ module pll_ctrl (
             locked           <= 1'b0;
             loss_sticky      <= 1'b0;
             cal_fail         <= 1'b0;
+            calibrate        <= 1'b0;
+            cal_settling     <= 1'b0;
+            cal_bit          <= '0;
+            cal_code         <= '0;
+            cal_all_early    <= 1'b0;
+            cal_all_late     <= 1'b0;
+            code             <= CODE_RESET;
+            code_pending     <= CODE_RESET;
+            reading          <= 1'b0;
+            reading_valid    <= 1'b0;
+            at_limit         <= 1'b0;
+            read_armed       <= 1'b0;
+            read_edge        <= '0;
         end else begin
             state            <= state_next;
             timer            <= timer_next;
@@ -605,6 +779,19 @@ module pll_ctrl (
             locked           <= locked_next;
             loss_sticky      <= loss_sticky_next;
             cal_fail         <= cal_fail_next;
+            calibrate        <= calibrate_next;
+            cal_settling     <= cal_settling_next;
+            cal_bit          <= cal_bit_next;
+            cal_code         <= cal_code_next;
+            cal_all_early    <= cal_all_early_next;
+            cal_all_late     <= cal_all_late_next;
+            code             <= code_next;
+            code_pending     <= code_pending_next;
+            reading          <= reading_next;
+            reading_valid    <= reading_valid_next;
+            at_limit         <= at_limit_next;
+            read_armed       <= read_armed_next;
+            read_edge        <= read_edge_next;
         end
 
     // -------------------------------------------------------------------------
@@ -612,67 +799,66 @@ module pll_ctrl (
     // -------------------------------------------------------------------------
 
     // Outputs are decoded from the next state, so that each leaves a flop on
-    // the same falling edge as the state that asks for it. div_rst keeps its
-    // level on the way into standby, so that a standby taken straight after
-    // a search never releases the dividers.
+    // the same falling edge as the state that asks for it. osc_en and div_rst
+    // are retimed at the IP by flops on the next rising edge. div_rst keeps
+    // its level on the way into standby, so that a standby taken straight
+    // after a search never releases the dividers.
     logic [4:0] controls_next;
-    logic       cp_en_request, osc_en_request;
+    logic       cp_en_request;
 
     always_comb
         case (state_next)
-            //                         cp_en hold  preset osc_en div_rst
-            START:    controls_next = {1'b0, 1'b0, 1'b1, 1'b1, 1'b1};
-            SEARCH:   controls_next = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
-            RESTART:  controls_next = {1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
-            ACQUIRE:  controls_next = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
-            LOCKED:   controls_next = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
-            SB_PUMP:  controls_next = {1'b0, 1'b0, 1'b0, 1'b1, div_rst_request};
-            SB_HOLD:  controls_next = {1'b0, 1'b1, 1'b0, 1'b1, div_rst_request};
-            STANDBY:  controls_next = {1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
-            WAKE:     controls_next = {1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
-            default:  controls_next = {1'b0, 1'b0, 1'b1, 1'b0, 1'b1};
+            //                          cp_en hold  preset osc_en div_rst
+            START:     controls_next = {1'b0, 1'b0, 1'b1, 1'b1, 1'b1};
+            SEARCH:    controls_next = {1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
+            RESTART:   controls_next = {1'b0, 1'b0, 1'b0, 1'b1, 1'b1};
+            ACQUIRE:   controls_next = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
+            LOCKED:    controls_next = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
+            SB_PUMP:   controls_next = {1'b0, 1'b0, 1'b0, 1'b1, div_rst};
+            SB_HOLD:   controls_next = {1'b0, 1'b1, 1'b0, 1'b1, div_rst};
+            STANDBY:   controls_next = {1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
+            WAKE:      controls_next = {1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+            CAL_PUMP:  controls_next = {1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
+            CAL_HOLD:  controls_next = {1'b0, 1'b1, 1'b0, 1'b1, 1'b0};
+            CAL_STOP:  controls_next = {1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
+            CAL_WAIT:  controls_next = {1'b0, 1'b0, 1'b0, 1'b0, 1'b1};
+            CAL_RUN:   controls_next = {1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
+            default:   controls_next = {1'b0, 1'b0, 1'b1, 1'b0, 1'b1};
         endcase
 
     always_ff @(negedge ref_clk or negedge resetn)
         if (!resetn) begin
-            band            <= BAND_START;
-            m               <= RATIO_RESET;
-            icp             <= PUMP_CODE;
-            cp_en_request   <= 1'b0;
-            hold            <= 1'b0;
-            preset          <= 1'b1;
-            osc_en_request  <= 1'b0;
-            div_rst_request <= 1'b1;
+            band          <= BAND_START;
+            m             <= RATIO_RESET;
+            icp           <= PUMP_CODE;
+            cp_en_request <= 1'b0;
+            hold          <= 1'b0;
+            preset        <= 1'b1;
+            osc_en        <= 1'b0;
+            div_rst       <= 1'b1;
+            delay_code    <= CODE_RESET;
         end else begin
-            band            <= band_run_next;
-            m               <= ratio_run_next;
-            icp             <= manual_pump ? pump_manual : pump_table[3 * band_run_next +: 3];
-            {cp_en_request, hold, preset, osc_en_request, div_rst_request} <= controls_next;
+            band          <= band_run_next;
+            m             <= ratio_run_next;
+            icp           <= manual_pump ? pump_manual : pump_table[3 * band_run_next +: 3];
+            {cp_en_request, hold, preset, osc_en, div_rst} <= controls_next;
+            delay_code    <= code_next;
         end
 
     // -------------------------------------------------------------------------
-    // Start and release bank, rising edge
+    // Pump start, rising edge
     // -------------------------------------------------------------------------
 
-    // The ring, the pump and the dividers start together just after a rising
-    // edge, so that only fixed delays set the restart phase. cp_en and osc_en
-    // are each the AND of their falling-edge request and its rising-edge copy,
-    // so they rise on the rising edge and fall on the falling edge. The two
-    // flops never change on the same edge, so the gate cannot glitch.
-    logic cp_en_started, osc_en_started;
+    // The pump starts on the rising edge that releases the ring and the
+    // dividers at the IP, and stops on the falling edge. cp_en is the AND of
+    // its falling-edge request and a rising-edge copy, two flops that never
+    // change on the same edge, so the gate cannot glitch.
+    logic cp_en_started;
 
     always_ff @(posedge ref_clk or negedge resetn)
-        if (!resetn) begin
-            cp_en_started  <= 1'b0;
-            osc_en_started <= 1'b0;
-            div_rst        <= 1'b1;
-        end else begin
-            cp_en_started  <= cp_en_request;
-            osc_en_started <= osc_en_request;
-            div_rst        <= div_rst_request;
-        end
+        if (!resetn) cp_en_started <= 1'b0;
+        else         cp_en_started <= cp_en_request;
 
-    assign cp_en  = cp_en_request && cp_en_started;
-    assign osc_en = osc_en_request && osc_en_started;
+    assign cp_en = cp_en_request && cp_en_started;
 
 endmodule

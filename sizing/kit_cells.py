@@ -9,7 +9,8 @@ from pathlib import Path
 
 CELLS = ["INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
          "INVx8_ASAP7_75t_L", "INVx13_ASAP7_75t_L", "BUFx4_ASAP7_75t_L",
-         "BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+         "BUFx2_ASAP7_75t_L", "NAND2x1_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L",
+         "DFFASRHQNx1_ASAP7_75t_L"]
 
 
 def read_subcircuits(text):

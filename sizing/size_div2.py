@@ -16,6 +16,10 @@ SETTLE    = 0.25          # share of a clk half period for one transition
 WIRE      = 0.15e-15      # wire load on every net
 NEXT_GATE = {"nmos_lvt": 1, "pmos_lvt": 2}   # divm clock gate on q
 MINIMUM   = 1
+# The keeper holds sb high in reset with clk stopped high. It conducts only
+# while sa and state are both low, so it never opposes the evaluate stack and
+# needs no more than the minimum to beat leakage.
+KEEPER    = MINIMUM
 
 VDD = {"tt": 0.700, "ss": 0.665, "ff": 0.735}
 
@@ -48,11 +52,12 @@ def drain(corner, name):
 def loads(corner, size):
     n, p = "nmos_lvt", "pmos_lvt"
     return {
-        "sa":    WIRE + size["eval"] * gate(corner, n)
+        "sa":    WIRE + size["eval"] * gate(corner, n) + KEEPER * gate(corner, p)
                  + size["arm"] * drain(corner, p) + 2 * MINIMUM * drain(corner, n),
         "sb":    WIRE + size["latch_p"] * gate(corner, p) + size["latch_n"] * gate(corner, n)
-                 + MINIMUM * drain(corner, p) + size["eval"] * drain(corner, n),
+                 + (MINIMUM + KEEPER) * drain(corner, p) + size["eval"] * drain(corner, n),
         "state": WIRE + size["arm"] * gate(corner, p) + MINIMUM * gate(corner, n)
+                 + KEEPER * gate(corner, p)
                  + size["driver"] * (gate(corner, n) + gate(corner, p))
                  + size["latch_p"] * drain(corner, p) + (size["latch_n"] + MINIMUM) * drain(corner, n),
         "q":     WIRE + NEXT_GATE[n] * gate(corner, n) + NEXT_GATE[p] * gate(corner, p)
@@ -112,6 +117,7 @@ def main():
         ("Nn5 Nn6 latch pull-down", size["latch_n"]),
         ("Nn8 Np8 output driver", size["driver"]),
         ("Nn2 Nn7 reset", MINIMUM),
+        ("Np6 Np7 keeper", KEEPER),
     ]
     for name, fins in rows:
         print(f"{name:<28} {fins:>5}")

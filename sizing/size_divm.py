@@ -21,12 +21,16 @@ OUTPUT_EDGE  = 3.5e-12    # fb half-swing time, as the kit inverter on ref
 RACE_RATIO   = 3          # fb flop evaluate over its output pull-down
 HOLD_RATIO   = 2          # count flop evaluate over the next-state gate
 MINIMUM      = 1
+# Next-state nodes that no code holds in reset, clki high, get a pull-down on
+# rst. It only beats leakage, and its drain adds to the node's load.
+RESET_HELD   = {"bit 1", "bit 2", "bit 3", "fb flop"}
+RESET_FINS   = MINIMUM
 
 VDD = {"tt": 0.700, "ss": 0.665, "ff": 0.735}
 
 # Pull-up paths of the next-state gates, clock device included. Depths beyond
 # the table's four-stack are scaled from it as 1/depth.
-DEEPEST_PULL_UP = {"bit 0": 3, "bit 1": 4, "bit 2": 5, "bit 3": 4, "decode": 4}
+DEEPEST_PULL_UP = {"bit 0": 3, "bit 1": 4, "bit 2": 5, "bit 3": 4, "decode": 4, "fb flop": 2}
 GATE_FANOUT     = {"bit 0": 3, "bit 1": 2, "bit 2": 2, "bit 3": 1, "decode": 1}
 
 
@@ -67,6 +71,8 @@ def logic_fins(corner):
     for name, depth in DEEPEST_PULL_UP.items():
         # input node of the flop: one evaluate gate, a few drains
         load = WIRE + gate(corner, n) + (depth + 2) * drain(corner, p)
+        if name in RESET_HELD:
+            load += RESET_FINS * drain(corner, n)
         need[name] = fins_for(load * VDD[corner] / 2, current(corner, p, depth), budget)
     # state bit inverters drive the next-state gates
     for name, fanout in GATE_FANOUT.items():
@@ -107,6 +113,7 @@ def main():
     print(f"{'stage':<28} {'nfin':>5}")
     for name, fins in size.items():
         print(f"{name:<28} {fins:>5}")
+    print(f"{'reset pull-downs of a':<28} {RESET_FINS:>5}")
     print(f"{'all other devices':<28} {MINIMUM:>5}")
 
 

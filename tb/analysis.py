@@ -127,10 +127,9 @@ def model_search(curves, n_ratio, phases=()):
 # ------------------------------------------------------------------------------
 
 def launching_phase(name, value):
-    """Phase in the period of the edge that moves an output to value: div_rst
-    on rising edges, cp_en and osc_en rising on rising edges and falling on
-    falling edges, the rest on falling edges."""
-    if name == "div_rst" or name in ("cp_en", "osc_en") and int(value) == 1:
+    """Phase in the period of the edge that moves an output to value: cp_en
+    rising on rising edges, everything else on falling edges."""
+    if name == "cp_en" and int(value) == 1:
         return 0
     return HALF_PS
 

@@ -17,16 +17,50 @@ IP_UNIT   = 5e-6
 FILTER    = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
 VDD       = 0.7
 VMID      = 0.35
-OUTPUTS   = ("band", "m", "icp", "cp_en", "hold", "preset", "osc_en", "div_rst")
+OUTPUTS   = ("band", "m", "icp", "cp_en", "hold", "preset", "osc_en", "div_rst", "delay_code")
 # outputs that follow a falling-edge request through a rising-edge flop
-STARTED   = ("cp_en", "osc_en", "div_rst")
+STARTED   = ("cp_en",)
 
-ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_PUMP, ADDR_STATUS, ADDR_LIMIT = range(6)
-ADDR_UNUSED    = (6, 7)
+# Restart path. The first fb edge after a release, with the ring started
+# from its reset state, sits RESTART_DELAY after its raw reference edge, and
+# the detector sees it against the delayed reference, d(code) = LINE_DELAY +
+# LINE_STEP * code later. The sampler reads each fb edge against its delayed
+# reference edge.
+RESTART_DELAY  = 230         # ps, between codes 6 and 7
+LINE_DELAY     = 120         # ps, code 0
+LINE_STEP      = 16          # ps a code
+CODES          = 16
+SAMPLER_DELAY  = 40          # ps, fb edge to early
+
+ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_PUMP, ADDR_STATUS, ADDR_LIMIT, ADDR_RESTART = range(7)
+ADDR_UNUSED    = (7,)
 ENABLE, STANDBY, FORCE, MANUAL_BAND, MANUAL_PUMP = (1 << bit for bit in range(5))
 REJECTED_CLEAR = 1 << 3
 STATE = {"OFF": 0, "START": 1, "SEARCH": 2, "RESTART": 3, "ACQUIRE": 4, "LOCKED": 5,
-         "SB_PUMP": 6, "SB_HOLD": 7, "STANDBY": 8, "WAKE": 9, "FAIL": 10}
+         "SB_PUMP": 6, "SB_HOLD": 7, "STANDBY": 8, "WAKE": 9, "FAIL": 10,
+         "CAL_PUMP": 11, "CAL_HOLD": 12, "CAL_STOP": 13, "CAL_WAIT": 14, "CAL_RUN": 15}
+CALIBRATING = tuple(STATE[name] for name in ("CAL_PUMP", "CAL_HOLD", "CAL_STOP", "CAL_WAIT", "CAL_RUN"))
+
+
+def line_delay(code):
+    return LINE_DELAY + LINE_STEP * code
+
+
+def calibrated_code(restart_delay):
+    """The binary search's code: the largest whose delay is not past the
+    restart delay, or the nearest end."""
+    return min(max((restart_delay - LINE_DELAY) // LINE_STEP, 0), CODES - 1)
+
+
+def expected_search(restart_delay):
+    """Trial codes of the binary search, bit 3 first, and the code it keeps.
+    A reading of early clears the trial bit."""
+    code, trials = 0, []
+    for bit in (8, 4, 2, 1):
+        trials.append(code | bit)
+        if restart_delay >= line_delay(code | bit):
+            code |= bit
+    return trials, code
 
 
 def now_ps():
@@ -39,13 +73,16 @@ class Snapshot:
     band:     int
     m:        int
     icp:      int
-    cp_en:    int            # request, as osc_en and div_rst
+    cp_en:    int            # request
     hold:     int
     preset:   int
-    osc_en:   int
+    osc_en:   int            # as issued, retimed at the IP on the rising edge
     div_rst:  int
     feedback: tuple          # fb edges driven in this period, ps
-    error:    float = 0.0    # model's fb minus ref, s, NaN unless one fb edge
+    error:    float = 0.0    # model's fb minus delayed ref, s, NaN unless one fb edge
+    code:     int   = 0      # delay code
+    state:    int   = 0      # sequencer state after the edge
+    released: float = None   # first fb edge's phase at the detector after a restart, ps
 
 
 # ------------------------------------------------------------------------------
@@ -79,10 +116,11 @@ class Plant:
     """Steps the model one reference period at each falling edge with the
     controls pll_ctrl drives, and drives fb with the model's fb edges.
 
-    cp_en, osc_en and div_rst are taken as their falling-edge requests. A
-    request that starts the ring, the pump or the dividers reaches its port
-    on the next rising edge, so the model starts the ring half a period after
-    the falling edge that opens its step."""
+    cp_en is taken as its falling-edge request. osc_en and div_rst reach the
+    ring and the dividers through the IP's flops on the next rising edge, so
+    the model starts the ring half a period after the falling edge that opens
+    its step. The model's reference is the delayed one, so its fb edges are
+    driven d(code) later than its own times."""
 
     def __init__(self, dut, curves, **options):
         self.dut = dut
@@ -90,6 +128,13 @@ class Plant:
         self.trace = []
         self.fb_cut = False
         self.started_wrong = []      # (rising edge ps, port) where a port missed its request
+        self.code_moved = []         # (falling edge ps, old, new) with the dividers free
+        self.restart_delay = RESTART_DELAY
+        # Read against the first comparison alone: the sampler holds the
+        # opposite before the first fb edge after a release and after it.
+        self.contrary_sampler = False
+        self.first_reading = None
+        self.first_pending = False
         self.set_curves(curves)
         options = {"start_delay": PERIOD_PS / 2 * 1e-12, **options}
         self.pll = Pll(self.curves[4], 2 * 10, ip_up=2 * IP_UNIT, ip_dn=2 * IP_UNIT,
@@ -104,6 +149,8 @@ class Plant:
     async def run(self):
         await FallingEdge(self.dut.ref_clk)
         self.start = now_ps()
+        previous = Controls(cp_en=False, osc_en=False, div_rst=True)
+        code = self.value("delay_code")
         while True:
             # controls of the falling-edge bank, settled
             await Timer(1, "ps")
@@ -112,21 +159,45 @@ class Plant:
 
             requests = {name: self.value(f"{name}_request") for name in STARTED}
             controls = Controls(cp_en=bool(requests["cp_en"]), hold=bool(self.value("hold")),
-                                preset=bool(self.value("preset")), osc_en=bool(requests["osc_en"]),
-                                div_rst=bool(requests["div_rst"]))
+                                preset=bool(self.value("preset")), osc_en=bool(self.value("osc_en")),
+                                div_rst=bool(self.value("div_rst")))
+
+            # the code may move only while the IP holds the dividers
+            new_code = self.value("delay_code")
+            if new_code != code and not (previous.div_rst and controls.div_rst):
+                self.code_moved.append((edge, code, new_code))
+            code = new_code
 
             self.pll.select(self.curves[band])
             self.pll.n_ratio = 2 * m
             self.pll.ip_up = self.pll.ip_dn = (icp + 1) * IP_UNIT
             record = self.pll.step(controls)
 
-            edges = tuple(max(self.start + int(round(time * 1e12)), now_ps() + 1)
+            # ring and dividers restarted together, the restart path's phase
+            released = None
+            if previous.div_rst and not controls.div_rst and not previous.osc_en and controls.osc_en:
+                released = self.restart_delay - line_delay(code)
+                self.pll.place_first_edge(self.pll.next_reference, released * 1e-12)
+                self.first_reading = released < 0
+                self.first_pending = True
+                if self.contrary_sampler:
+                    self.dut.early.value = int(not self.first_reading)
+            previous = controls
+
+            shift = line_delay(code)
+            edges = tuple(max(self.start + int(round(time * 1e12)) + shift, now_ps() + 1)
                           for time in record.feedback)
+            readings = tuple(time < record.reference for time in record.feedback)
+            if self.contrary_sampler and self.first_reading is not None and readings:
+                contrary = (not self.first_reading,) * len(readings)
+                readings = (self.first_reading,) + contrary[1:] if self.first_pending else contrary
+                self.first_pending = False
             if not self.fb_cut and edges:
-                cocotb.start_soon(self.drive(edges))
+                cocotb.start_soon(self.drive(edges, readings))
             self.trace.append(Snapshot(edge, band, m, icp, requests["cp_en"], int(controls.hold),
-                                       int(controls.preset), requests["osc_en"], requests["div_rst"],
-                                       () if self.fb_cut else edges, record.phase_error))
+                                       int(controls.preset), int(controls.osc_en), int(controls.div_rst),
+                                       () if self.fb_cut else edges, record.phase_error, code,
+                                       int(self.dut.state.value), released))
 
             # each port follows its request just after the rising edge
             await RisingEdge(self.dut.ref_clk)
@@ -136,11 +207,14 @@ class Plant:
                     self.started_wrong.append((now_ps() - 1, name))
             await FallingEdge(self.dut.ref_clk)
 
-    async def drive(self, edges):
-        for edge in edges:
+    async def drive(self, edges, readings):
+        """fb pulses, and the sampler's reading of each edge."""
+        for edge, early in zip(edges, readings):
             await Timer(edge - now_ps(), "ps")
             self.dut.fb.value = 1
-            await Timer(FB_PULSE, "ps")
+            await Timer(SAMPLER_DELAY, "ps")
+            self.dut.early.value = int(early)
+            await Timer(FB_PULSE - SAMPLER_DELAY, "ps")
             self.dut.fb.value = 0
 
 
@@ -184,6 +258,7 @@ class Harness:
     async def start(self):
         dut = self.dut
         dut.fb.value = 0
+        dut.early.value = 0
         dut.reg_we.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -224,6 +299,11 @@ class Harness:
         word = await self.read(ADDR_STATUS)
         return {"lock": word & 1, "loss": word >> 1 & 1, "cal_fail": word >> 2 & 1,
                 "rejected": word >> 3 & 1, "state": word >> 4 & 15, "searches": word >> 8 & 3}
+
+    async def restart_register(self):
+        word = await self.read(ADDR_RESTART)
+        return {"code": word & 15, "pending": word >> 4 & 15, "reading": word >> 8 & 1,
+                "valid": word >> 9 & 1, "at_limit": word >> 10 & 1, "word": word}
 
     def state(self):
         return int(self.dut.state.value)

@@ -9,6 +9,7 @@
 module pll_ctrl_wake (
     input  logic ref_clk,
     input  logic fb,
+    input  logic early,
 
     output logic b0,
     output logic b1,
@@ -24,11 +25,16 @@ module pll_ctrl_wake (
     output logic hold,
     output logic preset,
     output logic osc_en,
-    output logic div_rst_n
+    output logic div_rst_n,
+    output logic d0,
+    output logic d1,
+    output logic d2,
+    output logic d3
 );
 
     // run values, written by the wake bench into the run folder
-    // WAKE_BAND, WAKE_M, WAKE_PUMP_TABLE, WAKE_ENABLE, WAKE_RELEASE (ns),
+    // WAKE_BAND, WAKE_M, WAKE_PUMP_TABLE, WAKE_CODE (the delay code in use),
+    // WAKE_ENABLE, WAKE_RELEASE (ns),
     // WAKE_ENTRY_EDGES (falling ref edges from the release to the standby
     // write) and WAKE_STANDBY_EDGES (from STANDBY to the wake write)
     `include "pll_ctrl_wake.svh"
@@ -39,7 +45,7 @@ module pll_ctrl_wake (
     logic [31:0] reg_wdata = 32'd0;
     logic [31:0] reg_rdata;
     logic [2:0]  band, icp;
-    logic [3:0]  m;
+    logic [3:0]  m, delay_code;
     logic        logic_cp_en, logic_hold, logic_preset, logic_osc_en, logic_div_rst;
 
     pll_ctrl dut (
@@ -49,7 +55,9 @@ module pll_ctrl_wake (
         .hold    (logic_hold),
         .preset  (logic_preset),
         .osc_en  (logic_osc_en),
-        .div_rst (logic_div_rst)
+        .div_rst (logic_div_rst),
+        .delay_code,
+        .early
     );
 
     // -------------------------------------------------------------------------
@@ -78,13 +86,14 @@ module pll_ctrl_wake (
         force dut.band         = 3'(`WAKE_BAND);
         force dut.m            = 4'(`WAKE_M);
         force dut.icp          = 3'((`WAKE_PUMP_TABLE >> (3 * `WAKE_BAND)) & 7);
-        force dut.cp_en_request  = 1'b1;
-        force dut.cp_en_started  = 1'b1;
+        force dut.code         = 4'(`WAKE_CODE);
+        force dut.code_pending = 4'(`WAKE_CODE);
+        force dut.delay_code   = 4'(`WAKE_CODE);
+        force dut.cp_en_request = 1'b1;
+        force dut.cp_en_started = 1'b1;
         force dut.hold         = 1'b0;
         force dut.preset       = 1'b0;
-        force dut.osc_en_request = 1'b1;
-        force dut.osc_en_started = 1'b1;
-        force dut.div_rst_request = 1'b0;
+        force dut.osc_en       = 1'b1;
         force dut.div_rst      = 1'b0;
         #0.001;
         release dut.reset_meta;
@@ -101,13 +110,14 @@ module pll_ctrl_wake (
         release dut.band;
         release dut.m;
         release dut.icp;
+        release dut.code;
+        release dut.code_pending;
+        release dut.delay_code;
         release dut.cp_en_request;
         release dut.cp_en_started;
         release dut.hold;
         release dut.preset;
-        release dut.osc_en_request;
-        release dut.osc_en_started;
-        release dut.div_rst_request;
+        release dut.osc_en;
         release dut.div_rst;
     end
 
@@ -161,6 +171,7 @@ module pll_ctrl_wake (
     assign {b2, b1, b0}       = ready ? band : 3'd0;
     assign {m3, m2, m1, m0}   = ready ? m    : 4'd0;
     assign {icp2, icp1, icp0} = ready ? icp  : 3'd0;
+    assign {d3, d2, d1, d0}   = ready ? delay_code : 4'd0;
     assign cp_en   = ready && logic_cp_en;
     assign hold    = ready && logic_hold;
     assign preset  = ready && logic_preset;

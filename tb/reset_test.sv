@@ -8,7 +8,7 @@ module reset_test;
 
     localparam int    SEEDS        = 16;
     localparam int    CYCLES       = 400;
-    localparam int    OUTPUT_BITS  = 32 + 3 + 4 + 3 + 5;
+    localparam int    OUTPUT_BITS  = 32 + 3 + 4 + 3 + 5 + 4;
     localparam real   PERIOD       = 4.0;
 
     logic ref_clk = 1'b0;
@@ -26,12 +26,13 @@ module reset_test;
 
         logic        rst_n;
         logic        fb;
+        logic        early;
         logic        reg_we;
         logic [2:0]  reg_addr;
         logic [31:0] reg_wdata;
         logic [31:0] reg_rdata;
         logic [2:0]  band, icp;
-        logic [3:0]  m;
+        logic [3:0]  m, delay_code;
         logic        cp_en, hold, preset, osc_en, div_rst;
         logic        checking = 1'b0;
         integer      seed = 1000 + 17 * run;
@@ -40,7 +41,8 @@ module reset_test;
 
         pll_ctrl dut (.*);
 
-        wire [OUTPUT_BITS-1:0] outputs = {reg_rdata, band, m, icp, cp_en, hold, preset, osc_en, div_rst};
+        wire [OUTPUT_BITS-1:0] outputs = {reg_rdata, band, m, icp, cp_en, hold, preset, osc_en, div_rst,
+                                          delay_code};
 
         function automatic int unsigned unknown(input logic [OUTPUT_BITS-1:0] value);
             int unsigned total = 0;
@@ -53,6 +55,7 @@ module reset_test;
         initial begin
             rst_n     = 1'bx;
             fb        = 1'bx;
+            early     = 1'bx;
             reg_we    = 1'bx;
             reg_addr  = 'x;
             reg_wdata = 'x;
@@ -98,12 +101,13 @@ module reset_test;
             if (reg_addr == 3'd0 && ($random(seed) & 1)) reg_wdata[0] = 1'b1;
         endtask
 
-        // fb toggles every 0.5 to 5.5 ns
+        // fb toggles every 0.5 to 5.5 ns, and the sampler reads at random
         initial begin
             wait (rst_n === 1'b0);
             forever begin
                 #(0.5 + ($unsigned($random(seed)) % 5000) / 1000.0);
-                fb = ($random(seed) & 1);
+                fb    = ($random(seed) & 1);
+                early = ($random(seed) & 1);
             end
         end
 

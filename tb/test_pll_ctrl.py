@@ -11,28 +11,36 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from tb.analysis import (HALF_PS, PERIOD_PS, accepted_pump_codes, in_band, invented_curves,
                          misplaced_edges, model_search, read_curves, search_segments, search_windows)
-from tb.plant import (ADDR_BAND, ADDR_CTRL, ADDR_LIMIT, ADDR_PUMP, ADDR_RATIO, ADDR_STATUS,
-                      ADDR_UNUSED, ENABLE, FORCE, MANUAL_BAND, MANUAL_PUMP, REJECTED_CLEAR, STANDBY,
-                      STATE, Harness, now_ps)
+from tb.plant import (ADDR_BAND, ADDR_CTRL, ADDR_LIMIT, ADDR_PUMP, ADDR_RATIO, ADDR_RESTART,
+                      ADDR_STATUS, ADDR_UNUSED, CALIBRATING, CODES, ENABLE, FORCE, LINE_STEP,
+                      MANUAL_BAND, MANUAL_PUMP, REJECTED_CLEAR, STANDBY, STATE, Harness,
+                      calibrated_code, expected_search, line_delay, now_ps)
 
 ROOT     = Path(__file__).resolve().parents[1]
 CURVES   = read_curves(ROOT / "tests" / "cases" / "logic_curves_tt.txt")
 ACCEPTED = accepted_pump_codes(ROOT / "rtl" / "pll_ctrl.sv")
 RESULTS  = Path(os.environ.get("LOGIC_RESULTS", "logic_results.jsonl"))
 
-COLD_LOCK   = 750            # periods, 3 us
+COLD_LOCK   = 750            # periods, 3 us, the calibration included
 RELOCK      = 500            # periods, 2 us
 SEARCH_MAX  = 4 * 40
 HOLD_CHECK  = 250            # periods, 1 us
 LOCK_ERROR  = 20e-12
 START       = 25
 RESET_CODES = {"band": 4, "m": 10, "icp": 1, "cp_en": 0, "hold": 0, "preset": 1,
-               "osc_en": 0, "div_rst": 1}
+               "osc_en": 0, "div_rst": 1, "delay_code": 8}
 SAFE        = {"cp_en": 0, "hold": 0, "preset": 1, "osc_en": 0, "div_rst": 1}
 LOCKED_OUT  = {"cp_en": 1, "hold": 0, "preset": 0, "osc_en": 1, "div_rst": 0}
 WAKE_CYCLES = 6
 REGISTERS   = {"CTRL": ADDR_CTRL, "RATIO": ADDR_RATIO, "BAND": ADDR_BAND, "PUMP": ADDR_PUMP,
-               "STATUS": ADDR_STATUS, "LIMIT": ADDR_LIMIT}
+               "STATUS": ADDR_STATUS, "LIMIT": ADDR_LIMIT, "RESTART": ADDR_RESTART}
+
+# calibration, four test restarts of 3 + WAKE_CYCLES + 32 periods, then two
+# windows after the three periods of the acquisition's delay
+CAL_TESTS       = 4
+CAL_TEST        = 3 + WAKE_CYCLES + 32
+CAL_LENGTH      = CAL_TESTS * CAL_TEST + 3 + 2 * 32
+READ_EDGES      = 4
 
 
 # ------------------------------------------------------------------------------
@@ -56,6 +64,9 @@ def case(body):
             wrong = [(time, name) for time, name in harness.plant.started_wrong
                      if not any(low <= time <= high for low, high in harness.quiet)]
             harness.checks(not wrong, f"ports unlike their requests after rising edges {wrong[:4]}")
+            moved = [change for change in harness.plant.code_moved
+                     if not any(low <= change[0] <= high for low, high in harness.quiet)]
+            harness.checks(not moved, f"delay code moved with the dividers free: {moved[:4]}")
             record = {"case": body.__name__, "checks": harness.checks.count,
                       "failed": harness.checks.failed}
             with RESULTS.open("a") as handle:
@@ -72,7 +83,7 @@ def case(body):
 
 def outputs(harness):
     return {name: int(getattr(harness.dut, name).value)
-            for name in ("band", "m", "icp", "cp_en", "hold", "preset", "osc_en", "div_rst")}
+            for name in ("band", "m", "icp", "cp_en", "hold", "preset", "osc_en", "div_rst", "delay_code")}
 
 
 def check_outputs(harness, expected, label):
@@ -153,8 +164,44 @@ async def check_band_register(harness, expected, label):
     return word >> 8 & 255
 
 
+def test_runs(trace):
+    """(index, code in use, phase at the detector) of each test restart's release."""
+    return [(index, snapshot.code, snapshot.released) for index, snapshot in enumerate(trace)
+            if snapshot.released is not None and snapshot.state == STATE["CAL_RUN"]]
+
+
+async def check_calibration(harness, mark, label):
+    """The test restarts since mark against the binary search on the plant's
+    restart delay, their timing, and RESTART after lock."""
+    checks = harness.checks
+    trace = harness.plant.trace[mark:]
+    delay = harness.plant.restart_delay
+    trials, code = expected_search(delay)
+    runs = test_runs(trace)
+    checks.equal([run_code for _, run_code, _ in runs], trials, f"{label}: trial codes")
+    checks.equal([phase for _, _, phase in runs], [delay - line_delay(trial) for trial in trials],
+                 f"{label}: phase of each test's first fb edge, ps")
+    calibrating = [index for index, snapshot in enumerate(trace) if snapshot.state in CALIBRATING]
+    locked = [index for index, snapshot in enumerate(trace) if snapshot.state == STATE["LOCKED"]]
+    if calibrating and locked:
+        checks.equal(locked[0] - calibrating[0], CAL_LENGTH,
+                     f"{label}: periods from the first test restart to lock")
+        checks.equal(len(calibrating), CAL_TESTS * CAL_TEST, f"{label}: periods of test restarts")
+    else:
+        checks(False, f"{label}: no calibration before lock")
+    at_limit = code == 0 and all(delay < line_delay(trial) for trial in trials) \
+        or code == CODES - 1 and all(delay >= line_delay(trial) for trial in trials)
+    register = await harness.restart_register()
+    checks.equal((register["pending"], register["valid"], register["reading"], register["at_limit"]),
+                 (code, 1, int(delay < line_delay(trials[-1])), int(at_limit)),
+                 f"{label}: RESTART pending code, valid, reading and at_limit")
+    harness.dut._log.info("%s: restart delay %d ps, trials %s, code %d, at_limit %d", label, delay,
+                          trials, register["pending"], register["at_limit"])
+    return register
+
+
 async def cold_lock(harness, n_ratio, label, curves=CURVES, expected_band=None, limit=COLD_LOCK):
-    """Enable, search and lock, checked against the model."""
+    """Enable, search, calibrate and lock, checked against the model."""
     mark = await restart(harness, n_ratio, curves)
     begin = now_ps()
     periods = await wait_lock(harness, limit)
@@ -169,6 +216,7 @@ async def cold_lock(harness, n_ratio, label, curves=CURVES, expected_band=None, 
         await check_band_register(harness, expected, label)
     if periods is not None:
         check_outputs(harness, {**LOCKED_OUT, "m": n_ratio // 2}, f"{label}, locked")
+        await check_calibration(harness, mark, label)
     return expected
 
 
@@ -309,19 +357,22 @@ def check_entry(harness, after, label, from_search=False):
     reset = edge_times(harness, "div_rst", 1, after)
     harness.checks(bool(pump) and pump[0] == hold[0] - PERIOD_PS,
                    f"{label}: pump off one period before hold, {pump[:1]} and {hold[0]}")
-    harness.checks(bool(reset) and reset[0] - stop[0] == PERIOD_PS // 2,
-                   f"{label}: div_rst high half a period after osc_en, {reset[:1]} and {stop[0]}")
+    harness.checks(bool(reset) and reset[0] == stop[0],
+                   f"{label}: div_rst high with osc_en low, {reset[:1]} and {stop[0]}")
 
 
 def check_wake(harness, after, n_ratio, label):
     """hold falls on the wake edge, the falling edge after the rising edge that
-    takes the write. osc_en, cp_en and div_rst hold still for WAKE_CYCLES
-    periods and change together on the rising edge after them, the release
-    edge, and the first fb edge comes a period after the release."""
+    takes the write. The controls hold still for WAKE_CYCLES periods, osc_en
+    and div_rst then leave on the falling edge after them and cp_en rises on
+    the next rising edge, the release edge, where the IP's flops take the
+    other two. The first fb edge comes a period and the restart phase after
+    the release."""
     # the write is driven on the first falling edge after the request
     driven = after + ((HALF_PS - after) % PERIOD_PS or PERIOD_PS)
     wake_edge = driven + PERIOD_PS
-    release_edge = wake_edge + WAKE_CYCLES * PERIOD_PS + HALF_PS
+    issue_edge = wake_edge + WAKE_CYCLES * PERIOD_PS
+    release_edge = issue_edge + HALF_PS
     checks = harness.checks
 
     hold = edge_times(harness, "hold", 0, after)
@@ -332,13 +383,12 @@ def check_wake(harness, after, n_ratio, label):
         checks(False, f"{label}: wake controls did not all move")
         return
     checks.equal(hold[0], wake_edge, f"{label}: hold falls on the wake edge, ps")
-    checks.equal((start[0], pump[0], release[0]), (release_edge,) * 3,
-                 f"{label}: osc_en, cp_en and div_rst on the release edge, ps")
-    checks.equal(release[0] - hold[0], WAKE_CYCLES * PERIOD_PS + HALF_PS,
+    checks.equal((start[0], release[0], pump[0]), (issue_edge, issue_edge, release_edge),
+                 f"{label}: osc_en and div_rst issued on the edge before the release, cp_en on it, ps")
+    checks.equal(release_edge - hold[0], WAKE_CYCLES * PERIOD_PS + HALF_PS,
                  f"{label}: release after the wake edge, ps")
-    checks.equal(release[0] % PERIOD_PS, 0, f"{label}: release on a rising edge")
     still = [(time, name) for time, name, _ in harness.monitor.changes
-             if name in ("cp_en", "osc_en", "div_rst", "preset") and after < time < release_edge]
+             if name in ("cp_en", "osc_en", "div_rst", "preset", "delay_code") and after < time < issue_edge]
     checks.equal(still, [], f"{label}: controls still until the release")
 
     # falling edges of WAKE in the plant's trace
@@ -347,10 +397,14 @@ def check_wake(harness, after, n_ratio, label):
     checks.equal([(snapshot.hold, snapshot.osc_en, snapshot.cp_en, snapshot.div_rst) for snapshot in waiting],
                  [(0, 0, 0, 1)] * WAKE_CYCLES, f"{label}: hold closed, ring stopped through WAKE")
 
-    edges = [edge for snapshot in harness.plant.trace for edge in snapshot.feedback if edge > release[0]]
-    checks(bool(edges) and abs(edges[0] - release[0] - PERIOD_PS) < PERIOD_PS // 4,
-           f"{label}: first fb edge {edges[0] - release[0] if edges else None} ps after "
-           f"release, one period expected at N = {n_ratio}")
+    # against the delayed reference edge a period after the release
+    code = [snapshot.code for snapshot in harness.plant.trace if snapshot.time == issue_edge]
+    delayed = release_edge + PERIOD_PS + line_delay(code[0]) if code else None
+    phase = harness.plant.restart_delay - line_delay(code[0]) if code else None
+    edges = [edge for snapshot in harness.plant.trace for edge in snapshot.feedback if edge > release_edge]
+    checks(bool(edges) and delayed is not None and abs(edges[0] - delayed - phase) <= 2,
+           f"{label}: first fb edge {edges[0] - delayed if edges and delayed else None} ps from its "
+           f"delayed reference edge, {phase} ps expected at N = {n_ratio}")
 
 
 async def standby_cycle(harness, label, idle=250, ratio=None):
@@ -453,11 +507,13 @@ async def standby_and_wake(harness):
 
 @case
 async def wake_without_lock(harness):
-    # Every band runs a quarter slower after the standby, as if the die had
-    # drifted, so the held band 6 no longer reaches 5 GHz.
+    # Every band runs 30% slower after the standby, as if the die had
+    # drifted, so the held band 6 tops out 7% short of 5 GHz. A quarter
+    # slower leaves it 0.5% short, where chance locks between slips decide
+    # when the search comes, as in calibration_fails_narrowly.
     n_ratio = 20
     await cold_lock(harness, n_ratio, "lock at N = 20")
-    slower = {band: (vctrl, [value * 0.75 for value in frequency])
+    slower = {band: (vctrl, [value * 0.7 for value in frequency])
               for band, (vctrl, frequency) in CURVES.items()}
     entry = now_ps()
     await harness.write(ADDR_CTRL, ENABLE | STANDBY)
@@ -537,7 +593,9 @@ async def failed_calibration(harness, counts, label):
     n_ratio = 20
     curves = invented_curves(counts, n_ratio, 1.3)
     mark = await restart(harness, n_ratio, curves)
-    limit = 2 * (START + SEARCH_MAX + 2 + RELOCK) + 20
+    # each search, an acquisition, and at a chance lock the test restarts
+    # and a second acquisition
+    limit = 2 * (START + SEARCH_MAX + 2 + RELOCK + CAL_TESTS * CAL_TEST + RELOCK) + 20
     periods = await harness.until(lambda: int(harness.dut.cal_fail.value) == 1, limit)
     harness.checks(periods is not None, f"{label}: cal_fail within {limit} periods ({periods})")
 
@@ -592,7 +650,7 @@ async def reset_during_search(harness):
 
     words = await read_registers(harness)
     harness.checks.equal(words, {"CTRL": 0, "RATIO": 10, "BAND": 4, "PUMP": 0x1249249,
-                                 "STATUS": 0, "LIMIT": 40}, "registers after reset")
+                                 "STATUS": 0, "LIMIT": 40, "RESTART": 0x88}, "registers after reset")
     check_outputs(harness, RESET_CODES, "after reset")
     await cold_lock(harness, n_ratio, "cold start after reset")
 
@@ -705,6 +763,10 @@ async def unused_address_rejected(harness):
         for value in (ENABLE | STANDBY, (band + 1) % 8, 0xFFFF_FFFF):
             await check_rejected(harness, address, value, words, f"address {address} written {value:#x}")
         harness.checks.equal(await harness.read(address), 0, f"address {address} reads 0")
+
+    # RESTART is read-only
+    for value in (0, words["RESTART"] ^ 0xF, 0xFFFF_FFFF):
+        await check_rejected(harness, ADDR_RESTART, value, words, f"RESTART written {value:#x}")
     harness.checks.equal(int(harness.dut.band.value), band, "band kept")
     check_outputs(harness, {**LOCKED_OUT, "m": n_ratio // 2}, "unused addresses, locked")
 
@@ -773,3 +835,179 @@ async def wake_sequence(harness):
     status = await harness.status()
     harness.checks.equal((status["lock"], status["rejected"], status["state"]), (1, 0, STATE["LOCKED"]),
                          "wake at N = 10: STATUS")
+
+
+# ------------------------------------------------------------------------------
+# Restart calibration
+# ------------------------------------------------------------------------------
+
+async def standby_and_wake_at(harness, label, restart_delay=None, idle=50):
+    """Standby from lock, the restart delay moved during it, and a wake. The
+    wake's reading against the code in use, and RESTART after relock."""
+    checks = harness.checks
+    entry = now_ps()
+    await harness.write(ADDR_CTRL, ENABLE | STANDBY)
+    periods = await wait_state(harness, "STANDBY", 20)
+    checks(periods is not None, f"{label}: STANDBY reached")
+    check_entry(harness, entry, label)
+    before = await harness.restart_register()
+    await harness.cycles(2)
+    applied = await harness.restart_register()
+    checks.equal(applied["code"], before["pending"], f"{label}: pending code applied in standby")
+    if restart_delay is not None:
+        harness.plant.restart_delay = restart_delay
+    await harness.cycles(idle)
+    mark = len(harness.plant.trace)
+    wake = now_ps()
+    await harness.write(ADDR_CTRL, ENABLE)
+    await relock(harness, label, wake)
+    check_wake(harness, wake, int(harness.dut.m.value) * 2, label)
+
+    delay = harness.plant.restart_delay
+    code = applied["code"]
+    late = delay >= line_delay(code)
+    pending = min(code + 1, CODES - 1) if late else max(code - 1, 0)
+    at_limit = int(late and code == CODES - 1 or not late and code == 0)
+    register = await harness.restart_register()
+    checks.equal((register["code"], register["pending"], register["reading"], register["valid"],
+                  register["at_limit"]), (code, pending, int(not late), 1, at_limit),
+                 f"{label}: RESTART code, pending, reading, valid and at_limit after the wake")
+    released = [snapshot.released for snapshot in harness.plant.trace[mark:] if snapshot.released is not None]
+    checks.equal(released[:1], [delay - line_delay(code)], f"{label}: phase at the release, ps")
+    harness.dut._log.info("%s: restart delay %d ps, code %d, phase %s ps, pending %d", label, delay,
+                          code, released[:1], register["pending"])
+    return register, released[0] if released else None
+
+
+@case
+async def calibration_ends(harness):
+    # near each end of the line, inside it
+    for n_ratio, delay, code in ((18, line_delay(1) + LINE_STEP // 2, 1),
+                                 (12, line_delay(CODES - 2) + LINE_STEP // 2, CODES - 2)):
+        label = f"restart delay {delay} ps"
+        harness.plant.restart_delay = delay
+        await cold_lock(harness, n_ratio, label)
+        register = await harness.restart_register()
+        harness.checks.equal((register["pending"], register["at_limit"]), (code, 0),
+                             f"{label}: code found and at_limit")
+        harness.checks.equal(int(harness.dut.locked.value), 1, f"{label}: lock flagged")
+        _, phase = await standby_and_wake_at(harness, f"{label}, wake")
+        harness.checks(phase is not None and 0 <= phase < LINE_STEP,
+                       f"{label}: phase at the first wake {phase} ps within one step after the code")
+
+
+@case
+async def calibration_out_of_range(harness):
+    # past each end of the line, the nearest code, at_limit and lock
+    for n_ratio, delay, code in ((12, line_delay(0) - 3 * LINE_STEP, 0),
+                                 (20, line_delay(CODES - 1) + 3 * LINE_STEP, CODES - 1)):
+        label = f"restart delay {delay} ps"
+        harness.plant.restart_delay = delay
+        await cold_lock(harness, n_ratio, label)
+        register = await harness.restart_register()
+        harness.checks.equal((register["pending"], register["at_limit"]), (code, 1),
+                             f"{label}: nearest code and at_limit")
+        status = await harness.status()
+        harness.checks.equal((status["lock"], status["cal_fail"], status["state"]),
+                             (1, 0, STATE["LOCKED"]), f"{label}: STATUS locked")
+        register, _ = await standby_and_wake_at(harness, f"{label}, wake")
+        harness.checks.equal((register["code"], register["pending"], register["at_limit"]), (code, code, 1),
+                             f"{label}: the wake keeps the end code and at_limit")
+
+    # back inside the line, the wakes walk the code in and clear at_limit
+    harness.plant.restart_delay = line_delay(CODES - 2) + LINE_STEP // 2
+    register, _ = await standby_and_wake_at(harness, "back inside, wake 1")
+    harness.checks.equal((register["pending"], register["at_limit"]), (CODES - 2, 0),
+                         "back inside: code stepped down, at_limit cleared")
+
+
+# restart delay at the cold lock and at each wake, ps
+RESTART_START = 230
+DRIFT         = (230, 262, 262, 262, 278, 294, 294, 294)
+
+
+@case
+async def drift_over_wakes(harness):
+    # the restart delay moves a step or more between wakes, as with temperature
+    n_ratio = 16
+    harness.plant.restart_delay = RESTART_START
+    await cold_lock(harness, n_ratio, "lock at N = 16")
+    phases = []
+    for index, delay in enumerate(DRIFT, 1):
+        _, phase = await standby_and_wake_at(harness, f"drift wake {index}", restart_delay=delay)
+        phases.append(phase)
+    harness.dut._log.info("drift: restart delays %s ps, phases at the releases %s ps", DRIFT, phases)
+    harness.checks(all(phase is not None and abs(phase) <= LINE_STEP for phase in phases[-2:]),
+                   f"drift: the last two wakes within one step of the restart delay, {phases[-2:]} ps")
+    harness.checks(max(abs(phase) for phase in phases if phase is not None) <= 3 * LINE_STEP,
+                   f"drift: every wake within three steps, {phases} ps")
+
+
+
+@case
+async def standby_during_calibration(harness):
+    n_ratio = 14
+    mark = await restart(harness, n_ratio)
+    periods = await wait_state(harness, "CAL_RUN", COLD_LOCK)
+    harness.checks(periods is not None, "test restarts reached")
+    await harness.cycles(10)
+    request = len(harness.plant.trace)
+    await harness.write(ADDR_CTRL, ENABLE | STANDBY)
+    periods = await wait_lock(harness, CAL_LENGTH + 10)
+    harness.checks(periods is not None, f"lock flagged after the calibration ({periods})")
+    periods = await wait_state(harness, "STANDBY", 10)
+    harness.checks(periods is not None, "standby taken after the lock")
+    trace = harness.plant.trace[request:]
+    locked = [index for index, snapshot in enumerate(trace) if snapshot.state == STATE["LOCKED"]]
+    entered = [index for index, snapshot in enumerate(trace) if snapshot.state == STATE["SB_PUMP"]]
+    harness.checks(bool(locked) and bool(entered) and entered[0] == locked[0] + 1,
+                   f"standby entered on the edge after lock, {locked[:1]} and {entered[:1]}")
+    await check_calibration(harness, mark, "standby during the test restarts")
+    register = await harness.restart_register()
+    harness.checks.equal(register["code"], calibrated_code(harness.plant.restart_delay),
+                         "found code in use in standby")
+    await harness.cycles(50)
+    wake = now_ps()
+    await harness.write(ADDR_CTRL, ENABLE)
+    await relock(harness, "wake after the calibration", wake)
+    check_wake(harness, wake, n_ratio, "wake after the calibration")
+
+
+@case
+async def ratio_write_during_calibration(harness):
+    n_ratio = 16
+    mark = await restart(harness, n_ratio)
+    periods = await wait_state(harness, "CAL_PUMP", COLD_LOCK)
+    harness.checks(periods is not None, "test restarts reached")
+    count = (await harness.read(ADDR_BAND)) >> 8 & 255
+    band = int(harness.dut.band.value)
+    ratio = next((ratio for ratio in (18, 14) if in_band(count, n_ratio // 2, ratio // 2)), None)
+    harness.checks(ratio is not None, "a ratio inside the band exists")
+    ratio = ratio or 18
+    await harness.cycles(40)
+    request = len(harness.plant.trace)
+    await harness.write(ADDR_RATIO, ratio // 2)
+    periods = await wait_lock(harness, CAL_LENGTH + 10)
+    harness.checks(periods is not None, f"lock flagged after the calibration ({periods})")
+    trace = harness.plant.trace[request:]
+    harness.checks(all(snapshot.m == n_ratio // 2 for snapshot in trace if snapshot.state in CALIBRATING),
+                   "m kept through the test restarts")
+    await lock_dropped(harness, f"N = {ratio} taken after lock")
+    written = now_ps()
+    await relock(harness, f"N = {ratio} after the calibration", written)
+    harness.checks.equal(len(searches_since(harness, mark)[1]), 1, f"N = {ratio}: searches since enable")
+    harness.checks.equal((int(harness.dut.m.value), int(harness.dut.band.value)), (ratio // 2, band),
+                         f"N = {ratio}: m taken and band kept")
+    await check_calibration(harness, mark, "ratio write during the test restarts")
+
+
+@case
+async def sampler_read_once(harness):
+    # The sampler holds the opposite of the first comparison before it and
+    # after it, so a reading taken on any other edge flips the search.
+    harness.plant.contrary_sampler = True
+    for n_ratio, delay in ((14, RESTART_START), (20, line_delay(CODES - 2) + LINE_STEP // 2)):
+        label = f"contrary sampler, restart delay {delay} ps"
+        harness.plant.restart_delay = delay
+        await cold_lock(harness, n_ratio, label)
+        await standby_and_wake_at(harness, f"{label}, wake")

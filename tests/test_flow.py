@@ -85,22 +85,44 @@ def delays(name):
 
 def test_delays_of_a_routed_run():
     slow = delays("slow")
-    assert len(slow) == 2 * len(flow.LAUNCHES)
-    assert slow[("osc_en", "rise", "rise", "max")] == pytest.approx(316.545)
-    assert slow[("hold", "fall", "fall", "min")] == pytest.approx(271.937)
+    assert len(slow) == 2 * len(flow.TIMED) == 2 * (len(flow.LAUNCHES) + 8)
+    assert slow[("osc_en", "rise", "fall", "max")] == pytest.approx(327.217)
+    assert slow[("hold", "fall", "fall", "min")] == pytest.approx(272.047)
+    assert slow[("delay_code[3]", "rise", "fall", "max")] == pytest.approx(418.491)
 
 
 def test_delay_table_takes_the_latest_at_slow_and_the_earliest_at_fast():
     table = flow.delay_table({"slow": delays("slow"), "fast": delays("fast")})
     assert list(table)[0] == "generated" and "flow/flow.py" in table["generated"]
-    assert table["slow"]["osc_en"]["rise_ns"] == pytest.approx(316.545 / 1000, abs=1e-4)
-    assert table["fast"]["osc_en"]["rise_ns"] == pytest.approx(130.458 / 1000, abs=1e-4)
-    assert table["fast"]["hold"]["fall_ns"] == pytest.approx(132.519 / 1000, abs=1e-4)
+    assert table["slow"]["osc_en"]["rise_ns"] == pytest.approx(327.217 / 1000, abs=1e-4)
+    assert table["fast"]["osc_en"]["rise_ns"] == pytest.approx(133.914 / 1000, abs=1e-4)
+    assert table["fast"]["hold"]["fall_ns"] == pytest.approx(133.701 / 1000, abs=1e-4)
     assert table["launching_edge"]["hold"] == {"rise": "fall", "fall": "fall"}
-    assert table["launching_edge"]["div_rst"] == {"rise": "rise", "fall": "rise"}
+    assert table["launching_edge"]["osc_en"] == {"rise": "fall", "fall": "fall"}
+    assert table["launching_edge"]["div_rst"] == {"rise": "fall", "fall": "fall"}
+    assert table["launching_edge"]["cp_en"] == {"rise": "rise", "fall": "fall"}
+    assert table["launching_edge"]["delay_code"] == {"rise": "fall", "fall": "fall"}
     for corner in ("slow", "fast"):
-        assert set(table[corner]) == {"hold", "osc_en", "div_rst", "cp_en"}
+        assert set(table[corner]) == {"hold", "osc_en", "div_rst", "cp_en", "delay_code"}
         assert all(set(entry) == {"rise_ns", "fall_ns"} for entry in table[corner].values())
+
+
+def test_bus_takes_its_latest_bit_at_slow_and_its_earliest_at_fast():
+    slow, fast = delays("slow"), delays("fast")
+    table = flow.delay_table({"slow": slow, "fast": fast})
+    for transition in ("rise", "fall"):
+        bits = [f"delay_code[{bit}]" for bit in range(4)]
+        latest = max(slow[(bit, transition, "fall", "max")] for bit in bits)
+        earliest = min(fast[(bit, transition, "fall", "min")] for bit in bits)
+        assert table["slow"]["delay_code"][f"{transition}_ns"] == pytest.approx(latest / 1000, abs=1e-4)
+        assert table["fast"]["delay_code"][f"{transition}_ns"] == pytest.approx(earliest / 1000, abs=1e-4)
+
+
+def test_missing_bus_bit_fails():
+    text = delay_log("slow")
+    lines = [line for line in text.splitlines() if not line.startswith("clock_to_output delay_code[2] rise")]
+    with pytest.raises(FlowError):
+        flow.read_delays("\n".join(lines) + "\n", "missing bit")
 
 
 def test_delay_table_with_the_corners_swapped_fails():
@@ -118,25 +140,27 @@ def test_delay_file_round_trip(tmp_path):
     flow.write_delays({"slow": delays("slow"), "fast": delays("fast")}, path)
     table = json.loads(path.read_text())
     assert list(table)[:3] == ["generated", "slow", "fast"]
-    assert table["slow"]["osc_en"]["rise_ns"] == pytest.approx(316.545 / 1000, abs=1e-4)
+    assert table["slow"]["osc_en"]["rise_ns"] == pytest.approx(327.217 / 1000, abs=1e-4)
 
 
 def test_committed_delay_file_has_the_form_of_the_writer():
     table = json.loads(flow.DELAYS_JSON.read_text())
     assert table["generated"] == flow.DELAYS_NOTE
     for corner in ("slow", "fast"):
-        for port, transition, _ in flow.LAUNCHES:
+        for port, transition, _ in flow.delay_entries():
             assert 0 < table[corner][port][f"{transition}_ns"] < 1
+    for port, transition, launch in flow.delay_entries():
+        assert table["launching_edge"][port][transition] == launch
 
 
 @pytest.mark.parametrize("prefix, line", [
-    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max none"),
-    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max x"),
-    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max -5.0"),
-    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise max 4500.0"),
-    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise rise 300.0"),
-    ("clock_to_output osc_en rise rise max", "clock_to_output osc_en rise fall max 300.0"),
-    ("clock_to_output osc_en rise rise min", "clock_to_output osc_en rise rise max 300.0"),
+    ("clock_to_output osc_en rise fall max", "clock_to_output osc_en rise fall max none"),
+    ("clock_to_output osc_en rise fall max", "clock_to_output osc_en rise fall max x"),
+    ("clock_to_output osc_en rise fall max", "clock_to_output osc_en rise fall max -5.0"),
+    ("clock_to_output osc_en rise fall max", "clock_to_output osc_en rise fall max 4500.0"),
+    ("clock_to_output osc_en rise fall max", "clock_to_output osc_en rise fall 300.0"),
+    ("clock_to_output osc_en rise fall max", "clock_to_output osc_en rise rise max 300.0"),
+    ("clock_to_output osc_en rise fall min", "clock_to_output osc_en rise fall max 300.0"),
     ("begin clock_to_output", "begin clock"),
     ("end clock_to_output", ""),
 ])

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 from benches import logic
 from benches.spice import SimulationError
 from model.search import fb_count
-from tb import analysis
+from tb import analysis, plant
 from tb.plant import Snapshot
 
 CASES = Path(__file__).parent / "cases"
@@ -127,18 +128,22 @@ def test_search_windows_band_change_inside_a_step():
 
 def test_misplaced_edges():
     period, half = analysis.PERIOD_PS, analysis.HALF_PS
-    changes = [(10 * period, "div_rst", 0), (10 * period + half, "hold", 1),
-               (11 * period + half, "div_rst", 1), (12 * period, "hold", 0)]
+    changes = [(10 * period + half, "div_rst", 0), (10 * period + half, "hold", 1),
+               (11 * period, "div_rst", 1), (12 * period, "hold", 0)]
     assert analysis.misplaced_edges(changes) == changes[2:]
     assert analysis.misplaced_edges(changes, quiet=[(11 * period, 12 * period)]) == []
 
 
-def test_pump_and_ring_rise_on_rising_edges_and_fall_on_falling_edges():
+def test_pump_rises_on_rising_edges_and_the_rest_moves_on_falling_edges():
+    # osc_en, div_rst and delay_code leave the falling-edge bank, the IP
+    # retimes the first two
     period, half = analysis.PERIOD_PS, analysis.HALF_PS
-    right = [(10 * period, "cp_en", 1), (10 * period, "osc_en", 1),
-             (11 * period + half, "cp_en", 0), (11 * period + half, "osc_en", 0)]
-    wrong = [(12 * period + half, "cp_en", 1), (12 * period + half, "osc_en", 1),
-             (13 * period, "cp_en", 0), (13 * period, "osc_en", 0)]
+    right = [(10 * period, "cp_en", 1), (10 * period + half, "osc_en", 1),
+             (11 * period + half, "cp_en", 0), (11 * period + half, "osc_en", 0),
+             (12 * period + half, "div_rst", 0), (12 * period + half, "delay_code", 5)]
+    wrong = [(12 * period + half, "cp_en", 1), (12 * period, "osc_en", 1),
+             (13 * period, "cp_en", 0), (13 * period, "osc_en", 0),
+             (14 * period, "div_rst", 1), (14 * period, "delay_code", 6)]
     assert analysis.misplaced_edges(right + wrong) == wrong
 
 
@@ -255,5 +260,44 @@ def test_accepted_pump_codes_missing_file(tmp_path):
 
 
 def test_new_cases_are_counted():
-    for name in ("ratio_write_rejected", "unused_address_rejected", "pump_code_rejected", "wake_sequence"):
+    for name in ("ratio_write_rejected", "unused_address_rejected", "pump_code_rejected", "wake_sequence",
+                 "calibration_ends", "calibration_out_of_range", "drift_over_wakes",
+                 "standby_during_calibration", "ratio_write_during_calibration", "sampler_read_once"):
         assert name in logic.CASES
+
+
+# ------------------------------------------------------------------------------
+# Restart calibration
+# ------------------------------------------------------------------------------
+
+def test_binary_search_keeps_the_largest_code_not_past_the_delay():
+    for delay in range(plant.line_delay(0) - 40, plant.line_delay(plant.CODES - 1) + 40):
+        trials, code = plant.expected_search(delay)
+        assert trials[0] == 8 and len(trials) == 4
+        assert code == plant.calibrated_code(delay)
+        inside = plant.line_delay(0) <= delay < plant.line_delay(plant.CODES - 1) + plant.LINE_STEP
+        if inside and code > 0:
+            assert 0 <= delay - plant.line_delay(code) < plant.LINE_STEP
+
+
+def test_binary_search_known_answer():
+    assert plant.expected_search(230) == ([8, 4, 6, 7], 6)
+    assert plant.expected_search(plant.line_delay(0) - 48) == ([8, 4, 2, 1], 0)
+    assert plant.expected_search(plant.line_delay(15) + 48) == ([8, 12, 14, 15], 15)
+
+
+def rtl_constant(name):
+    found = re.findall(rf"^\s*localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*([^;]+);",
+                       logic.RTL.read_text(), flags=re.MULTILINE)
+    assert len(found) == 1, name
+    return found[0].strip()
+
+
+def test_bench_counts_match_the_rtl():
+    from tb import test_pll_ctrl as bench
+    assert rtl_constant("CODE_RESET") == "4'd8"
+    assert rtl_constant("CAL_TESTS") == f"3'd{bench.CAL_TESTS}"
+    assert rtl_constant("READ_EDGES") == f"3'd{bench.READ_EDGES}"
+    assert rtl_constant("WAKE_CYCLES") == f"9'd{bench.WAKE_CYCLES}"
+    assert rtl_constant("CAL_SETTLE_CYCLES") == "9'd32"
+    assert bench.CAL_LENGTH == 4 * (3 + 6 + 32) + 3 + 2 * 32 == 231

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import subprocess
 import threading
 import time
@@ -163,6 +164,19 @@ def test_settle_lines_place_the_first_fb_edge():
     # N oscillator periods and the delay, plus half a period, after release
     assert first_fb - release - loop.RELEASE_DELAY == pytest.approx(20.5 / 5e9 + DELAY)
     assert values["vctrl_start"] == values["vctrl_lock"] == pytest.approx(0.2947)
+    code = sum(int(values[f"bit_d{bit}"]) << bit for bit in range(4))
+    assert code == loop.DELAY_CODE
+
+
+def test_settle_lines_pace_the_delayed_edges():
+    ref_delay = 250 * PS
+    lines, _, first_ref = loop.settle_lines(20, 0.2947, 9.7e9, DELAY, ref_delay, 0.7)
+    source = next(line for line in lines if line.startswith("Vpace"))
+    times = np.array([float(value) for value in source[source.index("(") + 1:source.rindex(")")].split()][0::2])
+    # one edge before the phase step and one after it
+    for edge in (first_ref + ref_delay, first_ref + 40 * loop.PERIOD + loop.PHASE_STEP + ref_delay):
+        near = times[np.abs(times - edge) < 50 * PS]
+        assert near.size >= 8 and np.max(np.diff(near)) <= loop.PACE_STEP * 1.0001
 
 
 def test_settle_lines_move_the_reference_once():
@@ -177,13 +191,14 @@ def test_settle_lines_move_the_reference_once():
         loop.PERIOD + loop.PHASE_STEP, abs=1e-15)
 
 
-def test_pace_points_surround_every_edge():
+@pytest.mark.parametrize("ref_delay", [0.0, 250 * PS])
+def test_pace_points_surround_every_edge(ref_delay):
     points = clock_edges(60e-9, loop.PERIOD, 5.988e-9, loop.PHASE_STEP, loop.STEP_TIME, 20e-12)
-    pace = loop.pace_points(points, 1.8e-9)
+    pace = loop.pace_points(points, 1.8e-9, ref_delay)
     times = np.array([time for time, _ in pace])
     assert np.all(np.diff(times) > 0)
     for time, level in points[1::2]:
-        near = times[np.abs(times - time) < 0.2e-9]
+        near = times[np.abs(times - time - ref_delay) < 0.2e-9]
         assert near.size >= 4
         assert np.max(np.diff(near)) <= loop.PACE_STEP * 1.0001
 
@@ -262,6 +277,9 @@ def square(time, rises, width):
     return 0.7 * wave
 
 
+LINE = 240 * PS     # refd behind the ref pin
+
+
 def write_cycles(path, slip=None, charge_volts=1e-3):
     time = np.arange(0, 43e-9, 2 * PS)
     release = 2.0e-9
@@ -271,12 +289,17 @@ def write_cycles(path, slip=None, charge_volts=1e-3):
     if slip is not None:
         counts[slip] = 21
     fb = clock[first - 1 + np.cumsum(counts)] + DELAY
-    ref = fb - 5 * PS
+    # periodic refd 5 ps before fb, after the start and release pulses
+    refd = np.concatenate([[loop.CYCLES_ENABLE + LINE, release - 50 * PS + LINE], fb - 5 * PS])
+    widths = np.where(np.arange(refd.size) < 2, loop.PIN_PULSE, 2e-9)
     columns = {
-        "v(ref)": square(time, ref, 2e-9),
+        "v(ref)": np.max([square(time, [edge - LINE], width) for edge, width in zip(refd, widths)], axis=0),
+        "v(xpll.refd)": np.max([square(time, [edge], width) for edge, width in zip(refd, widths)], axis=0),
         "v(fb)": square(time, fb, 0.8e-9),
         "v(clk_out)": square(time, clock, 100 * PS - RISE),
-        "v(div_rst)": 0.7 - square(time, [release - RISE / 2], 1.0),
+        "v(xpll.osc_on)": square(time, [loop.CYCLES_ENABLE + 50 * PS], 1.0),
+        "v(xpll.div_hold)": 0.7 - square(time, [release - RISE / 2], 1.0),
+        "v(xpll.pfd_rst)": 0.7 - square(time, [release + LINE], 1.0),
         "v(xpll.vctrl)": 0.30 + charge_volts * time / time[-1],
         "v(xpll.xlfilt.held)": 0.30 + charge_volts * time / time[-1],
         "i(vpll)": np.full(time.size, -1e-3),
@@ -300,6 +323,17 @@ def test_cycles_figures_known_answers(tmp_path):
     assert figures["charge"] * 1e15 == pytest.approx(10.5 * (1 - 2e-9 / 42.998e-9), rel=1e-3)
     assert figures["power"] == pytest.approx(0.7e-3, rel=1e-6)
     assert figures["spur"] < -100
+    assert figures["pin_to_fb"] == pytest.approx(LINE + 5 * PS, abs=0.05 * PS)
+
+
+def test_cycles_spur_and_power_start_on_the_second_periodic_refd_edge(tmp_path):
+    write_cycles(tmp_path)
+    table, edges = loop.read_cycles(tmp_path, 0.7)
+    # neither the start nor the release pulse counts as a reference period
+    assert edges["delayed"].size == edges["ref"].size + 2
+    assert np.all(edges["ref"] > edges["release"] + loop.PERIOD / 2)
+    fb = edges["fb"][edges["fb"] > edges["release"]]
+    assert np.allclose(fb[:edges["ref"].size] - edges["ref"], 5 * PS, atol=0.05 * PS)
 
 
 def test_cycles_figures_count_a_slipped_cycle(tmp_path):
@@ -339,10 +373,15 @@ def test_open_subcircuit_holds_the_detector_and_drops_the_pump():
     assert lines[0][:2] == [".subckt", "pll_open"]
     assert lines[-1] == [".ends", "pll_open"]
     pfd = [fields for fields in lines if fields[-1] == "pfd"]
-    assert len(pfd) == 1 and pfd[0][1:4] == ["ref", "fb", "vdd"]
+    assert len(pfd) == 1 and pfd[0][1:4] == ["refd", "fb", "vdd"]
     assert not [fields for fields in lines if fields[-1] == "cp"]
-    for block in ("vco", "obuf", "div2", "divm", "lfilt", "bias"):
+    for block in ("vco", "obuf", "div2", "divm", "lfilt", "bias", "refdel"):
         assert len([fields for fields in lines if fields[-1] == block]) == 1
+
+
+def test_open_subcircuit_keeps_the_restart_block():
+    top = loop.open_subcircuit((Path(loop.ROOT) / "circuits" / "pll.sp").read_text())
+    assert "Xrestart" in top and "restart" in top.split()
 
 
 def test_open_subcircuit_refuses_a_top_level_without_the_pump():
@@ -448,7 +487,9 @@ def test_settle_figures_give_the_start_offset(tmp_path, monkeypatch):
     time, held = settling_held(-1.2e-3, tau=20e-9, stop=loop.SETTLE_STOP)
     ref = 2.0e-9 + np.arange(130) * loop.PERIOD
     fb = ref + 3 * PS
-    table = {"time": time, "v(ref)": square(time, ref, 2e-9), "v(fb)": square(time, fb, 60 * PS),
+    # the pin leads refd by the line, which no figure may read
+    table = {"time": time, "v(ref)": square(time, ref - LINE, 2e-9),
+             "v(refd)": square(time, ref, 2e-9), "v(fb)": square(time, fb, 60 * PS),
              "v(vctrl)": held, "v(xlfilt.held)": held,
              "v(up)": square(time, ref, 30 * PS), "v(dn)": square(time, fb, 30 * PS)}
     monkeypatch.setattr(measure, "read_table", lambda path, names: table)
@@ -516,3 +557,118 @@ def test_side_by_side_raises_the_first_failure_after_all_end():
         spice.side_by_side(lambda index=index: job(index) for index in range(4))
     assert sorted(ended) == [0, 1, 2, 3]
     assert spice.side_by_side([]) == []
+
+
+# ------------------------------------------------------------------------------
+# Restart sequence through the new top level
+# ------------------------------------------------------------------------------
+
+def pll_ports():
+    text = (Path(loop.ROOT) / "circuits" / "pll.sp").read_text()
+    joined = text.replace("\n+", " ")
+    line = next(line for line in joined.splitlines() if line.startswith(".subckt pll "))
+    return line.split()[2:]
+
+
+def test_reference_points_give_two_pulses_then_the_clock():
+    points = loop.reference_points(30e-9, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, 4.8e-9)
+    times = np.array([time for time, _ in points])
+    levels = np.array([level for _, level in points])
+    assert np.all(np.diff(times) >= 0)
+    rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)] - 20e-12
+    assert rises[:3] == pytest.approx([loop.CYCLES_ENABLE, loop.LOOP_RELEASE, 4.8e-9])
+    assert np.allclose(np.diff(rises[2:]), loop.PERIOD)
+
+
+def test_reference_points_refuse_a_clock_inside_the_release_pulse():
+    with pytest.raises(SimulationError):
+        loop.reference_points(30e-9, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, loop.LOOP_RELEASE + 0.1e-9)
+
+
+def test_logic_levels_are_set_before_the_edges_that_retime_them():
+    lines = "\n".join(loop.cycles_lines(6, 20, 0.3, 45e-9, loop.LOOP_RELEASE, loop.LOOP_RELEASE,
+                                         4.8e-9, 0.7)).splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("V")}
+
+    def pwl(name):
+        text = sources[name]
+        numbers = [float(value) for value in text[text.index("(") + 1:text.rindex(")")].split()]
+        return list(zip(numbers[0::2], numbers[1::2]))
+
+    # the kit driver inverts: a source at 0 V puts the level high
+    enable = [time for time, volts in pwl("Vosc_en_source") if volts == 0]
+    release = [time for time, volts in pwl("Vdiv_rst_source") if volts == 0.7]
+    assert enable[0] + 20e-12 < loop.CYCLES_ENABLE
+    assert loop.CYCLES_ENABLE + loop.PIN_PULSE < release[0] < release[0] + 20e-12 < loop.LOOP_RELEASE
+    assert any(line.startswith("Xref_driver 0 vdd_drive ref_drive ref ") for line in lines)
+
+
+def test_cycles_deck_instances_the_top_level_with_every_port():
+    text = (Path(loop.ROOT) / "benches" / "loop_cycles.sp").read_text()
+    instance = next(line.split() for line in text.splitlines() if line.startswith("Xpll "))
+    assert len(instance) - 2 == len(pll_ports())
+    assert instance[1 + pll_ports().index("early")] == "early"
+    assert re.search(r"^Cw_early\s+early\s+0\s+\{wire_cap\}", text, re.MULTILINE)
+    for bit in range(4):
+        assert re.search(rf"^Xd{bit}\s+0 vdd_drive d{bit}s\s+d{bit}\s", text, re.MULTILINE)
+    assert not re.search(r"^V(ref|en|rst)\s", text, re.MULTILINE)
+
+
+def test_settle_deck_compares_refd_with_fb():
+    text = (Path(loop.ROOT) / "benches" / "loop_settle.sp").read_text()
+    pfd = next(line.split() for line in text.splitlines() if line.startswith("Xpfd "))
+    assert pfd[1:3] == ["refd", "fb"]
+    refdel = next(line.split() for line in text.splitlines() if line.startswith("Xrefdel "))
+    assert refdel[1] == "ref" and refdel[6] == "refd" and refdel[-1] == "refdel"
+    # the restart block's flop inputs on refd: one clock, one D
+    flops = [line.split() for line in text.splitlines() if line.split()[-1:] == ["DFFHQNx1_ASAP7_75t_L"]]
+    assert sum(fields[3] == "refd" for fields in flops) == 1
+    assert sum(fields[4] == "refd" for fields in flops) == 1
+
+
+def test_full_loop_deck_instances_the_top_level():
+    class Context:
+        vdd = 0.7
+
+        def preamble(self, cells=None, extra=""):
+            return f"* preamble\n.include {Path(loop.ROOT) / 'circuits' / 'pll.sp'}\n" + extra
+    deck = loop.loop_deck(Context(), "", 6, 0.3, [], {})
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("Xpll "))
+    assert len(instance) - 2 == len(pll_ports())
+    assert "v(xpll.refd)" in next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    source = next(line for line in deck.splitlines() if line.startswith("Vref_source"))
+    numbers = [float(value) for value in source[source.index("(") + 1:source.rindex(")")].split()]
+    falls = [time for time, volts in zip(numbers[0::2], numbers[1::2])][1::4]
+    # the ring's start pulse, then the clock from the release on
+    assert falls[0] == pytest.approx(loop.CYCLES_ENABLE)
+    assert falls[1] == pytest.approx(loop.RELEASE_TIME)
+
+
+def test_stored_run_reads_the_periodic_refd_edges():
+    table, edges = loop.read_cycles(CASES / "loop_cycles_refd", 0.7)
+    assert edges["delayed"].size == 5 and edges["ref"].size == 3
+    assert edges["ref"] - edges["pin"][2:] == pytest.approx([LINE] * 3, abs=0.05 * PS)
+    loop.check_restart(edges, loop.CYCLES_ENABLE, loop.LOOP_RELEASE)
+    fb = edges["fb"][edges["fb"] > edges["release"]]
+    assert loop.pin_delay(edges["pin"][edges["pin"] > edges["release"] + loop.PERIOD / 2], fb) \
+        == pytest.approx(LINE + 3 * PS, abs=0.05 * PS)
+
+
+def test_stored_run_armed_after_the_first_periodic_edge_fails():
+    _, edges = loop.read_cycles(CASES / "loop_cycles_armed_late", 0.7)
+    with pytest.raises(SimulationError, match="pfd_rst"):
+        loop.check_restart(edges, loop.CYCLES_ENABLE, loop.LOOP_RELEASE)
+    # the open-loop runs hold the detector and do not ask
+    loop.check_restart(edges, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, armed=False)
+
+
+def test_stored_run_with_a_ring_running_before_its_edge_fails():
+    _, edges = loop.read_cycles(CASES / "loop_cycles_ring_early", 0.7)
+    with pytest.raises(SimulationError, match="osc_on"):
+        loop.check_restart(edges, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, armed=False)
+
+
+def test_release_on_the_wrong_pulse_fails():
+    _, edges = loop.read_cycles(CASES / "loop_cycles_refd", 0.7)
+    with pytest.raises(SimulationError):
+        loop.check_restart(edges, loop.CYCLES_ENABLE, loop.LOOP_RELEASE + loop.PERIOD)

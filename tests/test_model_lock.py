@@ -167,3 +167,31 @@ def test_ratio_change_out_of_band_raises():
     # band 3 reaches 4.9 GHz at the top of the window
     with pytest.raises(NotSettled):
         ratio_change(locked(16), 20)
+
+
+# ------------------------------------------------------------------------------
+# Lock windows and calibration
+# ------------------------------------------------------------------------------
+
+class Cycle:
+    def __init__(self, edges):
+        self.feedback = tuple(range(edges))
+
+
+def test_lock_windows_end_at_the_second_good_window():
+    from model.lock import ACQUIRE_DELAY, lock_windows
+    good = [Cycle(1)] * 200
+    assert lock_windows(good, 20) == ACQUIRE_DELAY + 2 * 32 - 1
+    # a slipped cycle in the first window moves the lock a window on
+    slipped = list(good)
+    slipped[ACQUIRE_DELAY + 5] = Cycle(0)
+    assert lock_windows(slipped, 20) == ACQUIRE_DELAY + 3 * 32 - 1
+    with pytest.raises(NotSettled):
+        lock_windows([Cycle(0)] * 200, 20)
+
+
+def test_calibration_periods_follow_the_logic():
+    from model.lock import CALIBRATION
+    # four tests of pump off, hold, stop, six wake periods and 32 with the
+    # pump on, then three periods and two windows of 32
+    assert CALIBRATION == 4 * 41 + 3 + 64

@@ -420,6 +420,10 @@ def test_stored_divergence_lands_within_the_rails(tmp_path):
     assert farthest <= noise.NODE_SLACK
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: the case was stored on the ring of design note 9.7, and since the ring's "
+    "first stage resets high (design note 10.3) the old start no longer diverges on it, so "
+    "this case no longer shows the old method's failure; the new method's test on it stands"))
 def test_stored_divergence_still_diverges_from_the_old_start(tmp_path, monkeypatch):
     case = stored_case("noise_op_divergence.txt")
     monkeypatch.setattr(noise, "BENCHES", old_start_deck(tmp_path / "old"))

@@ -139,3 +139,47 @@ def test_every_block_sits_once_on_its_own_supply():
         assert len(instances) == 1
         assert f"vdd_{block}" in instances[0]
         assert re.search(rf"^V{block}\s+vdd_{block}\s+0\s+\{{vdd\}}", text, re.MULTILINE | re.IGNORECASE)
+
+
+def instances(text):
+    """Block instances of a netlist, continuation lines joined, by block."""
+    found = {}
+    for line in text.replace("\n+", " ").splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0].startswith("X"):
+            found[fields[-1]] = fields[1:-1]
+    return found
+
+
+def test_the_deck_wires_every_block_as_the_top_level():
+    top = instances((Path(__file__).parent.parent / "circuits" / "pll.sp").read_text())
+    deck = instances(DECK.read_text())
+    assert set(power.BLOCKS) == set(top)
+    for block, nodes in top.items():
+        local = [{"vdd": f"vdd_{block}", "vss": "0"}.get(node, node) for node in nodes]
+        assert deck[block] == local, block
+
+
+def test_the_window_reads_refd_periods_after_the_release_pulse():
+    time = np.arange(0, 20e-9, 5e-12)
+
+    def pulses(rises, width):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave = np.maximum(wave, np.clip((time - rise) / 10e-12, 0, 1)
+                              * np.clip((rise + width + 10e-12 - time) / 10e-12, 0, 1))
+        return VDD * wave
+
+    line = 0.24e-9
+    pin = [0.2e-9, 2.0e-9, 5.8e-9, 9.8e-9, 13.8e-9]
+    table = {"time": time, "v(ref)": pulses(pin, 0.4e-9),
+             "v(refd)": pulses([edge + line for edge in pin], 0.4e-9),
+             "v(fb)": pulses([6.05e-9, 10.05e-9, 14.05e-9], 0.8e-9),
+             "v(clk_out)": pulses(np.arange(0.3e-9, 20e-9, 0.2e-9), 0.1e-9),
+             "v(osc_on)": VDD - pulses([-1.0], 0.26e-9 + 1.0),
+             "v(div_hold)": pulses([-1.0], 2.05e-9 + 1.0),
+             "v(pfd_rst)": pulses([-1.0], 2.3e-9 + 1.0)}
+    edges = power.restart_edges(table, VDD)
+    assert edges["ref"] == pytest.approx([edge + line + 5e-12 for edge in pin[2:]], abs=1e-12)
+    start, end = power.whole_cycles(edges["ref"], edges["release"], time[-1])
+    assert start == pytest.approx(pin[3] + line + 5e-12, abs=1e-12)

@@ -2,6 +2,7 @@
 # test_standby_restart.py   follower seeds, logic delays and restart from standby
 # ------------------------------------------------------------------------------
 
+import json
 import re
 from math import nan
 from pathlib import Path
@@ -126,6 +127,19 @@ def test_read_delays_missing_or_garbled_fails(tmp_path):
         standby.read_delays(CASES / "logic_delays.json", "nokit")
 
 
+def test_read_delays_needs_the_falling_launch_of_the_retimed_controls(tmp_path):
+    table = json.loads((CASES / "logic_delays.json").read_text())
+    path = tmp_path / "logic_delays.json"
+    table["launching_edge"]["osc_en"]["rise"] = "rise"
+    path.write_text(json.dumps(table))
+    with pytest.raises(MeasurementError, match="osc_en rise leaves on the rise edge"):
+        standby.read_delays(path, "ss")
+    del table["launching_edge"]
+    path.write_text(json.dumps(table))
+    with pytest.raises(MeasurementError, match="no launching edge"):
+        standby.read_delays(path, "ss")
+
+
 # ------------------------------------------------------------------------------
 # Restart from standby
 # ------------------------------------------------------------------------------
@@ -146,36 +160,60 @@ def clock(time, rises, high):
 
 
 def restart_record(path, n_ratio=10, phase=30 * PS, offset=20 * MV, hold_delay=110 * PS,
-                   start_delay=95 * PS, release_delay=105 * PS, ring=True):
-    """A wrdata record of a restart with every edge placed: ref from 0.5 ns,
-    hold falling after the wake edge, osc_en and div_rst after the release
-    edge, and fb one period after the release edge plus phase."""
-    stop = standby.RELEASE_EDGE + 2 * PERIOD + standby.AFTER_SECOND
+                   start_delay=95 * PS, release_delay=105 * PS, ring=True, line=240 * PS,
+                   arm_delay=60 * PS, early=None, stale=False):
+    """A wrdata record of a restart with every edge placed: ref from 0.5 ns
+    and refd a line delay later, hold falling after the wake edge, osc_on and
+    div_hold after the release edge, pfd_rst after the releasing edge's
+    delayed edge, fb one period after the release edge plus the line delay
+    plus phase, the sampler's reading and the detector's pulses."""
+    stop = standby.FULL_STOP
     time = np.arange(0.0, stop, 1 * PS)
     rises = standby.FIRST_RISE + PERIOD * np.arange(int(stop / PERIOD) + 1)
     hold = standby.WAKE + hold_delay
     start = standby.RELEASE_EDGE + start_delay
     release = standby.RELEASE_EDGE + release_delay
-    first = standby.RELEASE_EDGE + PERIOD + phase
-    fb = np.array([first, first + PERIOD]) if ring else np.array([])
+    armed = standby.RELEASE_EDGE + line + arm_delay
+    first = standby.RELEASE_EDGE + PERIOD + line + phase
+    fb = first + PERIOD * np.arange(3) if ring else np.array([])
     tick = PERIOD / n_ratio
-    clocks = first - 30 * PS - (n_ratio - 1) * tick + tick * np.arange(2 * n_ratio + 2)
+    clocks = first - 30 * PS - (n_ratio - 1) * tick + tick * np.arange(3 * n_ratio + 2)
     clocks = clocks[clocks > release] if ring else np.array([])
+    delayed = standby.RELEASE_EDGE + line + PERIOD * np.arange(1, 4)
+    reset = 30 * PS
+    up = [(edge, max(edge, fb_edge) + reset) for edge, fb_edge in zip(delayed, fb)]
+    dn = [(fb_edge, max(edge, fb_edge) + reset) for edge, fb_edge in zip(delayed, fb)]
+    if stale:
+        up[0] = (standby.RELEASE_EDGE + line, fb[0] + reset)
+    reading = (phase < 0) if early is None else early
 
     held = np.full(time.size, 0.3)
     vctrl = held + offset * np.where(time < hold, 1.0, np.exp(-(time - hold) / (6 * NS)))
     columns = {"v(ref)": clock(time, rises, PERIOD / 2),
+               "v(refd)": clock(time, rises + line, PERIOD / 2),
                "v(fb)": clock(time, fb, 2 * tick),
                "v(clk_out)": clock(time, clocks, tick / 2),
-               "v(div_rst)": level(time, [release], 1),
-               "v(osc_en)": level(time, [start], 0),
+               "v(div_hold)": level(time, [release], 1),
+               "v(osc_on)": level(time, [start], 0),
                "v(hold)": level(time, [hold], 1),
-               "v(vctrl)": vctrl, "v(xlfilt.held)": held}
+               "v(vctrl)": vctrl, "v(xlfilt.held)": held,
+               "v(up)": pulses(time, up if ring else []),
+               "v(dn)": pulses(time, dn if ring else []),
+               "v(early)": level(time, [first + 60 * PS], 0) if reading and ring
+               else np.zeros(time.size),
+               "v(pfd_rst)": level(time, [armed], 1)}
     rows = [" time " + " ".join(columns)]
     table = np.column_stack([time, *columns.values()])
     rows += [" " + " ".join(f"{value:.15e}" for value in row) for row in table]
     path.write_text("\n".join(rows) + "\n")
-    return {"hold": hold, "start": start, "release": release, "clocks": clocks}
+    return {"hold": hold, "start": start, "release": release, "clocks": clocks, "armed": armed}
+
+
+def pulses(time, spans):
+    wave = np.zeros(time.size)
+    for begin, end in spans:
+        wave = np.maximum(wave, level(time, [begin, end], 0) / VDD)
+    return wave * VDD
 
 
 @pytest.mark.parametrize("n_ratio, phase", [(10, 30 * PS), (20, -45 * PS)])
@@ -185,6 +223,8 @@ def test_read_restart_known_edges(tmp_path, n_ratio, phase):
     result = standby.read_restart(path, VDD, n_ratio, 0.0)
     assert result["reason"] is None
     assert result["phase"] == pytest.approx(phase, abs=0.1 * PS)
+    assert result["pin_delay"] == pytest.approx(240 * PS + phase, abs=0.1 * PS)
+    assert result["line_delay"] == pytest.approx(240 * PS, abs=0.1 * PS)
     assert result["counts"] == [n_ratio, n_ratio]
     assert result["release"] == pytest.approx(placed["release"], abs=0.1 * PS)
     assert result["delays"]["hold"] == pytest.approx(110 * PS, abs=0.1 * PS)
@@ -195,6 +235,34 @@ def test_read_restart_known_edges(tmp_path, n_ratio, phase):
     assert result["residual"] == pytest.approx(decayed, rel=1e-3)
     assert result["first_clock"] == pytest.approx(placed["clocks"][0] - placed["release"],
                                                   abs=0.1 * PS)
+    assert result["early"] == (phase < 0)
+    assert result["arm_edge"] == 1
+    assert result["armed_after"] == pytest.approx(60 * PS, abs=0.1 * PS)
+    assert len(result["up_widths"]) == 3 and len(result["dn_widths"]) == 3
+    assert max(result["up_widths"] + result["dn_widths"]) == pytest.approx(abs(phase) + 30 * PS,
+                                                                         abs=0.2 * PS)
+
+
+def test_read_restart_stale_up_and_late_arming(tmp_path):
+    path = tmp_path / "standby_restart.txt"
+    # armed before the delayed releasing edge, which then sets UP until fb
+    restart_record(path, arm_delay=-200 * PS, stale=True)
+    result = standby.read_restart(path, VDD, 10, 0.0)
+    assert result["arm_edge"] == 0
+    assert standby.first_pulse([result]) > PERIOD / 2
+    # armed a whole period late misses the first comparison
+    restart_record(path, arm_delay=PERIOD + 10 * PS)
+    assert standby.read_restart(path, VDD, 10, 0.0)["arm_edge"] == 0
+
+
+def test_read_restart_test_run_needs_one_fb_edge(tmp_path):
+    path = tmp_path / "standby_restart.txt"
+    restart_record(path, phase=-20 * PS)
+    result = standby.read_restart(path, VDD, 10, 0.0, fb_needed=1)
+    assert result["reason"] is None
+    assert result["counts"] == [10]
+    assert np.isnan(result["interval_error"])
+    assert result["pin_delay"] == pytest.approx(220 * PS, abs=0.1 * PS)
 
 
 def test_read_restart_negative_offset_and_swapped_delays(tmp_path):
@@ -224,7 +292,7 @@ def test_read_restart_wrong_count_gives_a_reason(tmp_path):
 def test_read_restart_missing_column_or_control_edge_fails(tmp_path):
     path = tmp_path / "standby_restart.txt"
     restart_record(path, release_delay=40 * NS)
-    with pytest.raises(MeasurementError, match="div_rst falls 0 times"):
+    with pytest.raises(MeasurementError, match="div_hold falls 0 times"):
         standby.read_restart(path, VDD, 10, 0.0)
     # a hold deck's record has no ref, fb or clock column
     with pytest.raises(MeasurementError, match="no vector v\\(ref\\)"):
@@ -242,7 +310,7 @@ def test_restart_run_failure_comes_back_as_a_reason(tmp_path, monkeypatch):
     monkeypatch.setattr(standby, "run_deck", fails)
     lock = {"band": 3, "code": 1, "vctrl": 0.3, "kvco": 3e9}
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
-    result = standby.restart_run(Context(), lock, 10, 0.4 * MV, 1, delays, tmp_path)
+    result = standby.restart_run(Context(), lock, 10, 0.4 * MV, 1, delays, tmp_path, 8)
     assert "timestep too small" in result["reason"]
     assert np.isnan(result["phase"])
 
@@ -262,15 +330,19 @@ def test_worst_restart_in_both_orders():
 def test_stopped_lines_place_the_controls_at_the_logic_delays():
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     lock = {"band": 5, "code": 1, "vctrl": 0.31}
-    text = "\n".join(standby.stopped_lines(lock, 20, 0.3104, delays, VDD))
+    text = "\n".join(standby.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, standby.FULL_STOP))
     assert re.search(r"^\.param vheld\s+= 0\.3104$", text, re.MULTILINE)
     assert re.search(r"^\.param stopped_part\s+= 1$", text, re.MULTILINE)
     assert ".ic v(xlfilt.held)={vheld}" in text
     assert f".param stop_time  = {standby.SPLIT:.9g}" in text
     assert f".param max_step   = {standby.STOPPED_STEP:.9g}" in text
     hold = standby.WAKE + 110 * PS
-    start = standby.RELEASE_EDGE + 95 * PS
-    release = standby.RELEASE_EDGE + 105 * PS
+    # osc_en and div_rst leave the logic on the falling edge before the release
+    start = standby.RELEASE_EDGE - PERIOD / 2 + 95 * PS
+    release = standby.RELEASE_EDGE - PERIOD / 2 + 105 * PS
+    # code 9 on the delay line, bits 0 and 3 high, through inverting drivers
+    assert "Vd0_source d0_drive 0 0" in text and "Vd1_source d1_drive 0 0.7" in text
+    assert "Vd3_source d3_drive 0 0" in text
     # the kit driver inverts, so each PWL steps the other way
     assert f"{hold:.15g} 0 {hold + RISE:.15g} 0.7" in text
     assert f"{start:.15g} 0.7 {start + RISE:.15g} 0" in text
@@ -282,19 +354,20 @@ def test_started_lines_carry_the_nodes_and_shift_the_controls():
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     lock = {"band": 5, "code": 1, "vctrl": 0.31}
     voltages = {"vctrl": 0.3101, "xlfilt.held": 0.3104, "xvco.r2": 0.7}
-    text = "\n".join(standby.started_lines(lock, 20, voltages, delays, VDD))
+    text = "\n".join(standby.started_lines(lock, 20, 8, voltages, delays, VDD,
+                                           standby.FULL_STOP))
     assert re.search(r"^\.param stopped_part\s+= 0$", text, re.MULTILINE)
     assert ".ic v(vctrl)=0.3101 v(xlfilt.held)=0.3104 v(xvco.r2)=0.7" in text
     assert "{vheld}" not in text
-    stop = standby.RELEASE_EDGE + 2 * PERIOD + standby.AFTER_SECOND
+    stop = standby.RELEASE_EDGE + 3 * PERIOD + standby.RESTART_MARGIN
     assert f".param stop_time  = {stop - standby.SPLIT:.9g}" in text
     assert f".param max_step   = {TRANSISTOR_MAX_STEP:.9g}" in text
     # hold fell before the split, so its driver's source sits high from zero
     assert "Vhold_source hold_drive 0 PWL(0 0.7)" in text
-    start = standby.RELEASE_EDGE + 95 * PS - standby.SPLIT
-    release = standby.RELEASE_EDGE + 105 * PS - standby.SPLIT
-    assert pwl(text, "osc_en") == pytest.approx([0, 0.7, start, 0.7, start + RISE, 0], abs=1e-18)
-    assert pwl(text, "div_rst") == pytest.approx([0, 0, release, 0, release + RISE, 0.7], abs=1e-18)
+    # osc_en and div_rst left the logic on the falling edge before the split,
+    # so they sit at their new levels from zero and the IP's flops take them
+    assert pwl(text, "osc_en") == pytest.approx([0, 0], abs=1e-18)
+    assert pwl(text, "div_rst") == pytest.approx([0, 0.7], abs=1e-18)
     # the releasing ref edge lands half a nanosecond after the new zero
     edge = standby.RELEASE_EDGE - standby.SPLIT
     assert pwl(text, "ref")[:6] == pytest.approx([0, 0.7, edge, 0.7, edge + RISE, 0], abs=1e-18)
@@ -304,3 +377,44 @@ def pwl(text, port):
     """The numbers of one driver's PWL source."""
     line = next(line for line in text.splitlines() if line.startswith(f"V{port}_source "))
     return [float(value) for value in line.partition("PWL(")[2].rstrip(")").split()]
+
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+
+LINE = [120 * PS + 15 * PS * code for code in range(16)]
+
+
+@pytest.mark.parametrize("pin_delay, code", [(200 * PS, 5), (121 * PS, 0), (345 * PS, 15),
+                                             (269.9 * PS, 9), (270 * PS, 10)])
+def test_calibrate_keeps_the_longest_line_delay_under_the_restart_delay(pin_delay, code):
+    found, readings, at_limit = standby.calibrate(pin_delay, LINE)
+    assert found == code
+    assert [trial for trial, _ in readings][0] == 8
+    assert len(readings) == 4
+    assert LINE[found] <= pin_delay
+    assert at_limit == (code in (0, 15))
+
+
+def test_calibrate_outside_the_line_gives_the_nearest_code():
+    assert standby.calibrate(100 * PS, LINE)[0::2] == (0, True)
+    assert standby.calibrate(500 * PS, LINE)[0::2] == (15, True)
+    with pytest.raises(MeasurementError):
+        standby.calibrate(200 * PS, LINE[:8])
+    with pytest.raises(MeasurementError):
+        standby.calibrate(nan, LINE)
+
+
+def test_sampler_disagreements_and_first_pulse():
+    def run(phase, early, widths=(40 * PS,)):
+        return {"reason": None, "phase": phase, "early": early, "up_widths": list(widths),
+                "dn_widths": list(widths)}
+    agreed = [run(-20 * PS, True), run(30 * PS, False), run(3 * PS, True)]
+    assert standby.sampler_disagreements(agreed) == 0
+    assert standby.sampler_disagreements(agreed + [run(-20 * PS, False)]) == 1
+    assert standby.sampler_disagreements([run(20 * PS, None)]) == 1
+    assert standby.first_pulse(agreed) == pytest.approx(40 * PS)
+    assert standby.first_pulse([run(0.0, True, ())]) == PERIOD
+    failed = {**run(0.0, True), "reason": "0 fb edges"}
+    assert standby.first_pulse(agreed + [failed]) == PERIOD

@@ -29,6 +29,7 @@ RING_STOP = PUMP_OFF + 2
 HELD      = PUMP_OFF + 2.5      # div_rst rises on the rising edge after
 WAKE_EDGE = wake.WAKE_EDGE
 RELEASED  = wake.RELEASE_EDGE
+LINE      = 230 * PS           # delayed reference at the detector
 
 
 # ------------------------------------------------------------------------------
@@ -323,7 +324,7 @@ def test_model_errors_follow_the_sign_of_the_held_error():
 def test_wrapper_goes_through_standby_and_wake(tmp_path):
     codes = {band: 1 for band in range(8)}
     codes[6] = 3
-    wake.compile_wrapper(tmp_path, wake.wrapper_defines(6, 20, codes),
+    wake.compile_wrapper(tmp_path, wake.wrapper_defines(6, 20, codes, 9),
                          extra=[CASES / "wake_driver.sv"])
     result = subprocess.run(["vvp", "-n", str(tmp_path / "pll_ctrl_wake")], capture_output=True,
                             text=True, timeout=60)
@@ -345,17 +346,15 @@ def test_wrapper_goes_through_standby_and_wake(tmp_path):
     assert states == [(1, 0, 0, 1, 0),      # in lock, dividers released at 2 ns
                       (0, 0, 0, 1, 0),      # pump off
                       (0, 1, 0, 1, 0),      # hold
-                      (0, 1, 0, 0, 0),      # ring stopped
-                      (0, 1, 0, 0, 1),      # dividers held on the next rising edge
+                      (0, 1, 0, 0, 1),      # ring stopped and dividers held
                       (0, 0, 0, 0, 1),      # wake, hold closed, ring still stopped
-                      (1, 0, 0, 1, 0)]      # ring, pump and release on one rising edge
+                      (0, 0, 0, 1, 0),      # ring and release issued for the IP's flops
+                      (1, 0, 0, 1, 0)]      # pump on the rising edge that they take
     # driver reference rises at 6 ns + k 4 ns, falls 2 ns later
-    falling = [time for time, state in zip(times[1:], states[1:]) if state != (0, 1, 0, 0, 1)
-               and state != (1, 0, 0, 1, 0)]
-    assert len(falling) == 4
-    assert all((time - 8.0) % 4.0 == pytest.approx(0.0) for time in falling)
+    assert all((time - 8.0) % 4.0 == pytest.approx(0.0) for time in times[1:6])
     assert (times[-1] - 6.0) % 4.0 == pytest.approx(0.0)
-    assert times[-1] - times[5] == pytest.approx((wake.WAKE_CYCLES + 0.5) * 4.0)
+    assert times[-1] - times[4] == pytest.approx((wake.WAKE_CYCLES + 0.5) * 4.0)
+    assert times[-1] - times[5] == pytest.approx(2.0)
 
 
 # ------------------------------------------------------------------------------
@@ -385,8 +384,8 @@ def synthetic_record(ratio=10, ref_first=6 * NS):
     errors = np.linspace(-100, -10, 20) * PS
     ref_rises = [edge(index) for index in range(end)]
     stopped = int(RING_STOP) + 1
-    fb_rises = [edge(index) for index in range(stopped)] + [
-        edge(RELEASED + 1 + index) + errors[index] for index in range(20)]
+    fb_rises = [edge(index) + LINE for index in range(stopped)] + [
+        edge(RELEASED + 1 + index) + LINE + errors[index] for index in range(20)]
     clock = list(edge(0) + np.arange(stopped * ratio) * PERIOD / ratio)
     previous = release
     for fb in fb_rises[stopped:]:
@@ -398,15 +397,23 @@ def synthetic_record(ratio=10, ref_first=6 * NS):
     # decayed to 0.05 mV over the held node before the release.
     vctrl = np.select([time < hold_close, time < edge(RELEASED - 2)], [0.301, 0.3012], 0.30045)
     held = np.select([time < hold_close, time < edge(RELEASED - 3)], [0.3005, 0.3008], 0.3004)
+    # the detector's pulses of the first three comparisons after the release
+    compared = [edge(RELEASED + 1 + index) + LINE for index in range(3)]
+    ends = [max(rise, fb) + 30 * PS for rise, fb in zip(compared, fb_rises[stopped:])]
     table = {"time": time,
              "v(ref)": square(time, ref_rises, [rise + PERIOD / 2 for rise in ref_rises]),
+             "v(xpll.refd)": square(time, [rise + LINE for rise in ref_rises],
+                                    [rise + LINE + PERIOD / 2 for rise in ref_rises]),
              "v(fb)": square(time, fb_rises, [rise + PERIOD / 2 for rise in fb_rises]),
              "v(clk_out)": square(time, clock, [rise + PERIOD / (2 * ratio) for rise in clock]),
-             "v(div_rst)": square(time, [edge(HELD)], [2 * NS, release], start=1),
-             "v(osc_en)": square(time, [0.2 * NS, release + 5 * PS], [edge(RING_STOP)]),
+             "v(xpll.div_hold)": square(time, [edge(HELD)], [2 * NS, release], start=1),
+             "v(xpll.osc_on)": square(time, [0.2 * NS, release + 5 * PS], [edge(RING_STOP)]),
              "v(hold)": square(time, [edge(HOLD_OPEN)], [hold_close]),
              "v(cp_en)": square(time, [20 * PS, release + 8 * PS], [edge(PUMP_OFF)]),
-             "v(xpll.vctrl)": vctrl, "v(xpll.xlfilt.held)": held}
+             "v(xpll.vctrl)": vctrl, "v(xpll.xlfilt.held)": held,
+             "v(xpll.up)": square(time, compared, ends),
+             "v(xpll.dn)": square(time, fb_rises[stopped:stopped + 3], ends),
+             "v(early)": np.zeros(time.size)}
     return table, errors, edge
 
 
@@ -421,6 +428,10 @@ def test_wake_figures_of_a_synthetic_record():
     # the held node over the period before the release, not since hold closed
     assert result["held_error"] == pytest.approx(0.4e-3, abs=1e-6)
     assert result["offset_left"] == pytest.approx(0.05e-3, abs=1e-6)
+    # fb comes first, so dn lasts from it to the delayed edge and the reset
+    assert result["dn_widths"] == pytest.approx([30 * PS - errors[index] for index in range(3)],
+                                                abs=0.5 * PS)
+    assert result["up_widths"] == pytest.approx([30 * PS] * 3, abs=0.5 * PS)
 
 
 def test_wake_figures_held_error_sign():
@@ -439,7 +450,7 @@ def test_wake_figures_of_the_old_sequence_fail():
                                                [edge(PUMP_OFF)])})
     assert "order" in wake.wake_figures(moved, VDD, ratio, ref_first, 0.3)["reason"]
     # the ring started as hold closes
-    moved = dict(table, **{"v(osc_en)": square(time, [0.2 * NS, edge(WAKE_EDGE) + 10 * PS],
+    moved = dict(table, **{"v(xpll.osc_on)": square(time, [0.2 * NS, edge(WAKE_EDGE) + 10 * PS],
                                                 [edge(RING_STOP)])})
     assert "ring does not start" in wake.wake_figures(moved, VDD, ratio, ref_first, 0.3)["reason"]
 
@@ -486,14 +497,21 @@ def test_chain_starts_the_wake_at_the_worst_release_error(monkeypatch, tmp_path,
     monkeypatch.setattr(wake, "correct_at", lambda ctx, band, ratio, vctrl, slope, folder: {
         "vctrl": vctrl + 1e-3, "ref_first": 2.5e-9})
 
-    def wake_run(ctx, lock, ratio, codes, vctrl_start, ref_first, folder):
-        started.update(vctrl=vctrl_start, ref_first=ref_first)
+    def wake_run(ctx, lock, ratio, codes, delay_code, vctrl_start, ref_first, folder):
+        started.update(vctrl=vctrl_start, ref_first=ref_first, code=delay_code)
         return "table", 60.0
     monkeypatch.setattr(wake, "wake_run", wake_run)
+    monkeypatch.setattr(wake, "calibrated_code", lambda *args: {"code": 5})
     holds = wake.Future()
     holds.set_result({seed: {"release_error": value} for seed, value in errors.items()})
+    line = wake.Future()
+    line.set_result([120e-12 + 15e-12 * code for code in range(16)])
     lock = {"band": 6, "vctrl": 0.4, "kvco": 10e9}
-    opened, hold, table, seconds = wake.chain(None, lock, 20, holds, {}, tmp_path)
+    opened, hold, table, seconds, calibration = wake.chain(None, lock, 20, holds, {}, line, {},
+                                                           tmp_path)
     assert hold["seed"] == worst
     assert started["vctrl"] == pytest.approx(0.4 + 1e-3 - 0.6e-3)
-    assert started["ref_first"] == 2.5e-9 and (table, seconds) == ("table", 60.0)
+    assert started["code"] == 5 and calibration == {"code": 5}
+    # the pin moves by the line's difference between the loop bench's code 8 and code 5
+    assert started["ref_first"] == pytest.approx(2.5e-9 + 45e-12)
+    assert opened["ref_first"] == started["ref_first"] and (table, seconds) == ("table", 60.0)

@@ -19,12 +19,14 @@ module pll_ctrl (
     output logic        hold,
     output logic        preset,
     output logic        osc_en,
-    output logic        div_rst
+    output logic        div_rst,
+    output logic [3:0]  delay_code,
+    input  logic        early
 );
 
     // every output reset except band, which is never driven
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) {reg_rdata, m, icp, cp_en, hold, preset, osc_en, div_rst} <= '0;
+        if (!rst_n) {reg_rdata, m, icp, cp_en, hold, preset, osc_en, div_rst, delay_code} <= '0;
         else        osc_en <= 1'b1;
 
 endmodule

@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# test_refdel.py   delay line code curve, glitch count and jitter
+# ------------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import measure, refdel_bench
+from benches.measure import MeasurementError
+from sizing import size_refdel
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 0.7
+NAMES = [f"v({kind}{point})" for point in range(18) for kind in ("in", "out")]
+
+
+def case(name):
+    table = measure.read_table(CASES / name, NAMES)
+    return {"curve": refdel_bench.records_from_table(table, range(16)),
+            "switched": refdel_bench.records_from_table(table, (16, 17))}
+
+
+def row(name):
+    with open(ROOT / "signoff" / "pll.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(entry for entry in rows if entry["name"] == name)
+
+
+# ------------------------------------------------------------------------------
+# Code curve
+# ------------------------------------------------------------------------------
+
+def test_curve_reads_every_code():
+    figures = refdel_bench.curve_figures(case("refdel_curve.txt"), VDD)
+    assert figures["delay_min_ps"] == pytest.approx(114.3, abs=0.05)
+    assert figures["delay_max_ps"] == pytest.approx(323.9, abs=0.05)
+    assert figures["step_min_ps"] == pytest.approx(10.9, abs=0.05)
+    assert figures["step_max_ps"] == pytest.approx(15.1, abs=0.05)
+    assert figures["fall_step_min_ps"] > 0
+    assert figures["glitch_edges"] == 0
+
+
+def test_nonmonotonic_curve_fails_its_row():
+    figures = refdel_bench.curve_figures(case("refdel_curve_nonmonotonic.txt"), VDD)
+    assert figures["step_min_ps"] == pytest.approx(210.0 - 213.5, abs=0.05)
+    assert figures["step_min_ps"] < row("refdel_step_min")["min"]
+
+
+def test_rows_hold_the_limits():
+    assert row("refdel_step_min")["min"] == 5
+    assert row("refdel_step_max")["max"] == 30
+    assert row("refdel_delay_min")["max"] == 170
+    # restart delay plus three steps, one corner each
+    for corner, limit in (("ss", 378), ("tt", 371), ("ff", 270)):
+        cover = row(f"refdel_cover_{corner}")
+        assert cover["min"] == limit and cover["corners"] == [corner]
+        assert cover["figure"] == "refdel.delay_max_ps"
+    assert row("refdel_glitch")["max"] == 0
+
+
+def test_missing_edge_is_an_error():
+    with pytest.raises(MeasurementError, match="point 15 out: 0 rise"):
+        refdel_bench.curve_figures(case("refdel_curve_missing_edge.txt"), VDD)
+
+
+def test_extra_edges_are_counted():
+    figures = refdel_bench.curve_figures(case("refdel_curve_glitch.txt"), VDD)
+    assert figures["glitch_edges"] == 2
+
+
+def test_garbled_table_is_an_error():
+    with pytest.raises(MeasurementError, match="not a number"):
+        case("refdel_curve_garbled.txt")
+
+
+def test_a_missing_code_is_an_error():
+    runs = case("refdel_curve.txt")
+    runs["curve"] = runs["curve"][:15]
+    with pytest.raises(MeasurementError, match="15 codes measured"):
+        refdel_bench.curve_figures(runs, VDD)
+
+
+def test_code_ties_follow_the_bits():
+    assert refdel_bench.code_lines(5) == ("high", "low", "high", "low")
+    text = refdel_bench.settings(refdel_bench.code_lines(8))
+    assert "Rd3_tie high d3 1" in text and "Rd0_tie low d0 1" in text
+
+
+def test_steps_of_a_single_code_are_an_error():
+    with pytest.raises(MeasurementError):
+        refdel_bench.code_steps([1e-10])
+
+
+# ------------------------------------------------------------------------------
+# Jitter
+# ------------------------------------------------------------------------------
+
+def test_jitter_adds_the_stages_in_power():
+    log = (CASES / "refdel_noise.log").read_text()
+    figures = refdel_bench.noise_rows(log)
+    rising, falling, per_edge = refdel_bench.line_jitter_from(figures, VDD)
+    by_hand = []
+    for current, capacitance, noise in zip(figures["current"], figures["capacitance"], figures["noise"]):
+        slew = capacitance * VDD / 2 / current
+        by_hand.append(math.sqrt(noise ** 2 / 2 * slew) / current)
+    assert per_edge == pytest.approx(by_hand)
+    assert rising == pytest.approx(math.sqrt(sum(value ** 2 for value in by_hand[:6])))
+    assert falling == pytest.approx(math.sqrt(sum(value ** 2 for value in by_hand[6:])))
+    assert 1e-14 < rising < 1e-11 and 1e-14 < falling < 1e-11
+
+
+def test_missing_stage_noise_is_an_error():
+    with pytest.raises(MeasurementError, match="noise of stages 3 missing"):
+        refdel_bench.noise_rows((CASES / "refdel_noise_missing.log").read_text())
+
+
+def test_held_stages_copy_the_drawn_line():
+    text = size_refdel.subcircuit()
+    lines = refdel_bench.held_stages(text, 1, 4)
+    assert sum(line.startswith(".subckt held_stage") for line in lines) == 4
+    cells = [line for line in lines if line.split()[0][2:3] == "c" and line.split()[2] == "x"]
+    assert len(cells) == 15
+    assert all(line.split()[1] == line.split()[3] and "cell" in line.split()[1] for line in cells)
+    assert not any(" x1 " in f" {line} " or " vss " in f" {line} " for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+def test_netlist_matches_the_sizes():
+    assert size_refdel.differences(size_refdel.size_all(), size_refdel.read_netlist()) == []
+
+
+def replaced(tmp_path, start, old, new):
+    lines = size_refdel.NETLIST.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith(start))
+    assert old in lines[index]
+    lines[index] = lines[index].replace(old, new)
+    path = tmp_path / "refdel.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_uneven_cell_is_caught(tmp_path):
+    fins = size_refdel.size_all()["cell_fins"]
+    path = replaced(tmp_path, "N3c2 ", f"nfin={fins}", f"nfin={fins + 4}")
+    with pytest.raises(size_refdel.SizingError, match="cells differ"):
+        size_refdel.read_netlist(path)
+
+
+def test_cell_off_its_node_is_caught(tmp_path):
+    path = replaced(tmp_path, "N2c3 ", " x2 ", " x3 ")
+    with pytest.raises(size_refdel.SizingError, match="N2c3 is not an nmos gate on x2"):
+        size_refdel.read_netlist(path)
+
+
+def test_cell_sizes_follow_the_tables():
+    size = size_refdel.size_all()
+    assert size["cell_fins"] == round(size_refdel.STEP_SS / (
+        size_refdel.delay_slope("ss", 1) * size_refdel.cell_gate("ss")))
+    # The cell's gate grows from ss to ff, against an ideal capacitor's cap_scale.
+    assert size_refdel.cell_gate("ff") > 1.3 * size_refdel.cell_gate("ss")
+
+
+def test_wrong_bit_weights_are_caught(tmp_path):
+    path = replaced(tmp_path, "N4s4", " g0 ", " g1 ")
+    with pytest.raises(size_refdel.SizingError, match="cells by bit"):
+        size_refdel.read_netlist(path)
+
+
+def test_plate_without_resistor_is_caught(tmp_path):
+    lines = size_refdel.NETLIST.read_text().splitlines()
+    lines = [line for line in lines if not line.startswith("R3l2 ")]
+    path = tmp_path / "refdel.sp"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(size_refdel.SizingError, match="N3c2 has no resistor"):
+        size_refdel.read_netlist(path)
