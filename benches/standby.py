@@ -57,6 +57,7 @@ STOPPED_STEP  = 50e-12
 PACE_STEP     = 10e-12
 PACE_SPAN     = 0.7e-9
 START_EDGE    = 20e-12
+CLAMP_END     = 1e-9
 RESTART_TRACES = ["v(ref)", "v(refd)", "v(fb)", "v(clk_out)", "v(div_hold)", "v(osc_on)",
                   "v(hold)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)", "v(early)",
                   "v(pfd_rst)"]
@@ -419,8 +420,12 @@ def pace_lines(points, until):
 
 
 def stopped_lines(lock, ratio, code, vheld, delays, vdd, stop):
+    # A pseudo-transient operating point sets no .ic, so the held node is
+    # also clamped to its value for the first nanosecond, with hold open.
     return (parameter_lines({"vheld": vheld, "stopped_part": 1})
-            + [".ic v(xlfilt.held)={vheld}"]
+            + [".ic v(xlfilt.held)={vheld}",
+               f"Vclamp clamp 0 PWL(0 1 {CLAMP_END:.6g} 1 {CLAMP_END + 20e-12:.6g} 0)",
+               "Bclamp 0 xlfilt.held i = {100m}*v(clamp)*({vheld} - v(xlfilt.held))"]
             + restart_controls(lock, ratio, code, delays, vdd, stop)
             + pace_lines(reference_points(stop), SPLIT)
             + run_lines(SPLIT, STOPPED_STEP))
