@@ -2,10 +2,8 @@
 # divider.py   divider count, standby hold and ring start
 # ------------------------------------------------------------------------------
 
-import argparse
 import re
 import resource
-import sys
 from pathlib import Path
 
 from benches import measure, oscillator, spice
@@ -242,23 +240,5 @@ def ring_start(ctx):
     return figures
 
 
-def main(argv=None):
-    from benches.context import Context
-    parser = argparse.ArgumentParser(description="ring start delay at N = 10 and 20")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--workdir")
-    parser.add_argument("--wire-scale", type=float, default=1.0)
-    args = parser.parse_args(argv)
-    try:
-        figures = ring_start(Context(args.corner, args.temp, args.workdir, args.wire_scale))
-    except (SimulationError, measure.MeasurementError) as error:
-        print(f"ring start: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def ring_start_bench(ctx, args):
+    return ring_start(ctx)

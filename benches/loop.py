@@ -511,6 +511,11 @@ def pace_points(ref_points, release, ref_delay=0.0):
         else:
             window = "narrow"
         times += list(time + ref_delay + offsets[window])
+    # An edge's transit of the delay line at the coarse step stopped the ss
+    # settling run on a timestep too small, so the step stays short from each
+    # source edge until the delayed edge's window opens.
+    for time, _ in ref_points[1::2]:
+        times += list(time + np.arange(0.0, ref_delay, PACE_STEP))
     times = sorted(time for time in set(np.round(times, 15)) if time > 0)
     return [(0.0, 0)] + [(float(time), index % 2) for index, time in enumerate(times, start=1)]
 

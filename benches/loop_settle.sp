@@ -63,13 +63,14 @@ Xrefdel ref d0 d1 d2 d3 refd vdd 0                             refdel
 Xpfd   refd fb div_rst up upb dn dnb vdd 0                     pfd
 Xcp    up upb dn dnb icp0 icp1 icp2 cp_en nbias vctrl vdd 0    cp
 
-* The restart block's flops as they load the top level: on ref the two
-* retiming flops' clocks, on refd the release flop's clock and the sampler's
-* D. Their other pins are tied, so they never switch but on these edges.
-Xload_enable  0 vdd ref  0    load_q1 DFFHQNx1_ASAP7_75t_L
-Xload_reset   0 vdd ref  0    load_q2 DFFHQNx1_ASAP7_75t_L
-Xload_release 0 vdd refd 0    load_q3 DFFHQNx1_ASAP7_75t_L
-Xload_sampler 0 vdd 0    refd load_q4 DFFHQNx1_ASAP7_75t_L
+* The restart block's cells as they load the top level: on ref the two
+* retiming flops' clocks, on refd the release flop's clock and the inverter
+* before the sampler's D. The flops are held in reset, so the operating point
+* has one answer and they never switch but on these edges.
+Xload_enable  0 vdd ref  0    0   vdd load_q1 DFFASRHQNx1_ASAP7_75t_L
+Xload_reset   0 vdd ref  0    0   vdd load_q2 DFFASRHQNx1_ASAP7_75t_L
+Xload_release 0 vdd refd 0    0   vdd load_q3 DFFASRHQNx1_ASAP7_75t_L
+Xload_sampler 0 vdd refd load_q4 INVx1_ASAP7_75t_L
 
 * ------------------------------------------------------------------------------
 * Oscillator and divider as one phase

@@ -23,6 +23,7 @@ BENCHES = {
     "restart_drift": ("benches.standby", "drift_bench"),
     "wake":    ("benches.wake",      "wake_bench"),
     "divider": ("benches.divider",   "divider_bench"),
+    "ring_start": ("benches.divider", "ring_start_bench"),
     "logic": ("benches.logic",       "logic_bench"),
     "power": ("benches.power",       "power_bench"),
     "pfdcp": ("benches.pfdcp_bench", "pfdcp_bench"),

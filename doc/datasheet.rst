@@ -446,44 +446,72 @@ The standby bench runs at 100 °C at every corner. Its hold deck puts lfilt, the
 pump with cp_en low, the bias and the stopped ring's vctrl input on transistors,
 opens hold for 10 µs at the N = 10 and N = 20 lock points and closes it again,
 nominal and with four fixed delvtrand seeds on lfilt (σ = 15 mV/√nfin). Its
-restart deck starts in standby with lfilt on transistors, its bias on and the
-pump disabled, the held node at the lock point plus the worst release error,
-and runs at the two lfilt seeds whose drawn follower offsets are the largest of
-each sign among seeds 1 to 3000 (+24.6 and -25.7 mV, 3.28σ and 3.42σ of the
-pair), chosen from the delvtrand values without simulating. The stretch with
-the ring stopped runs at a 50 ps step up to 0.5 ns before the rising edge that
-starts the ring, and its node voltages start the rest at the 2 ps step as
-.ic (design note 9.1). hold falls on the
-wake edge, and osc_en and div_rst change on the rising edge six periods later,
-each through a kit driver at the routed logic's delay of section 11 (ss from
-the flow's slow corner, ff from its fast corner, tt from their mean). The model
-then relocks from the wake edge with the worst release error and the worst
-restart phase, widened by ±15 ps for the static phase error. Droop and errors
-come from the schematic, relock from the model.
+restart deck holds the delay line, the restart block, the ring, the buffer,
+the dividers and the detector on transistors, with lfilt holding, its bias on
+and the pump disabled. It starts in standby with the held node at the lock
+point plus the worst release error, and runs at the two lfilt seeds whose
+drawn follower offsets are the largest of each sign among seeds 1 to 3000
+(+24.6 and -25.7 mV, 3.28σ and 3.42σ of the pair), chosen from the delvtrand
+values without simulating. hold falls on the wake edge, and osc_en and
+div_rst leave their kit drivers at the routed logic's delay of section 11
+after the falling edge before the release, where the IP's flops take them on
+the rising edge six periods after the wake edge. The stretch with the ring
+stopped runs at a 50 ps step up to 0.5 ns before that edge, held short after
+each pin edge, and its node voltages start the rest at the 2 ps step as .ic
+(design notes 9.1 and 10.6). The deck runs with the code that the logic's
+binary search picks from a test restart of the same bench at that N, held at
+the lock point with the nominal follower, and reads every phase at the
+detector's inputs. The model then relocks from the wake edge with the worst
+release error and the worst restart phase, widened by ±15 ps for the static
+phase error. Droop, errors and phases come from the schematic, relock from
+the model.
 
 The figures below come from the standby bench in the clean-clone CI run on
-commit 80427bb (section 15), 2x wire load. The first fb edge misses the ±50 ps
-of the project's row restart_phase at every corner (design note 8.5).
+commit 455f9e6 (section 15), 2x wire load. The restart delay is the test
+restart's, from the ref pin to the first fb edge.
 
 =================================================  =========  =========  =========  ====================
 Figure, 100 °C                                     tt         ss         ff         Limit
 =================================================  =========  =========  =========  ====================
-Held-voltage droop over 10 µs (mV)                 -0.035     -0.021     -0.049     printed, stretch
+Held-voltage droop over 10 µs (mV)                 -0.033     -0.021     -0.049     printed, stretch
 vctrl error at release, worst seed (mV)            +0.384     -0.389     +0.372     ±2.5 (own)
-Frequency error at release (MHz)                   -3.61      -3.48      3.98
+Frequency error at release (MHz)                   -3.60      -3.48      3.98
 Follower offset as hold falls, worst (mV)          -27.0      -26.7      -25.9
-Offset left when the ring starts (mV)              0.30       0.65       0.23       1 (architecture)
-First fb edge after the restart, N = 10 (ps)       +26.6      +150.6     -117.2     ±50 (own, missed)
-First fb edge after the restart, N = 20 (ps)       +207.6     +338.0     +91.1      ±50 (own, missed)
-Relock from the wake edge, worst N (ns)            166        238        134        at most 300
-Divider chain's mean ratio at m = 10               20.00      20.00      20.00      19.96 to 20.04 (own)
-Standby bench CPU minutes                          11.3       10.8       11.4
+Offset left when the ring starts (mV)              0.32       0.66       0.28       1 (architecture)
+Delay code picked, N = 10 and N = 20               6, 5       6, 5       6, 5       not at an end (own)
+First fb edge after the restart, N = 10 (ps)       +22.0      +21.4      -11.7      ±50 (own)
+First fb edge after the restart, N = 20 (ps)       +31.6      +40.6      +27.8      ±50 (own)
+Widest of the first three up and dn pulses (ps)    71.2       88.2       72.0       1000 (own)
+Relock from the wake edge, worst N (ns)            114        86         106        at most 300
+Standby bench CPU minutes                          25.3       24.6       25.1
 =================================================  =========  =========  =========  ====================
 
-The same bench before the restart was rebuilt, with vctrl held from an ideal
-source, no follower offset and no logic delays, gave -214.5, -184.0 and
--236.6 ps at N = 10 and -31.8, 6.5 and -57.9 ps at N = 20 at tt, ss and ff
-(clean-clone CI run on commit f54b812), and relock of 170, 246 and 158 ns.
+Before the restart was calibrated, the first fb edge came +26.6 and +207.6 ps
+from its reference edge at tt, +150.6 and +338.0 ps at ss and -117.2 and
++91.1 ps at ff at N = 10 and 20, and relock took 166, 238 and 134 ns
+(clean-clone CI run on commit 80427bb). The first fb edge now sits between
+zero and one step of the delay line from the delayed reference edge, plus
+about ±11 ps that the two follower seeds' offsets left on C2 give, and the
+detector armed 38 to 64 ps after the delayed edge of the releasing pin edge,
+so that no stale UP is stored.
+
+The delay from the ref pin to fb in lock is the delay line's at the code in
+use, since the loop aligns fb with the delayed reference. The table below
+gives it with the restart delay that the code is set against (standby
+bench, same CI run, 100 °C). At 0 °C the restart delay is recorded by make
+restart-drift (section 15).
+
+=========  ===  ==============  ====  =======================
+Corner     N    Restart delay   Code  ref pin to fb in lock
+                from the pin
+=========  ===  ==============  ====  =======================
+tt         10   256.2 ps        6     242.3 ps
+tt         20   239.3 ps        5     220.5 ps
+ss         10   302.0 ps        6     295.2 ps
+ss         20   296.2 ps        5     269.7 ps
+ff         10   208.0 ps        6     205.6 ps
+ff         20   206.5 ps        5     186.5 ps
+=========  ===  ==============  ====  =======================
 
 The wake with pll_ctrl acting in the run, on transistors, is in section 9.
 
@@ -959,11 +987,6 @@ Item                        Best figure                                        T
 ==========================  =================================================  ===============================
 Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model      300 ns, stretch row
                             bench in CI, section 6.2)
-Restart phase on wake       +26.6 to +207.6 ps at tt, +150.6 to +338.0 ps      ±50 ps (own row restart_phase)
-                            at ss, -117.2 to +91.1 ps at ff (standby bench
-                            in CI, worst follower seed, section 6.4); at
-                            best -134.3 to +124.0 ps in a copy with
-                            retimed controls (design note 8.5)
 Benches over two cores      125.5 CPU minutes (250.9 in all, clean-clone CI    95 CPU minutes on the slower
                             run on commit 80427bb, section 15), about 230      machine
                             on the slower machine
@@ -971,15 +994,10 @@ Benches over two cores      125.5 CPU minutes (250.9 in all, clean-clone CI    9
 
 The ratio change is a stretch row of the specification and the only row of it
 that is not met. The fast ratio hop that presets the filter from a DAC, later
-work of the specification, is not built yet. The restart phase is the fixed
-restart delay less one oscillator period (design note 8.5), and three recorded
-attempts on the ring's reset state and the retiming of the controls have not
-met ±50 ps at both ratios. The calibrated restart of the architecture's
-section 6 is not built yet, and the row stays on the pending list with those
-three attempts. Relock still meets 300 ns at every corner from the worst
-restart, 238 ns at ss. The cost of the benches did not fall beyond the
-spread between runs against commit 732f302 on the same machine, where half
-was the aim (section 15). The
+work of the specification, is not built yet. The restart phase meets ±50 ps at
+every corner and both ratios with the calibrated restart (section 6.4), and
+relock takes at most 114 ns. The benches' CPU minutes grew with the
+calibrated restart's decks (section 15). The
 reset pulse, the pump's current and match at code 3 and the detector and
 pump's switch error at the window's low end miss their block budgets at the
 crossings while every row they feed holds there, so they are stated in

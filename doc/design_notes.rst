@@ -1935,8 +1935,8 @@ benches and the faults found on the way.
     whose mid-window frequency is nearest N times 250 MHz. Its figure is the
     first fb edge after the enable edge less the N periods between the first
     and second fb edges. The table gives it at 100 °C and 2x wire load
-    (schematic, ``python3 -m benches.divider --corner C --temp 100
-    --wire-scale 2``).
+    (schematic, ``python3 -m benches.run ring_start --corner C --temp 100
+    --wire-scale 2``, with the same deck).
 
     ======  ===========  ===========  =========  ===========  ===========  =========
     Corner  N = 10       N = 20       20 less    N = 10       N = 20       20 less
@@ -2140,6 +2140,18 @@ benches and the faults found on the way.
   source to refd at code 8 was 285.8 ps, and from the ref pin to fb in lock
   267.4 ps. The bench took 38.7 CPU minutes while three other benches ran
   beside it.
+
+  Two more faults came up in the clean-clone CI run on commit 455f9e6. At
+  ss the N = 20 settling run stopped on a timestep too small 8 ns into the
+  run, also with the retry's tolerances, and at ff the first open-loop run
+  found no operating point by Newton, gmin or source stepping. The settling
+  run's breakpoints opened only 40 ps before each delayed edge, so an edge
+  crossed the delay line, 345 ps at ss, at the coarse step, which stopped
+  the standby bench's stopped part the same way (note 10.6). The step is
+  now held at 10 ps from each source edge until the delayed edge's window
+  opens. The open-loop and ten-cycle runs now fall back on source stepping
+  and a 1 ns pseudo-transient, set by optran, where Newton fails, with
+  vctrl held by the deck's clamp in either case.
 
 10.6 The standby bench with the calibrated code
   The restart deck now holds the reference delay line and the restart block

@@ -620,10 +620,14 @@ def test_settle_deck_compares_refd_with_fb():
     assert pfd[1:3] == ["refd", "fb"]
     refdel = next(line.split() for line in text.splitlines() if line.startswith("Xrefdel "))
     assert refdel[1] == "ref" and refdel[6] == "refd" and refdel[-1] == "refdel"
-    # the restart block's flop inputs on refd: one clock, one D
-    flops = [line.split() for line in text.splitlines() if line.split()[-1:] == ["DFFHQNx1_ASAP7_75t_L"]]
+    # the restart block's loads on refd: one flop clock, held in reset, and
+    # the inverter before the sampler's D
+    loads = [line.split() for line in text.splitlines() if line.startswith("Xload_")]
+    flops = [fields for fields in loads if fields[-1] == "DFFASRHQNx1_ASAP7_75t_L"]
+    inverters = [fields for fields in loads if fields[-1] == "INVx1_ASAP7_75t_L"]
     assert sum(fields[3] == "refd" for fields in flops) == 1
-    assert sum(fields[4] == "refd" for fields in flops) == 1
+    assert all(fields[5] == "0" for fields in flops)
+    assert [fields[3] for fields in inverters] == ["refd"]
 
 
 def test_full_loop_deck_instances_the_top_level():

@@ -68,7 +68,7 @@ Every figure below comes from .ci/run on a clean clone of commit 80427bb with an
 
 The crossed conditions that once failed are rows of the sign-off. At ss, 100 °C, 0.665 V and RC 0.8 the least tuning ratio of a band is 1.604 against 1.6, at ff, 100 °C, 0.665 V and RC 0.8 the lock band settles to +9.8 ppm against ±62.5, and at ss, 0 °C, 0.665 V and RC 1.2 the detector and pump's static phase error at the worst pump seed is -7.00 ps against ±15, all from the schematic. The circuits of that commit carry the V-to-I converter's 1.32 kΩ branches, the kick dummy on vctrl and the 128-fin steering buffer (design notes 9.5 and 9.6).
 
-The restart after a wake misses the project's row restart_phase. The standby bench, with lfilt holding on transistors at the worst follower seed and the routed logic's delays, puts the first fb edge +26.6 and +207.6 ps from its reference edge at tt, +150.6 and +338.0 ps at ss and -117.2 and +91.1 ps at ff, at N = 10 and 20 and 100 °C, against ±50 ps. The restart is a fixed delay less one oscillator period (design note 8.5), and the calibrated restart of the architecture's section 6 is not built yet. Relock from the worst restart meets 300 ns at every corner, at most 238 ns at ss.
+The restart after a wake is now calibrated (datasheet section 5.6, design note 10). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 16 codes sits before the detector, and pll_ctrl finds its code by a binary search over test restarts after a cold lock and steps it on every wake. In the clean-clone .ci/run on commit 455f9e6 the standby bench, at the worst follower seed and 100 °C, put the first fb edge +22.0 and +31.6 ps from its delayed reference edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff at N = 10 and 20, against ±50 ps, with codes 6 and 5 at every corner, and relock took at most 114 ns (86 ns at ss, against 238 ns before). That run's sign-off failed at the loop bench, whose ss settling run stopped on a timestep too small and whose ff open-loop run found no operating point with the delay line and the restart block in the decks. The commit after it mends both (design note 10.5), and the next CI run judges them. The rest of this section states the clean-clone run on commit 80427bb, before the calibrated restart.
 
 The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
@@ -82,9 +82,9 @@ The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake
 
 doc/plots/wake_transient.png draws both ratios of that run, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off took 42 minutes of wall time on 8 cores, 36 of them for the spec group and 6 for the faults, and the whole .ci/run 43 minutes, against the 30 minutes that the specification aims CI at. The benches used 250.9 CPU minutes, 125.5 over two cores. Commit 732f302 used about 259 on the same machine, so the cost did not fall beyond the spread between runs, where half was the aim, and a 2-core machine of the slower kind would still not finish CI within its 120 minutes (pending item ci-two-cores, datasheet section 15). A second clean-clone .ci/run, on commit 3d2d34e, which adds only documents to 80427bb, gave every figure again to the last digit, SIGNOFF OPEN with the same failure and the four faults caught, in 45 minutes of sign-off and 258.2 CPU minutes of benches. What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the row restart_phase and the CPU time over two cores, each with its best figure and design note.
+The sign-off took 42 minutes of wall time on 8 cores, 36 of them for the spec group and 6 for the faults, and the whole .ci/run 43 minutes, against the 30 minutes that the specification aims CI at. The benches used 250.9 CPU minutes, 125.5 over two cores. Commit 732f302 used about 259 on the same machine, so the cost did not fall beyond the spread between runs, where half was the aim, and a 2-core machine of the slower kind would still not finish CI within its 120 minutes (pending item ci-two-cores, datasheet section 15). A second clean-clone .ci/run, on commit 3d2d34e, which adds only documents to 80427bb, gave every figure again to the last digit, SIGNOFF OPEN with the same failure and the four faults caught, in 45 minutes of sign-off and 258.2 CPU minutes of benches. What stays open is listed in signoff/pending, which CI prints. It now holds the stretch row for a ratio change, the CPU time over two cores and the divm block deck's margin clock, each with its best figure and design note.
 
-The four faults are patches that the sign-off applies to a copy. They are listed below.
+The faults are patches that the sign-off applies to a copy. They are listed below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -92,6 +92,7 @@ The four faults are patches that the sign-off applies to a copy. They are listed
 | divider_stack_order | the divider's first bit with its load transistor nearest the dynamic node again | divider_count, the divider chain at 100 °C |
 | logic_tie_upper | the band search keeps the upper band of a tie | logic_bench |
 | flow_no_hold_repair | the flow skips timing repair after the clock tree and after global routing | logic_hold, on the routed layout |
+| sampler_swapped | the restart sampler's two inputs swapped, so its reading points the calibration the wrong way | sampler_error, the restart block's own deck |
 
 ## 3. Set-up and use
 
