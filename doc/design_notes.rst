@@ -1982,6 +1982,27 @@ benches and the faults found on the way.
     rows within 0.03 % (Kvco 7.750 against 7.752 GHz/V, settle 1.03 ppm in
     both runs).
 
+10.3.1 A slow start of the ring decks at ss and 0 °C
+  In the clean-clone CI run on commit 455f9e6 the osc bench at ss and 0 °C
+  did not finish within its 45 minutes and the fits bench at ss and 0 °C
+  within its 15, and the model and drift benches there ran two to three
+  times longer than before. One osc deck of that run, band 3 at vtune
+  0.15 V, took 13.5 minutes for 4.45 ns, 10091 of its 13160 time points
+  falling between 9 and 37 ps at steps under 0.01 fs. Cause. With r1 and r2
+  both reset high the operating point at ss and 0 °C is hard to find:
+  dynamic and true gmin stepping fail, and the point that source stepping
+  leaves starts the run far from the reset state. The same deck with the
+  ring of commit 7794990 found its operating point by gmin stepping and ran
+  its first 0.5 ns in 2.1 s, against more than 200 s with the new ring and
+  8.1 s with the new ring and an initial condition on r1 to r5 at their
+  reset levels (deck by hand, schematic, 2x wire load). A nodeset on the
+  same nodes did not help. Not mended. The same initial condition in the
+  osc deck left the osc bench at ss and 0 °C still in its first deck, band 7,
+  after 4 CPU minutes, so it was not adopted. The operating point of the
+  new reset state at ss and 0 °C needs its own fix before the osc, fits,
+  drift and model benches run there in their usual time, and the sign-off
+  fails until then (pending item ring-start-ss-cold).
+
 10.4 Restart calibration in the logic
   pll_ctrl now drives the delay code of refdel (delay_code[3:0]) and reads
   the sampler (early). It finds the code by a binary search over test
