@@ -56,6 +56,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(clk_out)
+* The operating point goes to source stepping without gmin stepping where
+* Newton fails. At ss and 0 C gmin stepping failed on the ring's reset
+* state and left a point from which the run crawled for minutes.
+optran 0 0 1 1p 1n 0
 tran 1p $&tstop 0 $&tmax
 wrdata osc.txt v(clk_out)
 quit

@@ -1996,12 +1996,21 @@ benches and the faults found on the way.
   its first 0.5 ns in 2.1 s, against more than 200 s with the new ring and
   8.1 s with the new ring and an initial condition on r1 to r5 at their
   reset levels (deck by hand, schematic, 2x wire load). A nodeset on the
-  same nodes did not help. Not mended. The same initial condition in the
-  osc deck left the osc bench at ss and 0 °C still in its first deck, band 7,
-  after 4 CPU minutes, so it was not adopted. The operating point of the
-  new reset state at ss and 0 °C needs its own fix before the osc, fits,
-  drift and model benches run there in their usual time, and the sign-off
-  fails until then (pending item ring-start-ss-cold).
+  same nodes did not help, and the same initial condition in the osc deck
+  left the osc bench at ss and 0 °C still in its first deck, band 7, after
+  4 CPU minutes. The failed gmin stepping is what leaves the bad point in
+  most decks. The osc and loop curve decks now set optran so that the
+  operating point goes from Newton straight to source stepping, and the
+  band 3 deck then ran its 4.45 ns in 8.7 s and band 5's second point in
+  5.8 s, against 13.5 and 5 minutes in the CI run. The osc bench at ss and
+  0 °C by hand with it ran bands 7 to 5 in about a minute, against 14 in
+  the CI run, and band 4's first point in 1.5 minutes against 5, but band
+  4's second point, 20 s in the CI run, was still running after 3 minutes
+  when the session ended. Partly mended: the osc bench at tt and 100 °C
+  gave the same rows with it (tuning ratio 2.068, Kvco 7.752 GHz/V,
+  settling 0.96 ppm), and the ring's operating point at ss and 0 °C stays a
+  pending item (ring-start-ss-cold) until the next CI run shows the osc and
+  fits benches there within their time.
 
 10.4 Restart calibration in the logic
   pll_ctrl now drives the delay code of refdel (delay_code[3:0]) and reads
