@@ -363,6 +363,14 @@ Supply-induced jitter, 10 mV at 1 MHz (ps)         36.3    8.7     121.0   44.9 
 CPU minutes                                        7.0     6.3     6.4     4.9     4.7     5.1
 =================================================  ======  ======  ======  ======  ======  ======  ================
 
+The table above is the clean-clone CI run on commit 80427bb, before the
+restart calibration. In the clean-clone CI run on commit 455f9e6 the model's
+cold lock, which now adds the calibration's 231 periods (design note 10.8),
+took 1.918, 1.938, 2.198, 2.170, 1.774 and 1.774 µs at tt, ss and ff at 0
+and 100 °C, and the jitter, which now includes the delay line's edge noise,
+4.08, 3.69, 4.30, 4.00, 3.30 and 3.00 ps, with bandwidth and phase margin
+as above.
+
 The least bandwidth and the greatest jitter are at ss and 0 °C, where the
 pump's code 1 gives the least current, and the least margin at ss and
 100 °C. The converter of design note 9.5 raises Kvco/f at lock, so the
