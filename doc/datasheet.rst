@@ -368,8 +368,8 @@ restart calibration. In the clean-clone CI run on commit 455f9e6 the model's
 cold lock, which now adds the calibration's 231 periods (design note 10.8),
 took 1.918, 1.938, 2.198, 2.170, 1.774 and 1.774 µs at tt, ss and ff at 0
 and 100 °C, and the jitter, which now includes the delay line's edge noise,
-4.08, 3.69, 4.30, 4.00, 3.30 and 3.00 ps, with bandwidth and phase margin
-as above.
+4.08, 3.69, 4.30, 4.00, 3.30 and 3.00 ps. The bandwidth ran from 8.57 to
+17.04 MHz and the least phase margin was 53.3°.
 
 The least bandwidth and the greatest jitter are at ss and 0 °C, where the
 pump's code 1 gives the least current, and the least margin at ss and
