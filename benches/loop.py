@@ -55,6 +55,12 @@ PACE_WIDE_CYCLES  = 30
 SETTLED_CYCLES    = 20          # the static phase error's window
 
 # transistor cycles
+# With 1 TOhm on every node the open-loop deck at ff found no operating point
+# by gmin or source stepping, and the restart block alone none at all. With
+# 10 GOhm source stepping found it at tt and ff. It draws 70 pA at most,
+# nothing next to the pump in a run of 13 ns.
+CYCLES_SHUNT      = "rshunt=1e10"
+START_TOLERANCE   = 1e-3        # V, the filter at t = 0 against vctrl_start
 CYCLES_ENABLE     = 0.2e-9
 CYCLES_RELEASE    = 2.0e-9      # the wake and power benches' release
 # The ring is within 30 ppm of its rate 1.5 ns after enable, and no figure
@@ -189,10 +195,10 @@ def parameter_lines(values):
     return [f".param {name:<{width}} = {value:.9g}" for name, value in values.items()]
 
 
-def run_lines(stop, max_step):
+def run_lines(stop, max_step, shunt=SHUNT):
     return [f".param stop_time = {stop:.9g}", f".param max_step  = {max_step:.9g}",
             ".csparam stop_time = {stop_time}", ".csparam max_step = {max_step}",
-            f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}"]
+            f".options method=trap {shunt} {TRANSISTOR_OPTIONS}"]
 
 
 def run_deck(name, include, ctx, cells, folder, lines, open_loop=False):
@@ -245,8 +251,18 @@ def cycles_lines(band, ratio, vctrl, stop, release, pump_on, ref_first, vdd, ref
               **code_bits(ratio // 2, ["bit_m0", "bit_m1", "bit_m2", "bit_m3"]),
               **code_bits(DELAY_CODE, ["bit_d0", "bit_d1", "bit_d2", "bit_d3"]),
               "vctrl_start": vctrl, "release": release, "pump_on": pump_on}
-    return (parameter_lines(values) + run_lines(stop, TRANSISTOR_MAX_STEP)
+    return (parameter_lines(values) + run_lines(stop, TRANSISTOR_MAX_STEP, CYCLES_SHUNT)
             + restart_drivers(stop + PERIOD, release, ref_first + ref_shift, vdd))
+
+
+def check_start(table, vctrl, folder):
+    """The operating point must leave the filter where the run put it: a
+    pseudo-transient fallback starts from zero and ignores the .ic."""
+    for name in ("v(xpll.vctrl)", "v(xpll.xlfilt.held)"):
+        start = float(table[name][0])
+        if abs(start - vctrl) > START_TOLERANCE:
+            raise SimulationError(f"{folder.name}: the operating point left {name} at "
+                                  f"{start:.4f} V against the run's {vctrl:.4f} V")
 
 
 CYCLES_TRACES = ["v(ref)", "v(xpll.refd)", "v(fb)", "v(clk_out)", "v(xpll.osc_on)",
@@ -417,6 +433,7 @@ def open_run(ctx, cells, band, vctrl, folder, ratio=LOCK_RATIO, release=CYCLES_R
              cycles_lines(band, ratio, vctrl, stop, release, 2 * stop, release + PERIOD, ctx.vdd),
              open_loop=True)
     table, edges = read_cycles(folder, ctx.vdd)
+    check_start(table, vctrl, folder)
     check_restart(edges, CYCLES_ENABLE, release, armed=False)
     fb = edges["fb"][edges["fb"] > edges["release"]][:OPEN_CYCLES]
     if len(fb) < 3:
@@ -612,6 +629,7 @@ def closed_run(ctx, cells, band, vctrl, ref_first, shift, folder, release=LOOP_R
     run_deck("loop_cycles.sp", "loop_cycles.inc", ctx, cells, folder,
              cycles_lines(band, LOCK_RATIO, vctrl, stop, release, release, ref_first, ctx.vdd, shift))
     table, edges = read_cycles(folder, ctx.vdd)
+    check_start(table, vctrl, folder)
     check_restart(edges, CYCLES_ENABLE, release)
     return table, edges
 

@@ -47,10 +47,6 @@ Ctile  clk_out 0 10.4f
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-* The operating point goes to source stepping without gmin stepping where
-* Newton fails. At ss and 0 C gmin stepping failed on the ring's reset
-* state and left a point from which the run crawled for minutes.
-optran 0 0 1 1p 1n 0
 tran 1p $&stop_time 0 $&max_step
 wrdata curve.txt v(clk_out)
 rusage

@@ -87,15 +87,10 @@ Ctile  clk_out 0 10.4f
 Vclamp clamp 0 pwl(0 1 {release} 1 {release + 20p} 0)
 Bclamp 0 xpll.vctrl i = {10m}*v(clamp)*({vctrl_start} - v(xpll.vctrl))
 
-* The operating point falls back on source stepping and a 1 ns
-* pseudo-transient, set by optran, where Newton fails: at ff the open-loop
-* run's found none with direct Newton and gmin stepping. The clamp holds
-* vctrl there either way.
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-optran 0 0 1 1p 1n 0
 tran 1p $&stop_time 0 $&max_step
 wrdata cycles.txt v(ref) v(xpll.refd) v(fb) v(clk_out) v(xpll.osc_on) v(xpll.div_hold) v(xpll.pfd_rst) v(xpll.vctrl) v(xpll.xlfilt.held) i(vpll)
 rusage

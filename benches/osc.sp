@@ -13,11 +13,14 @@ Vpll      vdd        0  {vdd}
 Vdrive    vdd_drive  0  {vdd}
 
 * band code, enable and divider reset through kit inverters
+* The divider is held until the ring starts, as in the top level. Released
+* with its clock stopped high it leaves sa floating, and the operating
+* point at ss and 0 C then failed gmin stepping and crawled for minutes.
 Vb0_source      b0_drive       0  {vdd*(1 - b0)}
 Vb1_source      b1_drive       0  {vdd*(1 - b1)}
 Vb2_source      b2_drive       0  {vdd*(1 - b2)}
 Ven_source      en_drive       0  pwl(0 {vdd} 50p {vdd} 70p 0)
-Vdiv_rst_source div_rst_drive  0  {vdd}
+Vdiv_rst_source div_rst_drive  0  pwl(0 0 50p 0 70p {vdd})
 Xb0_driver      0 vdd_drive b0_drive      b0      INVx2_ASAP7_75t_L
 Xb1_driver      0 vdd_drive b1_drive      b1      INVx2_ASAP7_75t_L
 Xb2_driver      0 vdd_drive b2_drive      b2      INVx2_ASAP7_75t_L
@@ -56,10 +59,6 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(clk_out)
-* The operating point goes to source stepping without gmin stepping where
-* Newton fails. At ss and 0 C gmin stepping failed on the ring's reset
-* state and left a point from which the run crawled for minutes.
-optran 0 0 1 1p 1n 0
 tran 1p $&tstop 0 $&tmax
 wrdata osc.txt v(clk_out)
 quit

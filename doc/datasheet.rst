@@ -506,7 +506,7 @@ so that no stale UP is stored.
 The delay from the ref pin to fb in lock is the delay line's at the code in
 use, since the loop aligns fb with the delayed reference. The table below
 gives it with the restart delay that the code is set against (standby
-bench, same CI run, 100 °C). At 0 °C the restart delay is recorded by make
+bench, same CI run, 100 °C). The restart delay at 0 °C follows it from make
 restart-drift (section 15).
 
 =========  ===  ==============  ====  =======================
@@ -520,6 +520,26 @@ ss         20   296.2 ps        5     269.7 ps
 ff         10   208.0 ps        6     205.6 ps
 ff         20   206.5 ps        5     186.5 ps
 =========  ===  ==============  ====  =======================
+
+The restart delay grows when cold while the line's delay shrinks. The table
+below gives both temperatures with the code that the search picks (make
+restart-drift at each corner by hand, schematic, 2x wire load, design note
+10.9). At N = 10 the search ends at code 15 at tt and ss and 0 °C, where the
+restart delay reaches or passes the line's longest code, so at limit is set
+and the first fb edge comes up to about 14 ps after the delayed edge. This is
+within restart_phase, whose row is judged at 100 °C, but leaves no step for
+further drift, and it is listed in section 14.
+
+=========  ===  ==============  ====  ==============  ====  ==========
+Corner     N    0 °C            Code  100 °C          Code  Drift
+=========  ===  ==============  ====  ==============  ====  ==========
+tt         10   418.7 ps        15    256.2 ps        6     -162.4 ps
+tt         20   384.5 ps        14    239.3 ps        5     -145.1 ps
+ss         10   476.3 ps        15    302.0 ps        6     -174.3 ps
+ss         20   468.1 ps        14    296.2 ps        5     -171.9 ps
+ff         10   351.4 ps        14    208.0 ps        6     -143.4 ps
+ff         20   349.3 ps        14    206.5 ps        5     -142.8 ps
+=========  ===  ==============  ====  ==============  ====  ==========
 
 The wake with pll_ctrl acting in the run, on transistors, is in section 9.
 
@@ -998,6 +1018,9 @@ Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model     
 Benches over two cores      125.5 CPU minutes (250.9 in all, clean-clone CI    95 CPU minutes on the slower
                             run on commit 80427bb, section 15), about 230      machine
                             on the slower machine
+Restart line when cold      restart delay 418.7 ps at tt and 476.3 ps at ss,   code 15 above the restart delay
+                            0 °C, N = 10, against code 15 at 404.8 and         with three steps to spare at 0
+                            476.2 ps (make restart-drift, section 6.4)         and 100 °C
 ==========================  =================================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it

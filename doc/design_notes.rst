@@ -1985,32 +1985,29 @@ benches and the faults found on the way.
 10.3.1 A slow start of the ring decks at ss and 0 °C
   In the clean-clone CI run on commit 455f9e6 the osc bench at ss and 0 °C
   did not finish within its 45 minutes and the fits bench at ss and 0 °C
-  within its 15, and the model and drift benches there ran two to three
-  times longer than before. One osc deck of that run, band 3 at vtune
-  0.15 V, took 13.5 minutes for 4.45 ns, 10091 of its 13160 time points
-  falling between 9 and 37 ps at steps under 0.01 fs. Cause. With r1 and r2
-  both reset high the operating point at ss and 0 °C is hard to find:
-  dynamic and true gmin stepping fail, and the point that source stepping
-  leaves starts the run far from the reset state. The same deck with the
-  ring of commit 7794990 found its operating point by gmin stepping and ran
-  its first 0.5 ns in 2.1 s, against more than 200 s with the new ring and
-  8.1 s with the new ring and an initial condition on r1 to r5 at their
-  reset levels (deck by hand, schematic, 2x wire load). A nodeset on the
-  same nodes did not help, and the same initial condition in the osc deck
-  left the osc bench at ss and 0 °C still in its first deck, band 7, after
-  4 CPU minutes. The failed gmin stepping is what leaves the bad point in
-  most decks. The osc and loop curve decks now set optran so that the
-  operating point goes from Newton straight to source stepping, and the
-  band 3 deck then ran its 4.45 ns in 8.7 s and band 5's second point in
-  5.8 s, against 13.5 and 5 minutes in the CI run. The osc bench at ss and
-  0 °C by hand with it ran bands 7 to 5 in about a minute, against 14 in
-  the CI run, and band 4's first point in 1.5 minutes against 5, but band
-  4's second point, 20 s in the CI run, was still running after 3 minutes
-  when the session ended. Partly mended: the osc bench at tt and 100 °C
-  gave the same rows with it (tuning ratio 2.068, Kvco 7.752 GHz/V,
-  settling 0.96 ppm), and the ring's operating point at ss and 0 °C stays a
-  pending item (ring-start-ss-cold) until the next CI run shows the osc and
-  fits benches there within their time.
+  within its 15, and in the CI run on commit 4e2295e the osc bench and the
+  model bench there did not finish within 45 and 40 minutes. One osc deck,
+  band 4 at vtune 0.3325 V, ran its first 70 ps in 0.3 s and had not reached
+  100 ps after 15 minutes, so the run crawled once the ring started (deck
+  by hand, schematic, 2x wire load). Cause. The osc, supply_osc and
+  ring_convergence decks released div2 at the operating point while the
+  ring's reset state held its clock high. With clk high and rst low the
+  input stage's sa node has no path to either rail once state is low, so
+  the operating point was undecided: gmin stepping failed, source stepping
+  left a point at some distance from a settled divider, and the run then
+  took steps under 0.01 fs. The ring alone found its point by gmin stepping,
+  and so did the deck with div2 taken out. In the top level the restart
+  block holds the dividers whenever the ring is stopped, and these decks did
+  not. Fix. The three decks hold div2 in reset until the ring's enable and
+  release it on the same edge, and the optran setting of commit 5348ce1 is
+  taken out of the osc and loop curve decks again. The band 4 deck then
+  found its point by gmin stepping and ran 0.3 ns in 1.6 s, against 228 s
+  with optran and more than 10 minutes before. By hand on the working tree
+  (schematic, 2x wire load) the osc bench at ss and 0 °C ran in 3.3 CPU
+  minutes, with the tuning ratio 2.045, Kvco 8.154 GHz/V and settling
+  27.7 ppm, and the model bench there in 5.3 CPU minutes, with the
+  bandwidth 8.57 to 11.91 MHz, margin 57.9°, jitter 4.30 ps and cold lock
+  2.198 µs, the same figures as the clean-clone CI run on commit 455f9e6.
 
 10.4 Restart calibration in the logic
   pll_ctrl now drives the delay code of refdel (delay_code[3:0]) and reads
@@ -2179,9 +2176,40 @@ benches and the faults found on the way.
   crossed the delay line, 345 ps at ss, at the coarse step, which stopped
   the standby bench's stopped part the same way (note 10.6). The step is
   now held at 10 ps from each source edge until the delayed edge's window
-  opens. The open-loop and ten-cycle runs now fall back on source stepping
-  and a 1 ns pseudo-transient, set by optran, where Newton fails, with
-  vctrl held by the deck's clamp in either case.
+  opens. The loop bench at ss then met every row by hand (lock 146 ns,
+  static -0.87 ps, spur -56.5 dBc, power 0.487 mW, schematic, 2x wire
+  load).
+
+  The optran setting of commit 7b4bc91 did not mend ff and broke tt. In the
+  CI run on commit 4e2295e the loop bench at tt stopped on a timestep too
+  small in both settling runs, also with the retry's tolerances. Cause. With
+  gmin stepping turned off, source stepping failed on the first open-loop
+  run and the 1 ns pseudo-transient took its place. It starts from zero and
+  ignores the .ic, and it left the held node at 27 mV and nbias at 68 mV
+  against 393 and 178 mV. The ring then ran slow, the run gave too few fb
+  edges, and the bench went on with a reference delay of zero, so the
+  settling runs' steps were not held short where the delayed edge left the
+  line. At ff no method found the point with the 1 TΩ shunt of every run,
+  and the restart block alone, with its inputs at their standby levels,
+  found none either, while with no shunt or 1 GΩ it passed gmin stepping.
+  Fix. The open-loop and ten-cycle runs take a 10 GΩ shunt and the default
+  stepping again, with which source stepping found the point at tt and ff
+  on copies of the failing decks. Each of those runs now fails at once if
+  its vctrl or held node starts more than 1 mV from the run's value. The
+  loop bench then met every row at each corner by hand on the working tree
+  (schematic, 2x wire load, beside one or two other benches), as the table
+  lists.
+
+  ======  =========  ==========  ======  ==========  ==========  ===========
+  Corner  Lock, ns   Static      Model   Spur, dBc   Power, mW   CPU
+                     error, ps                                   minutes
+  ======  =========  ==========  ======  ==========  ==========  ===========
+  tt      218.1      -2.87       3.2%    -55.6       0.614       44.4
+  ss      146.1      +0.51       5.5%    -56.3       0.487       40.7
+  ff      214.1      -5.96       3.6%    -53.1       0.805       49.5
+  ======  =========  ==========  ======  ==========  ==========  ===========
+
+  Every ten-cycle count was 20 and the correction's sign 1 at each corner.
 
 10.6 The standby bench with the calibrated code
   The restart deck now holds the reference delay line and the restart block
@@ -2291,3 +2319,43 @@ benches and the faults found on the way.
   and adds its floor, -142.7 dBc/Hz at 250 MHz, to the -150 dBc/Hz of the
   reference at the pin, which gives -142.0 dBc/Hz at the detector. The
   jitter at ss and 0 °C was 4.30 ps against the 5 ps limit.
+
+10.9 The restart delay from 0 to 100 °C
+  make restart-drift runs the standby bench's test restart at the lock point
+  of each ratio at 0 and 100 °C, with the nominal follower and code 8, and
+  the logic's search against the refdel deck's curve at the same point. The
+  table lists the delay from the ref pin to the first fb edge and the code
+  that the search picks (make restart-drift at each corner by hand on the
+  working tree, schematic, 2x wire load, run two or three beside each other
+  and beside the loop bench).
+
+  ======  ===  ===========  ====  ===========  ====  ========  ===========
+  Corner  N    0 °C, ps     Code  100 °C, ps   Code  Drift,    CPU
+                                                     ps        minutes
+  ======  ===  ===========  ====  ===========  ====  ========  ===========
+  tt      10   418.7        15 a  256.2        6     -162.4    11.4
+  tt      20   384.5        14    239.3        5     -145.1
+  ss      10   476.3        15 a  302.0        6     -174.3    12.3
+  ss      20   468.1        14    296.2        5     -171.9
+  ff      10   351.4        14    208.0        6     -143.4    12.4
+  ff      20   349.3        14    206.5        5     -142.8
+  ======  ===  ===========  ====  ===========  ====  ========  ===========
+
+  Codes marked a ended the search at an end of the line, which sets at
+  limit in RESTART. The 100 °C figures are the standby bench's of the
+  clean-clone CI run on commit 455f9e6 to the last digit. Finding. The
+  restart delay grows by 143 to 174 ps from 100 to 0 °C, while the line's
+  code 15 shortens by 25 to 35 ps (note 10.1.2), so at 0 °C the restart at
+  N = 10 lies beyond code 15 at tt, 418.7 against 404.8 ps, and at it at
+  ss, 476.3 against 476.2 ps, and the other points lie within two steps of
+  it. The line's range was set by the 100 °C restart delays with three
+  steps to spare (note 10.1.3), and the rows refdel_cover_ss, _tt and _ff
+  compare code 15 at 0 °C with the 100 °C figure. At code 15 the first fb
+  edge comes after the delayed edge by the excess, about 14 ps at tt and
+  N = 10, which restart_phase's ±50 ps still holds, but one more step of
+  drift or a slower part leaves the calibration at its end. The cause of
+  the restart delay's growth when cold was not analysed. Fix, not yet made.
+  A line that covers about 550 ps at ss and 0 °C with code 0 under 170 ps
+  needs steps near 26 ps over 15 codes, at the edge of the 30 ps that
+  refdel_step_max allows, or a fifth bit, and the cover rows then take the
+  0 °C figures. The item stays pending as restart-line-cold.

@@ -411,6 +411,27 @@ def test_cycles_deck_clamps_vctrl_until_the_release():
     assert len(control) == 1 and "{release} 1 {release + 20p} 0" in control[0]
 
 
+def start_table(vctrl, held):
+    return {"v(xpll.vctrl)": np.array([vctrl, 0.1]), "v(xpll.xlfilt.held)": np.array([held, 0.1])}
+
+
+def test_check_start_takes_a_filter_at_its_start():
+    loop.check_start(start_table(0.3928, 0.3931), 0.3927, Path("open_0"))
+
+
+@pytest.mark.parametrize("vctrl, held", [(0.3889, 0.3927), (0.3927, 0.0267)])
+def test_check_start_refuses_a_filter_the_operating_point_moved(vctrl, held):
+    # the pseudo-transient fallback's point at tt: held at 27 mV
+    with pytest.raises(SimulationError, match="operating point"):
+        loop.check_start(start_table(vctrl, held), 0.3927, Path("open_0"))
+
+
+def test_cycles_runs_carry_their_own_shunt():
+    lines = loop.cycles_lines(6, 20, 0.39, 13e-9, 1e-9, 1e-9, 5e-9, 0.7)
+    options = [line for line in lines if line.startswith(".options")]
+    assert len(options) == 1 and loop.CYCLES_SHUNT in options[0]
+
+
 @pytest.mark.parametrize("lag", [0.0, 0.15e-9, 0.3e-9])
 def test_run_lengths_hold_the_last_edge(lag):
     # the first fb edge lags the release by a period, up to a ring period

@@ -315,3 +315,14 @@ def test_kick_stays_on_the_filter_network(tmp_path):
     assert stiff["early"] == pytest.approx(-charge / 1e-12 * 1e3 * np.exp(-1.0), rel=0.03)
     assert abs(stiff["late"]) < 1e-6
 
+
+
+@pytest.mark.parametrize("name", ["osc", "supply_osc", "ring_convergence"])
+def test_ring_decks_hold_the_divider_until_the_enable(name):
+    # the divider's reset source is inverted by its driver, as the enable's is
+    deck = (oscillator.OSC_DECK.parent / f"{name}.sp").read_text()
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
+    enable = lines["Ven_source"].split("pwl(")[1].split()
+    reset = lines["Vdiv_rst_source"].split("pwl(")[1].split()
+    assert enable[1] != "0" and reset[1] == "0"
+    assert [enable[0], enable[2], enable[4]] == [reset[0], reset[2], reset[4]]

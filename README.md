@@ -68,7 +68,7 @@ Every figure below comes from .ci/run on a clean clone of commit 80427bb with an
 
 The crossed conditions that once failed are rows of the sign-off. At ss, 100 °C, 0.665 V and RC 0.8 the least tuning ratio of a band is 1.604 against 1.6, at ff, 100 °C, 0.665 V and RC 0.8 the lock band settles to +9.8 ppm against ±62.5, and at ss, 0 °C, 0.665 V and RC 1.2 the detector and pump's static phase error at the worst pump seed is -7.00 ps against ±15, all from the schematic. The circuits of that commit carry the V-to-I converter's 1.32 kΩ branches, the kick dummy on vctrl and the 128-fin steering buffer (design notes 9.5 and 9.6).
 
-The restart after a wake is now calibrated (datasheet section 5.6, design note 10). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 16 codes sits before the detector, and pll_ctrl finds its code by a binary search over test restarts after a cold lock and steps it on every wake. In the clean-clone .ci/run on commit 455f9e6 the standby bench, at the worst follower seed and 100 °C, put the first fb edge +22.0 and +31.6 ps from its delayed reference edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff at N = 10 and 20, against ±50 ps, with codes 6 and 5 at every corner, and relock took at most 114 ns (86 ns at ss, against 238 ns before). That run's sign-off failed. The loop bench's ss settling run stopped on a timestep too small and its ff open-loop run found no operating point with the delay line and the restart block in the decks, which the next commit addresses (design note 10.5), and the osc bench at ss and 0 °C did not finish within 45 minutes nor the fits bench there within 15, because the ring's new reset state leaves its operating point hard to find when cold (design note 10.3.1, pending item ring-start-ss-cold), which a later commit addresses by source stepping in the ring decks, shown in part by hand. Its faults group caught the new sampler_swapped fault and three of the others, and could not judge ripple_capacitor, whose row had no figure at ss and 0 °C. In the same run the wake bench at ss held every row (first fb edge +18.8 and +39.8 ps, model within 1.04 ps, relock 74 ns), the model's cold lock with the calibration took 1.77 to 2.20 µs and its jitter 4.30 ps at worst, and the restart block, the delay line and the logic held their rows. The rest of this section states the clean-clone run on commit 80427bb, before the calibrated restart.
+The restart after a wake is now calibrated (datasheet section 5.6, design note 10). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 16 codes sits before the detector, and pll_ctrl finds its code by a binary search over test restarts after a cold lock and steps it on every wake. In the clean-clone .ci/run on commit 455f9e6 the standby bench, at the worst follower seed and 100 °C, put the first fb edge +22.0 and +31.6 ps from its delayed reference edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff at N = 10 and 20, against ±50 ps, with codes 6 and 5 at every corner, and relock took at most 114 ns (86 ns at ss, against 238 ns before). That run's sign-off failed. The loop bench's ss settling run stopped on a timestep too small and its ff open-loop run found no operating point with the delay line and the restart block in the decks, and the osc bench at ss and 0 °C did not finish within 45 minutes nor the fits bench there within 15, because those decks released the divider while the stopped ring held its clock high, which left the operating point undecided. The ring decks now hold the divider until the ring's enable, as the top level does, and the loop's open-loop and ten-cycle runs take a 10 GΩ shunt on every node and check that the filter starts where they put it (design notes 10.3.1 and 10.5). By hand the loop bench then met every row at tt, ss and ff, and the osc, model and fits benches at ss and 0 °C ran in 3.3, 5.3 and 1.7 CPU minutes. The same run's faults group caught the new sampler_swapped fault and three of the others, and could not judge ripple_capacitor, whose row had no figure at ss and 0 °C. In the same run the wake bench at ss held every row (first fb edge +18.8 and +39.8 ps, model within 1.04 ps, relock 74 ns), the model's cold lock with the calibration took 1.77 to 2.20 µs and its jitter 4.30 ps at worst, and the restart block, the delay line and the logic held their rows. The rest of this section states the clean-clone run on commit 80427bb, before the calibrated restart.
 
 The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
