@@ -1066,6 +1066,7 @@ benches/pfdcp.sp with the 128-fin buffer, by hand       80427bb     13
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
 ``python3 -m benches.run power``, tt at 1x and 2x       f54b812     12
 ``make loop-full`` at tt and ss, by hand                2f366d4     6.3
+``make restart-drift`` at tt, ss and ff, by hand        669ecdf     6.4, 14
 The spec group of ``signoff run signoff/pll.toml``      732f302     15
 and the standby and flow benches, same machine
 ======================================================  ==========  ==============================
