@@ -656,38 +656,42 @@ transistor run's held error and first fb phase at the release and run over the
 same 20 cycles.
 
 The figures at ss are listed below, from the wake bench in the clean-clone CI
-run on commit 80427bb, schematic, except the relock, which is the model's. Each
-wake deck runs 127 ns (design note 9.4). The bench runs the follower at its
-nominal offset, so its first fb edge differs from the standby bench's worst
-seed.
+run on commit 8ed7ad8, schematic, except the relock, which is the model's. The
+wake runs with the code that the calibration picks from a test restart (codes
+6 and 5), and the phase is read at the detector's inputs. Each wake deck runs
+127 ns (design note 9.4). The bench runs the follower at its nominal offset,
+so its first fb edge differs from the standby bench's worst seed.
 
 =====================================================  ========  ========  ======================
 Figure, ss, 100 °C, 2x wire load                       N = 10    N = 20    Limit
 =====================================================  ========  ========  ======================
-Wake edge to the release (ns)                          26.0      26.0      6.5 periods
-vctrl step as hold closes (mV)                         -0.285    -0.280
-Held node before the release against the lock (mV)     -0.375    -0.394    ±2.5 (own)
+Wake edge to the release (ns)                          26.1      26.1      6.5 periods
+vctrl step as hold closes (mV)                         -0.283    -0.278
+Held node before the release against the lock (mV)     -0.380    -0.398    ±2.5 (own)
 Offset left on vctrl at the release (mV)               -0.044    -0.047    1 (architecture)
-Phase error at the first fb edge (ps)                  -151.9    +37.3     ±50 (architecture)
+Phase error at the first fb edge (ps)                  +18.8     +39.9     ±50 (architecture)
+Widest of the first three up pulses (ps)               64.0      82.3      own row
 Counts of the 20 divisions                             all 10    all 20
-Largest transistor less model, 20 cycles (ps)          6.19      4.46      10 (own)
-Model's relock from the wake edge (ns)                 214       74        300 (own)
-CPU minutes, whole bench                               39.1
+Largest transistor less model, 20 cycles (ps)          1.01      0.39      10 (own)
+Model's relock from the wake edge (ns)                 74        74        300 (own)
+CPU minutes, whole bench                               55.4
 =====================================================  ========  ========  ======================
 
-The bench ran its two ratios' chains side by side (lock points 2.5 CPU
-minutes, and ngspice analysis times of 2.9 minutes for the hold decks, 4.0 and
-4.1 for the open-loop runs and 19.5 and 20.3 for the wake decks, read on a
-machine shared by the whole sign-off). The wake before the present sequence,
-with the ring started on the wake edge, gave -131.2 and +57.9 ps at the first
-fb edge and relock of 218 and 62 ns (clean-clone CI run on commit f54b812).
+The bench ran its two ratios' chains side by side (lock points 1.8 CPU
+minutes, and ngspice analysis times of 2.8 minutes for the hold decks, 8.7 and
+9.0 for the open-loop runs and 27.8 and 28.5 for the wake decks, read on a
+machine shared by the whole sign-off). Before the calibrated restart the same
+bench gave -151.9 and +37.3 ps at the first fb edge and relock of 214 and
+74 ns (clean-clone CI run on commit 80427bb), and with the ring started on
+the wake edge -131.2 and +57.9 ps and 218 and 62 ns (clean-clone CI run on
+commit f54b812).
 
-The model follows the transistors to within 6.2 ps, inside the 10 ps that
+The model follows the transistors to within 1.1 ps, inside the 10 ps that
 ends a relock, so the relock the model counts stands for the transistors
 (design review case S1). doc/plots/wake_transient.png draws both ratios of
-that run, phase error by cycle against the model's and vctrl from 30 ns before
-the release to 30 ns after, by ``python3 -m benches.wake_plot FOLDER`` on the
-run folder.
+the run on commit 8ed7ad8, phase error by cycle against the model's and vctrl
+from 30 ns before the release to 30 ns after, by ``python3 -m
+benches.wake_plot FOLDER`` on the run folder.
 
 .. image:: plots/wake_transient.png
 
@@ -1015,8 +1019,8 @@ Item                        Best figure                                        T
 ==========================  =================================================  ===============================
 Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model      300 ns, stretch row
                             bench in CI, section 6.2)
-Benches over two cores      125.5 CPU minutes (250.9 in all, clean-clone CI    95 CPU minutes on the slower
-                            run on commit 80427bb, section 15), about 230      machine
+Benches over two cores      170.1 CPU minutes (340.1 in all, clean-clone CI    95 CPU minutes on the slower
+                            run on commit 8ed7ad8, section 15), about 340      machine
                             on the slower machine
 Restart line when cold      restart delay 418.7 ps at tt and 476.3 ps at ss,   code 15 above the restart delay
                             0 °C, N = 10, against code 15 at 404.8 and         with three steps to spare at 0
@@ -1049,7 +1053,8 @@ schematic or the routed logic.
 ======================================================  ==========  ==============================
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
-.ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 9, 10, 13, 14, 15
+.ci/run on a clean clone, sign-off at 2x wire load      8ed7ad8     9, 15
+.ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 10, 13, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      3d2d34e     15
 .ci/run on a clean clone, sign-off at 2x wire load      70a707d     7
 .ci/run on a clean clone, sign-off at 2x wire load      f54b812     6.4, 9, 12
@@ -1082,6 +1087,43 @@ which is pending, and the four faults were caught in 367 s, the ripple
 capacitor fault on the fits bench. The sign-off took 42 minutes of wall time on
 8 cores, 36 of them for the spec group, and the whole .ci/run 43 minutes,
 against the 45 minutes that the sign-off aims at.
+
+The clean-clone .ci/run on commit 8ed7ad8, with an empty HOME, carries the
+calibrated restart. It passed 905 tests with 3 expected failures. Its sign-off
+passed the lock check, caught the five faults in 474 s, and passed 59 of 60
+spec items in 2883 s. The one failure, divider_hold, was the sign-off's check
+for a figure printed without its unit's prefix: the held divider nodes sat 0.11
+to 0.16 mV from their rails against 50 mV. The divider bench now lists the
+figure in as_printed. The whole .ci/run took 57 minutes. It stopped at the
+sign-off's verdict, so the CPU table below was printed by benches/cpu_table.py
+on its values.csv afterwards.
+
+=========  ===================  ===================  ===================  ===========  ======  =============
+Bench      tt                   ss                   ff                   Crossings    Sum     Sum, 80427bb
+=========  ===================  ===================  ===================  ===========  ======  =============
+osc        2.9, 2.7             3.2, 2.9             2.8, 2.6             2.6, 2.6     22.2    29.6
+drift      2.8                  2.3                  3.4                               8.5     10.6
+model      5.3, 4.9             4.5, 3.6             3.6, 3.8                          25.8    34.2
+fits       1.6, 1.6             1.5, 1.1             1.5, 1.6                          8.9     12.6
+standby    19.7                 19.2                 19.4                              58.2    33.4
+divider    1.7                  1.6                  1.7                               5.1     4.3
+refdel     1.0, 1.1             1.1, 1.1             1.1, 1.1                          6.6
+restart    1.6, 1.4             1.7, 1.3             1.4, 1.3                          8.8
+loop       42.1                 43.9                 42.5                              128.5   70.9
+wake                            55.4                                                   55.4    39.1
+pfdcp                                                                     4.0          4.0     6.2
+logic      0.2                                                                         0.2     0.1
+flow       8.1                                                                         8.1     9.7
+all                                                                                    340.1   250.9
+=========  ===================  ===================  ===================  ===========  ======  =============
+
+The benches used 340.1 CPU minutes, 170.1 over two cores. The standby and
+wake benches grew with the test restarts and the calibrated restarts, and the
+loop bench with the delay line and the restart block in its open-loop,
+ten-cycle and settling runs. The osc, model and fits benches fell with the
+divider held until the ring's enable (design note 10.3.1). About 340 over two
+cores are to be expected on the slower machine against the 95 that the budget
+allows, and ci-two-cores stays on the pending list.
 
 The CPU minutes of every bench at every corner and temperature are listed below
 from that run, printed by benches/cpu_table.py at the end of .ci/run, beside

@@ -2354,8 +2354,14 @@ benches and the faults found on the way.
   edge comes after the delayed edge by the excess, about 14 ps at tt and
   N = 10, which restart_phase's ±50 ps still holds, but one more step of
   drift or a slower part leaves the calibration at its end. The cause of
-  the restart delay's growth when cold was not analysed. Fix, not yet made.
-  A line that covers about 550 ps at ss and 0 °C with code 0 under 170 ps
-  needs steps near 26 ps over 15 codes, at the edge of the 30 ps that
-  refdel_step_max allows, or a fifth bit, and the cover rows then take the
-  0 °C figures. The item stays pending as restart-line-cold.
+  the restart delay's growth when cold was not analysed by a run. The
+  ring's frequency at the lock point is the same at both temperatures, so
+  the growth lies in the start: the retiming flop, the first cycles while
+  vbp and vbn leave the rails that hold them in standby, and the dividers'
+  delay. Fix, not yet made. A line that covers about 550 ps at ss and 0 °C
+  with code 0 under 170 ps needs steps near 26 ps over 15 codes, at the
+  edge of the 30 ps that refdel_step_max allows, or a fifth bit, and the
+  cover rows then take the 0 °C figures. Keeping the V-to-I converter
+  biased through standby would shorten the start and its drift instead, at
+  the converter's current in standby, and is to be measured first. The
+  item stays pending as restart-line-cold.

@@ -44,45 +44,47 @@ The blocks are listed in the following table.
 
 doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed conditions and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-Every figure below comes from .ci/run on a clean clone of commit 80427bb with an empty HOME. Its tests passed (821, with 2 listed misses), and its sign-off at 2x wire load ended in SIGNOFF OPEN. Of 44 spec items 43 passed at every corner, temperature and crossed condition they name, the one failure is the project's own row restart_phase, which is on the pending list, and the four faults were caught. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
+Every figure below comes from .ci/run on a clean clone of commit 8ed7ad8 with an empty HOME. Its tests passed (905, with 3 listed misses). Its sign-off at 2x wire load passed the lock check and caught all five faults, and 59 of 60 spec items passed at every corner, temperature and crossed condition they name. The one failure was divider_hold, whose figure, a held divider node 0.11 to 0.16 mV from its rail against 50 mV, the sign-off took for a figure printed without its unit's prefix. The divider bench now lists it in as_printed, as the sign-off's help provides for a figure that is right, and that run's verdict was SIGNOFF FAIL for this reason alone. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
 
 | Row | Limit | Worst figure | Corner | Source and bench |
 |---|---|---|---|---|
 | 1. Range, low end | at most 2.5 GHz | 1.213 GHz | ff, 100 °C | schematic, osc |
 | 1. Range, high end | at least 5.0 GHz | 5.940 GHz | ss, 100 °C | schematic, osc |
 | 1. Band overlap | at least 10% | 52.7% | ss, 100 °C | schematic, osc |
-| 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 8.56 to 17.07 MHz | ss 0 °C, ff 100 °C | model, model |
+| 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 8.57 to 17.04 MHz | ss 0 °C, ff 100 °C | model, model |
 | 2. Phase margin | at least 50° | 53.3° | ss, 100 °C | model, model |
-| 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.38 ps | ss, 0 °C | model, model |
-| 4. Reference spur at N = 20 | at most -35 dBc | -52.5 dBc | ff | schematic, loop ten-cycle runs |
-| 5. Static phase error | ±15 ps | -9.75 ps | ff | schematic, loop settling runs |
-| 6. Relock after 10 µs at 100 °C | at most 300 ns | 238 ns | ss | model from the standby bench's droop and worst restart |
-| 7. Cold lock with band search | at most 3 µs | 1.274 µs | ss, 0 °C | model, model |
-| 8. Power at 5 GHz | at most 12 mW | 0.609 mW | tt | schematic, loop ten-cycle runs |
-| Lock after a 100 ps step | at most 1000 ns | 210.1 ns | tt, ff | schematic, loop settling runs |
-| Model against transistors | at most 20% | 6.05% | ff | settling run and model |
+| 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.30 ps | ss, 0 °C | model, model |
+| 4. Reference spur at N = 20 | at most -35 dBc | -53.1 dBc | ff | schematic, loop ten-cycle runs |
+| 5. Static phase error | ±15 ps | -5.96 ps | ff | schematic, loop settling runs |
+| 6. Relock after 10 µs at 100 °C | at most 300 ns | 114 ns | tt | model from the standby bench's droop and worst calibrated restart |
+| 7. Cold lock with band search and calibration | at most 3 µs | 2.198 µs | ss, 0 °C | model, model |
+| 8. Power at 5 GHz | at most 12 mW | 0.614 mW | tt | schematic, loop ten-cycle runs |
+| Lock after a 100 ps step | at most 1000 ns | 218.1 ns | tt | schematic, loop settling runs |
+| Model against transistors | at most 20% | 5.52% | ss | settling run and model |
+| Restart phase at 100 °C, worst follower seed | ±50 ps | +40.6 ps | ss | schematic, standby bench |
 | Logic bench, reset test | 0 failures, 0 unknown | 0, 0 | | RTL in Icarus with cocotb around the model |
-| Logic setup, hold, routing | at least 0 ns, 0 | 0.470 ns, 0.021 ns, 0 | slow, fast | routed layout, flow |
+| Logic setup, hold, routing | at least 0 ns, 0 | 0.472 ns, 0.024 ns, 0 | slow, fast | routed layout, flow |
 | Ratio change in one band (stretch) | 300 ns | 678 ns, unmet | ss, 0 °C | model, model |
 | Supply-induced jitter (stretch) | printed | 121.0 ps | ss, 0 °C | model, model |
 
-The crossed conditions that once failed are rows of the sign-off. At ss, 100 °C, 0.665 V and RC 0.8 the least tuning ratio of a band is 1.604 against 1.6, at ff, 100 °C, 0.665 V and RC 0.8 the lock band settles to +9.8 ppm against ±62.5, and at ss, 0 °C, 0.665 V and RC 1.2 the detector and pump's static phase error at the worst pump seed is -7.00 ps against ±15, all from the schematic. The circuits of that commit carry the V-to-I converter's 1.32 kΩ branches, the kick dummy on vctrl and the 128-fin steering buffer (design notes 9.5 and 9.6).
+The crossed conditions that once failed are rows of the sign-off and hold in the same run: the least tuning ratio of a band at ss, 100 °C, 0.665 V and RC 0.8, the lock band's settling at ff, 100 °C, 0.665 V and RC 0.8, and the detector and pump's static phase error at ss, 0 °C, 0.665 V and RC 1.2 at the worst pump seed, all from the schematic (datasheet section 13).
 
-The restart after a wake is now calibrated (datasheet section 5.6, design note 10). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 16 codes sits before the detector, and pll_ctrl finds its code by a binary search over test restarts after a cold lock and steps it on every wake. In the clean-clone .ci/run on commit 455f9e6 the standby bench, at the worst follower seed and 100 °C, put the first fb edge +22.0 and +31.6 ps from its delayed reference edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff at N = 10 and 20, against ±50 ps, with codes 6 and 5 at every corner, and relock took at most 114 ns (86 ns at ss, against 238 ns before). That run's sign-off failed. The loop bench's ss settling run stopped on a timestep too small and its ff open-loop run found no operating point with the delay line and the restart block in the decks, and the osc bench at ss and 0 °C did not finish within 45 minutes nor the fits bench there within 15, because those decks released the divider while the stopped ring held its clock high, which left the operating point undecided. The ring decks now hold the divider until the ring's enable, as the top level does, and the loop's open-loop and ten-cycle runs take a 10 GΩ shunt on every node and check that the filter starts where they put it (design notes 10.3.1 and 10.5). By hand the loop bench then met every row at tt, ss and ff, and the osc, model and fits benches at ss and 0 °C ran in 3.3, 5.3 and 1.7 CPU minutes. The same run's faults group caught the new sampler_swapped fault and three of the others, and could not judge ripple_capacitor, whose row had no figure at ss and 0 °C. In the same run the wake bench at ss held every row (first fb edge +18.8 and +39.8 ps, model within 1.04 ps, relock 74 ns), the model's cold lock with the calibration took 1.77 to 2.20 µs and its jitter 4.30 ps at worst, and the restart block, the delay line and the logic held their rows. The rest of this section states the clean-clone run on commit 80427bb, before the calibrated restart.
+The restart after a wake is calibrated (datasheet section 5.6, design note 10). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 16 codes sits before the detector, and pll_ctrl finds its code by a binary search over test restarts after a cold lock and steps it on every wake. In the same run the standby bench, at the worst follower seed and 100 °C, put the first fb edge +22.0 and +31.6 ps from its delayed reference edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff at N = 10 and 20, against ±50 ps, with codes 6 and 5 at every corner, and relock took 114 ns at tt, 86 ns at ss and 106 ns at ff. At 0 °C the restart delay grows by 143 to 174 ps while the line's longest code shortens, so at N = 10 the search ends at code 15 at tt and ss (make restart-drift by hand, pending item restart-line-cold, design note 10.9). The ring decks hold the divider until the ring's enable, as the top level does, and the loop's open-loop and ten-cycle runs take a 10 GΩ shunt on every node and check that the filter starts where they put it (design notes 10.3.1 and 10.5), which ended the time-outs and stops of the two CI runs before.
 
-The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
+The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it with the calibrated code. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
 | Figure, ss, 100 °C | N = 10 | N = 20 | Limit |
 |---|---|---|---|
-| First fb edge after the release (ps) | -151.9 | +37.3 | ±50, the architecture's budget |
+| First fb edge after the release, at the detector's inputs (ps) | +18.8 | +39.9 | ±50, the architecture's budget |
 | Offset left on vctrl at the release (mV) | -0.044 | -0.047 | 1, the architecture's budget |
-| Held node before the release against the lock point (mV) | -0.375 | -0.394 | ±2.5 (own row wake_held_error) |
-| Largest transistor less model phase error, 20 cycles (ps) | 6.19 | 4.46 | 10 (own row wake_model) |
-| Model's relock from that state (ns) | 214 | 74 | 300 (own row wake_relock) |
+| Held node before the release against the lock point (mV) | -0.380 | -0.398 | ±2.5 (own row wake_held_error) |
+| Largest transistor less model phase error, 20 cycles (ps) | 1.01 | 0.39 | 10 (own row wake_model) |
+| Widest of the first three up pulses (ps) | 64.0 | 82.3 | own row wake_first_pulse |
+| Model's relock from that state (ns) | 74 | 74 | 300 (own row wake_relock) |
 
 doc/plots/wake_transient.png draws both ratios of that run, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off took 42 minutes of wall time on 8 cores, 36 of them for the spec group and 6 for the faults, and the whole .ci/run 43 minutes, against the 30 minutes that the specification aims CI at. The benches used 250.9 CPU minutes, 125.5 over two cores. Commit 732f302 used about 259 on the same machine, so the cost did not fall beyond the spread between runs, where half was the aim, and a 2-core machine of the slower kind would still not finish CI within its 120 minutes (pending item ci-two-cores, datasheet section 15). A second clean-clone .ci/run, on commit 3d2d34e, which adds only documents to 80427bb, gave every figure again to the last digit, SIGNOFF OPEN with the same failure and the four faults caught, in 45 minutes of sign-off and 258.2 CPU minutes of benches. What stays open is listed in signoff/pending, which CI prints. It now holds the stretch row for a ratio change, the CPU time over two cores and the divm block deck's margin clock, each with its best figure and design note.
+The sign-off took 56 minutes of wall time on 8 cores, 48 of them for the spec group and 8 for the faults, and the whole .ci/run 57 minutes, against the 30 minutes that the specification aims CI at. The benches used 340.1 CPU minutes, 170.1 over two cores, against 250.9 for commit 80427bb on the same machine: the calibrated restart's decks raised the standby bench from 33.4 to 58.2 and the wake bench from 39.1 to 55.4, and the loop bench rose from 70.9 to 128.5 with the delay line and the restart block in its decks (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores, the delay line's range when cold and the divm block deck's margin clock, each with its best figure and design note.
 
 The faults are patches that the sign-off applies to a copy. They are listed below.
 
