@@ -7,7 +7,7 @@ import resource
 from pathlib import Path
 
 from benches import measure, oscillator, spice
-from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.spice import SimulationError
 from benches.stimulus import code_bits
 
@@ -213,7 +213,7 @@ def ring_start_run(ctx, band, ratio, frequency):
         f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
     ]) + "\n")
     title, _, body = RING_DECK.read_text().partition("\n")
-    spice.run(title + "\n" + ctx.preamble() + body, folder, RING_DECK.stem)
+    spice.run(title + "\n" + ctx.preamble() + body, folder, RING_DECK.stem, solver=TRANSISTOR_SOLVER)
     names = ["v(en)", "v(clk_div)", "v(fb)"]
     table = measure.read_table(folder / "ring_start.txt", names)
     return start_figures(table["time"], *(table[name] for name in names), ctx.vdd, ratio)

@@ -18,7 +18,7 @@ from scipy import optimize
 from benches import measure, noise, oscillator, pump, refdel_bench, spice
 from benches.measure import MeasurementError
 from benches.oscillator import BANDS, OSC_SETTLE, OSC_WINDOW, REFERENCE, WINDOW_EDGE
-from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.stimulus import code_bits
 from model.lock import PHASES, cold_lock, cold_search, ratio_change
 from model.loop import Loop, bandwidth, phase_margin, sampling_delay
@@ -98,13 +98,13 @@ class Cpu:
 # Plain decks
 # ------------------------------------------------------------------------------
 
-def run_deck(ctx, name, folder, settings):
+def run_deck(ctx, name, folder, settings, solver="sparse"):
     """Fill a plain deck through its settings include and run it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}_settings.inc").write_text("\n".join(settings) + "\n")
     title, _, body = (BENCHES / f"{name}.sp").read_text().partition("\n")
-    return spice.run(title + "\n" + ctx.preamble() + body, folder, name)
+    return spice.run(title + "\n" + ctx.preamble() + body, folder, name, solver=solver)
 
 
 def bit_params(prefix, value, count=3):
@@ -293,7 +293,7 @@ def dividers(ctx, folder):
         f".param tstop={DIVIDER_STOP:.6g} tmax={min(TRANSISTOR_MAX_STEP, DIVIDER_MAX_STEP):.6g}",
         f".options method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
         *DIVIDER_START,
-    ])
+    ], TRANSISTOR_SOLVER)
     return divider_delay(Path(folder) / "divdelay.txt", ctx.vdd, DIVIDER_RATIO)
 
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from benches import measure, spice
 from benches.context import Context
-from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.spice import ROOT, SimulationError
 
 BENCHES   = ROOT / "benches"
@@ -74,7 +74,7 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(ctx, name, folder, params, options="", extra=()):
+def run_deck(ctx, name, folder, params, options="", extra=(), solver="sparse"):
     """Fill a plain deck of benches/ through its .param include and run it.
     Returns the log and the CPU seconds."""
     folder = Path(folder)
@@ -87,7 +87,7 @@ def run_deck(ctx, name, folder, params, options="", extra=()):
         lines.append(f".options {options}")
     (folder / "noise_params.inc").write_text("\n".join(lines) + "\n")
     start = child_cpu()
-    log = spice.run(title + "\n" + ctx.preamble() + body, folder, name)
+    log = spice.run(title + "\n" + ctx.preamble() + body, folder, name, solver=solver)
     return log, child_cpu() - start
 
 
@@ -275,7 +275,8 @@ def free_period(ctx, band, vctrl, folder):
     """Period of the ring alone, so that the kicks can be spread over its cycle."""
     params = {"band": band, "vctrl": vctrl, "tile_load": TILE_LOAD, "div_load": DIV_LOAD,
               "t_stop": PERIOD_STOP, "t_max": min(TRANSISTOR_MAX_STEP, PERIOD_STEP)}
-    _, cpu = run_deck(ctx, "ring_period", folder, params, f"method=trap {SHUNT} {TRANSISTOR_OPTIONS}")
+    _, cpu = run_deck(ctx, "ring_period", folder, params, f"method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
+                      solver=TRANSISTOR_SOLVER)
     table = measure.read_table(Path(folder) / "ring_period.txt", ["v(xref.r1)"])
     rises = measure.crossings(table["time"], table["v(xref.r1)"], ctx.vdd / 2, "rise")
     rises = rises[rises > PERIOD_SETTLE]
@@ -324,7 +325,8 @@ def ring_kicks(ctx, band, vctrl, folder, period, same_phases=False, t_stop=None)
         "t_stop": t_stop or kicks["two"][-1] + (KICK_WINDOW[1] + 0.3) * period,
         "t_max": min(TRANSISTOR_MAX_STEP, period / STEPS_A_CYCLE),
     }
-    _, cpu = run_deck(ctx, "ring_kicks", folder, params, f"method=trap {SHUNT} {TRANSISTOR_OPTIONS}")
+    _, cpu = run_deck(ctx, "ring_kicks", folder, params, f"method=trap {SHUNT} {TRANSISTOR_OPTIONS}",
+                      solver=TRANSISTOR_SOLVER)
     names = [f"v(x{ring}.r{k})" for ring in ("ref", "one", "two") for k in range(1, STAGES + 1)]
     table = measure.read_table(Path(folder) / "ring_kicks.txt", names + ["v(xref.vbp)", "v(xref.vbn)"])
     return kicks, table, cpu

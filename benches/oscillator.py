@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, spice
-from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.spice import ROOT, SimulationError
 from benches.stimulus import code_bits
 
@@ -75,7 +75,8 @@ def run_osc(ctx, folder, band, vtune, stop, max_step, options="", deck=OSC_DECK,
     ]) + "\n")
     title, _, body = Path(deck).read_text().partition("\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(title + "\n" + ctx.preamble() + body, folder, Path(deck).stem)
+    spice.run(title + "\n" + ctx.preamble() + body, folder, Path(deck).stem,
+              solver=TRANSISTOR_SOLVER)
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
 

@@ -11,7 +11,7 @@ import numpy as np
 from benches import measure, spice
 from benches.noise import edge_jitter
 from benches.measure import MeasurementError
-from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 
 BENCHES = Path(__file__).resolve().parent
 DECK    = BENCHES / "refdel.sp"
@@ -138,7 +138,7 @@ def run_line(ctx, folder, lines, label):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "refdel_settings.inc").write_text(settings(lines))
     title, _, body = DECK.read_text().partition("\n")
-    spice.run(title + "\n" + ctx.preamble() + body, folder, DECK.stem)
+    spice.run(title + "\n" + ctx.preamble() + body, folder, DECK.stem, solver=TRANSISTOR_SOLVER)
     table = measure.read_table(folder / "refdel.txt", ["v(in)", "v(out)"])
     return label, table["time"], table["v(in)"], table["v(out)"]
 

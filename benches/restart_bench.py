@@ -12,7 +12,7 @@ from benches import measure, spice
 from benches.loop import parameter_lines, run_lines
 from benches.measure import MeasurementError
 from benches.oscillator import REFERENCE
-from benches.settings import TRANSISTOR_MAX_STEP
+from benches.settings import TRANSISTOR_MAX_STEP, TRANSISTOR_SOLVER
 from benches.spice import ROOT
 from benches.stimulus import clock_edges, driven, step_edges
 
@@ -251,7 +251,7 @@ def restart_bench(ctx, args):
     title, _, body = DECK.read_text().partition("\n")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(title + "\n" + ctx.preamble() + body, folder, DECK.stem)
+    spice.run(title + "\n" + ctx.preamble() + body, folder, DECK.stem, solver=TRANSISTOR_SOLVER)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures, releases, readings = read_restart(folder / "restart_block.txt", ctx.vdd)
 

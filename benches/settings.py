@@ -16,3 +16,5 @@ WRITE_SETTINGS = ["set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
 # 2 ps: 800 ppm slow, under 1 ppm of wander, 0.6 to 0.8 times the CPU of 1 ps.
 TRANSISTOR_MAX_STEP = 2e-12
 TRANSISTOR_OPTIONS  = ""
+# the solver of those runs, Sparse after a stop (benches/spice.py)
+TRANSISTOR_SOLVER   = "klu"

@@ -73,37 +73,103 @@ def signoff_context():
 # Runs
 # ------------------------------------------------------------------------------
 
-def write_spiceinit(folder):
+# Sparse 1.3 is ngspice's default solver here. KLU gives the whole PLL's
+# edges within 3 fs at 0.6 to 0.8 times the CPU (design note 11.1), but it
+# has no absolute pivot tolerance. On the pump's 20-seed deck it met a
+# singular matrix and stopped, and in a restart deck at ss its source
+# stepping failed where Sparse's passed, so the operating point came from
+# the pseudo-transient, which ignores .ic, and the held node started 15 mV
+# off. A KLU run is therefore stopped as soon as its stepping fails, and a
+# run that stops under KLU is made once more under Sparse. KLU breaks
+# .noise, so noise decks never take it.
+SOLVERS     = ("sparse", "klu")
+KLU_REFUSED = ("source stepping failed", "transient op started")
+
+
+def write_spiceinit(folder, solver="sparse"):
     if not OSDI.is_file():
         raise SimulationError(f"BSIM-CMG model not found at {OSDI}")
-    Path(folder, ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\nset ngbehavior=hsa\n")
+    if solver not in SOLVERS:
+        raise SimulationError(f"no solver {solver}")
+    lines = [f"osdi {OSDI}", "set num_threads=1", "set ngbehavior=hsa"]
+    if solver == "klu":
+        lines.append("option klu")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, workdir, name="deck", timeout=3600):
-    """Run one deck in batch mode and return its log; raise on any failure."""
+def run(deck_text, workdir, name="deck", timeout=3600, solver="sparse"):
+    """Run one deck in batch mode and return its log; raise on any failure.
+    A deck that stops under KLU runs once more under Sparse."""
+    try:
+        return run_once(deck_text, workdir, name, timeout, solver)
+    except SimulationError as error:
+        if solver != "klu" or "ran past" in str(error) or "not installed" in str(error):
+            raise
+        workdir = Path(workdir)
+        if (workdir / f"{name}.log").is_file():
+            (workdir / f"{name}.log").replace(workdir / f"{name}_klu.log")
+        print(f"* {workdir.name}/{name}: stopped under KLU ({error}), run again under Sparse 1.3")
+        return run_once(deck_text, workdir, name, timeout, "sparse")
+
+
+def run_once(deck_text, workdir, name, timeout, solver):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(workdir)
+    write_spiceinit(workdir, solver)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
 
     try:
         with SLOTS:
-            result = subprocess.run(
-                ["ngspice", "-b", deck.name],
-                cwd=workdir, capture_output=True, text=True, timeout=timeout,
-                env={**os.environ, "OMP_NUM_THREADS": "1"},
-            )
+            if solver == "klu":
+                text, refused = run_klu(deck, timeout)
+            else:
+                result = subprocess.run(
+                    ["ngspice", "-b", deck.name],
+                    cwd=workdir, capture_output=True, text=True, timeout=timeout,
+                    env={**os.environ, "OMP_NUM_THREADS": "1"},
+                )
+                text, refused = result.stdout + result.stderr, None
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{deck} ran past {timeout} s") from error
 
-    text = result.stdout + result.stderr
     log.write_text(text)
+    if refused:
+        raise SimulationError(f"{deck}: stopped at '{refused}' under KLU")
     check_log(text, deck)
     return text
+
+
+def run_klu(deck, timeout):
+    """ngspice under KLU, stopped at the first line of its stderr that shows
+    the operating point's stepping failing. Returns the log and that line."""
+    output = deck.with_suffix(".stdout")
+    expired = threading.Event()
+    refused = None
+    with open(output, "w") as stdout:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stdout,
+                                   stderr=subprocess.PIPE, text=True,
+                                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        timer.start()
+        errors = []
+        try:
+            for line in process.stderr:
+                errors.append(line)
+                if refused is None and any(marker in line.lower() for marker in KLU_REFUSED):
+                    refused = line.strip()
+                    process.kill()
+            process.wait()
+        finally:
+            timer.cancel()
+    text = output.read_text() + "".join(errors)
+    output.unlink()
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(deck.name, timeout)
+    return text, refused
 
 
 def side_by_side(jobs):

@@ -16,7 +16,7 @@ from benches.measure import MeasurementError
 from benches.model_bench import (PUMP_CODES, WORKERS, Bands, Cpu, candidate_bands, detector,
                                  dividers, filter_at, planned_points, pump_currents)
 from benches.oscillator import BANDS, REFERENCE
-from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS
+from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.spice import ROOT, SimulationError
 from benches.stimulus import clock_edges, code_bits, driven, step_edges
 from model.lock import relock
@@ -113,7 +113,7 @@ DRIFT_TEMPS     = (0, 100)
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_deck(ctx, name, cells, folder, lines):
+def run_deck(ctx, name, cells, folder, lines, solver=TRANSISTOR_SOLVER):
     """Fill a plain deck through its include and run it, once more with
     tighter tolerances after a timestep too small, as the loop decks do."""
     folder = Path(folder)
@@ -124,13 +124,13 @@ def run_deck(ctx, name, cells, folder, lines):
     deck = title + "\n" + ctx.preamble(cells) + body
     include.write_text("\n".join(text) + "\n")
     try:
-        return spice.run(deck, folder, name)
+        return spice.run(deck, folder, name, solver=solver)
     except SimulationError as error:
         if "timestep too small" not in str(error):
             raise
         print(f"* {folder.name}: timestep too small, run again with {RETRY_OPTIONS}")
         include.write_text("\n".join(text + [f".options {RETRY_OPTIONS}"]) + "\n")
-        return spice.run(deck, folder, name)
+        return spice.run(deck, folder, name, solver=solver)
 
 
 def run_lines(stop, max_step, first_step=1e-12):

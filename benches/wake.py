@@ -132,8 +132,11 @@ def wake_run(ctx, lock, ratio, codes, delay_code, vctrl_start, ref_first, folder
     # the logic's levels are set before the pin pulses that retime them
     compile_wrapper(folder, wrapper_defines(lock["band"], ratio, codes, delay_code,
                                             CYCLES_ENABLE - LOGIC_LEAD, CYCLES_RELEASE - LOGIC_LEAD))
+    # Under KLU both wake decks at ss stopped on a timestep too small after
+    # 2.6 CPU minutes each, so the wake deck keeps Sparse.
     log = standby.run_deck(ctx, "wake", ctx.cells, folder,
-                           wake_lines(vctrl_start, ref_first, stop_time(ref_first), ctx.vdd))
+                           wake_lines(vctrl_start, ref_first, stop_time(ref_first), ctx.vdd),
+                           solver="sparse")
     table = measure.read_table(folder / "wake.txt", TRACES)
     return table, analysis_seconds(log)
 

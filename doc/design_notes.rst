@@ -2365,3 +2365,90 @@ benches and the faults found on the way.
   biased through standby would shorten the start and its drift instead, at
   the converter's current in standby, and is to be measured first. The
   item stays pending as restart-line-cold.
+
+11. Sign-off cost after the calibrated restart
+==============================================
+
+The calibrated restart raised the benches from 250.9 to 340.1 CPU minutes
+between the clean-clone CI runs on commits 80427bb and 8ed7ad8 on the same
+machine. The notes below record where the minutes went and what was cut.
+
+11.1 KLU for the transient decks
+  The loop bench at tt (schematic, 2x wire load, by hand on commit 706bab9)
+  took 48.9 CPU minutes. Its decks' own times, read from their logs, were
+  627.7 and 587.5 s for the two ten-cycle runs, 617.2 and 517.7 s for the
+  two 500 ns settling runs, 174.0 and 182.0 s for the two open-loop runs,
+  77.4 s for the pump deck and 3 to 12 s for each of 16 curve points. In
+  the standby bench at tt and 100 °C (24.7 CPU minutes) the four restarts'
+  started parts took 175 to 186 s each, the two test restarts' 65 and 73 s,
+  and the six stopped parts 34 to 44 s. An open-loop deck printed 5398
+  equations, and with Sparse 1.3, ngspice's default here, the device load
+  took 70% of the transient's time and the factoring and solving most of
+  the rest.
+
+  The same decks were run again with KLU as the solver. The table lists
+  each deck's time and the largest difference of an fb edge between the
+  two runs.
+
+  ======================================  ========  ========  ===============
+  Deck                                    Sparse    KLU       fb edges
+  ======================================  ========  ========  ===============
+  open-loop run, N = 20, 13.45 ns         174.0 s   120.9 s   within 0.7 fs
+  ten-cycle run, early, 41.45 ns          627.7 s   362.3 s   within 3.1 fs
+  settling run, N = 12, 500 ns            517.7 s   396.1 s   within 0.15 fs
+  test restart, started part, 5.3 ns      73.4 s    51.8 s    within 0.02 fs
+  ======================================  ========  ========  ===============
+
+  The settling run's lock time, static phase error and drift agreed to
+  0.01 ps. KLU has no absolute pivot tolerance, and three decks showed it.
+  The pump deck, 20 pumps over their seeds in one deck, met a singular
+  matrix and stopped on a timestep too small. Both wake decks at ss and
+  100 °C, with pll_ctrl in d_cosim, stopped the same way after 2.6 CPU
+  minutes each. In the stopped part of the test restart at ss, 100 °C and
+  N = 20, source stepping failed under KLU where it passed under Sparse,
+  the operating point came from the pseudo-transient, which ignores .ic,
+  vctrl started at 43 mV, and the held node lost 15 mV when hold fell.
+  That ring ran 3.5% slow and the restart delay read 442.6 ps against
+  296.2 ps. No stop marked that run, so a check on the result alone would
+  not have caught it.
+
+  The benches therefore run their transistor transient decks under KLU
+  with two guards in benches/spice.py. A KLU run is stopped at the first
+  line of its log that shows source stepping failing or the pseudo-
+  transient starting, and any run that stops under KLU is made once more
+  under Sparse, both logs kept. The pump and wake decks keep Sparse, and
+  noise decks never take KLU, which breaks .noise. With the guards the
+  standby bench at ss and 100 °C gave the same restart phase as the
+  clean-clone CI run on commit 8ed7ad8, +21.4 and +40.6 ps, with codes 6
+  and 5 and relock 86 ns, in 17.5 CPU minutes, one of its stopped parts
+  made again under Sparse. The loop bench at ff (before the
+  guards, its two ten-cycle runs on the pseudo-transient's operating
+  point with vctrl and the held node inside the 1 mV that check_start
+  allows) gave lock 214.1 ns, static phase error -5.96 ps and model error
+  3.6% as in that run, and a spur of -52.95 dBc against -53.1 dBc or lower
+  there, in 33.3 CPU minutes. Under the guards those two runs go to Sparse. The tests in tests/test_spice.py
+  cover the guards with a stand-in for ngspice.
+
+11.2 The settling run's length
+  The settling runs are the largest share left in the loop bench after
+  the ten-cycle runs. The static phase error is the mean of the run's last
+  20 cycles and the 20 before must agree within 1 ps. The tt runs of note
+  11.1 were cut short after the fact, and the table lists the figures read
+  from the shortened records.
+
+  ========  ========  ===========  ===============  ===========
+  N         Stop, ns  Lock, ns     Static, ps       Drift, ps
+  ========  ========  ===========  ===============  ===========
+  20        300       218.1        +0.79            -3.85
+  20        350       218.1        +0.15            -1.51
+  20        400       218.1        -0.27            -0.74
+  20        500       218.1        -0.67            -0.28
+  12        300       186.1        -1.21            -2.26
+  12        350       186.1        -2.05            -1.60
+  12        400       186.1        -2.53            -0.91
+  12        500       186.1        -2.87            -0.24
+  ========  ========  ===========  ===============  ===========
+
+  The loop's slow tail moves the static phase error by 0.4 ps between 400
+  and 500 ns, and at 400 ns the drift is within 0.1 ps of its 1 ps bound.
+  The runs keep their 500 ns.

@@ -556,7 +556,7 @@ def fake_ngspice(state, pause=0.05):
 def test_side_by_side_holds_ngspice_to_its_slots(tmp_path, monkeypatch):
     state = {"lock": threading.Lock(), "now": 0, "most": 0}
     monkeypatch.setattr(spice.subprocess, "run", fake_ngspice(state))
-    monkeypatch.setattr(spice, "write_spiceinit", lambda folder: None)
+    monkeypatch.setattr(spice, "write_spiceinit", lambda folder, solver="sparse": None)
     results = spice.side_by_side(
         lambda index=index: (index, spice.run("* deck\n.end\n", tmp_path / f"run{index}"))
         for index in range(8))

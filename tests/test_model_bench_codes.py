@@ -322,7 +322,7 @@ def test_rejected_codes_run_where_the_datasheet_reasons_hold():
 def test_divider_deck_takes_its_operating_point_with_the_clock_low(monkeypatch, tmp_path):
     seen = {}
 
-    def run_deck(ctx, name, folder, settings):
+    def run_deck(ctx, name, folder, settings, solver="sparse"):
         seen["settings"] = settings
         raise MeasurementError("stopped after the settings")
 

@@ -233,7 +233,7 @@ def test_settle_run_sits_behind_the_filter_network(tmp_path, monkeypatch):
     # a 4 GHz clock written in place of the run, read in two windows
     written = {}
 
-    def fake_run(deck, folder, name):
+    def fake_run(deck, folder, name, solver="sparse"):
         written["deck"] = deck
         written["settings"] = (Path(folder) / "osc_settings.inc").read_text()
         write_record(Path(folder), *clock_wave(4e9, 0.5, 8e-9))
@@ -252,7 +252,7 @@ def test_settle_run_sits_behind_the_filter_network(tmp_path, monkeypatch):
 def test_curve_point_keeps_the_stiff_source(tmp_path, monkeypatch):
     written = {}
 
-    def fake_run(deck, folder, name):
+    def fake_run(deck, folder, name, solver="sparse"):
         written["settings"] = (Path(folder) / "osc_settings.inc").read_text()
         write_record(Path(folder), *clock_wave(4e9, 0.5, 4e-9))
         return ""

@@ -120,7 +120,7 @@ def test_bench_fails_when_the_simulation_writes_no_record(monkeypatch, tmp_path)
         def preamble(self, cells=None):
             return "* preamble\n"
 
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, solver="sparse": "")
     with pytest.raises(MeasurementError):
         restart_bench.restart_bench(Context(), None)
     assert (tmp_path / "restart_block.inc").is_file()
