@@ -688,8 +688,9 @@ commit f54b812).
 
 The model follows the transistors to within 1.1 ps, inside the 10 ps that
 ends a relock, so the relock the model counts stands for the transistors
-(design review case S1). doc/plots/wake_transient.png draws both ratios of
-the run on commit 8ed7ad8, phase error by cycle against the model's and vctrl
+(design review case S1). The clean-clone CI run on commit 3bbf442 gave the
+same wake figures. doc/plots/wake_transient.png draws both ratios of that
+run, phase error by cycle against the model's and vctrl
 from 30 ns before the release to 30 ns after, by ``python3 -m
 benches.wake_plot FOLDER`` on the run folder.
 
@@ -1019,9 +1020,9 @@ Item                        Best figure                                        T
 ==========================  =================================================  ===============================
 Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model      300 ns, stretch row
                             bench in CI, section 6.2)
-Benches over two cores      170.1 CPU minutes (340.1 in all, clean-clone CI    95 CPU minutes on the slower
-                            run on commit 8ed7ad8, section 15), about 340      machine
-                            on the slower machine
+Benches over two cores      222.7 CPU minutes (445.5 in all, clean-clone CI    95 CPU minutes on the slower
+                            run on commit 3bbf442 on the slower machine,       machine
+                            section 15)
 Restart line when cold      restart delay 418.7 ps at tt and 476.3 ps at ss,   code 15 above the restart delay
                             0 °C, N = 10, against code 15 at 404.8 and         with three steps to spare at 0
                             476.2 ps (make restart-drift, section 6.4)         and 100 °C
@@ -1032,7 +1033,8 @@ that is not met. The fast ratio hop that presets the filter from a DAC, later
 work of the specification, is not built yet. The restart phase meets ±50 ps at
 every corner and both ratios with the calibrated restart (section 6.4), and
 relock takes at most 114 ns. The benches' CPU minutes grew with the
-calibrated restart's decks (section 15). The
+calibrated restart's decks, and KLU took about 11% of them back (section 15).
+The
 reset pulse, the pump's current and match at code 3 and the detector and
 pump's switch error at the window's low end miss their block budgets at the
 crossings while every row they feed holds there, so they are stated in
@@ -1053,6 +1055,7 @@ schematic or the routed logic.
 ======================================================  ==========  ==============================
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
+.ci/run on a clean clone, sign-off at 2x wire load      3bbf442     9, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      8ed7ad8     9, 15
 .ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 10, 13, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      3d2d34e     15
@@ -1125,9 +1128,52 @@ divider held until the ring's enable (design note 10.3.1). About 340 over two
 cores are to be expected on the slower machine against the 95 that the budget
 allows, and ci-two-cores stays on the pending list.
 
-The CPU minutes of every bench at every corner and temperature are listed below
-from that run, printed by benches/cpu_table.py at the end of .ci/run, beside
-those of commit 732f302 on the same machine. The commit's spec group ran by
+The clean-clone .ci/run on commit 3bbf442, with an empty HOME, runs the
+transistor transient decks under KLU (design note 11.1). It passed 913 tests
+with 3 expected failures, and its sign-off ended in SIGNOFF PASS. The lock
+check passed, 60 of 60 spec items passed in 4066 s, and the five faults were
+caught in 432 s. The sign-off took 75 minutes of wall time and the whole
+.ci/run 80 minutes. Every figure of the specification's rows and of the wake
+and restart tables came out as in the run on commit 8ed7ad8, the static phase
+error at tt aside, -2.89 against -2.87 ps. Three restart decks' stopped parts
+at ss and the two ten-cycle runs at ff stopped under KLU at a failed source
+stepping and ran again under Sparse. The CPU minutes of that run are listed
+below, beside those of commit 8ed7ad8.
+
+=========  ===================  ===================  ===================  ===========  ======  =============
+Bench      tt                   ss                   ff                   Crossings    Sum     Sum, 8ed7ad8
+=========  ===================  ===================  ===================  ===========  ======  =============
+osc        4.1, 4.1             4.6, 4.4             4.0, 4.1             3.7, 3.4     32.3    22.2
+drift      3.7                  2.9                  4.7                               11.3    8.5
+model      7.4, 7.2             7.1, 5.8             5.7, 5.9                          39.1    25.8
+fits       2.4, 2.4             2.0, 1.7             2.2, 2.4                          13.1    8.9
+standby    24.6                 24.5                 24.2                              73.3    58.2
+divider    2.7                  2.6                  2.5                               7.7     5.1
+refdel     1.3, 1.2             1.1, 1.3             1.3, 1.3                          7.4     6.6
+restart    1.7, 1.5             1.3, 1.3             1.2, 1.2                          8.2     8.8
+loop       50.1                 50.8                 56.2                              157.1   128.5
+wake                            79.0                                                   79.0    55.4
+pfdcp                                                                     6.0          6.0     4.0
+logic      0.2                                                                         0.2     0.2
+flow       10.7                                                                        10.7    8.1
+all                                                                                    445.5   340.1
+=========  ===================  ===================  ===================  ===========  ======  =============
+
+The benches used 445.5 CPU minutes, 222.7 over two cores, on a slower machine
+than the run on commit 8ed7ad8. Its spec group took 4066 s against 2883 s,
+and the benches whose decks KLU does not speed up, the osc, model, fits,
+divider and pfdcp benches, whose decks are small ring and block decks or keep
+Sparse, took 1.46 to 1.52 times their minutes there, and the flow 1.32 times. Against that
+factor of about 1.47 the loop bench took 0.83 times its minutes, the standby
+bench 0.86, the refdel and restart benches 0.76 and 0.63, and the wake bench
+0.97, whose two wake decks keep Sparse and took 38.8 and 41.5 CPU minutes.
+The sum is 303 at the speed of that earlier run, about 11% under its 340.1.
+That is the slower machine's figure against the 95 over two cores that the
+budget allows, and ci-two-cores stays on the pending list.
+
+The CPU minutes of every bench at every corner and temperature in the run on
+commit 80427bb are listed below, printed by benches/cpu_table.py at the end of
+.ci/run, beside those of commit 732f302 on the same machine. The commit's spec group ran by
 ``signoff run signoff/pll.toml --only spec`` in a clean clone on a machine
 shared with other bench runs, and its standby and flow benches, which that run
 stopped at their time-outs, ran again by ``python3 -m benches.run standby``

@@ -2452,3 +2452,30 @@ machine. The notes below record where the minutes went and what was cut.
   The loop's slow tail moves the static phase error by 0.4 ps between 400
   and 500 ns, and at 400 ns the drift is within 0.1 ps of its 1 ps bound.
   The runs keep their 500 ns.
+
+11.3 The clean-clone CI run with KLU
+  The clean-clone .ci/run on commit 3bbf442 gave every row's figure of the
+  run on commit 8ed7ad8 to the printed digit, the static phase error at tt
+  aside, -2.89 against -2.87 ps, and ended in SIGNOFF PASS. Four decks
+  stopped under KLU at a failed source stepping and ran again under
+  Sparse: the test restarts' stopped parts at ss and N = 20 in the standby
+  and wake benches, and both ten-cycle runs at ff. The benches used 445.5
+  CPU minutes on a machine that ran the benches KLU does not speed up 1.46
+  to 1.52 times slower than the run on commit 8ed7ad8 (datasheet section
+  15). At that run's speed the loop bench took 0.83 times its minutes, the
+  standby bench 0.86 and the wake bench 0.97, and the sum was about 303
+  against 340.1.
+
+  What is left sits in decks that hold only the nanoseconds their rows
+  read. The two wake decks, 123 ns each with pll_ctrl in d_cosim, took
+  38.8 and 41.5 CPU minutes under Sparse, over the 10 minutes that the
+  architecture allows a deck, and they cannot be split or cut without
+  dropping the standby entry, the six periods of the follower's decay or
+  the 20 fb cycles that the wake rows read. The loop bench's settling runs
+  keep their 500 ns (note 11.2), and its ten-cycle runs their ten periods.
+  The standby bench's restarts run to the third fb edge, whose up and dn
+  pulses the first-pulse row reads. Halving the minutes of commit 732f302
+  therefore needs a cheaper whole transistor PLL, fewer devices evaluated
+  at the 2 ps step or a wake deck whose stopped stretch runs at a coarse
+  step, and none of those was built. The item stays pending as
+  ci-two-cores with the figure of this run.

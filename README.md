@@ -44,7 +44,7 @@ The blocks are listed in the following table.
 
 doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed conditions and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-Every figure below comes from .ci/run on a clean clone of commit 8ed7ad8 with an empty HOME. Its tests passed (905, with 3 listed misses). Its sign-off at 2x wire load passed the lock check and caught all five faults, and 59 of 60 spec items passed at every corner, temperature and crossed condition they name. The one failure was divider_hold, whose figure, a held divider node 0.11 to 0.16 mV from its rail against 50 mV, the sign-off took for a figure printed without its unit's prefix. The divider bench now lists it in as_printed, as the sign-off's help provides for a figure that is right, and that run's verdict was SIGNOFF FAIL for this reason alone. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
+Every figure below comes from .ci/run on a clean clone of commit 3bbf442 with an empty HOME. Its tests passed (913, with 3 listed misses). Its sign-off at 2x wire load ended in SIGNOFF PASS: the lock check passed, 60 of 60 spec items passed at every corner, temperature and crossed condition they name, and all five faults were caught. Only SIGNOFF PASS is signed off. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
 
 | Row | Limit | Worst figure | Corner | Source and bench |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake
 
 doc/plots/wake_transient.png draws both ratios of that run, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off took 56 minutes of wall time on 8 cores, 48 of them for the spec group and 8 for the faults, and the whole .ci/run 57 minutes, against the 30 minutes that the specification aims CI at. The benches used 340.1 CPU minutes, 170.1 over two cores, against 250.9 for commit 80427bb on the same machine: the calibrated restart's decks raised the standby bench from 33.4 to 58.2 and the wake bench from 39.1 to 55.4, and the loop bench rose from 70.9 to 128.5 with the delay line and the restart block in its decks (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores, the delay line's range when cold and the divm block deck's margin clock, each with its best figure and design note.
+The sign-off took 75 minutes of wall time on 8 cores, 68 of them for the spec group and 7 for the faults, and the whole .ci/run 80 minutes, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU's operating point fails (design note 11.1). The benches used 445.5 CPU minutes, 222.7 over two cores, on a machine that ran the benches KLU does not speed up 1.46 to 1.52 times slower than the run on commit 8ed7ad8. At that run's speed the sum is about 303 against its 340.1 (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores, the delay line's range when cold and the divm block deck's margin clock, each with its best figure and design note.
 
 The faults are patches that the sign-off applies to a copy. They are listed below.
 
