@@ -15,7 +15,8 @@ from benches.oscillator import LOCK_RATIO, REFERENCE, BANDS, WINDOW_EDGE, lock_b
 from benches.settings import (SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER,
                               WRITE_SETTINGS)
 from benches.spice import ROOT, SimulationError
-from benches.stimulus import clock_edges, code_bits, driven, static_controls, step_edges, tile_load
+from benches.stimulus import (clock_edges, code_bits, delay_bits, driven, static_controls, step_edges,
+                               tile_load)
 from model import search as band_search
 from model import transient
 from model.checks import ModelError
@@ -80,7 +81,7 @@ PIN_PULSE         = 0.4e-9
 LOGIC_LEAD        = 0.15e-9
 RETIME_LIMIT      = 0.2e-9      # pin edge to osc_on or div_hold, at most
 # The loop aligns fb with refd whatever the code, so no figure depends on it.
-DELAY_CODE        = 8
+DELAY_CODE        = 16
 CLOSED_CYCLES     = 10
 # Three fb edges give the drift over two cycles, about 0.03 ps of edge error.
 OPEN_CYCLES       = 3
@@ -252,7 +253,7 @@ def restart_drivers(stop, release, ref_first, vdd, enable=CYCLES_ENABLE):
 def cycles_lines(band, ratio, vctrl, stop, release, pump_on, ref_first, vdd, ref_shift=0.0):
     values = {**code_bits(band, ["bit_b0", "bit_b1", "bit_b2"]),
               **code_bits(ratio // 2, ["bit_m0", "bit_m1", "bit_m2", "bit_m3"]),
-              **code_bits(DELAY_CODE, ["bit_d0", "bit_d1", "bit_d2", "bit_d3"]),
+              **delay_bits(DELAY_CODE, "bit_"),
               "vctrl_start": vctrl, "release": release, "pump_on": pump_on}
     return (parameter_lines(values) + run_lines(stop, TRANSISTOR_MAX_STEP, CYCLES_SHUNT)
             + restart_drivers(stop + PERIOD, release, ref_first + ref_shift, vdd))
@@ -507,7 +508,7 @@ def settle_lines(ratio, lock, kvco, delay, ref_delay, vdd):
     points = clock_edges(SETTLE_STOP + PERIOD, PERIOD, first_ref, PHASE_STEP, STEP_TIME, REF_EDGE)
     pwl = " ".join(f"{time:.12g} {vdd * (1 - level):.6g}" for time, level in points)
     pace = " ".join(f"{time:.12g} {level:g}" for time, level in pace_points(points, release, ref_delay))
-    values = {**code_bits(DELAY_CODE, ["bit_d0", "bit_d1", "bit_d2", "bit_d3"]),
+    values = {**delay_bits(DELAY_CODE, "bit_"),
               "n_ratio": ratio, "f_ref": REFERENCE, "f_lock": f_lock, "kvco": kvco,
               "vctrl_lock": lock, "vctrl_start": lock, "cycles_start": cycles_start,
               "release": release, "fb_edge": FB_EDGE, "fb_width": FB_WIDTH}
@@ -861,7 +862,7 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
     controls = {**code_bits(band, ["b0", "b1", "b2"]),
                 **code_bits(LOCK_RATIO // 2, ["m0", "m1", "m2", "m3"]),
                 **code_bits(LOCK_PUMP_CODE, ["icp0", "icp1", "icp2"]),
-                **code_bits(DELAY_CODE, ["d0", "d1", "d2", "d3"]),
+                **delay_bits(DELAY_CODE),
                 "hold": 0, "preset": 0}
     lines = [f"closed loop band {band} N {LOCK_RATIO}", preamble,
              f"Vpll vdd 0 {vdd}", f"Vdrive vdd_drive 0 {vdd}"]
@@ -877,7 +878,7 @@ def loop_deck(ctx, cells, band, vctrl_start, behavioural_blocks, fit):
     lines.append(driven("cp_en", vdd, edges=step_edges([(0, 0), (RELEASE_TIME + 0.1e-9, 1)])))
     lines.append(driven("ref", vdd, edges=pulse + ref[1:]))
     lines += [
-        "Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 "
+        "Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 d4 "
         "clk_out fb early vdd 0 pll",
         "Cw_fb fb 0 {wire_cap}",
         "Cw_early early 0 {wire_cap}",

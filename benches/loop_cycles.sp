@@ -54,10 +54,12 @@ Vd0    d0s   0 {vdd*(1 - bit_d0)}
 Vd1    d1s   0 {vdd*(1 - bit_d1)}
 Vd2    d2s   0 {vdd*(1 - bit_d2)}
 Vd3    d3s   0 {vdd*(1 - bit_d3)}
+Vd4    d4s   0 {vdd*(1 - bit_d4)}
 Xd0    0 vdd_drive d0s   d0    INVx2_ASAP7_75t_L
 Xd1    0 vdd_drive d1s   d1    INVx2_ASAP7_75t_L
 Xd2    0 vdd_drive d2s   d2    INVx2_ASAP7_75t_L
 Xd3    0 vdd_drive d3s   d3    INVx2_ASAP7_75t_L
+Xd4    0 vdd_drive d4s   d4    INVx2_ASAP7_75t_L
 
 * pump enable, a rising level
 Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
@@ -68,7 +70,7 @@ Xcpen  0 vdd_drive cpens cp_en   INVx2_ASAP7_75t_L
 * ------------------------------------------------------------------------------
 
 * one line, so that the open-loop runs can swap the subcircuit's name
-Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 clk_out fb early vdd 0 pll
+Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 d4 clk_out fb early vdd 0 pll
 Cw_fb    fb    0 {wire_cap}
 Cw_early early 0 {wire_cap}
 

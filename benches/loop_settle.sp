@@ -36,10 +36,12 @@ Vd0    d0s   0 {vdd*(1 - bit_d0)}
 Vd1    d1s   0 {vdd*(1 - bit_d1)}
 Vd2    d2s   0 {vdd*(1 - bit_d2)}
 Vd3    d3s   0 {vdd*(1 - bit_d3)}
+Vd4    d4s   0 {vdd*(1 - bit_d4)}
 Xd0    0 vdd_drive d0s   d0     INVx2_ASAP7_75t_L
 Xd1    0 vdd_drive d1s   d1     INVx2_ASAP7_75t_L
 Xd2    0 vdd_drive d2s   d2     INVx2_ASAP7_75t_L
 Xd3    0 vdd_drive d3s   d3     INVx2_ASAP7_75t_L
+Xd4    0 vdd_drive d4s   d4     INVx2_ASAP7_75t_L
 
 * release, with the pump enabled at the same time, and the reference
 Vrst   rsts  0 pwl(0 0 {release} 0 {release + 20p} {vdd})
@@ -59,7 +61,7 @@ Rpace  pace  0 {1k*res_scale}
 
 Xbias  nbias vmid vdd 0                                        bias
 Xlfilt vctrl hold preset vmid nbias vdd 0                      lfilt
-Xrefdel ref d0 d1 d2 d3 refd vdd 0                             refdel
+Xrefdel ref d0 d1 d2 d3 d4 refd vdd 0                          refdel
 Xpfd   refd fb div_rst up upb dn dnb vdd 0                     pfd
 Xcp    up upb dn dnb icp0 icp1 icp2 cp_en nbias vctrl vdd 0    cp
 

@@ -33,7 +33,7 @@ JITTER_RATIO    = 20
 REFERENCE_FLOOR = -150.0    # dBc/Hz
 # The reference delay line adds its own edge jitter, largest at its longest
 # code.
-LINE_NOISE_CODE = 15
+LINE_NOISE_CODE = 31
 JITTER_BAND     = (10e3, 100e6)
 
 # Pump code by band that the transistor benches run. Code 1 (10 uA) serves

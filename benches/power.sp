@@ -62,10 +62,12 @@ Vd0    d0s   0 {vdd*(1 - bit_d0)}
 Vd1    d1s   0 {vdd*(1 - bit_d1)}
 Vd2    d2s   0 {vdd*(1 - bit_d2)}
 Vd3    d3s   0 {vdd*(1 - bit_d3)}
+Vd4    d4s   0 {vdd*(1 - bit_d4)}
 Xd0    0 vdd_drive d0s   d0    INVx2_ASAP7_75t_L
 Xd1    0 vdd_drive d1s   d1    INVx2_ASAP7_75t_L
 Xd2    0 vdd_drive d2s   d2    INVx2_ASAP7_75t_L
 Xd3    0 vdd_drive d3s   d3    INVx2_ASAP7_75t_L
+Xd4    0 vdd_drive d4s   d4    INVx2_ASAP7_75t_L
 
 * pump enable, a rising level
 Vcpen  cpens 0 pwl(0 {vdd} {pump_on} {vdd} {pump_on + 20p} 0)
@@ -80,7 +82,7 @@ Xbias  nbias vmid vdd_bias 0                                       bias
 Xlfilt vctrl hold preset vmid nbias vdd_lfilt 0                    lfilt
 
 * reference delay and restart retiming
-Xrefdel   ref d0 d1 d2 d3 refd vdd_refdel 0                       refdel
+Xrefdel   ref d0 d1 d2 d3 d4 refd vdd_refdel 0                    refdel
 Xrestart  ref refd osc_en div_rst fb osc_on div_hold pfd_rst early vdd_restart 0 restart
 
 * detector and pump

@@ -6,9 +6,9 @@ refdel bench: delay of one code, or code changes with an edge in flight
 * One line takes one rising and one falling reference edge from its kit
 * inverter, and drives the detector's ref input, the clock of the
 * detector's arming flop, the data input of the sampler, and wire. The bench
-* runs it once at each code, with d0 to d3 tied to high or low, and twice
+* runs it once at each code, with d0 to d4 tied to high or low, and twice
 * more with the code lines on toggle or toggle_inverse, so that the code
-* changes between 0 and 15 or between 7 and 8 while an edge travels in the
+* changes between 0 and 31 or between 15 and 16 while an edge travels in the
 * line and while it rests at each level. The bench writes the code ties, the
 * step and the stop time into refdel_settings.inc.
 .include refdel_settings.inc
@@ -62,10 +62,10 @@ Xtoggle_inverse_driver 0 vdd_drive toggle_inverse_drive toggle_inverse INVx2_ASA
 * The detector's fb input takes the reference from a driver of its own, so
 * that the detector fires down first and resets on the delayed edge as near
 * lock. The sampler is clocked by that fb.
-.subckt point ref_drive d0 d1 d2 d3 in out rst low vdd vdd_drive
+.subckt point ref_drive d0 d1 d2 d3 d4 in out rst low vdd vdd_drive
 Xdriver   0 vdd_drive ref_drive in    INVx2_ASAP7_75t_L
 Xfb       0 vdd_drive ref_drive fb    INVx2_ASAP7_75t_L
-Xline     in d0 d1 d2 d3 out vdd 0 refdel
+Xline     in d0 d1 d2 d3 d4 out vdd 0 refdel
 Xpfd      out fb rst up upb dn dnb vdd 0 pfd
 Xarm      0 vdd out low arm_qn  DFFHQNx1_ASAP7_75t_L
 Xsample   0 vdd fb out sample_qn DFFHQNx1_ASAP7_75t_L
@@ -78,7 +78,7 @@ Cw_fb     fb  0 {wire_cap}
 * Line under test
 * ------------------------------------------------------------------------------
 
-Xpoint    ref_drive d0 d1 d2 d3 in out rst low vdd vdd_drive point
+Xpoint    ref_drive d0 d1 d2 d3 d4 in out rst low vdd vdd_drive point
 
 * The flops' latches leave the operating point undecided at ss and 0 C, so
 * both flops start from q low. The line's nodes start where in low puts

@@ -20,6 +20,7 @@ Vb0       g0    0  {b0*vdd}
 Vb1       g1    0  {b1*vdd}
 Vb2       g2    0  {b2*vdd}
 Vb3       g3    0  {b3*vdd}
+Vb4       g4    0  {b4*vdd}
 
 * ------------------------------------------------------------------------------
 * One stage of each kind, held with its load
@@ -50,18 +51,18 @@ Cwfo      fo    0     {wire_cap}
 * An edge rising at in: x0 falls, x1 rises, x2 falls, x3 rises, x4 falls
 * and out rises. Each stage drives its next stage's input.
 Xs0       high  s0  vdd held_input
-Xs1       low   s1  g0 g1 g2 g3 vdd held_stage1
-Xs2       high  s2  g0 g1 g2 g3 vdd held_stage2
-Xs3       low   s3  g0 g1 g2 g3 vdd held_stage3
-Xs4       high  s4  g0 g1 g2 g3 vdd held_stage4
+Xs1       low   s1  g0 g1 g2 g3 g4 vdd held_stage1
+Xs2       high  s2  g0 g1 g2 g3 g4 vdd held_stage2
+Xs3       low   s3  g0 g1 g2 g3 g4 vdd held_stage3
+Xs4       high  s4  g0 g1 g2 g3 g4 vdd held_stage4
 Xs5       low   s5  vdd held_output
 
 * an edge falling at in
 Xs6       low   s6  vdd held_input
-Xs7       high  s7  g0 g1 g2 g3 vdd held_stage1
-Xs8       low   s8  g0 g1 g2 g3 vdd held_stage2
-Xs9       high  s9  g0 g1 g2 g3 vdd held_stage3
-Xs10      low   s10 g0 g1 g2 g3 vdd held_stage4
+Xs7       high  s7  g0 g1 g2 g3 g4 vdd held_stage1
+Xs8       low   s8  g0 g1 g2 g3 g4 vdd held_stage2
+Xs9       high  s9  g0 g1 g2 g3 g4 vdd held_stage3
+Xs10      low   s10 g0 g1 g2 g3 g4 vdd held_stage4
 Xs11      high  s11 vdd held_output
 
 Vs0       s0   0 {vdd/2} ac 0

@@ -22,8 +22,8 @@ PERIOD = 1 / REFERENCE
 # Two releases, at the line's shortest and longest lag of refd behind ref.
 # The logic's outputs change half a period before the edge that retimes them.
 FIRST_RISE     = 0.5e-9
-SHORTEST_LAG   = 120e-12
-LONGEST_LAG    = 360e-12
+SHORTEST_LAG   = 50e-12
+LONGEST_LAG    = 680e-12
 RELEASE_EDGES  = (2, 4)
 STANDBY_EDGE   = 3
 REFERENCE_EDGES = 6

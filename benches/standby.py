@@ -18,7 +18,7 @@ from benches.model_bench import (PUMP_CODES, WORKERS, Bands, Cpu, candidate_band
 from benches.oscillator import BANDS, REFERENCE
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.spice import ROOT, SimulationError
-from benches.stimulus import clock_edges, code_bits, driven, step_edges
+from benches.stimulus import DELAY_BITS, clock_edges, code_bits, delay_bits, driven, step_edges
 from model.lock import relock
 from model.transient import NotSettled, Pll
 
@@ -58,6 +58,12 @@ PACE_STEP     = 10e-12
 PACE_SPAN     = 0.7e-9
 START_EDGE    = 20e-12
 CLAMP_END     = 1e-9
+# With hold open the follower drives vctrl to the held voltage less its
+# offset, at most about 22 mV at 3 sigma. When cold, the stopped part's
+# operating point can fall back on the pseudo-transient with vctrl near vss,
+# which then shares charge with the held node when hold closes. A start this
+# far from the held voltage is run again with vctrl clamped as well.
+START_LIMIT   = 0.1
 RESTART_TRACES = ["v(ref)", "v(refd)", "v(fb)", "v(clk_out)", "v(div_hold)", "v(osc_on)",
                   "v(hold)", "v(vctrl)", "v(xlfilt.held)", "v(up)", "v(dn)", "v(early)",
                   "v(pfd_rst)"]
@@ -73,8 +79,8 @@ SAMPLER_GUARD  = 5e-12      # a reading is judged only this far from the edge
 FIRST_PULSES   = 3
 # The reference delay line's code, the mid code for the test restart that
 # measures the restart delay
-CODE_BITS      = 4
-TEST_CODE      = 8
+CODE_BITS      = DELAY_BITS
+TEST_CODE      = 16
 # The second fb edge must follow the first by one reference period, less the
 # drift that the held-voltage error gives, to within this.
 INTERVAL_LIMIT = 5e-12
@@ -380,7 +386,7 @@ def restart_controls(lock, ratio, code, delays, vdd, stop, start=0.0):
     levels = {**code_bits(lock["band"], ["b0", "b1", "b2"]),
               **code_bits(lock["code"], ["icp0", "icp1", "icp2"]),
               **code_bits(ratio // 2, ["m0", "m1", "m2", "m3"]),
-              **code_bits(code, ["d0", "d1", "d2", "d3"]),
+              **delay_bits(code),
               "cp_en": 0, "preset": 0}
     # Each control leaves its kit driver the logic's delay after the
     # reference edge that launches it, ref going through the same driver.
@@ -419,13 +425,16 @@ def pace_lines(points, until):
     return [f"Vpace pace 0 PWL({pwl})", "Rpace pace 0 1k"]
 
 
-def stopped_lines(lock, ratio, code, vheld, delays, vdd, stop):
+def stopped_lines(lock, ratio, code, vheld, delays, vdd, stop, clamp_vctrl=False):
     # A pseudo-transient operating point sets no .ic, so the held node is
     # also clamped to its value for the first nanosecond, with hold open.
+    clamps = ([f"Bclamp_{node.replace('.', '_')} 0 {node} i = {{100m}}*v(clamp)*({{vheld}} - v({node}))"
+               for node in ("vctrl", "xlfilt.middle")] if clamp_vctrl else [])
     return (parameter_lines({"vheld": vheld, "stopped_part": 1})
             + [".ic v(xlfilt.held)={vheld}",
                f"Vclamp clamp 0 PWL(0 1 {CLAMP_END:.6g} 1 {CLAMP_END + 20e-12:.6g} 0)",
                "Bclamp 0 xlfilt.held i = {100m}*v(clamp)*({vheld} - v(xlfilt.held))"]
+            + clamps
             + restart_controls(lock, ratio, code, delays, vdd, stop)
             + pace_lines(reference_points(stop), SPLIT)
             + run_lines(SPLIT, STOPPED_STEP))
@@ -445,6 +454,16 @@ def restart_parts(ctx, cells, lock, ratio, code, vheld, delays, folder, stop):
     stopped, started = folder / "stopped", folder / "started"
     run_deck(ctx, "standby_restart", cells, stopped,
              stopped_lines(lock, ratio, code, vheld, delays, ctx.vdd, stop))
+    start = start_error(stopped / "standby_restart.txt", vheld)
+    if abs(start) > START_LIMIT:
+        print(f"* {folder.name}: vctrl started {start * 1e3:+.1f} mV from the held voltage, "
+              f"stopped part run again with vctrl clamped for {CLAMP_END * 1e9:g} ns")
+        run_deck(ctx, "standby_restart", cells, stopped,
+                 stopped_lines(lock, ratio, code, vheld, delays, ctx.vdd, stop, clamp_vctrl=True))
+        start = start_error(stopped / "standby_restart.txt", vheld)
+        if abs(start) > START_LIMIT:
+            raise MeasurementError(f"{folder.name}: vctrl started {start * 1e3:+.1f} mV from the "
+                                   f"held voltage with the clamp")
     raw = stopped / "standby_stopped.raw"
     end, voltages = state.read_final_voltages(raw)
     if abs(end - SPLIT) > 1e-15:
@@ -457,6 +476,12 @@ def restart_parts(ctx, cells, lock, ratio, code, vheld, delays, folder, stop):
                                SPLIT)
     state.write_table(folder / "standby_restart.txt", joined, RESTART_TRACES)
     return voltages
+
+
+def start_error(path, vheld):
+    """vctrl less the held voltage at the start of the stopped part."""
+    table = measure.read_table(path, ["v(vctrl)"])
+    return float(measure._series("vctrl", table["v(vctrl)"], minimum=1)[0]) - vheld
 
 
 def failed_restart(reason):
@@ -499,8 +524,9 @@ def restart_run(ctx, lock, ratio, error, seed, delays, folder, code, test=False)
 def line_delays(ctx, folder):
     """Rising delay of the reference delay line at each code, in the loads
     that the detector and the restart block put on it."""
-    table, _ = refdel_bench.run_curve(ctx, folder)
-    return [float(delay) for delay in refdel_bench.curve_figures(table, ctx.vdd)["rise"]]
+    runs, _ = refdel_bench.run_curve(ctx, folder, switched=False)
+    rise, _ = refdel_bench.edge_delays(runs["curve"], ctx.vdd)
+    return [float(delay) for delay in rise]
 
 
 def calibrate(pin_delay, line_delays, bits=CODE_BITS):

@@ -36,7 +36,7 @@ Xdivm  half m0 m1 m2 m3 div_hold fb vdd 0                      divm
 Xpfd   refd fb pfd_rst up upb dn dnb vdd 0                     pfd
 
 * reference delay and restart retiming, as in the top level
-Xrefdel   ref d0 d1 d2 d3 refd vdd 0                           refdel
+Xrefdel   ref d0 d1 d2 d3 d4 refd vdd 0                        refdel
 Xrestart  ref refd osc_en div_rst fb osc_on div_hold pfd_rst early vdd 0
 +         restart
 Xsync     0 vdd ref early sync DFFHQNx1_ASAP7_75t_L             $ the logic's first synchroniser flop

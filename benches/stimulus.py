@@ -56,6 +56,14 @@ def code_bits(value, names):
     return {name: (value >> bit) & 1 for bit, name in enumerate(names)}
 
 
+# reference delay line code, d0 the least significant bit
+DELAY_BITS = 5
+
+
+def delay_bits(code, prefix=""):
+    return code_bits(code, [f"{prefix}d{bit}" for bit in range(DELAY_BITS)])
+
+
 def tile_load(node):
     return "\n".join([
         f"Xtile1 0 vdd_drive {node} tile1 {LOAD_CELL}",

@@ -32,14 +32,14 @@ Asense [ref_logic fb early] [ref_d fb_d early_d] sense
 * here, so that the kit inverter after its bridge gives the logic's level.
 Alogic [ref_d fb_d early_d]
 + [~b0_d ~b1_d ~b2_d ~m0_d ~m1_d ~m2_d ~m3_d ~icp0_d ~icp1_d ~icp2_d
-+  ~cp_en_d ~hold_d ~preset_d ~osc_en_d div_rst_d ~d0_d ~d1_d ~d2_d ~d3_d] logic
++  ~cp_en_d ~hold_d ~preset_d ~osc_en_d div_rst_d ~d0_d ~d1_d ~d2_d ~d3_d ~d4_d] logic
 .model logic d_cosim simulation="ivlng" sim_args=["pll_ctrl_wake"] delay=1e-12
 
 * levels with 20 ps edges onto the kit inverters
 Alevel [b0_d b1_d b2_d m0_d m1_d m2_d m3_d icp0_d icp1_d icp2_d
-+  cp_en_d hold_d preset_d osc_en_d div_rst_d d0_d d1_d d2_d d3_d]
++  cp_en_d hold_d preset_d osc_en_d div_rst_d d0_d d1_d d2_d d3_d d4_d]
 + [b0s b1s b2s m0s m1s m2s m3s icp0s icp1s icp2s cpens holds pres ens rsts
-+  d0s d1s d2s d3s] level
++  d0s d1s d2s d3s d4s] level
 .model level dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 Xb0    0 vdd_drive b0s   b0      INVx2_ASAP7_75t_L
@@ -61,12 +61,13 @@ Xd0    0 vdd_drive d0s   d0      INVx2_ASAP7_75t_L
 Xd1    0 vdd_drive d1s   d1      INVx2_ASAP7_75t_L
 Xd2    0 vdd_drive d2s   d2      INVx2_ASAP7_75t_L
 Xd3    0 vdd_drive d3s   d3      INVx2_ASAP7_75t_L
+Xd4    0 vdd_drive d4s   d4      INVx2_ASAP7_75t_L
 
 * ------------------------------------------------------------------------------
 * PLL and loads
 * ------------------------------------------------------------------------------
 
-Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3
+Xpll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en div_rst d0 d1 d2 d3 d4
 + clk_out fb early vdd 0 pll
 Cw_fb    fb    0 {wire_cap}
 Cw_early early 0 {wire_cap}

@@ -3,14 +3,14 @@
 * ------------------------------------------------------------------------------
 
 .subckt pll ref b0 b1 b2 m0 m1 m2 m3 icp0 icp1 icp2 cp_en hold preset osc_en
-+ div_rst d0 d1 d2 d3 clk_out fb early vdd vss
++ div_rst d0 d1 d2 d3 d4 clk_out fb early vdd vss
 
 * bias and filter
 Xbias  nbias vmid vdd vss                                          bias
 Xlfilt vctrl hold preset vmid nbias vdd vss                        lfilt
 
 * reference delay and restart retiming
-Xrefdel   ref d0 d1 d2 d3 refd vdd vss                            refdel
+Xrefdel   ref d0 d1 d2 d3 d4 refd vdd vss                         refdel
 Xrestart  ref refd osc_en div_rst fb osc_on div_hold pfd_rst early vdd vss
 +         restart
 

@@ -42,11 +42,11 @@ Cwdiv_rst      div_rst  vss {wire_cap}
 * Detector release on the delayed reference
 * ------------------------------------------------------------------------------
 
-* refd edge k must find the new reset level at D. It lags ref edge k by 120
-* ps at the line's shortest code, which is longer than the reset flop's
-* clock to QN and this flop's setup together. D is taken at QN, one inverter
-* ahead of div_rst, for that margin.
-Xrelease_flop  vss vdd refd reset_b reset_b vdd pfd_rst DFFASRHQNx1_ASAP7_75t_L $ reset while the dividers are held
+* refd edge k must find the new reset level at D, but it lags ref edge k by
+* only 52 ps at the line's shortest code, less than the reset flop's clock to
+* QN at ss. D and the reset therefore take the logic's level, which settles
+* half a period before ref edge k, so the detector is held from that edge.
+Xrelease_flop  vss vdd refd hold_n hold_n vdd pfd_rst DFFASRHQNx1_ASAP7_75t_L $ reset while div_rst_in is high
 Cwpfd_rst      pfd_rst  vss {wire_cap}
 
 * ------------------------------------------------------------------------------

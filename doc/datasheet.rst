@@ -99,7 +99,7 @@ hold         in         Opens the T-switch, the follower then holds vctrl
 preset       in         Ties vctrl to vmid for the band search
 osc_en       in         Runs the ring, low stops it in a known state, taken on a rising ref edge
 div_rst      in         Holds div2, divm and the detector in reset, taken on a rising ref edge
-d0 to d3     in         Code of the reference delay line, 0 to 15, delay rising with the code
+d0 to d4     in         Code of the reference delay line, 0 to 31, delay rising with the code
 clk_out      out        Tile clock, 20 fF load
 fb           out        Divided clock to the detector and the logic
 early        out        Sampler reading, high when the first fb edge after a restart came first
@@ -126,7 +126,7 @@ hold         out        Hold switch
 preset       out        Preset to vmid
 osc_en       out        Oscillator enable, from a falling-edge flop, retimed in the IP
 div_rst      out        Divider and detector reset, from a falling-edge flop, retimed in the IP
-delay_code   out        Code of the reference delay line, 4 bits, from a falling-edge flop
+delay_code   out        Code of the reference delay line, 5 bits, from a falling-edge flop
 early        in         Sampler reading, asynchronous, through two flops on the rising edge
 ===========  =========  ==========================================================
 
@@ -155,11 +155,11 @@ Address  Register  Bits      Field and access                                   
 4        STATUS    7 to 4    sequencer state, read only (WAKE is 9)             0
 4        STATUS    9 to 8    searches in a row, read only                       0
 5        LIMIT     15 to 0   standby limit in units of 64 reference periods     40 (10.24 µs)
-6        RESTART   3 to 0    delay code in use, read only                       8
-6        RESTART   7 to 4    delay code for the next wake, read only            8
-6        RESTART   8         last sampler reading, 1 early, read only           0
-6        RESTART   9         a reading was taken, read only                     0
-6        RESTART   10        at limit, the reading points past an end code      0
+6        RESTART   4 to 0    delay code in use, read only                       16
+6        RESTART   9 to 5    delay code for the next wake, read only            16
+6        RESTART   10        last sampler reading, 1 early, read only           0
+6        RESTART   11        a reading was taken, read only                     0
+6        RESTART   12        at limit, the reading points past an end code      0
 =======  ========  ========  =================================================  ===================
 
 A write that pll_ctrl cannot serve is rejected whole. It changes no register,
@@ -255,7 +255,7 @@ and stops with the pump disabled, until enable is written low.
 5.6 Restart calibration
 -----------------------
 
-The reference reaches the detector through a delay line of 16 codes, and the
+The reference reaches the detector through a delay line of 32 codes, and the
 loop aligns fb with the delayed reference, so the code changes no loop figure
 and every phase figure is read at the detector's inputs. After a wake the
 first fb edge comes a restart delay after its reference edge at the pin, the
@@ -264,7 +264,7 @@ the delayed edge on it is found by the logic and follows the die's
 temperature.
 
 After the first lock that follows a band search, before lock is declared, the
-logic runs a binary search of the code over four test restarts, one a code
+logic runs a binary search of the code over five test restarts, one a code
 bit from the highest. Each test restart disables the pump for one period,
 opens hold for one, stops the ring and holds the dividers for one, writes the
 trial code, closes hold for six periods with the ring stopped, and then starts
@@ -273,16 +273,16 @@ wake does. The sampler in the restart block says whether the first fb edge
 came before the delayed reference edge, and the logic reads it through two
 flops on the falling edge 3.5 periods after the release. An early reading
 clears the trial bit. The pump then runs for 32 periods, so that the held
-voltage is back at the lock point before the next test. After the fourth test
-two windows of 32 declare lock. The calibration adds 231 reference periods,
-924 ns, to the cold lock. The code found is written at the next standby entry,
+voltage is back at the lock point before the next test. After the fifth test
+two windows of 32 declare lock. The calibration adds 272 reference periods,
+1088 ns, to the cold lock. The code found is written at the next standby entry,
 once the dividers are held, so that it never moves the delayed reference while
 the loop is closed.
 
 On every wake the reading taken at the same edge after the release steps the
 code for the next wake by one toward it, early down and late up, which follows
 the drift of the restart delay with temperature. A search that reads the same
-way at every test, or a reading that points past code 0 or 15, sets at limit
+way at every test, or a reading that points past code 0 or 31, sets at limit
 in RESTART, keeps the nearest code and declares lock as usual. The RESTART
 register of section 4 shows the code in use, the code for the next wake, the
 last reading, whether a reading was taken, and at limit. A standby request or
@@ -521,24 +521,21 @@ ff         10   208.0 ps        6     205.6 ps
 ff         20   206.5 ps        5     186.5 ps
 =========  ===  ==============  ====  =======================
 
-The restart delay grows when cold while the line's delay shrinks. The table
-below gives both temperatures with the code that the search picks (make
-restart-drift at each corner by hand, schematic, 2x wire load, design note
-10.9). At N = 10 the search ends at code 15 at tt and ss and 0 °C, where the
-restart delay reaches or passes the line's longest code, so at limit is set
-and the first fb edge comes up to about 14 ps after the delayed edge. This is
-within restart_phase, whose row is judged at 100 °C, but leaves no step for
-further drift, and it is listed in section 14.
+The restart delay hardly moves with temperature. The table below gives both
+temperatures with the code that the five-bit line's search picks (make
+restart-drift at each corner by hand on the working tree, schematic, 2x wire
+load, design note 12.1). Every code lies at least ten codes from either end
+of the line.
 
 =========  ===  ==============  ====  ==============  ====  ==========
 Corner     N    0 °C            Code  100 °C          Code  Drift
 =========  ===  ==============  ====  ==============  ====  ==========
-tt         10   418.7 ps        15    256.2 ps        6     -162.4 ps
-tt         20   384.5 ps        14    239.3 ps        5     -145.1 ps
-ss         10   476.3 ps        15    302.0 ps        6     -174.3 ps
-ss         20   468.1 ps        14    296.2 ps        5     -171.9 ps
-ff         10   351.4 ps        14    208.0 ps        6     -143.4 ps
-ff         20   349.3 ps        14    206.5 ps        5     -142.8 ps
+tt         10   250.6 ps        12    256.2 ps        11    +5.6 ps
+tt         20   225.5 ps        10    239.3 ps        10    +13.8 ps
+ss         10   279.8 ps        11    301.9 ps        11    +22.1 ps
+ss         20   281.8 ps        11    296.2 ps        11    +14.4 ps
+ff         10   200.3 ps        11    207.9 ps        10    +7.6 ps
+ff         20   201.6 ps        11    206.5 ps        10    +4.9 ps
 =========  ===  ==============  ====  ==============  ====  ==========
 
 The wake with pll_ctrl acting in the run, on transistors, is in section 9.
@@ -1023,9 +1020,6 @@ Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model     
 Benches over two cores      222.7 CPU minutes (445.5 in all, clean-clone CI    95 CPU minutes on the slower
                             run on commit 3bbf442 on the slower machine,       machine
                             section 15)
-Restart line when cold      restart delay 418.7 ps at tt and 476.3 ps at ss,   code 15 above the restart delay
-                            0 °C, N = 10, against code 15 at 404.8 and         with three steps to spare at 0
-                            476.2 ps (make restart-drift, section 6.4)         and 100 °C
 ==========================  =================================================  ===============================
 
 The ratio change is a stretch row of the specification and the only row of it

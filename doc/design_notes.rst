@@ -2366,6 +2366,9 @@ benches and the faults found on the way.
   the converter's current in standby, and is to be measured first. The
   item stays pending as restart-line-cold.
 
+  Note 12.1 shows that the growth came from the stopped part's operating
+  point and not from the circuit, and closes the item.
+
 11. Sign-off cost after the calibrated restart
 ==============================================
 
@@ -2479,3 +2482,206 @@ machine. The notes below record where the minutes went and what was cut.
   at the 2 ps step or a wake deck whose stopped stretch runs at a coarse
   step, and none of those was built. The item stays pending as
   ci-two-cores with the figure of this run.
+
+12. The calibrated restart over temperature
+===========================================
+
+make restart-drift had left the item restart-line-cold open: at 0 °C the
+restart delay seemed 143 to 174 ps longer than at 100 °C, past the four-bit
+line's code 15 at N = 10 at tt and ss (note 10.9). The notes below record
+that this growth came from the bench, and the changes that finish the
+restart over the whole temperature range: a five-bit line with smaller
+steps, the detector's release taken from the logic's level, and the logic's
+five test restarts.
+
+12.1 The restart delay when cold came from a wrong operating point
+  The stopped part of a test restart starts in standby with hold open, so
+  the follower drives vctrl and the T-switch's middle node to the held
+  voltage. At 0 °C its operating point failed in source stepping under both
+  solvers at every corner and fell back on the pseudo-transient, which
+  ignores .ic and nodesets. The held node kept its value through the clamp
+  of note 10.6, but vctrl came out 14 to 27 mV from vss, and the follower
+  had moved it by only 1.5 mV after 5 ns. When hold closed, C2 shared its
+  charge with C1 and the held node fell by 14.6 to 17.4 mV, about
+  0.37 V·C2/(C1 + C2), so the ring restarted slow and the first fb edge
+  came late. Every 0 °C record of note 10.9 and of the first run of this
+  work shows that start, and the one record whose operating point was found
+  by source stepping (ss, 0 °C, N = 10, under KLU) gave 280.6 ps against
+  476.3 ps there before. A check on the result alone could not see it.
+
+  Fix. The restart decks read vctrl at the start of the stopped part. A
+  start more than 100 mV from the held voltage, far beyond the follower's
+  offset of about 22 mV at 3σ, is run again with vctrl and the middle node
+  clamped to the held voltage for the first nanosecond as the held node is,
+  and a start still that far off fails the run. At ss, 0 °C and N = 20 the
+  clamped stopped part kept vctrl within 0.4 mV of the held voltage from the
+  clamp's end to hold closing, so the follower holds what it is given. The
+  clamped run at ss, 0 °C and N = 10 gave 279.8 ps against 280.6 ps from the
+  operating point found without the clamp. No 100 °C restart of the standby
+  bench at ss needed the clamp. tests/test_standby_restart.py covers the
+  start check and the second run.
+
+  The restart delay then hardly moves with temperature. The table lists the
+  delay from the ref pin to the first fb edge of the test restart and the
+  code that the five-bit line's search picks (make restart-drift at each
+  corner by hand on the working tree, schematic, 2x wire load, nominal
+  follower, three corners run side by side with other benches).
+
+  ======  ===  ===========  ====  ===========  ====  ========  ========
+  Corner  N    0 °C, ps     Code  100 °C, ps   Code  Drift,    CPU
+                                                     ps        minutes
+  ======  ===  ===========  ====  ===========  ====  ========  ========
+  tt      10   250.6        12    256.2        11    +5.6      21.8
+  tt      20   225.5        10    239.3        10    +13.8
+  ss      10   279.8        11    301.9        11    +22.1     20.5
+  ss      20   281.8        11    296.2        11    +14.4
+  ff      10   200.3        11    207.9        10    +7.6      20.4
+  ff      20   201.6        11    206.5        10    +4.9
+  ======  ===  ===========  ====  ===========  ====  ========  ========
+
+  The drift is 100 °C less 0 °C. The 100 °C figures equal those of the
+  clean-clone CI run on commit 3bbf442 to 0.1 ps. Every code lies at least
+  ten codes from either end of the five-bit line. The four-bit line of note
+  10.1 would have covered these delays too, with codes 5 and 6. The item
+  restart-line-cold is closed.
+
+12.2 A five-bit reference delay line
+  The line now has 32 codes, ``.subckt refdel in d0 d1 d2 d3 d4 out vdd
+  vss``, and keeps the range that the first analysis of the cold restart
+  asked for. It was kept once note 12.1 had removed that reason, for three
+  others. Its steps of 10.5 to 20.7 ps are near the architecture's 15 ps,
+  where the four-bit line's were 15.7 to 25.1 ps, so the first fb edge
+  after a calibrated restart lies closer to its delayed edge. Its codes in
+  use sit in the middle of the line at every corner and temperature, with
+  about 150 ps either way for the second oscillator's restart delay. And its
+  rising edge jitter at code 16 is 0.42 ps at ss and 100 °C against 0.78 ps
+  at the four-bit line's code 8.
+
+  Sixteen more cells on the 1-fin stages gave code 0 of 268.4 ps at ss and
+  100 °C in a prototype, against 170 ps allowed. An off cell leaves its
+  plate's wire and the drains of its switch and short on the node, about
+  0.37 fF, almost whatever the cell's size, and each added 6.8 ps. The
+  switched stages are therefore 4 fins and the cells 100, so the off cells
+  cost a quarter as much delay and a cell is still one step. Prototypes with
+  2-fin stages and 45-fin cells gave code 0 of 145.8 ps, with 3-fin stages
+  and 68-fin cells 106.1 ps, and with 4-fin stages and 90-fin cells 88.1 ps,
+  whose code 31 at tt and 0 °C left only 19 ps of the coverage then asked.
+  The cells went to 100 fins, a table step of 19 ps at ss. Bits 4, 3 and 2
+  put 4, 2 and 1 cells on every switched node, bit 1 one on x2 and one on
+  x3, and bit 0 one on x4, so x1 to x4 carry 7, 8, 8 and 8 cells.
+
+  sizing/size_refdel.py sizes the line from the device tables and fails when
+  the netlist differs. The table lists each size and its reason.
+
+  ===========================  =========  =================================================
+  Device                       Size       Reason
+  ===========================  =========  =================================================
+  Switched stage inverters     4 fins     fewest of 1, 2 and 4 fins whose table code 0 at ss
+                                          is under 120 ps (273.8, 164.2 and 110.6 ps)
+  Cell gate                    100 fins   one cell a step, 19 ps at ss by the tables
+  Cell switch                  5 fins     switch resistance times the cell under 6 ps at ss
+  Plate short                  1 fin      as before
+  Plate resistor               1 GOhm     a DC path for the plate, as before
+  Input inverter               2 fins     x0 settles in 11.6 ps at ss with the 4-fin load
+  Output inverter              4 fins     as before
+  Bit 4 second buffer          2 fins     twice bit 3's load
+  Gate ramp, bits 0 to 3       52 kOhm    at most 165 ps at tt on bit 3's eight switches
+  Gate ramp, bit 4             27 kOhm    at most 165 ps at tt on sixteen switches
+  ===========================  =========  =================================================
+
+  The ramps were first sized on the switch gates' capacitance at vdd/2, and
+  bit 3's line then settled to 1% in 999 ps at ss and 100 °C against 897 ps
+  for the four-bit line's bit 3. A gate at its final level holds 66.7 aF a
+  fin at tt against 41.4 aF at vdd/2. Sized on the final level to 165 ps,
+  bit 4 settles in 857.5 to 863.5 ps at ss and bit 3 in 880.5 to 889.5 ps,
+  within the 1 ns before the rising edge.
+
+  The table lists the code curve (refdel bench at each point by hand on the
+  working tree, one point or two at a time, schematic, 2x wire load). Delays
+  and steps are rising, in to out at vdd/2, in ps, the jitter at code 16 in
+  fs rms, and the CPU minutes include the noise deck.
+
+  ======  ======  =======  =======  =====  ========  ============  ======  =======  =====
+  Point   Code 0  Code 16  Code 31  Least  Greatest  Least         Extra   Jitter   CPU
+                                    step   step      falling step  edges
+  ======  ======  =======  =======  =====  ========  ============  ======  =======  =====
+  tt 0    65.9    304.8    533.1    12.6   16.9      6.9           0       252.2    2.07
+  tt 100  71.4    327.4    572.1    14.0   17.6      8.0           0       317.7    2.11
+  ss 0    85.4    361.8    623.1    15.4   18.9      8.8           0       330.6    2.35
+  ss 100  92.2    388.5    669.5    16.0   20.7      10.1          0       421.5    2.49
+  ff 0    52.0    267.2    475.2    10.5   16.0      5.4           0       198.2    2.26
+  ff 100  56.5    286.1    507.9    11.8   16.6      6.4           0       248.0    2.32
+  ======  ======  =======  =======  =====  ========  ============  ======  =======  =====
+
+  The lines switched in flight now change between codes 0 and 31 and
+  between 15 and 16, the carry into bit 4. The six points cost 13.6 CPU
+  minutes against 8.45 for the four-bit line. The standby and wake benches
+  and make restart-drift read the line's delay at every code in the PLL's
+  loads, and they no longer run the two switched lines, whose extra edges
+  only the refdel bench's row reads.
+
+  The cover rows keep their limits of 378, 371 and 270 ps at ss, tt and
+  ff. From the delays of note 12.1 and the new steps the same rule gives
+  364, 309 and 258 ps, and code 31 reaches 623.1, 533.1 and 475.2 ps at the
+  colder end.
+
+12.3 The detector's release at the line's shortest code
+  The restart block's release flop took D and its reset from the reset
+  flop's QN, which follows ref edge k by that flop's clock to QN. The
+  four-bit line's code 0 delayed refd by at least 85 ps, and the restart
+  bench checked a lag of 120 ps. The five-bit line's code 0 lags by 52 ps
+  at ff and 0 °C. With the restart bench's shorter lag set to 50 ps, the
+  block at ss and at 0 and 100 °C armed the detector one delayed edge late
+  (arm_edge 0, pfd_rst 8682.6 ps after refd edge k), since refd edge k came
+  before QN had moved (restart bench by hand, schematic, 2x wire load).
+
+  Fix. D and the reset of the release flop now take hold_n, the inverted
+  div_rst from the logic, which settles half a reference period before ref
+  edge k. The flop therefore arms on refd edge k at any lag under about
+  1.9 ns, and it holds the detector from the falling edge on which the logic
+  asks for standby, half a period before the dividers stop. With lags of 50
+  and 680 ps, beyond the line's 52.0 and 669.5 ps, the block armed between
+  delayed edges k and k+1 at tt, ss and ff at 0 °C and at ss at 100 °C,
+  pfd_rst falling 31.6 to 56.0 ps after refd edge k, and sampler_error_ps
+  read 1.76 to 2.17 ps (restart bench by hand, schematic, 2x wire load, 1.39
+  to 1.52 CPU minutes a point). The planted sampler fault still applies to
+  the block.
+
+12.4 Five test restarts in the logic
+  pll_ctrl drives delay_code[4:0]. The reset and mid code is 16, the
+  calibration runs five test restarts from bit 4 down, and a wake steps the
+  pending code by one, saturating at 0 and 31. RESTART at address 6 holds
+  the code in use in bits 4 to 0, the pending code in 9 to 5, the last
+  reading in 10, reading valid in 11 and at limit in 12. It stays read
+  only, and a write to it is rejected with the sticky write-rejected bit.
+  From the end of the first good lock window after a search to lock
+  flagged, the count is 32 + 5 × 41 + 3 + 2 × 32 = 304 periods, 1216 ns,
+  and the calibration adds 272 periods, 1088 ns, to the cold lock, 164 ns
+  more than with four bits. The model's cold lock counts the same five
+  tests.
+
+  In the logic bench (model, no corners) every case passed, 1482 checks,
+  with no unknown output and no latch. The cold lock took 1944 ns with three
+  search steps, 2104 ns in the cases that count band 0, and 2200 ns with
+  four steps, each 164 ns longer than before. The drift case now also walks
+  the code from 10 to 17 over ten cold wakes and across the carry from 15
+  to 16. Two broken copies of the RTL were run by hand and caught, one
+  starting the search at bit 3 (135 failures) and one saturating the wake
+  step at 15 (11 failures).
+
+  The flow (python3 flow/flow.py, slow and fast corners, 5% derate) routed
+  2675 cells on a 31.59 µm square die with no violation. Setup slack was
+  0.474 ns at slow and 0.746 ns at fast, hold slack 0.049 ns at slow and
+  0.022 ns at fast, in 10.2 CPU minutes. The flow now times delay_code as
+  five bits, and benches/logic_delays.json, which it generates, takes bit
+  4's 393.6 ps at slow.
+
+12.5 The standby bench with the five-bit line
+  The standby bench at ss and 100 °C (by hand on the working tree,
+  schematic, 2x wire load, 23.5 CPU minutes) picked code 11 at N = 10 and
+  20 from readings 16 early, 8 late, 12 early, 10 late and 11 late, and put
+  the first fb edge at +22.1 and -1.7 ps at N = 10 and at +15.6 and -6.7 ps
+  at N = 20 for the two follower seeds, against +21.4 and +40.6 ps as the
+  worst of each N with the four-bit line. The detector armed 63.2 ps after
+  its delayed edge, the widest of the first three pulses was 93.6 ps, no
+  search ran to an end of the line, and the model's relock took 98 ns.

@@ -40,7 +40,7 @@ LAUNCHES = (("hold",    "rise", "fall"), ("hold",    "fall", "fall"),
             ("cp_en",   "rise", "rise"), ("cp_en",   "fall", "fall"))
 
 # bus outputs in the delay file, one entry over their bits, and their edge
-BUSES      = {"delay_code": 4}
+BUSES      = {"delay_code": 5}
 BUS_LAUNCH = "fall"
 BUS_BITS   = tuple((bus, f"{bus}[{bit}]") for bus, width in BUSES.items() for bit in range(width))
 

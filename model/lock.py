@@ -19,12 +19,12 @@ PHASES    = (0.0, 0.25, 0.5, 0.75)
 SYNCHRONISER = 2
 
 # Restart calibration of pll_ctrl, in reference periods. After the second
-# window of 32 that counts right, four test restarts of pump off, hold, ring
+# window of 32 that counts right, five test restarts of pump off, hold, ring
 # stop, six wake periods and 32 periods run with the pump on, then a new
 # acquisition of three periods and two windows flags lock.
 ACQUIRE_DELAY     = 3
 LOCK_WINDOWS      = 2
-CAL_TESTS         = 4
+CAL_TESTS         = 5
 CAL_TEST_PERIODS  = 3 + 6 + 32
 CALIBRATION       = CAL_TESTS * CAL_TEST_PERIODS + ACQUIRE_DELAY + LOCK_WINDOWS * COUNT
 

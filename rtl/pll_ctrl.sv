@@ -22,7 +22,7 @@ module pll_ctrl (
     output logic        preset,
     output logic        osc_en,
     output logic        div_rst,
-    output logic [3:0]  delay_code,
+    output logic [4:0]  delay_code,
     input  logic        early
 );
 
@@ -60,10 +60,11 @@ module pll_ctrl (
     // test. From the end of the first good lock window to lock flagged,
     //   WINDOW_CYCLES + CAL_TESTS * CAL_TEST_CYCLES
     //     + ACQUIRE_DELAY + LOCK_WINDOWS * WINDOW_CYCLES
-    //   = 32 + 4 * 41 + 3 + 2 * 32 = 263 periods, 1052 ns,
+    //   = 32 + 5 * 41 + 3 + 2 * 32 = 304 periods, 1216 ns,
     // when every window counts 32, against 32 periods without calibration.
-    localparam logic [3:0]  CODE_RESET        = 4'd8;       // middle of the line
-    localparam logic [2:0]  CAL_TESTS         = 3'd4;       // one a code bit
+    localparam logic [4:0]  CODE_RESET        = 5'd16;      // middle of the line
+    localparam logic [4:0]  CODE_LAST         = 5'd31;      // longest delay
+    localparam logic [2:0]  CAL_TESTS         = 3'd5;       // one a code bit
     localparam logic [8:0]  CAL_SETTLE_CYCLES = 9'd32;      // held voltage back at lock
     localparam logic [8:0]  CAL_TEST_CYCLES   = 9'd3 + WAKE_CYCLES + CAL_SETTLE_CYCLES;
     // The release leaves the IP's flops on rising edge R, one period after
@@ -124,7 +125,7 @@ module pll_ctrl (
     logic        locked, loss_sticky, cal_fail;
     logic [1:0]  searches;
     logic [7:0]  band_count;
-    logic [3:0]  code, code_pending;
+    logic [4:0]  code, code_pending;
     logic        reading, reading_valid, at_limit;
 
     function automatic logic codes_accepted(input logic [26:0] codes);
@@ -214,7 +215,7 @@ module pll_ctrl (
                 ADDR_PUMP:   reg_rdata <= {5'd0, pump_manual, pump_table};
                 ADDR_STATUS: reg_rdata <= {22'd0, searches, state, write_rejected, cal_fail, loss_sticky, locked};
                 ADDR_LIMIT:  reg_rdata <= {16'd0, standby_limit};
-                ADDR_RESTART: reg_rdata <= {21'd0, at_limit, reading_valid, reading, code_pending, code};
+                ADDR_RESTART: reg_rdata <= {19'd0, at_limit, reading_valid, reading, code_pending, code};
                 default:     reg_rdata <= '0;
             endcase
 
@@ -282,8 +283,8 @@ module pll_ctrl (
     logic [5:0]  standby_prescale;
     logic [15:0] standby_units;
     logic        calibrate, cal_settling;
-    logic [1:0]  cal_bit;
-    logic [3:0]  cal_code;
+    logic [2:0]  cal_bit;
+    logic [4:0]  cal_code;
     logic        cal_all_early, cal_all_late;
     logic        read_armed;
     logic [2:0]  read_edge;
@@ -302,8 +303,8 @@ module pll_ctrl (
     logic [15:0] standby_units_next;
     logic        locked_next, loss_sticky_next, cal_fail_next;
     logic        calibrate_next, cal_settling_next, cal_all_early_next, cal_all_late_next;
-    logic [1:0]  cal_bit_next;
-    logic [3:0]  cal_code_next, code_next, code_pending_next;
+    logic [2:0]  cal_bit_next;
+    logic [4:0]  cal_code_next, code_next, code_pending_next;
     logic        reading_next, reading_valid_next, at_limit_next;
     logic        read_armed_next;
     logic [2:0]  read_edge_next;
@@ -331,8 +332,8 @@ module pll_ctrl (
     wire        over_limit       = standby_units > standby_limit;
 
     // calibration trial and the reading's moment
-    wire [3:0]  cal_mask         = 4'd1 << cal_bit;
-    wire [3:0]  cal_trial        = cal_code | cal_mask;
+    wire [4:0]  cal_mask         = 5'd1 << cal_bit;
+    wire [4:0]  cal_trial        = cal_code | cal_mask;
     wire        read_now         = read_armed && read_edge == READ_EDGES - 3'd1;
 
     // bracket after this count
@@ -507,7 +508,7 @@ module pll_ctrl (
                     if (window_end && count_now == TARGET && good_windows == LOCK_WINDOWS - 2'd1) begin
                         if (calibrate) begin
                             state_next         = CAL_PUMP;
-                            cal_bit_next       = 2'(CAL_TESTS - 3'd1);
+                            cal_bit_next       = CAL_TESTS - 3'd1;
                             cal_code_next      = '0;
                             cal_all_early_next = 1'b1;
                             cal_all_late_next  = 1'b1;
@@ -555,9 +556,9 @@ module pll_ctrl (
                         cal_all_late_next  = cal_all_late && !early_sync;
                     end
                     if (timer == CAL_SETTLE_CYCLES - 9'd1) begin
-                        if (cal_bit != 2'd0) begin
+                        if (cal_bit != 3'd0) begin
                             state_next   = CAL_PUMP;
-                            cal_bit_next = cal_bit - 2'd1;
+                            cal_bit_next = cal_bit - 3'd1;
                         end else begin
                             // The found code waits as the pending code for
                             // the next standby, since the loop is closed.
@@ -648,11 +649,11 @@ module pll_ctrl (
             reading_next       = early_sync;
             reading_valid_next = 1'b1;
             if (state != CAL_RUN) begin
-                at_limit_next = early_sync ? code == 4'd0 : code == 4'd15;
-                if (early_sync && code != 4'd0)
-                    code_pending_next = code - 4'd1;
-                else if (!early_sync && code != 4'd15)
-                    code_pending_next = code + 4'd1;
+                at_limit_next = early_sync ? code == 5'd0 : code == CODE_LAST;
+                if (early_sync && code != 5'd0)
+                    code_pending_next = code - 5'd1;
+                else if (!early_sync && code != CODE_LAST)
+                    code_pending_next = code + 5'd1;
             end
         end
 

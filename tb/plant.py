@@ -29,7 +29,8 @@ STARTED   = ("cp_en",)
 RESTART_DELAY  = 230         # ps, between codes 6 and 7
 LINE_DELAY     = 120         # ps, code 0
 LINE_STEP      = 16          # ps a code
-CODES          = 16
+CODES          = 32
+CODE_BITS      = 5
 SAMPLER_DELAY  = 40          # ps, fb edge to early
 
 ADDR_CTRL, ADDR_RATIO, ADDR_BAND, ADDR_PUMP, ADDR_STATUS, ADDR_LIMIT, ADDR_RESTART = range(7)
@@ -53,13 +54,14 @@ def calibrated_code(restart_delay):
 
 
 def expected_search(restart_delay):
-    """Trial codes of the binary search, bit 3 first, and the code it keeps.
+    """Trial codes of the binary search, bit 4 first, and the code it keeps.
     A reading of early clears the trial bit."""
     code, trials = 0, []
-    for bit in (8, 4, 2, 1):
-        trials.append(code | bit)
-        if restart_delay >= line_delay(code | bit):
-            code |= bit
+    for bit in reversed(range(CODE_BITS)):
+        trial = code | 1 << bit
+        trials.append(trial)
+        if restart_delay >= line_delay(trial):
+            code = trial
     return trials, code
 
 
@@ -302,8 +304,8 @@ class Harness:
 
     async def restart_register(self):
         word = await self.read(ADDR_RESTART)
-        return {"code": word & 15, "pending": word >> 4 & 15, "reading": word >> 8 & 1,
-                "valid": word >> 9 & 1, "at_limit": word >> 10 & 1, "word": word}
+        return {"code": word & 31, "pending": word >> 5 & 31, "reading": word >> 10 & 1,
+                "valid": word >> 11 & 1, "at_limit": word >> 12 & 1, "zero": word >> 13, "word": word}
 
     def state(self):
         return int(self.dut.state.value)

@@ -29,12 +29,13 @@ module pll_ctrl_wake (
     output logic d0,
     output logic d1,
     output logic d2,
-    output logic d3
+    output logic d3,
+    output logic d4
 );
 
     // run values, written by the wake bench into the run folder
-    // WAKE_BAND, WAKE_M, WAKE_PUMP_TABLE, WAKE_CODE (the delay code in use),
-    // WAKE_ENABLE, WAKE_RELEASE (ns),
+    // WAKE_BAND, WAKE_M, WAKE_PUMP_TABLE, WAKE_CODE (the five-bit delay code
+    // in use), WAKE_ENABLE, WAKE_RELEASE (ns),
     // WAKE_ENTRY_EDGES (falling ref edges from the release to the standby
     // write) and WAKE_STANDBY_EDGES (from STANDBY to the wake write)
     `include "pll_ctrl_wake.svh"
@@ -45,7 +46,8 @@ module pll_ctrl_wake (
     logic [31:0] reg_wdata = 32'd0;
     logic [31:0] reg_rdata;
     logic [2:0]  band, icp;
-    logic [3:0]  m, delay_code;
+    logic [3:0]  m;
+    logic [4:0]  delay_code;
     logic        logic_cp_en, logic_hold, logic_preset, logic_osc_en, logic_div_rst;
 
     pll_ctrl dut (
@@ -86,9 +88,9 @@ module pll_ctrl_wake (
         force dut.band         = 3'(`WAKE_BAND);
         force dut.m            = 4'(`WAKE_M);
         force dut.icp          = 3'((`WAKE_PUMP_TABLE >> (3 * `WAKE_BAND)) & 7);
-        force dut.code         = 4'(`WAKE_CODE);
-        force dut.code_pending = 4'(`WAKE_CODE);
-        force dut.delay_code   = 4'(`WAKE_CODE);
+        force dut.code         = 5'(`WAKE_CODE);
+        force dut.code_pending = 5'(`WAKE_CODE);
+        force dut.delay_code   = 5'(`WAKE_CODE);
         force dut.cp_en_request = 1'b1;
         force dut.cp_en_started = 1'b1;
         force dut.hold         = 1'b0;
@@ -168,10 +170,10 @@ module pll_ctrl_wake (
     // Outputs
     // -------------------------------------------------------------------------
 
-    assign {b2, b1, b0}       = ready ? band : 3'd0;
-    assign {m3, m2, m1, m0}   = ready ? m    : 4'd0;
-    assign {icp2, icp1, icp0} = ready ? icp  : 3'd0;
-    assign {d3, d2, d1, d0}   = ready ? delay_code : 4'd0;
+    assign {b2, b1, b0}         = ready ? band       : 3'd0;
+    assign {m3, m2, m1, m0}     = ready ? m          : 4'd0;
+    assign {icp2, icp1, icp0}   = ready ? icp        : 3'd0;
+    assign {d4, d3, d2, d1, d0} = ready ? delay_code : 5'd0;
     assign cp_en   = ready && logic_cp_en;
     assign hold    = ready && logic_hold;
     assign preset  = ready && logic_preset;

@@ -8,7 +8,7 @@ module reset_test;
 
     localparam int    SEEDS        = 16;
     localparam int    CYCLES       = 400;
-    localparam int    OUTPUT_BITS  = 32 + 3 + 4 + 3 + 5 + 4;
+    localparam int    OUTPUT_BITS  = 32 + 3 + 4 + 3 + 5 + 5;
     localparam real   PERIOD       = 4.0;
 
     logic ref_clk = 1'b0;
@@ -32,7 +32,8 @@ module reset_test;
         logic [31:0] reg_wdata;
         logic [31:0] reg_rdata;
         logic [2:0]  band, icp;
-        logic [3:0]  m, delay_code;
+        logic [3:0]  m;
+        logic [4:0]  delay_code;
         logic        cp_en, hold, preset, osc_en, div_rst;
         logic        checking = 1'b0;
         integer      seed = 1000 + 17 * run;

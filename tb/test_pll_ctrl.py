@@ -28,16 +28,16 @@ HOLD_CHECK  = 250            # periods, 1 us
 LOCK_ERROR  = 20e-12
 START       = 25
 RESET_CODES = {"band": 4, "m": 10, "icp": 1, "cp_en": 0, "hold": 0, "preset": 1,
-               "osc_en": 0, "div_rst": 1, "delay_code": 8}
+               "osc_en": 0, "div_rst": 1, "delay_code": 16}
 SAFE        = {"cp_en": 0, "hold": 0, "preset": 1, "osc_en": 0, "div_rst": 1}
 LOCKED_OUT  = {"cp_en": 1, "hold": 0, "preset": 0, "osc_en": 1, "div_rst": 0}
 WAKE_CYCLES = 6
 REGISTERS   = {"CTRL": ADDR_CTRL, "RATIO": ADDR_RATIO, "BAND": ADDR_BAND, "PUMP": ADDR_PUMP,
                "STATUS": ADDR_STATUS, "LIMIT": ADDR_LIMIT, "RESTART": ADDR_RESTART}
 
-# calibration, four test restarts of 3 + WAKE_CYCLES + 32 periods, then two
+# calibration, five test restarts of 3 + WAKE_CYCLES + 32 periods, then two
 # windows after the three periods of the acquisition's delay
-CAL_TESTS       = 4
+CAL_TESTS       = 5
 CAL_TEST        = 3 + WAKE_CYCLES + 32
 CAL_LENGTH      = CAL_TESTS * CAL_TEST + 3 + 2 * 32
 READ_EDGES      = 4
@@ -195,6 +195,11 @@ async def check_calibration(harness, mark, label):
     checks.equal((register["pending"], register["valid"], register["reading"], register["at_limit"]),
                  (code, 1, int(delay < line_delay(trials[-1])), int(at_limit)),
                  f"{label}: RESTART pending code, valid, reading and at_limit")
+    # the last trial stays in use until a standby applies the found code
+    in_use = code if any(snapshot.state == STATE["STANDBY"] for snapshot in harness.plant.trace[mark:]) \
+        else trials[-1]
+    checks.equal((register["code"], register["zero"]), (in_use, 0),
+                 f"{label}: RESTART code in use and bits 31:13")
     harness.dut._log.info("%s: restart delay %d ps, trials %s, code %d, at_limit %d", label, delay,
                           trials, register["pending"], register["at_limit"])
     return register
@@ -650,7 +655,7 @@ async def reset_during_search(harness):
 
     words = await read_registers(harness)
     harness.checks.equal(words, {"CTRL": 0, "RATIO": 10, "BAND": 4, "PUMP": 0x1249249,
-                                 "STATUS": 0, "LIMIT": 40, "RESTART": 0x88}, "registers after reset")
+                                 "STATUS": 0, "LIMIT": 40, "RESTART": 16 | 16 << 5}, "registers after reset")
     check_outputs(harness, RESET_CODES, "after reset")
     await cold_lock(harness, n_ratio, "cold start after reset")
 
@@ -765,7 +770,7 @@ async def unused_address_rejected(harness):
         harness.checks.equal(await harness.read(address), 0, f"address {address} reads 0")
 
     # RESTART is read-only
-    for value in (0, words["RESTART"] ^ 0xF, 0xFFFF_FFFF):
+    for value in (0, words["RESTART"] ^ 0x1F, words["RESTART"] ^ 0x3E0, 0xFFFF_FFFF):
         await check_rejected(harness, ADDR_RESTART, value, words, f"RESTART written {value:#x}")
     harness.checks.equal(int(harness.dut.band.value), band, "band kept")
     check_outputs(harness, {**LOCKED_OUT, "m": n_ratio // 2}, "unused addresses, locked")
@@ -924,6 +929,10 @@ async def calibration_out_of_range(harness):
 # restart delay at the cold lock and at each wake, ps
 RESTART_START = 230
 DRIFT         = (230, 262, 262, 262, 278, 294, 294, 294)
+# Cold, past the longest code of a four-bit line, so that the wakes walk the
+# code one step each through the carry from 15 into bit 4.
+COLD_DELAY    = line_delay(17) + LINE_STEP // 2
+COLD_WAKES    = 10
 
 
 @case
@@ -942,6 +951,18 @@ async def drift_over_wakes(harness):
     harness.checks(max(abs(phase) for phase in phases if phase is not None) <= 3 * LINE_STEP,
                    f"drift: every wake within three steps, {phases} ps")
 
+    # colder
+    codes, phases = [], []
+    for index in range(1, COLD_WAKES + 1):
+        register, phase = await standby_and_wake_at(harness, f"cold wake {index}", restart_delay=COLD_DELAY)
+        codes.append(register["code"])
+        phases.append(phase)
+    harness.dut._log.info("cold: restart delay %d ps, codes in use %s, phases at the releases %s ps",
+                          COLD_DELAY, codes, phases)
+    harness.checks(15 in codes and codes[codes.index(15) + 1:][:1] == [16],
+                   f"cold: code 15 then 16 on the next wake, {codes}")
+    harness.checks(all(phase is not None and abs(phase) <= LINE_STEP for phase in phases[-2:]),
+                   f"cold: the last two wakes within one step of the restart delay, {phases[-2:]} ps")
 
 
 @case

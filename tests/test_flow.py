@@ -85,7 +85,7 @@ def delays(name):
 
 def test_delays_of_a_routed_run():
     slow = delays("slow")
-    assert len(slow) == 2 * len(flow.TIMED) == 2 * (len(flow.LAUNCHES) + 8)
+    assert len(slow) == 2 * len(flow.TIMED) == 2 * (len(flow.LAUNCHES) + 10)
     assert slow[("osc_en", "rise", "fall", "max")] == pytest.approx(327.217)
     assert slow[("hold", "fall", "fall", "min")] == pytest.approx(272.047)
     assert slow[("delay_code[3]", "rise", "fall", "max")] == pytest.approx(418.491)
@@ -111,7 +111,7 @@ def test_bus_takes_its_latest_bit_at_slow_and_its_earliest_at_fast():
     slow, fast = delays("slow"), delays("fast")
     table = flow.delay_table({"slow": slow, "fast": fast})
     for transition in ("rise", "fall"):
-        bits = [f"delay_code[{bit}]" for bit in range(4)]
+        bits = [f"delay_code[{bit}]" for bit in range(5)]
         latest = max(slow[(bit, transition, "fall", "max")] for bit in bits)
         earliest = min(fast[(bit, transition, "fall", "min")] for bit in bits)
         assert table["slow"]["delay_code"][f"{transition}_ns"] == pytest.approx(latest / 1000, abs=1e-4)

@@ -273,7 +273,7 @@ def test_new_cases_are_counted():
 def test_binary_search_keeps_the_largest_code_not_past_the_delay():
     for delay in range(plant.line_delay(0) - 40, plant.line_delay(plant.CODES - 1) + 40):
         trials, code = plant.expected_search(delay)
-        assert trials[0] == 8 and len(trials) == 4
+        assert trials[0] == 16 and len(trials) == 5
         assert code == plant.calibrated_code(delay)
         inside = plant.line_delay(0) <= delay < plant.line_delay(plant.CODES - 1) + plant.LINE_STEP
         if inside and code > 0:
@@ -281,9 +281,13 @@ def test_binary_search_keeps_the_largest_code_not_past_the_delay():
 
 
 def test_binary_search_known_answer():
-    assert plant.expected_search(230) == ([8, 4, 6, 7], 6)
-    assert plant.expected_search(plant.line_delay(0) - 48) == ([8, 4, 2, 1], 0)
-    assert plant.expected_search(plant.line_delay(15) + 48) == ([8, 12, 14, 15], 15)
+    assert plant.expected_search(230) == ([16, 8, 4, 6, 7], 6)
+    assert plant.expected_search(plant.line_delay(0) - 48) == ([16, 8, 4, 2, 1], 0)
+    assert plant.expected_search(plant.line_delay(31) + 48) == ([16, 24, 28, 30, 31], 31)
+
+    # either side of the carry into bit 4
+    assert plant.expected_search(plant.line_delay(16) - 1) == ([16, 8, 12, 14, 15], 15)
+    assert plant.expected_search(plant.line_delay(16)) == ([16, 24, 20, 18, 17], 16)
 
 
 def rtl_constant(name):
@@ -295,9 +299,22 @@ def rtl_constant(name):
 
 def test_bench_counts_match_the_rtl():
     from tb import test_pll_ctrl as bench
-    assert rtl_constant("CODE_RESET") == "4'd8"
+    assert rtl_constant("CODE_RESET") == "5'd16"
+    assert rtl_constant("CODE_LAST") == f"5'd{plant.CODES - 1}"
     assert rtl_constant("CAL_TESTS") == f"3'd{bench.CAL_TESTS}"
     assert rtl_constant("READ_EDGES") == f"3'd{bench.READ_EDGES}"
     assert rtl_constant("WAKE_CYCLES") == f"9'd{bench.WAKE_CYCLES}"
     assert rtl_constant("CAL_SETTLE_CYCLES") == "9'd32"
-    assert bench.CAL_LENGTH == 4 * (3 + 6 + 32) + 3 + 2 * 32 == 231
+    assert bench.CAL_LENGTH == 5 * (3 + 6 + 32) + 3 + 2 * 32 == 272
+    assert bench.RESET_CODES["delay_code"] == 16
+
+
+def test_restart_fields_match_the_rtl():
+    # the plant's decode of RESTART from bit 0 up, five-bit codes first
+    text = logic.RTL.read_text()
+    found = re.findall(r"ADDR_RESTART:\s*reg_rdata\s*<=\s*\{([^}]*)\};", text)
+    assert len(found) == 1
+    assert [field.strip() for field in found[0].split(",")] == \
+        ["19'd0", "at_limit", "reading_valid", "reading", "code_pending", "code"]
+    assert re.search(r"^\s*logic \[4:0\]\s+code, code_pending;", text, flags=re.MULTILINE)
+    assert re.search(r"^\s*output logic \[4:0\]\s+delay_code,", text, flags=re.MULTILINE)

@@ -164,7 +164,7 @@ def test_settle_lines_place_the_first_fb_edge():
     # N oscillator periods and the delay, plus half a period, after release
     assert first_fb - release - loop.RELEASE_DELAY == pytest.approx(20.5 / 5e9 + DELAY)
     assert values["vctrl_start"] == values["vctrl_lock"] == pytest.approx(0.2947)
-    code = sum(int(values[f"bit_d{bit}"]) << bit for bit in range(4))
+    code = sum(int(values[f"bit_d{bit}"]) << bit for bit in range(5))
     assert code == loop.DELAY_CODE
 
 
@@ -640,7 +640,7 @@ def test_settle_deck_compares_refd_with_fb():
     pfd = next(line.split() for line in text.splitlines() if line.startswith("Xpfd "))
     assert pfd[1:3] == ["refd", "fb"]
     refdel = next(line.split() for line in text.splitlines() if line.startswith("Xrefdel "))
-    assert refdel[1] == "ref" and refdel[6] == "refd" and refdel[-1] == "refdel"
+    assert refdel[1] == "ref" and refdel[7] == "refd" and refdel[-1] == "refdel"
     # the restart block's loads on refd: one flop clock, held in reset, and
     # the inverter before the sampler's D
     loads = [line.split() for line in text.splitlines() if line.startswith("Xload_")]

@@ -192,6 +192,6 @@ def test_lock_windows_end_at_the_second_good_window():
 
 def test_calibration_periods_follow_the_logic():
     from model.lock import CALIBRATION
-    # four tests of pump off, hold, stop, six wake periods and 32 with the
+    # five tests of pump off, hold, stop, six wake periods and 32 with the
     # pump on, then three periods and two windows of 32
-    assert CALIBRATION == 4 * 41 + 3 + 64
+    assert CALIBRATION == 5 * 41 + 3 + 64

@@ -342,7 +342,7 @@ def test_stopped_lines_place_the_controls_at_the_logic_delays():
     release = standby.RELEASE_EDGE - PERIOD / 2 + 105 * PS
     # code 9 on the delay line, bits 0 and 3 high, through inverting drivers
     assert "Vd0_source d0_drive 0 0" in text and "Vd1_source d1_drive 0 0.7" in text
-    assert "Vd3_source d3_drive 0 0" in text
+    assert "Vd3_source d3_drive 0 0" in text and "Vd4_source d4_drive 0 0.7" in text
     # the kit driver inverts, so each PWL steps the other way
     assert f"{hold:.15g} 0 {hold + RISE:.15g} 0.7" in text
     assert f"{start:.15g} 0.7 {start + RISE:.15g} 0" in text
@@ -383,25 +383,26 @@ def pwl(text, port):
 # Calibration
 # ------------------------------------------------------------------------------
 
-LINE = [120 * PS + 15 * PS * code for code in range(16)]
+LINE = [120 * PS + 15 * PS * code for code in range(32)]
 
 
 @pytest.mark.parametrize("pin_delay, code", [(200 * PS, 5), (121 * PS, 0), (345 * PS, 15),
-                                             (269.9 * PS, 9), (270 * PS, 10)])
+                                             (269.9 * PS, 9), (270 * PS, 10),
+                                             (590 * PS, 31), (584 * PS, 30)])
 def test_calibrate_keeps_the_longest_line_delay_under_the_restart_delay(pin_delay, code):
     found, readings, at_limit = standby.calibrate(pin_delay, LINE)
     assert found == code
-    assert [trial for trial, _ in readings][0] == 8
-    assert len(readings) == 4
+    assert [trial for trial, _ in readings][0] == 16
+    assert len(readings) == 5
     assert LINE[found] <= pin_delay
-    assert at_limit == (code in (0, 15))
+    assert at_limit == (code in (0, 31))
 
 
 def test_calibrate_outside_the_line_gives_the_nearest_code():
     assert standby.calibrate(100 * PS, LINE)[0::2] == (0, True)
-    assert standby.calibrate(500 * PS, LINE)[0::2] == (15, True)
+    assert standby.calibrate(700 * PS, LINE)[0::2] == (31, True)
     with pytest.raises(MeasurementError):
-        standby.calibrate(200 * PS, LINE[:8])
+        standby.calibrate(200 * PS, LINE[:16])
     with pytest.raises(MeasurementError):
         standby.calibrate(nan, LINE)
 
@@ -418,3 +419,77 @@ def test_sampler_disagreements_and_first_pulse():
     assert standby.first_pulse([run(0.0, True, ())]) == PERIOD
     failed = {**run(0.0, True), "reason": "0 fb edges"}
     assert standby.first_pulse(agreed + [failed]) == PERIOD
+
+
+# ------------------------------------------------------------------------------
+# Stopped part's start
+# ------------------------------------------------------------------------------
+
+def vctrl_record(path, start, later=0.3890):
+    time = np.linspace(0.0, 2e-9, 5)
+    vctrl = np.array([start, later, later, later, later])
+    rows = [" time v(vctrl)"] + [f" {moment:.6e} {value:.6e}" for moment, value in zip(time, vctrl)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_start_error_reads_vctrl_at_time_zero(tmp_path):
+    assert standby.start_error(vctrl_record(tmp_path / "low.txt", 0.0142), 0.3890) == \
+        pytest.approx(0.0142 - 0.3890)
+    assert standby.start_error(vctrl_record(tmp_path / "high.txt", 0.4010), 0.3890) == \
+        pytest.approx(0.0120)
+    with pytest.raises(MeasurementError):
+        standby.start_error(tmp_path / "missing.txt", 0.3890)
+
+
+def test_stopped_lines_clamp_vctrl_only_when_asked():
+    delays = standby.read_delays(CASES / "logic_delays.json", "ss")
+    lock = {"band": 5, "code": 1, "vctrl": 0.31}
+    plain = "\n".join(standby.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, standby.FULL_STOP))
+    clamped = "\n".join(standby.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, standby.FULL_STOP,
+                                              clamp_vctrl=True))
+    assert "Bclamp_vctrl" not in plain and "Bclamp_xlfilt_middle" not in plain
+    assert "Bclamp_vctrl 0 vctrl i = {100m}*v(clamp)*({vheld} - v(vctrl))" in clamped
+    assert "Bclamp_xlfilt_middle 0 xlfilt.middle i = {100m}*v(clamp)*({vheld} - v(xlfilt.middle))" \
+        in clamped
+
+
+def restart_parts_calls(monkeypatch, tmp_path, starts):
+    """The stopped parts that restart_parts runs when each run of the stopped
+    part starts vctrl at the next of starts, as (folder, clamped)."""
+    calls, starts = [], list(starts)
+
+    class Started(Exception):
+        pass
+
+    def run_deck(ctx, name, cells, folder, lines):
+        folder = Path(folder)
+        if folder.name == "started":
+            raise Started
+        calls.append((folder.name, any(line.startswith("Bclamp_vctrl") for line in lines)))
+        folder.mkdir(parents=True, exist_ok=True)
+        vctrl_record(folder / "standby_restart.txt", starts.pop(0))
+        (folder / "standby_stopped.raw").write_text("")
+
+    monkeypatch.setattr(standby, "run_deck", run_deck)
+    monkeypatch.setattr(standby.state, "read_final_voltages", lambda raw: (standby.SPLIT, {"vctrl": 0.389}))
+    delays = standby.read_delays(CASES / "logic_delays.json", "ss")
+
+    class Context:
+        vdd = VDD
+
+    lock = {"band": 5, "code": 1, "vctrl": 0.389}
+    try:
+        standby.restart_parts(Context(), "", lock, 20, 9, 0.389, delays, tmp_path, standby.TEST_STOP)
+    except Started:
+        pass
+    return calls
+
+
+def test_restart_parts_run_a_far_start_again_clamped(monkeypatch, tmp_path):
+    # a follower offset of 20 mV is no reason to clamp
+    assert restart_parts_calls(monkeypatch, tmp_path / "near", [0.369]) == [("stopped", False)]
+    assert restart_parts_calls(monkeypatch, tmp_path / "far", [0.0142, 0.389]) == \
+        [("stopped", False), ("stopped", True)]
+    with pytest.raises(MeasurementError, match="with the clamp"):
+        restart_parts_calls(monkeypatch, tmp_path / "stuck", [0.0142, 0.0150])

@@ -505,13 +505,13 @@ def test_chain_starts_the_wake_at_the_worst_release_error(monkeypatch, tmp_path,
     holds = wake.Future()
     holds.set_result({seed: {"release_error": value} for seed, value in errors.items()})
     line = wake.Future()
-    line.set_result([120e-12 + 15e-12 * code for code in range(16)])
+    line.set_result([120e-12 + 15e-12 * code for code in range(32)])
     lock = {"band": 6, "vctrl": 0.4, "kvco": 10e9}
     opened, hold, table, seconds, calibration = wake.chain(None, lock, 20, holds, {}, line, {},
                                                            tmp_path)
     assert hold["seed"] == worst
     assert started["vctrl"] == pytest.approx(0.4 + 1e-3 - 0.6e-3)
     assert started["code"] == 5 and calibration == {"code": 5}
-    # the pin moves by the line's difference between the loop bench's code 8 and code 5
-    assert started["ref_first"] == pytest.approx(2.5e-9 + 45e-12)
+    # the pin moves by the line's difference between the loop bench's code 16 and code 5
+    assert started["ref_first"] == pytest.approx(2.5e-9 + 165e-12)
     assert opened["ref_first"] == started["ref_first"] and (table, seconds) == ("table", 60.0)

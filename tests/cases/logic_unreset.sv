@@ -20,7 +20,7 @@ module pll_ctrl (
     output logic        preset,
     output logic        osc_en,
     output logic        div_rst,
-    output logic [3:0]  delay_code,
+    output logic [4:0]  delay_code,
     input  logic        early
 );
 

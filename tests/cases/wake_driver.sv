@@ -17,7 +17,7 @@ module wake_driver;
     logic fb      = 1'b0;
     logic b0, b1, b2, m0, m1, m2, m3, icp0, icp1, icp2;
     logic cp_en, hold, preset, osc_en, div_rst_n;
-    logic d0, d1, d2, d3;
+    logic d0, d1, d2, d3, d4;
     logic early = 1'b0;
     wire  div_rst = !div_rst_n;
     logic counting = 1'b0;
