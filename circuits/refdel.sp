@@ -24,7 +24,8 @@
 * node that sits high draws its charge slowly against the stage that holds
 * the node. The short conducts only while the node is high, so a resistor
 * holds each plate at DC. Without it the operating point of the refdel bench
-* failed at ss and 0 C and at ff and 0 C, singular at the cells.
+* failed at ss and 0 C and at ff and 0 C, singular at the cells, and with
+* 1 GOhm beside the 100-fin cells the loop's settling deck failed it at ff.
 
 .subckt refdel in d0 d1 d2 d3 d4 out vdd vss
 
@@ -47,37 +48,37 @@ Cwx1      x1     vss {wire_cap}
 N1c1      x1c1   x1     x1c1   vss  nmos_lvt l=20n nfin=100    $ one cell a step, 19 ps at ss by the tables
 N1s1      x1c1   g4     vss    vss  nmos_lvt l=20n nfin=5      $ switch RC under 6 ps at ss
 N1h1      x1c1   g4     x1     vdd  pmos_lvt l=20n nfin=1      $ shorts it while off, so it holds no charge
-R1l1      x1c1   vss    {1g*res_scale}                         $ holds the plate at DC, 1 nA from a high node
+R1l1      x1c1   vss    {100meg*res_scale}                         $ holds the plate at DC, 7 nA from a high node
 Cw1c1     x1c1   vss {wire_cap}
 N1c2      x1c2   x1     x1c2   vss  nmos_lvt l=20n nfin=100
 N1s2      x1c2   g4     vss    vss  nmos_lvt l=20n nfin=5
 N1h2      x1c2   g4     x1     vdd  pmos_lvt l=20n nfin=1
-R1l2      x1c2   vss    {1g*res_scale}
+R1l2      x1c2   vss    {100meg*res_scale}
 Cw1c2     x1c2   vss {wire_cap}
 N1c3      x1c3   x1     x1c3   vss  nmos_lvt l=20n nfin=100
 N1s3      x1c3   g4     vss    vss  nmos_lvt l=20n nfin=5
 N1h3      x1c3   g4     x1     vdd  pmos_lvt l=20n nfin=1
-R1l3      x1c3   vss    {1g*res_scale}
+R1l3      x1c3   vss    {100meg*res_scale}
 Cw1c3     x1c3   vss {wire_cap}
 N1c4      x1c4   x1     x1c4   vss  nmos_lvt l=20n nfin=100
 N1s4      x1c4   g4     vss    vss  nmos_lvt l=20n nfin=5
 N1h4      x1c4   g4     x1     vdd  pmos_lvt l=20n nfin=1
-R1l4      x1c4   vss    {1g*res_scale}
+R1l4      x1c4   vss    {100meg*res_scale}
 Cw1c4     x1c4   vss {wire_cap}
 N1c5      x1c5   x1     x1c5   vss  nmos_lvt l=20n nfin=100
 N1s5      x1c5   g3     vss    vss  nmos_lvt l=20n nfin=5
 N1h5      x1c5   g3     x1     vdd  pmos_lvt l=20n nfin=1
-R1l5      x1c5   vss    {1g*res_scale}
+R1l5      x1c5   vss    {100meg*res_scale}
 Cw1c5     x1c5   vss {wire_cap}
 N1c6      x1c6   x1     x1c6   vss  nmos_lvt l=20n nfin=100
 N1s6      x1c6   g3     vss    vss  nmos_lvt l=20n nfin=5
 N1h6      x1c6   g3     x1     vdd  pmos_lvt l=20n nfin=1
-R1l6      x1c6   vss    {1g*res_scale}
+R1l6      x1c6   vss    {100meg*res_scale}
 Cw1c6     x1c6   vss {wire_cap}
 N1c7      x1c7   x1     x1c7   vss  nmos_lvt l=20n nfin=100
 N1s7      x1c7   g2     vss    vss  nmos_lvt l=20n nfin=5
 N1h7      x1c7   g2     x1     vdd  pmos_lvt l=20n nfin=1
-R1l7      x1c7   vss    {1g*res_scale}
+R1l7      x1c7   vss    {100meg*res_scale}
 Cw1c7     x1c7   vss {wire_cap}
 
 * stage 2
@@ -87,42 +88,42 @@ Cwx2      x2     vss {wire_cap}
 N2c1      x2c1   x2     x2c1   vss  nmos_lvt l=20n nfin=100
 N2s1      x2c1   g4     vss    vss  nmos_lvt l=20n nfin=5
 N2h1      x2c1   g4     x2     vdd  pmos_lvt l=20n nfin=1
-R2l1      x2c1   vss    {1g*res_scale}
+R2l1      x2c1   vss    {100meg*res_scale}
 Cw2c1     x2c1   vss {wire_cap}
 N2c2      x2c2   x2     x2c2   vss  nmos_lvt l=20n nfin=100
 N2s2      x2c2   g4     vss    vss  nmos_lvt l=20n nfin=5
 N2h2      x2c2   g4     x2     vdd  pmos_lvt l=20n nfin=1
-R2l2      x2c2   vss    {1g*res_scale}
+R2l2      x2c2   vss    {100meg*res_scale}
 Cw2c2     x2c2   vss {wire_cap}
 N2c3      x2c3   x2     x2c3   vss  nmos_lvt l=20n nfin=100
 N2s3      x2c3   g4     vss    vss  nmos_lvt l=20n nfin=5
 N2h3      x2c3   g4     x2     vdd  pmos_lvt l=20n nfin=1
-R2l3      x2c3   vss    {1g*res_scale}
+R2l3      x2c3   vss    {100meg*res_scale}
 Cw2c3     x2c3   vss {wire_cap}
 N2c4      x2c4   x2     x2c4   vss  nmos_lvt l=20n nfin=100
 N2s4      x2c4   g4     vss    vss  nmos_lvt l=20n nfin=5
 N2h4      x2c4   g4     x2     vdd  pmos_lvt l=20n nfin=1
-R2l4      x2c4   vss    {1g*res_scale}
+R2l4      x2c4   vss    {100meg*res_scale}
 Cw2c4     x2c4   vss {wire_cap}
 N2c5      x2c5   x2     x2c5   vss  nmos_lvt l=20n nfin=100
 N2s5      x2c5   g3     vss    vss  nmos_lvt l=20n nfin=5
 N2h5      x2c5   g3     x2     vdd  pmos_lvt l=20n nfin=1
-R2l5      x2c5   vss    {1g*res_scale}
+R2l5      x2c5   vss    {100meg*res_scale}
 Cw2c5     x2c5   vss {wire_cap}
 N2c6      x2c6   x2     x2c6   vss  nmos_lvt l=20n nfin=100
 N2s6      x2c6   g3     vss    vss  nmos_lvt l=20n nfin=5
 N2h6      x2c6   g3     x2     vdd  pmos_lvt l=20n nfin=1
-R2l6      x2c6   vss    {1g*res_scale}
+R2l6      x2c6   vss    {100meg*res_scale}
 Cw2c6     x2c6   vss {wire_cap}
 N2c7      x2c7   x2     x2c7   vss  nmos_lvt l=20n nfin=100
 N2s7      x2c7   g2     vss    vss  nmos_lvt l=20n nfin=5
 N2h7      x2c7   g2     x2     vdd  pmos_lvt l=20n nfin=1
-R2l7      x2c7   vss    {1g*res_scale}
+R2l7      x2c7   vss    {100meg*res_scale}
 Cw2c7     x2c7   vss {wire_cap}
 N2c8      x2c8   x2     x2c8   vss  nmos_lvt l=20n nfin=100
 N2s8      x2c8   g1     vss    vss  nmos_lvt l=20n nfin=5
 N2h8      x2c8   g1     x2     vdd  pmos_lvt l=20n nfin=1
-R2l8      x2c8   vss    {1g*res_scale}
+R2l8      x2c8   vss    {100meg*res_scale}
 Cw2c8     x2c8   vss {wire_cap}
 
 * stage 3
@@ -132,42 +133,42 @@ Cwx3      x3     vss {wire_cap}
 N3c1      x3c1   x3     x3c1   vss  nmos_lvt l=20n nfin=100
 N3s1      x3c1   g4     vss    vss  nmos_lvt l=20n nfin=5
 N3h1      x3c1   g4     x3     vdd  pmos_lvt l=20n nfin=1
-R3l1      x3c1   vss    {1g*res_scale}
+R3l1      x3c1   vss    {100meg*res_scale}
 Cw3c1     x3c1   vss {wire_cap}
 N3c2      x3c2   x3     x3c2   vss  nmos_lvt l=20n nfin=100
 N3s2      x3c2   g4     vss    vss  nmos_lvt l=20n nfin=5
 N3h2      x3c2   g4     x3     vdd  pmos_lvt l=20n nfin=1
-R3l2      x3c2   vss    {1g*res_scale}
+R3l2      x3c2   vss    {100meg*res_scale}
 Cw3c2     x3c2   vss {wire_cap}
 N3c3      x3c3   x3     x3c3   vss  nmos_lvt l=20n nfin=100
 N3s3      x3c3   g4     vss    vss  nmos_lvt l=20n nfin=5
 N3h3      x3c3   g4     x3     vdd  pmos_lvt l=20n nfin=1
-R3l3      x3c3   vss    {1g*res_scale}
+R3l3      x3c3   vss    {100meg*res_scale}
 Cw3c3     x3c3   vss {wire_cap}
 N3c4      x3c4   x3     x3c4   vss  nmos_lvt l=20n nfin=100
 N3s4      x3c4   g4     vss    vss  nmos_lvt l=20n nfin=5
 N3h4      x3c4   g4     x3     vdd  pmos_lvt l=20n nfin=1
-R3l4      x3c4   vss    {1g*res_scale}
+R3l4      x3c4   vss    {100meg*res_scale}
 Cw3c4     x3c4   vss {wire_cap}
 N3c5      x3c5   x3     x3c5   vss  nmos_lvt l=20n nfin=100
 N3s5      x3c5   g3     vss    vss  nmos_lvt l=20n nfin=5
 N3h5      x3c5   g3     x3     vdd  pmos_lvt l=20n nfin=1
-R3l5      x3c5   vss    {1g*res_scale}
+R3l5      x3c5   vss    {100meg*res_scale}
 Cw3c5     x3c5   vss {wire_cap}
 N3c6      x3c6   x3     x3c6   vss  nmos_lvt l=20n nfin=100
 N3s6      x3c6   g3     vss    vss  nmos_lvt l=20n nfin=5
 N3h6      x3c6   g3     x3     vdd  pmos_lvt l=20n nfin=1
-R3l6      x3c6   vss    {1g*res_scale}
+R3l6      x3c6   vss    {100meg*res_scale}
 Cw3c6     x3c6   vss {wire_cap}
 N3c7      x3c7   x3     x3c7   vss  nmos_lvt l=20n nfin=100
 N3s7      x3c7   g2     vss    vss  nmos_lvt l=20n nfin=5
 N3h7      x3c7   g2     x3     vdd  pmos_lvt l=20n nfin=1
-R3l7      x3c7   vss    {1g*res_scale}
+R3l7      x3c7   vss    {100meg*res_scale}
 Cw3c7     x3c7   vss {wire_cap}
 N3c8      x3c8   x3     x3c8   vss  nmos_lvt l=20n nfin=100
 N3s8      x3c8   g1     vss    vss  nmos_lvt l=20n nfin=5
 N3h8      x3c8   g1     x3     vdd  pmos_lvt l=20n nfin=1
-R3l8      x3c8   vss    {1g*res_scale}
+R3l8      x3c8   vss    {100meg*res_scale}
 Cw3c8     x3c8   vss {wire_cap}
 
 * stage 4
@@ -177,42 +178,42 @@ Cwx4      x4     vss {wire_cap}
 N4c1      x4c1   x4     x4c1   vss  nmos_lvt l=20n nfin=100
 N4s1      x4c1   g4     vss    vss  nmos_lvt l=20n nfin=5
 N4h1      x4c1   g4     x4     vdd  pmos_lvt l=20n nfin=1
-R4l1      x4c1   vss    {1g*res_scale}
+R4l1      x4c1   vss    {100meg*res_scale}
 Cw4c1     x4c1   vss {wire_cap}
 N4c2      x4c2   x4     x4c2   vss  nmos_lvt l=20n nfin=100
 N4s2      x4c2   g4     vss    vss  nmos_lvt l=20n nfin=5
 N4h2      x4c2   g4     x4     vdd  pmos_lvt l=20n nfin=1
-R4l2      x4c2   vss    {1g*res_scale}
+R4l2      x4c2   vss    {100meg*res_scale}
 Cw4c2     x4c2   vss {wire_cap}
 N4c3      x4c3   x4     x4c3   vss  nmos_lvt l=20n nfin=100
 N4s3      x4c3   g4     vss    vss  nmos_lvt l=20n nfin=5
 N4h3      x4c3   g4     x4     vdd  pmos_lvt l=20n nfin=1
-R4l3      x4c3   vss    {1g*res_scale}
+R4l3      x4c3   vss    {100meg*res_scale}
 Cw4c3     x4c3   vss {wire_cap}
 N4c4      x4c4   x4     x4c4   vss  nmos_lvt l=20n nfin=100
 N4s4      x4c4   g4     vss    vss  nmos_lvt l=20n nfin=5
 N4h4      x4c4   g4     x4     vdd  pmos_lvt l=20n nfin=1
-R4l4      x4c4   vss    {1g*res_scale}
+R4l4      x4c4   vss    {100meg*res_scale}
 Cw4c4     x4c4   vss {wire_cap}
 N4c5      x4c5   x4     x4c5   vss  nmos_lvt l=20n nfin=100
 N4s5      x4c5   g3     vss    vss  nmos_lvt l=20n nfin=5
 N4h5      x4c5   g3     x4     vdd  pmos_lvt l=20n nfin=1
-R4l5      x4c5   vss    {1g*res_scale}
+R4l5      x4c5   vss    {100meg*res_scale}
 Cw4c5     x4c5   vss {wire_cap}
 N4c6      x4c6   x4     x4c6   vss  nmos_lvt l=20n nfin=100
 N4s6      x4c6   g3     vss    vss  nmos_lvt l=20n nfin=5
 N4h6      x4c6   g3     x4     vdd  pmos_lvt l=20n nfin=1
-R4l6      x4c6   vss    {1g*res_scale}
+R4l6      x4c6   vss    {100meg*res_scale}
 Cw4c6     x4c6   vss {wire_cap}
 N4c7      x4c7   x4     x4c7   vss  nmos_lvt l=20n nfin=100
 N4s7      x4c7   g2     vss    vss  nmos_lvt l=20n nfin=5
 N4h7      x4c7   g2     x4     vdd  pmos_lvt l=20n nfin=1
-R4l7      x4c7   vss    {1g*res_scale}
+R4l7      x4c7   vss    {100meg*res_scale}
 Cw4c7     x4c7   vss {wire_cap}
 N4c8      x4c8   x4     x4c8   vss  nmos_lvt l=20n nfin=100
 N4s8      x4c8   g0     vss    vss  nmos_lvt l=20n nfin=5
 N4h8      x4c8   g0     x4     vdd  pmos_lvt l=20n nfin=1
-R4l8      x4c8   vss    {1g*res_scale}
+R4l8      x4c8   vss    {100meg*res_scale}
 Cw4c8     x4c8   vss {wire_cap}
 
 * ------------------------------------------------------------------------------

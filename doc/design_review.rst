@@ -511,7 +511,9 @@ calibrated restart of the architecture's section 6 (design note 10).
      - A reference delay before the detector stores a stale UP at wake.
      - high
      - The detector's rst is released by its own flop on the delayed
-       reference (design note 10.2).
+       reference (design note 10.2), whose D and reset take the logic's
+       level so that it arms on the delayed edge at the line's shortest
+       code (design note 12.3).
      - restart_arm_edge and restart_first_pulse on the standby bench's
        restarts, wake_first_pulse on the wake deck, and restart_block_arm
        on the restart block's own deck
@@ -538,6 +540,7 @@ calibrated restart of the architecture's section 6 (design note 10).
        phase with mismatch.
      - medium
      - The delay is a line with a code found by calibration (design notes
-       10.1 and 10.6).
+       10.1 and 10.6), with five bits and steps of 10.5 to 20.7 ps
+       (design note 12.2).
      - restart_phase with the code that the calibration picks, and the
        refdel rows that keep the line's range over the restart delay

@@ -22,7 +22,7 @@ PLATE_VDS = 0.01          # the tables' least drain voltage, plate at vss
 SWING     = 41            # points of the node's swing, 0 to vdd
 RAMP      = 165e-12       # switch gate time constant at tt, gates near their final level
 LINE      = 8             # switches on a code line of minimum buffers
-LEAK      = 1e-9          # plate resistor's current from a high node
+LEAK      = 1e-8          # plate resistor's current from a high node
 WIRE      = 0.30e-15      # the sign-off's 2x wire load on every net
 FINS      = (1, 2, 4)     # plain inverters the stage table covers
 STAGES    = 4             # switched stages
@@ -181,8 +181,8 @@ def size_all():
 # ------------------------------------------------------------------------------
 
 DEVICE  = re.compile(r"^(N\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+l=20n\s+nfin=(\d+)", re.M)
-ELEMENT = re.compile(r"^([CR]\S+)\s+(\S+)\s+(\S+)\s+\{([0-9.]+)([fkg])\*", re.M)
-UNIT    = {"f": 1e-15, "k": 1e3, "g": 1e9}
+ELEMENT = re.compile(r"^([CR]\S+)\s+(\S+)\s+(\S+)\s+\{([0-9.]+)(f|k|meg|g)\*", re.M)
+UNIT    = {"f": 1e-15, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def subcircuit(path=NETLIST):
@@ -341,7 +341,7 @@ def main():
         ("Nc4bn Nc4bp bit 4 driver, fins", size["buffer4_fins"]),
         ("Rg0..Rg3 gate ramp, kOhm", size["ramp_ohm"] * 1e-3),
         ("Rg4 gate ramp, kOhm", size["ramp4_ohm"] * 1e-3),
-        ("R1l1.. plate resistor, GOhm", size["leak_ohm"] * 1e-9),
+        ("R1l1.. plate resistor, MOhm", size["leak_ohm"] * 1e-6),
     ]
     for name, value in rows:
         print(f"{name:<32} {value:>8.4g}")
