@@ -475,50 +475,51 @@ phase error. Droop, errors and phases come from the schematic, relock from
 the model.
 
 The figures below come from the standby bench in the clean-clone CI run on
-commit 455f9e6 (section 15), 2x wire load. The restart delay is the test
-restart's, from the ref pin to the first fb edge.
+commit ad99ca2 (section 15), 2x wire load, with the five-bit delay line. The
+restart delay is the test restart's, from the ref pin to the first fb edge.
 
 =================================================  =========  =========  =========  ====================
 Figure, 100 °C                                     tt         ss         ff         Limit
 =================================================  =========  =========  =========  ====================
-Held-voltage droop over 10 µs (mV)                 -0.033     -0.021     -0.049     printed, stretch
-vctrl error at release, worst seed (mV)            +0.384     -0.389     +0.372     ±2.5 (own)
-Frequency error at release (MHz)                   -3.60      -3.48      3.98
+Held-voltage droop over 10 µs (mV)                 -0.035     -0.021     -0.049     printed, stretch
+vctrl error at release, worst seed (mV)            +0.383     -0.389     +0.373     ±2.5 (own)
+Frequency error at release (MHz)                   -3.61      -3.48      4.00
 Follower offset as hold falls, worst (mV)          -27.0      -26.7      -25.9
 Offset left when the ring starts (mV)              0.32       0.66       0.28       1 (architecture)
-Delay code picked, N = 10 and N = 20               6, 5       6, 5       6, 5       not at an end (own)
-First fb edge after the restart, N = 10 (ps)       +22.0      +21.4      -11.7      ±50 (own)
-First fb edge after the restart, N = 20 (ps)       +31.6      +40.6      +27.8      ±50 (own)
-Widest of the first three up and dn pulses (ps)    71.2       88.2       72.0       1000 (own)
-Relock from the wake edge, worst N (ns)            114        86         106        at most 300
-Standby bench CPU minutes                          25.3       24.6       25.1
+Delay code picked, N = 10 and N = 20               11, 10     11, 11     10, 10     not at an end (own)
+Worst first fb edge after the restart, N = 10 (ps) +17.9      +22.1      +18.1      ±50 (own)
+Worst first fb edge after the restart, N = 20 (ps) +22.8      +15.6      +16.4      ±50 (own)
+Widest of the first three up and dn pulses (ps)    74.3       93.6       64.7       1000 (own)
+Relock from the wake edge, worst N (ns)            110        98         98         at most 300
+Standby bench CPU minutes                          26.1       25.8       25.9
 =================================================  =========  =========  =========  ====================
 
-Before the restart was calibrated, the first fb edge came +26.6 and +207.6 ps
-from its reference edge at tt, +150.6 and +338.0 ps at ss and -117.2 and
-+91.1 ps at ff at N = 10 and 20, and relock took 166, 238 and 134 ns
-(clean-clone CI run on commit 80427bb). The first fb edge now sits between
-zero and one step of the delay line from the delayed reference edge, plus
-about ±11 ps that the two follower seeds' offsets left on C2 give, and the
-detector armed 38 to 64 ps after the delayed edge of the releasing pin edge,
-so that no stale UP is stored.
+With the four-bit line the worst first fb edge came +22.0 and +31.6 ps from
+its delayed edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff
+at N = 10 and 20, with codes 6 and 5, and relock took 114, 86 and 106 ns
+(clean-clone CI run on commit 3bbf442). Before the restart was calibrated it
+came +26.6 and +207.6 ps at tt, +150.6 and +338.0 ps at ss and -117.2 and
++91.1 ps at ff, and relock took 166, 238 and 134 ns (clean-clone CI run on
+commit 80427bb). The first fb edge now sits between zero and one step of the
+delay line from the delayed reference edge, plus about ±11 ps that the two
+follower seeds' offsets leave on C2, and the detector arms after the delayed
+edge of the releasing pin edge, so that no stale UP is stored.
 
 The delay from the ref pin to fb in lock is the delay line's at the code in
 use, since the loop aligns fb with the delayed reference. The table below
 gives it with the restart delay that the code is set against (standby
-bench, same CI run, 100 °C). The restart delay at 0 °C follows it from make
-restart-drift (section 15).
+bench, same CI run, 100 °C).
 
 =========  ===  ==============  ====  =======================
 Corner     N    Restart delay   Code  ref pin to fb in lock
                 from the pin
 =========  ===  ==============  ====  =======================
-tt         10   256.2 ps        6     242.3 ps
-tt         20   239.3 ps        5     220.5 ps
-ss         10   302.0 ps        6     295.2 ps
-ss         20   296.2 ps        5     269.7 ps
-ff         10   208.0 ps        6     205.6 ps
-ff         20   206.5 ps        5     186.5 ps
+tt         10   256.2 ps        11    246.7 ps
+tt         20   239.3 ps        10    229.5 ps
+ss         10   301.9 ps        11    295.0 ps
+ss         20   296.2 ps        11    295.0 ps
+ff         10   207.9 ps        10    197.8 ps
+ff         20   206.5 ps        10    197.8 ps
 =========  ===  ==============  ====  =======================
 
 The restart delay hardly moves with temperature. The table below gives both
@@ -653,9 +654,10 @@ transistor run's held error and first fb phase at the release and run over the
 same 20 cycles.
 
 The figures at ss are listed below, from the wake bench in the clean-clone CI
-run on commit 8ed7ad8, schematic, except the relock, which is the model's. The
-wake runs with the code that the calibration picks from a test restart (codes
-6 and 5), and the phase is read at the detector's inputs. Each wake deck runs
+run on commit ad99ca2, schematic, except the relock, which is the model's. The
+wake runs with the code that the calibration picks from a test restart of the
+five-bit line (code 11 at both ratios), and the phase is read at the
+detector's inputs. Each wake deck runs
 127 ns (design note 9.4). The bench runs the follower at its nominal offset,
 so its first fb edge differs from the standby bench's worst seed.
 
@@ -666,28 +668,27 @@ Wake edge to the release (ns)                          26.1      26.1      6.5 p
 vctrl step as hold closes (mV)                         -0.283    -0.278
 Held node before the release against the lock (mV)     -0.380    -0.398    ±2.5 (own)
 Offset left on vctrl at the release (mV)               -0.044    -0.047    1 (architecture)
-Phase error at the first fb edge (ps)                  +18.8     +39.9     ±50 (architecture)
-Widest of the first three up pulses (ps)               64.0      82.3      own row
+Phase error at the first fb edge (ps)                  +19.7     +15.0     ±50 (architecture)
+Widest of the first three up pulses (ps)               64.7      60.9      own row
 Counts of the 20 divisions                             all 10    all 20
-Largest transistor less model, 20 cycles (ps)          1.01      0.39      10 (own)
-Model's relock from the wake edge (ns)                 74        74        300 (own)
-CPU minutes, whole bench                               55.4
+Largest transistor less model, 20 cycles (ps)          0.95      0.74      10 (own)
+Model's relock from the wake edge (ns)                 74        82        300 (own)
+CPU minutes, whole bench                               81.1
 =====================================================  ========  ========  ======================
 
-The bench ran its two ratios' chains side by side (lock points 1.8 CPU
-minutes, and ngspice analysis times of 2.8 minutes for the hold decks, 8.7 and
-9.0 for the open-loop runs and 27.8 and 28.5 for the wake decks, read on a
-machine shared by the whole sign-off). Before the calibrated restart the same
-bench gave -151.9 and +37.3 ps at the first fb edge and relock of 214 and
+The bench ran its two ratios' chains side by side, and its two wake decks,
+which keep Sparse, took 38.8 and 41.3 CPU minutes on a machine shared by the
+whole sign-off. With the four-bit line (codes 6 and 5) the same bench gave
++18.8 and +39.9 ps at the first fb edge and relock of 74 ns (clean-clone CI
+run on commit 8ed7ad8). Before the calibrated restart it gave -151.9 and +37.3 ps at the first fb edge and relock of 214 and
 74 ns (clean-clone CI run on commit 80427bb), and with the ring started on
 the wake edge -131.2 and +57.9 ps and 218 and 62 ns (clean-clone CI run on
 commit f54b812).
 
 The model follows the transistors to within 1.1 ps, inside the 10 ps that
 ends a relock, so the relock the model counts stands for the transistors
-(design review case S1). The clean-clone CI run on commit 3bbf442 gave the
-same wake figures. doc/plots/wake_transient.png draws both ratios of that
-run, phase error by cycle against the model's and vctrl
+(design review case S1). doc/plots/wake_transient.png draws both ratios of
+the clean-clone CI run on commit 3bbf442, with the four-bit line, phase error by cycle against the model's and vctrl
 from 30 ns before the release to 30 ns after, by ``python3 -m
 benches.wake_plot FOLDER`` on the run folder.
 

@@ -2685,3 +2685,25 @@ five test restarts.
   worst of each N with the four-bit line. The detector armed 63.2 ps after
   its delayed edge, the widest of the first three pulses was 93.6 ps, no
   search ran to an end of the line, and the model's relock took 98 ns.
+
+12.6 No operating point for the settling run at ff
+  The clean-clone CI run on commit 38d7d73 passed every item but the loop
+  bench at ff, whose N = 20 settling run stopped under KLU on a timestep too
+  small at the first reference edge and then found no operating point under
+  Sparse, with the matrix singular at plates of the delay line's cells
+  (xrefdel.x2c5, x3c3, x3c6, x4c5) and every stepping method failing. The
+  plates of off cells on low nodes are held at DC by their resistors alone,
+  and 1 GOhm was too weak a path beside the 100-fin cells' gates. A copy of
+  that deck with 100 MOhm plate resistors found its operating point by
+  source stepping, where the same copy with nodesets on the line's nodes
+  still failed.
+
+  Fix. The plate resistors are 100 MOhm·res_scale, sized for 10 nA from a
+  high node, about 7 nA at ff. The refdel bench at ss at 0 and 100 °C and
+  at ff at 0 °C gave the curve of note 12.2 within 0.02 ps, and the loop
+  bench at ff (by hand on commit ad99ca2, schematic, 2x wire load, 51.2 CPU
+  minutes, run beside the next CI run at low priority) met every row: lock
+  218.1 ns after the step, static phase error -5.23 ps, model error 3.19%,
+  spur -53.3 dBc, counts right and the correcting sign. Both of its
+  settling runs still stop under KLU at the first reference edge, at a pump
+  code driver's inner node, and run again under Sparse.

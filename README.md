@@ -44,7 +44,7 @@ The blocks are listed in the following table.
 
 doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed conditions and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-Every figure below comes from .ci/run on a clean clone of commit 3bbf442 with an empty HOME. Its tests passed (913, with 3 listed misses). Its sign-off at 2x wire load ended in SIGNOFF PASS: the lock check passed, 60 of 60 spec items passed at every corner, temperature and crossed condition they name, and all five faults were caught. Only SIGNOFF PASS is signed off. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
+Every figure below comes from .ci/run on a clean clone of commit ad99ca2 with an empty HOME. Its tests passed (927, with 3 listed misses). Its sign-off at 2x wire load ended in SIGNOFF PASS: the lock check passed, 60 of 60 spec items passed at every corner, temperature and crossed condition they name, and all five faults were caught. Only SIGNOFF PASS is signed off. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
 
 | Row | Limit | Worst figure | Corner | Source and bench |
 |---|---|---|---|---|
@@ -54,35 +54,35 @@ Every figure below comes from .ci/run on a clean clone of commit 3bbf442 with an
 | 2. Bandwidth, N = 10, 16, 20 | 6 to 20 MHz | 8.57 to 17.04 MHz | ss 0 °C, ff 100 °C | model, model |
 | 2. Phase margin | at least 50° | 53.3° | ss, 100 °C | model, model |
 | 3. Jitter, 10 kHz to 100 MHz | at most 5 ps | 4.30 ps | ss, 0 °C | model, model |
-| 4. Reference spur at N = 20 | at most -35 dBc | -53.1 dBc | ff | schematic, loop ten-cycle runs |
-| 5. Static phase error | ±15 ps | -5.96 ps | ff | schematic, loop settling runs |
-| 6. Relock after 10 µs at 100 °C | at most 300 ns | 114 ns | tt | model from the standby bench's droop and worst calibrated restart |
-| 7. Cold lock with band search and calibration | at most 3 µs | 2.198 µs | ss, 0 °C | model, model |
-| 8. Power at 5 GHz | at most 12 mW | 0.614 mW | tt | schematic, loop ten-cycle runs |
+| 4. Reference spur at N = 20 | at most -35 dBc | -53.3 dBc | ff | schematic, loop ten-cycle runs |
+| 5. Static phase error | ±15 ps | -5.23 ps | ff | schematic, loop settling runs |
+| 6. Relock after 10 µs at 100 °C | at most 300 ns | 110 ns | tt | model from the standby bench's droop and worst calibrated restart |
+| 7. Cold lock with band search and calibration | at most 3 µs | 2.362 µs | ss, 0 °C | model, model |
+| 8. Power at 5 GHz | at most 12 mW | 0.622 mW | tt | schematic, loop ten-cycle runs |
 | Lock after a 100 ps step | at most 1000 ns | 218.1 ns | tt | schematic, loop settling runs |
-| Model against transistors | at most 20% | 5.52% | ss | settling run and model |
-| Restart phase at 100 °C, worst follower seed | ±50 ps | +40.6 ps | ss | schematic, standby bench |
+| Model against transistors | at most 20% | 5.48% | ss | settling run and model |
+| Restart phase at 100 °C, worst follower seed | ±50 ps | +22.8 ps | tt | schematic, standby bench |
 | Logic bench, reset test | 0 failures, 0 unknown | 0, 0 | | RTL in Icarus with cocotb around the model |
-| Logic setup, hold, routing | at least 0 ns, 0 | 0.472 ns, 0.024 ns, 0 | slow, fast | routed layout, flow |
+| Logic setup, hold, routing | at least 0 ns, 0 | 0.474 ns, 0.022 ns, 0 | slow, fast | routed layout, flow |
 | Ratio change in one band (stretch) | 300 ns | 678 ns, unmet | ss, 0 °C | model, model |
 | Supply-induced jitter (stretch) | printed | 121.0 ps | ss, 0 °C | model, model |
 
 The crossed conditions that once failed are rows of the sign-off and hold in the same run: the least tuning ratio of a band at ss, 100 °C, 0.665 V and RC 0.8, the lock band's settling at ff, 100 °C, 0.665 V and RC 0.8, and the detector and pump's static phase error at ss, 0 °C, 0.665 V and RC 1.2 at the worst pump seed, all from the schematic (datasheet section 13).
 
-The restart after a wake is calibrated (datasheet section 5.6, design note 10). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 16 codes sits before the detector, and pll_ctrl finds its code by a binary search over test restarts after a cold lock and steps it on every wake. In the same run the standby bench, at the worst follower seed and 100 °C, put the first fb edge +22.0 and +31.6 ps from its delayed reference edge at tt, +21.4 and +40.6 ps at ss and -11.7 and +27.8 ps at ff at N = 10 and 20, against ±50 ps, with codes 6 and 5 at every corner, and relock took 114 ns at tt, 86 ns at ss and 106 ns at ff. At 0 °C the restart delay grows by 143 to 174 ps while the line's longest code shortens, so at N = 10 the search ends at code 15 at tt and ss (make restart-drift by hand, pending item restart-line-cold, design note 10.9). The ring decks hold the divider until the ring's enable, as the top level does, and the loop's open-loop and ten-cycle runs take a 10 GΩ shunt on every node and check that the filter starts where they put it (design notes 10.3.1 and 10.5), which ended the time-outs and stops of the two CI runs before.
+The restart after a wake is calibrated (datasheet section 5.6, design notes 10 and 12). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 32 codes in steps of 10.5 to 20.7 ps sits before the detector, and pll_ctrl finds its code by a binary search over five test restarts after a cold lock and steps it on every wake. The detector's release flop takes the logic's level, so it arms on the delayed edge at every code. In the same run the standby bench, at the worst follower seed and 100 °C, put the first fb edge +17.9 and +22.8 ps from its delayed reference edge at tt, +22.1 and +15.6 ps at ss and +18.1 and +16.4 ps at ff at N = 10 and 20, against ±50 ps, with codes 10 and 11, and relock took 110 ns at tt and 98 ns at ss and ff. The restart delay from the ref pin moves by only 5 to 22 ps between 0 and 100 °C, and the search picks codes 10 to 12 at both ends (make restart-drift by hand, design note 12.1). The growth of 143 to 174 ps when cold that an earlier record showed came from a restart deck whose operating point left vctrl near vss, and a restart now checks where vctrl starts.
 
 The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it with the calibrated code. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
 | Figure, ss, 100 °C | N = 10 | N = 20 | Limit |
 |---|---|---|---|
-| First fb edge after the release, at the detector's inputs (ps) | +18.8 | +39.9 | ±50, the architecture's budget |
+| First fb edge after the release, at the detector's inputs (ps) | +19.7 | +15.0 | ±50, the architecture's budget |
 | Offset left on vctrl at the release (mV) | -0.044 | -0.047 | 1, the architecture's budget |
 | Held node before the release against the lock point (mV) | -0.380 | -0.398 | ±2.5 (own row wake_held_error) |
-| Largest transistor less model phase error, 20 cycles (ps) | 1.01 | 0.39 | 10 (own row wake_model) |
-| Widest of the first three up pulses (ps) | 64.0 | 82.3 | own row wake_first_pulse |
-| Model's relock from that state (ns) | 74 | 74 | 300 (own row wake_relock) |
+| Largest transistor less model phase error, 20 cycles (ps) | 0.95 | 0.74 | 10 (own row wake_model) |
+| Widest of the first three up pulses (ps) | 64.7 | 60.9 | own row wake_first_pulse |
+| Model's relock from that state (ns) | 74 | 82 | 300 (own row wake_relock) |
 
-doc/plots/wake_transient.png draws both ratios of that run, by `python3 -m benches.wake_plot FOLDER` on its run folder.
+doc/plots/wake_transient.png draws both ratios of the clean-clone CI run on commit 3bbf442, with the four-bit line, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
 The sign-off took 75 minutes of wall time on 8 cores, 68 of them for the spec group and 7 for the faults, and the whole .ci/run 80 minutes, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU's operating point fails (design note 11.1). The benches used 445.5 CPU minutes, 222.7 over two cores, on a machine that ran the benches KLU does not speed up 1.46 to 1.52 times slower than the run on commit 8ed7ad8. At that run's speed the sum is about 303 against its 340.1 (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores, the delay line's range when cold and the divm block deck's margin clock, each with its best figure and design note.
 
