@@ -364,11 +364,12 @@ CPU minutes                                        7.0     6.3     6.4     4.9  
 =================================================  ======  ======  ======  ======  ======  ======  ================
 
 The table above is the clean-clone CI run on commit 80427bb, before the
-restart calibration. In the clean-clone CI run on commit 455f9e6 the model's
-cold lock, which now adds the calibration's 231 periods (design note 10.8),
-took 1.918, 1.938, 2.198, 2.170, 1.774 and 1.774 µs at tt, ss and ff at 0
-and 100 °C, and the jitter, which now includes the delay line's edge noise,
-4.08, 3.69, 4.30, 4.00, 3.30 and 3.00 ps. The bandwidth ran from 8.57 to
+restart calibration. In the clean-clone CI run on commit ad99ca2 the model's
+cold lock, which now adds the calibration's 272 periods of five test
+restarts (design notes 10.8 and 12.4), took 2.082, 2.102, 2.362, 2.334,
+1.938 and 1.938 µs at tt, ss and ff at 0 and 100 °C, and the jitter, which
+includes the delay line's edge noise at code 31, 4.08, 3.68, 4.30, 3.99,
+3.30 and 2.99 ps. The bandwidth ran from 8.57 to
 17.04 MHz and the least phase margin was 53.3°.
 
 The least bandwidth and the greatest jitter are at ss and 0 °C, where the
@@ -487,11 +488,11 @@ Frequency error at release (MHz)                   -3.61      -3.48      4.00
 Follower offset as hold falls, worst (mV)          -27.0      -26.7      -25.9
 Offset left when the ring starts (mV)              0.32       0.66       0.28       1 (architecture)
 Delay code picked, N = 10 and N = 20               11, 10     11, 11     10, 10     not at an end (own)
-Worst first fb edge after the restart, N = 10 (ps) +17.9      +22.1      +18.1      ±50 (own)
-Worst first fb edge after the restart, N = 20 (ps) +22.8      +15.6      +16.4      ±50 (own)
-Widest of the first three up and dn pulses (ps)    74.3       93.6       64.7       1000 (own)
+Worst first fb edge after the restart, N = 10 (ps) +17.9      +22.2      +18.2      ±50 (own)
+Worst first fb edge after the restart, N = 20 (ps) +22.8      +15.6      +16.5      ±50 (own)
+Widest of the first three up and dn pulses (ps)    74.3       93.6       64.6       1000 (own)
 Relock from the wake edge, worst N (ns)            110        98         98         at most 300
-Standby bench CPU minutes                          26.1       25.8       25.9
+Standby bench CPU minutes                          29.5       28.4       28.9
 =================================================  =========  =========  =========  ====================
 
 With the four-bit line the worst first fb edge came +22.0 and +31.6 ps from
@@ -515,11 +516,11 @@ Corner     N    Restart delay   Code  ref pin to fb in lock
                 from the pin
 =========  ===  ==============  ====  =======================
 tt         10   256.2 ps        11    246.7 ps
-tt         20   239.3 ps        10    229.5 ps
+tt         20   239.3 ps        10    229.4 ps
 ss         10   301.9 ps        11    295.0 ps
 ss         20   296.2 ps        11    295.0 ps
-ff         10   207.9 ps        10    197.8 ps
-ff         20   206.5 ps        10    197.8 ps
+ff         10   207.9 ps        10    197.7 ps
+ff         20   206.5 ps        10    197.7 ps
 =========  ===  ==============  ====  =======================
 
 The restart delay hardly moves with temperature. The table below gives both
@@ -673,11 +674,11 @@ Widest of the first three up pulses (ps)               64.7      60.9      own r
 Counts of the 20 divisions                             all 10    all 20
 Largest transistor less model, 20 cycles (ps)          0.95      0.74      10 (own)
 Model's relock from the wake edge (ns)                 74        82        300 (own)
-CPU minutes, whole bench                               81.1
+CPU minutes, whole bench                               98.4
 =====================================================  ========  ========  ======================
 
 The bench ran its two ratios' chains side by side, and its two wake decks,
-which keep Sparse, took 38.8 and 41.3 CPU minutes on a machine shared by the
+which keep Sparse, took 49.9 and 52.8 CPU minutes on a machine shared by the
 whole sign-off. With the four-bit line (codes 6 and 5) the same bench gave
 +18.8 and +39.9 ps at the first fb edge and relock of 74 ns (clean-clone CI
 run on commit 8ed7ad8). Before the calibrated restart it gave -151.9 and +37.3 ps at the first fb edge and relock of 214 and
@@ -1018,8 +1019,8 @@ Item                        Best figure                                        T
 ==========================  =================================================  ===============================
 Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model      300 ns, stretch row
                             bench in CI, section 6.2)
-Benches over two cores      222.7 CPU minutes (445.5 in all, clean-clone CI    95 CPU minutes on the slower
-                            run on commit 3bbf442 on the slower machine,       machine
+Benches over two cores      260.4 CPU minutes (520.8 in all, clean-clone CI    95 CPU minutes on the slower
+                            run on commit ad99ca2 on the slower machine,       machine
                             section 15)
 ==========================  =================================================  ===============================
 
@@ -1027,7 +1028,7 @@ The ratio change is a stretch row of the specification and the only row of it
 that is not met. The fast ratio hop that presets the filter from a DAC, later
 work of the specification, is not built yet. The restart phase meets ±50 ps at
 every corner and both ratios with the calibrated restart (section 6.4), and
-relock takes at most 114 ns. The benches' CPU minutes grew with the
+relock takes at most 110 ns. The benches' CPU minutes grew with the
 calibrated restart's decks, and KLU took about 11% of them back (section 15).
 The
 reset pulse, the pump's current and match at code 3 and the detector and
@@ -1050,7 +1051,8 @@ schematic or the routed logic.
 ======================================================  ==========  ==============================
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
-.ci/run on a clean clone, sign-off at 2x wire load      3bbf442     9, 14, 15
+.ci/run on a clean clone, sign-off at 2x wire load      3bbf442     9, 15
+.ci/run on a clean clone, sign-off at 2x wire load      ad99ca2     2, 6.4, 9, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      8ed7ad8     9, 15
 .ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 10, 13, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      3d2d34e     15
@@ -1219,3 +1221,19 @@ takes about 66 of the 250.9 minutes in the loop bench's ten-cycle runs and the
 wake decks, which the rows read cycle by cycle, and no step was loosened. The
 whole 500 ns transistor loop at N = 20 (make loop-full, outside CI) took
 100.3 CPU minutes at tt and 99.8 at ss on the earlier circuits.
+
+The clean-clone .ci/run on commit ad99ca2, with an empty HOME, carries the
+five-bit delay line, the detector's release from the logic's level and the
+restart decks' start check (design note 12). It passed 927 tests with 3
+expected failures, and its spec group passed 60 of 60 items in 4822 s. Its
+benches used 520.8 CPU minutes, 260.4 over two cores: wake 98.4, loop 199.5,
+osc 25.3, drift 12.6, model 28.9, fits 12.1, standby 86.9, divider 7.6,
+refdel 20.4, pfdcp 6.3, restart 10.0, logic 0.3 and flow 12.6. That is 17%
+over the 445.5 of the run on commit 3bbf442 on the same kind of machine. The
+refdel bench grew with its 32 codes. Both of the loop bench's settling runs
+at ff stopped under KLU at the first reference edge and ran again under
+Sparse (design note 12.6). The loop bench at ff by hand on the same commit
+ran beside the first 25 minutes of this run at low priority, and the load
+stood at 15 to 18 on 8 cores for most of it, which inflates every bench's
+CPU minutes, so the growth from the circuits alone is not separated here.
+

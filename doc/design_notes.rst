@@ -2707,3 +2707,16 @@ five test restarts.
   spur -53.3 dBc, counts right and the correcting sign. Both of its
   settling runs still stop under KLU at the first reference edge, at a pump
   code driver's inner node, and run again under Sparse.
+
+12.7 The clean-clone CI run on commit ad99ca2
+  .ci/run on a clean clone of commit ad99ca2 with an empty HOME passed 927
+  tests with 3 listed misses, and the spec group of its sign-off passed 60
+  of 60 items in 4822 s. restart_phase read +22.8, +22.2 and +18.2 ps at
+  tt, ss and ff at the worst follower seed, with codes 11 and 10 at tt, 11
+  at ss and 10 at ff, relock 110, 98 and 98 ns, and the cold lock 1.938 to
+  2.362 µs. The loop bench held every row at every corner, lock after the
+  step 146.1 to 222.1 ns, static phase error -5.23 to +0.39 ps, model error
+  at most 5.83% and spur at most -53.3 dBc, and the wake at ss put the first
+  fb edge at +19.7 and +15.0 ps with the model within 0.95 ps. The benches
+  used 520.8 CPU minutes against 445.5 on commit 3bbf442 (datasheet section
+  15).

@@ -59,8 +59,8 @@ Every figure below comes from .ci/run on a clean clone of commit ad99ca2 with an
 | 6. Relock after 10 µs at 100 °C | at most 300 ns | 110 ns | tt | model from the standby bench's droop and worst calibrated restart |
 | 7. Cold lock with band search and calibration | at most 3 µs | 2.362 µs | ss, 0 °C | model, model |
 | 8. Power at 5 GHz | at most 12 mW | 0.622 mW | tt | schematic, loop ten-cycle runs |
-| Lock after a 100 ps step | at most 1000 ns | 218.1 ns | tt | schematic, loop settling runs |
-| Model against transistors | at most 20% | 5.48% | ss | settling run and model |
+| Lock after a 100 ps step | at most 1000 ns | 222.1 ns | tt | schematic, loop settling runs |
+| Model against transistors | at most 20% | 5.83% | ss | settling run and model |
 | Restart phase at 100 °C, worst follower seed | ±50 ps | +22.8 ps | tt | schematic, standby bench |
 | Logic bench, reset test | 0 failures, 0 unknown | 0, 0 | | RTL in Icarus with cocotb around the model |
 | Logic setup, hold, routing | at least 0 ns, 0 | 0.474 ns, 0.022 ns, 0 | slow, fast | routed layout, flow |
@@ -69,7 +69,7 @@ Every figure below comes from .ci/run on a clean clone of commit ad99ca2 with an
 
 The crossed conditions that once failed are rows of the sign-off and hold in the same run: the least tuning ratio of a band at ss, 100 °C, 0.665 V and RC 0.8, the lock band's settling at ff, 100 °C, 0.665 V and RC 0.8, and the detector and pump's static phase error at ss, 0 °C, 0.665 V and RC 1.2 at the worst pump seed, all from the schematic (datasheet section 13).
 
-The restart after a wake is calibrated (datasheet section 5.6, design notes 10 and 12). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 32 codes in steps of 10.5 to 20.7 ps sits before the detector, and pll_ctrl finds its code by a binary search over five test restarts after a cold lock and steps it on every wake. The detector's release flop takes the logic's level, so it arms on the delayed edge at every code. In the same run the standby bench, at the worst follower seed and 100 °C, put the first fb edge +17.9 and +22.8 ps from its delayed reference edge at tt, +22.1 and +15.6 ps at ss and +18.1 and +16.4 ps at ff at N = 10 and 20, against ±50 ps, with codes 10 and 11, and relock took 110 ns at tt and 98 ns at ss and ff. The restart delay from the ref pin moves by only 5 to 22 ps between 0 and 100 °C, and the search picks codes 10 to 12 at both ends (make restart-drift by hand, design note 12.1). The growth of 143 to 174 ps when cold that an earlier record showed came from a restart deck whose operating point left vctrl near vss, and a restart now checks where vctrl starts.
+The restart after a wake is calibrated (datasheet section 5.6, design notes 10 and 12). The IP retimes osc_en and div_rst on ref, the ring's first counted edge comes one whole period after enable, a delay line of 32 codes in steps of 10.5 to 20.7 ps sits before the detector, and pll_ctrl finds its code by a binary search over five test restarts after a cold lock and steps it on every wake. The detector's release flop takes the logic's level, so it arms on the delayed edge at every code. In the same run the standby bench, at the worst follower seed and 100 °C, put the first fb edge +17.9 and +22.8 ps from its delayed reference edge at tt, +22.2 and +15.6 ps at ss and +18.2 and +16.5 ps at ff at N = 10 and 20, against ±50 ps, with codes 10 and 11, and relock took 110 ns at tt and 98 ns at ss and ff. The restart delay from the ref pin moves by only 5 to 22 ps between 0 and 100 °C, and the search picks codes 10 to 12 at both ends (make restart-drift by hand, design note 12.1). The growth of 143 to 174 ps when cold that an earlier record showed came from a restart deck whose operating point left vctrl near vss, and a restart now checks where vctrl starts.
 
 The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake bench, `make wake CORNER=ss`), is listed below from the same CI run. The whole PLL starts at its open-loop corrected lock point plus the worst release error of a 10 µs transistor hold, and pll_ctrl, in Icarus through d_cosim, takes it into standby and wakes it with the calibrated code. The model starts from the transistor run's held error and first fb phase at the release. The follower runs at its nominal offset here.
 
@@ -84,7 +84,7 @@ The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake
 
 doc/plots/wake_transient.png draws both ratios of the clean-clone CI run on commit 3bbf442, with the four-bit line, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off took 75 minutes of wall time on 8 cores, 68 of them for the spec group and 7 for the faults, and the whole .ci/run 80 minutes, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU's operating point fails (design note 11.1). The benches used 445.5 CPU minutes, 222.7 over two cores, on a machine that ran the benches KLU does not speed up 1.46 to 1.52 times slower than the run on commit 8ed7ad8. At that run's speed the sum is about 303 against its 340.1 (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores, the delay line's range when cold and the divm block deck's margin clock, each with its best figure and design note.
+The spec group of the sign-off took 80 minutes of wall time on 8 cores, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU stops or its operating point fails (design note 11.1). The benches used 520.8 CPU minutes, 260.4 over two cores, against 445.5 on commit 3bbf442 on the same kind of machine, with the loop bench's settling runs at ff run again under Sparse and the machine loaded beyond its 8 cores for most of the run (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores and the divm block deck's margin clock, each with its best figure and design note.
 
 The faults are patches that the sign-off applies to a copy. They are listed below.
 
