@@ -1225,7 +1225,10 @@ whole 500 ns transistor loop at N = 20 (make loop-full, outside CI) took
 The clean-clone .ci/run on commit ad99ca2, with an empty HOME, carries the
 five-bit delay line, the detector's release from the logic's level and the
 restart decks' start check (design note 12). It passed 927 tests with 3
-expected failures, and its spec group passed 60 of 60 items in 4822 s. Its
+expected failures, and its sign-off ended in SIGNOFF PASS. The lock check
+passed, 60 of 60 spec items passed in 4822 s, and the five faults were caught
+in 482 s. The sign-off took 88 minutes of wall time and the whole .ci/run
+90 minutes, at the edge of the 90 that the architecture allows. Its
 benches used 520.8 CPU minutes, 260.4 over two cores: wake 98.4, loop 199.5,
 osc 25.3, drift 12.6, model 28.9, fits 12.1, standby 86.9, divider 7.6,
 refdel 20.4, pfdcp 6.3, restart 10.0, logic 0.3 and flow 12.6. That is 17%

@@ -2710,8 +2710,9 @@ five test restarts.
 
 12.7 The clean-clone CI run on commit ad99ca2
   .ci/run on a clean clone of commit ad99ca2 with an empty HOME passed 927
-  tests with 3 listed misses, and the spec group of its sign-off passed 60
-  of 60 items in 4822 s. restart_phase read +22.8, +22.2 and +18.2 ps at
+  tests with 3 listed misses, and its sign-off ended in SIGNOFF PASS, 60
+  of 60 spec items in 4822 s and five faults caught in 482 s, in 88
+  minutes of wall time and 90 for the whole .ci/run. restart_phase read +22.8, +22.2 and +18.2 ps at
   tt, ss and ff at the worst follower seed, with codes 11 and 10 at tt, 11
   at ss and 10 at ff, relock 110, 98 and 98 ns, and the cold lock 1.938 to
   2.362 µs. The loop bench held every row at every corner, lock after the

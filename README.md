@@ -84,7 +84,7 @@ The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake
 
 doc/plots/wake_transient.png draws both ratios of the clean-clone CI run on commit 3bbf442, with the four-bit line, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The spec group of the sign-off took 80 minutes of wall time on 8 cores, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU stops or its operating point fails (design note 11.1). The benches used 520.8 CPU minutes, 260.4 over two cores, against 445.5 on commit 3bbf442 on the same kind of machine, with the loop bench's settling runs at ff run again under Sparse and the machine loaded beyond its 8 cores for most of the run (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores and the divm block deck's margin clock, each with its best figure and design note.
+The sign-off took 88 minutes of wall time on 8 cores, 80 of them for the spec group and 8 for the faults, and the whole .ci/run 90 minutes, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU stops or its operating point fails (design note 11.1). The benches used 520.8 CPU minutes, 260.4 over two cores, against 445.5 on commit 3bbf442 on the same kind of machine, with the loop bench's settling runs at ff run again under Sparse and the machine loaded beyond its 8 cores for most of the run (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores and the divm block deck's margin clock, each with its best figure and design note.
 
 The faults are patches that the sign-off applies to a copy. They are listed below.
 
