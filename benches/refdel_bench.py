@@ -12,12 +12,13 @@ from benches import measure, spice
 from benches.noise import edge_jitter
 from benches.measure import MeasurementError
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
+from benches.stimulus import DELAY_BITS
 
 BENCHES = Path(__file__).resolve().parent
 DECK    = BENCHES / "refdel.sp"
 NOISE   = BENCHES / "refdel_noise.sp"
 
-BITS    = 5
+BITS    = DELAY_BITS
 CODES   = 2 ** BITS
 # the lines whose code changes while an edge travels in them, and the
 # nets that their code lines take, d0 first
