@@ -38,7 +38,7 @@ sizes: tables
 blocks: kit
 	@for deck in $(DECKS); do \
 	  echo "== $$deck $(CORNER)"; \
-	  $(PYTHON) -m benches.spice benches/$$deck.sp --corner $(CORNER) || exit 1; \
+	  $(PYTHON) -m benches.spice benches/decks/$$deck.sp --corner $(CORNER) || exit 1; \
 	done
 
 osc: kit
@@ -113,7 +113,7 @@ crossings-benches: kit
 # load, two at a time, outside CI. A failed condition does not stop the
 # others, and the target then fails.
 noise-grid: kit
-	$(PYTHON) -m benches.noise --grid --wire-scale 2 --workdir build/noise_grid
+	$(PYTHON) -m benches.steps.noise --grid --wire-scale 2 --workdir build/noise_grid
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import measure, oscillator, pump, spice
+from benches import measure, spice
 from benches.context import Context
 from benches.spice import SimulationError
+from benches.steps import pump, tuning
 
-DECK    = Path(__file__).resolve().parent / "ring_convergence.sp"
+DECK    = spice.DECKS / "ring_convergence.sp"
 WIDTH   = 10e-9
 START   = 2e-9
 WINDOWS = 3
@@ -39,13 +40,13 @@ def window_means(time, value, start, width, count):
 
 def run_case(ctx, folder, band, vctrl, stop, step, reltol, start, count, reread=False):
     options = f"reltol={reltol}" if reltol else ""
-    cpu = float("nan") if reread else oscillator.run_osc(ctx, folder, band, vctrl, stop, step, options, DECK)
+    cpu = float("nan") if reread else tuning.run_osc(ctx, folder, band, vctrl, stop, step, options, DECK)
     table = measure.read_table(folder / "osc.txt", ["v(clk_out)"] + NODES)
     time = table["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{folder} ends at {time[-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
     rises = measure.crossings(time, table["v(clk_out)"], ctx.vdd / 2, "rise")
-    frequencies = oscillator.window_frequencies(rises, start, WIDTH, count)
+    frequencies = tuning.window_frequencies(rises, start, WIDTH, count)
     nodes = {name: window_means(time, table[name], start, WIDTH, count) for name in NODES}
     return frequencies, nodes, cpu
 
@@ -218,7 +219,7 @@ def report(label, frequencies, nodes, cpu):
     print("  frequency_ghz   " + " ".join(f"{value / 1e9:.6f}" for value in frequencies))
     print("  step_ppm        " + " ".join(
         f"{value:+.1f}" for value in np.diff(frequencies) / frequencies[:-1] * 1e6))
-    print(f"  wander_ppm      {oscillator.wander_ppm(frequencies[1:]):.1f} after the first window")
+    print(f"  wander_ppm      {tuning.wander_ppm(frequencies[1:]):.1f} after the first window")
     for name, means in nodes.items():
         print(f"  {name:<15} " + " ".join(f"{value * 1e3:.2f}" for value in means) + " mV")
     sys.stdout.flush()

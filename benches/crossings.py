@@ -42,7 +42,7 @@ def condition(name):
 
 
 def deck_text(deck, setting):
-    title, _, body = (spice.ROOT / "benches" / f"{deck}.sp").read_text().partition("\n")
+    title, _, body = (spice.DECKS / f"{deck}.sp").read_text().partition("\n")
     params = {"res_scale": setting["res_scale"], "cap_scale": setting["cap_scale"]}
     preamble = spice.block_preamble(setting["corner"], setting["temp"], vdd=setting["vdd"],
                                     params=params)

@@ -6,15 +6,15 @@ import re
 import resource
 from pathlib import Path
 
-from benches import measure, oscillator, spice
+from benches import measure, spice
 from benches.settings import SHUNT, TRANSISTOR_MAX_STEP, TRANSISTOR_OPTIONS, TRANSISTOR_SOLVER
 from benches.spice import SimulationError
+from benches.steps import tuning
 from benches.stimulus import code_bits
 
-HERE       = Path(__file__).resolve().parent
-DECK       = HERE / "divchain.sp"
-HOLD_DECK  = HERE / "divider_hold.sp"
-RING_DECK  = HERE / "ring_start.sp"
+DECK       = spice.DECKS / "divchain.sp"
+HOLD_DECK  = spice.DECKS / "divider_hold.sp"
+RING_DECK  = spice.DECKS / "ring_start.sp"
 
 # chains of the hold deck: clock level when stopped, ratio m
 HOLD_CHAINS = {"high10": ("high", 10), "high5": ("high", 5), "low10": ("low", 10), "low5": ("low", 5)}
@@ -37,7 +37,7 @@ OUTPUT_NETS = {"div2": {"q": "half_{chain}"}, "divm": {"fb": "fb_{chain}"}}
 SUPPLIES    = {"vdd", "vss", "0"}
 
 # ring start
-REFERENCE   = oscillator.REFERENCE
+REFERENCE   = tuning.REFERENCE
 RATIOS      = (10, 20)
 RELEASE     = 0.3e-9
 TAIL        = 1.5e-9
@@ -159,10 +159,10 @@ def band_middles(ctx):
     """Mid-window frequency of each band from the fastest down, to the first
     below the lowest target, as the osc bench reads a curve point."""
     middles, cpu = {}, 0.0
-    for band in sorted(oscillator.BANDS, reverse=True):
-        expected = middles[band + 1] / oscillator.BAND_SPACING_MAX if band + 1 in middles else None
+    for band in sorted(tuning.BANDS, reverse=True):
+        expected = middles[band + 1] / tuning.BAND_SPACING_MAX if band + 1 in middles else None
         folder = Path(ctx.workdir) / "bands" / f"band{band}"
-        frequency, _, seconds = oscillator.curve_point(ctx, folder, band, ctx.vdd / 2, expected)
+        frequency, _, seconds = tuning.curve_point(ctx, folder, band, ctx.vdd / 2, expected)
         middles[band], cpu = frequency, cpu + seconds
         if frequency < min(RATIOS) * REFERENCE:
             break

@@ -11,8 +11,8 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from benches.model_bench import (ACCEPTED_PUMP_CODES, RATIOS, WORKERS, Cpu, Parts, lock_points,
-                                 loop_jobs, loop_report, loop_results)
+from benches.steps.model_parts import (ACCEPTED_PUMP_CODES, RATIOS, WORKERS, Cpu, Parts,
+                                       lock_points, loop_jobs, loop_report, loop_results)
 
 
 def fits_bench(ctx, args):

@@ -6,13 +6,15 @@ import math
 import re
 from pathlib import Path
 
-from benches import measure, mismatch, pump, spice
-from benches.loop import LOCK_PUMP_CODE, PUMP_SEEDS, RETRY_OPTIONS, CpuClock, Curves, local_lock
-from benches.oscillator import LOCK_RATIO, REFERENCE, WINDOW_EDGE
-from benches.spice import ROOT, SimulationError
+from benches import measure, mismatch, spice
+from benches.spice import DECKS, SimulationError
+from benches.steps import pump
+from benches.steps.pll_runs import (LOCK_PUMP_CODE, PUMP_SEEDS, RETRY_OPTIONS, CpuClock, Curves,
+                                    local_lock)
+from benches.steps.tuning import LOCK_RATIO, REFERENCE, WINDOW_EDGE
 from model import search as band_search
 
-DECK        = ROOT / "benches" / "pfdcp.sp"
+DECK        = DECKS / "pfdcp.sp"
 CHARGES     = "charges.txt"
 PERIOD      = 1 / REFERENCE
 FIRST_EDGE  = 3e-9          # the deck's first aligned ref and fb edge

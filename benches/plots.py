@@ -13,19 +13,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from benches import loop, measure, oscillator
+from benches import measure
+from benches.steps import pll_runs, tuning
 
 
 def tuning_curves(folder, vdd, target, label="tt, 25 °C"):
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    vctrl = oscillator.window(vdd)
-    for band in oscillator.BANDS:
+    vctrl = tuning.window(vdd)
+    for band in tuning.BANDS:
         frequency = []
         for index in range(len(vctrl)):
             point = folder / f"osc_band{band}" / f"point_{index}"
             if (point / "slow").is_dir():
                 point = point / "slow"
-            frequency.append(oscillator.read_point(point, vdd)[0])
+            frequency.append(tuning.read_point(point, vdd)[0])
         axis.plot(vctrl, np.array(frequency) / 1e9, marker="o", markersize=3, label=f"band {band}")
     axis.axhspan(2.5, 5.0, color="0.92", zorder=0)
     axis.set_xlabel("vctrl (V)")
@@ -54,11 +55,11 @@ def lock_transient(folder, vdd, target):
         time = table["time"]
         ref = measure.crossings(time, table[reference], vdd / 2, "rise")
         fb = measure.crossings(time, table["v(fb)"], vdd / 2, "rise")
-        ref = ref[ref > loop.RELEASE_TIME + loop.PERIOD / 2]
-        phase = measure.phase_errors(ref, fb, loop.PERIOD)
+        ref = ref[ref > pll_runs.RELEASE_TIME + pll_runs.PERIOD / 2]
+        phase = measure.phase_errors(ref, fb, pll_runs.PERIOD)
         top.plot(phase["time"] * 1e9, phase["error"] * 1e12, marker=".", markersize=3, label=label)
         bottom.plot(time * 1e9, table[vctrl] * 1e3, linewidth=0.6, label=label)
-    top.axvline(loop.STEP_TIME * 1e9, color="0.5", linestyle="--")
+    top.axvline(pll_runs.STEP_TIME * 1e9, color="0.5", linestyle="--")
     top.set_ylabel("phase error (ps)")
     top.set_title(title, fontsize=9)
     top.legend(fontsize=7)

@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from benches import measure, spice
-from benches.loop import parameter_lines, run_lines
 from benches.measure import MeasurementError
-from benches.oscillator import REFERENCE
 from benches.settings import TRANSISTOR_MAX_STEP, TRANSISTOR_SOLVER
-from benches.spice import ROOT
+from benches.spice import DECKS
+from benches.steps.pll_runs import parameter_lines, run_lines
+from benches.steps.tuning import REFERENCE
 from benches.stimulus import clock_edges, driven, step_edges
 
-DECK   = ROOT / "benches" / "restart_block.sp"
+DECK   = DECKS / "restart_block.sp"
 PERIOD = 1 / REFERENCE
 
 # Two releases, at the line's shortest and longest lag of refd behind ref.

@@ -12,16 +12,18 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop, measure, spice, standby
-from benches.loop import (CYCLES_ENABLE, CYCLES_RELEASE, LOGIC_LEAD, FewEdges, correct_drift,
-                          fitted_line, line_curve, parameter_lines, reference_points)
+from benches import measure, spice
 from benches.measure import MeasurementError
-from benches.model_bench import PUMP_CODES, Cpu, filter_at, pump_currents
-from benches.oscillator import REFERENCE
 from benches.settings import TRANSISTOR_MAX_STEP
 from benches.spice import ROOT, SimulationError
+from benches.steps import pll_runs, restarts
+from benches.steps.model_parts import PUMP_CODES, Cpu, filter_at, pump_currents
+from benches.steps.pll_runs import (CYCLES_ENABLE, CYCLES_RELEASE, LOGIC_LEAD, FewEdges,
+                                    correct_drift, fitted_line, line_curve, parameter_lines,
+                                    reference_points)
+from benches.steps.restarts import NOT_REACHED, RELOCK_CYCLES, SEEDS
+from benches.steps.tuning import REFERENCE
 from benches.stimulus import clock_edges, driven
-from benches.standby import NOT_REACHED, RELOCK_CYCLES, SEEDS
 from model.lock import LOCKING, relock, wake
 from model.transient import NotSettled, Pll
 
@@ -118,7 +120,7 @@ def wake_lines(vctrl_start, ref_first, stop, vdd):
     periodic edges alone."""
     values = {"vctrl_start": vctrl_start, "ref_first": ref_first, "period": PERIOD}
     pin = reference_points(stop + PERIOD, CYCLES_ENABLE, CYCLES_RELEASE, ref_first)
-    return (parameter_lines(values) + standby.run_lines(stop, TRANSISTOR_MAX_STEP)
+    return (parameter_lines(values) + restarts.run_lines(stop, TRANSISTOR_MAX_STEP)
             + [driven("ref", vdd, edges=pin),
                driven("ref_logic", vdd, edges=clock_edges(stop + PERIOD, PERIOD, ref_first))])
 
@@ -134,7 +136,7 @@ def wake_run(ctx, lock, ratio, codes, delay_code, vctrl_start, ref_first, folder
                                             CYCLES_ENABLE - LOGIC_LEAD, CYCLES_RELEASE - LOGIC_LEAD))
     # Under KLU both wake decks at ss stopped on a timestep too small after
     # 2.6 CPU minutes each, so the wake deck keeps Sparse.
-    log = standby.run_deck(ctx, "wake", ctx.cells, folder,
+    log = restarts.run_deck(ctx, "wake", ctx.cells, folder,
                            wake_lines(vctrl_start, ref_first, stop_time(ref_first), ctx.vdd),
                            solver="sparse")
     table = measure.read_table(folder / "wake.txt", TRACES)
@@ -228,7 +230,7 @@ def cycle_phases(ref_edges, fb_edges, clock_edges, release, n_ratio, period, cyc
     counted before each. The detector's edge is the delayed one that follows
     its pin edge within half a period, or the pin edge where no delayed
     edges are given. A missing edge or a wrong count comes back as a reason."""
-    reference, feedback, clock, releasing = standby.release_edges(
+    reference, feedback, clock, releasing = restarts.release_edges(
         ref_edges, fb_edges, clock_edges, release, n_ratio, period)
     release = float(release)
     cycles = measure._count("cycles", cycles, 1)
@@ -329,8 +331,8 @@ def wake_figures(table, vdd, ratio, ref_first, lock_vctrl):
 
     # first pulses after the detector's first comparison (review finding Z1)
     armed = times["release"]
-    result["up_widths"] = standby.pulse_widths(time, table["v(xpll.up)"], vdd, armed)
-    result["dn_widths"] = standby.pulse_widths(time, table["v(xpll.dn)"], vdd, armed)
+    result["up_widths"] = restarts.pulse_widths(time, table["v(xpll.up)"], vdd, armed)
+    result["dn_widths"] = restarts.pulse_widths(time, table["v(xpll.dn)"], vdd, armed)
     return result
 
 
@@ -382,7 +384,7 @@ def side_runs(ctx, locks, workdir):
         for ratio in RATIOS:
             try:
                 holds[ratio].set_result({
-                    seed: standby.hold_run(ctx, locks[ratio], seed,
+                    seed: restarts.hold_run(ctx, locks[ratio], seed,
                                            workdir / f"hold_n{ratio}_{seed or 'nominal'}")
                     for seed in cases})
             except BaseException as error:
@@ -402,11 +404,11 @@ def side_runs(ctx, locks, workdir):
 def calibrated_code(ctx, lock, ratio, line, delays, workdir):
     """The code that the logic's binary search picks from a test restart at
     the lock point, the standby bench's, with the nominal follower."""
-    test = standby.restart_run(ctx, lock, ratio, 0.0, None, delays,
-                               Path(workdir) / f"test_n{ratio}", standby.TEST_CODE, test=True)
+    test = restarts.restart_run(ctx, lock, ratio, 0.0, None, delays,
+                               Path(workdir) / f"test_n{ratio}", restarts.TEST_CODE, test=True)
     if test["reason"]:
         raise SimulationError(f"N {ratio}: the test restart did not count, {test['reason']}")
-    code, readings, at_limit = standby.calibrate(test["pin_delay"], line.result())
+    code, readings, at_limit = restarts.calibrate(test["pin_delay"], line.result())
     return {"code": code, "readings": readings, "at_limit": at_limit,
             "pin_delay": test["pin_delay"], "early": test["early"]}
 
@@ -426,7 +428,7 @@ def chain(ctx, lock, ratio, holds, codes, line, delays, workdir):
     # The open-loop runs align the delayed reference at the loop bench's
     # code, so the pin moves by the line's difference to the calibrated code.
     delays = line.result()
-    ref_first = opened["ref_first"] + delays[loop.DELAY_CODE] - delays[calibration["code"]]
+    ref_first = opened["ref_first"] + delays[pll_runs.DELAY_CODE] - delays[calibration["code"]]
     table, seconds = wake_run(ctx, lock, ratio, codes, calibration["code"],
                               opened["vctrl"] + worst["release_error"], ref_first,
                               workdir / f"wake_n{ratio}")
@@ -441,7 +443,7 @@ def bench(ctx, pool):
     label = f"schematic, {ctx.corner}, {ctx.temp:g} C, wire load {ctx.wire_cap * 1e15:.3g} fF"
 
     # lock points
-    bands, locks, reset, vmid, divider = standby.lock_points(ctx, pool)
+    bands, locks, reset, vmid, divider = restarts.lock_points(ctx, pool)
     lock_minutes = total.minutes()
     print(f"* reset pulse {reset['mean'] * 1e12:.2f} ps, vmid {vmid:.4f} V, "
           f"divider delay {divider * 1e12:.2f} ps")
@@ -451,8 +453,8 @@ def bench(ctx, pool):
     # run one at a time beside them, the holds first, since a chain's wake
     # deck starts from its worst hold seed.
     codes = dict(PUMP_CODES)
-    delays = standby.read_delays(standby.DELAY_FILE, ctx.corner)
-    line = pool.submit(standby.line_delays, ctx, workdir / "refdel")
+    delays = restarts.read_delays(restarts.DELAY_FILE, ctx.corner)
+    line = pool.submit(restarts.line_delays, ctx, workdir / "refdel")
     side, holds, pump_job, fit_job = side_runs(ctx, locks, workdir)
     results = spice.side_by_side(
         [lambda ratio=ratio: chain(ctx, locks[ratio], ratio, holds[ratio], codes, line, delays,
@@ -549,12 +551,12 @@ def bench(ctx, pool):
             "held_error_mv" + suffix:       run.get("held_error", NOT_REACHED * 1e-3) * 1e3,
             "cpu_minutes" + suffix:         seconds / 60,
             "restart_code" + suffix:        calibrations[ratio]["code"],
-            "first_pulse_ps" + suffix:      (standby.first_pulse([{
+            "first_pulse_ps" + suffix:      (restarts.first_pulse([{
                 "reason": run["reason"], "up_widths": run.get("up_widths", []),
                 "dn_widths": run.get("dn_widths", [])}]) * 1e12),
         })
     for name in ("first_phase_ps", "release_step_mv", "offset_left_mv", "held_error_mv"):
-        figures[name] = loop.worse([figures[f"{name}_n{ratio}"] for ratio in RATIOS])
+        figures[name] = pll_runs.worse([figures[f"{name}_n{ratio}"] for ratio in RATIOS])
     for name in ("model_difference_ps", "relock_ns", "first_pulse_ps"):
         figures[name] = max(figures[f"{name}_n{ratio}"] for ratio in RATIOS)
     figures["cpu_minutes"] = total.minutes()

@@ -877,7 +877,7 @@ seed's up current, for the seed farthest from zero (design note 9.6). With
 the 8-fin steering buffer of the earlier circuits the same bench read
 -22.15 ps at seed 3. The detector and pump deck's switch error at the window's
 low end still misses the 3 ps block budget of the architecture, -8.56 ps at
-ss and 100 °C without draws at 1x wire load (benches/pfdcp.sp by hand with the
+ss and 100 °C without draws at 1x wire load (benches/decks/pfdcp.sp by hand with the
 128-fin buffer), while every row it feeds holds. The static phase error reads
 -7.00 ps in pfdcp_static_phase at the slow, cold crossing and at most -9.75 ps
 in the loop bench at tt, ss and ff (section 6.3). The loop bench at the slow,
@@ -1063,9 +1063,9 @@ Run                                                     Commit      Sections
                                                         a7a2316
 ``make crossings-benches`` by hand                      15a2a83     13
 ``python3 -m benches.run loop --crossing``, by hand     aebc59f     13
-Copies of benches/pfdcp.sp at the lock point, by hand   235b1b7     13
+Copies of benches/decks/pfdcp.sp at the lock point, by hand   235b1b7     13
 A copy of the loop bench's settling deck, by hand       4c6e1f9     13
-benches/pfdcp.sp with the 128-fin buffer, by hand       80427bb     13
+benches/decks/pfdcp.sp with the 128-fin buffer, by hand       80427bb     13
 ``python3 -m benches.run loop --crossing slow_cold``    80427bb     13
 ``make flow`` by hand                                   70a707d     11
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9

@@ -78,7 +78,7 @@ and the fix that was kept.
   The ring alone (vco, obuf, div2 and the tile load, vctrl from a fixed source
   through 1 kΩ and 1 pF) was run for 32 ns at each maximum step and reltol,
   and its frequency was taken from a line through the rising edges in three
-  10 ns windows from 2 ns (benches/ring_convergence.sp, `make convergence`,
+  10 ns windows from 2 ns (benches/decks/ring_convergence.sp, `make convergence`,
   schematic, ring mended as in note 2.8). The results are listed below, each
   against the run at 0.5 ps.
 
@@ -182,9 +182,9 @@ and the fix that was kept.
   next-state gate, turned the input stage over, so the flop kept a partly
   discharged node. The evaluate stacks now have two fins, and the chain counts
   exactly 10 over 150 ns at tt, ss and ff (a divider chain deck read by
-  crossings, the same circuit as benches/divchain.sp, schematic).
-  benches/divchain.sp prints the mean ratio over 20 fb periods (25 at the
-  time), which reads 20 when no count is lost, and `python3 -m benches.spice benches/divchain.sp
+  crossings, the same circuit as benches/decks/divchain.sp, schematic).
+  benches/decks/divchain.sp prints the mean ratio over 20 fb periods (25 at the
+  time), which reads 20 when no count is lost, and `python3 -m benches.spice benches/decks/divchain.sp
   --corner tt` gives 19.9999 (schematic). A stronger div2 output driver was tried first and
   did not help, so it was taken out again.
 
@@ -237,7 +237,7 @@ and the fix that was kept.
   With plain logic in the reset path the reset pulse spread 1.70:1 from ss to
   ff, wider than the 25 to 40 ps window allows. The reset NOR now pulls up
   through a pmos diode, whose drive near threshold speeds up when hot, and the
-  spread is 1.33:1 (33.2 ps at tt, 36.7 ps at ss, 27.5 ps at ff, benches/pfd.sp,
+  spread is 1.33:1 (33.2 ps at tt, 36.7 ps at ss, 27.5 ps at ff, benches/decks/pfd.sp,
   schematic). At the crossed conditions the pulse leaves the window, 47.4 ps at
   ss and 0 °C and 23.0 ps at ff and 100 °C, in one-off runs outside the
   project, so the case is listed. The first detector found no operating point
@@ -254,7 +254,7 @@ and the fix that was kept.
   detector and pump alone give the same figure: with ref and fb aligned and
   the pump output held at three points of the window, the pump delivers
   0.28 fC of net up charge a cycle, which is 28 to 30 ps at the 10 µA of code
-  1 (benches/pfdcp.sp at tt with 16-fin switches, schematic). One-off runs of
+  1 (benches/decks/pfdcp.sp at tt with 16-fin switches, schematic). One-off runs of
   the same detector and pump outside the project, with the pump's output split
   by polarity, showed the up side giving 44 ps worth of charge in a 35 ps
   pulse and the down side only 16 ps worth, and they give the trials below.
@@ -265,16 +265,16 @@ and the fix that was kept.
   mid-window), while aligning the edges of the nand and nor drivers, a
   capacitor on sup and sdn, and smaller nmos halves alone did not help or
   moved the error across the window. The switches now have 4 fins and their
-  drivers 2 and 1, and benches/pfdcp.sp gives -8.8, -3.8 and -2.7 ps at 0.2 V,
+  drivers 2 and 1, and benches/decks/pfdcp.sp gives -8.8, -3.8 and -2.7 ps at 0.2 V,
   mid-window and vdd - 0.2 V at tt, -8.1 to -2.1 ps at ss and -10.6 to -3.0 ps
   at ff (schematic). The budget for this term is 3 ps, and only the
   high end of the window is within it.
 
   The smaller switches drop 50 mV at code 1 and 100 mV at code 3. The
   replica's gates now carry the density of code 1, and up and down match
-  within 2.4% over the window at code 1 at tt, ss and ff (benches/cp.sp with
+  within 2.4% over the window at code 1 at tt, ss and ff (benches/decks/cp.sp with
   code_bit1 = 0), but at code 3 and ss they differ by 4.9% at the low end and
-  9.1% at the high end (benches/cp.sp as committed), against the 3% target,
+  9.1% at the high end (benches/decks/cp.sp as committed), against the 3% target,
   both schematic. Switches a slice, each gated by its code, would keep the
   density at every code, and are left for the corner work.
 
@@ -286,7 +286,7 @@ and the fix that was kept.
   backwards each cycle like a diode clamp, and the plates crept to their
   level only through subthreshold current. Over 40 ns the mean of one plate
   rose from 165 to 249 mV, and the frequency fell from 5.0149 to 4.9991 GHz
-  (benches/ring_convergence.sp at ss, 100 °C, band 7, 0.284 V, 4 ps,
+  (benches/decks/ring_convergence.sp at ss, 100 °C, band 7, 0.284 V, 4 ps,
   schematic). A one-fin pmos gated by the same thermometer line now sits
   across each switched capacitor, on every stage alike. While the line is off
   it shorts the capacitor, which then holds no charge from reset on, and while
@@ -518,7 +518,7 @@ behavioural, and the ring's own settling is the row osc_settled.
   ff) with a flicker corner near 0.29 MHz, and most of it comes through the
   pmos mirror into the nmos starve diode (53 nV/√Hz at 1 MHz referred through
   vbn against 22 through vbp, one-off .noise runs). With the loop of code 1
-  it gives about 5.4 of the 5.7 ps at tt (benches/noise.py at the lock point,
+  it gives about 5.4 of the 5.7 ps at tt (benches/steps/noise.py at the lock point,
   schematic, with model.noise).
 
 5.7 Supply ripple reaches the output through the ring
@@ -1301,7 +1301,7 @@ two faults found on the way.
 
   Without draws, the detector and pump deck at ss and 100 °C with 1x wire
   load gives -8.56, -3.46 and -1.47 ps at 0.2 V, mid-window and vdd - 0.2 V
-  at 10 µA with 128 fins (benches/pfdcp.sp, schematic). Note 2.7 gives -8.1
+  at 10 µA with 128 fins (benches/decks/pfdcp.sp, schematic). Note 2.7 gives -8.1
   to -2.1 ps there with 8 fins, so the low end stays outside its 3 ps budget.
 
   The clean-clone CI run on commit 80427bb judged the loop, wake, standby,
@@ -1661,7 +1661,7 @@ benches and the faults found on the way.
   written, when the code has settled.
 
 10.1.5 Added jitter
-  The divider's estimate in benches/noise.py holds one gate at mid
+  The divider's estimate in benches/steps/noise.py holds one gate at mid
   transition with its input at the rail, takes the white noise current into
   the held output from .noise and its capacitance from AC, and integrates
   the noise while the held current slews the node to vdd/2. The same method

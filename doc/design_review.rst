@@ -265,7 +265,7 @@ test or run that covers it.
      - The ten-cycle runs print the spread of the fb delay from its clk_out
        edge, and the detector and pump deck prints the net charge cycle by
        cycle.
-     - loop bench fb_delay_spread_ps at every corner; benches/pfdcp.sp
+     - loop bench fb_delay_spread_ps at every corner; benches/decks/pfdcp.sp
    * - V10
      - The model read the filter as constants, so a wrong ripple capacitor
        went unseen.

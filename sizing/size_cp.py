@@ -121,7 +121,7 @@ def sizes():
     # Steering transmission gates. Their gate charge, not their drop, sets the
     # size: the kicks on sup and sdn reach out unevenly, and 16 fins gave 28 to
     # 30 ps of static phase error at code 1 where 4 fins give 2 to 11 ps over
-    # the window and the corners (benches/pfdcp.sp).
+    # the window and the corners (benches/decks/pfdcp.sp).
     window = [0.15 + step * 0.05 for step in range(9)]
     worst = max(transmission_gate(corner, vout) for corner in CORNERS for vout in window
                 if vout <= CORNERS[corner] - 0.15)

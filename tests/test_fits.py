@@ -8,6 +8,7 @@ import pytest
 
 from benches import fits, model_bench, run
 from benches.measure import MeasurementError
+from benches.steps import model_parts
 
 FIT = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12, "f_zero": 1.77e6, "f_pole": 37e6,
        "misfit": 1e-3}
@@ -69,15 +70,15 @@ def test_fits_bench_judges_the_accepted_codes_at_the_row_ratios(monkeypatch):
                     "fit_codes": model_bench.ACCEPTED_PUMP_CODES[:1]}
     currents = {code: {key: {"up_a": (code + 1) * 5e-6, "dn_a": (code + 1) * 5e-6}
                        for key in JUDGED} for code in model_bench.ACCEPTED_PUMP_CODES}
-    table = model_bench.code_rows(JUDGED, currents, {1: FIT}, 50e-12,
+    table = model_parts.code_rows(JUDGED, currents, {1: FIT}, 50e-12,
                                   model_bench.ACCEPTED_PUMP_CODES)
-    expected = model_bench.worst_figures(table, model_bench.ACCEPTED_PUMP_CODES)
+    expected = model_parts.worst_figures(table, model_bench.ACCEPTED_PUMP_CODES)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-12)
     # the second band of N = 16 sets the least bandwidth
-    alone = model_bench.code_rows({key: JUDGED[key] for key in JUDGED if key != (16, 6)},
+    alone = model_parts.code_rows({key: JUDGED[key] for key in JUDGED if key != (16, 6)},
                                   currents, {1: FIT}, 50e-12, model_bench.ACCEPTED_PUMP_CODES)
-    assert figures["bw_min_mhz"] < model_bench.worst_figures(
+    assert figures["bw_min_mhz"] < model_parts.worst_figures(
         alone, model_bench.ACCEPTED_PUMP_CODES)["bw_min_mhz"]
     assert figures["curve_points"] == 9
     assert figures["cpu_minutes"] >= 0

@@ -15,6 +15,7 @@ import pytest
 from benches import loop, measure, spice
 from benches.spice import SimulationError
 from benches.stimulus import clock_edges
+from benches.steps import pll_runs
 from model import transient
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -92,32 +93,32 @@ DELAY = 33 * PS
 def test_correct_drift_reaches_the_limit(monkeypatch):
     calls = []
     lock, gain = 0.29473, -0.2e-9 / 0.1        # 2 ps a cycle for 1 mV
-    monkeypatch.setattr(loop, "open_run", fake_open_run(lock, gain, calls))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(lock, gain, calls))
 
     # slope from the curve 10% off, so a secant step is needed
     slope = 0.9 * -gain * loop.LOCK_RATIO * loop.REFERENCE / loop.PERIOD
     runs = loop.correct_drift(None, None, 6, lock + 2.7e-3, slope, Path("."))
-    assert abs(runs[-1]["drift"]) < loop.DRIFT_LIMIT
+    assert abs(runs[-1]["drift"]) < pll_runs.DRIFT_LIMIT
     assert abs(runs[-1]["vctrl"] - lock) < 0.2e-3
-    assert 2 <= len(runs) <= loop.OPEN_RUNS
+    assert 2 <= len(runs) <= pll_runs.OPEN_RUNS
 
 
 def test_correct_drift_runs_at_its_ratio(monkeypatch):
     calls, ratios = [], []
-    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
     runs = loop.correct_drift(None, None, 3, 0.31, 1e9 * 1e3, Path("."), ratio=10)
     assert ratios == [10] * len(runs)
     calls, ratios = [], []
-    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(0.3, -1e-9, calls, ratios))
     loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
     assert set(ratios) == {loop.LOCK_RATIO}
 
 
 def test_correct_drift_keeps_the_release_of_its_caller(monkeypatch):
     releases = []
-    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, [], releases=releases))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(0.3, -1e-9, [], releases=releases))
     loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
-    assert set(releases) == {loop.CYCLES_RELEASE}
+    assert set(releases) == {pll_runs.CYCLES_RELEASE}
     releases.clear()
     loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."), release=loop.LOOP_RELEASE)
     assert set(releases) == {loop.LOOP_RELEASE}
@@ -125,16 +126,16 @@ def test_correct_drift_keeps_the_release_of_its_caller(monkeypatch):
 
 def test_correct_drift_stops_after_its_runs(monkeypatch):
     calls = []
-    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(0.3, -1e-9, calls))
 
     # a slope of the wrong size by a factor of 1000 cannot converge in time
     runs = loop.correct_drift(None, None, 6, 0.31, 1e9 * 1e3, Path("."))
-    assert len(runs) <= loop.OPEN_RUNS
+    assert len(runs) <= pll_runs.OPEN_RUNS
     assert len(calls) == len(runs)
 
 
 def test_correct_drift_refuses_a_rising_drift(monkeypatch):
-    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, +1e-9, []))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(0.3, +1e-9, []))
     with pytest.raises(SimulationError):
         loop.correct_drift(None, None, 6, 0.31, 1e10, Path("."))
 
@@ -368,7 +369,7 @@ def test_read_cycles_refuses_a_missing_table(tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_open_subcircuit_holds_the_detector_and_drops_the_pump():
-    top = loop.open_subcircuit((Path(loop.ROOT) / "circuits" / "pll.sp").read_text())
+    top = pll_runs.open_subcircuit((Path(loop.ROOT) / "circuits" / "pll.sp").read_text())
     lines = [line.split() for line in top.splitlines() if line.strip()]
     assert lines[0][:2] == [".subckt", "pll_open"]
     assert lines[-1] == [".ends", "pll_open"]
@@ -380,7 +381,7 @@ def test_open_subcircuit_holds_the_detector_and_drops_the_pump():
 
 
 def test_open_subcircuit_keeps_the_restart_block():
-    top = loop.open_subcircuit((Path(loop.ROOT) / "circuits" / "pll.sp").read_text())
+    top = pll_runs.open_subcircuit((Path(loop.ROOT) / "circuits" / "pll.sp").read_text())
     assert "Xrestart" in top and "restart" in top.split()
 
 
@@ -388,23 +389,23 @@ def test_open_subcircuit_refuses_a_top_level_without_the_pump():
     top = (Path(loop.ROOT) / "circuits" / "pll.sp").read_text()
     without = "\n".join(line for line in top.splitlines() if not line.startswith("Xcp "))
     with pytest.raises(SimulationError):
-        loop.open_subcircuit(without)
+        pll_runs.open_subcircuit(without)
 
 
 def test_open_deck_instances_pll_open():
     class Context:
         def preamble(self, cells=None, extra=""):
             return "* preamble\n" + extra
-    text = loop.deck_text("loop_cycles.sp", Context(), "", open_loop=True)
+    text = pll_runs.deck_text("loop_cycles.sp", Context(), "", open_loop=True)
     instances = [line.split() for line in text.splitlines() if line.startswith("Xpll ")]
     assert len(instances) == 1 and instances[0][-1] == "pll_open"
     assert ".subckt pll_open" in text
-    closed = loop.deck_text("loop_cycles.sp", Context(), "")
+    closed = pll_runs.deck_text("loop_cycles.sp", Context(), "")
     assert [line.split()[-1] for line in closed.splitlines() if line.startswith("Xpll ")] == ["pll"]
 
 
 def test_cycles_deck_clamps_vctrl_until_the_release():
-    text = (Path(loop.ROOT) / "benches" / "loop_cycles.sp").read_text()
+    text = (spice.DECKS / "loop_cycles.sp").read_text()
     clamp = [line for line in text.splitlines() if line.startswith("Bclamp ")]
     assert len(clamp) == 1 and "xpll.vctrl" in clamp[0] and "{vctrl_start}" in clamp[0]
     control = [line for line in text.splitlines() if line.startswith("Vclamp ")]
@@ -429,7 +430,7 @@ def test_check_start_refuses_a_filter_the_operating_point_moved(vctrl, held):
 def test_cycles_runs_carry_their_own_shunt():
     lines = loop.cycles_lines(6, 20, 0.39, 13e-9, 1e-9, 1e-9, 5e-9, 0.7)
     options = [line for line in lines if line.startswith(".options")]
-    assert len(options) == 1 and loop.CYCLES_SHUNT in options[0]
+    assert len(options) == 1 and pll_runs.CYCLES_SHUNT in options[0]
 
 
 @pytest.mark.parametrize("lag", [0.0, 0.15e-9, 0.3e-9])
@@ -526,7 +527,7 @@ def test_settle_figures_give_the_start_offset(tmp_path, monkeypatch):
 
 def test_correct_drift_stops_at_the_first_run_under_the_limit(monkeypatch):
     calls = []
-    monkeypatch.setattr(loop, "open_run", fake_open_run(0.3, -1e-9, calls))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(0.3, -1e-9, calls))
     runs = loop.correct_drift(None, None, 6, 0.3 + 0.1e-3, 1e9 * 1e3, Path("."))
     assert len(runs) == len(calls) == 1
 
@@ -534,11 +535,11 @@ def test_correct_drift_stops_at_the_first_run_under_the_limit(monkeypatch):
 def test_correct_drift_runs_no_point_twice(monkeypatch):
     calls = []
     lock, gain = 0.29473, -0.2e-9 / 0.1
-    monkeypatch.setattr(loop, "open_run", fake_open_run(lock, gain, calls))
+    monkeypatch.setattr(pll_runs, "open_run", fake_open_run(lock, gain, calls))
     slope = 0.5 * -gain * loop.LOCK_RATIO * loop.REFERENCE / loop.PERIOD
     runs = loop.correct_drift(None, None, 6, lock + 2.7e-3, slope, Path("."))
     assert len(set(calls)) == len(calls) == len(runs)
-    assert all(abs(run["drift"]) >= loop.DRIFT_LIMIT for run in runs[:-1])
+    assert all(abs(run["drift"]) >= pll_runs.DRIFT_LIMIT for run in runs[:-1])
 
 
 def fake_ngspice(state, pause=0.05):
@@ -592,7 +593,7 @@ def pll_ports():
 
 
 def test_reference_points_give_two_pulses_then_the_clock():
-    points = loop.reference_points(30e-9, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, 4.8e-9)
+    points = pll_runs.reference_points(30e-9, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, 4.8e-9)
     times = np.array([time for time, _ in points])
     levels = np.array([level for _, level in points])
     assert np.all(np.diff(times) >= 0)
@@ -603,7 +604,7 @@ def test_reference_points_give_two_pulses_then_the_clock():
 
 def test_reference_points_refuse_a_clock_inside_the_release_pulse():
     with pytest.raises(SimulationError):
-        loop.reference_points(30e-9, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, loop.LOOP_RELEASE + 0.1e-9)
+        pll_runs.reference_points(30e-9, loop.CYCLES_ENABLE, loop.LOOP_RELEASE, loop.LOOP_RELEASE + 0.1e-9)
 
 
 def test_logic_levels_are_set_before_the_edges_that_retime_them():
@@ -625,7 +626,7 @@ def test_logic_levels_are_set_before_the_edges_that_retime_them():
 
 
 def test_cycles_deck_instances_the_top_level_with_every_port():
-    text = (Path(loop.ROOT) / "benches" / "loop_cycles.sp").read_text()
+    text = (spice.DECKS / "loop_cycles.sp").read_text()
     instance = next(line.split() for line in text.splitlines() if line.startswith("Xpll "))
     assert len(instance) - 2 == len(pll_ports())
     assert instance[1 + pll_ports().index("early")] == "early"
@@ -636,7 +637,7 @@ def test_cycles_deck_instances_the_top_level_with_every_port():
 
 
 def test_settle_deck_compares_refd_with_fb():
-    text = (Path(loop.ROOT) / "benches" / "loop_settle.sp").read_text()
+    text = (spice.DECKS / "loop_settle.sp").read_text()
     pfd = next(line.split() for line in text.splitlines() if line.startswith("Xpfd "))
     assert pfd[1:3] == ["refd", "fb"]
     refdel = next(line.split() for line in text.splitlines() if line.startswith("Xrefdel "))

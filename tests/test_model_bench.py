@@ -10,6 +10,7 @@ import pytest
 
 from benches import model_bench
 from benches.measure import MeasurementError
+from benches.steps import model_parts
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -56,9 +57,9 @@ def write_columns(path, columns):
     (0.9e3, 100e-12, 5e-12),        # and the other way
 ])
 def test_fit_recovers_known_filter(tmp_path, r_zero, c_int, c_ripple):
-    impedance = model_bench.filter_model(GRID, r_zero, c_int, c_ripple)
+    impedance = model_parts.filter_model(GRID, r_zero, c_int, c_ripple)
     path = write_impedance(tmp_path / "filter_ac.txt", GRID, impedance)
-    fit = model_bench.fit_filter(*model_bench.read_impedance(path))
+    fit = model_parts.fit_filter(*model_parts.read_impedance(path))
     assert fit["r_zero"] == pytest.approx(r_zero, rel=1e-4)
     assert fit["c_int"] == pytest.approx(c_int, rel=1e-4)
     assert fit["c_ripple"] == pytest.approx(c_ripple, rel=1e-4)
@@ -66,64 +67,64 @@ def test_fit_recovers_known_filter(tmp_path, r_zero, c_int, c_ripple):
 
 
 def test_fit_leaves_the_inductor_out_only_when_told(tmp_path):
-    impedance = model_bench.filter_model(GRID, 9e3, 10e-12, 0.5e-12)
+    impedance = model_parts.filter_model(GRID, 9e3, 10e-12, 0.5e-12)
     path = write_impedance(tmp_path / "filter_ac.txt", GRID, impedance, l_hold=1e-3)
     with pytest.raises(MeasurementError):
-        model_bench.fit_filter(*model_bench.read_impedance(path, l_hold=1e3))
-    fit = model_bench.fit_filter(*model_bench.read_impedance(path, l_hold=1e-3))
+        model_parts.fit_filter(*model_parts.read_impedance(path, l_hold=1e3))
+    fit = model_parts.fit_filter(*model_parts.read_impedance(path, l_hold=1e-3))
     assert fit["c_ripple"] == pytest.approx(0.5e-12, rel=1e-4)
 
 
 def test_fit_gives_zero_and_pole():
-    fit = model_bench.fit_filter(GRID, model_bench.filter_model(GRID, 9e3, 10e-12, 0.5e-12))
+    fit = model_parts.fit_filter(GRID, model_parts.filter_model(GRID, 9e3, 10e-12, 0.5e-12))
     assert fit["f_zero"] == pytest.approx(1 / (2 * pi * 9e3 * 10e-12), rel=1e-4)
     assert fit["f_pole"] == pytest.approx(10.5 / 0.5 / (2 * pi * 9e3 * 10e-12), rel=1e-4)
 
 
 def test_fit_keeps_a_small_parallel_load_within_its_limit():
     # 100 Mohm of leakage across vctrl, which the three values cannot hold
-    impedance = 1 / (1 / model_bench.filter_model(GRID, 9e3, 10e-12, 0.5e-12) + 1e-8)
-    fit = model_bench.fit_filter(GRID, impedance)
+    impedance = 1 / (1 / model_parts.filter_model(GRID, 9e3, 10e-12, 0.5e-12) + 1e-8)
+    fit = model_parts.fit_filter(GRID, impedance)
     assert fit["c_int"] == pytest.approx(10e-12, rel=0.02)
-    assert fit["misfit"] < model_bench.FILTER_FIT_LIMIT
+    assert fit["misfit"] < model_parts.FILTER_FIT_LIMIT
 
 
 def test_fit_refuses_a_grid_short_of_the_pole():
     grid = np.logspace(5, 7, 41)
     with pytest.raises(MeasurementError, match="does not span"):
-        model_bench.fit_filter(grid, model_bench.filter_model(grid, 9e3, 10e-12, 0.5e-12))
+        model_parts.fit_filter(grid, model_parts.filter_model(grid, 9e3, 10e-12, 0.5e-12))
 
 
 def test_fit_refuses_a_plain_capacitor():
     with pytest.raises(MeasurementError):
-        model_bench.fit_filter(GRID, 1 / (2j * pi * GRID * 10e-12))
+        model_parts.fit_filter(GRID, 1 / (2j * pi * GRID * 10e-12))
 
 
 def test_fit_refuses_an_inductive_impedance():
     with pytest.raises(MeasurementError):
-        model_bench.fit_filter(GRID, 2j * pi * GRID * 1e-6 + 100)
+        model_parts.fit_filter(GRID, 2j * pi * GRID * 1e-6 + 100)
 
 
 def test_fit_refuses_a_poor_match():
     # 1 kohm in series with the whole network, which the three values cannot hold
-    impedance = model_bench.filter_model(GRID, 9e3, 10e-12, 0.5e-12) + 1e3
+    impedance = model_parts.filter_model(GRID, 9e3, 10e-12, 0.5e-12) + 1e3
     with pytest.raises(MeasurementError, match="misses"):
-        model_bench.fit_filter(GRID, impedance)
+        model_parts.fit_filter(GRID, impedance)
 
 
 def test_garbled_ac_table_fails():
     with pytest.raises(MeasurementError, match="not a number"):
-        model_bench.read_impedance(CASES / "filter_ac_garbled.txt")
+        model_parts.read_impedance(CASES / "filter_ac_garbled.txt")
 
 
 def test_ac_table_without_imaginary_part_fails():
     with pytest.raises(MeasurementError, match="z_imag"):
-        model_bench.read_impedance(CASES / "filter_ac_no_imag.txt")
+        model_parts.read_impedance(CASES / "filter_ac_no_imag.txt")
 
 
 def test_missing_ac_table_fails(tmp_path):
     with pytest.raises(MeasurementError, match="does not exist"):
-        model_bench.read_impedance(tmp_path / "filter_ac.txt")
+        model_parts.read_impedance(tmp_path / "filter_ac.txt")
 
 
 # ------------------------------------------------------------------------------
@@ -132,20 +133,20 @@ def test_missing_ac_table_fails(tmp_path):
 
 def test_pulse_widths_known_answer():
     time, wave = pulse_wave([0.5e-9, 1.5e-9], [30 * PS, 40 * PS])
-    widths = model_bench.pulse_widths(time, wave, 0.35)
+    widths = model_parts.pulse_widths(time, wave, 0.35)
     assert widths == pytest.approx([35 * PS, 45 * PS], abs=1e-15)
 
 
 def test_pulse_widths_after_start():
     time, wave = pulse_wave([0.5e-9, 1.5e-9], [30 * PS, 40 * PS])
-    assert model_bench.pulse_widths(time, wave, 0.35, 1e-9) == pytest.approx([45 * PS], abs=1e-15)
+    assert model_parts.pulse_widths(time, wave, 0.35, 1e-9) == pytest.approx([45 * PS], abs=1e-15)
 
 
 def test_pulse_that_never_falls_fails():
     time = np.array([0, 1e-9, 1.005e-9, 3e-9])
     wave = np.array([0, 0, 0.7, 0.7])
     with pytest.raises(MeasurementError, match="never falls"):
-        model_bench.pulse_widths(time, wave, 0.35)
+        model_parts.pulse_widths(time, wave, 0.35)
 
 
 def test_reset_pulse_keeps_up_and_down_apart(tmp_path):
@@ -156,7 +157,7 @@ def test_reset_pulse_keeps_up_and_down_apart(tmp_path):
     path = write_columns(tmp_path / "pfd_reset.txt",
                          {"time": time, "v(up)": np.interp(time, time_up, up),
                           "v(dn)": np.interp(time, time_dn, dn)})
-    result = model_bench.reset_pulse(path, 0.7, 1e-9)
+    result = model_parts.reset_pulse(path, 0.7, 1e-9)
     assert result["up"] == pytest.approx(30 * PS, abs=1e-15)
     assert result["dn"] == pytest.approx(40 * PS, abs=1e-15)
     assert result["mean"] == pytest.approx(35 * PS, abs=1e-15)
@@ -167,14 +168,14 @@ def test_reset_pulse_with_an_output_stuck_high_fails(tmp_path):
     dn = np.where(time > 1.2e-9, 0.7, 0.0)
     path = write_columns(tmp_path / "pfd_reset.txt", {"time": time, "v(up)": up, "v(dn)": dn})
     with pytest.raises(MeasurementError):
-        model_bench.reset_pulse(path, 0.7, 1e-9)
+        model_parts.reset_pulse(path, 0.7, 1e-9)
 
 
 def test_reset_pulse_without_dn_fails(tmp_path):
     time, up = pulse_wave([0.5e-9, 1.5e-9, 2.5e-9], [25 * PS] * 3)
     path = write_columns(tmp_path / "pfd_reset.txt", {"time": time, "v(up)": up})
     with pytest.raises(MeasurementError, match="v\\(dn\\)"):
-        model_bench.reset_pulse(path, 0.7, 1e-9)
+        model_parts.reset_pulse(path, 0.7, 1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -184,12 +185,12 @@ def test_reset_pulse_without_dn_fails(tmp_path):
 def test_trigger_delays_known_answer():
     clock = np.arange(30) * 200 * PS
     output = clock[[20, 25]] + 49 * PS
-    assert model_bench.trigger_delays(clock, output) == pytest.approx([49 * PS] * 2, abs=1e-16)
+    assert model_parts.trigger_delays(clock, output) == pytest.approx([49 * PS] * 2, abs=1e-16)
 
 
 def test_output_before_every_clock_fails():
     with pytest.raises(MeasurementError, match="before every clock"):
-        model_bench.trigger_delays([1e-9, 2e-9], [0.5e-9])
+        model_parts.trigger_delays([1e-9, 2e-9], [0.5e-9])
 
 
 def divider_table(tmp_path, count, delay=49 * PS):
@@ -206,13 +207,13 @@ def divider_table(tmp_path, count, delay=49 * PS):
 
 def test_divider_delay_known_answer(tmp_path):
     path = divider_table(tmp_path, 20)
-    assert model_bench.divider_delay(path, 0.7, 20) == pytest.approx(49 * PS, abs=1.5 * PS)
+    assert model_parts.divider_delay(path, 0.7, 20) == pytest.approx(49 * PS, abs=1.5 * PS)
 
 
 def test_divider_delay_with_a_lost_count_fails(tmp_path):
     path = divider_table(tmp_path, 19)
     with pytest.raises(MeasurementError, match="19 clock edges"):
-        model_bench.divider_delay(path, 0.7, 20)
+        model_parts.divider_delay(path, 0.7, 20)
 
 
 # ------------------------------------------------------------------------------
@@ -226,7 +227,7 @@ def test_candidate_bands_clear_case():
     # 4 GHz sits near the middle of band 5
     mid = dict(MID)
     mid[5] = 4.0e9
-    assert model_bench.candidate_bands(mid, 16) == [5]
+    assert model_parts.candidate_bands(mid, 16) == [5]
 
 
 def test_candidate_bands_near_tie_takes_both():
@@ -235,16 +236,16 @@ def test_candidate_bands_near_tie_takes_both():
     lower = max(band for band in range(8) if mid[band] < target)
     # place the target midway between two bands in count distance
     mid[lower + 1] = target * (2 - mid[lower] / target)
-    candidates = model_bench.candidate_bands(mid, 20)
+    candidates = model_parts.candidate_bands(mid, 20)
     assert sorted(candidates) == [lower, lower + 1]
 
 
 def test_lock_point_inside_and_outside():
     curve = (np.array([0.3, 0.35, 0.4]), np.array([4.6e9, 4.9e9, 5.3e9]))
-    vctrl, kvco = model_bench.lock_point(curve, 5e9)
+    vctrl, kvco = model_parts.lock_point(curve, 5e9)
     assert vctrl == pytest.approx(0.3625)
     assert kvco == pytest.approx(8e9)
-    assert model_bench.lock_point(curve, 5.5e9) is None
+    assert model_parts.lock_point(curve, 5.5e9) is None
 
 
 @pytest.mark.parametrize("order", [(10, 16, 20), (20, 16, 10)])
@@ -252,7 +253,7 @@ def test_row_figures_pick_extremes_in_both_orders(order):
     rows = {10: {"bandwidth": 9e6, "margin": 58.0},
             16: {"bandwidth": 14e6, "margin": 61.0},
             20: {"bandwidth": 6.5e6, "margin": 52.0}}
-    figures = model_bench.row_figures({ratio: rows[ratio] for ratio in order})
+    figures = model_parts.row_figures({ratio: rows[ratio] for ratio in order})
     assert figures == {"bw_min_mhz": pytest.approx(6.5), "bw_max_mhz": pytest.approx(14.0),
                        "pm_min_deg": pytest.approx(52.0)}
 
@@ -261,11 +262,11 @@ def test_loop_rows_known_answer():
     locks = {20: {"kvco": 9.7e9}}
     currents = {20: {"up_a": 10.2e-6, "dn_a": 9.8e-6}}
     fit = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 0.5e-12}
-    row = model_bench.loop_rows(locks, currents, fit, 0.0)[20]
+    row = model_parts.loop_rows(locks, currents, fit, 0.0)[20]
     assert row["loop"].ip == pytest.approx(10e-6)
     assert row["bandwidth"] == pytest.approx(9.81e6, rel=0.01)
     assert row["margin"] == pytest.approx(60.2, abs=0.3)
-    delayed = model_bench.loop_rows(locks, currents, fit, 100e-12)[20]
+    delayed = model_parts.loop_rows(locks, currents, fit, 100e-12)[20]
     assert delayed["margin"] < row["margin"] - 0.2
 
 

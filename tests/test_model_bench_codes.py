@@ -11,6 +11,7 @@ import pytest
 
 from benches import model_bench
 from benches.measure import MeasurementError
+from benches.steps import model_parts
 from model.search import band_search
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -29,7 +30,7 @@ def currents_at(code):
 # ------------------------------------------------------------------------------
 
 def test_bandwidth_grows_with_the_code():
-    table = model_bench.code_rows(LOCKS, {code: currents_at(code) for code in range(8)},
+    table = model_parts.code_rows(LOCKS, {code: currents_at(code) for code in range(8)},
                                   {1: FIT}, 0.0, range(8))
     bandwidth = [table[code][20]["bandwidth"] for code in range(8)]
     assert np.all(np.diff(bandwidth) > 0)
@@ -41,7 +42,7 @@ def test_bandwidth_grows_with_the_code():
 def test_worst_figures_take_each_extreme_from_its_own_code(codes):
     table = {1: {10: {"bandwidth": 7e6, "margin": 61.0}, 20: {"bandwidth": 9e6, "margin": 58.0}},
              3: {10: {"bandwidth": 14e6, "margin": 55.0}, 20: {"bandwidth": 18e6, "margin": 51.5}}}
-    figures = model_bench.worst_figures(table, codes)
+    figures = model_parts.worst_figures(table, codes)
     assert figures == {"bw_min_mhz": pytest.approx(7.0), "bw_max_mhz": pytest.approx(18.0),
                        "pm_min_deg": pytest.approx(51.5)}
 
@@ -49,21 +50,21 @@ def test_worst_figures_take_each_extreme_from_its_own_code(codes):
 def test_worst_figures_leave_out_codes_not_accepted():
     table = {1: {20: {"bandwidth": 9e6, "margin": 58.0}},
              7: {20: {"bandwidth": 30e6, "margin": 44.5}}}
-    assert model_bench.worst_figures(table, (1,))["pm_min_deg"] == pytest.approx(58.0)
-    assert model_bench.worst_figures(table, (1, 7))["pm_min_deg"] == pytest.approx(44.5)
+    assert model_parts.worst_figures(table, (1,))["pm_min_deg"] == pytest.approx(58.0)
+    assert model_parts.worst_figures(table, (1, 7))["pm_min_deg"] == pytest.approx(44.5)
 
 
 def test_worst_figures_without_a_code_fail():
     table = {1: {20: {"bandwidth": 9e6, "margin": 58.0}}}
     with pytest.raises(MeasurementError, match="no pump code"):
-        model_bench.worst_figures(table, ())
+        model_parts.worst_figures(table, ())
     with pytest.raises(MeasurementError, match=r"\[2\]"):
-        model_bench.worst_figures(table, (1, 2))
+        model_parts.worst_figures(table, (1, 2))
 
 
 def test_code_without_a_fit_takes_the_nearest_fit():
     wide = {"r_zero": 9e3, "c_int": 10e-12, "c_ripple": 1.5e-12}
-    table = model_bench.code_rows(LOCKS, {code: currents_at(code) for code in range(8)},
+    table = model_parts.code_rows(LOCKS, {code: currents_at(code) for code in range(8)},
                                   {1: FIT, 5: wide}, 0.0, range(8))
     assert table[2][20]["loop"].c_ripple == FIT["c_ripple"]
     assert table[4][20]["loop"].c_ripple == wide["c_ripple"]
@@ -72,18 +73,18 @@ def test_code_without_a_fit_takes_the_nearest_fit():
 
 
 def test_ripple_capacitor_three_times_larger_takes_margin():
-    table = model_bench.code_rows(LOCKS, {1: currents_at(1)}, {1: FIT}, 50e-12, (1,))
-    wide = model_bench.code_rows(LOCKS, {1: currents_at(1)},
+    table = model_parts.code_rows(LOCKS, {1: currents_at(1)}, {1: FIT}, 50e-12, (1,))
+    wide = model_parts.code_rows(LOCKS, {1: currents_at(1)},
                                  {1: {**FIT, "c_ripple": 1.5e-12}}, 50e-12, (1,))
-    drawn = model_bench.worst_figures(table, (1,))["pm_min_deg"]
-    faulty = model_bench.worst_figures(wide, (1,))["pm_min_deg"]
+    drawn = model_parts.worst_figures(table, (1,))["pm_min_deg"]
+    faulty = model_parts.worst_figures(wide, (1,))["pm_min_deg"]
     assert drawn > 50 > faulty
 
 
 def test_code_lines_name_each_code_and_its_state():
-    table = model_bench.code_rows(LOCKS, {code: currents_at(code) for code in range(8)},
+    table = model_parts.code_rows(LOCKS, {code: currents_at(code) for code in range(8)},
                                   {1: FIT}, 0.0, range(8))
-    lines = model_bench.code_lines(table, {code: currents_at(code) for code in range(8)}, (1, 2))
+    lines = model_parts.code_lines(table, {code: currents_at(code) for code in range(8)}, (1, 2))
     assert len(lines) == 8
     assert lines[1].startswith("* code 1 (10 uA nominal, accepted): N 10 ip 10.00 uA")
     assert "not accepted" in lines[0] and "not accepted" not in lines[2]
@@ -105,16 +106,16 @@ MID = {band: 0.8e9 * 1.28 ** band for band in range(8)}
 
 @pytest.mark.parametrize("ratio", [10, 12, 14, 16, 18, 20])
 def test_searched_band_matches_the_model_search(ratio):
-    assert model_bench.searched_band(MID, ratio) == band_search(MID, ratio).band
+    assert model_parts.searched_band(MID, ratio) == band_search(MID, ratio).band
 
 
 def test_searched_band_names_the_band_it_lacks():
-    with pytest.raises(model_bench.MissingBand) as gap:
-        model_bench.searched_band({4: MID[4]}, 20)
+    with pytest.raises(model_parts.MissingBand) as gap:
+        model_parts.searched_band({4: MID[4]}, 20)
     assert gap.value.band == 6
 
 
-class FakeBands(model_bench.Bands):
+class FakeBands(model_parts.Bands):
     """Bands whose runs return a fixed curve, counting each request."""
 
     def __init__(self, mid):
@@ -135,7 +136,7 @@ def test_lazy_search_measures_only_visited_bands_and_agrees():
     assert sorted(set(bands.requested)) == sorted(bands.requested)
     assert set(bands.requested) < set(range(8))
     for ratio in (10, 16, 20):
-        assert candidates[ratio] == model_bench.candidate_bands(MID, ratio)
+        assert candidates[ratio] == model_parts.candidate_bands(MID, ratio)
 
 
 def test_lazy_search_keeps_both_bands_of_a_near_tie():
@@ -145,7 +146,7 @@ def test_lazy_search_keeps_both_bands_of_a_near_tie():
     mid[7] = target * (2 - mid[6] / target)
     bands = FakeBands(mid)
     assert sorted(bands.search((16,))[16]) == [6, 7]
-    assert sorted(model_bench.candidate_bands(mid, 16)) == [6, 7]
+    assert sorted(model_parts.candidate_bands(mid, 16)) == [6, 7]
 
 
 # ------------------------------------------------------------------------------
@@ -171,10 +172,10 @@ def judged_blocks(monkeypatch, tmp_path, mid, ratios=(10, 16)):
         requested.extend((band, vctrl) for band, vctrl, _ in requests)
         return [mid[band] * (1 + KVCO_PER_F * (vctrl - 0.35)) for band, vctrl, _ in requests]
 
-    monkeypatch.setattr(model_bench, "detector", lambda ctx, folder, code: (
+    monkeypatch.setattr(model_parts, "detector", lambda ctx, folder, code: (
         {"up": 34e-12, "dn": 36e-12, "mean": 35e-12}, 0.35))
-    monkeypatch.setattr(model_bench, "dividers", lambda ctx, folder: 50e-12)
-    monkeypatch.setattr(model_bench, "curve_points", curve_points)
+    monkeypatch.setattr(model_parts, "dividers", lambda ctx, folder: 50e-12)
+    monkeypatch.setattr(model_parts, "curve_points", curve_points)
     with ThreadPoolExecutor(2) as pool:
         blocks = model_bench.lock_points(BenchContext(tmp_path), pool, model_bench.Parts(),
                                          ratios, every_band=False)
@@ -201,9 +202,9 @@ def test_near_tie_judges_both_bands_and_names_each_reason(monkeypatch, tmp_path)
     assert "kept by the count at window phase zero" in reasons_of(blocks, 16, 6)
     assert "kept by the count at window phase zero" not in reasons_of(blocks, 16, 7)
     # the loop rows hold N = 16 in both bands, and the tie shows in the lines
-    rows = model_bench.judged_rows(blocks, (10, 16))
+    rows = model_parts.judged_rows(blocks, (10, 16))
     assert {key for key in rows if key[0] == 16} == {(16, 6), (16, 7)}
-    lines = model_bench.band_lines(blocks["choices"])
+    lines = model_parts.band_lines(blocks["choices"])
     assert lines[1].startswith("* N 16: bands judged 6 (kept by the count at window phase zero")
     assert "; 7 (near tie of bands 6 and 7" in lines[1]
 
@@ -224,7 +225,7 @@ def test_cold_lock_band_other_than_the_phase_zero_band_is_judged(monkeypatch, tm
     mid = {**TIE_MID, 6: 3.72e9, 7: 4.2e9}
     blocks, requested = judged_blocks(monkeypatch, tmp_path, mid)
     assert blocks["locks"][16]["band"] == 6
-    assert blocks["cold"][16] == {phase: 7 for phase in model_bench.PHASES}
+    assert blocks["cold"][16] == {phase: 7 for phase in model_parts.PHASES}
     assert list(blocks["choices"][16]) == [6, 7]
     assert ("kept by the cold lock's search at phase 0, 0.25, 0.5, 0.75"
             in reasons_of(blocks, 16, 7))
@@ -251,10 +252,10 @@ def recorded_blocks(monkeypatch, tmp_path, case):
     context = BenchContext(tmp_path)
     context.vdd = case["vdd"]
     reset = case["reset_width"]
-    monkeypatch.setattr(model_bench, "detector", lambda ctx, folder, code: (
+    monkeypatch.setattr(model_parts, "detector", lambda ctx, folder, code: (
         {"up": reset, "dn": reset, "mean": reset}, case["vmid"]))
-    monkeypatch.setattr(model_bench, "dividers", lambda ctx, folder: case["divider_delay"])
-    monkeypatch.setattr(model_bench, "curve_points", curve_points)
+    monkeypatch.setattr(model_parts, "dividers", lambda ctx, folder: case["divider_delay"])
+    monkeypatch.setattr(model_parts, "curve_points", curve_points)
     ratios = tuple(range(10, 21, 2))
     with ThreadPoolExecutor(2) as pool:
         return model_bench.lock_points(context, pool, model_bench.Parts(), ratios, every_band=True)
@@ -290,7 +291,7 @@ def test_rows_by_ratio_keep_every_band():
 
 def test_band_choices_without_a_cold_search_fail():
     with pytest.raises(MeasurementError, match="N 16: no cold lock search"):
-        model_bench.band_choices({16: [6]}, {}, {6: 3.9e9})
+        model_parts.band_choices({16: [6]}, {}, {6: 3.9e9})
 
 
 # ------------------------------------------------------------------------------
@@ -326,9 +327,9 @@ def test_divider_deck_takes_its_operating_point_with_the_clock_low(monkeypatch, 
         seen["settings"] = settings
         raise MeasurementError("stopped after the settings")
 
-    monkeypatch.setattr(model_bench, "run_deck", run_deck)
+    monkeypatch.setattr(model_parts, "run_deck", run_deck)
     with pytest.raises(MeasurementError, match="stopped"):
-        model_bench.dividers(None, tmp_path)
+        model_parts.dividers(None, tmp_path)
     assert ".ic v(clk_mid)={vdd} v(clk)=0" in seen["settings"]
     assert not any("noopiter" in line for line in seen["settings"])
 

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import noise
 from benches.measure import MeasurementError
 from benches.spice import SimulationError
+from benches.steps import noise
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -342,7 +342,7 @@ def test_stale_operating_points_are_cleared(tmp_path):
 
 @pytest.mark.parametrize("deck", ["device_noise", "tuning_noise"])
 def test_frozen_ring_decks_find_every_operating_point_by_source_stepping(deck):
-    lines = [line.strip() for line in (noise.BENCHES / f"{deck}.sp").read_text().splitlines()]
+    lines = [line.strip() for line in (noise.DECKS / f"{deck}.sp").read_text().splitlines()]
     control = lines[lines.index(".control"):]
     steps = [index for index, line in enumerate(control) if line == "optran 0 0 1 1p 1n 0"]
     resets = [index for index, line in enumerate(control) if line == "reset"]
@@ -371,7 +371,7 @@ def test_a_readout_missing_from_the_operating_point_fails():
                                             ("pump_noise", ["sense"]),
                                             ("divider_noise", ["sfall", "srise"])])
 def test_each_noise_deck_writes_its_operating_point_with_its_readouts(deck, readouts):
-    text = (noise.BENCHES / f"{deck}.sp").read_text()
+    text = (noise.DECKS / f"{deck}.sp").read_text()
     assert "set filetype=ascii" in text and "write op" in text
     sources = [line.split()[1] for line in text.splitlines() if line.startswith("B")]
     assert sources == readouts
@@ -404,7 +404,7 @@ def frozen_case(case, folder, decks=None):
 def old_start_deck(folder):
     """The stage noise deck as it was before source stepping: default
     operating point, taps and buffer from mid-supply."""
-    text = (noise.BENCHES / "device_noise.sp").read_text().replace("  optran 0 0 1 1p 1n 0\n", "")
+    text = (noise.DECKS / "device_noise.sp").read_text().replace("  optran 0 0 1 1p 1n 0\n", "")
     middle = " ".join(f"v({node})={{vdd/2}}" for node in
                       ["tap", "xvco.t2", "xvco.t3", "xvco.t4", "xvco.t5", "xvco.t2x", "xvco.t3x",
                        "xvco.t4x", "xvco.t5x", "xbuf.mid", "xbuf.tile", "xbuf.divider", "out", "div"])
@@ -426,7 +426,7 @@ def test_stored_divergence_lands_within_the_rails(tmp_path):
     "this case no longer shows the old method's failure; the new method's test on it stands"))
 def test_stored_divergence_still_diverges_from_the_old_start(tmp_path, monkeypatch):
     case = stored_case("noise_op_divergence.txt")
-    monkeypatch.setattr(noise, "BENCHES", old_start_deck(tmp_path / "old"))
+    monkeypatch.setattr(noise, "DECKS", old_start_deck(tmp_path / "old"))
     with pytest.raises(SimulationError, match="the operating point put"):
         frozen_case(case, tmp_path)
 

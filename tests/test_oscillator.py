@@ -12,8 +12,10 @@ import pytest
 from benches import oscillator, spice
 from benches.measure import MeasurementError, crossings
 from benches.convergence import window_means
-from benches.oscillator import settle_ppm, wander_ppm, window_frequencies
+from benches.oscillator import settle_ppm
 from benches.spice import SimulationError
+from benches.steps import tuning
+from benches.steps.tuning import wander_ppm, window_frequencies
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -138,7 +140,7 @@ def test_read_point_after_settle(tmp_path):
     time, wave = clock_wave(4e9, 0.4, 4e-9, slow_until=1.5e-9)
     write_record(tmp_path, time, wave)
 
-    frequency, duty = oscillator.read_point(tmp_path, 0.7, settle=1.5e-9)
+    frequency, duty = tuning.read_point(tmp_path, 0.7, settle=1.5e-9)
     assert frequency == pytest.approx(4e9, rel=1e-4)
     assert duty == pytest.approx(0.4, abs=0.005)
 
@@ -147,7 +149,7 @@ def test_read_point_duty_both_ways(tmp_path):
     for duty in (0.3, 0.7):
         time, wave = clock_wave(3e9, duty, 4e-9)
         write_record(tmp_path / f"duty{duty}", time, wave)
-        assert oscillator.read_point(tmp_path / f"duty{duty}", 0.7, settle=1e-9)[1] == pytest.approx(
+        assert tuning.read_point(tmp_path / f"duty{duty}", 0.7, settle=1e-9)[1] == pytest.approx(
             duty, abs=0.005)
 
 
@@ -164,7 +166,7 @@ def test_read_point_rejects(tmp_path, case):
         text[500] = " 5.0e-10 high"
         (tmp_path / "osc.txt").write_text("\n".join(text) + "\n")
     with pytest.raises(MeasurementError):
-        oscillator.read_point(tmp_path, 0.7, settle=1.5e-9)
+        tuning.read_point(tmp_path, 0.7, settle=1.5e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -202,9 +204,9 @@ def test_filter_network_reads_the_schematic(tmp_path):
     path = tmp_path / "lfilt.sp"
     path.write_text(FILTER_TEXT)
 
-    assert oscillator.filter_network(path) == {
+    assert tuning.filter_network(path) == {
         "r_zero": "{9k*res_scale}", "c_int": "{10p*cap_scale}", "c_ripple": "{0.5p*cap_scale}"}
-    assert set(oscillator.filter_network()) == {"r_zero", "c_int", "c_ripple"}
+    assert set(tuning.filter_network()) == {"r_zero", "c_int", "c_ripple"}
 
 
 @pytest.mark.parametrize("case", ["absent", "no_c_int", "two_r_zero", "bare_value"])
@@ -217,7 +219,7 @@ def test_filter_network_rejects(tmp_path, case):
     elif case == "bare_value":
         path.write_text(FILTER_TEXT.replace("{0.5p*cap_scale}", "0.5p"))
     with pytest.raises(SimulationError):
-        oscillator.filter_network(path)
+        tuning.filter_network(path)
 
 
 class FakeContext:
@@ -264,9 +266,9 @@ def test_curve_point_keeps_the_stiff_source(tmp_path, monkeypatch):
 
 def source_deck(filter_source):
     """The osc deck's control source alone, with a 0.28 fC kick on vctrl at 1 ns."""
-    deck = oscillator.OSC_DECK.read_text()
+    deck = tuning.OSC_DECK.read_text()
     source = deck[deck.index("Vtune "):deck.index(".endif")] + ".endif\n"
-    values = oscillator.filter_network()
+    values = tuning.filter_network()
     return "\n".join([
         "control source",
         ".param res_scale=1 cap_scale=1 vtune=0.35",
@@ -320,7 +322,7 @@ def test_kick_stays_on_the_filter_network(tmp_path):
 @pytest.mark.parametrize("name", ["osc", "supply_osc", "ring_convergence"])
 def test_ring_decks_hold_the_divider_until_the_enable(name):
     # the divider's reset source is inverted by its driver, as the enable's is
-    deck = (oscillator.OSC_DECK.parent / f"{name}.sp").read_text()
+    deck = (tuning.OSC_DECK.parent / f"{name}.sp").read_text()
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("V")}
     enable = lines["Ven_source"].split("pwl(")[1].split()
     reset = lines["Vdiv_rst_source"].split("pwl(")[1].split()

@@ -12,7 +12,7 @@ from benches import power
 from benches.measure import MeasurementError
 
 CASES  = Path(__file__).parent / "cases"
-DECK   = Path(__file__).parent.parent / "benches" / "power.sp"
+DECK   = Path(__file__).parent.parent / "benches" / "decks" / "power.sp"
 T_REF  = 4e-9
 VDD    = 0.7
 STEP   = 10e-12

@@ -4,7 +4,8 @@
 
 import pytest
 
-from benches import pump, spice
+from benches import spice
+from benches.steps import pump
 
 CELL = """.subckt cp up upb dn dnb icp0 icp1 icp2 en nbias out vdd vss
 Na out up vss vss nmos_lvt l=20n nfin=4

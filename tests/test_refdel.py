@@ -11,6 +11,7 @@ import pytest
 
 from benches import measure, refdel_bench
 from benches.measure import MeasurementError
+from benches.steps import delay_line
 from sizing import size_refdel
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -33,6 +34,7 @@ def case(name):
 @pytest.fixture
 def four_bits(monkeypatch):
     monkeypatch.setattr(refdel_bench, "CODES", 16)
+    monkeypatch.setattr(delay_line, "CODES", 16)
 
 
 def wave(time, edges):
@@ -136,8 +138,8 @@ def test_the_four_bit_curve_is_short_of_codes():
 
 def test_code_ties_follow_the_bits():
     assert refdel_bench.CODES == 32 and refdel_bench.JITTER_CODE == 16
-    assert refdel_bench.code_lines(5) == ("high", "low", "high", "low", "low")
-    text = refdel_bench.settings(refdel_bench.code_lines(16))
+    assert delay_line.code_lines(5) == ("high", "low", "high", "low", "low")
+    text = delay_line.settings(delay_line.code_lines(16))
     assert "Rd4_tie high d4 1" in text and "Rd3_tie low d3 1" in text and "Rd0_tie low d0 1" in text
 
 
@@ -158,8 +160,8 @@ def test_steps_of_a_single_code_are_an_error():
 
 def test_jitter_adds_the_stages_in_power():
     log = (CASES / "refdel_noise.log").read_text()
-    figures = refdel_bench.noise_rows(log)
-    rising, falling, per_edge = refdel_bench.line_jitter_from(figures, VDD)
+    figures = delay_line.noise_rows(log)
+    rising, falling, per_edge = delay_line.line_jitter_from(figures, VDD)
     by_hand = []
     for current, capacitance, noise in zip(figures["current"], figures["capacitance"], figures["noise"]):
         slew = capacitance * VDD / 2 / current
@@ -172,12 +174,12 @@ def test_jitter_adds_the_stages_in_power():
 
 def test_missing_stage_noise_is_an_error():
     with pytest.raises(MeasurementError, match="noise of stages 3 missing"):
-        refdel_bench.noise_rows((CASES / "refdel_noise_missing.log").read_text())
+        delay_line.noise_rows((CASES / "refdel_noise_missing.log").read_text())
 
 
 def test_held_stages_copy_the_drawn_line():
     text = size_refdel.subcircuit()
-    lines = refdel_bench.held_stages(text, 4, 4)
+    lines = delay_line.held_stages(text, 4, 4)
     heads = [line for line in lines if line.startswith(".subckt held_stage")]
     assert len(heads) == 4 and all(line.endswith(" in x g0 g1 g2 g3 g4 vdd") for line in heads)
     cells = [line for line in lines if line.split()[0][2:3] == "c" and line.split()[2] == "x"]

@@ -10,6 +10,7 @@ import pytest
 
 from benches import measure, standby
 from benches.measure import MeasurementError
+from benches.steps import restarts
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -69,7 +70,7 @@ def test_window_mean_of_a_ramp_and_a_step():
 @pytest.mark.parametrize("droop, offset, step", [(-2e-3, 1e-3, 0.2e-3), (1.5e-3, -4e-3, -0.1e-3)])
 def test_hold_figures_known_droop_and_release_error(droop, offset, step):
     time, held, vctrl = hold_waves(droop, offset, step)
-    result = standby.hold_figures(time, held, vctrl, ENTRY, WAKE)
+    result = restarts.hold_figures(time, held, vctrl, ENTRY, WAKE)
     assert result["droop"] == pytest.approx(droop, abs=2e-6)
     assert result["release_error"] == pytest.approx(step + droop + offset / 21, abs=2e-6)
     assert result["before"] == pytest.approx(0.3)
@@ -79,44 +80,44 @@ def test_hold_figures_refuse_edges_that_leave_no_room():
     time, held, vctrl = hold_waves()
     # hold closing before the held voltage has been read after it opened
     with pytest.raises(MeasurementError, match="no room"):
-        standby.hold_figures(time, held, vctrl, ENTRY, ENTRY + 2 * NS)
+        restarts.hold_figures(time, held, vctrl, ENTRY, ENTRY + 2 * NS)
     # hold opening before the record gives a voltage before standby
     with pytest.raises(MeasurementError, match="no room"):
-        standby.hold_figures(time, held, vctrl, time[0], WAKE)
+        restarts.hold_figures(time, held, vctrl, time[0], WAKE)
 
 
 def test_hold_figures_unsettled_or_short_record_fails():
     time, held, vctrl = hold_waves(settle=40 * NS)
     with pytest.raises(MeasurementError, match="still moves"):
-        standby.hold_figures(time, held, vctrl, ENTRY, WAKE)
+        restarts.hold_figures(time, held, vctrl, ENTRY, WAKE)
     time, held, vctrl = hold_waves(stop=WAKE + 50 * NS)
     with pytest.raises(MeasurementError, match="ends"):
-        standby.hold_figures(time, held, vctrl, ENTRY, WAKE)
+        restarts.hold_figures(time, held, vctrl, ENTRY, WAKE)
     time, held, vctrl = hold_waves()
     held[300] = nan
     with pytest.raises(MeasurementError):
-        standby.hold_figures(time, held, vctrl, ENTRY, WAKE)
+        restarts.hold_figures(time, held, vctrl, ENTRY, WAKE)
 
 
 def test_read_hold_checks_the_hold_edges(tmp_path):
     time, held, vctrl = hold_waves()
     path = write_hold(tmp_path / "standby_hold.txt", time, held, vctrl, hold_level(time))
-    assert standby.read_hold(path, VDD, ENTRY, WAKE)["droop"] == pytest.approx(-2e-3, abs=2e-6)
+    assert restarts.read_hold(path, VDD, ENTRY, WAKE)["droop"] == pytest.approx(-2e-3, abs=2e-6)
 
     # hold that never falls
     write_hold(path, time, held, vctrl, hold_level(time, wake=2 * WAKE))
     with pytest.raises(MeasurementError, match="falls 0 times"):
-        standby.read_hold(path, VDD, ENTRY, WAKE)
+        restarts.read_hold(path, VDD, ENTRY, WAKE)
 
     # hold opening 1 us late
     write_hold(path, time, held, vctrl, hold_level(time, entry=ENTRY + 1e-6))
     with pytest.raises(MeasurementError, match="not at"):
-        standby.read_hold(path, VDD, ENTRY, WAKE)
+        restarts.read_hold(path, VDD, ENTRY, WAKE)
 
 
 def test_read_hold_without_the_hold_column_fails():
     with pytest.raises(MeasurementError, match="v\\(hold\\)"):
-        standby.read_hold(CASES / "standby_hold_no_hold.txt", VDD, ENTRY, WAKE)
+        restarts.read_hold(CASES / "standby_hold_no_hold.txt", VDD, ENTRY, WAKE)
 
 
 # ------------------------------------------------------------------------------
@@ -146,7 +147,7 @@ def restart_edges(n_ratio=20, phase=80 * PS, release=12.53 * NS, skip=None, extr
 def test_restart_phase_known_answer_both_signs():
     for phase in (80 * PS, -60 * PS):
         reference, fb, clock, release = restart_edges(phase=phase)
-        result = standby.restart_figures(reference, fb, clock, release, 20, PERIOD)
+        result = restarts.restart_figures(reference, fb, clock, release, 20, PERIOD)
         assert result["phase"] == pytest.approx(phase, abs=0.01 * PS)
         assert result["counts"][1] == 20
         assert result["reason"] is None
@@ -156,9 +157,9 @@ def test_restart_interval_against_the_drift():
     # a ring 0.2% slow gives a second fb edge 8 ps late
     slow = PERIOD / 20 * 1.002
     reference, fb, clock, release = restart_edges(oscillator_period=slow)
-    assert standby.restart_figures(reference, fb, clock, release, 20, PERIOD,
+    assert restarts.restart_figures(reference, fb, clock, release, 20, PERIOD,
                                    drift=8 * PS)["reason"] is None
-    late = standby.restart_figures(reference, fb, clock, release, 20, PERIOD, drift=-8 * PS)
+    late = restarts.restart_figures(reference, fb, clock, release, 20, PERIOD, drift=-8 * PS)
     assert late["interval_error"] == pytest.approx(16 * PS, abs=0.01 * PS)
     assert late["reason"] is None
     assert "beyond" in late["note"]
@@ -166,38 +167,38 @@ def test_restart_interval_against_the_drift():
 
 def test_restart_wrong_count_or_missing_edge_gives_a_reason():
     reference, fb, clock, release = restart_edges(n_ratio=10)
-    assert standby.restart_figures(reference, fb, clock, release, 10, PERIOD)["reason"] is None
-    result = standby.restart_figures(reference, fb, clock, release, 12, PERIOD)
+    assert restarts.restart_figures(reference, fb, clock, release, 10, PERIOD)["reason"] is None
+    result = restarts.restart_figures(reference, fb, clock, release, 12, PERIOD)
     assert "not 12" in result["reason"]
 
     # an extra fb edge half way between
     reference, fb, clock, release = restart_edges(extra=18.5 * NS)
-    assert "clock edges" in standby.restart_figures(reference, fb, clock, release, 20,
+    assert "clock edges" in restarts.restart_figures(reference, fb, clock, release, 20,
                                                     PERIOD)["reason"]
 
     reference, fb, clock, release = restart_edges()
-    result = standby.restart_figures(reference, fb[:1], clock, release, 20, PERIOD)
+    result = restarts.restart_figures(reference, fb[:1], clock, release, 20, PERIOD)
     assert "1 fb edges" in result["reason"]
     assert np.isnan(result["phase"])
 
     # a ring that never started
-    result = standby.restart_figures(reference, [], [], release, 20, PERIOD)
+    result = restarts.restart_figures(reference, [], [], release, 20, PERIOD)
     assert "0 fb edges and 0 clock edges" in result["reason"]
 
 
 def test_restart_garbled_edges_fail():
     reference, fb, clock, release = restart_edges()
     with pytest.raises(MeasurementError):
-        standby.restart_figures(reference, fb, clock[::-1], release, 20, PERIOD)
+        restarts.restart_figures(reference, fb, clock[::-1], release, 20, PERIOD)
     with pytest.raises(MeasurementError):
-        standby.restart_figures(reference, [fb[0], nan], clock, release, 20, PERIOD)
+        restarts.restart_figures(reference, [fb[0], nan], clock, release, 20, PERIOD)
     with pytest.raises(MeasurementError, match="before the release"):
-        standby.restart_figures(reference, fb, clock, 0.1 * NS, 20, PERIOD)
+        restarts.restart_figures(reference, fb, clock, 0.1 * NS, 20, PERIOD)
 
 
 def test_restart_first_clock():
     reference, fb, clock, release = restart_edges(phase=-100 * PS)
-    result = standby.restart_figures(reference, fb, clock, release, 20, PERIOD)
+    result = restarts.restart_figures(reference, fb, clock, release, 20, PERIOD)
     expected = clock[clock > release][0] - release
     assert result["first_clock"] == pytest.approx(expected)
 

@@ -14,6 +14,7 @@ from benches import mismatch, standby
 from benches.measure import MeasurementError
 from benches.settings import TRANSISTOR_MAX_STEP
 from benches.spice import ROOT, SimulationError
+from benches.steps import restarts
 
 CASES = Path(__file__).resolve().parent / "cases"
 LFILT = (ROOT / "circuits" / "lfilt.sp").read_text()
@@ -167,10 +168,10 @@ def restart_record(path, n_ratio=10, phase=30 * PS, offset=20 * MV, hold_delay=1
     div_hold after the release edge, pfd_rst after the releasing edge's
     delayed edge, fb one period after the release edge plus the line delay
     plus phase, the sampler's reading and the detector's pulses."""
-    stop = standby.FULL_STOP
+    stop = restarts.FULL_STOP
     time = np.arange(0.0, stop, 1 * PS)
-    rises = standby.FIRST_RISE + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    hold = standby.WAKE + hold_delay
+    rises = restarts.FIRST_RISE + PERIOD * np.arange(int(stop / PERIOD) + 1)
+    hold = restarts.WAKE + hold_delay
     start = standby.RELEASE_EDGE + start_delay
     release = standby.RELEASE_EDGE + release_delay
     armed = standby.RELEASE_EDGE + line + arm_delay
@@ -220,7 +221,7 @@ def pulses(time, spans):
 def test_read_restart_known_edges(tmp_path, n_ratio, phase):
     path = tmp_path / "standby_restart.txt"
     placed = restart_record(path, n_ratio, phase)
-    result = standby.read_restart(path, VDD, n_ratio, 0.0)
+    result = restarts.read_restart(path, VDD, n_ratio, 0.0)
     assert result["reason"] is None
     assert result["phase"] == pytest.approx(phase, abs=0.1 * PS)
     assert result["pin_delay"] == pytest.approx(240 * PS + phase, abs=0.1 * PS)
@@ -247,18 +248,18 @@ def test_read_restart_stale_up_and_late_arming(tmp_path):
     path = tmp_path / "standby_restart.txt"
     # armed before the delayed releasing edge, which then sets UP until fb
     restart_record(path, arm_delay=-200 * PS, stale=True)
-    result = standby.read_restart(path, VDD, 10, 0.0)
+    result = restarts.read_restart(path, VDD, 10, 0.0)
     assert result["arm_edge"] == 0
     assert standby.first_pulse([result]) > PERIOD / 2
     # armed a whole period late misses the first comparison
     restart_record(path, arm_delay=PERIOD + 10 * PS)
-    assert standby.read_restart(path, VDD, 10, 0.0)["arm_edge"] == 0
+    assert restarts.read_restart(path, VDD, 10, 0.0)["arm_edge"] == 0
 
 
 def test_read_restart_test_run_needs_one_fb_edge(tmp_path):
     path = tmp_path / "standby_restart.txt"
     restart_record(path, phase=-20 * PS)
-    result = standby.read_restart(path, VDD, 10, 0.0, fb_needed=1)
+    result = restarts.read_restart(path, VDD, 10, 0.0, fb_needed=1)
     assert result["reason"] is None
     assert result["counts"] == [10]
     assert np.isnan(result["interval_error"])
@@ -268,7 +269,7 @@ def test_read_restart_test_run_needs_one_fb_edge(tmp_path):
 def test_read_restart_negative_offset_and_swapped_delays(tmp_path):
     path = tmp_path / "standby_restart.txt"
     restart_record(path, offset=-15 * MV, start_delay=130 * PS, release_delay=60 * PS)
-    result = standby.read_restart(path, VDD, 10, 0.0)
+    result = restarts.read_restart(path, VDD, 10, 0.0)
     assert result["offset"] == pytest.approx(-15 * MV, rel=1e-3)
     assert result["residual"] < 0
     assert result["delays"]["osc_en"] == pytest.approx(130 * PS, abs=0.1 * PS)
@@ -278,7 +279,7 @@ def test_read_restart_negative_offset_and_swapped_delays(tmp_path):
 def test_read_restart_without_a_ring_gives_a_reason(tmp_path):
     path = tmp_path / "standby_restart.txt"
     restart_record(path, ring=False)
-    result = standby.read_restart(path, VDD, 10, 0.0)
+    result = restarts.read_restart(path, VDD, 10, 0.0)
     assert "0 fb edges" in result["reason"]
     assert np.isnan(result["phase"])
 
@@ -286,17 +287,17 @@ def test_read_restart_without_a_ring_gives_a_reason(tmp_path):
 def test_read_restart_wrong_count_gives_a_reason(tmp_path):
     path = tmp_path / "standby_restart.txt"
     restart_record(path, n_ratio=10)
-    assert "not 12" in standby.read_restart(path, VDD, 12, 0.0)["reason"]
+    assert "not 12" in restarts.read_restart(path, VDD, 12, 0.0)["reason"]
 
 
 def test_read_restart_missing_column_or_control_edge_fails(tmp_path):
     path = tmp_path / "standby_restart.txt"
     restart_record(path, release_delay=40 * NS)
     with pytest.raises(MeasurementError, match="div_hold falls 0 times"):
-        standby.read_restart(path, VDD, 10, 0.0)
+        restarts.read_restart(path, VDD, 10, 0.0)
     # a hold deck's record has no ref, fb or clock column
     with pytest.raises(MeasurementError, match="no vector v\\(ref\\)"):
-        standby.read_restart(CASES / "standby_hold_no_hold.txt", VDD, 10, 0.0)
+        restarts.read_restart(CASES / "standby_hold_no_hold.txt", VDD, 10, 0.0)
 
 
 def test_restart_run_failure_comes_back_as_a_reason(tmp_path, monkeypatch):
@@ -307,7 +308,7 @@ def test_restart_run_failure_comes_back_as_a_reason(tmp_path, monkeypatch):
         cells = LFILT
         vdd = VDD
 
-    monkeypatch.setattr(standby, "run_deck", fails)
+    monkeypatch.setattr(restarts, "run_deck", fails)
     lock = {"band": 3, "code": 1, "vctrl": 0.3, "kvco": 3e9}
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     result = standby.restart_run(Context(), lock, 10, 0.4 * MV, 1, delays, tmp_path, 8)
@@ -330,13 +331,13 @@ def test_worst_restart_in_both_orders():
 def test_stopped_lines_place_the_controls_at_the_logic_delays():
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     lock = {"band": 5, "code": 1, "vctrl": 0.31}
-    text = "\n".join(standby.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, standby.FULL_STOP))
+    text = "\n".join(restarts.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, restarts.FULL_STOP))
     assert re.search(r"^\.param vheld\s+= 0\.3104$", text, re.MULTILINE)
     assert re.search(r"^\.param stopped_part\s+= 1$", text, re.MULTILINE)
     assert ".ic v(xlfilt.held)={vheld}" in text
     assert f".param stop_time  = {standby.SPLIT:.9g}" in text
     assert f".param max_step   = {standby.STOPPED_STEP:.9g}" in text
-    hold = standby.WAKE + 110 * PS
+    hold = restarts.WAKE + 110 * PS
     # osc_en and div_rst leave the logic on the falling edge before the release
     start = standby.RELEASE_EDGE - PERIOD / 2 + 95 * PS
     release = standby.RELEASE_EDGE - PERIOD / 2 + 105 * PS
@@ -354,12 +355,12 @@ def test_started_lines_carry_the_nodes_and_shift_the_controls():
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     lock = {"band": 5, "code": 1, "vctrl": 0.31}
     voltages = {"vctrl": 0.3101, "xlfilt.held": 0.3104, "xvco.r2": 0.7}
-    text = "\n".join(standby.started_lines(lock, 20, 8, voltages, delays, VDD,
-                                           standby.FULL_STOP))
+    text = "\n".join(restarts.started_lines(lock, 20, 8, voltages, delays, VDD,
+                                           restarts.FULL_STOP))
     assert re.search(r"^\.param stopped_part\s+= 0$", text, re.MULTILINE)
     assert ".ic v(vctrl)=0.3101 v(xlfilt.held)=0.3104 v(xvco.r2)=0.7" in text
     assert "{vheld}" not in text
-    stop = standby.RELEASE_EDGE + 3 * PERIOD + standby.RESTART_MARGIN
+    stop = standby.RELEASE_EDGE + 3 * PERIOD + restarts.RESTART_MARGIN
     assert f".param stop_time  = {stop - standby.SPLIT:.9g}" in text
     assert f".param max_step   = {TRANSISTOR_MAX_STEP:.9g}" in text
     # hold fell before the split, so its driver's source sits high from zero
@@ -434,19 +435,19 @@ def vctrl_record(path, start, later=0.3890):
 
 
 def test_start_error_reads_vctrl_at_time_zero(tmp_path):
-    assert standby.start_error(vctrl_record(tmp_path / "low.txt", 0.0142), 0.3890) == \
+    assert restarts.start_error(vctrl_record(tmp_path / "low.txt", 0.0142), 0.3890) == \
         pytest.approx(0.0142 - 0.3890)
-    assert standby.start_error(vctrl_record(tmp_path / "high.txt", 0.4010), 0.3890) == \
+    assert restarts.start_error(vctrl_record(tmp_path / "high.txt", 0.4010), 0.3890) == \
         pytest.approx(0.0120)
     with pytest.raises(MeasurementError):
-        standby.start_error(tmp_path / "missing.txt", 0.3890)
+        restarts.start_error(tmp_path / "missing.txt", 0.3890)
 
 
 def test_stopped_lines_clamp_vctrl_only_when_asked():
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
     lock = {"band": 5, "code": 1, "vctrl": 0.31}
-    plain = "\n".join(standby.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, standby.FULL_STOP))
-    clamped = "\n".join(standby.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, standby.FULL_STOP,
+    plain = "\n".join(restarts.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, restarts.FULL_STOP))
+    clamped = "\n".join(restarts.stopped_lines(lock, 20, 9, 0.3104, delays, VDD, restarts.FULL_STOP,
                                               clamp_vctrl=True))
     assert "Bclamp_vctrl" not in plain and "Bclamp_xlfilt_middle" not in plain
     assert "Bclamp_vctrl 0 vctrl i = {100m}*v(clamp)*({vheld} - v(vctrl))" in clamped
@@ -471,8 +472,8 @@ def restart_parts_calls(monkeypatch, tmp_path, starts):
         vctrl_record(folder / "standby_restart.txt", starts.pop(0))
         (folder / "standby_stopped.raw").write_text("")
 
-    monkeypatch.setattr(standby, "run_deck", run_deck)
-    monkeypatch.setattr(standby.state, "read_final_voltages", lambda raw: (standby.SPLIT, {"vctrl": 0.389}))
+    monkeypatch.setattr(restarts, "run_deck", run_deck)
+    monkeypatch.setattr(restarts.state, "read_final_voltages", lambda raw: (standby.SPLIT, {"vctrl": 0.389}))
     delays = standby.read_delays(CASES / "logic_delays.json", "ss")
 
     class Context:
@@ -480,7 +481,7 @@ def restart_parts_calls(monkeypatch, tmp_path, starts):
 
     lock = {"band": 5, "code": 1, "vctrl": 0.389}
     try:
-        standby.restart_parts(Context(), "", lock, 20, 9, 0.389, delays, tmp_path, standby.TEST_STOP)
+        restarts.restart_parts(Context(), "", lock, 20, 9, 0.389, delays, tmp_path, restarts.TEST_STOP)
     except Started:
         pass
     return calls

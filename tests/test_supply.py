@@ -7,14 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from benches import model_bench
+from benches import model_bench, spice
 from benches.measure import MeasurementError
 from model.checks import ModelError
 from model.loop import Loop
 from model.noise import supply_jitter_ps
 
 CASES   = Path(__file__).resolve().parent / "cases"
-BENCHES = Path(model_bench.__file__).resolve().parent
 
 NOMINAL = dict(ip=10e-6, kvco=9.1e9, r_zero=9.4e3, c_int=10e-12, c_ripple=0.5e-12, n_ratio=20)
 RIPPLE  = 10e-3
@@ -202,7 +201,7 @@ def test_transfer_asked_at_another_frequency_fails():
 # ------------------------------------------------------------------------------
 
 def test_stepped_oscillator_deck_moves_every_supply():
-    deck = (BENCHES / "supply_osc.sp").read_text()
+    deck = (spice.DECKS / "supply_osc.sp").read_text()
     assert ".include supply_osc_settings.inc" in deck
     assert ".param    vsupply = {vdd + vdd_step}" in deck
     body = deck.split(".param    vsupply", 1)[1]
@@ -211,7 +210,7 @@ def test_stepped_oscillator_deck_moves_every_supply():
 
 
 def test_ac_deck_drives_the_supplies_and_nothing_at_vctrl():
-    deck = (BENCHES / "supply_ac.sp").read_text()
+    deck = (spice.DECKS / "supply_ac.sp").read_text()
     assert "Vpll      vdd        0  dc {vdd} ac 1" in deck
     assert "Vdrive    vdd_drive  0  dc {vdd} ac 1" in deck
     assert "Itest" not in deck

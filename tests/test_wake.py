@@ -13,6 +13,7 @@ import pytest
 
 from benches import measure, wake
 from benches.measure import MeasurementError
+from benches.steps import restarts
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -67,11 +68,10 @@ def test_cycle_phases_sign_of_a_late_edge():
 
 
 def test_cycle_phases_first_edge_as_the_standby_bench_reads_it():
-    from benches import standby
     errors = [-120 * PS, -80 * PS] + [0.0] * 18
     ref, fb, clock = wake_edges(errors)
     ours = wake.cycle_phases(ref, fb, clock, RELEASE, 10, PERIOD)["errors"][0]
-    theirs = standby.restart_figures(ref, fb, clock, RELEASE, 10, PERIOD)["phase"]
+    theirs = restarts.restart_figures(ref, fb, clock, RELEASE, 10, PERIOD)["phase"]
     assert ours == pytest.approx(theirs)
 
 
@@ -461,7 +461,7 @@ def test_wake_figures_of_the_old_sequence_fail():
 
 def test_side_runs_give_holds_then_pump_and_filter(monkeypatch, tmp_path):
     order = []
-    monkeypatch.setattr(wake.standby, "hold_run", lambda ctx, lock, seed, folder: order.append(
+    monkeypatch.setattr(restarts, "hold_run", lambda ctx, lock, seed, folder: order.append(
         ("hold", lock["ratio"], seed)) or {"release_error": 0.1e-3 * (seed or 0)})
     monkeypatch.setattr(wake, "pump_currents", lambda ctx, folder, locks: order.append("pump") or 1)
     monkeypatch.setattr(wake, "filter_at", lambda ctx, folder, *values: order.append("fit") or 2)
@@ -479,7 +479,7 @@ def test_side_runs_pass_a_failed_hold_to_its_chain(monkeypatch, tmp_path):
         if lock["ratio"] == 10:
             raise wake.SimulationError("hold deck stopped")
         return {"release_error": 0.0}
-    monkeypatch.setattr(wake.standby, "hold_run", hold)
+    monkeypatch.setattr(restarts, "hold_run", hold)
     monkeypatch.setattr(wake, "pump_currents", lambda ctx, folder, locks: 1)
     monkeypatch.setattr(wake, "filter_at", lambda ctx, folder, *values: 2)
     locks = {ratio: {"ratio": ratio, "vctrl": 0.4, "band": 6, "code": 1} for ratio in wake.RATIOS}
