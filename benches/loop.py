@@ -4,6 +4,7 @@
 
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -220,11 +221,28 @@ def start_offset(time, held, release, settled_cycles=SETTLED_CYCLES):
     return start - settled
 
 
+USAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints",
+         "iterations": "Transient iterations"}
+
+
+def step_usage(log):
+    """Time points, rejected points and iterations from rusage all."""
+    usage = {}
+    for key, label in USAGE.items():
+        match = re.search(rf"^{label} = (\d+)\s*$", log, re.MULTILINE)
+        if match is None:
+            raise measure.MeasurementError(f"the settling run's log gives no '{label}'")
+        usage[key] = int(match.group(1))
+    return usage
+
+
 def settle_run(ctx, cells, ratio, lock, kvco, delay, ref_delay, folder):
     lines, release, first_ref = settle_lines(ratio, lock, kvco, delay, ref_delay, ctx.vdd)
     run_deck("loop_settle.sp", "loop_settle.inc", ctx, cells, folder, lines)
     first_moved = math.ceil((STEP_TIME - first_ref) / PERIOD)
-    return settle_figures(folder, ctx.vdd, release, first_moved)
+    result = settle_figures(folder, ctx.vdd, release, first_moved)
+    result["usage"] = step_usage((Path(folder) / "loop_settle.log").read_text())
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -431,6 +449,8 @@ def two_runs(ctx):
         print(f"* settling run N {ratio}: band {estimates[ratio]['band']}, pump seed {seeds[ratio]}, "
               f"lock {run['lock'] * 1e9:.1f} ns, static {run['static'] * 1e12:+.2f} ps, "
               f"drift {run['drift'] * 1e12:+.2f} ps, start {run['start_offset'] * 1e3:+.3f} mV, {label}")
+        print(f"* settling run N {ratio} steps: {run['usage']['points']} time points, "
+              f"{run['usage']['rejected']} rejected, {run['usage']['iterations']} iterations")
     print(f"* lock_ns, phase_error_ps, phase_drift_ps, start_offset_mv: worse of the settling runs at "
           f"N {' and '.join(str(ratio) for ratio in ratios)} (behavioural oscillator and dividers)")
     print(f"* start_offset_mv: held node over the first cycle after the release less its mean over "

@@ -81,8 +81,9 @@ def signoff_context():
 # stepping failed where Sparse's passed, so the operating point came from
 # the pseudo-transient, which ignores .ic, and the held node started 15 mV
 # off. A KLU run is therefore stopped as soon as its stepping fails, and a
-# run that stops under KLU is made once more under Sparse. KLU breaks
-# .noise, so noise decks never take it.
+# run that stops under KLU is made once more under Sparse. The wake decks
+# take KLU with breakpoints off the reference's corners (design note
+# 13.3). KLU breaks .noise, so noise decks never take it.
 SOLVERS     = ("sparse", "klu")
 KLU_REFUSED = ("source stepping failed", "transient op started")
 

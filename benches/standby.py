@@ -235,24 +235,26 @@ def bench(ctx, pool):
         print(f"* N {ratio}: band {lock['band']}, code {lock['code']}, vctrl {lock['vctrl']:.4f} V, "
               f"kvco {lock['kvco'] / 1e9:.3f} GHz/V")
 
-    # held voltage, nominal and seeds, beside the pump and filter runs
-    top = locks[RATIOS[-1]]
-    pump_job = pool.submit(pump_currents, ctx, workdir / "pump", locks)
-    fit_job = pool.submit(filter_at, ctx, workdir / "lfilt_ac", top["vctrl"], top["band"],
-                          top["code"])
+    # The test restarts and the line's curve set the codes of the restarts,
+    # the longest chain, so they start first, then the held voltage at the
+    # nominal follower and the seeds, then the pump and filter runs, which
+    # feed only the model's relock. Test restarts are held only a few
+    # periods and so start at the lock point, at the mid code, with the
+    # nominal follower, whose offset has decayed to under a millivolt when
+    # the ring starts. The restart delay from the pin does not depend on the
+    # code.
+    test_jobs = {ratio: pool.submit(restart_run, ctx, locks[ratio], ratio, 0.0, None, delays,
+                                    workdir / f"test_n{ratio}", TEST_CODE, test=True)
+                 for ratio in RATIOS}
     curve_job = pool.submit(line_delays, ctx, workdir / "refdel")
     cases = [None, *SEEDS]
     hold_jobs = {(ratio, seed): pool.submit(hold_run, ctx, locks[ratio], seed,
                                             workdir / f"hold_n{ratio}_{seed or 'nominal'}")
                  for ratio in RATIOS for seed in cases}
-
-    # Test restarts as the calibration makes them, held only a few periods
-    # and so at the lock point, at the mid code, with the nominal follower,
-    # whose offset has decayed to under a millivolt when the ring starts.
-    # The restart delay from the pin does not depend on the code.
-    test_jobs = {ratio: pool.submit(restart_run, ctx, locks[ratio], ratio, 0.0, None, delays,
-                                    workdir / f"test_n{ratio}", TEST_CODE, test=True)
-                 for ratio in RATIOS}
+    top = locks[RATIOS[-1]]
+    pump_job = pool.submit(pump_currents, ctx, workdir / "pump", locks)
+    fit_job = pool.submit(filter_at, ctx, workdir / "lfilt_ac", top["vctrl"], top["band"],
+                          top["code"])
     holds = {key: job.result() for key, job in hold_jobs.items()}
     currents = pump_job.result()
     fit = fit_job.result()

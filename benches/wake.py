@@ -52,6 +52,15 @@ WAKE_TIME     = WAKE_CYCLES * PERIOD   # model release, the next rising edge
 SAME_EDGE     = 100e-12     # controls of one edge, apart by driver delays
 STOP_MARGIN   = PERIOD / 4  # after the last expected fb edge
 
+# While the ring stands still, from the corner before the wake edge that stops
+# it to the release, the simulator crosses each half period in whole maximum
+# steps from corners and delays that lie on a 1 ps lattice. Their sum ends
+# about 1e-21 s short of the next corner of the reference, a few hundred ulps,
+# and the forced step that follows stopped both decks under KLU. A zero source
+# sets one breakpoint in each of those half periods, off the lattice, so that
+# the steps meet the corner with an ordinary cut.
+GRID_OFFSET   = 1.00037e-9  # before each corner
+
 # release step of vctrl, read around the hold's falling crossing
 STEP_BEFORE  = 0.1e-9
 STEP_AFTER   = 0.5e-9
@@ -122,7 +131,16 @@ def wake_lines(vctrl_start, ref_first, stop, vdd):
     pin = reference_points(stop + PERIOD, CYCLES_ENABLE, CYCLES_RELEASE, ref_first)
     return (parameter_lines(values) + restarts.run_lines(stop, TRANSISTOR_MAX_STEP)
             + [driven("ref", vdd, edges=pin),
-               driven("ref_logic", vdd, edges=clock_edges(stop + PERIOD, PERIOD, ref_first))])
+               driven("ref_logic", vdd, edges=clock_edges(stop + PERIOD, PERIOD, ref_first)),
+               grid_line(ref_first)])
+
+
+def grid_line(ref_first):
+    """A zero source on its own node with a breakpoint GRID_OFFSET before
+    each corner of the reference that follows a still half period."""
+    still = range(int(2 * (WAKE_EDGE - 1)) + 1, 2 * RELEASE_EDGE + 1)
+    points = " ".join(f"{ref_first + half * PERIOD / 2 - GRID_OFFSET:.15g} 0" for half in still)
+    return f"Vgrid grid 0 PWL(0 0 {points})"
 
 
 def stop_time(ref_first):
@@ -134,11 +152,8 @@ def wake_run(ctx, lock, ratio, codes, delay_code, vctrl_start, ref_first, folder
     # the logic's levels are set before the pin pulses that retime them
     compile_wrapper(folder, wrapper_defines(lock["band"], ratio, codes, delay_code,
                                             CYCLES_ENABLE - LOGIC_LEAD, CYCLES_RELEASE - LOGIC_LEAD))
-    # Under KLU both wake decks at ss stopped on a timestep too small after
-    # 2.6 CPU minutes each, so the wake deck keeps Sparse.
     log = restarts.run_deck(ctx, "wake", ctx.cells, folder,
-                           wake_lines(vctrl_start, ref_first, stop_time(ref_first), ctx.vdd),
-                           solver="sparse")
+                           wake_lines(vctrl_start, ref_first, stop_time(ref_first), ctx.vdd))
     table = measure.read_table(folder / "wake.txt", TRACES)
     return table, analysis_seconds(log)
 
@@ -414,14 +429,17 @@ def calibrated_code(ctx, lock, ratio, line, delays, workdir):
 
 
 def chain(ctx, lock, ratio, holds, codes, line, delays, workdir):
-    """One ratio from its lock point: open-loop correction, the calibrated
-    code, the worst hold seed's release error, and the wake deck."""
-    try:
-        opened = correct_at(ctx, lock["band"], ratio, lock["vctrl"], lock["kvco"],
-                            workdir / f"open_n{ratio}")
-    except FewEdges as error:
-        raise SimulationError(f"N {ratio}: drift not measured: {error}") from error
-    calibration = calibrated_code(ctx, lock, ratio, line, delays, workdir)
+    """One ratio from its lock point: open-loop correction beside the test
+    restart that picks the code, the worst hold seed's release error, and
+    the wake deck."""
+    with ThreadPoolExecutor(1) as beside:
+        test = beside.submit(calibrated_code, ctx, lock, ratio, line, delays, workdir)
+        try:
+            opened = correct_at(ctx, lock["band"], ratio, lock["vctrl"], lock["kvco"],
+                                workdir / f"open_n{ratio}")
+        except FewEdges as error:
+            raise SimulationError(f"N {ratio}: drift not measured: {error}") from error
+        calibration = test.result()
     by_case = {seed or 0: hold["release_error"] for seed, hold in holds.result().items()}
     seed = measure.worst_seed(by_case) or None
     worst = {**holds.result()[seed], "seed": seed}

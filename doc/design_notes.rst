@@ -2721,3 +2721,198 @@ five test restarts.
   fb edge at +19.7 and +15.0 ps with the model within 0.95 ps. The benches
   used 520.8 CPU minutes against 445.5 on commit 3bbf442 (datasheet section
   15).
+
+
+13. Bench steps and the cost levers
+===================================
+
+The benches had grown into a chain in which the wake bench called the
+standby bench, which called the loop, model and refdel benches. The notes
+below record how the shared steps were taken out of the benches, how each
+bench now starts its longest chain first, and the three levers of the
+architecture's section 7, each with its own before and after figures.
+
+13.1 The shared steps below the benches
+  The steps that more than one bench runs moved, as whole functions and
+  constants with their comments, into the package benches/steps, one file
+  a subject: tuning (ring points, tuning curves, the window and the lock
+  band), pll_runs (the transistor PLL decks, the loop curves, the open-loop
+  correction and the ten-cycle deck's lines), model_parts (the block
+  figures, bands and lock points that the model takes), restarts (the hold
+  decks, the restarts, the line's curve and the calibration), delay_line
+  (the line's runs and jitter), pump (the worst pump seed) and noise. The
+  decks moved to benches/decks. No deck, parameter, step or tolerance
+  changed, and a module whose name two sources shared keeps each under its
+  own file. The bench modules import benches/steps and the helpers
+  (spice, measure, settings, stimulus, context, mismatch, state,
+  behavioural), and no bench module imports another. benches/run.py, the
+  command that the sign-off calls, names every bench module and imports
+  the one it runs.
+
+  The move was checked bench by bench on commit 3f7f016 at tt, by hand at
+  2x wire load, against the clean-clone CI run on commit ad99ca2, whose
+  circuits and decks equal the moved commit's. The wake bench runs only at
+  ss and 100 °C in the sign-off and the pfdcp bench only at the cold
+  crossing, so those two were checked there. The table lists each run's
+  figures and its printed lines, CPU and path lines aside.
+
+  ==========  ===========================  =========  ==============  ==========  ==========
+  Bench       Condition                    Figures    Printed lines   CPU now     CPU before
+  ==========  ===========================  =========  ==============  ==========  ==========
+  wake        ss, 100 °C                   23 of 23   25 of 25        102.4       98.4
+  loop        tt                           21 of 21   20 of 20        68.1        65.0
+  standby     tt, 100 °C                   43 of 43   33 of 33        34.7        29.5
+  model       tt, 0 °C                     25 of 25   47 of 47        10.4        5.6
+  model       tt, 100 °C                   25 of 25   47 of 47        9.0         5.3
+  fits        tt, 0 °C                     5 of 5     12 of 12        3.4         2.3
+  fits        tt, 100 °C                   5 of 5     12 of 12        3.2         2.0
+  osc         tt, 0 °C                     15 of 15   12 of 12        5.6         3.0
+  osc         tt, 100 °C                   15 of 15   12 of 12        5.5         2.8
+  drift       tt                           1 of 1     13 of 13        4.7         4.3
+  divider     tt, 100 °C                   2 of 2     6 of 6          3.2         2.2
+  refdel      tt, 0 °C                     7 of 7     4 of 4          3.4         3.5
+  refdel      tt, 100 °C                   7 of 7     4 of 4          3.7         3.5
+  restart     tt, 0 °C                     5 of 5     11 of 11        2.4         1.7
+  restart     tt, 100 °C                   5 of 5     11 of 11        1.9         1.6
+  pfdcp       ss, 0 °C, 0.665 V, RC 1.2    11 of 11   6 of 8          6.4         6.3
+  logic       no corner                    4 of 4     none printed    0.3         0.3
+  ==========  ===========================  =========  ==============  ==========  ==========
+
+  Every figure printed as name = value agreed to its printed digit, and
+  every printed line of the bench's report agreed word for word, but the
+  pfdcp bench's two lines that name the condition, which read slow_cold
+  by hand where the sign-off names the corner ss. CPU is in minutes, now
+  by hand on commit 3f7f016 with the machine loaded to 10 to 15 on its 8
+  cores by the runs of notes 13.3 to 13.5, and before in that CI run. The
+  flow bench imports no bench module and was not run again.
+
+13.2 The longest chain first
+  Each bench runs at most three ngspice processes at once. In the standby
+  bench the pump and filter runs, the line's curve and the ten hold decks
+  were queued before the two test restarts, which with the line's curve
+  set the codes of the four restarts, the bench's longest chain. The test
+  restarts and the line's curve are now queued first, then the hold decks,
+  then the pump and filter runs, which feed only the model's relock. In the
+  wake bench each ratio's chain ran its open-loop correction and then its
+  test restart, which does not depend on the correction. The test restart
+  now runs beside the correction, and the wake deck waits for both and for
+  the hold decks. The loop bench already started its ten-cycle and
+  settling runs together, once the open-loop correction that feeds them
+  had ended. No run's inputs changed.
+
+13.3 The wake decks under KLU
+  The wake decks kept Sparse, since under KLU both stopped at ss and
+  100 °C on a timestep too small (design note 11.1). The unchanged decks of
+  the clean-clone CI run on commit ad99ca2 were run again under KLU by
+  hand. Both stopped at the first reference corner after the ring had
+  stood still for half a period, at 17.816 ns (N = 10) and 17.811 ns
+  (N = 20), with a step of 2.5e-24 s. The transient met no singular
+  matrix there, and every analog node at a bridge has a DC path through
+  the kit cell that drives or reads it. A resistor of 1 Ohm after each of
+  the 20 dac_bridge outputs left the stop where it was. The cause is the
+  time grid. With the ring stopped, the simulator crosses each half
+  period in whole 2 ps steps from corners and logic delays that lie on a
+  1 ps lattice, and the sum of about 980 steps ends 1.04e-21 s short of
+  the next reference corner, a few hundred ulps, so a forced step of that
+  length follows. The Sparse run of that CI run took the same 1e-21 s
+  steps at 17.8 and 21.8 ns and converged, and KLU did not. A copy with
+  that corner moved onto the step grid passed it under KLU.
+
+  The wake deck now carries Vgrid, a zero source on a node of its own,
+  whose breakpoints sit 1.00037 ns before each reference corner that ends
+  a still half period, from the wake edge to the release. The step then
+  meets each corner with an ordinary cut. The circuit, the reference,
+  the options and the maximum step are unchanged, and a deck that still
+  stops under KLU runs again under Sparse as before. The table lists both
+  wake decks at ss and 100 °C, under Sparse in that CI run and under KLU
+  with Vgrid by hand on the same lock points, hold errors and codes, the
+  figures read by the wake bench's own measures, and the model's relock
+  rebuilt from that run's parts (schematic, 2x wire load).
+
+  ========================  ============  ============  ============  ============
+  Figure                    N 10, Sparse  N 10, KLU     N 20, Sparse  N 20, KLU
+  ========================  ============  ============  ============  ============
+  CPU of the deck           2992.8 s      1716.5 s      3165.2 s      1749.5 s
+  first_phase_ps            19.719077     19.719055     15.060273     15.060660
+  release_step_mv           -0.283004     -0.283005     -0.278122     -0.278122
+  held_error_mv             -0.380049     -0.380047     -0.398658     -0.398659
+  offset_left_mv            -0.044163     -0.044159     -0.046871     -0.046870
+  first_pulse_ps            64.712972     64.712911     60.931956     60.932120
+  model_difference_ps       0.952383      0.952664      0.740418      0.740419
+  relock_ns                 74            74            82            82
+  ========================  ============  ============  ============  ============
+
+  The fb edges agree within 0.97 fs at N = 10 and 1.27 fs at N = 20, inside
+  the 3.1 fs of the KLU comparison of design note 11.1, and the first
+  three up and dn pulses after the release within 0.0003 ps. The refd
+  edges moved by up to 5.6 fs at 18.1 and 22.1 ns, while the pump is off,
+  and a Sparse run of the deck with Vgrid to 58.6 ns showed the same
+  shift, so it comes from the removed 1e-21 s steps, not from KLU. That
+  Sparse run gave fb edges within 0.30 fs and first phases of 19.719071
+  and 15.060389 ps. KLU took 0.57 and 0.55 of the Sparse CPU, both on a
+  machine loaded to 10 to 14 on its 8 cores. Vgrid was checked at ss and
+  100 °C only, where the sign-off runs the wake bench; make wake at tt
+  and ff was not run with it. A deck of 0.37 ps zero pulses before every
+  corner also passed under KLU but moved the logic's hold edge by 1.24 ps,
+  and was not kept. .options minbreak had no effect in this ngspice.
+
+13.4 One ten-cycle deck a corner, tried and not kept
+  The lever puts the reference 20 ps early for five cycles and 20 ps late
+  for the next five in one deck, in place of two decks of ten cycles. The
+  one-deck run was made at tt, ss and ff from the open-loop corrected lock
+  point and reference of the clean-clone CI run on commit ad99ca2, whose
+  two-deck runs are the comparison, by hand with the loop bench's
+  measures split at the sixth reference edge (schematic, 2x wire load).
+  The table lists the figures of both.
+
+  ======================  ==========  ==========  ==========  ==========  ==========  ==========
+  Figure                  tt, two     tt, one     ss, two     ss, one     ff, two     ff, one
+  ======================  ==========  ==========  ==========  ==========  ==========  ==========
+  counts                  all 20      all 20      all 20      all 20      all 20      all 20
+  correction sign         +1          +1          +1          +1          +1          +1
+  charge difference       1.783 fC    2.128 fC    1.930 fC    2.439 fC    1.703 fC    2.423 fC
+  spur, worse             -54.73 dBc  -53.86 dBc  -56.04 dBc  -56.74 dBc  -53.29 dBc  -46.16 dBc
+  power, higher           0.62209 mW  0.62250 mW  0.49358 mW  0.49365 mW  0.81550 mW  0.81585 mW
+  CPU of the decks        49.3 min    13.3 min    46.5 min    13.8 min    48.6 min    13.2 min
+  ======================  ==========  ==========  ==========  ==========  ==========  ==========
+
+  The counts, the correction sign of both halves and the power held at
+  every corner, and a pump with its up and dn swapped (a copy of the top
+  level) gave the wrong sign at every corner, so that fault is still
+  caught. The spur did not hold. At ff the one-deck figure is 7.13 dB
+  above the two-deck one, against the 1 dB the lever must keep. Each half
+  has five cycles, so its spur reads four whole periods where the
+  two-deck runs read eight, and the row then reads the loop settling after
+  the offset more than a steady tone: windows of four periods in the ff
+  early deck read -48.9 to -49.4 dBc inside its first five cycles, and
+  -48.9 to -64.4 dBc over the whole record by where the window starts.
+  The late half starts with fb 35.8 to 39.7 ps ahead of refd, not 20 ps,
+  since the early half has moved the loop. The lever is not kept, and the
+  loop bench runs its two ten-cycle decks as before. The decks' CPU in the
+  table is the analysis time of their logs, the two-deck runs' in that CI
+  run and the one-deck runs' by hand, both on a machine loaded to 12 to 15
+  on its 8 cores.
+
+13.5 The settling runs' steps
+  The settling deck now ends with rusage all, and the loop bench prints
+  each settling run's time points, rejected points and Newton iterations
+  from its log, and fails the run when the log lacks them. A copy of the
+  N = 12 settling run at tt from the clean-clone CI run on commit ad99ca2
+  printed 63368 time points, none rejected, and 179162 iterations (by
+  hand). The pace windows were then cut in copies, the narrow window from
+  40 ps before to 130 ps after each delayed edge to 40 ps before and
+  110 ps after, and the wide window's 300 ps after the edge to 110 ps,
+  since the up and dn pulses end at most 92 ps after the edge at ss and
+  fb comes up to 110 ps early in the cycles after the step. One grid in
+  place of the two that interleave before the delayed edge moved the
+  static phase error at tt and N = 20 by 1.85 ps, against the 0.1 ps the
+  cut may move it, and was dropped. Of the six runs with the cut windows
+  (three corners, two ratios), four had ended when this commit was made,
+  with analysis times of 488.7 to 985.9 s against 612.4 to 939.1 s for the
+  same decks with the present windows, both by hand on a machine loaded to
+  10 to 15, which does not show a saving. The cut is not adopted, and the
+  windows stay as they were. Both ff settling runs of that CI run stopped
+  under KLU on a timestep too small and ran again under Sparse, and the
+  cause of that stop was not settled in this work. Vgrid's cause of note
+  13.3 is a candidate that was not tried on them.
+

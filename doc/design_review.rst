@@ -417,9 +417,9 @@ by the work that builds it.
        edge from a reset state whose first counted edge comes one period
        after enable.
      - the standby bench's restart deck at every corner at 100 °C (row
-       restart_phase, missed and pending with three attempts, design note
-       8.5); logic bench case wake_sequence; the wake bench's sequence
-       checks at ss
+       restart_phase, met with the calibrated restart, design notes 10.6
+       and 12.1); logic bench case wake_sequence; the wake bench's
+       sequence checks at ss
    * - W4
      - Stored lock points do not follow temperature, so a tile that warmed
        by 20 °C presets 7.5 mV off.
@@ -544,3 +544,35 @@ calibrated restart of the architecture's section 6 (design note 10).
        (design note 12.2).
      - restart_phase with the code that the calibration picks, and the
        refdel rows that keep the line's range over the restart delay
+
+
+7. Findings of the review of the second oscillator and the cost levers
+======================================================================
+
+The revised sections 4, 7 and 10 of the architecture were read by a reviewer
+with no part in the plan. T1 to T4 belong to the second oscillator of the
+architecture's section 10, which is not built yet, and stand on the pending
+list as second-oscillator until the work that builds it covers them. T5 is
+covered by the bench layout of design note 13.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - One bench at ss for the restart and the wake was planned to save
+       about 20 CPU minutes, but the standby bench runs no open-loop
+       correction, so the two benches share only the lock points and the
+       hold decks, about 5 minutes.
+     - low
+     - The lever is dropped. The standby and wake benches stay apart, and
+       each runs the shared steps of benches/steps (lock points, hold
+       decks, test restarts, the line's curve) for itself (design note
+       13.1).
+     - the CPU table that every CI run prints, whose standby and wake
+       lines are given in design note 13.6

@@ -698,3 +698,26 @@ def test_release_on_the_wrong_pulse_fails():
     _, edges = loop.read_cycles(CASES / "loop_cycles_refd", 0.7)
     with pytest.raises(SimulationError):
         loop.check_restart(edges, loop.CYCLES_ENABLE, loop.LOOP_RELEASE + loop.PERIOD)
+
+
+RUSAGE_ALL = """Total iterations = 179814
+Transient iterations = 179162
+Transient timepoints = 63368
+Accepted timepoints = 63368
+Rejected timepoints = 0
+Transient iterations for the last time point = 0
+"""
+
+
+def test_step_usage_reads_points_rejected_and_iterations():
+    assert loop.step_usage(RUSAGE_ALL) == {"points": 63368, "rejected": 0, "iterations": 179162}
+
+
+def test_step_usage_without_rusage_all_fails():
+    with pytest.raises(measure.MeasurementError, match="Rejected timepoints"):
+        loop.step_usage(RUSAGE_ALL.replace("Rejected timepoints = 0\n", ""))
+
+
+def test_settling_deck_prints_rusage_all():
+    text = (spice.DECKS / "loop_settle.sp").read_text()
+    assert "\nrusage all\n" in text

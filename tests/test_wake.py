@@ -515,3 +515,19 @@ def test_chain_starts_the_wake_at_the_worst_release_error(monkeypatch, tmp_path,
     # the pin moves by the line's difference between the loop bench's code 16 and code 5
     assert started["ref_first"] == pytest.approx(2.5e-9 + 165e-12)
     assert opened["ref_first"] == started["ref_first"] and (table, seconds) == ("table", 60.0)
+
+
+def test_grid_line_sets_one_breakpoint_off_the_lattice_in_each_still_half_period():
+    ref_first = 1.8e-9
+    line = wake.grid_line(ref_first)
+    assert line.startswith("Vgrid grid 0 PWL(0 0 ")
+    values = [float(value) for value in line[len("Vgrid grid 0 PWL("):-1].split()]
+    times = values[2::2]
+    assert all(level == 0 for level in values[3::2])
+    still = range(int(2 * (wake.WAKE_EDGE - 1)) + 1, 2 * wake.RELEASE_EDGE + 1)
+    assert len(times) == len(still)
+    for half, time in zip(still, times):
+        corner = ref_first + half * wake.PERIOD / 2
+        assert corner - wake.PERIOD / 2 < time < corner
+        # off the whole-picosecond lattice of the drivers and the 2 ps step
+        assert abs(time * 1e12 - round(time * 1e12)) > 0.1

@@ -118,7 +118,7 @@ set wr_vecnames
 set numdgt=15
 tran 1p $&stop_time 0 $&max_step
 wrdata settle.txt v(ref) v(refd) v(fb) v(vctrl) v(xlfilt.held) v(up) v(dn) v(cycles)
-rusage
+rusage all
 quit
 .endc
 

@@ -4,8 +4,10 @@ whole transistor PLL with pll_ctrl through standby and wake
 * ------------------------------------------------------------------------------
 
 * wake.inc is written by the wake bench. It holds the starting voltages, the
-* reference's drivers, the run's times and options. pll_ctrl_wake, the
-* compiled wrapper around pll_ctrl, lies in the run folder beside it.
+* reference's drivers, the run's times and options, and Vgrid, a zero source
+* on its own node whose breakpoints keep KLU's steps off the reference's
+* corners while the ring stands still. pll_ctrl_wake, the compiled wrapper
+* around pll_ctrl, lies in the run folder beside it.
 .include wake.inc
 
 * ------------------------------------------------------------------------------

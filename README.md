@@ -144,7 +144,9 @@ The flow bench (`make flow`, or `python3 flow/flow.py` under the sign-off) runs 
 | Folder | Contents |
 |---|---|
 | circuits/ | One block a file, and pll.sp, the top level that decks include |
-| benches/ | Block decks in plain ngspice, and the Python that fills, runs and measures them |
+| benches/ | The Python that fills, runs and measures the decks, one module a bench |
+| benches/decks/ | Block and bench decks in plain ngspice |
+| benches/steps/ | The steps that more than one bench runs (tuning points, lock points, open-loop correction, pump seeds, hold runs, restarts, the delay code, noise), which the benches import and which import no bench |
 | sizing/ | Device sweeps, the table reader and one sizing script a block |
 | model/ | Phase-domain model of the loop: transfer, band search, cycle-by-cycle transient, lock, noise |
 | rtl/ | pll_ctrl, the calibration and standby logic |
