@@ -488,8 +488,8 @@ Frequency error at release (MHz)                   -3.61      -3.48      4.00
 Follower offset as hold falls, worst (mV)          -27.0      -26.7      -25.9
 Offset left when the ring starts (mV)              0.32       0.66       0.28       1 (architecture)
 Delay code picked, N = 10 and N = 20               11, 10     11, 11     10, 10     not at an end (own)
-Worst first fb edge after the restart, N = 10 (ps) +17.9      +22.2      +18.2      ±50 (own)
-Worst first fb edge after the restart, N = 20 (ps) +22.8      +15.6      +16.5      ±50 (own)
+Worst first fb edge after restart, N = 10 (ps)     +17.9      +22.2      +18.2      ±50 (own)
+Worst first fb edge after restart, N = 20 (ps)     +22.8      +15.6      +16.5      ±50 (own)
 Widest of the first three up and dn pulses (ps)    74.3       93.6       64.6       1000 (own)
 Relock from the wake edge, worst N (ns)            110        98         98         at most 300
 Standby bench CPU minutes                          29.5       28.4       28.9
@@ -1019,8 +1019,8 @@ Item                        Best figure                                        T
 ==========================  =================================================  ===============================
 Ratio change in one band    258 ns at ff, 0 °C, 678 ns at ss, 0 °C (model      300 ns, stretch row
                             bench in CI, section 6.2)
-Benches over two cores      260.4 CPU minutes (520.8 in all, clean-clone CI    95 CPU minutes on the slower
-                            run on commit ad99ca2 on the slower machine,       machine
+Benches over two cores      211.5 CPU minutes (422.9 in all, clean-clone CI    95 CPU minutes on the slower
+                            run on commit 6801ee6 on the slower machine,       machine
                             section 15)
 ==========================  =================================================  ===============================
 
@@ -1052,6 +1052,7 @@ schematic or the routed logic.
 Run                                                     Commit      Sections
 ======================================================  ==========  ==============================
 .ci/run on a clean clone, sign-off at 2x wire load      3bbf442     9, 15
+.ci/run on a clean clone, sign-off at 2x wire load      6801ee6     2, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      ad99ca2     2, 6.4, 9, 14, 15
 .ci/run on a clean clone, sign-off at 2x wire load      8ed7ad8     9, 15
 .ci/run on a clean clone, sign-off at 2x wire load      80427bb     2, 6, 8, 10, 13, 14, 15
@@ -1063,9 +1064,9 @@ Run                                                     Commit      Sections
                                                         a7a2316
 ``make crossings-benches`` by hand                      15a2a83     13
 ``python3 -m benches.run loop --crossing``, by hand     aebc59f     13
-Copies of benches/decks/pfdcp.sp at the lock point, by hand   235b1b7     13
+Copies of the pfdcp deck at the lock point, by hand     235b1b7     13
 A copy of the loop bench's settling deck, by hand       4c6e1f9     13
-benches/decks/pfdcp.sp with the 128-fin buffer, by hand       80427bb     13
+The pfdcp deck with the 128-fin buffer, by hand         80427bb     13
 ``python3 -m benches.run loop --crossing slow_cold``    80427bb     13
 ``make flow`` by hand                                   70a707d     11
 ``python3 -m benches.run wake``, tt and ff, by hand     f54b812     9
@@ -1239,4 +1240,43 @@ Sparse (design note 12.6). The loop bench at ff by hand on the same commit
 ran beside the first 25 minutes of this run at low priority, and the load
 stood at 15 to 18 on 8 cores for most of it, which inflates every bench's
 CPU minutes, so the growth from the circuits alone is not separated here.
+
+The clean-clone .ci/run on commit 6801ee6, with an empty HOME, carries the
+bench steps in benches/steps, the decks in benches/decks, the wake decks under
+KLU and the longest chain first in the standby and wake benches (design note
+13). It passed 931 tests with 3 expected failures, and its sign-off ended in
+SIGNOFF PASS. The lock check passed, 60 of 60 spec items passed in 4077 s, and
+the five faults were caught in 486 s. The sign-off took 76 minutes of wall
+time and the whole .ci/run 77 minutes, against 88 and 90 on commit ad99ca2 on
+the same machine. Of the 282 figures in its values, 231 agreed with that run
+to the printed digit, 48 were CPU minutes, and three were wake rows that the
+KLU lever moved, wake_first_pulse from 64.713 to 64.7129 ps, wake_held_error
+from -0.398658 to -0.398659 mV and wake_model from 0.952383 to 0.952658 ps.
+The table lists each bench's CPU minutes in both runs.
+
+=========  ============  ============
+Bench      ad99ca2       6801ee6
+=========  ============  ============
+wake       98.4          68.2
+loop       199.5         163.8
+osc        25.3          25.6
+drift      12.6          9.8
+model      28.9          29.2
+fits       12.1          12.4
+standby    86.9          68.3
+divider    7.6           6.1
+refdel     20.4          16.0
+pfdcp      6.3           5.2
+restart    10.0          7.8
+logic      0.3           0.3
+flow       12.6          10.1
+all        520.8         422.9
+=========  ============  ============
+
+The wake bench fell by 30.2 minutes, its two decks from 49.9 and 52.8 to 36.4
+and 38.0 CPU minutes under KLU. The loop, standby and other benches, whose
+decks did not change, fell by 5 to 22%, which is the difference in the load on
+the machine between the two runs, 15 to 20 on its 8 cores for most of both,
+and not a saving of this commit. Both of the loop bench's settling runs at ff
+still stopped under KLU and ran again under Sparse (design note 13.5).
 

@@ -2896,23 +2896,60 @@ architecture's section 7, each with its own before and after figures.
 13.5 The settling runs' steps
   The settling deck now ends with rusage all, and the loop bench prints
   each settling run's time points, rejected points and Newton iterations
-  from its log, and fails the run when the log lacks them. A copy of the
-  N = 12 settling run at tt from the clean-clone CI run on commit ad99ca2
-  printed 63368 time points, none rejected, and 179162 iterations (by
-  hand). The pace windows were then cut in copies, the narrow window from
-  40 ps before to 130 ps after each delayed edge to 40 ps before and
-  110 ps after, and the wide window's 300 ps after the edge to 110 ps,
-  since the up and dn pulses end at most 92 ps after the edge at ss and
-  fb comes up to 110 ps early in the cycles after the step. One grid in
-  place of the two that interleave before the delayed edge moved the
-  static phase error at tt and N = 20 by 1.85 ps, against the 0.1 ps the
-  cut may move it, and was dropped. Of the six runs with the cut windows
-  (three corners, two ratios), four had ended when this commit was made,
-  with analysis times of 488.7 to 985.9 s against 612.4 to 939.1 s for the
-  same decks with the present windows, both by hand on a machine loaded to
-  10 to 15, which does not show a saving. The cut is not adopted, and the
-  windows stay as they were. Both ff settling runs of that CI run stopped
-  under KLU on a timestep too small and ran again under Sparse, and the
-  cause of that stop was not settled in this work. Vgrid's cause of note
-  13.3 is a candidate that was not tried on them.
+  from its log, and fails the run when the log lacks them. The pace
+  windows were then cut in copies of the six settling decks of the
+  clean-clone CI run on commit ad99ca2 (three corners, two ratios, by hand,
+  schematic, 2x wire load). The up and dn pulses end at most 92 ps after
+  the centre of their window at ss, and fb comes up to 109 ps early in the
+  cycles after the step, so the wide and narrow windows were cut to end
+  110 ps after the delayed edge, from 300 and 130 ps. The part before the
+  edge stays, since the transit grid and the window's grid interleave
+  there, and one grid in their place moved the static phase error at tt
+  and N = 20 from -0.527 to -2.380 ps and lock from 222.1 to 214.1 ns. The
+  table lists the runs, the bench's own measures on each.
+
+  ==========  ===========  ============  ===========  ============  ==========  ==========
+  Run         Lock, now    Static, now   Lock, cut    Static, cut   Points      Points
+                                                                    now         cut
+  ==========  ===========  ============  ===========  ============  ==========  ==========
+  tt, N 20    222.10 ns    -0.5267 ps    222.10 ns    -0.5267 ps    66802       63404
+  tt, N 12    182.10 ns    -2.6235 ps    182.10 ns    -2.6235 ps    66765       63368
+  ss, N 20    122.10 ns    +0.3867 ps    122.10 ns    +0.3847 ps    75110       71586
+  ss, N 14    146.10 ns    -0.3329 ps    146.10 ns    -0.3347 ps    75113       71590
+  ff, N 20    218.10 ns    -3.9958 ps    218.10 ns    -3.9957 ps    66698       63329
+  ff, N 16    210.10 ns    -5.2308 ps    210.10 ns    -5.2312 ps    66720       63332
+  ==========  ===========  ============  ===========  ============  ==========  ==========
+
+  The cut kept lock to the printed digit and the static phase error within
+  0.002 ps, and saved 4.7 to 5.1% of the time points and 4.1 to 4.4% of the
+  iterations, but no CPU that could be measured: run side by side, the tt
+  and ss decks at N = 20 took 608 against 610 s and 695 against 691 s. The
+  cut is not adopted, and the windows stay as they were.
+
+  Both ff settling runs of that CI run stopped under KLU at the first
+  reference edge and ran again under Sparse. The pace points are rounded
+  to 1 fs while the reference's corners are written to 12 digits, so
+  every corner has a pace breakpoint a few attoseconds away, 3.19e-18 s
+  at ff, and the first step after it is a tenth of that gap, on which KLU
+  did not converge. Shunts of 10 GOhm on every node did not move the stop.
+  Dropping the pace points within 1 ps of a reference or release corner
+  let the ff N = 20 run finish under KLU in 532 s against 784 s under
+  Sparse run beside it, with lock unchanged and the static phase error
+  0.017 ps off, but the ff N = 16 run then stopped at the first detector
+  edge under KLU and Sparse alike, on xicp0's drain node, and no change
+  that was tried carried it through with its figures. That guard is not
+  adopted, and the ff settling runs keep their rerun under Sparse.
+
+13.6 The clean-clone CI run on commit 6801ee6
+  .ci/run on a clean clone of commit 6801ee6 with an empty HOME passed 931
+  tests with 3 listed misses, and its sign-off ended in SIGNOFF PASS, 60 of
+  60 spec items in 4077 s and five faults caught in 486 s, in 76 minutes of
+  wall time and 77 for the whole .ci/run, against 88 and 90 on commit
+  ad99ca2 on the same machine. Every figure agreed with that run to its
+  printed digit but the CPU minutes and three wake rows that the KLU lever
+  moved, by at most 0.0003 ps and 0.000001 mV. The wake bench took 68.2 CPU
+  minutes against 98.4, its decks 36.4 and 38.0 against 49.9 and 52.8, and
+  the standby bench 68.3 against 86.9, whose share of the schedule of note
+  13.2 is not separated from the load on the machine. The benches used
+  422.9 CPU minutes against 520.8 (datasheet section 15).
 

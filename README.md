@@ -44,7 +44,7 @@ The blocks are listed in the following table.
 
 doc/datasheet.rst holds every figure at every corner, the operating modes, the registers, the margins at 1x and 2x wire load, phase noise by source, the band plan, power by block, the crossed conditions and the unmet items, each with the run that made it. No analog block is drawn, so every analog figure comes from the schematic with 0.30 fF of wire on every local net (twice the 0.15 fF estimate, the load at which the design is signed off), or from the phase-domain model fed by block simulations of the schematic. The logic's figures come from its routed layout.
 
-Every figure below comes from .ci/run on a clean clone of commit ad99ca2 with an empty HOME. Its tests passed (927, with 3 listed misses). Its sign-off at 2x wire load ended in SIGNOFF PASS: the lock check passed, 60 of 60 spec items passed at every corner, temperature and crossed condition they name, and all five faults were caught. Only SIGNOFF PASS is signed off. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
+Every figure below comes from .ci/run on a clean clone of commit 6801ee6 with an empty HOME. Its tests passed (931, with 3 listed misses). Its sign-off at 2x wire load ended in SIGNOFF PASS: the lock check passed, 60 of 60 spec items passed at every corner, temperature and crossed condition they name, and all five faults were caught. Only SIGNOFF PASS is signed off. The rows of the specification are listed below with the worst figure over the corners and 0 and 100 °C.
 
 | Row | Limit | Worst figure | Corner | Source and bench |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ The wake with pll_ctrl acting in the run, on transistors at ss and 100 °C (wake
 
 doc/plots/wake_transient.png draws both ratios of the clean-clone CI run on commit 3bbf442, with the four-bit line, by `python3 -m benches.wake_plot FOLDER` on its run folder.
 
-The sign-off took 88 minutes of wall time on 8 cores, 80 of them for the spec group and 8 for the faults, and the whole .ci/run 90 minutes, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU stops or its operating point fails (design note 11.1). The benches used 520.8 CPU minutes, 260.4 over two cores, against 445.5 on commit 3bbf442 on the same kind of machine, with the loop bench's settling runs at ff run again under Sparse and the machine loaded beyond its 8 cores for most of the run (datasheet section 15). A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores and the divm block deck's margin clock, each with its best figure and design note.
+The sign-off took 76 minutes of wall time on 8 cores, 68 of them for the spec group and 8 for the faults, and the whole .ci/run 77 minutes, against the 30 minutes that the specification aims CI at. The transistor transient decks run under KLU, which gives the same edges within 3 fs at 0.6 to 0.8 times the CPU of a deck, with guards that send a deck back to Sparse where KLU stops or its operating point fails (design note 11.1), and the wake decks now run under KLU too (design note 13.3). The benches used 422.9 CPU minutes, 211.5 over two cores, against 520.8 on commit ad99ca2 on the same machine (datasheet section 15). Every figure of that run other than three wake rows, which moved by at most 0.0003 ps and 0.001 mV with the wake decks under KLU, was the same to its printed digit. A 2-core machine of the slower kind would not finish CI within its 120 minutes (pending item ci-two-cores). What stays open is listed in signoff/pending, which CI prints. It holds the stretch row for a ratio change, the CPU time over two cores, the divm block deck's margin clock and the second oscillator, which is not built yet, each with its best figure and design note.
 
 The faults are patches that the sign-off applies to a copy. They are listed below.
 
